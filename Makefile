@@ -1,0 +1,54 @@
+# amber-gate build and test
+
+PYTHON ?= .venv/bin/python
+CORNERS ?= tt
+CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1
+SIGNOFF ?= signoff
+
+export OMP_NUM_THREADS := 1
+export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+
+.PHONY: all measure lib merge sample sample-liberty unit signoff test clean
+
+all: $(PYTHON)
+	$(MAKE) measure
+	$(MAKE) lib
+	$(MAKE) merge
+
+# Simulate every cell at every corner
+measure: $(PYTHON)
+	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate characterise --corner $(corner) $(CELLS_$(corner)) &&) true
+
+# Write the committed per-cell Liberty from the measurement files
+lib: $(PYTHON)
+	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate liberty --corner $(corner) $(CELLS_$(corner)) &&) true
+
+# Merge the committed files into one library per corner
+merge: $(PYTHON)
+	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate merge --out build/lib/amber_gate__$(corner).lib lib/$(corner)/*.lib &&) true
+
+# Rebuild the CI sample from scratch and merge it with the committed rest
+sample: $(PYTHON)
+	$(PYTHON) -m amber_gate sample
+
+# Rewrite the sample's Liberty from its measurement files, without ngspice
+sample-liberty: $(PYTHON)
+	$(PYTHON) -m amber_gate sample --liberty-only
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+signoff: $(PYTHON)
+	@cat signoff/pending
+	$(PYTHON) -m amber_gate pending
+	$(SIGNOFF) run signoff/amber_gate.toml
+
+test: unit sample signoff
+
+# Create the virtual environment on first use
+.venv/bin/python:
+	python3.11 -m venv .venv
+	.venv/bin/python -m pip install -q -e .
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""amber-gate cell characteriser"""

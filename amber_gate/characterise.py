@@ -1,0 +1,195 @@
+# Cell characterisation with the chosen method
+
+import resource
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import cells, kit, measure, methods, power, spice, tables
+from .constraints import LatchSearch, Point
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class Pool:
+    """Worker threads, each with its own run folder and ngspice session for one cell."""
+
+    def __init__(self, cell, corner, workers=None, method=methods.CHOSEN):
+        self.cell, self.corner, self.method = cell, corner, method
+        self.workers = workers or spice.jobs()
+        self.local = threading.local()
+        self.sessions = []
+        self.lock = threading.Lock()
+        self.executor = ThreadPoolExecutor(max_workers=self.workers)
+
+    def session(self):
+        if getattr(self.local, "session", None) is None:
+            with self.lock:
+                number = len(self.sessions)
+                folder = spice.run_folder(self.corner.name, self.cell.short, f"worker-{number}")
+                self.sessions.append(None)
+            session = methods.open_session(self.cell, self.corner, folder, self.method)
+            with self.lock:
+                self.sessions[number] = session
+            self.local.session = session
+        return self.local.session
+
+    def map(self, task, items):
+        return list(self.executor.map(lambda item: task(self.session(), item), items))
+
+    def transients(self):
+        return sum(session.transients for session in self.sessions if session)
+
+    def close(self):
+        self.executor.shutdown(wait=True)
+        for session in self.sessions:
+            if session:
+                session.close()
+
+
+def delay_arc(pool, arc, index_1, index_2):
+    cell, corner = pool.cell, pool.corner
+
+    def task(session, item):
+        (slew, load), direction = item
+        return methods.measure_delay(session, cell, corner, arc, direction, slew, load,
+                                     pool.method)
+
+    def run(points, guesses):
+        items = [(point, direction) for point in points for direction in ("rise", "fall")]
+        results = dict(zip(items, pool.map(task, items)))
+        found = {}
+        for point in points:
+            rise_delay, rise_slew = results[(point, "rise")]
+            fall_delay, fall_slew = results[(point, "fall")]
+            found[point] = {"cell_rise": rise_delay, "rise_transition": rise_slew,
+                            "cell_fall": fall_delay, "fall_transition": fall_slew}
+        progress(f"  {arc.related_pin} -> {arc.pin}: {len(points)} points")
+        return found
+
+    return tables.refine(index_1, index_2, run, tables.arc_tolerance)
+
+
+def constraint_arc(pool, arc, index_1, index_2, load):
+    cell, corner = pool.cell, pool.corner
+
+    def task(session, item):
+        (related, data), direction, guess = item
+        point = Point(arc, direction, related, data)
+        return LatchSearch(session, cell, corner, point, load, pool.method).find(guess)
+
+    def run(points, guesses):
+        items = [(point, direction,
+                  guesses.get(point, {}).get(f"{direction}_constraint"))
+                 for point in points for direction in ("rise", "fall")]
+        results = {item[:2]: value for item, value in zip(items, pool.map(task, items))}
+        progress(f"  {arc.pin} {arc.timing_type}: {len(points)} points")
+        return {point: {"rise_constraint": results[(point, "rise")],
+                        "fall_constraint": results[(point, "fall")]} for point in points}
+
+    return tables.refine(index_1, index_2, run, tables.constraint_tolerance)
+
+
+def capacitances(pool):
+    cell, corner = pool.cell, pool.corner
+    items = []
+    for pin in cell.inputs:
+        for side in cell.capacitance_side.get(pin, ({},)):
+            for direction in ("rise", "fall"):
+                items.append((pin, tuple(sorted(side.items())), direction))
+
+    def task(session, item):
+        pin, side, direction = item
+        return power.measure_capacitance(session, cell, corner, pin, dict(side), direction)
+
+    values = dict(zip(items, pool.map(task, items)))
+    pins = {}
+    for pin in cell.inputs:
+        entry = {"direction": "input"}
+        for direction in ("rise", "fall"):
+            # Keep the largest charge over the side states
+            entry[f"{direction}_capacitance"] = max(
+                value for (name, _, edge), value in values.items()
+                if name == pin and edge == direction)
+        pins[pin] = entry
+    return pins
+
+
+def miss_text(refined):
+    """Worst between-point miss of a refined arc, in words."""
+    worst = refined.worst()
+    error = abs(worst.lookup - worst.direct)
+    return (f"{worst.table} lookup misses a direct run by {error * 1000:.2f} ps "
+            f"({100 * error / max(abs(worst.direct), 1e-12):.1f} %) at "
+            f"({worst.point[0]:.6g}, {worst.point[1]:.6g}), {worst.ratio:.2f} times its bound")
+
+
+def record(arcs, withheld, arc, refined, extra):
+    """File a refined arc, or withhold it when lookup between points misses its bound."""
+    entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type}
+    if refined.worst().ratio > 1.0:
+        withheld.append({**entry, "error": miss_text(refined)})
+        progress(f"  withheld {arc.name}: {miss_text(refined)}")
+        return
+    arcs.append({**entry, **extra, "index_1": refined.index_1, "index_2": refined.index_2,
+                 "tables": refined.tables})
+
+
+def summary(refined):
+    worst = refined.worst()
+    return {"rounds": refined.rounds, "checks": len(refined.checks),
+            "worst_ratio": round(worst.ratio, 4), "worst_table": worst.table,
+            "worst_point": list(worst.point), "worst_direct": worst.direct,
+            "worst_lookup": worst.lookup}
+
+
+def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN):
+    cell = cells.cell(cell_name)
+    corner = kit.corner(corner_name)
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"characterising {cell.name} at {corner.name} with {method.name}")
+
+    pool = Pool(cell, corner, workers, method)
+    try:
+        pins = capacitances(pool)
+        arcs, withheld, checks, loads = [], [], [], {}
+        for arc in cell.delay_arcs():
+            index_1, index_2 = kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
+            loads[arc.pin] = index_2
+            refined = delay_arc(pool, arc, index_1, index_2)
+            record(arcs, withheld, arc, refined, {"timing_sense": arc.timing_sense})
+            checks.append({"arc": arc.name, **summary(refined)})
+
+        # Run constraints at the lightest load of the delay grids
+        for arc in cell.constraint_arcs():
+            index_1, index_2 = kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin,
+                                                       arc.timing_type)
+            load = min(min(values) for values in loads.values())
+            refined = constraint_arc(pool, arc, index_1, index_2, load)
+            record(arcs, withheld, arc, refined, {"rule": arc.rule, "load": load})
+            checks.append({"arc": arc.name, **summary(refined)})
+        transients = pool.transients()
+    finally:
+        pool.close()
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for pin in cell.outputs:
+        pins[pin] = {"direction": "output", "max_capacitance": max(loads[pin])}
+    data = {
+        "format": measure.FORMAT, "cell": cell.name, "corner": corner.name,
+        "vdd": corner.vdd, "temp": corner.temp, "method": method.name,
+        "units": {"time": "ns", "capacitance": "pF"},
+        "pins": pins, "arcs": arcs, "withheld": withheld, "checks": checks,
+        "runs": {"transients": transients, "cpu_s": round(cpu, 1),
+                 "wall_s": round(time.time() - started, 1)},
+    }
+    path = measure.path_for(spice.ROOT, corner.name, cell.name)
+    measure.save(path, data)
+    progress(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
+             f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
+    return data

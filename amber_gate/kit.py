@@ -1,0 +1,239 @@
+# Kit paths, corners and kit Liberty data
+
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    kit_lib: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 25.0, "tt_025C_1v80"),
+    "ss": Corner("ss", "ss", 1.60, 100.0, "ss_100C_1v60"),
+    "ff": Corner("ff", "ff", 1.95, -40.0, "ff_n40C_1v95"),
+}
+
+LIBRARY = "sky130_fd_sc_hd"
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})") from None
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if path.name != "sky130A":
+        raise KitError(f"kit {path.name!r} is not supported (only sky130A)")
+    if not path.is_dir():
+        raise KitError(f"kit folder {path} does not exist")
+    return path
+
+
+def _existing(path):
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    return path
+
+
+def model_lib():
+    return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+def cell_netlist():
+    return _existing(pdk_root() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice")
+
+
+def kit_liberty(corner_name):
+    lib = corner(corner_name).kit_lib
+    return _existing(pdk_root() / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{lib}.lib")
+
+
+def lef_file():
+    return _existing(pdk_root() / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef")
+
+
+# Subcircuit ports
+
+@lru_cache(maxsize=None)
+def _netlist_text():
+    return cell_netlist().read_text()
+
+
+def subckt_ports(cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", _netlist_text(),
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise KitError(f"subcircuit {cell} not found in {cell_netlist()}")
+    return match.group(1).split()
+
+
+# LEF area
+
+def cell_area(cell):
+    text = lef_file().read_text()
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"macro {cell} not found in {lef_file()}")
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1))
+    if not size:
+        raise KitError(f"macro {cell} has no SIZE in {lef_file()}")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+# Kit Liberty: header and selected cells
+
+def _group_end(text, start):
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        char = text[index]
+        if char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise KitError("unbalanced braces in kit Liberty")
+
+
+@lru_cache(maxsize=None)
+def _liberty_text(path):
+    return Path(path).read_text()
+
+
+@lru_cache(maxsize=None)
+def kit_library(corner_name, cells=()):
+    """Parse the kit Liberty header with only the given cells, to keep parsing fast."""
+    path = kit_liberty(corner_name)
+    text = _liberty_text(str(path))
+    first = re.search(r'^\s*cell\s*\(', text, re.MULTILINE)
+    if not first:
+        raise KitError(f"no cell group in {path}")
+    pieces = [text[:first.start()]]
+    for cell in cells:
+        match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE)
+        if not match:
+            raise KitError(f"cell {cell} not found in {path}")
+        pieces.append(text[match.start():_group_end(text, match.start())])
+    pieces.append("}\n")
+    return parse_liberty("\n".join(pieces))
+
+
+def _number(group, key):
+    value = group[key]
+    if value is None:
+        raise KitError(f"kit Liberty has no {key}")
+    return float(value)
+
+
+def _unit(group, key):
+    value = group[key]
+    if value is None:
+        raise KitError(f"kit Liberty has no {key}")
+    return str(value).strip('"')
+
+
+@dataclass(frozen=True)
+class Header:
+    time_unit: str
+    capacitance_unit: str
+    voltage_unit: str
+    delay_rise: float
+    delay_fall: float
+    input_rise: float
+    input_fall: float
+    slew_lower_rise: float
+    slew_lower_fall: float
+    slew_upper_rise: float
+    slew_upper_fall: float
+    slew_derate: float
+
+
+def kit_header(corner_name="tt"):
+    lib = kit_library(corner_name)
+    cap = lib.get_attributes("capacitive_load_unit")
+    if len(cap) != 1:
+        raise KitError("kit Liberty has no single capacitive_load_unit")
+    value, unit = cap[0]
+    header = Header(
+        time_unit=_unit(lib, "time_unit"),
+        capacitance_unit=f"{float(value):g}{str(unit).strip(chr(34))}",
+        voltage_unit=_unit(lib, "voltage_unit"),
+        delay_rise=_number(lib, "output_threshold_pct_rise"),
+        delay_fall=_number(lib, "output_threshold_pct_fall"),
+        input_rise=_number(lib, "input_threshold_pct_rise"),
+        input_fall=_number(lib, "input_threshold_pct_fall"),
+        slew_lower_rise=_number(lib, "slew_lower_threshold_pct_rise"),
+        slew_lower_fall=_number(lib, "slew_lower_threshold_pct_fall"),
+        slew_upper_rise=_number(lib, "slew_upper_threshold_pct_rise"),
+        slew_upper_fall=_number(lib, "slew_upper_threshold_pct_fall"),
+        slew_derate=_number(lib, "slew_derate_from_library"),
+    )
+    if header.time_unit != "1ns" or header.capacitance_unit != "1pf":
+        raise KitError(f"unexpected kit units {header.time_unit}, {header.capacitance_unit}")
+    return header
+
+
+def _floats(values):
+    text = ",".join(str(v) for v in (values if isinstance(values, list) else [values]))
+    return [float(x) for x in text.replace('"', "").replace(",", " ").split()]
+
+
+def _timing_groups(corner_name, cell, pin, related):
+    lib = kit_library(corner_name, (cell,))
+    groups = []
+    for timing in lib.get_group("cell", cell).get_group("pin", pin).get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') == related:
+            groups.append(timing)
+    return groups
+
+
+def kit_delay_grid(cell, pin, related, corner_name="tt"):
+    """Slew and load index of the kit's delay table for one arc, in ns and pF."""
+    for timing in _timing_groups(corner_name, cell, pin, related):
+        for table in ("cell_rise", "cell_fall"):
+            for group in timing.get_groups(table):
+                return _floats(group.get_attributes("index_1")[0]), \
+                    _floats(group.get_attributes("index_2")[0])
+    raise KitError(f"kit has no delay table {cell} {related} -> {pin}")
+
+
+def kit_constraint_grid(cell, pin, related, timing_type, corner_name="tt"):
+    """Related and constrained slew index of the kit's constraint table, in ns."""
+    for timing in _timing_groups(corner_name, cell, pin, related):
+        if str(timing["timing_type"]).strip('"') != timing_type:
+            continue
+        for table in ("rise_constraint", "fall_constraint"):
+            for group in timing.get_groups(table):
+                return _floats(group.get_attributes("index_1")[0]), \
+                    _floats(group.get_attributes("index_2")[0])
+    raise KitError(f"kit has no {timing_type} table {cell} {related} -> {pin}")
+
+
+def kit_max_capacitance(cell, pin, corner_name="tt"):
+    lib = kit_library(corner_name, (cell,))
+    value = lib.get_group("cell", cell).get_group("pin", pin)["max_capacitance"]
+    if value is None:
+        raise KitError(f"kit has no max_capacitance on {cell}/{pin}")
+    return float(value)

@@ -1,0 +1,448 @@
+# Liberty writer and merge
+
+from itertools import zip_longest
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import cells, kit, measure
+
+LIBRARY = "amber_gate"
+REPOSITORY = Path(__file__).resolve().parents[1]
+SUPPLY_TOLERANCE = 1e-6
+TEMPERATURE_TOLERANCE = 1e-6
+
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+}
+
+PG_PINS = (
+    ("VGND", "primary_ground", "VNB"),
+    ("VNB", "pwell", None),
+    ("VPB", "nwell", None),
+    ("VPWR", "primary_power", "VPB"),
+)
+
+
+class LibertyError(Exception):
+    pass
+
+
+# Number formatting
+
+def number(value):
+    """Six significant digits, so rounding moves no value by more than 5e-6 of itself."""
+    text = f"{float(value):.6g}"
+    return "0" if text == "-0" else text
+
+
+def row_text(values):
+    return EscapedString(", ".join(number(value) for value in values))
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _floats(strings):
+    if not isinstance(strings, list):
+        raise LibertyError(f"index {strings!r} is not a quoted list of numbers")
+    text = ",".join(_text(item) for item in strings)
+    try:
+        return [float(item) for item in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"index {text!r} holds a value that is not a number") from None
+
+
+# Measurement against the cell table
+
+def _arc_key(arc):
+    return (arc["pin"], arc["related_pin"], arc["timing_type"]) if isinstance(arc, dict) \
+        else (arc.pin, arc.related_pin, arc.timing_type)
+
+
+def _check_measurement(data, cell, corner):
+    for key in ("vdd", "temp"):
+        if not isinstance(data[key], (int, float)):
+            raise LibertyError(f"measurement {key} {data[key]!r} is not a number")
+    if data["cell"] not in (cell.name, cell.short):
+        raise LibertyError(f"measurement is for cell {data['cell']}, not {cell.name}")
+    if data["corner"] != corner.name:
+        raise LibertyError(f"measurement is for corner {data['corner']}, not {corner.name}")
+    if abs(data["vdd"] - corner.vdd) > SUPPLY_TOLERANCE:
+        raise LibertyError(f"measurement vdd {data['vdd']} V differs from corner "
+                           f"{corner.name} vdd {corner.vdd} V")
+    if abs(data["temp"] - corner.temp) > TEMPERATURE_TOLERANCE:
+        raise LibertyError(f"measurement temp {data['temp']} C differs from corner "
+                           f"{corner.name} temp {corner.temp} C")
+
+    # Compare pins and directions
+    expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
+    found = {name: pin["direction"] for name, pin in data["pins"].items()}
+    for name in sorted(set(found) - set(expected)):
+        raise LibertyError(f"{cell.name}: measured pin {name} is not in the cell table")
+    for name in sorted(set(expected) - set(found)):
+        raise LibertyError(f"{cell.name}: pin {name} of the cell table was not measured")
+    for name, direction in expected.items():
+        if found[name] != direction:
+            raise LibertyError(f"{cell.name}: pin {name} measured as {found[name]}, "
+                               f"cell table has {direction}")
+
+    # Compare arcs
+    listed = {_arc_key(arc): arc for arc in cell.arcs}
+    measured = {}
+    for arc in data["arcs"]:
+        key = _arc_key(arc)
+        where = f"{cell.name}: arc {key[1]} -> {key[0]} {key[2]}"
+        if key in measured:
+            raise LibertyError(f"{where} appears twice in the measurement")
+        if key not in listed:
+            raise LibertyError(f"{where} is not an arc of the cell table")
+        sense = arc.get("timing_sense")
+        if sense is not None and sense != listed[key].timing_sense:
+            raise LibertyError(f"{where}: timing_sense {sense} differs from the cell table's "
+                               f"{listed[key].timing_sense}")
+        measured[key] = arc
+    withheld = {_arc_key(arc) for arc in data.get("withheld", [])}
+    for key in sorted(withheld):
+        if key in measured:
+            raise LibertyError(f"{cell.name}: arc {key[1]} -> {key[0]} {key[2]} is both "
+                               "measured and withheld")
+        if key not in listed:
+            raise LibertyError(f"{cell.name}: withheld arc {key[1]} -> {key[0]} {key[2]} is "
+                               "not an arc of the cell table")
+    for key in listed:
+        if key not in measured and key not in withheld:
+            raise LibertyError(f"{cell.name}: arc {key[1]} -> {key[0]} {key[2]} of the cell "
+                               "table is missing from the measurement")
+    return measured
+
+
+# Cell group
+
+def _kind(table_name):
+    return "delay" if table_name in measure.DELAY_TABLES else "constraint"
+
+
+def _template_name(kind, rows, columns):
+    return f"{kind}_{rows}x{columns}"
+
+
+def _table(name, arc):
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    group = Group(name, [_template_name(_kind(name), rows, columns)])
+    group.attributes = [
+        Attribute("index_1", [row_text(arc["index_1"])]),
+        Attribute("index_2", [row_text(arc["index_2"])]),
+        Attribute("values", [row_text(row) for row in arc["tables"][name]]),
+    ]
+    return group
+
+
+def _timing(listed, arc):
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", EscapedString(listed.related_pin)))
+    group.attributes.append(Attribute("timing_type", listed.timing_type))
+    if listed.timing_sense:
+        group.attributes.append(Attribute("timing_sense", listed.timing_sense))
+    names = measure.DELAY_TABLES if listed.kind == "delay" else measure.CONSTRAINT_TABLES
+    group.groups = [_table(name, arc) for name in names]
+    return group
+
+
+def _largest_slew(measured):
+    slews = []
+    for arc in measured.values():
+        slews += arc["index_1"]
+        if arc["timing_type"] in measure.CONSTRAINT_TYPES:
+            slews += arc["index_2"]
+    return max(slews)
+
+
+def _pg_pin(name, pg_type, bias):
+    group = Group("pg_pin", [EscapedString(name)])
+    group.attributes.append(Attribute("pg_type", pg_type))
+    if bias:
+        group.attributes.append(Attribute("related_bias_pin", EscapedString(bias)))
+    group.attributes.append(Attribute("voltage_name", EscapedString(name)))
+    return group
+
+
+def _input_pin(name, cell, data, timings, max_transition):
+    pin = data["pins"][name]
+    rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
+    group = Group("pin", [EscapedString(name)])
+    group.attributes = [
+        Attribute("direction", "input"),
+        Attribute("capacitance", number((rise + fall) / 2)),
+        Attribute("rise_capacitance", number(rise)),
+        Attribute("fall_capacitance", number(fall)),
+    ]
+    if name in cell.clocks:
+        group.attributes.append(Attribute("clock", "true"))
+    group.attributes += [
+        Attribute("max_transition", number(max_transition)),
+        Attribute("related_power_pin", EscapedString("VPWR")),
+        Attribute("related_ground_pin", EscapedString("VGND")),
+    ]
+    group.groups = timings
+    return group
+
+
+def _output_pin(name, cell, data, timings, max_transition):
+    group = Group("pin", [EscapedString(name)])
+    group.attributes = [
+        Attribute("direction", "output"),
+        Attribute("function", EscapedString(cell.functions[name])),
+        Attribute("max_capacitance", number(data["pins"][name]["max_capacitance"])),
+        Attribute("max_transition", number(max_transition)),
+        Attribute("related_power_pin", EscapedString("VPWR")),
+        Attribute("related_ground_pin", EscapedString("VGND")),
+    ]
+    group.groups = timings
+    return group
+
+
+def _cell_group(data, cell, measured):
+    group = Group("cell", [EscapedString(cell.name)])
+    group.attributes.append(Attribute("area", f"{kit.cell_area(cell.name):.10g}"))
+
+    # Add supply pins and latch state
+    group.groups = [_pg_pin(*pg) for pg in PG_PINS]
+    if cell.latch:
+        latch = Group("latch", [EscapedString(v) for v in cell.latch["variables"]])
+        latch.attributes = [
+            Attribute("data_in", EscapedString(cell.latch["data_in"])),
+            Attribute("enable", EscapedString(cell.latch["enable"])),
+        ]
+        group.groups.append(latch)
+
+    # Add signal pins with their timing groups
+    max_transition = _largest_slew(measured)
+    for name in cell.inputs + cell.outputs:
+        timings = [_timing(arc, measured[_arc_key(arc)]) for arc in cell.arcs
+                   if arc.pin == name and _arc_key(arc) in measured]
+        build = _input_pin if name in cell.inputs else _output_pin
+        group.groups.append(build(name, cell, data, timings, max_transition))
+    return group
+
+
+# Library header
+
+def _tables(cell_groups):
+    """Yield (name, index_1, index_2) of every timing table, in file order."""
+    for cell_group in cell_groups:
+        for pin in cell_group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    if table.group_name in measure.DELAY_TABLES + measure.CONSTRAINT_TABLES:
+                        yield (table.group_name, table.get_attribute("index_1"),
+                               table.get_attribute("index_2"))
+
+
+def _templates(cell_groups):
+    # Take each template's index from the first table of its shape; every table carries
+    # its own index, which overrides the template's.
+    templates = {}
+    for name, index_1, index_2 in _tables(cell_groups):
+        kind = _kind(name)
+        rows, columns = len(_floats(index_1)), len(_floats(index_2))
+        key = _template_name(kind, rows, columns)
+        if key in templates:
+            continue
+        group = Group("lu_table_template", [key])
+        variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
+        group.attributes = [
+            Attribute("variable_1", variable_1),
+            Attribute("variable_2", variable_2),
+            Attribute("index_1", [EscapedString(item.value) for item in index_1]),
+            Attribute("index_2", [EscapedString(item.value) for item in index_2]),
+        ]
+        templates[key] = group
+    return list(templates.values())
+
+
+def _default_max_transition(cell_groups):
+    slews = []
+    for name, index_1, index_2 in _tables(cell_groups):
+        slews += _floats(index_1)
+        if _kind(name) == "constraint":
+            slews += _floats(index_2)
+    if not slews:
+        raise LibertyError("library has no timing table to take default_max_transition from")
+    return number(max(slews))
+
+
+def _library(corner, cell_groups):
+    header = kit.kit_header(corner.name)
+    library = Group("library", [f"{LIBRARY}__{corner.name}"])
+    library.attributes = [
+        Attribute("technology", ["cmos"]),
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString(header.time_unit)),
+        Attribute("voltage_unit", EscapedString(header.voltage_unit)),
+        Attribute("current_unit", EscapedString("1mA")),
+        Attribute("leakage_power_unit", EscapedString("1nW")),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("capacitive_load_unit", ["1", "pf"]),
+        Attribute("input_threshold_pct_rise", number(header.input_rise)),
+        Attribute("input_threshold_pct_fall", number(header.input_fall)),
+        Attribute("output_threshold_pct_rise", number(header.delay_rise)),
+        Attribute("output_threshold_pct_fall", number(header.delay_fall)),
+        Attribute("slew_lower_threshold_pct_rise", number(header.slew_lower_rise)),
+        Attribute("slew_lower_threshold_pct_fall", number(header.slew_lower_fall)),
+        Attribute("slew_upper_threshold_pct_rise", number(header.slew_upper_rise)),
+        Attribute("slew_upper_threshold_pct_fall", number(header.slew_upper_fall)),
+        Attribute("slew_derate_from_library", number(header.slew_derate)),
+        Attribute("nom_process", "1"),
+        Attribute("nom_voltage", number(corner.vdd)),
+        Attribute("nom_temperature", number(corner.temp)),
+        Attribute("default_operating_conditions", EscapedString(corner.kit_lib)),
+        Attribute("voltage_map", ["VPWR", number(corner.vdd)]),
+        Attribute("voltage_map", ["VGND", "0"]),
+        Attribute("voltage_map", ["VPB", number(corner.vdd)]),
+        Attribute("voltage_map", ["VNB", "0"]),
+        Attribute("default_max_transition", _default_max_transition(cell_groups)),
+    ]
+    conditions = Group("operating_conditions", [EscapedString(corner.kit_lib)])
+    conditions.attributes = [
+        Attribute("process", "1"),
+        Attribute("voltage", number(corner.vdd)),
+        Attribute("temperature", number(corner.temp)),
+    ]
+    library.groups = [conditions] + _templates(cell_groups) + list(cell_groups)
+    return library
+
+
+# Per-cell file
+
+def build_cell_library(data, cell, corner):
+    measured = _check_measurement(data, cell, corner)
+    return _library(corner, [_cell_group(data, cell, measured)])
+
+
+def _shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(REPOSITORY))
+    except ValueError:
+        return str(path)
+
+
+def _write(out_path, comment, library):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(f"/* {comment} */\n{library}\n")
+    return out_path
+
+
+def write_cell_file(measure_path, out_path):
+    data = measure.load(measure_path)
+    try:
+        cell = cells.cell(data["cell"])
+        corner = kit.corner(data["corner"])
+    except (KeyError, kit.KitError) as error:
+        raise LibertyError(f"{measure_path}: {error.args[0]}") from None
+    try:
+        library = build_cell_library(data, cell, corner)
+    except LibertyError as error:
+        raise LibertyError(f"{measure_path}: {error}") from None
+    comment = (f"Generated by amber_gate.liberty from {_shown(measure_path)}; "
+               'remake with "make lib".')
+    return _write(out_path, comment, library)
+
+
+# Merge
+
+def _read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: Liberty file is missing") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: not readable as Liberty ({error})") from None
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: top group is {library.group_name}, not library")
+    return library
+
+
+def _is_derived(item):
+    if isinstance(item, Attribute):
+        return item.name == "default_max_transition"
+    return item.group_name in ("cell", "lu_table_template")
+
+
+def _header(library):
+    """Header lines that every merged file must share, in file order."""
+    lines = [f"library ({', '.join(str(arg) for arg in library.args)})"]
+    lines += [str(define) for define in library.defines]
+    lines += [str(item) for item in library.attributes if not _is_derived(item)]
+    for group in library.groups:
+        if not _is_derived(group):
+            lines += str(group).splitlines()
+    return lines
+
+
+def _check_derived(library):
+    # Check the per-cell entries of the header against the file's own cells, because merge
+    # rebuilds them from all cells and would otherwise hide an edited file.
+    cell_groups = library.get_groups("cell")
+    if not cell_groups:
+        raise LibertyError("file holds no cell")
+    templates = [str(group) for group in library.get_groups("lu_table_template")]
+    if templates != [str(group) for group in _templates(cell_groups)]:
+        raise LibertyError("lu_table_template groups do not match the file's tables")
+    largest = library.get_attributes("default_max_transition")
+    if [number(value) for value in largest] != [_default_max_transition(cell_groups)]:
+        raise LibertyError(f"default_max_transition {largest} is not the largest "
+                           "slew index of the file's tables")
+
+
+def merge(paths, out_path):
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise LibertyError("merge needs at least one Liberty file")
+    libraries = [_read(path) for path in paths]
+
+    # Compare headers with the first file
+    first = _header(libraries[0])
+    for path, library in zip(paths, libraries):
+        try:
+            _check_derived(library)
+        except LibertyError as error:
+            raise LibertyError(f"{path}: {error}") from None
+        lines = _header(library)
+        for ours, theirs in zip_longest(first, lines, fillvalue="nothing"):
+            if ours != theirs:
+                raise LibertyError(f"headers of {paths[0]} and {path} differ: "
+                                   f"{ours.strip()!r} against {theirs.strip()!r}")
+
+    # Collect cells, refusing duplicates
+    owners = {}
+    cell_groups = []
+    for path, library in zip(paths, libraries):
+        for group in library.get_groups("cell"):
+            name = _text(group.args[0])
+            if name in owners:
+                raise LibertyError(f"cell {name} appears in both {owners[name]} and {path}")
+            owners[name] = path
+            cell_groups.append(group)
+
+    # Rebuild the per-cell header entries for all cells
+    base = libraries[0]
+    merged = Group(base.group_name, list(base.args), defines=list(base.defines))
+    for item in base.attributes:
+        if item.name == "default_max_transition":
+            item = Attribute(item.name, _default_max_transition(cell_groups))
+        merged.attributes.append(item)
+    merged.groups = [group for group in base.groups if not _is_derived(group)]
+    merged.groups += _templates(cell_groups) + cell_groups
+
+    comment = (f"Generated by amber_gate.liberty from {len(paths)} cell files; "
+               'remake with "make merge".')
+    return _write(out_path, comment, merged)

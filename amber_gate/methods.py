@@ -1,0 +1,232 @@
+# Stimuli and the alter-session delay method
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import crossing, kit, spice
+
+NS = 1e-9
+PF = 1e-12
+
+# Settling time before each stimulus event (ns), and the run time after the last edge,
+# which grows with the output load (ns and ns per pF), by corner
+SETTLE_NS = {"tt": 0.5, "ff": 0.4, "ss": 1.0}
+TAIL_NS = {"tt": 0.5, "ff": 0.4, "ss": 1.0}
+TAIL_NS_PER_PF = {"tt": 25.0, "ff": 20.0, "ss": 50.0}
+
+# Slew of the edges that set up the stored state (ns)
+SETUP_SLEW_NS = 0.05
+
+# Share of the swing within which a settled level must lie
+RAIL_MARGIN = 0.1
+
+
+class MeasureFailure(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Method:
+    name: str
+    crossing: str
+    max_step_ns: float
+    options: str = "reltol=1e-4"
+
+
+ALTER_CUBIC = Method("alter-cubic", "cubic", 0.005)
+ALTER_LINEAR = Method("alter-linear", "linear", 0.005)
+CHOSEN = ALTER_CUBIC
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    level: int
+    at: float
+    slew: float
+
+
+@dataclass
+class Stimulus:
+    initial: dict
+    edges: list
+    timed: Edge
+    output: str
+    before: int
+    after: int
+    stop: float
+    notes: dict = field(default_factory=dict)
+
+
+def ramp(slew, header):
+    """Full 0 to 100 % time of a straight ramp with the given table slew."""
+    share = (header.slew_upper_rise - header.slew_lower_rise) / 100.0
+    return slew * header.slew_derate / share
+
+
+def pwl(pin, stimulus, vdd, header):
+    """PWL pairs (s, V) for one input pin."""
+    level = stimulus.initial[pin]
+    points = [(0.0, level * vdd)]
+    for edge in sorted((e for e in stimulus.edges if e.pin == pin), key=lambda e: e.at):
+        width = ramp(edge.slew, header)
+        start = edge.at - width / 2
+        if start * NS <= points[-1][0]:
+            raise MeasureFailure(f"edges on {pin} overlap near {edge.at:.4g} ns")
+        if edge.level == level:
+            raise MeasureFailure(f"edge on {pin} at {edge.at:.4g} ns does not change the level")
+        points.append((start * NS, level * vdd))
+        points.append(((start + width) * NS, edge.level * vdd))
+        level = edge.level
+    return points
+
+
+# Testbench
+
+def node(pin):
+    return pin.lower()
+
+
+def testbench(cell, corner, method):
+    nodes = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
+    ports = []
+    for port in cell.ports():
+        if port in nodes:
+            ports.append(nodes[port])
+        elif port in cell.inputs or port in cell.outputs:
+            ports.append(node(port))
+        else:
+            raise MeasureFailure(f"{cell.name} port {port} is not in the cell table")
+    sources = "\n".join(f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+    loads = "\n".join(f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs)
+    return spice.render("cell_tb.spice", cell=cell.name, corner=corner.name,
+                        models=kit.model_lib(), section=corner.section,
+                        netlist=kit.cell_netlist(), temp=f"{corner.temp:g}",
+                        options=method.options, vdd=f"{corner.vdd:g}", sources=sources,
+                        ports=" ".join(ports), loads=loads)
+
+
+def vectors(cell):
+    voltages = [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)]
+    currents = [f"i(vin_{node(pin)})" for pin in cell.inputs]
+    return voltages + currents + ["i(vvpwr)"]
+
+
+def open_session(cell, corner, folder, method=CHOSEN):
+    session = spice.Session(folder)
+    circuit = folder / "circuit.spice"
+    circuit.write_text(testbench(cell, corner, method))
+    session.load(circuit)
+
+    # Keep only ports and supply currents in memory
+    session.checked("save " + " ".join(vectors(cell)))
+    return session
+
+
+def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
+    """Apply a stimulus and output loads (pF) in a loaded session and run one transient."""
+    header = kit.kit_header()
+    for pin in cell.inputs:
+        pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in pwl(pin, stimulus, corner.vdd, header))
+        session.checked(f"alter @vin_{node(pin)}[pwl] = [ {pairs} ]")
+    for pin in cell.outputs:
+        session.checked(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}")
+    return session.tran(1e-12, stimulus.stop * NS, method.max_step_ns * NS, vectors(cell))
+
+
+# Waveform checks
+
+def level_at(plot, pin, when_ns, vdd):
+    time = plot.scale
+    return float(np.interp(when_ns * NS, time, plot.vector(f"v({node(pin)})"))) / vdd
+
+
+def expect_level(plot, pin, when_ns, level, vdd, what):
+    share = level_at(plot, pin, when_ns, vdd)
+    if abs(share - level) > RAIL_MARGIN:
+        raise MeasureFailure(f"{pin} is at {share:.2f} of VDD {what} ({when_ns:.4g} ns), "
+                             f"expected {level}")
+
+
+def output_edge(plot, pin, direction, after_ns, vdd, header, method):
+    """Times (ns) of the delay threshold and the two slew thresholds on one output edge."""
+    time = plot.scale
+    value = plot.vector(f"v({node(pin)})")
+    delay_share = (header.delay_rise if direction == "rise" else header.delay_fall) / 100
+    lower = (header.slew_lower_rise if direction == "rise" else header.slew_lower_fall) / 100
+    upper = (header.slew_upper_rise if direction == "rise" else header.slew_upper_fall) / 100
+
+    # Reject an output that passes the delay threshold more than once
+    after = after_ns * NS
+    rises = crossing.intervals(time, value, delay_share * vdd, "rise", after)
+    falls = crossing.intervals(time, value, delay_share * vdd, "fall", after)
+    if len(rises) + len(falls) != 1:
+        raise MeasureFailure(f"{pin} crosses {delay_share:.0%} of VDD {len(rises)} times rising "
+                             f"and {len(falls)} times falling after {after_ns:.4g} ns")
+
+    find = crossing.METHODS[method.crossing]
+    try:
+        middle = find(time, value, delay_share * vdd, direction, after)
+        low = find(time, value, lower * vdd, direction, after)
+        high = find(time, value, upper * vdd, direction, after)
+    except crossing.CrossingError as error:
+        raise MeasureFailure(f"{pin}: {error}") from None
+    return middle / NS, low / NS, high / NS
+
+
+# Delay arcs
+
+def tail(corner, load):
+    return TAIL_NS[corner.name] + TAIL_NS_PER_PF[corner.name] * load
+
+
+def delay_stimulus(cell, corner, arc, direction, slew, load):
+    """Stimulus for one delay arc whose output makes the given edge (rise or fall)."""
+    settle = SETTLE_NS[corner.name]
+    header = kit.kit_header()
+    width = ramp(slew, header)
+    after = 1 if direction == "rise" else 0
+    before = 1 - after
+
+    if arc.recipe == "comb":
+        sense = arc.timing_sense
+        if sense not in ("positive_unate", "negative_unate"):
+            raise MeasureFailure(f"arc {arc.name} needs a unate sense for recipe comb")
+        final = after if sense == "positive_unate" else 1 - after
+        initial = {pin: 0 for pin in cell.inputs}
+        initial.update(arc.side_levels())
+        initial[arc.related_pin] = 1 - final
+        timed = Edge(arc.related_pin, final, settle + width / 2, slew)
+        edges = [timed]
+
+    elif arc.recipe == "latch_enable":
+        # Open the latch on the old value, close it, move D, then open it again
+        data, enable = cell.latch["data_in"], cell.latch["enable"]
+        initial = {pin: 0 for pin in cell.inputs}
+        initial[data] = before
+        initial[enable] = 1
+        close = Edge(enable, 0, settle, SETUP_SLEW_NS)
+        move = Edge(data, after, 2 * settle, SETUP_SLEW_NS)
+        timed = Edge(enable, 1, 3 * settle + width / 2, slew)
+        edges = [close, move, timed]
+
+    else:
+        raise MeasureFailure(f"unknown delay recipe {arc.recipe!r}")
+
+    stop = timed.at + width / 2 + tail(corner, load)
+    return Stimulus(initial, edges, timed, arc.pin, before, after, stop)
+
+
+def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
+    """Delay and output slew (ns) of one arc at one input slew (ns) and load (pF)."""
+    header = kit.kit_header()
+    stimulus = delay_stimulus(cell, corner, arc, direction, slew, load)
+    plot = simulate(session, cell, corner, stimulus, {arc.pin: load}, method)
+    start = stimulus.timed.at - ramp(slew, header) / 2
+    expect_level(plot, arc.pin, start, stimulus.before, corner.vdd, "before the timed edge")
+    expect_level(plot, arc.pin, stimulus.stop, stimulus.after, corner.vdd, "at the end")
+    middle, low, high = output_edge(plot, arc.pin, direction, start, corner.vdd, header, method)
+    delay = middle - stimulus.timed.at
+    transition = abs(high - low) / header.slew_derate
+    return delay, transition

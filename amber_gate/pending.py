@@ -1,0 +1,67 @@
+# Pending list rules
+
+import re
+import sys
+from pathlib import Path
+
+from . import measure
+
+# Rows that would excuse an accuracy gate: delay, slew, constraint and median checks of the
+# sign-off, and the project's own accuracy figures
+ACCURACY = re.compile(r"^(amber_gate:(arcs|reference)(:|$)|accuracy:|offgrid:|paths:)")
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path):
+    """Rows of the pending list as (key, reason); every line must hold both."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"pending list {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2 or not parts[1].strip():
+            raise PendingError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
+        if any(row[0] == parts[0] for row in rows):
+            raise PendingError(f"{path}:{number}: key {parts[0]} is listed twice")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def accuracy_rows(rows):
+    return [key for key, _ in rows if ACCURACY.match(key)]
+
+
+def arc_key(cell, corner, arc):
+    return f"arc:{cell}/{corner}/{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+
+
+def unlisted_withheld(rows, records):
+    """Withheld arcs of the measurement records that have no arc: row."""
+    keys = {key for key, _ in rows}
+    missing = []
+    for data in records:
+        for arc in data.get("withheld", []):
+            key = arc_key(data["cell"], data["corner"], arc)
+            if key not in keys:
+                missing.append(f"{key}  {arc['error']}")
+    return missing
+
+
+def check(path, measure_root):
+    """Print the list and fail on an accuracy row or an unlisted withheld arc."""
+    rows = read(path)
+    records = [measure.load(item) for item in sorted(Path(measure_root).glob("*/*.json"))]
+    problems = [f"{key} names an accuracy gate, which must fail instead"
+                for key in accuracy_rows(rows)]
+    problems += [f"withheld arc has no pending row: {text}"
+                 for text in unlisted_withheld(rows, records)]
+    print(f"{path}: {len(rows)} rows, {len(records)} measurement files read")
+    for problem in problems:
+        print(f"  {problem}", file=sys.stderr)
+    return not problems

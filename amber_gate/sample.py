@@ -1,0 +1,74 @@
+# CI sample: rebuild a fixed list of cells and merge with the committed rest
+
+import sys
+from pathlib import Path
+
+from . import cells, kit, liberty, measure, spice
+
+
+class SampleError(Exception):
+    pass
+
+
+def read(path):
+    """List of (corner, cell name) from the sample file; every line must parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise SampleError(f"sample list {path} is missing")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        if len(words) != 2:
+            raise SampleError(f"{path}:{number}: expected 'CORNER CELL', got {line!r}")
+        corner_name, cell_name = words
+        try:
+            kit.corner(corner_name)
+            name = cells.cell(cell_name).name
+        except (kit.KitError, KeyError) as error:
+            raise SampleError(f"{path}:{number}: {error}") from None
+        if (corner_name, name) in entries:
+            raise SampleError(f"{path}:{number}: {corner_name} {name} is listed twice")
+        entries.append((corner_name, name))
+    if not entries:
+        raise SampleError(f"sample list {path} is empty")
+    return entries
+
+
+def files(corner_name, entries, built, committed):
+    """Per-cell Liberty files for one corner: rebuilt ones for sampled cells, committed ones
+    for the rest."""
+    sampled = {name for corner, name in entries if corner == corner_name}
+    chosen = []
+    committed_files = sorted(Path(committed, corner_name).glob("*.lib"))
+    committed_cells = {path.stem for path in committed_files}
+    for name in sorted(sampled - committed_cells):
+        raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
+                          f"to compare with")
+    for path in committed_files:
+        if path.stem in sampled:
+            path = Path(built, corner_name, path.name)
+            if not path.is_file():
+                raise SampleError(f"rebuilt Liberty {path} is missing")
+        chosen.append(path)
+    return chosen
+
+
+def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
+    from . import characterise
+    entries = read(sample_path)
+    for corner_name, name in entries:
+        if simulate:
+            characterise.characterise(name, corner_name, jobs)
+        target = Path(root, "build", "lib", corner_name, f"{name}.lib")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        source = measure.path_for(root, corner_name, name).relative_to(root)
+        liberty.write_cell_file(source, target)
+        print(f"wrote {target.relative_to(root)}", file=sys.stderr)
+    for corner_name in sorted({corner for corner, _ in entries}):
+        chosen = files(corner_name, entries, Path(root, "build", "lib"), Path(root, "lib"))
+        out = Path(root, "build", "lib", f"amber_gate__{corner_name}.lib")
+        liberty.merge(chosen, out)
+        print(f"merged {len(chosen)} cells into {out.relative_to(root)}", file=sys.stderr)

@@ -1,0 +1,187 @@
+# ngspice batch runs and pipe-mode sessions
+
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+from string import Template
+
+from . import log as spicelog
+from . import raw
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+MARKER = "@@amber-gate-step-done@@"
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+# Guard against a hung ngspice; reaching it fails the run.
+STEP_TIMEOUT_S = 600
+
+
+class SpiceError(Exception):
+    pass
+
+
+def jobs():
+    value = os.environ.get("AMBER_GATE_JOBS")
+    if value is None:
+        return os.cpu_count() or 1
+    if not value.isdigit() or int(value) < 1:
+        raise SpiceError(f"AMBER_GATE_JOBS must be a positive integer, not {value!r}")
+    return int(value)
+
+
+def environment():
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def run_folder(*parts):
+    folder = ROOT.joinpath("build", "runs", *parts)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def render(template_name, **values):
+    text = (DECKS / template_name).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as error:
+        raise SpiceError(f"deck template {template_name} needs {error}") from None
+
+
+# Batch runs
+
+def run_batch(deck, folder):
+    """Run one deck in batch mode and classify its log; returns (verdict, log text)."""
+    folder = Path(folder)
+    deck_path = folder / "deck.spice"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run([ngspice(), "-b", "-n", deck_path.name], cwd=folder,
+                                env=environment(), capture_output=True, text=True,
+                                timeout=STEP_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice in {folder} did not finish in {STEP_TIMEOUT_S} s") from None
+    text = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(text)
+    return spicelog.classify(text, result.returncode), text
+
+
+# Pipe-mode sessions
+
+class Session:
+    """One ngspice process that loads a circuit once and takes analysis steps."""
+
+    def __init__(self, folder, raw_name="step.raw"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.raw_path = self.folder / raw_name
+        self.transcript = open(self.folder / "session.out", "w")
+        self.process = subprocess.Popen(
+            [ngspice(), "-p", "-n"], cwd=self.folder, env=environment(),
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        self.transients = 0
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.command("set num_threads=1")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Send commands and return their output, without the prompt echoes."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"ngspice session in {self.folder} has ended")
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=STEP_TIMEOUT_S)
+            except queue.Empty:
+                self.close()
+                raise SpiceError(f"ngspice session in {self.folder} gave no answer to "
+                                 f"{text.splitlines()[0]!r} in {STEP_TIMEOUT_S} s") from None
+            if line is None:
+                raise SpiceError(f"ngspice session in {self.folder} ended during "
+                                 f"{text.splitlines()[0]!r}")
+            self.transcript.write(line)
+            if line.strip() == MARKER:
+                break
+            if not PROMPT.match(line):
+                output.append(line)
+        self.transcript.flush()
+        return "".join(output)
+
+    def checked(self, text):
+        output = self.command(text)
+
+        # A command that prints nothing (alter, save) has nothing to classify
+        if not output.strip():
+            return output
+        verdict = spicelog.classify(output)
+        if not verdict.ok:
+            raise SpiceError(f"{text.splitlines()[0]!r} failed in {self.folder}: "
+                             f"{verdict.reason}: {verdict.line}")
+        return output
+
+    def load(self, circuit_path):
+        self.checked(f"source {Path(circuit_path).resolve()}")
+
+    def current_plot(self):
+        return self.command("echo $curplot").strip().splitlines()[-1].strip()
+
+    def tran(self, step, stop, max_step, vectors):
+        """Run one transient and return its plot, read back from the session's raw file."""
+        self.command("destroy all")
+        if self.current_plot() != "const":
+            raise SpiceError(f"session in {self.folder} kept a plot after destroy all")
+        if self.raw_path.exists():
+            self.raw_path.unlink()
+        stop_text = f"{stop:.12g}"
+        self.checked(f"tran {step:.6g} {stop_text} 0 {max_step:.6g}")
+
+        # A failed analysis leaves no new plot, so a stale one is never read
+        if not self.current_plot().startswith("tran"):
+            raise SpiceError(f"tran in {self.folder} made no new plot")
+        self.checked(f"write {self.raw_path.name} {' '.join(vectors)}")
+        plots = raw.read_raw(self.raw_path)
+        if len(plots) != 1:
+            raise SpiceError(f"{self.raw_path} holds {len(plots)} plots, expected 1")
+        spicelog.check_tran_end(plots[0], float(stop_text))
+        self.command("destroy all")
+        self.transients += 1
+        return plots[0]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.transcript.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

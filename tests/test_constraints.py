@@ -1,0 +1,126 @@
+# Constraint search and pass-rule tests
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from amber_gate import constraints, methods
+
+
+def test_search_finds_the_boundary():
+    calls = []
+
+    def passes(offset):
+        calls.append(offset)
+        return offset >= 0.1234
+    found = constraints.search(passes, -1.0, 2.0)
+    assert 0.1234 <= found <= 0.1234 + constraints.RESOLUTION_NS
+    assert len(calls) == constraints.steps_for(-1.0, 2.0) + 2
+
+
+def test_search_rejects_a_bracket_that_does_not_hold():
+    with pytest.raises(constraints.BracketError, match="should pass"):
+        constraints.search(lambda offset: offset > 5.0, -1.0, 2.0)
+    with pytest.raises(constraints.BracketError, match="should fail"):
+        constraints.search(lambda offset: offset > -5.0, -1.0, 2.0)
+    with pytest.raises(constraints.BracketError, match="empty"):
+        constraints.search(lambda offset: True, 2.0, -1.0)
+
+
+def test_pushout_rule_limit():
+    relaxed = 0.300
+    assert constraints.pushout_passes(0.329, relaxed, 1.0, 1)
+    assert not constraints.pushout_passes(0.331, relaxed, 1.0, 1)
+    assert not constraints.pushout_passes(None, relaxed, 1.0, 1)
+
+
+def test_pushout_rule_needs_the_new_level():
+    assert constraints.pushout_passes(0.3, 0.3, 0.91, 1)
+    assert not constraints.pushout_passes(0.3, 0.3, 0.89, 1)
+    assert not constraints.pushout_passes(0.3, 0.3, 0.11, 0)
+
+
+def test_pushout_rule_rejects_a_bad_relaxed_delay():
+    with pytest.raises(methods.MeasureFailure, match="relaxed"):
+        constraints.pushout_passes(0.1, 0.0, 1.0, 1)
+
+
+def test_hold_still_rule_limit():
+    quiet = np.array([0.0, 0.02, 0.099, 0.01])
+    assert constraints.hold_still_passes(quiet, 0)
+    assert not constraints.hold_still_passes(np.append(quiet, 0.101), 0)
+    assert constraints.hold_still_passes(1 - quiet, 1)
+    assert not constraints.hold_still_passes(np.append(1 - quiet, 0.899), 1)
+
+
+def test_hold_still_rule_fails_on_a_moved_output():
+    # Q leaves its rail and comes back: still a failure
+    glitch = np.array([0.0, 0.05, 0.4, 0.05, 0.0])
+    assert not constraints.hold_still_passes(glitch, 0)
+    with pytest.raises(methods.MeasureFailure, match="empty"):
+        constraints.hold_still_passes([], 0)
+
+
+def plot_of(time, value):
+    return SimpleNamespace(scale=np.asarray(time), vector=lambda name: np.asarray(value))
+
+
+def test_wrong_starting_level_fails():
+    time = np.linspace(0, 10e-9, 101)
+    high = np.full_like(time, 1.8)
+    with pytest.raises(methods.MeasureFailure, match="expected 0"):
+        methods.expect_level(plot_of(time, high), "Q", 1.0, 0, 1.8, "before the first edge")
+    methods.expect_level(plot_of(time, high), "Q", 1.0, 1, 1.8, "before the first edge")
+    near = np.full_like(time, 1.8 * 0.11)
+    with pytest.raises(methods.MeasureFailure):
+        methods.expect_level(plot_of(time, near), "Q", 1.0, 0, 1.8, "before the first edge")
+
+
+class FakeSearch(constraints.LatchSearch):
+    """Latch search whose runs follow a known boundary instead of ngspice."""
+
+    def __init__(self, boundary, rule="hold_still", captures=True):
+        arc = SimpleNamespace(rule=rule, timing_type="hold_falling")
+        point = constraints.Point(arc, "rise", 0.1, 0.1)
+        corner = SimpleNamespace(name="tt")
+        super().__init__(None, None, corner, point, 0.0005)
+        self.boundary, self.captures, self.calls = boundary, captures, []
+
+    def passes(self, offset):
+        self.calls.append(offset)
+        return offset >= self.boundary
+
+    def arrival(self, offset):
+        self.calls.append(offset)
+        return SimpleNamespace(after=1), (0.3 if self.captures else None), 1.0
+
+
+def test_find_uses_a_narrow_bracket_around_a_good_guess():
+    near = FakeSearch(0.0421)
+    assert near.find(0.040) == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
+    far = FakeSearch(0.0421)
+    assert far.find() == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
+    assert len(near.calls) < len(far.calls)
+
+
+def test_find_falls_back_when_the_guess_bracket_does_not_hold():
+    # boundary above and below the guess bracket, in both orders
+    high = FakeSearch(0.2)
+    assert high.find(0.0) == pytest.approx(0.2, abs=constraints.RESOLUTION_NS)
+    low = FakeSearch(-0.2)
+    assert low.find(0.0) == pytest.approx(-0.2, abs=constraints.RESOLUTION_NS)
+
+
+def test_find_needs_a_capturing_relaxed_run():
+    search = FakeSearch(0.05, rule="pushout", captures=False)
+    with pytest.raises(constraints.BracketError, match="does not capture"):
+        search.find(0.05)
+
+
+def test_pushout_search_times_the_relaxed_run_first():
+    search = FakeSearch(0.05, rule="pushout")
+    search.find()
+    assert search.relaxed == pytest.approx(0.3)
+    low, high = constraints.bracket(search.corner, search.point)
+    assert search.calls[0] == pytest.approx(high)

@@ -1,0 +1,55 @@
+# Kit data tests
+
+import pytest
+
+from amber_gate import kit
+
+
+def test_corner_table():
+    assert kit.corner("tt").vdd == pytest.approx(1.8)
+    assert kit.corner("ss").temp == pytest.approx(100)
+    assert kit.corner("ff").kit_lib == "ff_n40C_1v95"
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.corner("nokit")
+
+
+def test_wrong_kit_name_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="not supported"):
+        kit.model_lib()
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.cell_netlist()
+
+
+def test_header_thresholds_and_units():
+    header = kit.kit_header()
+    assert (header.delay_rise, header.slew_lower_rise, header.slew_upper_fall) == (50, 20, 80)
+    assert header.time_unit == "1ns" and header.capacitance_unit == "1pf"
+    assert header.slew_derate == pytest.approx(1.0)
+
+
+def test_grids_and_ports():
+    slews, loads = kit.kit_delay_grid("sky130_fd_sc_hd__dlxtp_1", "Q", "D")
+    assert len(slews) == 7 and len(loads) == 7
+    assert slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(1.5)
+    assert loads[-1] == pytest.approx(kit.kit_max_capacitance("sky130_fd_sc_hd__dlxtp_1", "Q"))
+    related, data = kit.kit_constraint_grid("sky130_fd_sc_hd__dlxtp_1", "D", "GATE",
+                                            "hold_falling")
+    assert len(related) == 3 and len(data) == 3
+    assert kit.subckt_ports("sky130_fd_sc_hd__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert kit.cell_area("sky130_fd_sc_hd__inv_1") == pytest.approx(1.38 * 2.72)
+
+
+def test_missing_cell_and_arc_fail():
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.subckt_ports("sky130_fd_sc_hd__nokit_1")
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.cell_area("sky130_fd_sc_hd__nokit_1")
+    with pytest.raises(kit.KitError):
+        kit.kit_delay_grid("sky130_fd_sc_hd__inv_1", "Y", "B")
+    with pytest.raises(kit.KitError):
+        kit.kit_constraint_grid("sky130_fd_sc_hd__dlxtp_1", "D", "GATE", "setup_rising")

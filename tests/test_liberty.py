@@ -1,0 +1,515 @@
+# Liberty writer and merge tests
+
+import copy
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from amber_gate import cells, kit, liberty, measure
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+TOLERANCE = 1e-4
+
+
+def _generator():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+GENERATOR = _generator()
+
+
+def _data(name):
+    return measure.load(CASES / f"{name}_tt.json")
+
+
+def _write_json(path, data):
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def _parse(path):
+    return parse_liberty(Path(path).read_text())
+
+
+def _numbers(attribute):
+    text = ",".join(item.value for item in attribute)
+    return [float(item) for item in text.replace(",", " ").split()]
+
+
+def _close(value, expected):
+    return abs(value - expected) <= TOLERANCE * abs(expected)
+
+
+def _cell(library, name):
+    groups = library.get_groups("cell", name)
+    assert len(groups) == 1, f"{name}: {len(groups)} cell groups"
+    return groups[0]
+
+
+def _pin(cell_group, name):
+    groups = cell_group.get_groups("pin", name)
+    assert len(groups) == 1, f"pin {name}: {len(groups)} groups"
+    return groups[0]
+
+
+def _timing(pin_group, related_pin, timing_type):
+    groups = [group for group in pin_group.get_groups("timing")
+              if group["related_pin"] == related_pin and group["timing_type"] == timing_type]
+    assert len(groups) == 1, f"{related_pin} {timing_type}: {len(groups)} timing groups"
+    return groups[0]
+
+
+def _check_tables(library, data):
+    """Check every measured entry against its place in the Liberty file."""
+    cell = cells.cell(data["cell"])
+    cell_group = _cell(library, cell.name)
+    for name in data["pins"]:
+        arcs = [arc for arc in data["arcs"] if arc["pin"] == name]
+        assert len(_pin(cell_group, name).get_groups("timing")) == len(arcs)
+
+    for arc in data["arcs"]:
+        where = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
+        timing = _timing(_pin(cell_group, arc["pin"]), arc["related_pin"], arc["timing_type"])
+        listed = next(item for item in cell.arcs if (item.pin, item.related_pin,
+                      item.timing_type) == (arc["pin"], arc["related_pin"], arc["timing_type"]))
+        assert timing["timing_sense"] == listed.timing_sense, where
+        assert sorted(group.group_name for group in timing.groups) == sorted(arc["tables"])
+
+        kind = "delay" if arc["timing_type"] in measure.DELAY_TYPES else "constraint"
+        rows, columns = len(arc["index_1"]), len(arc["index_2"])
+        for name, values in arc["tables"].items():
+            table = timing.get_group(name)
+            assert table.args == [f"{kind}_{rows}x{columns}"], f"{where} {name}"
+            index_1 = _numbers(table["index_1"])
+            index_2 = _numbers(table["index_2"])
+            assert len(index_1) == rows and len(index_2) == columns, f"{where} {name}"
+            assert all(_close(a, b) for a, b in zip(index_1, arc["index_1"])), f"{where} {name}"
+            assert all(_close(a, b) for a, b in zip(index_2, arc["index_2"])), f"{where} {name}"
+            written = [_numbers([row]) for row in table["values"]]
+            assert len(written) == rows, f"{where} {name}"
+            for i in range(rows):
+                assert len(written[i]) == columns, f"{where} {name} row {i}"
+                for j in range(columns):
+                    assert _close(written[i][j], values[i][j]), \
+                        f"{where} {name} [{i}][{j}]: {written[i][j]} against {values[i][j]}"
+
+
+@pytest.fixture
+def written(tmp_path):
+    paths = {}
+    for name in ("dlxtp_1", "inv_1"):
+        paths[name] = liberty.write_cell_file(CASES / f"{name}_tt.json", tmp_path / f"{name}.lib")
+    return paths
+
+
+# Case files
+
+def test_case_files_match_generator():
+    for name, make in GENERATOR.CASES.items():
+        assert json.loads((CASES / name).read_text()) == make(), name
+
+
+def test_case_entries_are_all_different():
+    for name in ("dlxtp_1", "inv_1"):
+        values = [value for arc in _data(name)["arcs"] for table in arc["tables"].values()
+                  for row in table for value in row]
+        assert len(set(values)) == len(values), name
+    data = _data("dlxtp_1")
+    grids = [(tuple(arc["index_1"]), tuple(arc["index_2"])) for arc in data["arcs"]]
+    assert len(set(grids)) == len(grids)
+    assert any(value < 0 for arc in data["arcs"] if arc["timing_type"] == "setup_falling"
+               for row in arc["tables"]["rise_constraint"] for value in row)
+
+
+# Number format
+
+@pytest.mark.parametrize("value", [0.00123456789, 123456.789, -0.0000123456789, 1.00000049,
+                                   -0.999999501, 5e-7, 0.0])
+def test_number_keeps_precision(value):
+    text = liberty.number(value)
+    assert abs(float(text) - value) <= TOLERANCE * abs(value)
+
+
+def test_number_drops_negative_zero():
+    assert liberty.number(-0.0) == "0"
+
+
+# Per-cell files
+
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1"])
+def test_tables_land_in_place(written, name):
+    _check_tables(_parse(written[name]), _data(name))
+
+
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1"])
+def test_pins_and_area(written, name):
+    data = _data(name)
+    cell = cells.cell(data["cell"])
+    cell_group = _cell(_parse(written[name]), cell.name)
+    assert float(cell_group["area"]) == kit.cell_area(cell.name)
+    largest = max(value for arc in data["arcs"] for value in arc["index_1"]
+                  + (arc["index_2"] if arc["timing_type"] in measure.CONSTRAINT_TYPES else []))
+
+    for pin_name in cell.inputs:
+        pin = _pin(cell_group, pin_name)
+        rise = data["pins"][pin_name]["rise_capacitance"]
+        fall = data["pins"][pin_name]["fall_capacitance"]
+        assert pin["direction"] == "input"
+        assert _close(float(pin["rise_capacitance"]), rise)
+        assert _close(float(pin["fall_capacitance"]), fall)
+        assert _close(float(pin["capacitance"]), (rise + fall) / 2)
+        assert (pin["clock"] == "true") == (pin_name in cell.clocks)
+        assert _close(float(pin["max_transition"]), largest)
+        assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VPWR", "VGND")
+
+    for pin_name in cell.outputs:
+        pin = _pin(cell_group, pin_name)
+        assert pin["direction"] == "output"
+        assert pin["function"] == cell.functions[pin_name]
+        assert _close(float(pin["max_capacitance"]), data["pins"][pin_name]["max_capacitance"])
+        assert _close(float(pin["max_transition"]), largest)
+        assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VPWR", "VGND")
+
+
+def test_supply_pins_and_latch(written):
+    cell_group = _cell(_parse(written["dlxtp_1"]), "sky130_fd_sc_hd__dlxtp_1")
+    pg = {group.args[0].value: group for group in cell_group.get_groups("pg_pin")}
+    assert sorted(pg) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert [pg[name]["pg_type"] for name in ("VGND", "VNB", "VPB", "VPWR")] == \
+        ["primary_ground", "pwell", "nwell", "primary_power"]
+    assert pg["VGND"]["related_bias_pin"] == "VNB"
+    assert pg["VPWR"]["related_bias_pin"] == "VPB"
+    assert all(pg[name]["voltage_name"] == name for name in pg)
+
+    latch = cell_group.get_group("latch")
+    assert [arg.value for arg in latch.args] == ["IQ", "IQ_N"]
+    assert (latch["data_in"], latch["enable"]) == ("D", "GATE")
+    inverter = _cell(_parse(written["inv_1"]), "sky130_fd_sc_hd__inv_1")
+    assert inverter.get_groups("latch") == []
+
+
+def test_header(written):
+    text = written["dlxtp_1"].read_text()
+    assert text.splitlines()[0] == ("/* Generated by amber_gate.liberty from "
+                                    "tests/cases/liberty/dlxtp_1_tt.json; "
+                                    'remake with "make lib". */')
+    library = _parse(written["dlxtp_1"])
+    header = kit.kit_header("tt")
+    assert library.args == ["amber_gate__tt"]
+    assert library["delay_model"] == "table_lookup"
+    assert library.get_attributes("technology") == [["cmos"]]
+    assert [library[key] for key in ("time_unit", "voltage_unit", "current_unit",
+                                     "leakage_power_unit", "pulling_resistance_unit")] == \
+        ["1ns", "1V", "1mA", "1nW", "1kohm"]
+    assert library.get_attributes("capacitive_load_unit") == [[1, "pf"]]
+    expected = {
+        "input_threshold_pct_rise": header.input_rise,
+        "input_threshold_pct_fall": header.input_fall,
+        "output_threshold_pct_rise": header.delay_rise,
+        "output_threshold_pct_fall": header.delay_fall,
+        "slew_lower_threshold_pct_rise": header.slew_lower_rise,
+        "slew_lower_threshold_pct_fall": header.slew_lower_fall,
+        "slew_upper_threshold_pct_rise": header.slew_upper_rise,
+        "slew_upper_threshold_pct_fall": header.slew_upper_fall,
+        "slew_derate_from_library": header.slew_derate,
+        "nom_process": 1,
+        "nom_voltage": 1.8,
+        "nom_temperature": 25,
+    }
+    assert {key: float(library[key]) for key in expected} == expected
+
+    conditions = library.get_group("operating_conditions")
+    assert conditions.args == ["tt_025C_1v80"]
+    assert library["default_operating_conditions"] == "tt_025C_1v80"
+    assert (conditions["process"], conditions["voltage"], conditions["temperature"]) == \
+        (1, 1.8, 25)
+    assert library.get_attributes("voltage_map") == \
+        [["VPWR", 1.8], ["VGND", 0], ["VPB", 1.8], ["VNB", 0]]
+    assert len(library.get_groups("cell")) == 1
+
+
+def test_templates(written):
+    library = _parse(written["dlxtp_1"])
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_3x3", "delay_7x7"]
+    assert (templates["delay_7x7"]["variable_1"], templates["delay_7x7"]["variable_2"]) == \
+        ("input_net_transition", "total_output_net_capacitance")
+    assert (templates["constraint_3x3"]["variable_1"],
+            templates["constraint_3x3"]["variable_2"]) == \
+        ("related_pin_transition", "constrained_pin_transition")
+    for name, rows, columns in (("delay_7x7", 7, 7), ("constraint_3x3", 3, 3)):
+        assert len(_numbers(templates[name]["index_1"])) == rows
+        assert len(_numbers(templates[name]["index_2"])) == columns
+    inverter = _parse(written["inv_1"])
+    assert [group.args[0] for group in inverter.get_groups("lu_table_template")] == ["delay_7x7"]
+
+
+def test_default_max_transition_takes_constrained_slew(written):
+    # The largest slew of the dlxtp case is a constrained pin transition (index_2).
+    assert float(_parse(written["dlxtp_1"])["default_max_transition"]) == 1.5274
+    assert float(_parse(written["inv_1"])["default_max_transition"]) == 1.4953
+
+
+@pytest.mark.parametrize("arc_number", [0, 1, 2, 3])
+def test_default_max_transition_from_any_arc(arc_number):
+    data = copy.deepcopy(_data("dlxtp_1"))
+    data["arcs"][arc_number]["index_1"][-1] = 1.9876
+    library = liberty.build_cell_library(data, cells.DLXTP_1, kit.corner("tt"))
+    assert float(parse_liberty(str(library))["default_max_transition"]) == 1.9876
+
+
+def test_default_max_transition_ignores_load():
+    data = copy.deepcopy(_data("inv_1"))
+    data["arcs"][0]["index_2"][-1] = 2.5
+    library = liberty.build_cell_library(data, cells.INV_1, kit.corner("tt"))
+    assert float(parse_liberty(str(library))["default_max_transition"]) == 1.4953
+
+
+# Measurement checks
+
+def _expect_error(tmp_path, data, message, error=liberty.LibertyError):
+    path = _write_json(tmp_path / "case.json", data)
+    with pytest.raises(error, match=message):
+        liberty.write_cell_file(path, tmp_path / "case.lib")
+    assert not (tmp_path / "case.lib").exists()
+
+
+def test_missing_measurement(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        liberty.write_cell_file(tmp_path / "absent.json", tmp_path / "absent.lib")
+
+
+def test_garbled_measurement(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text((CASES / "dlxtp_1_tt.json").read_text()[:500])
+    with pytest.raises(measure.MeasureError, match="not valid JSON"):
+        liberty.write_cell_file(path, tmp_path / "garbled.lib")
+
+
+def test_arc_on_undeclared_pin(tmp_path):
+    data = _data("dlxtp_1")
+    data["arcs"][0]["pin"] = "X"
+    _expect_error(tmp_path, data, "pin not declared", measure.MeasureError)
+
+
+def test_arc_on_pin_not_in_cell_table(tmp_path):
+    data = _data("dlxtp_1")
+    data["pins"]["X"] = {"direction": "output", "max_capacitance": 0.1}
+    data["arcs"][0]["pin"] = "X"
+    _expect_error(tmp_path, data, "measured pin X is not in the cell table")
+
+
+def test_missing_pin(tmp_path):
+    data = _data("dlxtp_1")
+    del data["pins"]["GATE"]
+    data["arcs"] = [arc for arc in data["arcs"] if "GATE" not in (arc["pin"], arc["related_pin"])]
+    _expect_error(tmp_path, data, "pin GATE of the cell table was not measured")
+
+
+def test_pin_direction_differs(tmp_path):
+    data = _data("inv_1")
+    data["pins"]["A"] = {"direction": "output", "max_capacitance": 0.1}
+    _expect_error(tmp_path, data, "pin A measured as output")
+
+
+def test_arc_not_in_cell_table(tmp_path):
+    data = _data("dlxtp_1")
+    data["arcs"][2]["timing_type"] = "setup_rising"
+    _expect_error(tmp_path, data, "GATE -> D setup_rising is not an arc of the cell table")
+
+
+def test_related_pin_not_in_cell_table_arc(tmp_path):
+    data = _data("inv_1")
+    data["arcs"][0]["related_pin"] = "Y"
+    _expect_error(tmp_path, data, "Y -> Y combinational is not an arc")
+
+
+def test_cell_table_arc_missing(tmp_path):
+    data = _data("dlxtp_1")
+    data["arcs"] = [arc for arc in data["arcs"] if arc["timing_type"] != "hold_falling"]
+    _expect_error(tmp_path, data, "GATE -> D hold_falling of the cell table is missing")
+
+
+def test_arc_twice(tmp_path):
+    data = _data("dlxtp_1")
+    data["arcs"].append(copy.deepcopy(data["arcs"][1]))
+    _expect_error(tmp_path, data, "appears twice")
+
+
+def test_timing_sense_differs(tmp_path):
+    data = _data("inv_1")
+    data["arcs"][0]["timing_sense"] = "positive_unate"
+    _expect_error(tmp_path, data, "timing_sense positive_unate differs")
+
+
+def test_unknown_cell(tmp_path):
+    data = _data("inv_1")
+    data["cell"] = "sky130_fd_sc_hd__nand2_1"
+    _expect_error(tmp_path, data, "not in the cell table")
+
+
+def test_unknown_corner(tmp_path):
+    data = _data("inv_1")
+    data["corner"] = "nokit"
+    _expect_error(tmp_path, data, "unknown corner 'nokit'")
+
+
+def test_cell_passed_does_not_match():
+    with pytest.raises(liberty.LibertyError, match="not sky130_fd_sc_hd__dlxtp_1"):
+        liberty.build_cell_library(_data("inv_1"), cells.DLXTP_1, kit.corner("tt"))
+
+
+def test_corner_passed_does_not_match():
+    with pytest.raises(liberty.LibertyError, match="corner tt, not ss"):
+        liberty.build_cell_library(_data("inv_1"), cells.INV_1, kit.corner("ss"))
+
+
+@pytest.mark.parametrize("key, value", [("vdd", 1.8 + 2e-6), ("vdd", 1.8 - 2e-6),
+                                        ("temp", 25.0 + 2e-6), ("temp", 25.0 - 2e-6)])
+def test_supply_or_temperature_just_past(tmp_path, key, value):
+    data = _data("inv_1")
+    data[key] = value
+    _expect_error(tmp_path, data, f"measurement {key} .* differs from corner tt")
+
+
+@pytest.mark.parametrize("key, value", [("vdd", 1.8 + 0.5e-6), ("temp", 25.0 - 0.5e-6)])
+def test_supply_or_temperature_within(tmp_path, key, value):
+    data = _data("inv_1")
+    data[key] = value
+    path = _write_json(tmp_path / "case.json", data)
+    assert liberty.write_cell_file(path, tmp_path / "case.lib").exists()
+
+
+@pytest.mark.parametrize("key", ["vdd", "temp"])
+def test_supply_or_temperature_not_a_number(tmp_path, key):
+    data = _data("inv_1")
+    data[key] = "1.8"
+    _expect_error(tmp_path, data, f"measurement {key} '1.8' is not a number")
+
+
+def test_corner_with_other_supply(tmp_path):
+    data = _data("inv_1")
+    data["corner"] = "ss"
+    _expect_error(tmp_path, data, "vdd 1.8 V differs from corner ss vdd 1.6 V")
+
+
+# Merge
+
+def test_merge(written, tmp_path):
+    out = liberty.merge([written["dlxtp_1"], written["inv_1"]], tmp_path / "tt.lib")
+    text = out.read_text()
+    assert text.splitlines()[0] == \
+        '/* Generated by amber_gate.liberty from 2 cell files; remake with "make merge". */'
+    assert text.count("library (") == 1
+    library = _parse(out)
+    assert [group.args[0].value for group in library.get_groups("cell")] == \
+        ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__inv_1"]
+    for key in ("time_unit", "input_threshold_pct_rise", "nom_voltage", "delay_model",
+                "default_max_transition", "default_operating_conditions"):
+        assert len(library.get_attributes(key)) == 1, key
+    assert len(library.get_attributes("voltage_map")) == 4
+    assert len(library.get_groups("operating_conditions")) == 1
+    assert sorted(group.args[0] for group in library.get_groups("lu_table_template")) == \
+        ["constraint_3x3", "delay_7x7"]
+    assert float(library["default_max_transition"]) == 1.5274
+
+    # Check the cells came through unchanged
+    for name in ("dlxtp_1", "inv_1"):
+        _check_tables(library, _data(name))
+        single = _parse(written[name])
+        cell_name = f"sky130_fd_sc_hd__{name}"
+        assert str(_cell(library, cell_name)) == str(_cell(single, cell_name))
+
+
+def test_merge_order(written, tmp_path):
+    forward = _parse(liberty.merge([written["dlxtp_1"], written["inv_1"]], tmp_path / "a.lib"))
+    backward = _parse(liberty.merge([written["inv_1"], written["dlxtp_1"]], tmp_path / "b.lib"))
+    assert float(forward["default_max_transition"]) == 1.5274
+    assert float(backward["default_max_transition"]) == 1.5274
+    assert sorted(group.args[0] for group in backward.get_groups("lu_table_template")) == \
+        ["constraint_3x3", "delay_7x7"]
+
+
+def test_merge_threshold_differs(written, tmp_path):
+    edited = tmp_path / "edited.lib"
+    text = written["inv_1"].read_text()
+    assert "slew_upper_threshold_pct_fall : 80;" in text
+    edited.write_text(text.replace("slew_upper_threshold_pct_fall : 80;",
+                                   "slew_upper_threshold_pct_fall : 79.5;"))
+    with pytest.raises(liberty.LibertyError, match="dlxtp_1.lib and .*edited.lib differ: "
+                       "'slew_upper_threshold_pct_fall : 80' against "
+                       "'slew_upper_threshold_pct_fall : 79.5'"):
+        liberty.merge([written["dlxtp_1"], edited], tmp_path / "tt.lib")
+    assert not (tmp_path / "tt.lib").exists()
+
+
+def test_merge_operating_conditions_differ(written, tmp_path):
+    edited = tmp_path / "edited.lib"
+    text = written["inv_1"].read_text()
+    assert text.count("\n    temperature : 25;") == 1
+    edited.write_text(text.replace("\n    temperature : 25;", "\n    temperature : 26;"))
+    with pytest.raises(liberty.LibertyError, match="'temperature : 25;' against"):
+        liberty.merge([written["dlxtp_1"], edited], tmp_path / "tt.lib")
+
+
+def test_merge_other_corner(written, tmp_path):
+    data = _data("inv_1")
+    data.update(corner="ss", vdd=1.6, temp=100.0)
+    path = _write_json(tmp_path / "inv_1_ss.json", data)
+    ss = liberty.write_cell_file(path, tmp_path / "inv_1_ss.lib")
+    with pytest.raises(liberty.LibertyError, match="differ: 'library \\(amber_gate__tt\\)'"):
+        liberty.merge([written["dlxtp_1"], ss], tmp_path / "tt.lib")
+
+
+def test_merge_duplicate_cell(written, tmp_path):
+    with pytest.raises(liberty.LibertyError,
+                       match="sky130_fd_sc_hd__inv_1 appears in both .*inv_1.lib and"):
+        liberty.merge([written["inv_1"], written["inv_1"]], tmp_path / "tt.lib")
+
+
+def test_merge_edited_max_transition(written, tmp_path):
+    edited = tmp_path / "edited.lib"
+    edited.write_text(written["inv_1"].read_text().replace(
+        "default_max_transition : 1.4953;", "default_max_transition : 1.5;"))
+    with pytest.raises(liberty.LibertyError, match="edited.lib: default_max_transition"):
+        liberty.merge([written["dlxtp_1"], edited], tmp_path / "tt.lib")
+
+
+def test_merge_missing_file(written, tmp_path):
+    with pytest.raises(liberty.LibertyError, match="absent.lib: Liberty file is missing"):
+        liberty.merge([written["inv_1"], tmp_path / "absent.lib"], tmp_path / "tt.lib")
+
+
+def test_merge_garbled_file(written, tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(written["inv_1"].read_text()[:400])
+    with pytest.raises(liberty.LibertyError, match="garbled.lib: not readable as Liberty"):
+        liberty.merge([written["dlxtp_1"], garbled], tmp_path / "tt.lib")
+
+
+def test_merge_nothing(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="at least one"):
+        liberty.merge([], tmp_path / "tt.lib")
+
+
+def test_merge_edited_template(written, tmp_path):
+    edited = tmp_path / "edited.lib"
+    text = written["inv_1"].read_text()
+    assert text.count("lu_table_template (delay_7x7)") == 1
+    edited.write_text(text.replace("lu_table_template (delay_7x7)", "lu_table_template (delay)"))
+    with pytest.raises(liberty.LibertyError, match="edited.lib: lu_table_template groups"):
+        liberty.merge([written["dlxtp_1"], edited], tmp_path / "tt.lib")
+
+
+def test_merge_file_without_cells(written, tmp_path):
+    text = written["inv_1"].read_text()
+    empty = tmp_path / "empty.lib"
+    empty.write_text(text[:text.index('  cell ("')] + "}\n")
+    with pytest.raises(liberty.LibertyError, match="empty.lib: file holds no cell"):
+        liberty.merge([written["inv_1"], empty], tmp_path / "tt.lib")

@@ -1,0 +1,75 @@
+# Stimulus and waveform tests
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from amber_gate import cells, kit, methods, power
+
+TT = kit.corner("tt")
+HEADER = kit.kit_header()
+
+
+def test_ramp_is_slew_over_the_threshold_span():
+    assert methods.ramp(0.06, HEADER) == pytest.approx(0.1)
+
+
+def test_pwl_places_each_edge_on_its_middle():
+    edge = methods.Edge("A", 1, 2.0, 0.06)
+    stimulus = methods.Stimulus({"A": 0}, [edge], edge, "Y", 1, 0, 5.0)
+    points = methods.pwl("A", stimulus, 1.8, HEADER)
+    assert points == [(0.0, 0.0), pytest.approx((1.95e-9, 0.0)), pytest.approx((2.05e-9, 1.8))]
+
+
+def test_pwl_rejects_overlapping_or_empty_edges():
+    first = methods.Edge("A", 1, 1.0, 0.6)
+    second = methods.Edge("A", 0, 1.2, 0.6)
+    stimulus = methods.Stimulus({"A": 0}, [first, second], first, "Y", 1, 0, 5.0)
+    with pytest.raises(methods.MeasureFailure, match="overlap"):
+        methods.pwl("A", stimulus, 1.8, HEADER)
+    same = methods.Edge("A", 0, 1.0, 0.06)
+    stimulus = methods.Stimulus({"A": 0}, [same], same, "Y", 1, 0, 5.0)
+    with pytest.raises(methods.MeasureFailure, match="does not change"):
+        methods.pwl("A", stimulus, 1.8, HEADER)
+
+
+def test_inverter_stimulus_follows_the_sense():
+    cell = cells.cell("inv_1")
+    arc = cell.delay_arcs()[0]
+    rise = methods.delay_stimulus(cell, TT, arc, "rise", 0.1, 0.01)
+    assert rise.initial["A"] == 1 and rise.timed.level == 0
+    assert (rise.before, rise.after) == (0, 1)
+    fall = methods.delay_stimulus(cell, TT, arc, "fall", 0.1, 0.01)
+    assert fall.initial["A"] == 0 and fall.timed.level == 1
+    assert fall.stop > fall.timed.at + methods.ramp(0.1, HEADER) / 2
+
+
+def test_latch_enable_stimulus_writes_the_opposite_value_first():
+    cell = cells.cell("dlxtp_1")
+    arc = [a for a in cell.delay_arcs() if a.related_pin == "GATE"][0]
+    stimulus = methods.delay_stimulus(cell, TT, arc, "rise", 0.1, 0.01)
+    assert stimulus.initial == {"D": 0, "GATE": 1}
+    close, move, timed = stimulus.edges
+    assert (close.pin, close.level) == ("GATE", 0)
+    assert (move.pin, move.level) == ("D", 1)
+    assert (timed.pin, timed.level) == ("GATE", 1) and timed is stimulus.timed
+    assert close.at < move.at < timed.at
+
+
+def test_charge_against_a_hand_calculation():
+    # 1 mA for 2 ns is 2 pC
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where((time >= 1e-9) & (time <= 3e-9), -1e-3, 0.0)
+    plot = SimpleNamespace(scale=time, vector=lambda name: current)
+    assert power.charge(plot, "A", 0.5) == pytest.approx(-2e-12, rel=0.01)
+    with pytest.raises(methods.MeasureFailure, match="no samples"):
+        power.charge(plot, "A", 5.0)
+
+
+def test_output_edge_rejects_a_double_crossing():
+    time = np.linspace(0, 3e-9, 301)
+    value = np.where(time < 1e-9, 0.0, np.where(time < 1.5e-9, 1.8, np.where(time < 2e-9, 0.0, 1.8)))
+    plot = SimpleNamespace(scale=time, vector=lambda name: value)
+    with pytest.raises(methods.MeasureFailure, match="2 times rising"):
+        methods.output_edge(plot, "Q", "rise", 0.5, 1.8, HEADER, methods.CHOSEN)
