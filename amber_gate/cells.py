@@ -69,7 +69,7 @@ INV_1 = Cell(
     ),
 )
 
-# The latch is transparent while GATE is high; IQ is the stored state.
+# Latch, transparent while GATE is high
 DLXTP_1 = Cell(
     name=PREFIX + "dlxtp_1",
     inputs=("D", "GATE"),
@@ -80,8 +80,7 @@ DLXTP_1 = Cell(
     arcs=(
         Arc("Q", "D", "combinational", "comb", timing_sense="positive_unate",
             side=(("GATE", 1),)),
-        Arc("Q", "GATE", "rising_edge", "latch_enable", timing_sense="non_unate",
-            side=(("D", None),)),
+        Arc("Q", "GATE", "rising_edge", "latch_enable", timing_sense="non_unate"),
         Arc("D", "GATE", "setup_falling", "latch_setup", rule="pushout"),
         Arc("D", "GATE", "hold_falling", "latch_hold", rule="hold_still"),
     ),

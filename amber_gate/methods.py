@@ -34,9 +34,7 @@ class Method:
     options: str = "reltol=1e-4"
 
 
-ALTER_CUBIC = Method("alter-cubic", "cubic", 0.005)
-ALTER_LINEAR = Method("alter-linear", "linear", 0.005)
-CHOSEN = ALTER_CUBIC
+CHOSEN = Method("alter-cubic", "cubic", 0.005)
 
 
 @dataclass(frozen=True)

@@ -70,7 +70,7 @@ Input capacitance is the charge delivered by the pin's source over a 0.1 ns ramp
 
 ## Results
 
-The figures below come from `make` on 2026-12-19 (eight workers) and from the `signoff run` that followed it.
+The figures below come from the `make` run on 2026-12-19 (eight workers) whose Liberty is committed in `lib/tt`, and from the `signoff run` that followed it. The CPU times are those of the ngspice processes, including about 10 s per worker for loading the models.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -82,7 +82,9 @@ The figures below come from `make` on 2026-12-19 (eight workers) and from the `s
 
 | Figure | Value |
 |---|---|
-| kit median error at tt, delays and slews (sign-off, 1016 entries) | 13.9 % (dlxtp_1 furthest, at 19 %) |
+| kit median error at tt, delays and slews (sign-off, 1016 entries) | 13.9 % |
+| the same for inv_1 alone (624 entries, from the sign-off's `reference.tt.csv`) | 11.2 % (3.5 % fast at the signed median) |
+| the same for dlxtp_1 alone (392 entries) | 19.0 % (19.0 % fast at the signed median) |
 | constraints against the kit at tt, median (sign-off, not judged) | 30.2 % |
 | transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
 | transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
@@ -104,10 +106,10 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | dlxtp_1 D to Q written with rise and fall swapped, transitions too | `tests/faults/dlxtp_rise_fall_swap.patch` | the sign-off's `arcs` check |
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
 
-| CI run of this commit | Wall time |
+| CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
-| `.ci/run` on this machine (eight cores) | RESULT |
-| `.ci/run` under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | RESULT |
+| `.ci/run` on this machine (eight cores) | 5 min 19 s (dlxtp_1 sample 157 s) |
+| `.ci/run` under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 39 s (dlxtp_1 sample 542 s) |
 
 ## Pending list
 
