@@ -44,7 +44,7 @@ class Pool:
         return sum(session.transients for session in self.sessions if session)
 
     def close(self):
-        self.executor.shutdown(wait=True)
+        self.executor.shutdown(wait=True, cancel_futures=True)
         for session in self.sessions:
             if session:
                 session.close()
