@@ -75,8 +75,6 @@ def delay_arc(pool, arc, index_1, index_2):
 
 def constraint_arc(pool, arc, index_1, index_2, load):
     cell, corner = pool.cell, pool.corner
-    if arc.recipe not in ("latch_setup", "latch_hold"):
-        raise methods.MeasureFailure(f"no constraint search for recipe {arc.recipe!r}")
 
     def task(session, item):
         (related, data), direction, guess = item

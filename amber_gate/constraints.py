@@ -87,7 +87,11 @@ def latch_stimulus(cell, corner, point, offset, load):
     new = 1 if point.direction == "rise" else 0
     data_width = ramp(point.data_slew, header)
     clock_width = ramp(point.related_slew, header)
-    gap = offset if point.arc.timing_type.startswith("setup") else -offset
+    # Take the sign of the offset from the recipe: setup is clock minus data, hold the reverse
+    signs = {"latch_setup": 1, "latch_hold": -1}
+    if point.arc.recipe not in signs:
+        raise MeasureFailure(f"no latch constraint stimulus for recipe {point.arc.recipe!r}")
+    gap = signs[point.arc.recipe] * offset
 
     # Place the earlier ramp start one settling time after zero
     data_at = settle + max(data_width / 2, clock_width / 2 - gap)

@@ -124,3 +124,20 @@ def test_pushout_search_times_the_relaxed_run_first():
     assert search.relaxed == pytest.approx(0.3)
     low, high = constraints.bracket(search.corner, search.point)
     assert search.calls[0] == pytest.approx(high)
+
+
+def test_latch_stimulus_signs_the_offset_by_recipe():
+    from amber_gate import cells, kit
+    cell = cells.cell("dlxtp_1")
+    corner = kit.corner("tt")
+    setup, hold = cell.constraint_arcs()
+    for arc, sign in ((setup, 1), (hold, -1)):
+        point = constraints.Point(arc, "rise", 0.1, 0.1)
+        stimulus = constraints.latch_stimulus(cell, corner, point, 0.05, 0.0005)
+        data, clock = stimulus.edges
+        assert (data.pin, clock.pin) == ("D", "GATE")
+        assert clock.at - data.at == pytest.approx(sign * 0.05)
+    odd = SimpleNamespace(recipe="comb", timing_type="setup_falling")
+    with pytest.raises(methods.MeasureFailure, match="recipe"):
+        constraints.latch_stimulus(cell, corner, constraints.Point(odd, "rise", 0.1, 0.1),
+                                   0.05, 0.0005)

@@ -70,7 +70,7 @@ Input capacitance is the charge delivered by the pin's source over a 0.1 ns ramp
 
 ## Results
 
-The figures below come from the `make` run on 2026-12-19 (eight workers) whose Liberty is committed in `lib/tt`, and from the `signoff run` that followed it. The CPU times are those of the ngspice processes, including about 10 s per worker for loading the models.
+The figures below come from the `make` run on 2026-12-19 (eight workers) whose Liberty is committed in `lib/tt`, and from the `signoff run` that followed it. The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -108,8 +108,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
-| `.ci/run` on this machine (eight cores) | 5 min 19 s (dlxtp_1 sample 157 s) |
-| `.ci/run` under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 39 s (dlxtp_1 sample 542 s) |
+| `.ci/run` of commit e71258a on this machine (eight cores) | 5 min 19 s (dlxtp_1 sample 162 s) |
+| `.ci/run` of commit a91006c under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 39 s (dlxtp_1 sample 542 s) |
 
 ## Pending list
 
