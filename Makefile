@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all measure lib merge sample sample-liberty unit signoff test clean
+.PHONY: all measure lib merge sample sample-liberty unit studies study-report signoff test \
+	fixtures clean
 
 all: $(PYTHON)
 	$(MAKE) measure
@@ -38,17 +39,31 @@ sample-liberty: $(PYTHON)
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# Run the nested-sweep and RC studies and hold them to their bounds
+studies: $(PYTHON)
+	$(PYTHON) -m amber_gate study
+
+# Rewrite the committed use case 1 report from a fresh run of the studies
+study-report: $(PYTHON)
+	$(PYTHON) -m amber_gate study --report doc/use_case_1.md
+
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit sample signoff
+test: unit studies sample signoff
 
 # Create the virtual environment on first use
 .venv/bin/python:
 	python3.11 -m venv .venv
 	.venv/bin/python -m pip install -q -e .
+
+# Copy a reference document that the tests read, unchanged
+fixtures:
+	@test -n "$(REFERENCE)" || { echo "make fixtures: set REFERENCE to the folder of the reference documents" >&2; exit 1; }
+	install -m 644 "$(REFERENCE)/ngspice-survival-card.txt" tests/fixtures/ngspice-survival-card.txt
+	sha256sum tests/fixtures/ngspice-survival-card.txt
 
 clean:
 	rm -rf build

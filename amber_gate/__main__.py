@@ -42,6 +42,57 @@ def pending_command(args):
     return 0 if pending.check(args.list, args.measure) else 1
 
 
+def raw_command(args):
+    from . import raw
+    try:
+        plots = raw.read_raw(args.file)
+    except raw.RawError as error:
+        print(f"raw: {error}", file=sys.stderr)
+        return 1
+    for number, plot in enumerate(plots, 1):
+        print(f"plot {number}: {plot.name} ({' '.join(sorted(plot.flags))}, "
+              f"{plot.points} points)")
+        for name, kind in plot.variables:
+            print(f"    {name}  {kind}")
+    return 0
+
+
+def log_command(args):
+    from . import log, raw, sweep
+    try:
+        text = Path(args.file).read_text()
+    except OSError as error:
+        print(f"log: {args.file}: {error.strerror}", file=sys.stderr)
+        return 1
+    verdict = log.classify(text, args.status)
+    if not verdict.ok:
+        print(f"failed: {verdict.reason}: {verdict.line or ''}".rstrip(": "))
+        return 1
+
+    # check the row count of the run's raw file
+    if args.raw:
+        try:
+            plots = raw.read_raw(args.raw)
+            if len(plots) != 1:
+                raise log.LogError(f"{args.raw} holds {len(plots)} plots, expected 1")
+            log.check_rows(plots[0], args.analysis, args.reltol)
+        except (raw.RawError, log.LogError, sweep.SweepError) as error:
+            print(f"failed: row count: {error}")
+            return 1
+    print(f"ok: {verdict.reason}")
+    return 0
+
+
+def study_command(args):
+    from . import studies
+    missed = studies.main(args.out, args.report,
+                          command=" ".join(["python -m amber_gate", *sys.argv[1:]]))
+    for text in missed:
+        print(f"FAIL {text}")
+    print("studies: " + ("FAIL" if missed else "PASS"))
+    return 1 if missed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amber_gate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,7 +128,27 @@ def main(argv=None):
     rows.add_argument("--measure", default="build/measure")
     rows.set_defaults(handler=pending_command)
 
+    reader = commands.add_parser("raw", help="list the plots and vectors of a raw file")
+    reader.add_argument("file")
+    reader.set_defaults(handler=raw_command)
+
+    judge = commands.add_parser("log", help="classify an ngspice log")
+    judge.add_argument("file")
+    judge.add_argument("--status", type=int, default=None, help="ngspice's exit status")
+    judge.add_argument("--raw", help="raw file of the same run, whose rows are checked")
+    judge.add_argument("--command", dest="analysis",
+                       help="the analysis command that wrote --raw")
+    judge.add_argument("--reltol", type=float, default=1e-3)
+    judge.set_defaults(handler=log_command)
+
+    study = commands.add_parser("study", help="run the nested-sweep and RC studies")
+    study.add_argument("--out", default="build/studies")
+    study.add_argument("--report", help="write the report here as well")
+    study.set_defaults(handler=study_command)
+
     args = parser.parse_args(argv)
+    if args.command == "log" and bool(args.raw) != bool(args.analysis):
+        parser.error("--raw and --command go together")
     return args.handler(args)
 
 

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import sweep
+
 # Each pattern must match a whole stripped line, so that a real error that merely
 # mentions osdi or a parameter is not excused.
 HARMLESS = tuple(re.compile(pattern) for pattern in (
@@ -15,7 +17,7 @@ HARMLESS = tuple(re.compile(pattern) for pattern in (
     r"Error: Library [^\s\"]+\.osdi couldn't be loaded!",
     r"Warning: OSDI libs have not been loaded successfully[.!]?",
     r"unrecognized parameter \([^()\s]+\) - ignored",
-    r"Warning: [^\s:]+: IKR too small - model effect disabled!",
+    r"Warning: \S+: IKR too small - model effect disabled!",
     r"Warning: Eta0 = [-+0-9.eE]+ is negative\.",
     r"Note: No compatibility mode selected!",
 ))
@@ -34,7 +36,11 @@ FAILURES = tuple((reason, re.compile(pattern)) for reason, pattern in (
     ("failed measurement", r"Incomplete measurement statement"),
     ("vector not available", r"is not available or has zero length"),
     ("ignored instance line", r"is not a valid \S+ instance line, ignored"),
-    ("error line", r"(?i:\berror\b)"),
+    ("no model", r"could not find a valid modelname"),
+    ("model check", r"^\s*Fatal\b"),
+
+    # A progress line can run into an error without a line break (0.00000e+00Error:)
+    ("error line", r"(?i:(?<![a-z])error\b)"),
 ))
 
 
@@ -97,3 +103,16 @@ def check_tran_end(plot, stop, rel=1e-9):
     if not (math.isfinite(end) and abs(end - stop) <= rel * stop):
         raise LogError(f"{where}: transient ends at {end:.9g} s, expected {stop:.9g} s "
                        f"(relative tolerance {rel:g})")
+
+
+def check_rows(plot, command, reltol=1e-3):
+    """Check a plot's rows against its analysis: dc and ac exactly, tran by its end time."""
+    if not command or not command.split():
+        raise LogError(f"{plot.path}: no analysis command to check the rows against")
+    try:
+        if command.split()[0].lower() == "tran":
+            check_tran_end(plot, sweep.tran_stop(command))
+        else:
+            check_points(plot, sweep.implied_points(command, reltol), where=command)
+    except sweep.SweepError as error:
+        raise LogError(f"{plot.path}: {error}") from None

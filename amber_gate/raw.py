@@ -78,7 +78,8 @@ class _Reader:
             if not self.content.startswith(b"Title:", self.offset):
                 extra = len(self.content) - self.offset
                 raise RawError(f"{self.path}: {extra} trailing bytes after plot {len(plots)} "
-                               f"('{plots[-1].name}'), which ends at byte {self.offset}")
+                               f"('{plots[-1].name}'), which ends at byte {self.offset} "
+                               f"by its 'No. Points'")
 
     def read_plot(self, number):
         where = f"plot {number}"
@@ -132,7 +133,7 @@ class _Reader:
         flags_text, flags_start = fields["Flags"]
         flags = frozenset(flags_text.split())
         for flag in sorted(flags - KNOWN_FLAGS):
-            self.fail(f"unknown flag '{flag}' in {where}", flags_start)
+            self.fail(f"unknown flag '{flag}' in the 'Flags' field of {where}", flags_start)
         if "unpadded" in flags:
             self.fail(f"flag 'unpadded' in {where} is not supported", flags_start)
         if len(flags & {"real", "complex"}) != 1:
@@ -188,7 +189,8 @@ class _Reader:
         available = len(self.content) - self.offset
         if available < size:
             self.fail(f"binary block of {where} is truncated: {points} points x {count} "
-                      f"variables need {size} bytes, the file holds {available}")
+                      f"variables need {size} bytes, the file holds {available} "
+                      f"('No. Points' and 'No. Variables')")
         if size == 0:
             return np.zeros((points, count), dtype=complex if complex_data else float)
         values = np.frombuffer(self.content, dtype="<f8", count=size // 8, offset=self.offset)

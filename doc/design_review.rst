@@ -90,7 +90,8 @@ second.
      - The RC time constant from a 10 ps ramp sits 0.2 % high, and no bound was set.
      - medium
      - Subtract the pulse delay and half the rise time, and hold each pair to 0.1 %.
-     - Not written yet: the RC study is not built (pending row ``rc:study``).
+     - The RC study (``make studies``, which CI runs), ``test_tran_tau_against_the_ramp_response``,
+       and the ``[[fault]]`` entry ``pulse_delay``, which must fail the study.
    * - 11
      - A reference run at 0.1 ps writes hundreds of megabytes, and a session keeps every
        plot.

@@ -1,18 +1,20 @@
 # Log classifier tests
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from amber_gate.log import LogError, Verdict, check_points, check_tran_end, classify
+from amber_gate.log import (FAILURES, LogError, Verdict, check_points, check_tran_end, classify,
+                            is_harmless)
 from amber_gate.raw import Plot, read_raw
 
 CASES = Path(__file__).parent / "cases" / "rawlog"
 
-# The osdi, parameter and compatibility lines also appear in harmless.out from a run;
-# the IKR, Eta0 and "OSDI libs" lines were written here and not produced by a run.
+# The captured logs hold real forms of most of these lines. The invalid-ELF osdi line
+# needs a broken library, and ngspice 45 never prints the "OSDI libs" warning.
 HARMLESS_LINES = [
     'Error opening osdi lib "/usr/local/lib/ngspice/nokit.osdi": No such file or directory!',
     'Error opening osdi lib "/tmp/nokit.osdi": /tmp/nokit.osdi: invalid ELF header',
@@ -25,10 +27,61 @@ HARMLESS_LINES = [
 ]
 
 
+# case, message line, reason it gives alone, exit status ngspice gave
+FAILURE_MESSAGES = [
+    ("subckt_nodes", r"Simulation interrupted due to error!", "simulation interrupted", 1),
+    ("width_unit", r"Simulation interrupted due to error!", "simulation interrupted", 1),
+    ("no_control", r"no simulations run!", "no simulations run", 1),
+    ("timestep", r"doAnalyses: TRAN:  Timestep too small; .*", "timestep too small", 1),
+    ("timestep", r"tran simulation\(s\) aborted", "simulation aborted", 1),
+    ("meas_fail", r"\.meas tran tdel .* failed!", "failed measurement", 0),
+    ("meas_expression", r"meas dc id_1v8 find -i\(vds\) at=1\.8 failed!", "failed measurement", 0),
+    ("ac_no_magnitude", r"meas ac f3db when vdb\(out\)=-3\.010300e\+00 fall=1 failed!",
+     "failed measurement", 0),
+    ("meas_expression", r"Error: no such vector as -i\(vds\)\.", "error line", 0),
+    ("width_unit", r"Error on line \d+ or its substitute:", "error line", 1),
+    ("width_unit", r"could not find a valid modelname", "no model", 1),
+    ("missing_lib", r"Error: Could not find library file \$PDK_ROOT/nokit/\S+", "error line", 1),
+]
+
+# case, reason and deciding line of the whole log, exit status ngspice gave
+FAILING_LOGS = [
+    ("subckt_nodes", "simulation interrupted", r"Simulation interrupted due to error!", 1),
+    ("width_unit", "error line", r"Error on line \d+ or its substitute:", 1),
+    ("no_control", "error line", r"Error: incomplete or empty netlist", 1),
+    ("timestep", "timestep too small", r"doAnalyses: TRAN:  Timestep too small; .*", 1),
+    ("meas_fail", "failed measurement", r"Error: measure  tdel  trig\(TARG\) : out of interval", 0),
+    ("meas_expression", "error line", r"Error: no such vector as -i\(vds\)\.", 0),
+    ("ac_no_magnitude", "failed measurement", r"Error: measure  f3db  when\(WHEN\) : out of interval",
+     0),
+    ("missing_lib", "error line", r"Error: Could not find library file \$PDK_ROOT/nokit/\S+", 1),
+]
+
+# case, harmless message line
+HARMLESS_MESSAGES = [
+    ("harmless", r'Error opening osdi lib "nokit\.osdi": No such file or directory!'),
+    ("harmless", r"Error: Library nokit\.osdi couldn't be loaded!"),
+    ("harmless", r"unrecognized parameter \(foo\) - ignored"),
+    ("diode_ikr", r"Warning: \S+: IKR too small - model effect disabled!"),
+    ("nfet_eta0", r"Warning: Eta0 = -[0-9.e-]+ is negative\."),
+    ("nfet_idvg", r"Note: No compatibility mode selected!"),
+]
+
+
 def run_log(name):
     text = (CASES / f"{name}.out").read_text()
     status = int((CASES / f"{name}.status.txt").read_text())
     return text, status
+
+
+def find_line(lines, message):
+    matches = [index for index, line in enumerate(lines) if re.fullmatch(message, line.strip())]
+    assert matches, f"no line matches {message!r}"
+    return matches[0]
+
+
+def fails_a_rule(line):
+    return not is_harmless(line) and any(pattern.search(line) for _, pattern in FAILURES)
 
 
 def make_plot(times, kind="time"):
@@ -41,7 +94,8 @@ def make_plot(times, kind="time"):
 
 # logs captured from ngspice runs
 
-@pytest.mark.parametrize("name", ["nfet_idvg", "harmless", "rc", "rc_batch", "rc_batch_ascii"])
+@pytest.mark.parametrize("name", ["nfet_idvg", "harmless", "rc", "rc_batch", "rc_batch_ascii",
+                                  "diode_ikr", "nfet_eta0", "family", "sweeps"])
 def test_real_passing_logs(name):
     text, status = run_log(name)
     assert status == 0
@@ -103,6 +157,80 @@ def test_timestep_too_small():
     assert verdict.line.startswith("doAnalyses: TRAN:  Timestep too small")
 
 
+@pytest.mark.parametrize("name, message, reason, status", FAILURE_MESSAGES,
+                         ids=[f"{row[0]}-{row[2]}" for row in FAILURE_MESSAGES])
+def test_failure_message_decides_alone(name, message, reason, status):
+    text, recorded = run_log(name)
+    assert recorded == status
+    assert not classify(text, recorded).ok
+    lines = text.splitlines()
+    index = find_line(lines, message)
+
+    # drop every other line that a failure rule matches
+    kept = [line for number, line in enumerate(lines) if number == index or not fails_a_rule(line)]
+    assert [line for line in kept if fails_a_rule(line)] == [lines[index]]
+    verdict = classify("\n".join(kept) + "\n", recorded)
+    assert verdict == Verdict(False, reason, lines[index].strip(), recorded)
+
+
+@pytest.mark.parametrize("name, reason, line, status", FAILING_LOGS,
+                         ids=[row[0] for row in FAILING_LOGS])
+def test_real_failing_logs(name, reason, line, status):
+    text, recorded = run_log(name)
+    assert recorded == status
+    verdict = classify(text, recorded)
+    assert (verdict.ok, verdict.reason, verdict.exit_status) == (False, reason, status)
+    assert re.fullmatch(line, verdict.line)
+
+
+@pytest.mark.parametrize("name", [row[0] for row in FAILING_LOGS])
+def test_exit_status_does_not_decide_real_logs(name):
+    text, recorded = run_log(name)
+    verdict = classify(text, recorded)
+    for status in (0, 1):
+        assert classify(text, status) == dataclasses.replace(verdict, exit_status=status)
+
+
+# The ngspice survival card lists exit status 0 for this deck under Exit codes, but
+# ngspice 45 exits 1.
+def test_deck_without_control_block():
+    text, status = run_log("no_control")
+    assert status == 1
+    assert "no simulations run!" in text.splitlines()
+    assert "Doing analysis" not in text
+
+
+@pytest.mark.parametrize("name, message", HARMLESS_MESSAGES,
+                         ids=[f"{row[0]}-{index}" for index, row in enumerate(HARMLESS_MESSAGES)])
+def test_harmless_message_in_real_log(name, message):
+    text, status = run_log(name)
+    lines = text.splitlines()
+    line = lines[find_line(lines, message)]
+    assert status == 0
+    assert classify(text, status) == Verdict(True, "clean log", None, 0)
+    assert classify(line + "\n", 0).ok
+
+
+@pytest.mark.parametrize("name", [row[0] for row in FAILING_LOGS])
+def test_harmless_message_never_decides(name):
+    text, status = run_log(name)
+    verdict = classify(text, status)
+    for _, message in HARMLESS_MESSAGES:
+        assert not re.fullmatch(message, verdict.line)
+
+
+def test_real_ikr_line_is_harmless():
+    text, _ = run_log("diode_ikr")
+    lines = [line for line in text.splitlines() if "IKR too small" in line]
+    assert lines
+    assert all(is_harmless(line) for line in lines)
+
+
+def test_eta0_log_names_the_two_finger_model():
+    text, _ = run_log("nfet_eta0")
+    assert "Checking parameters for BSIM 4.5 model xm:nshort_model.36" in text.splitlines()
+
+
 def test_first_failing_line_decides():
     text = "no simulations run!\n    Simulation interrupted due to error!\n"
     assert classify(text).reason == "no simulations run"
@@ -125,6 +253,10 @@ def test_first_failing_line_decides():
     ("Error on line 6 or its substitute:", "error line"),
     ("ERROR: fatal error in ngspice, exit(1)", "error line"),
     ("Error: no such vector as v(nonode).", "error line"),
+    ("could not find a valid modelname", "no model"),
+    ("Fatal: Pclm = -0.24 is not positive.", "model check"),
+    ("Fatal error: detected during the model check", "model check"),
+    (" Reference value :  0.00000e+00Error: vg.raw: no such variable.", "error line"),
 ])
 def test_failing_lines(line, reason):
     verdict = classify(f"Circuit: * cell\n{line}\nNote: Simulation executed\n", 0)

@@ -22,6 +22,14 @@ RUNS = (
     ("missing_lib", [], []),
     ("timestep", [], ["timestep.raw"]),
     ("harmless", [], []),
+    ("width_unit", [], []),
+    ("meas_expression", [], ["meas_expression.raw"]),
+    ("ac_no_magnitude", [], ["ac_no_magnitude.raw"]),
+    ("no_control", [], []),
+    ("diode_ikr", [], ["diode_ikr.raw"]),
+    ("nfet_eta0", [], ["nfet_eta0.raw"]),
+    ("family", [], ["family.raw", "family_loop.raw"]),
+    ("sweeps", [], ["sweeps.raw"]),
 )
 
 
@@ -61,6 +69,11 @@ def main():
                 stop(f"{deck}: ngspice ran longer than {TIMEOUT} s")
         (HERE / f"{deck}.status.txt").write_text(f"{result.returncode}\n")
         print(f"{deck}: exit status {result.returncode}")
+
+        # Delete the BSIM checker's report, because ngspice prints the same warnings
+        # to the log and the file would pass for the log of a deck named bsim4v5.
+        for report in HERE.glob("bsim4*.out"):
+            report.unlink()
 
         # check the raw files it wrote
         for name in raw_files:

@@ -1,0 +1,71 @@
+# Command-line tests for raw and log
+
+import subprocess
+import sys
+from pathlib import Path
+
+from amber_gate.__main__ import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "rawlog"
+
+
+def test_raw_lists_plots_and_vectors(capsys):
+    assert main(["raw", str(CASES / "rc_two.raw")]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "plot 1: Transient Analysis (real, " in out
+    assert "plot 2: AC Analysis (complex, 21 points)" in out
+    assert out.count("    v(out)  voltage") == 2
+
+
+def test_raw_fails_on_a_truncated_file(tmp_path, capsys):
+    path = tmp_path / "rc_tran.raw"
+    path.write_bytes((CASES / "rc_tran.raw").read_bytes()[:-3])
+    assert main(["raw", str(path)]) == 1
+    assert "is truncated" in capsys.readouterr().err
+
+
+def test_raw_fails_on_a_missing_file(tmp_path, capsys):
+    assert main(["raw", str(tmp_path / "none.raw")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_log_passes_a_clean_log(capsys):
+    assert main(["log", str(CASES / "nfet_idvg.out"), "--status", "0"]) == 0
+    assert capsys.readouterr().out == "ok: clean log\n"
+
+
+def test_log_fails_a_failed_meas_with_exit_status_zero(capsys):
+    assert main(["log", str(CASES / "meas_fail.out"), "--status", "0"]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("failed: failed measurement: Error: measure  tdel")
+
+
+def test_log_fails_a_non_zero_exit_status(capsys):
+    assert main(["log", str(CASES / "nfet_idvg.out"), "--status", "1"]) == 1
+    assert capsys.readouterr().out == "failed: exit status 1\n"
+
+
+def test_log_checks_the_rows(capsys):
+    log = str(CASES / "nfet_idvg.out")
+    raw = str(CASES / "nfet_idvg.raw")
+    assert main(["log", log, "--raw", raw, "--command", "dc Vg 0 1.8 0.05"]) == 0
+    assert main(["log", log, "--raw", raw, "--command", "dc Vg 0 1.85 0.05"]) == 1
+    assert "has 37 points, expected 38" in capsys.readouterr().out
+    assert main(["log", log, "--raw", raw, "--command", "dc Vg 0 1.8 zero"]) == 1
+    assert "not a SPICE number" in capsys.readouterr().out
+
+
+def test_log_fails_on_a_missing_file(tmp_path, capsys):
+    assert main(["log", str(tmp_path / "none.out")]) == 1
+    assert "none.out" in capsys.readouterr().err
+
+
+def test_exit_status_of_the_module():
+    for arguments, status in ((["raw", str(CASES / "rc_tran.raw")], 0),
+                              (["log", str(CASES / "subckt_nodes.out")], 1)):
+        result = subprocess.run([sys.executable, "-m", "amber_gate", *arguments], cwd=ROOT,
+                                capture_output=True, text=True)
+        print(arguments[0], result.returncode, result.stdout.strip())
+        assert result.returncode == status

@@ -10,7 +10,7 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make          # characterise every built cell and write lib/CORNER/CELL.lib
-make test     # unit tests, the CI sample rebuilt from scratch, and the sign-off
+make test     # unit tests, the raw-file studies, the CI sample rebuilt from scratch, and the sign-off
 ```
 
 The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest into it. `.ci/run` installs the same environment and then runs `make test`.
@@ -33,7 +33,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs.
 
 ## Corners and thresholds
 
@@ -91,13 +91,56 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose L
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside.
 
+## Raw files and logs
+
+ngspice exits 0 when a `meas` fails and prints `Error:` lines that do no harm, so its exit status and its own measurements are never trusted alone. Every raw file is read by `amber_gate/raw.py` and every log is classified by `amber_gate/log.py` before a number is used.
+
+The reader takes binary and ASCII raw files, real and complex data, and several plots in one file. Before a value is used, the variable list must match `No. Variables` and the data must hold exactly `No. Points` rows, no byte more or less. A truncated file, a trailing byte, an unknown flag, a missing or repeated field, a count that is not a number, or a variable list that disagrees with its count raises an error that names the file and the field. Nothing is padded or guessed.
+
+The classifier returns `ok` or `failed` with the line that decided it. The first line that matches a failure rule decides.
+
+| A log fails on | A log passes these lines |
+|---|---|
+| `Simulation interrupted due to error!` | the OSDI load lines (`Error opening osdi lib ...`, `Error: Library ....osdi couldn't be loaded!`) |
+| `no simulations run` | `unrecognized parameter (...) - ignored` |
+| `Timestep too small`, `simulation(s) aborted` | `Warning: ...: IKR too small - model effect disabled!` |
+| a failed `meas` or `measure` | `Warning: Eta0 = ... is negative.` |
+| `could not find a valid modelname`, a BSIM `Fatal` line | `Note: No compatibility mode selected!` |
+| any other line that holds the word `error` | |
+| a non-zero exit status, or an empty log | |
+
+A harmless line must match its pattern as a whole line, so an error that merely mentions OSDI is not excused. The row count of a raw file is checked against the analysis command that wrote it (`amber_gate/sweep.py`). A `dc` or `ac` run must hold exactly the rows that ngspice's own stepping gives, which for a nested `dc` is the product of the two sweeps, and a `tran` run must end at its stop time. In a session, a step must also show a new plot before its raw file is read.
+
+A nested `dc` sweep concatenates its inner curves into one vector. `sweep.split_nested` cuts it by the inner point count that the command implies and checks that the inner sweep variable restarts at every cut.
+
+You can run the reader and the classifier on any file:
+
+| Command | Prints | Exit status |
+|---|---|---|
+| `python -m amber_gate raw FILE` | each plot with its flags, row count and vectors | 1 if the file does not read |
+| `python -m amber_gate log FILE [--status N]` | `ok` or `failed`, with the reason and the deciding line | 1 on a failure |
+| `python -m amber_gate log FILE --raw RAW --command "dc Vds 0 1.8 0.01"` | the same, and checks the rows of RAW against the command | 1 on a failure |
+
+### Studies
+
+Two studies hold the reader, the classifier and the splitter to figures that can be recomputed by hand. `make studies` runs both and fails when a bound is missed. Its report, with the figures of the ngspice survival card beside those of the run, is written to `build/studies/use_case_1.md` on every run, and `make study-report` writes the copy committed as `doc/use_case_1.md`, which names its run.
+
+| Study | Runs | Bound |
+|---|---|---|
+| nested sweep | the card's nested `dc Vds 0 1.8 0.01 Vgs 0.6 1.8 0.3` on sky130_fd_pr__nfet_01v8 (W=5, L=1), then a `foreach`/`alter` loop over the same gate voltages, in one session at reltol 1e-7 | every split point equals the loop within 1e-9 of the current plus 1e-15 A |
+| nested sweep, default reltol | the same at reltol 1e-3 | none, the largest difference is reported |
+| RC | the card's res_generic_po (W=1, L=200) and cap_mim_m3_1 (W=10, L=10) low-pass in tran and ac, with R and C measured on separate instances | tran time constant, 1/(2 pi f) at -3.0103 dB and R*C agree pairwise within 0.1 % |
+
+The tran time constant is the crossing of 1 - 1/e of the swing less the pulse delay and half the rise time, because a ramp input delays an RC response by half its rise time.
+
 ## Continuous integration
 
 `.ci/run` installs the virtual environment, prints the pending list, and runs `make test`:
 
 1. `make unit` runs pytest. Some tests start ngspice.
-2. `make sample` characterises the cells in `signoff/ci_sample` from scratch, writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`.
-3. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
+2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
+3. `make sample` characterises the cells in `signoff/ci_sample` from scratch, writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`.
+4. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -105,6 +148,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 |---|---|---|
 | dlxtp_1 D to Q written with rise and fall swapped, transitions too | `tests/faults/dlxtp_rise_fall_swap.patch` | the sign-off's `arcs` check |
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
+| RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
+| log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -119,9 +164,11 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sessions, methods, constraints, grids, Liberty writer) |
-| `decks/` | SPICE deck templates |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, constraints, grids, Liberty writer) |
+| `decks/` | SPICE deck templates (cell testbench, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
+| `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
 | `tests/cases/`, `tests/faults/` | own test inputs, deliberate-bug patches |
+| `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
