@@ -375,8 +375,8 @@ def report(name, strict, default, rc_result, card):
         "",
         "The card's figures come from ngspice 47 with the models of "
         "`libs.tech/ngspice/sky130.lib.spice`, and this run used ngspice 45 with "
-        "`libs.tech/combined/sky130.lib.spice`, so R, C and the currents differ in the "
-        "later figures. The card's tran figure is the absolute time at 0.632 of the swing, "
+        "`libs.tech/combined/sky130.lib.spice`, so R, C and the drain currents differ "
+        "slightly from the card's. The card's tran figure is the absolute time at 0.632 of the swing, "
         f"with only the delay taken off, which leaves it {card_offset:+.2f} % from its "
         "R*C.",
         "",
