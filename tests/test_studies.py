@@ -57,6 +57,14 @@ def test_half_power_against_a_single_pole():
     assert f3db == pytest.approx(1 / (2 * math.pi * TAU), rel=1e-5)
 
 
+def test_half_power_in_the_last_interval():
+    pole = 1 / (2 * math.pi * TAU)
+    frequency = sweep.ac_frequencies(f"ac dec 200 10k {pole * 1.01:.6g}")
+    assert frequency[-2] < pole < frequency[-1]
+    gain = 1 / (1 + 2j * math.pi * frequency * TAU)
+    assert studies.half_power(frequency, gain) == pytest.approx(pole, rel=1e-5)
+
+
 def test_half_power_of_a_high_pass_fails():
     frequency = sweep.ac_frequencies("ac dec 200 10k 1G")
     gain = 1 / (1 + 1 / (2j * math.pi * frequency * TAU))
