@@ -66,7 +66,7 @@ def log_command(args):
         return 1
     verdict = log.classify(text, args.status)
     if not verdict.ok:
-        print(f"failed: {verdict.reason}: {verdict.line or ''}".rstrip(": "))
+        print(f"failed: {verdict.reason}" + (f": {verdict.line}" if verdict.line else ""))
         return 1
 
     # check the row count of the run's raw file

@@ -42,6 +42,13 @@ def test_log_fails_a_failed_meas_with_exit_status_zero(capsys):
     assert out.startswith("failed: failed measurement: Error: measure  tdel")
 
 
+def test_log_prints_the_whole_deciding_line(capsys):
+    assert main(["log", str(CASES / "width_unit.out")]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("failed: error line: Error on line ")
+    assert out.endswith("or its substitute:\n")
+
+
 def test_log_fails_a_non_zero_exit_status(capsys):
     assert main(["log", str(CASES / "nfet_idvg.out"), "--status", "1"]) == 1
     assert capsys.readouterr().out == "failed: exit status 1\n"
