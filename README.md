@@ -153,8 +153,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
-| `.ci/run` of commit e71258a on this machine (eight cores) | 5 min 19 s (dlxtp_1 sample 162 s) |
-| `.ci/run` of commit a91006c under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 39 s (dlxtp_1 sample 542 s) |
+| `.ci/run` of commit 0979072 on this machine (eight cores) | 5 min 23 s |
+| `.ci/run` of commit 8d493e7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 12 s (dlxtp_1 sample 479 s, the sign-off's four faults 47 s) |
 
 ## Pending list
 
