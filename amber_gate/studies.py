@@ -257,13 +257,19 @@ def rc_verdicts(result):
 
 # Report
 
-def run_name(command):
+def run_name(command, report_path=None):
     """Date, commit and command of this run, for the report."""
+
+    # Leave the report out of the check for changes, since an earlier run rewrote it
+    exclude = []
+    if report_path is not None and Path(report_path).resolve().is_relative_to(spice.ROOT):
+        exclude = [f":!{Path(report_path).resolve().relative_to(spice.ROOT)}"]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=spice.ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", *exclude],
+                               cwd=spice.ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "no git checkout", ""
     if dirty:
@@ -411,7 +417,7 @@ def main(out, report_path=None, command="python -m amber_gate study"):
         print(f"rc: {pair} {100 * difference:+.4f} %")
 
     # write the report
-    text = report(run_name(command), strict, default, rc_result, card)
+    text = report(run_name(command, report_path), strict, default, rc_result, card)
     out.mkdir(parents=True, exist_ok=True)
     (out / "use_case_1.md").write_text(text)
     if report_path is not None:

@@ -212,3 +212,14 @@ def test_half_power_of_an_ac_source_without_magnitude_fails():
     assert np.all(plot.vector("v(out)") == 0)
     with pytest.raises(studies.StudyError, match="zero or not a number at 51 points"):
         studies.half_power(plot.scale, plot.vector("v(out)"))
+
+
+# run name
+
+def test_run_name_leaves_out_only_the_report(tmp_path):
+    inside = studies.run_name("python -m amber_gate study", studies.spice.ROOT / "doc" / "x.md")
+    outside = studies.run_name("python -m amber_gate study", tmp_path / "x.md")
+    print(inside)
+    assert re.fullmatch(r"\d{4}-\d\d-\d\d", inside["date"])
+    assert inside["ngspice"].startswith("ngspice-45")
+    assert inside["commit"].split()[0] == outside["commit"].split()[0]
