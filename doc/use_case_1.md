@@ -5,7 +5,7 @@ amber-gate reads every ngspice raw file with its own reader and classifies every
 | Run | |
 |---|---|
 | Date | 2026-12-19 |
-| Commit | a196177 with uncommitted changes |
+| Commit | d1f1179 |
 | Command | `python -m amber_gate study --report doc/use_case_1.md` |
 | Simulator | ngspice-45 |
 | Models | `libs.tech/combined/sky130.lib.spice`, section tt, 27 C |
