@@ -58,7 +58,7 @@ def raw_command(args):
 
 
 def log_command(args):
-    from . import log, raw, sweep
+    from . import log, raw
     try:
         text = Path(args.file).read_text()
     except OSError as error:
@@ -76,7 +76,7 @@ def log_command(args):
             if len(plots) != 1:
                 raise log.LogError(f"{args.raw} holds {len(plots)} plots, expected 1")
             log.check_rows(plots[0], args.analysis, args.reltol)
-        except (raw.RawError, log.LogError, sweep.SweepError) as error:
+        except (raw.RawError, log.LogError) as error:
             print(f"failed: row count: {error}")
             return 1
     print(f"ok: {verdict.reason}")

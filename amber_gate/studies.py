@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
@@ -80,11 +81,11 @@ class FamilyResult:
 def family_curves(folder, nested, inner):
     """Split curves of the nested sweep and the loop's plots, row counts checked."""
     nested_plot = plots(Path(folder) / "nested.raw", 1, "the nested sweep")[0]
-    spicelog.check_points(nested_plot, sweep.implied_points(nested), where=nested)
+    spicelog.check_rows(nested_plot, nested)
     curves = sweep.split_nested(nested_plot, nested)
     loop = plots(Path(folder) / "loop.raw", len(curves), "the alter loop")
     for plot in loop:
-        spicelog.check_points(plot, sweep.implied_points(inner), where=inner)
+        spicelog.check_rows(plot, inner)
     return nested_plot, curves, loop
 
 
@@ -181,12 +182,12 @@ def rc(folder):
 
     # tran
     tran = plots(folder / "rc_tran.raw", 1, "the tran run")[0]
-    spicelog.check_tran_end(tran, sweep.tran_stop(RC_TRAN))
+    spicelog.check_rows(tran, RC_TRAN)
     tau_tran, at = tran_tau(tran.scale, tran.vector("v(out)"), RC_SWING, RC_DELAY, RC_RISE)
 
     # ac
     ac = plots(folder / "rc_ac.raw", 1, "the ac run")[0]
-    spicelog.check_points(ac, sweep.implied_points(RC_AC), where=RC_AC)
+    spicelog.check_rows(ac, RC_AC)
     f3db = half_power(ac.scale, ac.vector("v(out)"))
 
     # parts
@@ -194,7 +195,7 @@ def rc(folder):
     spicelog.check_points(operating, 1, where="op")
     resistance = -1.0 / float(operating.vector("i(vr)")[0])
     cap = plots(folder / "rc_cap.raw", 1, "the capacitor run")[0]
-    spicelog.check_points(cap, sweep.implied_points(RC_CAP_AC), where=RC_CAP_AC)
+    spicelog.check_rows(cap, RC_CAP_AC)
     frequency = float(cap.scale[0].real)
     capacitance = -float(cap.vector("i(vc)")[0].imag) / (2 * math.pi * frequency)
     if not (resistance > 0 and capacitance > 0):
@@ -382,9 +383,9 @@ def report(name, strict, default, rc_result, card):
         "The card's figures come from ngspice 47 with the models of "
         "`libs.tech/ngspice/sky130.lib.spice`, and this run used ngspice 45 with "
         "`libs.tech/combined/sky130.lib.spice`, so R, C and the drain currents differ "
-        "slightly from the card's. The card's tran figure is the absolute time at 0.632 of the swing, "
-        f"with only the delay taken off, which leaves it {card_offset:+.2f} % from its "
-        "R*C.",
+        "slightly from the card's. The card's tran figure is the absolute time at 0.632 "
+        "of the swing, with only the delay taken off, which leaves it "
+        f"{card_offset:+.2f} % from its R*C.",
         "",
     ]
     return "\n".join(lines)
@@ -394,8 +395,6 @@ def report(name, strict, default, rc_result, card):
 
 def main(out, report_path=None, command="python -m amber_gate study"):
     """Run both studies, write the report, and return the missed bounds."""
-    from concurrent.futures import ThreadPoolExecutor
-
     out = Path(out)
     card = card_figures()
     runs = spice.run_folder("studies")
