@@ -513,3 +513,29 @@ def test_merge_file_without_cells(written, tmp_path):
     empty.write_text(text[:text.index('  cell ("')] + "}\n")
     with pytest.raises(liberty.LibertyError, match="empty.lib: file holds no cell"):
         liberty.merge([written["inv_1"], empty], tmp_path / "tt.lib")
+
+
+# Table reader
+
+def test_read_arcs_of_committed_inverter():
+    arcs = liberty.read_arcs(Path(liberty.REPOSITORY, "lib", "tt", "sky130_fd_sc_hd__inv_1.lib"))
+    (arc,) = arcs["sky130_fd_sc_hd__inv_1"]
+    assert (arc["related_pin"], arc["pin"], arc["timing_type"]) == ("A", "Y", "combinational")
+    assert sorted(arc["tables"]) == sorted(measure.DELAY_TABLES)
+    assert len(arc["tables"]["cell_rise"]) == len(arc["index_1"])
+    assert all(len(row) == len(arc["index_2"]) for row in arc["tables"]["cell_rise"])
+
+
+def test_read_arcs_refuses_garbled_value(tmp_path):
+    text = Path(liberty.REPOSITORY, "lib", "tt", "sky130_fd_sc_hd__inv_1.lib").read_text()
+    first = text.index("values (")
+    garbled = text[:first] + text[first:].replace("0.0", "0.x0", 1)
+    path = tmp_path / "garbled.lib"
+    path.write_text(garbled)
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        liberty.read_arcs(path)
+
+
+def test_read_arcs_refuses_missing_file(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.read_arcs(tmp_path / "none.lib")
