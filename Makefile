@@ -4,12 +4,13 @@ PYTHON ?= .venv/bin/python
 CORNERS ?= tt
 CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1
 SIGNOFF ?= signoff
+SAMPLE ?= signoff/ci_sample
 
 export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all measure lib merge sample sample-liberty unit studies study-report signoff test \
-	fixtures clean
+.PHONY: all measure lib merge sample sample-liberty unit studies study-report methods gate \
+	signoff test fixtures clean
 
 all: $(PYTHON)
 	$(MAKE) measure
@@ -30,11 +31,11 @@ merge: $(PYTHON)
 
 # Rebuild the CI sample from scratch and merge it with the committed rest
 sample: $(PYTHON)
-	$(PYTHON) -m amber_gate sample
+	$(PYTHON) -m amber_gate sample --sample $(SAMPLE)
 
 # Rewrite the sample's Liberty from its measurement files, without ngspice
 sample-liberty: $(PYTHON)
-	$(PYTHON) -m amber_gate sample --liberty-only
+	$(PYTHON) -m amber_gate sample --sample $(SAMPLE) --liberty-only
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q
@@ -47,12 +48,20 @@ studies: $(PYTHON)
 study-report: $(PYTHON)
 	$(PYTHON) -m amber_gate study --report doc/use_case_1.md
 
+# Compare the measurement methods with the reference and rewrite doc/methods.md
+methods: $(PYTHON)
+	$(PYTHON) -m amber_gate methods --report doc/methods.md
+
+# Hold the rebuilt sample's tables to the reference at the committed CI points
+gate: $(PYTHON)
+	$(PYTHON) -m amber_gate gate --sample $(SAMPLE)
+
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit studies sample signoff
+test: unit studies sample gate signoff
 
 # Create the virtual environment on first use
 .venv/bin/python:

@@ -93,6 +93,48 @@ def study_command(args):
     return 1 if missed else 0
 
 
+def points_command(args):
+    from . import points
+    target = points.ROOT / points.POINTS
+    try:
+        grids = points.committed_grids(points.ROOT)
+        if args.draw:
+            drawn = points.draw(grids, points.COUNT, points.SEED)
+            counts = points.check(drawn, grids)
+            points.write(target, drawn, points.SEED)
+            print(f"wrote {points.POINTS} with seed {points.SEED}", file=sys.stderr)
+        else:
+            counts = points.check(points.read(target), grids)
+    except points.PointError as error:
+        for text in str(error).splitlines():
+            print(f"FAIL {text}")
+        print("points: FAIL")
+        return 1
+    for key, (total, flagged) in counts.items():
+        print(f"{points.label(key)}: {total} points, {flagged} for CI")
+    print("points: PASS")
+    return 0
+
+
+def methods_command(args):
+    from . import compare
+    try:
+        problems = compare.main(args.points, args.out, args.report,
+                                command=" ".join(["python -m amber_gate", *sys.argv[1:]]),
+                                workers=args.jobs)
+    except compare.ChoiceError as error:
+        problems = [str(error)]
+    for text in problems:
+        print(f"FAIL {text}")
+    print("methods: " + ("FAIL" if problems else "PASS"))
+    return 1 if problems else 0
+
+
+def gate_command(args):
+    from . import gate
+    return gate.main(args.points, args.sample, args.lib, args.jobs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amber_gate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -145,6 +187,30 @@ def main(argv=None):
     study.add_argument("--out", default="build/studies")
     study.add_argument("--report", help="write the report here as well")
     study.set_defaults(handler=study_command)
+
+    spots = commands.add_parser("points", help="check the committed comparison points against "
+                                               "the committed grids")
+    spots.add_argument("--draw", action="store_true",
+                       help="draw the points again and rewrite the file")
+    spots.set_defaults(handler=points_command)
+
+    compare = commands.add_parser("methods", help="compare the measurement methods with the "
+                                                  "reference and choose one")
+    compare.add_argument("--points", default="tests/cases/methods/points.csv")
+    compare.add_argument("--out", default="build/methods")
+    compare.add_argument("--report", help="write the report here as well, with its histograms "
+                                          "in a folder beside it")
+    compare.add_argument("--jobs", type=int, default=None)
+    compare.set_defaults(handler=methods_command)
+
+    check = commands.add_parser("gate", help="hold the rebuilt tables to the reference at the "
+                                             "CI points")
+    check.add_argument("--points", default="tests/cases/methods/points.csv")
+    check.add_argument("--sample", default="signoff/ci_sample")
+    check.add_argument("--lib", default="build/lib", help="folder of the per-corner Liberty "
+                                                          "folders to judge")
+    check.add_argument("--jobs", type=int, default=None)
+    check.set_defaults(handler=gate_command)
 
     args = parser.parse_args(argv)
     if args.command == "log" and bool(args.raw) != bool(args.analysis):

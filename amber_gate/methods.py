@@ -30,11 +30,25 @@ class MeasureFailure(Exception):
 class Method:
     name: str
     crossing: str
-    max_step_ns: float
+    max_step_ns: float | None
     options: str = "reltol=1e-4"
+    step_ns: float = 0.001
+    mode: str = "session"
+    kinds: tuple = ("delay", "constraint")
 
 
-CHOSEN = Method("alter-cubic", "cubic", 0.005)
+# Measurement methods, one row each; a session row also runs the bisection of constraints.
+# The meas deck leaves the maximum step to ngspice, whose limit is min(tstep, span/50).
+METHODS = {method.name: method for method in (
+    Method("meas-deck", "meas", None, "", 0.01, "deck", ("delay",)),
+    Method("alter-linear-5p", "linear", 0.005),
+    Method("alter-cubic-5p", "cubic", 0.005),
+    Method("alter-linear-20p", "linear", 0.02),
+    Method("alter-cubic-20p", "cubic", 0.02),
+    Method("reference", "linear", 0.0005, "reltol=1e-6", 0.0001, "reference"),
+)}
+
+CHOSEN = METHODS["alter-cubic-5p"]
 
 
 @dataclass(frozen=True)
@@ -86,7 +100,7 @@ def node(pin):
     return pin.lower()
 
 
-def testbench(cell, corner, method):
+def testbench(cell, corner, method, sources=None, control=""):
     nodes = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
     ports = []
     for port in cell.ports():
@@ -96,13 +110,18 @@ def testbench(cell, corner, method):
             ports.append(node(port))
         else:
             raise MeasureFailure(f"{cell.name} port {port} is not in the cell table")
-    sources = "\n".join(f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs)
+    if sources is None:
+        sources = "\n".join(f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)"
+                            for pin in cell.inputs)
+
+    # Leave out an empty option card
+    options = f".option {method.options}" if method.options.strip() else "* default options"
     loads = "\n".join(f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs)
     return spice.render("cell_tb.spice", cell=cell.name, corner=corner.name,
                         models=kit.model_lib(), section=corner.section,
                         netlist=kit.cell_netlist(), temp=f"{corner.temp:g}",
-                        options=method.options, vdd=f"{corner.vdd:g}", sources=sources,
-                        ports=" ".join(ports), loads=loads)
+                        options=options, vdd=f"{corner.vdd:g}", sources=sources,
+                        ports=" ".join(ports), loads=loads, control=control)
 
 
 def vectors(cell):
@@ -130,7 +149,8 @@ def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
         session.checked(f"alter @vin_{node(pin)}[pwl] = [ {pairs} ]")
     for pin in cell.outputs:
         session.checked(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}")
-    return session.tran(1e-12, stimulus.stop * NS, method.max_step_ns * NS, vectors(cell))
+    return session.tran(method.step_ns * NS, stimulus.stop * NS, method.max_step_ns * NS,
+                        vectors(cell))
 
 
 # Waveform checks

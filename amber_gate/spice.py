@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from pathlib import Path
 from string import Template
 
@@ -65,18 +66,55 @@ def render(template_name, **values):
 
 def run_batch(deck, folder):
     """Run one deck in batch mode and classify its log; returns (verdict, log text)."""
+    verdict, text, _ = run_batch_timed(deck, folder)
+    return verdict, text
+
+
+def run_batch_timed(deck, folder):
+    """Like run_batch, and also returns the CPU seconds (user + system) of that ngspice."""
     folder = Path(folder)
     deck_path = folder / "deck.spice"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run([ngspice(), "-b", "-n", deck_path.name], cwd=folder,
-                                env=environment(), capture_output=True, text=True,
-                                timeout=STEP_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice in {folder} did not finish in {STEP_TIMEOUT_S} s") from None
-    text = result.stdout + result.stderr
+    process = subprocess.Popen([ngspice(), "-b", "-n", deck_path.name], cwd=folder,
+                               env=environment(), stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+    # Drain both pipes on threads so a full pipe cannot stall ngspice
+    streams = {}
+    readers = [threading.Thread(target=_drain, args=(pipe, name, streams), daemon=True)
+               for name, pipe in (("stdout", process.stdout), ("stderr", process.stderr))]
+    for reader in readers:
+        reader.start()
+
+    # Reap with wait4 rather than Popen.wait, which drops the child's own rusage.
+    # Polling with WNOHANG keeps the pid ours until it is reaped, so a kill on timeout
+    # cannot reach a reused pid.
+    deadline = time.monotonic() + STEP_TIMEOUT_S
+    pause = 0.001
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise SpiceError(f"ngspice in {folder} did not finish in {STEP_TIMEOUT_S} s")
+        time.sleep(pause)
+        pause = min(2 * pause, 0.02)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    for reader in readers:
+        reader.join()
+
+    text = streams["stdout"] + streams["stderr"]
     (folder / "ngspice.out").write_text(text)
-    return spicelog.classify(text, result.returncode), text
+    cpu = usage.ru_utime + usage.ru_stime
+    return spicelog.classify(text, process.returncode), text, cpu
+
+
+def _drain(pipe, name, streams):
+    with pipe:
+        streams[name] = pipe.read()
 
 
 # Pipe-mode sessions
@@ -143,6 +181,22 @@ class Session:
 
     def load(self, circuit_path):
         self.checked(f"source {Path(circuit_path).resolve()}")
+
+    def cpu_seconds(self):
+        """User + system CPU seconds used so far by the session's ngspice."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"ngspice session in {self.folder} has ended")
+        path = Path(f"/proc/{self.process.pid}/stat")
+        try:
+            text = path.read_text()
+
+            # Split after the command name, which may itself hold spaces or brackets
+            fields = text.rsplit(")", 1)[1].split()
+            user, system = int(fields[11]), int(fields[12])
+        except (OSError, IndexError, ValueError) as error:
+            raise SpiceError(f"cannot read the CPU time of ngspice from {path}: {error}") \
+                from None
+        return (user + system) / os.sysconf("SC_CLK_TCK")
 
     def current_plot(self):
         return self.command("echo $curplot").strip().splitlines()[-1].strip()

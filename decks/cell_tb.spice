@@ -2,7 +2,7 @@
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}
-.option ${options}
+${options}
 
 * supplies
 Vvpwr vpwr 0 ${vdd}
@@ -16,4 +16,5 @@ ${sources}
 * cell and load
 Xdut ${ports} ${cell}
 ${loads}
+${control}
 .end

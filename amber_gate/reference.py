@@ -1,0 +1,216 @@
+# Fine-step reference runs
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import crossing, kit
+from .constraints import DEGRADE, LatchSearch, Point, bracket
+from .methods import (METHODS, NS, RAIL_MARGIN, Method, MeasureFailure, delay_stimulus, expect_level,
+                      node, ramp, simulate)
+
+# Reference and halved-step runs; tstep stays below the maximum step, because a run with
+# tran 0.5p STOP 0 0.5p stopped with "Timestep too small" at a PWL corner
+REFERENCE = METHODS["reference"]
+HALVED = Method("reference-halved", "linear", 0.00025, "reltol=1e-6", 0.00005, "reference")
+
+# Convergence bounds on halving the step
+DELAY_SHARE = 0.001
+DELAY_FLOOR_NS = 0.00005
+CONSTRAINT_NS = 0.0001
+
+# Constraint sweep: offset step and most runs of one sweep
+SWEEP_STEP_NS = 0.001
+SWEEP_RUNS = 30
+
+
+class SweepError(Exception):
+    pass
+
+
+# Delay and slew
+
+def thresholds(header, direction):
+    """Delay, lower and upper slew thresholds of an output edge, as shares of the swing."""
+    if direction == "rise":
+        shares = (header.delay_rise, header.slew_lower_rise, header.slew_upper_rise)
+    elif direction == "fall":
+        shares = (header.delay_fall, header.slew_lower_fall, header.slew_upper_fall)
+    else:
+        raise MeasureFailure(f"direction must be rise or fall, not {direction!r}")
+    return tuple(share / 100.0 for share in shares)
+
+
+def edge_times(time, value, direction, after_s, vdd, header):
+    """Times (s) at which one output edge passes its delay and two slew thresholds."""
+    middle, lower, upper = thresholds(header, direction)
+    for share in (middle, lower, upper):
+        passes = len(crossing.intervals(time, value, share * vdd, "rise", after_s)) \
+            + len(crossing.intervals(time, value, share * vdd, "fall", after_s))
+        if passes != 1:
+            raise MeasureFailure(f"output passes {share:.0%} of VDD {passes} times after "
+                                 f"{after_s / NS:.4g} ns, expected once")
+    try:
+        return tuple(crossing.linear(time, value, share * vdd, direction, after_s)
+                     for share in (middle, lower, upper))
+    except crossing.CrossingError as error:
+        raise MeasureFailure(str(error)) from None
+
+
+def delay(session, cell, corner, arc, direction, slew, load, method=REFERENCE):
+    """Delay and output slew (ns) of one arc, from the reference's own threshold crossings."""
+    header = kit.kit_header()
+    stimulus = delay_stimulus(cell, corner, arc, direction, slew, load)
+    plot = simulate(session, cell, corner, stimulus, {arc.pin: load}, method)
+    start = stimulus.timed.at - ramp(slew, header) / 2
+    expect_level(plot, arc.pin, start, stimulus.before, corner.vdd, "before the timed edge")
+    expect_level(plot, arc.pin, stimulus.stop, stimulus.after, corner.vdd, "at the end")
+    value = plot.vector(f"v({node(arc.pin)})")
+    middle, lower, upper = edge_times(plot.scale, value, direction, start * NS, corner.vdd,
+                                      header)
+    return middle / NS - stimulus.timed.at, abs(upper - lower) / NS / header.slew_derate
+
+
+def delay_converged(fine, halved):
+    """True when a halved step moved a delay or slew by no more than its bound."""
+    bound = max(DELAY_SHARE * abs(halved), DELAY_FLOOR_NS)
+    return abs(fine - halved) <= bound, bound
+
+
+# Constraints
+
+def pushout_figure(delay_ns, relaxed_ns, final_share, final_level):
+    """Push-out beyond its limit (ns): zero or less passes; None when nothing was captured."""
+    if not relaxed_ns > 0:
+        raise MeasureFailure(f"relaxed delay {relaxed_ns:.4g} ns is not positive")
+    if delay_ns is None or abs(final_share - final_level) > RAIL_MARGIN:
+        return None
+    return delay_ns - relaxed_ns * (1 + DEGRADE)
+
+
+def hold_still_figure(shares, level):
+    """Largest excursion from the held rail beyond its margin: zero or less passes."""
+    shares = np.asarray(shares, dtype=float)
+    if shares.size == 0 or not np.all(np.isfinite(shares)):
+        raise MeasureFailure("hold-still figure got an empty or non-finite window")
+    return float(np.max(np.abs(shares - level)) - RAIL_MARGIN)
+
+
+@dataclass
+class Straddle:
+    boundary: float
+    failing: tuple
+    passing: tuple
+    runs: int
+
+
+def place(failing, passing):
+    """Offset where the pass figure reaches zero between a failing and a passing offset."""
+    (fail_at, fail_figure), (pass_at, pass_figure) = failing, passing
+    if fail_figure is None:
+        raise SweepError(f"pass figure is undefined at {fail_at:.4g} ns, next to the "
+                         f"passing offset, so the boundary cannot be placed")
+    if not (fail_figure > 0 >= pass_figure):
+        raise SweepError(f"figures {fail_figure:.4g} at {fail_at:.4g} ns and "
+                         f"{pass_figure:.4g} at {pass_at:.4g} ns do not straddle zero")
+    return fail_at + (pass_at - fail_at) * fail_figure / (fail_figure - pass_figure)
+
+
+def sweep(figure, guess, step=SWEEP_STEP_NS, runs=SWEEP_RUNS):
+    """Walk the offset in fixed steps from a guess to the pair that straddles the boundary,
+    run one more offset on each side, and place the boundary between the pair.
+
+    figure(offset) is zero or less where the offset passes and larger (or None) where it
+    fails, and the constraint passes at larger offsets."""
+    figures = {}
+
+    def at(k):
+        if k not in figures:
+            if len(figures) >= runs:
+                raise SweepError(f"no straddle found within {runs} runs of {step * 1000:g} ps "
+                                 f"from {guess:.4g} ns")
+            value = figure(guess + k * step)
+            if value is not None and not math.isfinite(value):
+                raise SweepError(f"pass figure at {guess + k * step:.4g} ns is not finite")
+            figures[k] = value
+        return figures[k]
+
+    def fails(k):
+        value = at(k)
+        return value is None or value > 0
+
+    # Walk towards the boundary
+    k = 0
+    if fails(k):
+        while fails(k + 1):
+            k += 1
+    else:
+        while not fails(k - 1):
+            k -= 1
+        k -= 1
+
+    # Confirm one failing offset below and one passing above the pair
+    if not fails(k - 1) or fails(k + 2):
+        raise SweepError(f"pass figure is not monotonic around {guess + k * step:.4g} ns")
+    boundary = place((guess + k * step, figures[k]), (guess + (k + 1) * step, figures[k + 1]))
+    return Straddle(boundary, (guess + k * step, figures[k]),
+                    (guess + (k + 1) * step, figures[k + 1]), len(figures))
+
+
+class ReferenceSearch(LatchSearch):
+    """Latch constraint by an offset sweep at the reference step."""
+
+    def __init__(self, session, cell, corner, point, load, method=REFERENCE):
+        super().__init__(session, cell, corner, point, load, method)
+
+    def data_delay(self, stimulus, plot):
+        """Data-to-output delay (ns) of the captured edge, or None."""
+        header = kit.kit_header()
+        output = self.cell.outputs[0]
+        direction = "rise" if stimulus.after else "fall"
+        share = thresholds(header, direction)[0]
+        time = plot.scale
+        value = plot.vector(f"v({node(output)})")
+        data_edge = stimulus.edges[0]
+        start = (data_edge.at - ramp(data_edge.slew, header) / 2) * NS
+        if not len(crossing.intervals(time, value, share * self.corner.vdd, direction, start)):
+            return None, float(value[-1]) / self.corner.vdd
+        found = crossing.linear(time, value, share * self.corner.vdd, direction, start)
+        return found / NS - data_edge.at, float(value[-1]) / self.corner.vdd
+
+    def figure(self, offset):
+        rule = self.point.arc.rule
+        stimulus, plot = self.run(offset)
+        if rule == "hold_still":
+            value = plot.vector(f"v({node(self.cell.outputs[0])})")
+            window = plot.scale >= stimulus.notes["start"] * NS
+            return hold_still_figure(value[window] / self.corner.vdd, stimulus.before)
+        if rule == "pushout":
+            if self.relaxed is None:
+                raise MeasureFailure("pushout figure needs the relaxed arrival first")
+            delay_ns, final = self.data_delay(stimulus, plot)
+            return pushout_figure(delay_ns, self.relaxed, final, stimulus.after)
+        raise MeasureFailure(f"unknown pass rule {rule!r}")
+
+    def find(self, guess=None):
+        low, high = bracket(self.corner, self.point)
+        if guess is None or not low < guess < high:
+            raise SweepError(f"reference sweep needs a guess inside [{low:.4g}, {high:.4g}] ns")
+
+        # Time the output with data far ahead of the clock
+        if self.point.arc.rule == "pushout":
+            stimulus, plot = self.run(high)
+            relaxed, final = self.data_delay(stimulus, plot)
+            if relaxed is None or abs(final - stimulus.after) > RAIL_MARGIN:
+                raise SweepError(f"relaxed run at offset {high:.4g} ns does not capture")
+            self.relaxed = relaxed
+        self.straddle = sweep(self.figure, guess)
+        return self.straddle.boundary
+
+
+def constraint(session, cell, corner, arc, direction, related_slew, data_slew, load, guess,
+               method=REFERENCE):
+    point = Point(arc, direction, related_slew, data_slew)
+    search = ReferenceSearch(session, cell, corner, point, load, method)
+    return search.find(guess), search

@@ -1,0 +1,185 @@
+# Comparison point tests
+
+from dataclasses import replace
+
+import pytest
+
+from amber_gate import cells, points, tables
+from amber_gate.__main__ import main
+
+INVERTER = (cells.INV_1.name, "A", "Y", "combinational")
+
+# Made-up grid of 3 by 4 rectangles, exactly enough for 12 points
+INDEX_1 = [0.01, 0.05, 0.2, 1.5]
+INDEX_2 = [0.001, 0.004, 0.02, 0.05, 0.1]
+GRIDS = {INVERTER: (INDEX_1, INDEX_2)}
+TABLE = [
+    [0.02, 0.035, 0.06, 0.11, 0.19],
+    [0.04, 0.05, 0.09, 0.15, 0.24],
+    [0.09, 0.11, 0.16, 0.23, 0.33],
+    [0.41, 0.44, 0.52, 0.62, 0.77],
+]
+
+# Hand points at shares (0.25, 0.75) of the last rectangle and (0.75, 0.2) of the first
+LAST = (0.525, 0.0875)
+FIRST = (0.04, 0.0016)
+
+
+def drawn():
+    return points.draw(GRIDS, 12, points.SEED)
+
+
+def rectangle(point):
+    return (points.place(INDEX_1, point.x, "x")[0], points.place(INDEX_2, point.y, "y")[0])
+
+
+def moved(point_set, index, **changes):
+    return [replace(point, **changes) if number == index else point
+            for number, point in enumerate(point_set)]
+
+
+def refused(point_set, message, grids=GRIDS):
+    with pytest.raises(points.PointError, match=message) as error:
+        points.check(point_set, grids)
+    print(error.value)
+
+
+# Rules on the made-up grid
+
+def test_drawn_set_passes():
+    point_set = drawn()
+    assert points.check(point_set, GRIDS) == {INVERTER: (12, 4)}
+    assert len({rectangle(point) for point in point_set}) == 12
+
+
+@pytest.mark.parametrize("axis, value, message", [
+    ("x", 0.05, "index_1 0.05 lies on a grid line"),
+    ("y", 0.02, "index_2 0.02 lies on a grid line"),
+    ("x", 0.0505, "near a grid line"),
+    ("x", 0.125, "index_1 0.125 lies near the middle"),
+    ("y", 0.075, "index_2 0.075 lies near the middle"),
+    ("x", 1.6, "index_1 1.6 lies outside the table"),
+    ("y", 0.0005, "index_2 0.0005 lies outside the table"),
+])
+def test_point_off_its_bands_is_refused(axis, value, message):
+    refused(moved(drawn(), 5, **{axis: value}), message)
+
+
+@pytest.mark.parametrize("axis, name", [(0, "index_1"), (1, "index_2")])
+def test_set_without_a_last_interval_is_refused(axis, name):
+    last = (len(INDEX_1) - 2, len(INDEX_2) - 2)[axis]
+    point_set = [point for point in drawn() if rectangle(point)[axis] != last]
+    refused(point_set, f"no point in the last interval of {name}")
+
+
+def test_too_few_points_are_refused():
+    point_set = drawn()
+    index = next(number for number, point in enumerate(point_set) if not point.ci)
+    refused(point_set[:index] + point_set[index + 1:], "11 points, at least 12 needed")
+
+
+def test_too_few_ci_points_are_refused():
+    point_set = drawn()
+    index = next(number for number, point in enumerate(point_set) if point.ci)
+    refused(moved(point_set, index, ci=False), "3 CI points, at least 4 needed")
+
+
+@pytest.mark.parametrize("axis, name", [(0, "index_1"), (1, "index_2")])
+def test_ci_set_without_a_last_interval_is_refused(axis, name):
+    last = (len(INDEX_1) - 2, len(INDEX_2) - 2)[axis]
+    point_set = drawn()
+    chosen = [number for number, point in enumerate(point_set)
+              if rectangle(point)[axis] != last][:4]
+    point_set = [replace(point, ci=number in chosen) for number, point in enumerate(point_set)]
+    refused(point_set, f"no CI point in the last interval of {name}")
+
+
+def test_unknown_class_missing_grid_and_duplicate_are_refused():
+    point_set = drawn()
+    refused(moved(point_set, 0, cell="nokit_inv_1"), "not an arc of the cell table")
+    refused(moved(point_set, 0, timing_type="falling_edge"), "not an arc of the cell table")
+    other = replace(point_set[0], cell=cells.DLXTP_1.name, pin="Q", related_pin="D")
+    refused(point_set + [other], "has no committed grid")
+    refused(point_set + [point_set[0]], "duplicate point")
+
+
+# Lookup at off-grid points
+
+def hand_set():
+    # Swap the hand points into the drawn set in place of the points of their rectangles
+    point_set = drawn()
+    for x, y in (LAST, FIRST):
+        spot = replace(point_set[0], x=x, y=y)
+        point_set = [replace(point, x=x, y=y) if rectangle(point) == rectangle(spot) else point
+                     for point in point_set]
+    points.check(point_set, GRIDS)
+    return point_set
+
+
+def test_lookup_in_the_last_rectangle_matches_a_hand_calculation():
+    assert (LAST[0], LAST[1]) in {(point.x, point.y) for point in hand_set()}
+
+    # Corners 0.23, 0.33 along index_2 give 0.305, and 0.62, 0.77 give 0.7325
+    expected = 0.305 + 0.25 * (0.7325 - 0.305)
+    assert expected == pytest.approx(0.411875)
+    assert tables.bilinear(INDEX_1, INDEX_2, TABLE, *LAST) == pytest.approx(expected)
+
+
+def test_lookup_in_the_first_rectangle_matches_a_hand_calculation():
+    assert (FIRST[0], FIRST[1]) in {(point.x, point.y) for point in hand_set()}
+
+    # Corners 0.02, 0.035 along index_2 give 0.023, and 0.04, 0.05 give 0.042
+    expected = 0.023 + 0.75 * (0.042 - 0.023)
+    assert expected == pytest.approx(0.03725)
+    assert tables.bilinear(INDEX_1, INDEX_2, TABLE, *FIRST) == pytest.approx(expected)
+
+
+# Point file
+
+def test_write_and_read_give_the_same_points(tmp_path):
+    point_set = drawn()
+    path = points.write(tmp_path / "points.csv", point_set, points.SEED)
+    assert points.read(path) == point_set
+    assert path.read_text().startswith("# ")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + [lines[5].replace(",0.", ",0.x", 1)] + lines[6:],
+     "line 6: x '0.x"),
+    (lambda lines: [line.rsplit(",", 1)[0] if not line.startswith("#") else line
+                    for line in lines], "line 4: header lacks column ci"),
+    (lambda lines: lines[:4] + [lines[4][:-1] + "2"] + lines[5:], "line 5: ci is '2'"),
+    (lambda lines: lines[:3] + [lines[3] + ",note"] + [line + ",1" for line in lines[4:]],
+     "line 4: header has unknown column note"),
+])
+def test_read_refuses_a_damaged_file(tmp_path, change, message):
+    path = points.write(tmp_path / "points.csv", drawn(), points.SEED)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(points.PointError, match=message) as error:
+        points.read(path)
+    print(error.value)
+
+
+# Committed points
+
+def test_committed_points_pass_against_the_committed_grids():
+    grids = points.committed_grids(points.ROOT)
+    committed = points.read(points.ROOT / points.POINTS)
+    counts = points.check(committed, grids)
+    for cell in cells.CELLS.values():
+        for arc in cell.arcs:
+            key = (cell.name, arc.related_pin, arc.pin, arc.timing_type)
+            print(points.label(key), counts[key])
+            assert counts[key][0] >= 12 and counts[key][1] >= 4
+
+
+def test_points_command_passes(capsys):
+    assert main(["points"]) == 0
+    assert capsys.readouterr().out.endswith("points: PASS\n")
+
+
+def test_draw_repeats_with_the_same_seed():
+    grids = points.committed_grids(points.ROOT)
+    assert points.draw(grids, 12, points.SEED) == points.draw(grids, 12, points.SEED)
+    assert drawn() == drawn()
+    assert points.draw(GRIDS, 12, points.SEED + 1) != drawn()

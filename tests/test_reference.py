@@ -1,0 +1,111 @@
+# Reference sweep and pass-figure tests
+
+import numpy as np
+import pytest
+
+from amber_gate import constraints, kit, reference
+
+HEADER = kit.kit_header()
+
+
+def test_straddle_is_placed_between_the_two_offsets():
+    # Figure falls linearly and reaches zero at 12.3 ps
+    def figure(offset):
+        return 0.0123 - offset
+    found = reference.sweep(figure, 0.0)
+    print(f"boundary {found.boundary * 1000:.4f} ps from {found.runs} runs")
+    assert found.boundary == pytest.approx(0.0123, abs=1e-12)
+    assert found.failing[0] == pytest.approx(0.012) and found.passing[0] == pytest.approx(0.013)
+
+
+def test_straddle_is_found_walking_down_too():
+    def figure(offset):
+        return -0.5 * (offset + 0.0047)
+    found = reference.sweep(figure, 0.0)
+    assert found.boundary == pytest.approx(-0.0047, abs=1e-12)
+    assert found.failing[0] < found.boundary <= found.passing[0]
+
+
+def test_place_interpolates_unequal_figures_in_both_orders():
+    assert reference.place((0.0, 3.0), (0.001, -1.0)) == pytest.approx(0.00075)
+    assert reference.place((0.0, 1.0), (0.001, -3.0)) == pytest.approx(0.00025)
+
+
+def test_place_refuses_a_pair_that_does_not_straddle():
+    with pytest.raises(reference.SweepError, match="do not straddle"):
+        reference.place((0.0, 1.0), (0.001, 0.5))
+    with pytest.raises(reference.SweepError, match="undefined"):
+        reference.place((0.0, None), (0.001, -0.5))
+
+
+def test_sweep_without_straddle_fails():
+    with pytest.raises(reference.SweepError, match="no straddle"):
+        reference.sweep(lambda offset: 1.0, 0.0)
+    with pytest.raises(reference.SweepError, match="no straddle"):
+        reference.sweep(lambda offset: -1.0, 0.0)
+
+
+def test_sweep_refuses_a_figure_that_turns_back():
+    # Passes only between 2 and 3 ps, so the offset above the pair fails again
+    def figure(offset):
+        return -1.0 if 0.0015 < offset < 0.0025 else 1.0
+    with pytest.raises(reference.SweepError, match="not monotonic"):
+        reference.sweep(figure, 0.0)
+
+
+def test_sweep_refuses_a_non_finite_figure():
+    with pytest.raises(reference.SweepError, match="not finite"):
+        reference.sweep(lambda offset: float("nan"), 0.0)
+
+
+def test_pushout_figure_agrees_with_the_pass_rule():
+    relaxed = 0.300
+    for delay in (0.329, 0.3299, 0.331, 0.35):
+        figure = reference.pushout_figure(delay, relaxed, 1.0, 1)
+        assert (figure <= 0) == constraints.pushout_passes(delay, relaxed, 1.0, 1)
+    assert reference.pushout_figure(None, relaxed, 1.0, 1) is None
+    assert reference.pushout_figure(0.3, relaxed, 0.89, 1) is None
+
+
+def test_hold_still_figure_agrees_with_the_pass_rule():
+    quiet = np.array([0.0, 0.02, 0.099])
+    for extra in (0.05, 0.0999, 0.1001, 0.4):
+        shares = np.append(quiet, extra)
+        figure = reference.hold_still_figure(shares, 0)
+        assert (figure <= 0) == constraints.hold_still_passes(shares, 0)
+        assert (reference.hold_still_figure(1 - shares, 1) <= 0) == \
+            constraints.hold_still_passes(1 - shares, 1)
+    with pytest.raises(Exception, match="empty"):
+        reference.hold_still_figure([], 0)
+
+
+def test_thresholds_come_from_the_header():
+    assert reference.thresholds(HEADER, "rise") == (HEADER.delay_rise / 100,
+                                                    HEADER.slew_lower_rise / 100,
+                                                    HEADER.slew_upper_rise / 100)
+    with pytest.raises(Exception, match="rise or fall"):
+        reference.thresholds(HEADER, "up")
+
+
+def test_edge_times_on_a_hand_ramp():
+    # Output ramps 0 to 1.8 V from 1 ns to 2 ns: 50 % at 1.5 ns, 20 % at 1.2 ns, 80 % at 1.8 ns
+    time = np.linspace(0.0, 3e-9, 3001)
+    value = np.clip((time - 1e-9) / 1e-9, 0.0, 1.0) * 1.8
+    middle, lower, upper = reference.edge_times(time, value, "rise", 0.5e-9, 1.8, HEADER)
+    assert middle == pytest.approx(1.5e-9, abs=1e-15)
+    assert lower == pytest.approx(1.2e-9, abs=1e-15)
+    assert upper == pytest.approx(1.8e-9, abs=1e-15)
+
+
+def test_edge_times_refuse_a_second_pass():
+    time = np.linspace(0.0, 4e-9, 4001)
+    value = np.where((time > 1e-9) & (time < 2e-9), 1.8, 0.0)
+    with pytest.raises(Exception, match="times after"):
+        reference.edge_times(time, value, "rise", 0.5e-9, 1.8, HEADER)
+
+
+def test_delay_convergence_limit():
+    assert reference.delay_converged(0.10009, 0.1)[0]
+    assert not reference.delay_converged(0.100101, 0.1)[0]
+    assert reference.delay_converged(0.010049, 0.01)[0]
+    assert not reference.delay_converged(0.010051, 0.01)[0]
