@@ -6,8 +6,12 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, kit, measure, methods, power, spice, tables
+from . import cells, kit, liberty, measure, methods, power, spice, tables
 from .constraints import LatchSearch, Point
+
+
+class CharacteriseError(Exception):
+    pass
 
 
 def progress(text):
@@ -50,7 +54,7 @@ class Pool:
                 session.close()
 
 
-def delay_arc(pool, arc, index_1, index_2):
+def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
     cell, corner = pool.cell, pool.corner
 
     def task(session, item):
@@ -70,10 +74,10 @@ def delay_arc(pool, arc, index_1, index_2):
         progress(f"  {arc.related_pin} -> {arc.pin}: {len(points)} points")
         return found
 
-    return tables.refine(index_1, index_2, run, tables.arc_tolerance)
+    return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds)
 
 
-def constraint_arc(pool, arc, index_1, index_2, load):
+def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS):
     cell, corner = pool.cell, pool.corner
 
     def task(session, item):
@@ -90,7 +94,7 @@ def constraint_arc(pool, arc, index_1, index_2, load):
         return {point: {"rise_constraint": results[(point, "rise")],
                         "fall_constraint": results[(point, "fall")]} for point in points}
 
-    return tables.refine(index_1, index_2, run, tables.constraint_tolerance)
+    return tables.refine(index_1, index_2, run, tables.constraint_tolerance, rounds=rounds)
 
 
 def capacitances(pool):
@@ -138,6 +142,51 @@ def record(arcs, withheld, arc, refined, extra):
                  "tables": refined.tables})
 
 
+def record_committed(arcs, failures, arc, refined, extra):
+    """File an arc run on its committed grid; a miss past the bound goes to failures."""
+    misses = refined.misses(1.0)
+    if misses:
+        failures.append(f"{arc.name}: {miss_text(refined)} "
+                        f"({len(misses)} of {len(refined.checks)} checks past the bound)")
+        progress(f"  failed {arc.name}: {miss_text(refined)}")
+    arcs.append({"pin": arc.pin, "related_pin": arc.related_pin,
+                 "timing_type": arc.timing_type, **extra, "index_1": refined.index_1,
+                 "index_2": refined.index_2, "tables": refined.tables})
+
+
+def committed_grids(path, cell):
+    """Index pair of every arc of the cell in a committed Liberty file, keyed by arc name.
+    The file must hold this cell alone, with exactly the arcs and tables of the cell table."""
+    found = liberty.read_arcs(path)
+    others = sorted(set(found) - {cell.name})
+    if others:
+        raise CharacteriseError(f"{path}: holds {', '.join(others)}, expected {cell.name} alone")
+    if cell.name not in found:
+        raise CharacteriseError(f"{path}: holds no cell {cell.name}")
+
+    # Match the file's arcs to the cell table
+    listed = {arc.name: arc for arc in cell.arcs}
+    grids = {}
+    for entry in found[cell.name]:
+        name = f"{entry['related_pin']}_{entry['pin']}_{entry['timing_type']}"
+        if name not in listed:
+            raise CharacteriseError(f"{path}: arc {name} is not an arc of {cell.name} in the "
+                                    "cell table")
+        if name in grids:
+            raise CharacteriseError(f"{path}: arc {name} appears twice")
+        names = measure.DELAY_TABLES if listed[name].kind == "delay" \
+            else measure.CONSTRAINT_TABLES
+        if sorted(entry["tables"]) != sorted(names):
+            raise CharacteriseError(f"{path}: arc {name} holds {', '.join(entry['tables'])}, "
+                                    f"expected {', '.join(names)}")
+        grids[name] = (entry["index_1"], entry["index_2"])
+    missing = [name for name in listed if name not in grids]
+    if missing:
+        raise CharacteriseError(f"{path}: arc {', '.join(missing)} of the cell table is "
+                                "missing")
+    return grids
+
+
 def summary(refined):
     worst = refined.worst()
     return {"rounds": refined.rounds, "checks": len(refined.checks),
@@ -146,38 +195,66 @@ def summary(refined):
             "worst_lookup": worst.lookup}
 
 
-def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN):
+def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
+                  grids_from=None):
     cell = cells.cell(cell_name)
     corner = kit.corner(corner_name)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"characterising {cell.name} at {corner.name} with {method.name}")
+
+    # Choose kit grids with added points, or a committed grid as it stands
+    if grids_from is None:
+        committed, rounds = None, tables.MAX_ROUNDS
+        progress(f"characterising {cell.name} at {corner.name} with {method.name}")
+    else:
+        committed, rounds = committed_grids(grids_from, cell), 0
+        progress(f"characterising {cell.name} at {corner.name} with {method.name} "
+                 f"on the grid of {grids_from}")
+
+    def grid(arc):
+        if committed is not None:
+            return committed[arc.name]
+        if arc.kind == "delay":
+            return kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
+        return kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin, arc.timing_type)
+
+    def file_arc(arc, refined, extra):
+        if committed is None:
+            record(arcs, withheld, arc, refined, extra)
+        else:
+            record_committed(arcs, failures, arc, refined, extra)
+        checks.append({"arc": arc.name, **summary(refined)})
 
     pool = Pool(cell, corner, workers, method)
+    arcs, withheld, failures, checks, loads = [], [], [], [], {}
     try:
         pins = capacitances(pool)
-        arcs, withheld, checks, loads = [], [], [], {}
         for arc in cell.delay_arcs():
-            index_1, index_2 = kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
+            index_1, index_2 = grid(arc)
             loads[arc.pin] = index_2
-            refined = delay_arc(pool, arc, index_1, index_2)
-            record(arcs, withheld, arc, refined, {"timing_sense": arc.timing_sense})
-            checks.append({"arc": arc.name, **summary(refined)})
+            refined = delay_arc(pool, arc, index_1, index_2, rounds)
+            file_arc(arc, refined, {"timing_sense": arc.timing_sense})
 
         # Run constraints at the lightest load of the delay grids
         for arc in cell.constraint_arcs():
-            index_1, index_2 = kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin,
-                                                       arc.timing_type)
+            index_1, index_2 = grid(arc)
             load = min(min(values) for values in loads.values())
-            refined = constraint_arc(pool, arc, index_1, index_2, load)
-            record(arcs, withheld, arc, refined, {"rule": arc.rule, "load": load})
-            checks.append({"arc": arc.name, **summary(refined)})
+            refined = constraint_arc(pool, arc, index_1, index_2, load, rounds)
+            file_arc(arc, refined, {"rule": arc.rule, "load": load})
         transients = pool.transients()
     finally:
         pool.close()
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Stop before writing when a committed grid misses its bound
+    if failures:
+        progress(f"stopped {cell.name}: {transients} transients, {cpu:.0f} s CPU, "
+                 f"{time.time() - started:.0f} s wall")
+        raise CharacteriseError(f"{cell.name} at {corner.name} misses its between-point bound "
+                                f"on the grid of {grids_from}:\n  " + "\n  ".join(failures))
+
     for pin in cell.outputs:
         pins[pin] = {"direction": "output", "max_capacitance": max(loads[pin])}
     data = {

@@ -56,12 +56,31 @@ def files(corner_name, entries, built, committed):
     return chosen
 
 
+def committed_file(root, corner_name, name):
+    path = Path(root, "lib", corner_name, f"{name}.lib")
+    if not path.is_file():
+        raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
+                          f"{path.relative_to(root)} to take its grid from")
+    return path
+
+
 def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
     from . import characterise
     entries = read(sample_path)
+
+    # Read every committed grid before the first simulation
+    committed = {}
+    for corner_name, name in entries:
+        path = committed_file(root, corner_name, name)
+        if simulate:
+            characterise.committed_grids(path, cells.cell(name))
+        committed[(corner_name, name)] = path
+
+    # Rebuild each sampled cell on its committed grid
     for corner_name, name in entries:
         if simulate:
-            characterise.characterise(name, corner_name, jobs)
+            characterise.characterise(name, corner_name, jobs,
+                                      grids_from=committed[(corner_name, name)])
         target = Path(root, "build", "lib", corner_name, f"{name}.lib")
         target.parent.mkdir(parents=True, exist_ok=True)
         source = measure.path_for(root, corner_name, name).relative_to(root)

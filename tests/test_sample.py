@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from amber_gate import sample
+from amber_gate.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -67,3 +68,49 @@ def test_files_fail_without_a_rebuilt_or_committed_file(tmp_path):
         sample.files("tt", [("tt", "cell_a")], tmp_path / "build", tmp_path / "lib")
     with pytest.raises(sample.SampleError, match="no committed Liberty"):
         sample.files("tt", [("tt", "cell_c")], tmp_path / "build", tmp_path / "lib")
+
+
+def copy_committed(tmp_path, name):
+    path = tmp_path / "lib" / "tt" / f"{name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text((ROOT / "lib" / "tt" / path.name).read_text())
+    return path
+
+
+@pytest.fixture
+def started(monkeypatch):
+    from amber_gate import characterise
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **keywords:
+                        calls.append(args))
+    return calls
+
+
+def test_build_fails_without_a_committed_file_before_simulating(tmp_path, started):
+    copy_committed(tmp_path, "sky130_fd_sc_hd__inv_1")
+    path = write(tmp_path, "tt inv_1\ntt dlxtp_1\n")
+    with pytest.raises(sample.SampleError, match="dlxtp_1 at tt has no committed Liberty"):
+        sample.build(path, root=tmp_path)
+    assert started == []
+
+
+def test_build_fails_on_an_unreadable_committed_file_before_simulating(tmp_path, started):
+    make_libs(tmp_path, ["sky130_fd_sc_hd__inv_1"], [])
+    with pytest.raises(LibertyError, match="not readable"):
+        sample.build(write(tmp_path, "tt inv_1\n"), root=tmp_path)
+    assert started == []
+
+
+def test_build_measures_on_the_committed_grid(tmp_path, monkeypatch):
+    from amber_gate import characterise
+    taken = []
+
+    def stop(name, corner_name, jobs, grids_from=None):
+        taken.append((name, grids_from))
+        raise RuntimeError("stop after the first cell")
+
+    monkeypatch.setattr(characterise, "characterise", stop)
+    committed = copy_committed(tmp_path, "sky130_fd_sc_hd__dlxtp_1")
+    with pytest.raises(RuntimeError, match="stop"):
+        sample.build(write(tmp_path, "tt dlxtp_1\n"), root=tmp_path)
+    assert taken == [("sky130_fd_sc_hd__dlxtp_1", committed)]

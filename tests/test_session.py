@@ -86,3 +86,19 @@ def test_session_keeps_only_saved_vectors(inverter):
     print("vectors in memory:", names)
     assert sorted(names) == sorted(["time", "a", "y", "vin_a#branch", "vvpwr#branch"])
     session.command("destroy all")
+
+
+def test_stop_time_that_ngspice_could_not_reach(tmp_path):
+    # This run stopped with "Timestep too small" at its unrounded stop time
+    cell = cells.cell("dlxtp_1")
+    session = methods.open_session(cell, kit.corner("tt"), tmp_path)
+    try:
+        session.checked("alter @vin_d[pwl] = [ 0.000000e+00 0 5.000000e-10 0 6.187500e-10 1.8 ]")
+        session.checked("alter @vin_gate[pwl] = [ 0.000000e+00 1.8 5.638203e-10 1.8 "
+                        "7.846536e-10 0 ]")
+        session.checked("alter cload_q = 5.000000e-16")
+        plot = session.tran(1e-12, 1.79715360006e-09, 5e-12, methods.vectors(cell))
+        print(f"ran to {plot.scale[-1]:.6g} s")
+        assert plot.scale[-1] == pytest.approx(1.798e-9, abs=1e-21)
+    finally:
+        session.close()

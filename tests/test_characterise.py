@@ -1,0 +1,182 @@
+# Committed-grid characterisation tests
+
+import copy
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+from liberty.types import Attribute
+
+from amber_gate import characterise, liberty, methods, spice, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+COMMITTED = ROOT / "lib" / "tt" / f"{DLXTP}.lib"
+
+# Centre of the first rectangle of the committed setup_falling grid
+BUMP_ARC = "GATE_D_setup_falling"
+BUMP_POINT = (tables.midpoint([0.01, 0.1325], 0),) * 2
+BOUND_NS = 0.005
+
+
+class FakePool:
+    """Runs each task in the calling thread, with no ngspice session."""
+
+    def __init__(self, cell, corner, workers=None, method=None):
+        self.cell, self.corner, self.method = cell, corner, method
+
+    def map(self, task, items):
+        return [task(None, item) for item in items]
+
+    def transients(self):
+        return 0
+
+    def close(self):
+        pass
+
+
+def fake_search(share):
+    class FakeSearch:
+        def __init__(self, session, cell, corner, point, load, method=None):
+            self.point = point
+
+        def find(self, guess):
+            where = (self.point.related_slew, self.point.data_slew)
+            if (self.point.arc.name, self.point.direction, where) == \
+                    (BUMP_ARC, "rise", BUMP_POINT):
+                return 0.1 + share * BOUND_NS
+            return 0.1
+    return FakeSearch
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    """Replace every simulation with flat tables; returns a setter for the bump's share."""
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(characterise, "Pool", FakePool)
+    monkeypatch.setattr(characterise.power, "measure_capacitance", lambda *args: 0.0017)
+    monkeypatch.setattr(methods, "measure_delay", lambda *args: (0.1, 0.05))
+
+    def bump(share):
+        monkeypatch.setattr(characterise, "LatchSearch", fake_search(share))
+    return bump
+
+
+@pytest.fixture
+def no_runs(monkeypatch):
+    def refuse(*args, **keywords):
+        raise AssertionError("a simulation was started")
+    monkeypatch.setattr(characterise, "Pool", refuse)
+
+
+def rewrite(tmp_path, change):
+    """Copy of the committed dlxtp_1 file with the D pin's timing groups changed."""
+    library = parse_liberty(COMMITTED.read_text())
+    pin = library.get_groups("cell")[0].get_group("pin", "D")
+    pin.groups = change(pin.groups)
+    path = tmp_path / f"{DLXTP}.lib"
+    path.write_text(str(library) + "\n")
+    return path
+
+
+def timing_type(group):
+    return str(group["timing_type"]).strip('"')
+
+
+# Bound on the committed grid
+
+def test_miss_past_the_bound_fails(fake_runs, tmp_path):
+    fake_runs(1.01)
+    with pytest.raises(characterise.CharacteriseError) as caught:
+        characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    message = str(caught.value)
+    assert BUMP_ARC in message
+    assert "rise_constraint" in message
+    assert "(0.07125, 0.07125)" in message
+    assert "5.05 ps" in message
+    assert "1.01 times its bound" in message
+    assert not (tmp_path / "build" / "measure").exists()
+
+
+def test_miss_inside_the_bound_passes_on_the_committed_grid(fake_runs):
+    fake_runs(0.99)
+    data = characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    assert data["withheld"] == []
+
+    # Compare every written grid with the committed one
+    committed = {(arc["pin"], arc["related_pin"], arc["timing_type"]): arc
+                 for arc in liberty.read_arcs(COMMITTED)[DLXTP]}
+    assert len(data["arcs"]) == len(committed) == 4
+    for arc in data["arcs"]:
+        source = committed[(arc["pin"], arc["related_pin"], arc["timing_type"])]
+        assert (arc["index_1"], arc["index_2"]) == (source["index_1"], source["index_2"])
+
+    checks = {check["arc"]: check for check in data["checks"]}
+    assert all(check["rounds"] == 0 for check in checks.values())
+    assert checks[BUMP_ARC]["worst_ratio"] == pytest.approx(0.99)
+    assert checks[BUMP_ARC]["worst_point"] == list(BUMP_POINT)
+
+
+def test_constraints_run_at_the_lightest_committed_load(fake_runs):
+    fake_runs(0.0)
+    data = characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    loads = {arc["load"] for arc in data["arcs"] if "load" in arc}
+    assert loads == {0.0005}
+
+
+def test_refine_without_rounds_adds_no_point():
+    index_1, index_2 = [0.01, 0.5, 1.5], [0.01, 0.5, 1.5]
+    bumped = (tables.midpoint(index_1, 0), tables.midpoint(index_2, 0))
+
+    def run(points, guesses):
+        return {point: {"rise_constraint": 0.1 + (0.99 * BOUND_NS if point == bumped else 0.0)}
+                for point in points}
+
+    kept = tables.refine(index_1, index_2, run, tables.constraint_tolerance, rounds=0)
+    assert (kept.index_1, kept.index_2, kept.rounds) == (index_1, index_2, 0)
+    assert kept.worst().ratio == pytest.approx(0.99)
+
+    # Check that the default refinement would add a point here
+    added = tables.refine(index_1, index_2, run, tables.constraint_tolerance)
+    assert len(added.index_1) + len(added.index_2) > 6
+
+
+# Committed file against the cell table
+
+def test_committed_file_missing_an_arc_fails(tmp_path, no_runs):
+    path = rewrite(tmp_path, lambda groups: [group for group in groups
+                                             if timing_type(group) != "hold_falling"])
+    with pytest.raises(characterise.CharacteriseError, match="GATE_D_hold_falling .*missing"):
+        characterise.characterise(DLXTP, "tt", grids_from=path)
+
+
+def test_committed_file_with_an_extra_arc_fails(tmp_path, no_runs):
+    def add(groups):
+        extra = copy.deepcopy(next(group for group in groups
+                                   if timing_type(group) == "hold_falling"))
+        extra.attributes = [Attribute("timing_type", "hold_rising")
+                            if item.name == "timing_type" else item
+                            for item in extra.attributes]
+        return groups + [extra]
+
+    path = rewrite(tmp_path, add)
+    with pytest.raises(characterise.CharacteriseError,
+                       match="GATE_D_hold_rising is not an arc"):
+        characterise.characterise(DLXTP, "tt", grids_from=path)
+
+
+def test_committed_file_with_an_arc_twice_fails(tmp_path, no_runs):
+    path = rewrite(tmp_path, lambda groups: groups + [copy.deepcopy(groups[-1])])
+    with pytest.raises(characterise.CharacteriseError, match="appears twice"):
+        characterise.characterise(DLXTP, "tt", grids_from=path)
+
+
+def test_committed_file_of_another_cell_fails(no_runs):
+    other = ROOT / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib"
+    with pytest.raises(characterise.CharacteriseError, match="expected .*dlxtp_1 alone"):
+        characterise.characterise(DLXTP, "tt", grids_from=other)
+
+
+def test_missing_committed_file_fails(tmp_path, no_runs):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        characterise.characterise(DLXTP, "tt", grids_from=tmp_path / f"{DLXTP}.lib")

@@ -55,6 +55,8 @@ Every stimulus first writes the opposite value into the cell (a latch is opened 
 
 A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error.
 
+This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
+
 ### Constraints
 
 A constraint is found by bisection on the data-to-clock offset, from a bracket that must be checked to fail at one end and pass at the other. Between grid points the first bracket is 20 ps wide around the table's own lookup, and the full bracket is used when that one does not hold. Bisection stops when the bracket is 0.1 ps wide. The constraint runs use the lightest load of the cell's delay grid.
@@ -139,7 +141,7 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-3. `make sample` characterises the cells in `signoff/ci_sample` from scratch, writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`.
+3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`), writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`. It fails when lookup between points misses its full bound anywhere on a committed grid.
 4. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
