@@ -21,6 +21,9 @@ CHOICE_SHARE = 0.25
 # CPU times per point within this share of each other count as equal
 CPU_TIE = 0.05
 
+# Half width of the histogram axis, as a share of the bound
+HISTOGRAM_SPAN = 1.5
+
 RULE = (
     "A method can write the library when it measures every arc class, ran every point "
     "without a failure, and its worst method error in every class is at most a quarter of "
@@ -52,8 +55,10 @@ class ArcClass:
 
     @property
     def key(self):
-        return f"{self.cell.short} {self.arc.related_pin} to {self.arc.pin} " \
-               f"{self.arc.timing_type}"
+        arc = self.arc
+        if arc.kind == "delay":
+            return f"{self.cell.short} {arc.related_pin} to {arc.pin} {arc.timing_type}"
+        return f"{self.cell.short} {arc.pin} {arc.timing_type} to {arc.related_pin}"
 
     @property
     def kind(self):
@@ -439,12 +444,15 @@ def histograms(stats, table_stats, out_folder):
         figure, axes = pyplot.subplots(len(panels), 1, figsize=(5.0, 1.1 * len(panels) + 0.6),
                                        sharex=True, squeeze=False)
         for axis, (name, stat) in zip(axes[:, 0], panels):
-            signed = [share if error >= 0 else -share
-                      for error, share in zip(stat.errors_ns, stat.shares)]
-            axis.hist(signed, bins=[x / 40 for x in range(-40, 41)], color="0.3")
+            # Draw errors past the axis in its outermost bins
+            signed = [min(max(share if error >= 0 else -share, -HISTOGRAM_SPAN),
+                          HISTOGRAM_SPAN) for error, share in zip(stat.errors_ns, stat.shares)]
+            axis.hist(signed, bins=[x / 40 for x in range(-60, 61)], color="0.3")
             for edge in (-CHOICE_SHARE, CHOICE_SHARE):
                 axis.axvline(edge, color="0.6", linewidth=0.8, linestyle="--")
-            axis.set_xlim(-1, 1)
+            for edge in (-1.0, 1.0):
+                axis.axvline(edge, color="0.2", linewidth=0.8)
+            axis.set_xlim(-HISTOGRAM_SPAN, HISTOGRAM_SPAN)
             axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=7)
             axis.tick_params(labelsize=7)
         axes[-1, 0].set_xlabel("error against the reference, as a share of the bound",
@@ -540,7 +548,9 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "delay and slew, 5 ps for setup and hold). CPU time is that of the ngspice processes, "
         "including the model load, divided by the points run. The session methods with linear "
         "and cubic crossings at one step read the same delay transients, so they share one CPU "
-        "figure for delay classes.",
+        "figure for delay classes. Each histogram shows the signed error of every figure as a "
+        "share of its bound, with the quarter of the bound dashed and the bound solid. Errors "
+        "beyond 1.5 of the bound are drawn in the outermost bins.",
         "",
     ]
     for key in classes:
@@ -595,9 +605,12 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "Every method above was run at every committed point of every class listed, in one "
         "run. The meas-deck method measures delay and slew only, because a bisection needs a "
         "loaded session. The hold-still rule reads no crossing, so a hold bisection gives the "
-        "same figure with linear and with cubic crossings. Only the tt corner was compared. The "
-        "CI gate (`make gate`) reruns the reference at the CI subset of the points against the "
-        "library rebuilt in CI, and is not part of this report.",
+        "same figure with linear and with cubic crossings. Only the tt corner was compared. "
+        "Where a hold-still figure jumps from a full-rail failure to a pass within one 1 ps "
+        "step, the interpolated reference can lie anywhere in that step, so a hold figure's "
+        "reference is good to about 1 ps there. The convergence run halves the time step, not "
+        "the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of "
+        "the points against the library rebuilt in CI, and is not part of this report.",
         "",
     ]
     return "\n".join(lines)

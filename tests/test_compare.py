@@ -81,3 +81,25 @@ def test_worst_share_picks_the_larger_in_both_orders():
     assert compare.Stat(2, 0, [0.001, -0.003], [0.1, 0.7], 1.0).worst_ns == 0.003
     with pytest.raises(compare.ChoiceError):
         compare.Stat(0, 0, [], [], 1.0).worst_share
+
+
+def test_report_and_histograms_on_made_up_figures(tmp_path):
+    stats = table([("alter-cubic-5p", (0.1, 2.0)), ("alter-cubic-20p", (3.0, 1.0))])
+    images = compare.histograms(stats, {}, tmp_path / "methods")
+    assert sorted(path.name for path in images.values()) == sorted(
+        key.replace(" ", "_") + ".png" for key in CLASSES)
+    chosen, reasons = compare.choose(stats, CLASSES)
+    name = {"date": "today", "commit": "abc", "command": "make methods", "ngspice": "ngspice-45",
+            "workers": 2}
+    text = compare.report(name, list(compare.methods.METHODS.values()), CLASSES, stats, {},
+                          chosen, reasons, [], {}, images, 24, tmp_path)
+    assert f"The rule chooses **{chosen}**" in text
+    assert compare.RULE in text
+    assert "(methods/inv_1_A_to_Y_combinational.png)" in text
+
+
+def test_committed_report_names_the_library_method():
+    text = (compare.spice.ROOT / "doc" / "methods.md").read_text()
+    assert f"The rule chooses **{compare.methods.CHOSEN.name}**" in text
+    assert f"written with **{compare.methods.CHOSEN.name}**" in text
+    assert compare.RULE in text
