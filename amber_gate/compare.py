@@ -681,8 +681,11 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     return the problems that must fail the run."""
     from .studies import run_name
 
+    # Name the run by the checkout it starts from
     out = Path(out)
     workers = workers or spice.jobs()
+    name = run_name(command, report_path)
+    name["workers"] = workers
     point_list = numbered(points.read(points_path))
     classes_used = []
     for point in point_list:
@@ -755,8 +758,6 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     doc_folder = Path(report_path).parent if report_path else out
     image_folder = doc_folder / "methods" if report_path else out / "histograms"
     images = histograms(stats, table_stats, image_folder)
-    name = run_name(command, report_path)
-    name["workers"] = workers
     text = report(name, list(methods.METHODS.values()) + [reference.HALVED], keys, stats,
                   table_stats, chosen, reasons, convergence, failures, images, len(point_list),
                   doc_folder)

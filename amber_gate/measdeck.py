@@ -64,8 +64,10 @@ def control(cell, corner, stimulus, loads, header):
 
     alters = "\n".join(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}"
                        for pin in cell.outputs)
+    stop = methods.stop_time(stimulus, cell, corner.vdd, header, METHOD.step_ns)
     return spice.render(
-        "meas_delay.spice", alters=alters, stop=seconds(stimulus.stop), marker=MARKER,
+        "meas_delay.spice", alters=alters, step=seconds(METHOD.step_ns), stop=f"{stop:.12g}",
+        marker=MARKER,
         input=node(timed.pin), input_volts=volts(input_share / 100 * corner.vdd),
         input_edge=input_edge, output=node(stimulus.output),
         output_volts=volts(delay_share * corner.vdd), output_edge=output_edge,

@@ -1,5 +1,6 @@
 # Stimuli and the alter-session delay method
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -141,6 +142,24 @@ def open_session(cell, corner, folder, method=CHOSEN):
     return session
 
 
+def pwl_pairs(pin, stimulus, vdd, header):
+    """PWL pairs of one pin as the deck writes them."""
+    return [(float(f"{t:.6e}"), float(f"{v:.6g}")) for t, v in pwl(pin, stimulus, vdd, header)]
+
+
+def stop_time(stimulus, cell, vdd, header, max_step_ns):
+    """Stop time (s) a whole number of maximum steps after the last PWL corner.
+
+    ngspice 45 stops with "Timestep too small" at the stop time when the stop lies an odd
+    number of half maximum steps after the last corner (tran 1e-12 6.794e-09 0 5e-12 after
+    a corner at 1.7615e-09 fails, 6.7615e-09 and 6.76275e-09 run), so the stop is moved
+    up to the next whole step."""
+    last = max(t for pin in cell.inputs for t, _ in pwl_pairs(pin, stimulus, vdd, header))
+    step = max_step_ns * NS
+    steps = math.ceil((stimulus.stop * NS - last) / step - 1e-6)
+    return float(f"{last + steps * step:.12g}")
+
+
 def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
     """Apply a stimulus and output loads (pF) in a loaded session and run one transient."""
     header = kit.kit_header()
@@ -149,8 +168,8 @@ def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
         session.checked(f"alter @vin_{node(pin)}[pwl] = [ {pairs} ]")
     for pin in cell.outputs:
         session.checked(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}")
-    return session.tran(method.step_ns * NS, stimulus.stop * NS, method.max_step_ns * NS,
-                        vectors(cell))
+    stop = stop_time(stimulus, cell, corner.vdd, header, method.max_step_ns)
+    return session.tran(method.step_ns * NS, stop, method.max_step_ns * NS, vectors(cell))
 
 
 # Waveform checks

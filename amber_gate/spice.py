@@ -1,6 +1,5 @@
 # ngspice batch runs and pipe-mode sessions
 
-import math
 import os
 import queue
 import re
@@ -21,9 +20,6 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 # Guard against a hung ngspice; reaching it fails the run.
 STEP_TIMEOUT_S = 600
-
-# Grid of transient stop times (s)
-STOP_GRID_S = 1e-12
 
 
 class SpiceError(Exception):
@@ -212,10 +208,7 @@ class Session:
             raise SpiceError(f"session in {self.folder} kept a plot after destroy all")
         if self.raw_path.exists():
             self.raw_path.unlink()
-        # Round the stop time up to a whole picosecond. ngspice 45 stopped with "Timestep too
-        # small" at the stop time of tran 1e-12 1.79715360006e-09 0 5e-12, and the same run
-        # with the stop rounded to 1.798e-09 completes.
-        stop_text = f"{math.ceil(stop / STOP_GRID_S - 1e-6) * STOP_GRID_S:.12g}"
+        stop_text = f"{stop:.12g}"
         self.checked(f"tran {step:.6g} {stop_text} 0 {max_step:.6g}")
 
         # A failed analysis leaves no new plot, so a stale one is never read

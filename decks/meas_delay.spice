@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 ${alters}
-tran 10p ${stop}
+tran ${step} ${stop}
 echo ${marker} $$curplot
 
 * delay from the timed input to the output

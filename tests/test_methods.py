@@ -73,3 +73,13 @@ def test_output_edge_rejects_a_double_crossing():
     plot = SimpleNamespace(scale=time, vector=lambda name: value)
     with pytest.raises(methods.MeasureFailure, match="2 times rising"):
         methods.output_edge(plot, "Q", "rise", 0.5, 1.8, HEADER, methods.CHOSEN)
+
+
+def test_stop_time_is_a_whole_number_of_steps_after_the_last_corner():
+    edge = methods.Edge("A", 1, 2.0, 0.06)
+    for stop, expected in ((5.0, 2.05e-9 + 590 * 5e-12), (4.999, 2.05e-9 + 590 * 5e-12),
+                           (5.0051, 2.05e-9 + 592 * 5e-12)):
+        stimulus = methods.Stimulus({"A": 0}, [edge], edge, "Y", 1, 0, stop)
+        found = methods.stop_time(stimulus, cells.cell("inv_1"), 1.8, HEADER, 0.005)
+        assert found == pytest.approx(expected, abs=1e-21)
+        assert found >= stop * 1e-9

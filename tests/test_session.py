@@ -88,17 +88,28 @@ def test_session_keeps_only_saved_vectors(inverter):
     session.command("destroy all")
 
 
-def test_stop_time_that_ngspice_could_not_reach(tmp_path):
-    # This run stopped with "Timestep too small" at its unrounded stop time
-    cell = cells.cell("dlxtp_1")
-    session = methods.open_session(cell, kit.corner("tt"), tmp_path)
+def test_stop_half_a_step_after_the_last_corner(tmp_path):
+    # inv_1 with A rising from 0.5 ns to 1.7615 ns and 0.181284 pF on Y
+    cell = cells.cell("inv_1")
+    corner = kit.corner("tt")
+    arc = cell.delay_arcs()[0]
+    slew = 1.2615 * 0.6
+    stimulus = methods.delay_stimulus(cell, corner, arc, "fall", slew, 0.181284)
+    header = kit.kit_header()
+    assert methods.pwl_pairs("A", stimulus, corner.vdd, header)[-1] == (1.7615e-9, 1.8)
+    session = methods.open_session(cell, corner, tmp_path)
     try:
-        session.checked("alter @vin_d[pwl] = [ 0.000000e+00 0 5.000000e-10 0 6.187500e-10 1.8 ]")
-        session.checked("alter @vin_gate[pwl] = [ 0.000000e+00 1.8 5.638203e-10 1.8 "
-                        "7.846536e-10 0 ]")
-        session.checked("alter cload_q = 5.000000e-16")
-        plot = session.tran(1e-12, 1.79715360006e-09, 5e-12, methods.vectors(cell))
-        print(f"ran to {plot.scale[-1]:.6g} s")
-        assert plot.scale[-1] == pytest.approx(1.798e-9, abs=1e-21)
+        # Show the hazard: 1006.5 maximum steps after the corner, ngspice gives up
+        session.checked("alter @vin_a[pwl] = [ 0 0 5e-10 0 1.7615e-09 1.8 ]")
+        session.checked("alter cload_y = 1.81284e-13")
+        with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+            session.tran(1e-12, 6.794e-09, 5e-12, methods.vectors(cell))
+
+        # Run the same point with the stop on a whole step
+        stop = methods.stop_time(stimulus, cell, corner.vdd, header, 0.005)
+        print(f"stop {stimulus.stop:.6g} ns moved to {stop:.6g} s")
+        assert stop == pytest.approx(1.7615e-9 + 1007 * 5e-12, abs=1e-21)
+        plot = methods.simulate(session, cell, corner, stimulus, {"Y": 0.181284})
+        assert plot.scale[-1] == pytest.approx(stop, abs=1e-21)
     finally:
         session.close()
