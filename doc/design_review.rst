@@ -6,7 +6,7 @@ case below was fixed in the plan or in the code. The table gives the failing cas
 severity, the fix, and the test or run that covers it. A case whose part is not built
 yet says so, and its part stands on the pending list (``signoff/pending``) until it
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
-second.
+second, and cases 19 to 22 from the work on the method comparison.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,9 @@ second.
        decided.
      - medium
      - Absolute floors of 0.05 ps for delay and slew and 0.1 ps for constraints.
-     - Not run yet: the reference method is not built (pending row
-       ``methods:reference``).
+     - The convergence table of the method report (``make methods``), which halves the
+       reference step at one point of every built arc class, and
+       ``test_delay_convergence_limit``.
    * - 13
      - A failed ``tran`` in a session leaves the previous plot current, so the previous
        point's data would be read again.
@@ -155,3 +156,40 @@ second.
        axis whose edges miss more.
      - ``test_refine_catches_a_miss_only_at_the_centre`` and
        ``test_refine_halves_the_axis_that_misses_more``.
+   * - 19
+     - The CI sample refined its grids from the kit's, while the committed dlxtp_1
+       constraint grids sit at 0.797 and 0.781 of the 0.8 share that adds a point. A
+       rebuild whose last bits differ could add a row and fail the sign-off's
+       ``rebuilt`` check.
+     - medium
+     - ``make`` refines from the kit's grids. The CI sample measures on the committed
+       grid, reruns the between-point checks there once, and fails on any miss past the
+       full bound.
+     - ``tests/test_characterise.py`` (a check at 1.01 of the bound fails, 0.99 passes, no
+       point is added) and ``make sample`` in CI.
+   * - 20
+     - ngspice 45 stops with ``Timestep too small`` at the stop time when the stop lies an
+       odd number of half maximum steps after the last PWL corner (``tran 1e-12 6.794e-09
+       0 5e-12`` after a corner at 1.7615 ns). A CI sample stopped on it.
+     - high
+     - Every transient's stop is moved up to a whole number of maximum steps after the
+       last corner.
+     - ``test_stop_half_a_step_after_the_last_corner`` (the hazard itself, and the moved
+       stop) and ``test_stop_time_is_a_whole_number_of_steps_after_the_last_corner``.
+   * - 21
+     - A reference that reads its thresholds through the same code as the characteriser
+       lets a threshold mistake (output slew between 10 % and 90 %) cancel, so the
+       accuracy gate passes a wrong library.
+     - high
+     - The reference takes its delay and slew thresholds from the kit's header with its
+       own code and its own linear crossings.
+     - The ``[[fault]]`` entry ``slew_thresholds``, which must fail ``make gate``, and
+       ``test_delay_and_slew_method_error_by_hand``.
+   * - 22
+     - A ``meas tran`` line run on a dc plot returns a value with no complaint, and a
+       failed ``meas`` leaves exit status 0.
+     - medium
+     - The meas deck echoes its plot name, which must be a tran plot, and every meas
+       value must appear exactly once. A failed meas fails the point.
+     - ``tests/test_measdeck.py`` (a dc plot name fails, and a real run whose meas fails
+       with exit status 0 fails the point).

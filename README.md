@@ -33,7 +33,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -47,9 +47,9 @@ Delays are taken at 50 % of the swing and slews between 20 % and 80 % with a der
 
 ## Method
 
-The delay method is `alter-cubic`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, and cubic crossings. The comparison of methods against a fine-step reference is not built yet, so this choice is provisional.
+The library is written with `alter-cubic-5p`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, and cubic crossings. The method comparison below chose it against a fine-step reference.
 
-Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge), and the output level just before the timed edge is checked. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end.
+Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge), and the output level just before the timed edge is checked. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
 
 ### Grids
 
@@ -69,6 +69,33 @@ A constraint is found by bisection on the data-to-clock offset, from a bracket t
 ### Capacitance
 
 Input capacitance is the charge delivered by the pin's source over a 0.1 ns ramp, divided by the swing. It is run in each side state listed in the cell table, and the largest value of each edge is written.
+
+## Method comparison
+
+You can take delay, slew, setup and hold out of ngspice in several ways, and they do not agree to the last picosecond. `make methods` runs every method below at fixed off-grid points of every built arc class, compares each with a fine-step reference at the same points, and chooses the method that writes the library by a rule fixed in `amber_gate/compare.py`. It writes the report `doc/methods.md`, with one error histogram per arc class in `doc/methods/`.
+
+| Method | Runs | Crossing | Maximum step | Options |
+|---|---|---|---|---|
+| meas-deck | one batch deck per point (`decks/meas_delay.spice`), `meas tran` lines read from the log | ngspice's own | ngspice's default, min(tstep, span/50), with `tran 10p` | ngspice's defaults |
+| alter-linear-5p, alter-cubic-5p | one session per worker, `alter` per point, a raw file per transient | linear, cubic | 5 ps | `reltol=1e-4` |
+| alter-linear-20p, alter-cubic-20p | the same | linear, cubic | 20 ps | `reltol=1e-4` |
+| reference | the same | linear | 0.5 ps (tstep 0.1 ps) | `reltol=1e-6` |
+
+Every method runs the same testbench with the same stimulus, so only the measurement differs. A session method measures setup and hold by bisection with its own crossing and step. The meas deck measures delay and slew only. It checks that its `meas` lines ran on a tran plot, because a `meas tran` on a dc plot returns a value with no complaint, and a failed `meas` fails the point although ngspice exits 0.
+
+The reference reads its thresholds from the kit's header with its own code, so a threshold mistake in the characteriser cannot cancel in the comparison. It places a setup or hold by sweeping the offset in 1 ps steps from the written table's value until two neighbouring offsets straddle the boundary, runs one more offset on each side to show that the pass figure is monotonic there, and interpolates the pass figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). A sweep that finds no straddle within 30 runs fails. The reference is converged when halving its step moves a delay or slew by at most 0.1 % or 0.05 ps, whichever is larger, and a setup or hold by at most 0.1 ps. That is shown once per arc class in the report.
+
+The comparison points are in `tests/cases/methods/points.csv`, written by `python -m amber_gate points --draw` with a fixed seed: 12 per arc class, each between grid points of the committed table in both axes, at 0.1 to 0.4 or 0.6 to 0.9 of its interval (so never on a grid line, an interval's middle or a rectangle's centre, which the grid refinement runs), with at least one in the last interval of each axis. `python -m amber_gate points` checks them against the committed grids. Four points per class are marked for CI.
+
+The rule that chooses the method is:
+
+> A method can write the library when it measures every arc class, ran every point without a failure, and its worst method error in every class is at most a quarter of the bound. Of those, the one with the least CPU time per point, summed over the classes, is chosen. CPU times within 5 % of each other count as equal, and the smaller worst share of the bound then decides.
+
+`make methods` fails when the rule chooses another method than the one the library is written with, when the reference fails or does not converge, and when a written table misses the reference by its full bound.
+
+### Accuracy gate
+
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list.
 
 ## Results
 
@@ -142,7 +169,8 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
 3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`), writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`. It fails when lookup between points misses its full bound anywhere on a committed grid.
-4. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
+4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
+5. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -152,6 +180,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
 | RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
+| output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -166,11 +195,12 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, constraints, grids, Liberty writer) |
-| `decks/` | SPICE deck templates (cell testbench, nested-sweep and RC studies) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer) |
+| `decks/` | SPICE deck templates (cell testbench, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
-| `tests/cases/`, `tests/faults/` | own test inputs, deliberate-bug patches |
+| `doc/methods.md`, `doc/methods/` | the method comparison report and its histograms, written by `make methods` |
+| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
