@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, constraints, crossing, kit, liberty, measdeck, methods, points, reference
-from . import spice, tables
+from . import measure, spice, tables
 from .methods import MeasureFailure
 
 # Points run in one session before a new one is loaded, for every session method alike
@@ -70,8 +70,7 @@ class ArcClass:
 
 
 def tables_of(kind):
-    from .measure import CONSTRAINT_TABLES, DELAY_TABLES
-    return DELAY_TABLES if kind == "delay" else CONSTRAINT_TABLES
+    return measure.DELAY_TABLES if kind == "delay" else measure.CONSTRAINT_TABLES
 
 
 def arc_classes():
@@ -125,7 +124,7 @@ def table_arc(arcs, arc_class):
              if (arc["pin"], arc["related_pin"], arc["timing_type"])
              == (arc_class.arc.pin, arc_class.arc.related_pin, arc_class.arc.timing_type)]
     if len(found) != 1:
-        raise ChoiceError(f"written library holds {len(found)} tables groups for "
+        raise ChoiceError(f"written library holds {len(found)} timing groups for "
                           f"{arc_class.key}, expected 1")
     return found[0]
 
@@ -279,12 +278,12 @@ def run_job(job, corner, folder, guesses, loads):
         for point in job.points:
             try:
                 if arc_class.kind == "delay":
-                    if rows[0] is reference.REFERENCE or rows[0].name.startswith("reference"):
+                    if rows[0].mode == "reference":
                         found = {rows[0].name: reference_delays(session, arc_class, corner,
                                                                 point, rows[0])}
                     else:
                         found = session_delays(session, arc_class, corner, point, rows)
-                elif rows[0].name.startswith("reference"):
+                elif rows[0].mode == "reference":
                     figures, sweeps = reference_constraints(
                         session, arc_class, corner, point, loads[arc_class.cell.name],
                         guesses[(arc_class.key, point.number)], rows[0])

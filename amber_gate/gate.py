@@ -79,6 +79,8 @@ def run(points_path, sample_path, library_root, workers=None):
     arcs = {}
     for corner_name, name in entries:
         if corner_name != "tt":
+            print(f"gate: {corner_name} {name} is not judged, because the comparison points "
+                  f"lie at tt")
             continue
         path = Path(library_root, corner_name, f"{name}.lib")
         found = liberty.read_arcs(path)
@@ -120,8 +122,14 @@ def main(points_path, sample_path, library_root, workers=None):
             liberty.LibertyError) as error:
         print(f"gate: FAIL {error}")
         return 1
-    for figure in figures:
-        print(("FAIL " if figure.share > 1.0 else "pass ") + figure.text())
+    # Print each class's worst figure and every miss
+    for key in dict.fromkeys(figure.key for figure in figures):
+        mine = [figure for figure in figures if figure.key == key]
+        _, class_worst = judge(mine)
+        print(f"{key}: {len(mine)} figures, worst {class_worst.share:.3f} of the bound "
+              f"({class_worst.table} at point {class_worst.number})")
+    for figure in misses:
+        print("FAIL " + figure.text())
     if misses:
         print(f"gate: FAIL {len(misses)} of {len(figures)} figures miss their bound; worst "
               f"{worst.key} {worst.table}")

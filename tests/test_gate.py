@@ -76,3 +76,29 @@ def test_missing_library_fails(tmp_path):
     with pytest.raises(sample.SampleError):
         gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods" / "points.csv", listing,
                  tmp_path / "lib")
+
+
+def test_garbled_points_fail_the_gate(tmp_path, capsys):
+    points_path = tmp_path / "points.csv"
+    points_path.write_text("cell,related_pin,pin,timing_type,x,y,ci\n"
+                           "sky130_fd_sc_hd__inv_1,A,Y,combinational,0.1x,0.01,1\n")
+    status = gate.main(points_path, liberty.REPOSITORY / "signoff" / "ci_sample",
+                       liberty.REPOSITORY / "lib")
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "gate: FAIL" in printed
+
+
+def test_only_a_miss_prints_its_table_line(monkeypatch, capsys):
+    good = [figure(0.1001, 0.100, table="rise_transition"), figure(0.0501, 0.050)]
+    monkeypatch.setattr(gate, "run", lambda *args: good)
+    assert gate.main("points", "sample", "lib") == 0
+    printed = capsys.readouterr().out
+    assert "rise_transition: table" not in printed and "gate: PASS 2 figures" in printed
+    monkeypatch.setattr(gate, "run", lambda *args: good + [figure(0.13, 0.100,
+                                                                  table="rise_transition")])
+    assert gate.main("points", "sample", "lib") == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "FAIL inv_1 A to Y combinational point 1" in printed
+    assert printed.count("rise_transition: table") == 1 and "gate: FAIL 1 of 3" in printed
