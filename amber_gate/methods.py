@@ -255,14 +255,22 @@ def delay_stimulus(cell, corner, arc, direction, slew, load):
     return Stimulus(initial, edges, timed, arc.pin, before, after, stop)
 
 
-def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
-    """Delay and output slew (ns) of one arc at one input slew (ns) and load (pF)."""
+def delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
+    """Run one delay stimulus and check the output levels; returns the stimulus, the plot and
+    the start of the timed ramp (ns)."""
     header = kit.kit_header()
     stimulus = delay_stimulus(cell, corner, arc, direction, slew, load)
     plot = simulate(session, cell, corner, stimulus, {arc.pin: load}, method)
     start = stimulus.timed.at - ramp(slew, header) / 2
     expect_level(plot, arc.pin, start, stimulus.before, corner.vdd, "before the timed edge")
     expect_level(plot, arc.pin, stimulus.stop, stimulus.after, corner.vdd, "at the end")
+    return stimulus, plot, start
+
+
+def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
+    """Delay and output slew (ns) of one arc at one input slew (ns) and load (pF)."""
+    header = kit.kit_header()
+    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method)
     middle, low, high = output_edge(plot, arc.pin, direction, start, corner.vdd, header, method)
     delay = middle - stimulus.timed.at
     transition = abs(high - low) / header.slew_derate

@@ -43,6 +43,7 @@ class Point:
     x: float
     y: float
     ci: bool = False
+    number: int = 0
 
     @property
     def key(self):

@@ -7,8 +7,7 @@ import numpy as np
 
 from . import crossing, kit
 from .constraints import DEGRADE, LatchSearch, Point, bracket
-from .methods import (METHODS, NS, RAIL_MARGIN, Method, MeasureFailure, delay_stimulus, expect_level,
-                      node, ramp, simulate)
+from .methods import METHODS, NS, RAIL_MARGIN, Method, MeasureFailure, delay_run, node, ramp
 
 # Reference and halved-step runs; tstep stays below the maximum step, because a run with
 # tran 0.5p STOP 0 0.5p stopped with "Timestep too small" at a PWL corner
@@ -61,11 +60,7 @@ def edge_times(time, value, direction, after_s, vdd, header):
 def delay(session, cell, corner, arc, direction, slew, load, method=REFERENCE):
     """Delay and output slew (ns) of one arc, from the reference's own threshold crossings."""
     header = kit.kit_header()
-    stimulus = delay_stimulus(cell, corner, arc, direction, slew, load)
-    plot = simulate(session, cell, corner, stimulus, {arc.pin: load}, method)
-    start = stimulus.timed.at - ramp(slew, header) / 2
-    expect_level(plot, arc.pin, start, stimulus.before, corner.vdd, "before the timed edge")
-    expect_level(plot, arc.pin, stimulus.stop, stimulus.after, corner.vdd, "at the end")
+    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method)
     value = plot.vector(f"v({node(arc.pin)})")
     middle, lower, upper = edge_times(plot.scale, value, direction, start * NS, corner.vdd,
                                       header)

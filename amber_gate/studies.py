@@ -282,6 +282,13 @@ def run_name(command, report_path=None):
             "ngspice": found.group(0) if found else "unknown version"}
 
 
+def run_rows(name):
+    """Report table rows that name a run."""
+    return ["| Run | |", "|---|---|", f"| Date | {name['date']} |",
+            f"| Commit | {name['commit']} |", f"| Command | `{name['command']}` |",
+            f"| Simulator | {name['ngspice']} |"]
+
+
 def _pass(ok):
     return "pass" if ok else "FAIL"
 
@@ -301,12 +308,7 @@ def report(name, strict, default, rc_result, card):
         "ngspice survival card are read from its copy in `tests/fixtures/` when the "
         "report is written.",
         "",
-        "| Run | |",
-        "|---|---|",
-        f"| Date | {name['date']} |",
-        f"| Commit | {name['commit']} |",
-        f"| Command | `{name['command']}` |",
-        f"| Simulator | {name['ngspice']} |",
+        *run_rows(name),
         "| Models | `libs.tech/combined/sky130.lib.spice`, section tt, 27 C |",
         "",
         "## Nested sweep",

@@ -2,7 +2,7 @@
 
 import pytest
 
-from amber_gate import compare, gate, liberty, sample
+from amber_gate import compare, gate, liberty, points, sample
 
 KEY = "inv_1 A to Y combinational"
 
@@ -48,8 +48,8 @@ def test_no_figure_fails():
 
 def test_reference_without_a_table_figure_fails():
     arc_class = compare.arc_classes()[0]
-    site = compare.Site(1, arc_class.cell.name, arc_class.arc.related_pin, arc_class.arc.pin,
-                        arc_class.arc.timing_type, 0.1, 0.01, True)
+    site = points.Point(arc_class.cell.name, arc_class.arc.related_pin, arc_class.arc.pin,
+                        arc_class.arc.timing_type, 0.1, 0.01, True, 1)
     arcs = liberty.read_arcs(liberty.REPOSITORY / "lib" / "tt" / f"{arc_class.cell.name}.lib")
     arc = compare.table_arc(arcs, arc_class)
     with pytest.raises(gate.GateError, match="lacks"):
@@ -59,8 +59,8 @@ def test_reference_without_a_table_figure_fails():
 def test_class_with_too_few_points_fails():
     entries = [("tt", "sky130_fd_sc_hd__inv_1")]
     arcs = liberty.read_arcs(liberty.REPOSITORY / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib")
-    sites = [compare.Site(n, "sky130_fd_sc_hd__inv_1", "A", "Y", "combinational", 0.1, 0.01,
-                          True) for n in range(1, 4)]
+    sites = [points.Point("sky130_fd_sc_hd__inv_1", "A", "Y", "combinational", 0.1, 0.01,
+                          True, n) for n in range(1, 4)]
     with pytest.raises(gate.GateError, match="3 CI points"):
         gate.selected(sites, entries, arcs)
     assert len(gate.selected(sites + [sites[0]], entries, arcs)) == 4

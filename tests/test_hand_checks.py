@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from amber_gate import cells, compare, constraints, kit, liberty, methods, raw, reference
+from amber_gate import cells, compare, constraints, kit, liberty, methods, points, raw, reference
 
 TT = kit.corner("tt")
 HEADER = kit.kit_header()
@@ -90,7 +90,7 @@ def test_table_error_by_hand():
     hand = 0.7 * 0.3 * corners[0] + 0.3 * 0.3 * corners[1] + 0.7 * 0.7 * corners[2] \
         + 0.3 * 0.7 * corners[3]
     truth = hand * 1.03
-    site = compare.Site(1, arc_class.cell.name, "A", "Y", "combinational", x, y, True)
+    site = points.Point(arc_class.cell.name, "A", "Y", "combinational", x, y, True, 1)
     signed, shares = compare.errors("delay", {"cell_fall": compare.lookup(arc, "cell_fall",
                                                                             x, y)},
                                     {"cell_fall": truth})
