@@ -120,17 +120,17 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose L
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside.
 
-The method comparison of commit c44340c (`make methods`, four workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. The CPU times were taken while a CI sample ran on four other workers of the same machine.
+The method comparison of commit 6a5ffab (`make methods`, eight workers, nothing else running, `doc/methods.md`) gave the figures below, at 12 off-grid points per class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. An earlier run of commit c44340c gave the same errors to the last digit.
 
 | Arc class | meas-deck | alter-linear-5p | alter-cubic-5p | alter-linear-20p | alter-cubic-20p | Written table | CPU per point, meas-deck over alter-cubic-5p |
 |---|---|---|---|---|---|---|---|
-| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 19.8 s over 1.71 s (11.6) |
-| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 18.6 s over 1.80 s (10.4) |
-| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 23.0 s over 2.44 s (9.4) |
+| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 16.9 s over 1.37 s (12.3) |
+| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 20.8 s over 1.96 s (10.6) |
+| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 18.3 s over 1.53 s (11.9) |
 | dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 | |
 | dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 | |
 
-The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class.
+The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load (about 9 s over six points) outweighs its transients.
 
 ## Raw files and logs
 

@@ -5,10 +5,10 @@ amber-gate can take delay, slew, setup and hold out of ngspice in several ways. 
 | Run | |
 |---|---|
 | Date | 2026-12-20 |
-| Commit | c44340c |
+| Commit | 6a5ffab |
 | Command | `python -m amber_gate methods --report doc/methods.md` |
 | Simulator | ngspice-45 |
-| Workers | 4 |
+| Workers | 8 |
 | Points | 60 (`tests/cases/methods/points.csv`) |
 
 ## Methods
@@ -39,7 +39,7 @@ The rule chooses **alter-cubic-5p**. The committed library is written with **alt
 |---|---|
 | meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE |
 | alter-linear-5p | worst error above 0.25 of the bound in dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge |
-| alter-cubic-5p | eligible, 22.63 s CPU per point summed over the classes, worst 0.178 of the bound |
+| alter-cubic-5p | eligible, 21.41 s CPU per point summed over the classes, worst 0.178 of the bound |
 | alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE |
 | alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE |
 
@@ -51,11 +51,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 19.80 |
-| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 1.71 |
-| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 1.71 |
-| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 1.64 |
-| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 1.64 |
+| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 16.86 |
+| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 1.37 |
+| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 1.37 |
+| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 1.63 |
+| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 1.63 |
 | written table | 12 | 0 | 0.283 | 27.454 | 0.075 | 0.702 | |
 
 ![inv_1 A to Y combinational](methods/inv_1_A_to_Y_combinational.png)
@@ -64,11 +64,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 18.64 |
-| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 1.80 |
-| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 1.80 |
-| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 1.62 |
-| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 1.62 |
+| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 20.80 |
+| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 1.96 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 1.96 |
+| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 1.81 |
+| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 1.81 |
 | written table | 12 | 0 | 0.182 | 4.696 | 0.054 | 0.260 | |
 
 ![dlxtp_1 D to Q combinational](methods/dlxtp_1_D_to_Q_combinational.png)
@@ -77,11 +77,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 23.04 |
-| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 2.44 |
-| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 2.44 |
-| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 2.06 |
-| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 2.06 |
+| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 18.25 |
+| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 1.53 |
+| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 1.53 |
+| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 1.51 |
+| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 1.51 |
 | written table | 12 | 0 | 0.225 | 3.389 | 0.043 | 0.302 | |
 
 ![dlxtp_1 GATE to Q rising_edge](methods/dlxtp_1_GATE_to_Q_rising_edge.png)
@@ -90,10 +90,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 9.01 |
-| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 9.09 |
-| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 4.35 |
-| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 4.45 |
+| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 8.74 |
+| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 8.97 |
+| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 4.40 |
+| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 4.38 |
 | written table | 12 | 0 | 0.511 | 2.663 | 0.102 | 0.533 | |
 
 ![dlxtp_1 D setup_falling to GATE](methods/dlxtp_1_D_setup_falling_to_GATE.png)
@@ -102,10 +102,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.96 |
-| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.60 |
-| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 3.98 |
-| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 3.36 |
+| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.84 |
+| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.57 |
+| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 3.80 |
+| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 4.13 |
 | written table | 12 | 0 | 0.938 | 2.938 | 0.188 | 0.588 | |
 
 ![dlxtp_1 D hold_falling to GATE](methods/dlxtp_1_D_hold_falling_to_GATE.png)
