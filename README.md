@@ -198,6 +198,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 |---|---|
 | `.ci/run` of commit 0979072 on this machine (eight cores) | 5 min 23 s |
 | `.ci/run` of commit 8d493e7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 12 s (dlxtp_1 sample 479 s, the sign-off's four faults 47 s) |
+| `.ci/run` of commit 4039f0d on this machine (eight cores), with the accuracy gate and five faults | 13 min 52 s (the sign-off's five faults 166 s) |
+| `.ci/run` of commit 3ac8b86 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 20 min 40 s (dlxtp_1 sample 674 s, the sign-off's five faults 184 s) |
 
 ## Pending list
 
