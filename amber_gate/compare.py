@@ -87,6 +87,22 @@ def numbered(point_list):
     return found
 
 
+def classes_of(point_list):
+    """Arc class of every class that the points name, by key, in file order."""
+    return {class_of(point).key: class_of(point) for point in point_list}
+
+
+def check_points(point_list, arcs):
+    """Hold the points to the rules of the comparison points on the grids they are judged on."""
+    grids = {(name, arc["related_pin"], arc["pin"], arc["timing_type"]):
+             (arc["index_1"], arc["index_2"]) for name, found in arcs.items() for arc in found}
+    try:
+        points.check(point_list, grids)
+    except points.PointError as error:
+        raise ChoiceError(f"comparison points break a rule on the judged grids: {error}") \
+            from None
+
+
 def class_of(point):
     cell = cells.cell(point.cell)
     for arc in cell.arcs:
@@ -348,7 +364,7 @@ def errors(kind, found, truth):
     return signed, shares
 
 
-def collect(jobs, reference_name):
+def collect(jobs):
     """Merge job results into {class: {row: {point: figures}}}, failures and CPU."""
     results, failures, cpu, counts = {}, {}, {}, {}
     for job in jobs:
@@ -661,15 +677,14 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     name = run_name(command, report_path)
     name["workers"] = workers
     point_list = numbered(points.read(points_path))
-    classes_used = []
-    for point in point_list:
-        if class_of(point).key not in [c.key for c in classes_used]:
-            classes_used.append(class_of(point))
-    missing = [c.key for c in arc_classes() if c.key not in [u.key for u in classes_used]]
+    used = classes_of(point_list)
+    missing = [c.key for c in arc_classes() if c.key not in used]
     if missing:
         raise ChoiceError(f"no committed points for {', '.join(missing)}")
-    keys = [c.key for c in classes_used]
+    keys = list(used)
+    classes_used = list(used.values())
     arcs = committed_library(classes_used)
+    check_points(point_list, arcs)
     guesses = table_guesses(point_list, arcs)
     loads = {c.cell.name: constraint_load(arcs, c.cell) for c in classes_used}
     corner = kit.corner("tt")
@@ -684,7 +699,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
              f"{len(jobs)} jobs on {workers} workers")
     runs = spice.run_folder("methods")
     jobs = run_jobs(jobs, corner, runs, guesses, loads, workers)
-    results, failures, cpu, counts = collect(jobs, reference.REFERENCE.name)
+    results, failures, cpu, counts = collect(jobs)
 
     # Hold the reference to every point
     problems = []
@@ -701,7 +716,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
             if (key, row.name) not in counts:
                 continue
             stats.setdefault(row.name, {})[key] = statistics_of(
-                class_of(next(p for p in point_list if class_of(p).key == key)).kind,
+                used[key].kind,
                 results.get(key, {}).get(row.name, {}),
                 failures.get(key, {}).get(row.name, {}), truth[key], cpu[(key, row.name)],
                 counts[(key, row.name)])

@@ -87,10 +87,14 @@ def run(points_path, sample_path, library_root, workers=None):
         if name not in found:
             raise GateError(f"{path} does not hold {name}")
         arcs[name] = found[name]
-    point_list = selected(compare.numbered(points.read(points_path)), entries, arcs)
+    # Hold every point of the judged cells to the point rules on the grids just written
+    every = [point for point in compare.numbered(points.read(points_path))
+             if point.cell in arcs]
+    compare.check_points(every, arcs)
+    point_list = selected(every, entries, arcs)
     guesses = compare.table_guesses(point_list, arcs)
-    loads = {name: compare.constraint_load(arcs, compare.class_of(point).cell)
-             for point in point_list for name in [compare.class_of(point).cell.name]}
+    loads = {arc_class.cell.name: compare.constraint_load(arcs, arc_class.cell)
+             for arc_class in compare.classes_of(point_list).values()}
 
     # Run the reference at every selected point
     jobs = compare.plan(point_list, ())
@@ -98,7 +102,7 @@ def run(points_path, sample_path, library_root, workers=None):
     print(f"gate: reference at {len(point_list)} points in {len(jobs)} jobs", file=sys.stderr,
           flush=True)
     jobs = compare.run_jobs(jobs, kit.corner("tt"), runs, guesses, loads, workers)
-    results, failures, _, _ = compare.collect(jobs, reference.REFERENCE.name)
+    results, failures, _, _ = compare.collect(jobs)
     for key, by_row in failures.items():
         for number, text in by_row.get(reference.REFERENCE.name, {}).items():
             raise GateError(f"reference failed at {key} point {number}: {text}")

@@ -103,3 +103,17 @@ def test_committed_report_names_the_library_method():
     assert f"The rule chooses **{compare.methods.CHOSEN.name}**" in text
     assert f"written with **{compare.methods.CHOSEN.name}**" in text
     assert compare.RULE in text
+
+
+def test_points_are_checked_on_the_judged_grids():
+    point_list = compare.numbered(compare.points.read(
+        compare.spice.ROOT / "tests" / "cases" / "methods" / "points.csv"))
+    arcs = compare.committed_library(list(compare.classes_of(point_list).values()))
+    compare.check_points(point_list, arcs)
+
+    # Move one point onto a grid line of its table
+    first = point_list[0]
+    arc = compare.table_arc(arcs, compare.class_of(first))
+    moved = [compare.replace(first, x=arc["index_1"][1])] + point_list[1:]
+    with pytest.raises(compare.ChoiceError, match="grid line"):
+        compare.check_points(moved, arcs)
