@@ -2,7 +2,11 @@
 
 PYTHON ?= .venv/bin/python
 CORNERS ?= tt
-CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1
+CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdfxtp_1 \
+	sky130_fd_sc_hd__sedfxtp_1
+# Arcs withheld after the default rounds of added points, run again with more, as
+# CELL:ARC:ROUNDS per corner
+RERUN_tt ?=
 SIGNOFF ?= signoff
 SAMPLE ?= signoff/ci_sample
 
@@ -20,6 +24,7 @@ all: $(PYTHON)
 # Simulate every cell at every corner
 measure: $(PYTHON)
 	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate characterise --corner $(corner) $(CELLS_$(corner)) &&) true
+	$(foreach corner,$(CORNERS),$(foreach entry,$(RERUN_$(corner)),$(PYTHON) -m amber_gate characterise --corner $(corner) --arcs $(word 2,$(subst :, ,$(entry))) --rounds $(word 3,$(subst :, ,$(entry))) $(word 1,$(subst :, ,$(entry))) &&)) true
 
 # Write the committed per-cell Liberty from the measurement files
 lib: $(PYTHON)

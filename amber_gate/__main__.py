@@ -8,7 +8,10 @@ from pathlib import Path
 def characterise_command(args):
     from . import characterise
     for name in args.cells:
-        characterise.characterise(name, args.corner, args.jobs)
+        if args.arcs:
+            characterise.rerun(name, args.corner, args.arcs, args.rounds, args.jobs)
+        else:
+            characterise.characterise(name, args.corner, args.jobs)
     return 0
 
 
@@ -99,7 +102,7 @@ def points_command(args):
     try:
         grids = points.committed_grids(points.ROOT)
         if args.draw:
-            drawn = points.draw(grids, points.COUNT, points.SEED)
+            drawn = points.draw(grids, None, points.SEED)
             counts = points.check(drawn, grids)
             points.write(target, drawn, points.SEED)
             print(f"wrote {points.POINTS} with seed {points.SEED}", file=sys.stderr)
@@ -143,6 +146,11 @@ def main(argv=None):
     run.add_argument("cells", nargs="+")
     run.add_argument("--corner", default="tt")
     run.add_argument("--jobs", type=int, default=None)
+    run.add_argument("--arcs", nargs="+", default=None,
+                     help="run only these arcs (as in the cell table) again, into the cell's "
+                          "measurement file")
+    run.add_argument("--rounds", type=int, default=None,
+                     help="rounds of added points for --arcs (default: as make)")
     run.set_defaults(handler=characterise_command)
 
     write = commands.add_parser("liberty", help="write per-cell Liberty from measurement files")

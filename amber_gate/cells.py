@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import kit
+from . import kit, logic
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 PREFIX = kit.LIBRARY + "__"
@@ -18,6 +18,7 @@ class Arc:
     timing_sense: str | None = None
     rule: str | None = None
     side: tuple = ()
+    variants: tuple = ()
 
     @property
     def kind(self):
@@ -31,6 +32,10 @@ class Arc:
     def side_levels(self):
         return dict(self.side)
 
+    def variant_levels(self):
+        """Side levels of each measured assignment; one empty assignment when none is listed."""
+        return [dict(variant) for variant in self.variants] or [dict(self.side)]
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -41,6 +46,8 @@ class Cell:
     arcs: tuple
     clocks: tuple = ()
     latch: dict | None = None
+    ff: dict | None = None
+    test_cell: dict | None = None
     capacitance_side: dict = field(default_factory=dict)
 
     @property
@@ -55,6 +62,14 @@ class Cell:
 
     def constraint_arcs(self):
         return [arc for arc in self.arcs if arc.kind == "constraint"]
+
+    def next_state(self, levels, stored):
+        """Flop state after a clock edge with the inputs at levels and the given stored bit."""
+        if not self.ff:
+            raise KeyError(f"{self.name} has no ff group")
+        state, inverse = self.ff["variables"]
+        return logic.evaluate(self.ff["next_state"], {**levels, state: stored,
+                                                      inverse: 1 - stored})
 
 
 # Cell definitions
@@ -87,7 +102,70 @@ DLXTP_1 = Cell(
     capacitance_side={"D": ({"GATE": 0}, {"GATE": 1}), "GATE": ({"D": 0}, {"D": 1})},
 )
 
-CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1)}
+# Scan flip-flops; side variants of a select pin store either level
+SDFXTP_1 = Cell(
+    name=PREFIX + "sdfxtp_1",
+    inputs=("CLK", "D", "SCD", "SCE"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    clocks=("CLK",),
+    ff={"variables": ("IQ", "IQ_N"), "clocked_on": "CLK",
+        "next_state": "(D&!SCE) | (SCD&SCE)"},
+    test_cell={"next_state": "D",
+               "signal_types": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                "Q": "test_scan_out"}},
+    arcs=(
+        Arc("Q", "CLK", "rising_edge", "flop_clock", timing_sense="non_unate"),
+        Arc("D", "CLK", "setup_rising", "flop_setup", side=(("SCD", 0), ("SCE", 0))),
+        Arc("D", "CLK", "hold_rising", "flop_hold", side=(("SCD", 0), ("SCE", 0))),
+        Arc("SCD", "CLK", "setup_rising", "flop_setup", side=(("D", 0), ("SCE", 1))),
+        Arc("SCD", "CLK", "hold_rising", "flop_hold", side=(("D", 0), ("SCE", 1))),
+        Arc("SCE", "CLK", "setup_rising", "flop_setup",
+            variants=((("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0)))),
+        Arc("SCE", "CLK", "hold_rising", "flop_hold",
+            variants=((("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0)))),
+    ),
+    capacitance_side={"CLK": ({"D": 0}, {"D": 1}), "D": ({"SCE": 0}, {"SCE": 1}),
+                      "SCD": ({"SCE": 0}, {"SCE": 1}), "SCE": ({"D": 0, "SCD": 1},
+                                                              {"D": 1, "SCD": 0})},
+)
+
+# Scan flip-flop with data enable: SCE ? SCD : (DE ? D : IQ)
+SEDFXTP_1 = Cell(
+    name=PREFIX + "sedfxtp_1",
+    inputs=("CLK", "D", "DE", "SCD", "SCE"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    clocks=("CLK",),
+    ff={"variables": ("IQ", "IQ_N"), "clocked_on": "CLK",
+        "next_state": "(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)"},
+    test_cell={"next_state": "(D&DE) | (IQ&!DE)",
+               "signal_types": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                "Q": "test_scan_out"}},
+    arcs=(
+        Arc("Q", "CLK", "rising_edge", "flop_clock", timing_sense="non_unate"),
+        Arc("D", "CLK", "setup_rising", "flop_setup",
+            side=(("DE", 1), ("SCD", 0), ("SCE", 0))),
+        Arc("D", "CLK", "hold_rising", "flop_hold", side=(("DE", 1), ("SCD", 0), ("SCE", 0))),
+        Arc("DE", "CLK", "setup_rising", "flop_setup",
+            variants=((("D", 0), ("SCD", 0), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0)))),
+        Arc("DE", "CLK", "hold_rising", "flop_hold",
+            variants=((("D", 0), ("SCD", 0), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0)))),
+        Arc("SCD", "CLK", "setup_rising", "flop_setup",
+            side=(("D", 0), ("DE", 1), ("SCE", 1))),
+        Arc("SCD", "CLK", "hold_rising", "flop_hold", side=(("D", 0), ("DE", 1), ("SCE", 1))),
+        Arc("SCE", "CLK", "setup_rising", "flop_setup",
+            variants=((("D", 0), ("DE", 1), ("SCD", 1)), (("D", 1), ("DE", 1), ("SCD", 0)))),
+        Arc("SCE", "CLK", "hold_rising", "flop_hold",
+            variants=((("D", 0), ("DE", 1), ("SCD", 1)), (("D", 1), ("DE", 1), ("SCD", 0)))),
+    ),
+    capacitance_side={"CLK": ({"D": 0, "DE": 1}, {"D": 1, "DE": 1}),
+                      "D": ({"DE": 0}, {"DE": 1}), "DE": ({"D": 0}, {"D": 1}),
+                      "SCD": ({"SCE": 0}, {"SCE": 1}),
+                      "SCE": ({"D": 0, "DE": 1, "SCD": 1}, {"D": 1, "DE": 1, "SCD": 0})},
+)
+
+CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, SDFXTP_1, SEDFXTP_1)}
 
 
 def cell(name):

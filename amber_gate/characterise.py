@@ -1,13 +1,14 @@
 # Cell characterisation with the chosen method
 
+import math
 import resource
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, kit, liberty, measure, methods, power, spice, tables
-from .constraints import LatchSearch, Point
+from . import cells, constraints, kit, liberty, measure, methods, power, spice, tables
+from .constraints import Point
 
 
 class CharacteriseError(Exception):
@@ -56,34 +57,65 @@ class Pool:
 
 def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
     cell, corner = pool.cell, pool.corner
+    states = {direction: methods.delay_states(cell, arc, direction)
+              for direction in ("rise", "fall")}
 
     def task(session, item):
-        (slew, load), direction = item
+        (slew, load), direction, number = item
         return methods.measure_delay(session, cell, corner, arc, direction, slew, load,
-                                     pool.method)
+                                     pool.method, states[direction][number])
 
     def run(points, guesses):
-        items = [(point, direction) for point in points for direction in ("rise", "fall")]
+        # Run every side state and keep the slowest of each table
+        items = [(point, direction, number) for point in points
+                 for direction in ("rise", "fall") for number in range(len(states[direction]))]
         results = dict(zip(items, pool.map(task, items)))
         found = {}
         for point in points:
-            rise_delay, rise_slew = results[(point, "rise")]
-            fall_delay, fall_slew = results[(point, "fall")]
-            found[point] = {"cell_rise": rise_delay, "rise_transition": rise_slew,
-                            "cell_fall": fall_delay, "fall_transition": fall_slew}
-        progress(f"  {arc.related_pin} -> {arc.pin}: {len(points)} points")
+            figures = {}
+            for direction in ("rise", "fall"):
+                figures.update(methods.slowest(
+                    {f"cell_{direction}": results[(point, direction, number)][0],
+                     f"{direction}_transition": results[(point, direction, number)][1]}
+                    for number in range(len(states[direction]))))
+            found[point] = figures
+        progress(f"  {arc.related_pin} -> {arc.pin}: {len(points)} points, "
+                 f"{len(states['rise'])} and {len(states['fall'])} side states")
         return found
 
     return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds)
 
 
+def case_guesses(measured, point, direction, guess):
+    """Guess for each case at a point between the grid: the table's guess less each case's
+    distance below the larger one at the nearest point already measured."""
+    if guess is None:
+        return None
+    near = [where for where, edge in measured if edge == direction]
+    if not near:
+        return guess
+    nearest = min(near, key=lambda where: sum(abs(math.log(a / b))
+                                              for a, b in zip(where, point)))
+    values = measured[(nearest, direction)]
+    return [guess - (max(values) - value) for value in values]
+
+
 def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS):
     cell, corner = pool.cell, pool.corner
+    measured = {}
+    lock = threading.Lock()
 
     def task(session, item):
         (related, data), direction, guess = item
         point = Point(arc, direction, related, data)
-        return LatchSearch(session, cell, corner, point, load, pool.method).find(guess)
+        with lock:
+            known = dict(measured)
+        guesses = case_guesses(known, (related, data), direction, guess)
+        values = constraints.find_each(session, cell, corner, point, load, pool.method,
+                                       guesses)
+        with lock:
+            measured[((related, data), direction)] = values
+        return constraints.larger(values)
 
     def run(points, guesses):
         items = [(point, direction,
@@ -120,6 +152,21 @@ def capacitances(pool):
                 if name == pin and edge == direction)
         pins[pin] = entry
     return pins
+
+
+def rules(cell, arc):
+    """Pass rule of each edge and side assignment, as recorded in the measurement file."""
+    found = {}
+    for direction in ("rise", "fall"):
+        entries = []
+        for case in constraints.cases(cell, Point(arc, direction, 0.0, 0.0)):
+            if case is None:
+                entries.append({"rule": arc.rule})
+            else:
+                entries.append({"side": dict(case.side), "stored": case.stored,
+                                "rule": case.rule})
+        found[direction] = entries
+    return found
 
 
 def miss_text(refined):
@@ -240,7 +287,7 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
             index_1, index_2 = grid(arc)
             load = min(min(values) for values in loads.values())
             refined = constraint_arc(pool, arc, index_1, index_2, load, rounds)
-            file_arc(arc, refined, {"rule": arc.rule, "load": load})
+            file_arc(arc, refined, {"rules": rules(cell, arc), "load": load})
         transients = pool.transients()
     finally:
         pool.close()
@@ -268,5 +315,72 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     path = measure.path_for(spice.ROOT, corner.name, cell.name)
     measure.save(path, data)
     progress(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
+             f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
+    return data
+
+
+def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=methods.CHOSEN):
+    """Run some arcs of a characterised cell again from the kit's grid with the given number of
+    rounds of added points, and put them into its measurement file in place of their earlier
+    entries."""
+    cell = cells.cell(cell_name)
+    corner = kit.corner(corner_name)
+    path = measure.path_for(spice.ROOT, corner.name, cell.name)
+    data = measure.load(path)
+    if data["method"] != method.name:
+        raise CharacteriseError(f"{path} was written with {data['method']}, not {method.name}")
+    rounds = tables.MAX_ROUNDS if rounds is None else rounds
+    listed = {arc.name: arc for arc in cell.arcs}
+    unknown = [name for name in names if name not in listed]
+    if unknown:
+        raise CharacteriseError(f"{cell.name} has no arc {', '.join(unknown)}")
+    loads = [min(arc["index_2"]) for arc in data["arcs"] if arc["timing_type"] in
+             measure.DELAY_TYPES]
+    if not loads:
+        raise CharacteriseError(f"{path} holds no delay arc to take the constraint load from")
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"running {', '.join(names)} of {cell.name} at {corner.name} again with "
+             f"{rounds} rounds")
+
+    # Run each arc from the kit's grid
+    pool = Pool(cell, corner, workers, method)
+    found = []
+    try:
+        for name in names:
+            arc = listed[name]
+            if arc.kind == "delay":
+                index_1, index_2 = kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
+                refined = delay_arc(pool, arc, index_1, index_2, rounds)
+                extra = {"timing_sense": arc.timing_sense}
+            else:
+                index_1, index_2 = kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin,
+                                                           arc.timing_type)
+                refined = constraint_arc(pool, arc, index_1, index_2, min(loads), rounds)
+                extra = {"rules": rules(cell, arc), "load": min(loads)}
+            found.append((arc, refined, extra))
+        transients = pool.transients()
+    finally:
+        pool.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Replace the earlier entries
+    for arc, refined, extra in found:
+        key = (arc.pin, arc.related_pin, arc.timing_type)
+        for section in ("arcs", "withheld"):
+            data[section] = [entry for entry in data.get(section, [])
+                             if (entry["pin"], entry["related_pin"], entry["timing_type"]) != key]
+        data["checks"] = [entry for entry in data["checks"] if entry["arc"] != arc.name]
+        record(data["arcs"], data["withheld"], arc, refined, extra)
+        data["checks"].append({"arc": arc.name, **summary(refined)})
+    data["runs"]["transients"] += transients
+    data["runs"]["cpu_s"] = round(data["runs"]["cpu_s"] + cpu, 1)
+    data["runs"]["wall_s"] = round(data["runs"]["wall_s"] + time.time() - started, 1)
+    data["runs"].setdefault("reruns", []).append(
+        {"arcs": list(names), "rounds": rounds, "transients": transients,
+         "cpu_s": round(cpu, 1)})
+    measure.save(path, data)
+    progress(f"rewrote {path.relative_to(spice.ROOT)}: {transients} more transients, "
              f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
     return data

@@ -159,35 +159,60 @@ def delay_figures(plot, stimulus, corner, arc, direction, slew, method):
 
 
 def session_delays(session, arc_class, corner, point, rows):
-    """One transient per direction, read by each row's crossing; {row: {table: ns}}."""
+    """One transient per direction and side state, read by each row's crossing; the slowest
+    state of each table is kept. Returns {row: {table: ns}}."""
     cell, arc = arc_class.cell, arc_class.arc
     found = {row.name: {} for row in rows}
     for direction in ("rise", "fall"):
-        stimulus, plot, _ = methods.delay_run(session, cell, corner, arc, direction, point.x,
-                                              point.y, rows[0])
+        by_row = {row.name: [] for row in rows}
+        for state in methods.delay_states(cell, arc, direction):
+            stimulus, plot, _ = methods.delay_run(session, cell, corner, arc, direction,
+                                                  point.x, point.y, rows[0], state)
+            for row in rows:
+                delay, slew = delay_figures(plot, stimulus, corner, arc, direction, point.x, row)
+                by_row[row.name].append({f"cell_{direction}": delay,
+                                         f"{direction}_transition": slew})
         for row in rows:
-            delay, slew = delay_figures(plot, stimulus, corner, arc, direction, point.x, row)
-            found[row.name][f"cell_{direction}"] = delay
-            found[row.name][f"{direction}_transition"] = slew
+            found[row.name].update(methods.slowest(by_row[row.name]))
     return found
 
 
 def reference_delays(session, arc_class, corner, point, method):
     found = {}
     for direction in ("rise", "fall"):
-        delay, slew = reference.delay(session, arc_class.cell, corner, arc_class.arc,
-                                      direction, point.x, point.y, method)
-        found[f"cell_{direction}"] = delay
-        found[f"{direction}_transition"] = slew
+        figures = []
+        for state in methods.delay_states(arc_class.cell, arc_class.arc, direction):
+            delay, slew = reference.delay(session, arc_class.cell, corner, arc_class.arc,
+                                          direction, point.x, point.y, method, state)
+            figures.append({f"cell_{direction}": delay, f"{direction}_transition": slew})
+        found.update(methods.slowest(figures))
     return found
+
+
+def deck_delays(arc_class, corner, point, folder):
+    """Meas-deck figures of one point, one deck per direction and side state; returns the
+    slowest of each table and the CPU time."""
+    found, cpu_s = {}, 0.0
+    for direction in ("rise", "fall"):
+        figures = []
+        states = methods.delay_states(arc_class.cell, arc_class.arc, direction)
+        for number, state in enumerate(states):
+            result = measdeck.measure_delay(arc_class.cell, corner, arc_class.arc, direction,
+                                            point.x, point.y, folder / f"{direction}-{number}",
+                                            state)
+            figures.append({f"cell_{direction}": result.delay,
+                            f"{direction}_transition": result.transition})
+            cpu_s += result.cpu_s
+        found.update(methods.slowest(figures))
+    return found, cpu_s
 
 
 def bisection(session, arc_class, corner, point, load, method):
     found = {}
     for direction in ("rise", "fall"):
         target = constraints.Point(arc_class.arc, direction, point.x, point.y)
-        search = constraints.LatchSearch(session, arc_class.cell, corner, target, load, method)
-        found[f"{direction}_constraint"] = search.find()
+        found[f"{direction}_constraint"] = constraints.find(session, arc_class.cell, corner,
+                                                            target, load, method)
     return found
 
 
@@ -195,13 +220,14 @@ def reference_constraints(session, arc_class, corner, point, load, guesses, meth
     found, sweeps = {}, {}
     for direction in ("rise", "fall"):
         name = f"{direction}_constraint"
-        value, search = reference.constraint(session, arc_class.cell, corner, arc_class.arc,
-                                             direction, point.x, point.y, load,
-                                             guesses[name], method)
+        value, searches = reference.constraint(session, arc_class.cell, corner, arc_class.arc,
+                                               direction, point.x, point.y, load,
+                                               guesses[name], method)
         found[name] = value
-        sweeps[name] = {"failing": list(search.straddle.failing),
-                        "passing": list(search.straddle.passing),
-                        "runs": search.straddle.runs}
+        sweeps[name] = [{"stored": search.case.stored if search.case else None,
+                         "failing": list(search.straddle.failing),
+                         "passing": list(search.straddle.passing),
+                         "runs": search.straddle.runs} for search in searches]
     return found, sweeps
 
 
@@ -255,15 +281,10 @@ def run_job(job, corner, folder, guesses, loads):
     # Run each point of a deck row as its own batch decks
     if rows[0].mode == "deck":
         for point in job.points:
-            figures = {}
             try:
-                for direction in ("rise", "fall"):
-                    result = measdeck.measure_delay(arc_class.cell, corner, arc_class.arc,
-                                                    direction, point.x, point.y,
-                                                    folder / direction)
-                    figures[f"cell_{direction}"] = result.delay
-                    figures[f"{direction}_transition"] = result.transition
-                    job.cpu_s += result.cpu_s
+                figures, cpu_s = deck_delays(arc_class, corner, point,
+                                             folder / f"point-{point.number}")
+                job.cpu_s += cpu_s
                 job.results.setdefault(rows[0].name, {})[point.number] = figures
             except POINT_ERRORS as error:
                 job.failures.setdefault(rows[0].name, {})[point.number] = str(error)
@@ -469,7 +490,7 @@ def ps(value_ns):
 
 
 def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence, failures,
-           images, points_total, doc_folder):
+           images, points_total, doc_folder, absent=()):
     lines = [
         "# Measurement methods",
         "",
@@ -512,7 +533,15 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "table's value to the two offsets whose pass figures straddle zero, runs one more "
         "offset on each side to show the figure is monotonic there, and interpolates the "
         "figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed "
-        "delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule).",
+        "delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). "
+        "Where the written value is not within 10 ps of the boundary, which happens for the "
+        "smaller of a select pin's two stored levels, the sweep starts from a bisection at the "
+        "reference step stopped at 2 ps.",
+        "",
+        "A flop's CLK to Q figure is the slowest, table by table, over every side state in "
+        "which the clock edge moves Q, and a flop setup or hold on a select pin (SCE, DE) is "
+        "the larger over its two stored levels. Every method and the reference take the same "
+        "slowest state and larger level, so the errors compare like with like.",
         "",
         "## Choice",
         "",
@@ -594,7 +623,9 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "## What was run and what was not",
         "",
         "Every method above was run at every committed point of every class listed, in one "
-        "run. The meas-deck method measures delay and slew only, because a bisection needs a "
+        "run. A flop constraint class has four points, each a CI point, because one point "
+        "runs the reference sweep for each edge and stored level. "
+        "The meas-deck method measures delay and slew only, because a bisection needs a "
         "loaded session. The hold-still rule reads no crossing, so a hold bisection gives the "
         "same figure with linear and with cubic crossings. Only the tt corner was compared. "
         "Where a hold-still figure jumps from a full-rail failure to a pass within one 1 ps "
@@ -604,6 +635,10 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "the points against the library rebuilt in CI, and is not part of this report.",
         "",
     ]
+    if absent:
+        lines += ["These classes were not compared, because the written library leaves them "
+                  "out and each stands on the pending list with its measured error: "
+                  + ", ".join(absent) + ".", ""]
     return "\n".join(lines)
 
 
@@ -678,9 +713,19 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     name["workers"] = workers
     point_list = numbered(points.read(points_path))
     used = classes_of(point_list)
-    missing = [c.key for c in arc_classes() if c.key not in used]
+
+    # Leave out the classes that the written library leaves out, and name them
+    every = arc_classes()
+    written = committed_library(every)
+    absent = [c.key for c in every if not any(
+        (arc["pin"], arc["related_pin"], arc["timing_type"])
+        == (c.arc.pin, c.arc.related_pin, c.arc.timing_type)
+        for arc in written.get(c.cell.name, []))]
+    missing = [c.key for c in every if c.key not in used and c.key not in absent]
     if missing:
         raise ChoiceError(f"no committed points for {', '.join(missing)}")
+    for key in absent:
+        progress(f"not compared: {key} is not in the written library")
     keys = list(used)
     classes_used = list(used.values())
     arcs = committed_library(classes_used)
@@ -749,7 +794,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     images = histograms(stats, table_stats, image_folder)
     text = report(name, list(methods.METHODS.values()) + [reference.HALVED], keys, stats,
                   table_stats, chosen, reasons, convergence, failures, images, len(point_list),
-                  doc_folder)
+                  doc_folder, absent)
     (out / "methods.md").write_text(text)
     if report_path:
         Path(report_path).write_text(text)

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import crossing, kit
-from .methods import (NS, RAIL_MARGIN, SETTLE_NS, CHOSEN, Edge, MeasureFailure, Stimulus,
-                      expect_level, node, ramp, simulate, tail)
+from .methods import (NS, RAIL_MARGIN, SETTLE_NS, SETUP_SLEW_NS, CHOSEN, Edge, MeasureFailure,
+                      Stimulus, expect_level, node, ramp, simulate, tail, write_state)
 
 # Allowed push-out of the output edge against its arrival with relaxed data
 DEGRADE = 0.10
@@ -26,12 +26,13 @@ class BracketError(Exception):
     pass
 
 
-def steps_for(low, high):
-    return max(1, math.ceil(math.log2((high - low) / RESOLUTION_NS)))
+def steps_for(low, high, resolution=RESOLUTION_NS):
+    return max(1, math.ceil(math.log2((high - low) / resolution)))
 
 
-def search(passes, low, high, ends_checked=False):
-    """Smallest passing offset between a failing low end and a passing high end."""
+def search(passes, low, high, ends_checked=False, resolution=RESOLUTION_NS):
+    """Smallest passing offset between a failing low end and a passing high end, to within
+    the resolution."""
     if not high > low:
         raise BracketError(f"bracket [{low:.4g}, {high:.4g}] is empty")
     if not ends_checked:
@@ -39,7 +40,7 @@ def search(passes, low, high, ends_checked=False):
             raise BracketError(f"offset {high:.4g} ns should pass and does not")
         if passes(low):
             raise BracketError(f"offset {low:.4g} ns should fail and passes")
-    for _ in range(steps_for(low, high)):
+    for _ in range(steps_for(low, high, resolution)):
         middle = 0.5 * (low + high)
         if passes(middle):
             high = middle
@@ -69,7 +70,7 @@ def hold_still_passes(shares, level):
     return bool(np.max(np.abs(shares - level)) <= RAIL_MARGIN)
 
 
-# Latch stimuli
+# Constraint points and stimuli
 
 @dataclass(frozen=True)
 class Point:
@@ -79,31 +80,95 @@ class Point:
     data_slew: float
 
 
-def latch_stimulus(cell, corner, point, offset, load):
-    """Data edge and closing enable edge; offset is setup (clock minus data) or hold (data minus clock)."""
+def placed(point, recipes, offset, settle, base):
+    """Data and clock edge centres and the end of the later ramp (ns), for an offset that is
+    setup (clock minus data, the first recipe) or hold (data minus clock, the second), with
+    the earlier ramp from base."""
     header = kit.kit_header()
+    if point.arc.recipe not in recipes:
+        raise MeasureFailure(f"no constraint stimulus for recipe {point.arc.recipe!r}")
+    gap = offset if point.arc.recipe == recipes[0] else -offset
+    data_width = ramp(point.data_slew, header)
+    clock_width = ramp(point.related_slew, header)
+    data_at = base + max(data_width / 2, clock_width / 2 - gap)
+    clock_at = data_at + gap
+    return data_at, clock_at, max(data_at + data_width / 2, clock_at + clock_width / 2)
+
+
+def latch_stimulus(cell, corner, point, offset, load):
+    """Data edge and closing enable edge."""
     settle = SETTLE_NS[corner.name]
     data, enable = cell.latch["data_in"], cell.latch["enable"]
     new = 1 if point.direction == "rise" else 0
-    data_width = ramp(point.data_slew, header)
-    clock_width = ramp(point.related_slew, header)
-    # Take the sign of the offset from the recipe: setup is clock minus data, hold the reverse
-    signs = {"latch_setup": 1, "latch_hold": -1}
-    if point.arc.recipe not in signs:
-        raise MeasureFailure(f"no latch constraint stimulus for recipe {point.arc.recipe!r}")
-    gap = signs[point.arc.recipe] * offset
-
-    # Place the earlier ramp start one settling time after zero
-    data_at = settle + max(data_width / 2, clock_width / 2 - gap)
-    clock_at = data_at + gap
+    data_at, clock_at, last = placed(point, ("latch_setup", "latch_hold"), offset, settle,
+                                     settle)
     initial = {pin: 0 for pin in cell.inputs}
     initial[data] = 1 - new
     initial[enable] = 1
     edges = [Edge(data, new, data_at, point.data_slew),
              Edge(enable, 0, clock_at, point.related_slew)]
-    stop = max(data_at + data_width / 2, clock_at + clock_width / 2) + tail(corner, load) + settle
+    stop = last + tail(corner, load) + settle
     return Stimulus(initial, edges, edges[0], point.arc.pin, 1 - new, new, stop,
-                    notes={"start": settle})
+                    notes={"start": settle, "from": edges[0]})
+
+
+@dataclass(frozen=True)
+class Case:
+    """Side levels, stored bit and pass rule of one flop constraint measurement."""
+    side: tuple
+    stored: int
+    rule: str
+    expected: int
+
+    def side_levels(self):
+        return dict(self.side)
+
+
+def flop_case(cell, arc, direction, side):
+    """Stored bit and rule for one side assignment: where the captured bit differs from a
+    stored bit, Q must move (pushout); where it can only equal it, Q must keep still."""
+    new = 1 if direction == "rise" else 0
+    first = {**side, arc.pin: 1 - new}
+    second = {**side, arc.pin: new}
+    found = []
+    for stored in (0, 1):
+        before, after = cell.next_state(first, stored), cell.next_state(second, stored)
+        expected, other = (after, before) if arc.recipe == "flop_setup" else (before, after)
+        if expected == other:
+            continue
+        rule = "pushout" if expected != stored else "hold_still"
+        found.append(Case(tuple(sorted(side.items())), stored, rule, expected))
+    found.sort(key=lambda case: case.rule != "pushout")
+    if not found:
+        raise MeasureFailure(f"{cell.short} {arc.pin} {direction} with {side} does not change "
+                             f"what the clock captures")
+    return found[0]
+
+
+def flop_stimulus(cell, corner, point, case, offset, load):
+    """Write the stored bit with one clock pulse, set the side levels, then the constrained
+    edge and the timed clock edge."""
+    settle = SETTLE_NS[corner.name]
+    clock = cell.ff["clocked_on"]
+    pin = point.arc.pin
+    new = 1 if point.direction == "rise" else 0
+    first = {**case.side_levels(), pin: 1 - new}
+    write = write_state(cell, first, case.stored)
+    data_at, clock_at, last = placed(point, ("flop_setup", "flop_hold"), offset, settle,
+                                     4 * settle)
+
+    # Clock the stored bit in, then move the side pins
+    initial = {name: 0 for name in cell.inputs}
+    initial.update(write)
+    initial[clock] = 0
+    timed = Edge(clock, 1, clock_at, point.related_slew)
+    edges = [Edge(pin, new, data_at, point.data_slew), timed,
+             Edge(clock, 1, settle, SETUP_SLEW_NS), Edge(clock, 0, 2 * settle, SETUP_SLEW_NS)]
+    edges += [Edge(name, level, 2.5 * settle, SETUP_SLEW_NS)
+              for name, level in first.items() if write[name] != level]
+    stop = last + tail(corner, load) + settle
+    return Stimulus(initial, edges, timed, cell.outputs[0], case.stored, case.expected, stop,
+                    notes={"start": 3 * settle, "from": timed})
 
 
 def bracket(corner, point):
@@ -113,27 +178,38 @@ def bracket(corner, point):
     return -(widths + margin), widths + 2 * margin
 
 
-class LatchSearch:
-    """Bisection for one latch constraint point in a loaded session."""
+class ConstraintSearch:
+    """Bisection for one constraint point in a loaded session: a latch point, or a flop point
+    in one side assignment (case)."""
 
-    def __init__(self, session, cell, corner, point, load, method=CHOSEN):
+    def __init__(self, session, cell, corner, point, load, method=CHOSEN, case=None):
         self.session, self.cell, self.corner = session, cell, corner
-        self.point, self.load, self.method = point, load, method
+        self.point, self.load, self.method, self.case = point, load, method, case
         self.relaxed = None
         self.runs = 0
 
+    @property
+    def rule(self):
+        return self.case.rule if self.case else self.point.arc.rule
+
+    def stimulus(self, offset):
+        if self.case:
+            return flop_stimulus(self.cell, self.corner, self.point, self.case, offset,
+                                 self.load)
+        return latch_stimulus(self.cell, self.corner, self.point, offset, self.load)
+
     def run(self, offset):
-        stimulus = latch_stimulus(self.cell, self.corner, self.point, offset, self.load)
+        stimulus = self.stimulus(offset)
         plot = simulate(self.session, self.cell, self.corner, stimulus,
                         {out: self.load for out in self.cell.outputs}, self.method)
         self.runs += 1
         expect_level(plot, self.cell.outputs[0], stimulus.notes["start"], stimulus.before,
-                     self.corner.vdd,
-                     "before the first edge")
+                     self.corner.vdd, "before the first edge")
         return stimulus, plot
 
     def arrival(self, offset):
-        """Data-to-output delay (ns) of the captured edge, or None, and the final level."""
+        """Delay (ns) of the captured output edge from the timing edge (the latch's data edge,
+        the flop's clock edge), or None, and the final level."""
         stimulus, plot = self.run(offset)
         output = self.cell.outputs[0]
         vdd = self.corner.vdd
@@ -141,18 +217,18 @@ class LatchSearch:
         value = plot.vector(f"v({node(output)})")
         header = kit.kit_header()
         share = header.delay_rise / 100 if stimulus.after else header.delay_fall / 100
-        data_edge = stimulus.edges[0]
-        start = (data_edge.at - ramp(data_edge.slew, header) / 2) * NS
+        edge = stimulus.notes["from"]
+        start = (edge.at - ramp(edge.slew, header) / 2) * NS
         direction = "rise" if stimulus.after else "fall"
         delay = None
         if len(crossing.intervals(time, value, share * vdd, direction, start)):
             found = crossing.METHODS[self.method.crossing](time, value, share * vdd,
                                                           direction, start)
-            delay = found / NS - data_edge.at
+            delay = found / NS - edge.at
         return stimulus, delay, float(value[-1]) / vdd
 
     def passes(self, offset):
-        rule = self.point.arc.rule
+        rule = self.rule
         if rule == "hold_still":
             stimulus, plot = self.run(offset)
             value = plot.vector(f"v({node(self.cell.outputs[0])})")
@@ -169,7 +245,7 @@ class LatchSearch:
         low, high = bracket(self.corner, self.point)
 
         # Time the output with data far ahead of the clock
-        if self.point.arc.rule == "pushout":
+        if self.rule == "pushout":
             stimulus, delay, final = self.arrival(high)
             if delay is None or abs(final - stimulus.after) > RAIL_MARGIN:
                 raise BracketError(f"relaxed run at offset {high:.4g} ns does not capture")
@@ -182,3 +258,38 @@ class LatchSearch:
                 if self.passes(near_high) and not self.passes(near_low):
                     return search(self.passes, near_low, near_high, ends_checked=True)
         return search(self.passes, low, high)
+
+
+def cases(cell, point):
+    """Flop cases of a constraint point, one per side assignment; None for a latch."""
+    if point.arc.recipe not in ("flop_setup", "flop_hold"):
+        return [None]
+    return [flop_case(cell, point.arc, point.direction, side)
+            for side in point.arc.variant_levels()]
+
+
+def larger(values):
+    """Written value of a select pin measured for each stored level: the larger one."""
+    values = list(values)
+    if not values:
+        raise MeasureFailure("no constraint value to choose from")
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise MeasureFailure(f"constraint values {values} are not all finite numbers")
+    return max(values)
+
+
+def find_each(session, cell, corner, point, load, method=CHOSEN, guesses=None):
+    """Constraint of one point for each case; guesses is None, one value for every case, or
+    a list with one value per case."""
+    found = cases(cell, point)
+    if guesses is None or isinstance(guesses, (int, float)):
+        guesses = [guesses] * len(found)
+    if len(guesses) != len(found):
+        raise MeasureFailure(f"{len(guesses)} guesses for {len(found)} cases")
+    return [ConstraintSearch(session, cell, corner, point, load, method, case).find(guess)
+            for case, guess in zip(found, guesses)]
+
+
+def find(session, cell, corner, point, load, method=CHOSEN, guess=None):
+    """Constraint of one point: the larger over the side assignments of a flop pin."""
+    return larger(find_each(session, cell, corner, point, load, method, guess))

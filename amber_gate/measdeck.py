@@ -122,10 +122,11 @@ def expect_level(value, level, vdd, what):
 
 # Delay point
 
-def measure_delay(cell, corner, arc, direction, slew, load, folder):
-    """Delay and output slew (ns) of one arc from one batch deck with meas lines."""
+def measure_delay(cell, corner, arc, direction, slew, load, folder, state=None):
+    """Delay and output slew (ns) of one arc in one side state from one batch deck with meas
+    lines."""
     header = kit.kit_header()
-    stimulus = methods.delay_stimulus(cell, corner, arc, direction, slew, load)
+    stimulus = methods.delay_stimulus(cell, corner, arc, direction, slew, load, state)
     deck = methods.testbench(
         cell, corner, METHOD, sources=sources(cell, corner, stimulus, header),
         control=control(cell, corner, stimulus, {arc.pin: load}, header))

@@ -1,5 +1,6 @@
 # Stimuli and the alter-session delay method
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -212,14 +213,72 @@ def output_edge(plot, pin, direction, after_ns, vdd, header, method):
     return middle / NS, low / NS, high / NS
 
 
+# Flop states
+
+def data_inputs(cell):
+    return [pin for pin in cell.inputs if pin not in cell.clocks]
+
+
+def captures(cell, levels):
+    """Bit a clock edge stores with the inputs at levels, or None when it depends on the
+    bit already stored."""
+    found = {cell.next_state(levels, stored) for stored in (0, 1)}
+    return found.pop() if len(found) == 1 else None
+
+
+def write_state(cell, levels, stored):
+    """Input levels that store the given bit whatever was stored before: levels themselves,
+    else levels with the fewest pins changed, earlier pins first."""
+    pins = data_inputs(cell)
+    for count in range(len(pins) + 1):
+        for changed in itertools.combinations(pins, count):
+            trial = {**levels, **{pin: 1 - levels[pin] for pin in changed}}
+            if captures(cell, trial) == stored:
+                return trial
+    raise MeasureFailure(f"no input levels of {cell.short} store {stored}")
+
+
+def delay_states(cell, arc, direction):
+    """Side states of one delay arc: every data-input assignment in which the clock edge moves
+    a flop's output to the new level, or the arc's own side levels."""
+    if arc.recipe != "flop_clock":
+        return [arc.side_levels()]
+    after = 1 if direction == "rise" else 0
+    pins = data_inputs(cell)
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        state = dict(zip(pins, levels))
+        if cell.next_state(state, 1 - after) == after:
+            states.append(state)
+    if not states:
+        raise MeasureFailure(f"no input levels of {cell.short} move {arc.pin} to {after}")
+    return states
+
+
+def slowest(figures):
+    """Largest value of each table over the side states, each table on its own."""
+    figures = list(figures)
+    if not figures:
+        raise MeasureFailure("no side state was measured")
+    names = set(figures[0])
+    for found in figures:
+        if set(found) != names:
+            raise MeasureFailure(f"side states give tables {sorted(found)} and {sorted(names)}")
+        for name, value in found.items():
+            if not (isinstance(value, float) and math.isfinite(value)):
+                raise MeasureFailure(f"{name} is {value!r}, not a finite number")
+    return {name: max(found[name] for found in figures) for name in figures[0]}
+
+
 # Delay arcs
 
 def tail(corner, load):
     return TAIL_NS[corner.name] + TAIL_NS_PER_PF[corner.name] * load
 
 
-def delay_stimulus(cell, corner, arc, direction, slew, load):
-    """Stimulus for one delay arc whose output makes the given edge (rise or fall)."""
+def delay_stimulus(cell, corner, arc, direction, slew, load, state=None):
+    """Stimulus for one delay arc whose output makes the given edge (rise or fall); a flop
+    arc needs the side state of its data inputs."""
     settle = SETTLE_NS[corner.name]
     header = kit.kit_header()
     width = ramp(slew, header)
@@ -248,6 +307,23 @@ def delay_stimulus(cell, corner, arc, direction, slew, load):
         timed = Edge(enable, 1, 3 * settle + width / 2, slew)
         edges = [close, move, timed]
 
+    elif arc.recipe == "flop_clock":
+        # Clock the opposite bit in, move the data inputs, then clock the new bit
+        if state is None:
+            raise MeasureFailure(f"arc {arc.name} needs a side state")
+        clock = cell.ff["clocked_on"]
+        write = write_state(cell, state, before)
+        initial = {pin: 0 for pin in cell.inputs}
+        initial.update(write)
+        initial[clock] = 0
+        edges = [Edge(clock, 1, settle, SETUP_SLEW_NS), Edge(clock, 0, 2 * settle, SETUP_SLEW_NS)]
+        edges += [Edge(pin, level, 2.5 * settle, SETUP_SLEW_NS) for pin, level in state.items()
+                  if write[pin] != level]
+        # Start the timed edge once the written bit has settled on the load
+        timed = Edge(clock, 1, max(4 * settle, 2 * settle + tail(corner, load)) + width / 2,
+                     slew)
+        edges.append(timed)
+
     else:
         raise MeasureFailure(f"unknown delay recipe {arc.recipe!r}")
 
@@ -255,11 +331,11 @@ def delay_stimulus(cell, corner, arc, direction, slew, load):
     return Stimulus(initial, edges, timed, arc.pin, before, after, stop)
 
 
-def delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
+def delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN, state=None):
     """Run one delay stimulus and check the output levels; returns the stimulus, the plot and
     the start of the timed ramp (ns)."""
     header = kit.kit_header()
-    stimulus = delay_stimulus(cell, corner, arc, direction, slew, load)
+    stimulus = delay_stimulus(cell, corner, arc, direction, slew, load, state)
     plot = simulate(session, cell, corner, stimulus, {arc.pin: load}, method)
     start = stimulus.timed.at - ramp(slew, header) / 2
     expect_level(plot, arc.pin, start, stimulus.before, corner.vdd, "before the timed edge")
@@ -267,10 +343,12 @@ def delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
     return stimulus, plot, start
 
 
-def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN):
+def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN,
+                  state=None):
     """Delay and output slew (ns) of one arc at one input slew (ns) and load (pF)."""
     header = kit.kit_header()
-    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method)
+    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method,
+                                      state)
     middle, low, high = output_edge(plot, arc.pin, direction, start, corner.vdd, header, method)
     delay = middle - stimulus.timed.at
     transition = abs(high - low) / header.slew_derate

@@ -22,6 +22,10 @@ SEED = 20261219
 COUNT = 12
 CI_COUNT = 4
 
+# A flop constraint point runs the reference sweep for each edge and stored level, about
+# fifteen 0.5 ps transients of 6 ns each, so those classes get four points, every one for CI
+FLOP_CONSTRAINT_COUNT = 4
+
 # Allowed shares of an interval on each axis. The grid refinement already runs the middles
 # and rectangle centres, so the points keep clear of them as well as of the grid lines.
 BANDS = ((0.1, 0.4), (0.6, 0.9))
@@ -58,6 +62,15 @@ def label(key):
 def known_classes():
     return [(cell.name, arc.related_pin, arc.pin, arc.timing_type)
             for cell in cells.CELLS.values() for arc in cell.arcs]
+
+
+def count_for(key):
+    """Points that one class needs."""
+    cell_name, related_pin, pin, timing_type = key
+    for arc in cells.cell(cell_name).arcs:
+        if (arc.related_pin, arc.pin, arc.timing_type) == (related_pin, pin, timing_type):
+            return FLOP_CONSTRAINT_COUNT if arc.recipe in ("flop_setup", "flop_hold") else COUNT
+    raise PointError(f"{label(key)} is not an arc of the cell table")
 
 
 # Position on one axis
@@ -97,12 +110,14 @@ def _inside(axis, interval, rng):
 
 # Drawing
 
-def draw(arcs, count=COUNT, seed=SEED):
+def draw(arcs, count=None, seed=SEED):
     """Points for every class in arcs, which maps (cell, related_pin, pin, timing_type)
-    to the class's (index_1, index_2)."""
+    to the class's (index_1, index_2); count None takes each class's own count."""
     points = []
+    fixed = count
     for key, (index_1, index_2) in arcs.items():
         name = label(key)
+        count = fixed if fixed is not None else count_for(key)
         rows, columns = len(index_1) - 1, len(index_2) - 1
         if rows < 1 or columns < 1 or rows * columns < count:
             raise PointError(f"{name}: grid of {max(rows, 0)} by {max(columns, 0)} rectangles "
@@ -177,8 +192,9 @@ def check(points, grids):
         entries = placed.get(key, [])
         flagged = [entry for entry in entries if entry[0].ci]
         ci_total = sum(point.ci for point in points if point.key == key)
-        if totals[key] < COUNT:
-            problems.append(f"{name}: {totals[key]} points, at least {COUNT} needed")
+        needed = count_for(key) if key in known else COUNT
+        if totals[key] < needed:
+            problems.append(f"{name}: {totals[key]} points, at least {needed} needed")
         if ci_total < CI_COUNT:
             problems.append(f"{name}: {ci_total} CI points, at least {CI_COUNT} needed")
         for axis, name_of_axis in enumerate(AXES):

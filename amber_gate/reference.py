@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import crossing, kit
-from .constraints import DEGRADE, LatchSearch, Point, bracket
+from .constraints import (DEGRADE, GUESS_HALF_WIDTH_NS, BracketError, ConstraintSearch, Point,
+                          bracket, cases, larger, search)
 from .methods import METHODS, NS, RAIL_MARGIN, Method, MeasureFailure, delay_run, node, ramp
 
 # Reference and halved-step runs; tstep stays below the maximum step, because a run with
@@ -22,6 +23,10 @@ CONSTRAINT_NS = 0.0001
 # Constraint sweep: offset step and most runs of one sweep
 SWEEP_STEP_NS = 0.001
 SWEEP_RUNS = 30
+
+# Bracket width at which a search for the sweep's first offset stops (ns); it is used only
+# where the written table's value is not within GUESS_HALF_WIDTH_NS of this side's boundary
+COARSE_NS = 0.002
 
 
 class SweepError(Exception):
@@ -57,10 +62,12 @@ def edge_times(time, value, direction, after_s, vdd, header):
         raise MeasureFailure(str(error)) from None
 
 
-def delay(session, cell, corner, arc, direction, slew, load, method=REFERENCE):
-    """Delay and output slew (ns) of one arc, from the reference's own threshold crossings."""
+def delay(session, cell, corner, arc, direction, slew, load, method=REFERENCE, state=None):
+    """Delay and output slew (ns) of one arc in one side state, from the reference's own
+    threshold crossings."""
     header = kit.kit_header()
-    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method)
+    stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method,
+                                      state)
     value = plot.vector(f"v({node(arc.pin)})")
     middle, lower, upper = edge_times(plot.scale, value, direction, start * NS, corner.vdd,
                                       header)
@@ -153,29 +160,29 @@ def sweep(figure, guess, step=SWEEP_STEP_NS, runs=SWEEP_RUNS):
                     (guess + (k + 1) * step, figures[k + 1]), len(figures))
 
 
-class ReferenceSearch(LatchSearch):
-    """Latch constraint by an offset sweep at the reference step."""
+class ReferenceSearch(ConstraintSearch):
+    """Constraint by an offset sweep at the reference step."""
 
-    def __init__(self, session, cell, corner, point, load, method=REFERENCE):
-        super().__init__(session, cell, corner, point, load, method)
+    def __init__(self, session, cell, corner, point, load, method=REFERENCE, case=None):
+        super().__init__(session, cell, corner, point, load, method, case)
 
     def data_delay(self, stimulus, plot):
-        """Data-to-output delay (ns) of the captured edge, or None."""
+        """Delay (ns) of the captured output edge from the timing edge, or None."""
         header = kit.kit_header()
         output = self.cell.outputs[0]
         direction = "rise" if stimulus.after else "fall"
         share = thresholds(header, direction)[0]
         time = plot.scale
         value = plot.vector(f"v({node(output)})")
-        data_edge = stimulus.edges[0]
-        start = (data_edge.at - ramp(data_edge.slew, header) / 2) * NS
+        edge = stimulus.notes["from"]
+        start = (edge.at - ramp(edge.slew, header) / 2) * NS
         if not len(crossing.intervals(time, value, share * self.corner.vdd, direction, start)):
             return None, float(value[-1]) / self.corner.vdd
         found = crossing.linear(time, value, share * self.corner.vdd, direction, start)
-        return found / NS - data_edge.at, float(value[-1]) / self.corner.vdd
+        return found / NS - edge.at, float(value[-1]) / self.corner.vdd
 
     def figure(self, offset):
-        rule = self.point.arc.rule
+        rule = self.rule
         stimulus, plot = self.run(offset)
         if rule == "hold_still":
             value = plot.vector(f"v({node(self.cell.outputs[0])})")
@@ -194,18 +201,44 @@ class ReferenceSearch(LatchSearch):
             raise SweepError(f"reference sweep needs a guess inside [{low:.4g}, {high:.4g}] ns")
 
         # Time the output with data far ahead of the clock
-        if self.point.arc.rule == "pushout":
+        if self.rule == "pushout":
             stimulus, plot = self.run(high)
             relaxed, final = self.data_delay(stimulus, plot)
             if relaxed is None or abs(final - stimulus.after) > RAIL_MARGIN:
                 raise SweepError(f"relaxed run at offset {high:.4g} ns does not capture")
             self.relaxed = relaxed
-        self.straddle = sweep(self.figure, guess)
+
+        # Keep each offset's figure, so the start check and the sweep share runs
+        known = {}
+
+        def figure(offset):
+            key = round(offset * 1e6)
+            if key not in known:
+                known[key] = self.figure(offset)
+            return known[key]
+
+        def passes(offset):
+            value = figure(offset)
+            return value is not None and value <= 0
+
+        # Start at the guess where the boundary lies within GUESS_HALF_WIDTH_NS of it, else
+        # at the passing end of a coarse search at this step
+        first = guess
+        if not (passes(guess + GUESS_HALF_WIDTH_NS) and not passes(guess - GUESS_HALF_WIDTH_NS)):
+            try:
+                first = search(passes, low, high, resolution=COARSE_NS)
+            except BracketError as error:
+                raise SweepError(f"coarse search for the sweep's start failed: {error}") \
+                    from None
+        self.straddle = sweep(figure, first)
         return self.straddle.boundary
 
 
 def constraint(session, cell, corner, arc, direction, related_slew, data_slew, load, guess,
                method=REFERENCE):
+    """Reference constraint of one point, the larger over a flop pin's side assignments, and
+    the searches that placed it."""
     point = Point(arc, direction, related_slew, data_slew)
-    search = ReferenceSearch(session, cell, corner, point, load, method)
-    return search.find(guess), search
+    searches = [ReferenceSearch(session, cell, corner, point, load, method, case)
+                for case in cases(cell, point)]
+    return larger(search.find(guess) for search in searches), searches

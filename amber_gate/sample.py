@@ -37,9 +37,9 @@ def read(path):
     return entries
 
 
-def files(corner_name, entries, built, committed):
-    """Per-cell Liberty files for one corner: rebuilt ones for sampled cells, committed ones
-    for the rest."""
+def files(corner_name, entries, built, committed, restated=False):
+    """Per-cell Liberty files for one corner: rebuilt ones for sampled cells, and for the rest
+    the committed ones, or their restated copies beside the rebuilt ones."""
     sampled = {name for corner, name in entries if corner == corner_name}
     chosen = []
     committed_files = sorted(Path(committed, corner_name).glob("*.lib"))
@@ -48,7 +48,7 @@ def files(corner_name, entries, built, committed):
         raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
                           f"to compare with")
     for path in committed_files:
-        if path.stem in sampled:
+        if path.stem in sampled or restated:
             path = Path(built, corner_name, path.name)
             if not path.is_file():
                 raise SampleError(f"rebuilt Liberty {path} is missing")
@@ -83,11 +83,18 @@ def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
                                       grids_from=committed[(corner_name, name)])
         target = Path(root, "build", "lib", corner_name, f"{name}.lib")
         target.parent.mkdir(parents=True, exist_ok=True)
-        source = measure.path_for(root, corner_name, name).relative_to(root)
-        liberty.write_cell_file(source, target)
+        liberty.write_cell_file(measure.path_for(root, corner_name, name), target)
         print(f"wrote {target.relative_to(root)}", file=sys.stderr)
+    # Restate the other committed files through the writer and the cell table
     for corner_name in sorted({corner for corner, _ in entries}):
-        chosen = files(corner_name, entries, Path(root, "build", "lib"), Path(root, "lib"))
+        sampled = {name for corner, name in entries if corner == corner_name}
+        for path in sorted(Path(root, "lib", corner_name).glob("*.lib")):
+            if path.stem not in sampled:
+                target = Path(root, "build", "lib", corner_name, path.name)
+                liberty.restate(path, corner_name, target)
+                print(f"restated {target.relative_to(root)}", file=sys.stderr)
+        chosen = files(corner_name, entries, Path(root, "build", "lib"), Path(root, "lib"),
+                       restated=True)
         out = Path(root, "build", "lib", f"amber_gate__{corner_name}.lib")
         liberty.merge(chosen, out)
         print(f"merged {len(chosen)} cells into {out.relative_to(root)}", file=sys.stderr)

@@ -78,7 +78,9 @@ second, and cases 19 to 22 from the work on the method comparison.
      - medium
      - Select-pin constraints are measured for both stored levels and the larger is
        written.
-     - Not written yet: no cell with a select pin is built.
+     - ``test_larger_takes_the_larger_stored_level`` and
+       ``test_find_writes_the_larger_over_the_select_variants`` (unequal values in both
+       orders); every SCE and DE table of sdfxtp_1 and sedfxtp_1 is run at both levels.
    * - 9
      - Swapping only the delay tables of dlxtp_1 D to Q moves some entries by less than
        the arc bound, because the rise and fall tables cross inside the grid.
@@ -193,3 +195,31 @@ second, and cases 19 to 22 from the work on the method comparison.
        value must appear exactly once. A failed meas fails the point.
      - ``tests/test_measdeck.py`` (a dc plot name fails, and a real run whose meas fails
        with exit status 0 fails the point).
+   * - 23
+     - sdfxtp_1 CLK to Q at the heaviest loads of the kit's grid: with the timed clock edge
+       at a fixed time, Q was still rising from the written bit (0.54 of VDD at 2 ns), and
+       the first characterisation stopped on the level check.
+     - high
+     - A flop's timed clock edge starts no earlier than the write pulse plus the load's run
+       tail, so the written bit has settled on every load.
+     - ``test_flop_clock_edge_waits_for_the_written_bit_on_a_heavy_load``, and the level
+       check before every timed edge.
+   * - 24
+     - The reference sweep of a select pin starts from the written value, which is the
+       larger of the two stored levels. The smaller level lies tens of picoseconds lower,
+       beyond the sweep's 30 runs of 1 ps, so its sweep fails.
+     - medium
+     - Where the boundary is not within 10 ps of the written value, the sweep starts from
+       a bisection at the reference step stopped at 2 ps.
+     - ``test_sweep_starts_at_the_guess_only_when_the_boundary_is_near`` and
+       ``test_coarse_search_stops_at_its_width_on_the_passing_side``.
+   * - 25
+     - A committed Liberty file of a cell outside the CI sample was merged unchanged, so a
+       change of the cell table (sdfxtp_1's next state with SCE inverted) never reached the
+       library that the sign-off reads.
+     - high
+     - ``make sample`` writes every committed file outside the sample again from its own
+       tables through the writer and the cell table, and ``[[rebuilt]]`` compares each with
+       the committed one.
+     - The ``[[fault]]`` entry ``scan_enable_inverted``, which must fail the sign-off's
+       ``logic`` check, and ``test_restate_keeps_committed_latch_lines``.

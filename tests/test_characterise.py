@@ -36,17 +36,12 @@ class FakePool:
 
 
 def fake_search(share):
-    class FakeSearch:
-        def __init__(self, session, cell, corner, point, load, method=None):
-            self.point = point
-
-        def find(self, guess):
-            where = (self.point.related_slew, self.point.data_slew)
-            if (self.point.arc.name, self.point.direction, where) == \
-                    (BUMP_ARC, "rise", BUMP_POINT):
-                return 0.1 + share * BOUND_NS
-            return 0.1
-    return FakeSearch
+    def find_each(session, cell, corner, point, load, method=None, guesses=None):
+        where = (point.related_slew, point.data_slew)
+        if (point.arc.name, point.direction, where) == (BUMP_ARC, "rise", BUMP_POINT):
+            return [0.1 + share * BOUND_NS]
+        return [0.1]
+    return find_each
 
 
 @pytest.fixture
@@ -58,7 +53,7 @@ def fake_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(methods, "measure_delay", lambda *args: (0.1, 0.05))
 
     def bump(share):
-        monkeypatch.setattr(characterise, "LatchSearch", fake_search(share))
+        monkeypatch.setattr(characterise.constraints, "find_each", fake_search(share))
     return bump
 
 
@@ -180,3 +175,46 @@ def test_committed_file_of_another_cell_fails(no_runs):
 def test_missing_committed_file_fails(tmp_path, no_runs):
     with pytest.raises(liberty.LibertyError, match="missing"):
         characterise.characterise(DLXTP, "tt", grids_from=tmp_path / f"{DLXTP}.lib")
+
+
+# Arcs run again into a measurement file
+
+def test_rerun_replaces_one_arc_and_keeps_the_rest(fake_runs):
+    fake_runs(0.0)
+    first = characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    fake_runs(0.5)
+    again = characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0)
+    names = [f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}" for arc in again["arcs"]]
+    print(names, again["runs"]["reruns"])
+    assert sorted(names) == sorted(f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+                                   for arc in first["arcs"])
+    assert names[-1] == "GATE_D_hold_falling"
+    hold = again["arcs"][-1]
+    assert (len(hold["index_1"]), len(hold["index_2"])) == (3, 3)
+    assert again["runs"]["reruns"] == [{"arcs": ["GATE_D_hold_falling"], "rounds": 0,
+                                       "transients": 0, "cpu_s": again["runs"]["reruns"][0]
+                                       ["cpu_s"]}]
+    assert [check["arc"] for check in again["checks"]].count("GATE_D_hold_falling") == 1
+
+
+def test_rerun_withholds_an_arc_that_still_misses(fake_runs, monkeypatch):
+    fake_runs(0.0)
+    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+
+    # Bump the centre of the first rectangle of the kit's 3 by 3 grid
+    monkeypatch.setitem(globals(), "BUMP_POINT", (tables.midpoint([0.01, 0.5], 0),) * 2)
+    fake_runs(1.5)
+    again = characterise.rerun(DLXTP, "tt", [BUMP_ARC], rounds=0)
+    assert [entry["timing_type"] for entry in again["withheld"]] == ["setup_falling"]
+    assert "1.50 times its bound" in again["withheld"][0]["error"]
+    assert all(arc["timing_type"] != "setup_falling" for arc in again["arcs"])
+
+
+def test_rerun_refuses_an_unknown_arc_or_a_missing_file(fake_runs):
+    from amber_gate import measure
+    with pytest.raises(measure.MeasureError, match="missing"):
+        characterise.rerun(DLXTP, "tt", [BUMP_ARC], rounds=0)
+    fake_runs(0.0)
+    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    with pytest.raises(characterise.CharacteriseError, match="no arc GATE_Q_hold"):
+        characterise.rerun(DLXTP, "tt", ["GATE_Q_hold"], rounds=0)

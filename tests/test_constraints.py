@@ -77,7 +77,7 @@ def test_wrong_starting_level_fails():
         methods.expect_level(plot_of(time, near), "Q", 1.0, 0, 1.8, "before the first edge")
 
 
-class FakeSearch(constraints.LatchSearch):
+class FakeSearch(constraints.ConstraintSearch):
     """Latch search whose runs follow a known boundary instead of ngspice."""
 
     def __init__(self, boundary, rule="hold_still", captures=True):

@@ -3,6 +3,7 @@
 import copy
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -103,7 +104,7 @@ def _check_tables(library, data):
 @pytest.fixture
 def written(tmp_path):
     paths = {}
-    for name in ("dlxtp_1", "inv_1"):
+    for name in ("dlxtp_1", "inv_1", "sdfxtp_1"):
         paths[name] = liberty.write_cell_file(CASES / f"{name}_tt.json", tmp_path / f"{name}.lib")
     return paths
 
@@ -116,15 +117,30 @@ def test_case_files_match_generator():
 
 
 def test_case_entries_are_all_different():
-    for name in ("dlxtp_1", "inv_1"):
+    for name in ("dlxtp_1", "inv_1", "sdfxtp_1"):
         values = [value for arc in _data(name)["arcs"] for table in arc["tables"].values()
                   for row in table for value in row]
         assert len(set(values)) == len(values), name
+    for name in ("dlxtp_1", "sdfxtp_1"):
+        data = _data(name)
+        grids = [(tuple(arc["index_1"]), tuple(arc["index_2"])) for arc in data["arcs"]]
+        assert len(set(grids)) == len(grids), name
     data = _data("dlxtp_1")
-    grids = [(tuple(arc["index_1"]), tuple(arc["index_2"])) for arc in data["arcs"]]
-    assert len(set(grids)) == len(grids)
     assert any(value < 0 for arc in data["arcs"] if arc["timing_type"] == "setup_falling"
                for row in arc["tables"]["rise_constraint"] for value in row)
+
+
+def test_flop_case_holds_negative_holds():
+    data = _data("sdfxtp_1")
+    holds = [value for arc in data["arcs"] if arc["timing_type"] == "hold_rising"
+             for table in arc["tables"].values() for row in table for value in row]
+    setups = [value for arc in data["arcs"] if arc["timing_type"] == "setup_rising"
+              for table in arc["tables"].values() for row in table for value in row]
+    print(f"holds {min(holds):.4f} to {max(holds):.4f} ns, "
+          f"setups {min(setups):.4f} to {max(setups):.4f} ns")
+    assert len(holds) == len(setups) == 3 * 2 * 9
+    assert max(holds) < 0
+    assert min(setups) < 0 < max(setups)
 
 
 # Number format
@@ -142,12 +158,12 @@ def test_number_drops_negative_zero():
 
 # Per-cell files
 
-@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1"])
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1"])
 def test_tables_land_in_place(written, name):
     _check_tables(_parse(written[name]), _data(name))
 
 
-@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1"])
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1"])
 def test_pins_and_area(written, name):
     data = _data(name)
     cell = cells.cell(data["cell"])
@@ -192,6 +208,44 @@ def test_supply_pins_and_latch(written):
     assert (latch["data_in"], latch["enable"]) == ("D", "GATE")
     inverter = _cell(_parse(written["inv_1"]), "sky130_fd_sc_hd__inv_1")
     assert inverter.get_groups("latch") == []
+
+
+def test_flop_groups(written):
+    cell_group = _cell(_parse(written["sdfxtp_1"]), "sky130_fd_sc_hd__sdfxtp_1")
+    assert cell_group.get_groups("latch") == []
+    (ff,) = cell_group.get_groups("ff")
+    print("ff", [arg.value for arg in ff.args], ff["clocked_on"], ff["next_state"])
+    assert [arg.value for arg in ff.args] == ["IQ", "IQ_N"]
+    assert (ff["clocked_on"], ff["next_state"]) == ("CLK", "(D&!SCE) | (SCD&SCE)")
+    assert _pin(cell_group, "CLK")["clock"] == "true"
+    assert [name for name in ("D", "SCD", "SCE") if _pin(cell_group, name)["clock"]] == []
+    assert _pin(cell_group, "Q")["function"] == "IQ"
+
+    # Check the non-scan view
+    (test_cell,) = cell_group.get_groups("test_cell")
+    (test_ff,) = test_cell.get_groups("ff")
+    assert [arg.value for arg in test_ff.args] == ["IQ", "IQ_N"]
+    assert (test_ff["clocked_on"], test_ff["next_state"]) == ("CLK", "D")
+    pins = {group.args[0].value: group for group in test_cell.get_groups("pin")}
+    assert sorted(pins) == ["CLK", "D", "Q", "SCD", "SCE"]
+    signal_types = {name: pin["signal_type"] for name, pin in pins.items()}
+    print("test_cell signal types", signal_types)
+    assert signal_types == {"CLK": None, "D": None, "SCD": "test_scan_in",
+                            "SCE": "test_scan_enable", "Q": "test_scan_out"}
+    assert [pins[name]["direction"] for name in ("CLK", "D", "SCD", "SCE", "Q")] == \
+        ["input"] * 4 + ["output"]
+    assert pins["Q"]["function"] == "IQ"
+    assert all(pin.get_groups("timing") == [] for pin in pins.values())
+
+    # Check the constraint groups
+    for name in ("D", "SCD", "SCE"):
+        timings = _pin(cell_group, name).get_groups("timing")
+        assert sorted(timing["timing_type"] for timing in timings) == \
+            ["hold_rising", "setup_rising"], name
+        assert {timing["related_pin"] for timing in timings} == {"CLK"}, name
+    assert _timing(_pin(cell_group, "Q"), "CLK", "rising_edge")["timing_sense"] == "non_unate"
+    inverter = _cell(_parse(written["inv_1"]), "sky130_fd_sc_hd__inv_1")
+    assert inverter.get_groups("ff") == [] and inverter.get_groups("test_cell") == []
 
 
 def test_header(written):
@@ -539,3 +593,129 @@ def test_read_arcs_refuses_garbled_value(tmp_path):
 def test_read_arcs_refuses_missing_file(tmp_path):
     with pytest.raises(liberty.LibertyError, match="missing"):
         liberty.read_arcs(tmp_path / "none.lib")
+
+
+# Restating committed files
+
+COMMITTED = Path(liberty.REPOSITORY, "lib", "tt")
+
+
+def _committed(name):
+    return COMMITTED / f"sky130_fd_sc_hd__{name}.lib"
+
+
+def _edited(tmp_path, name, old, new):
+    text = _committed(name).read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / f"edited_{name}.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_restate_keeps_committed_inverter_lines(tmp_path):
+    out = liberty.restate(_committed("inv_1"), "tt", tmp_path / "inv_1.lib")
+    committed = _committed("inv_1").read_text().splitlines()
+    restated = out.read_text().splitlines()
+    print(restated[0])
+    print(f"{len(restated)} lines restated against {len(committed)} committed")
+    assert restated[0] == ("/* Generated by amber_gate.liberty from the tables of "
+                           "lib/tt/sky130_fd_sc_hd__inv_1.lib; "
+                           'remake with "make sample-liberty". */')
+    assert restated[1:] == committed[1:]
+
+
+def test_restate_keeps_committed_latch_lines(tmp_path):
+    # The writer derives capacitance from rise and fall capacitance, which the committed file
+    # holds to six digits only, so an average taken again can differ in its last digit.
+    out = liberty.restate(_committed("dlxtp_1"), "tt", tmp_path / "dlxtp_1.lib")
+    committed = _committed("dlxtp_1").read_text().splitlines()
+    restated = out.read_text().splitlines()
+    moved = [(ours, theirs) for ours, theirs in zip(committed[1:], restated[1:])
+             if ours != theirs]
+    print(f"{len(moved)} lines differ", moved)
+    assert len(restated) == len(committed)
+    assert moved == []
+
+
+def test_measurement_of_committed_inverter():
+    data = liberty.measurement_of(_committed("inv_1"), "tt")
+    library = _parse(_committed("inv_1"))
+    pin = _pin(_cell(library, "sky130_fd_sc_hd__inv_1"), "A")
+    print(data["method"], data["pins"])
+    assert (data["cell"], data["corner"], data["vdd"], data["temp"]) == \
+        ("sky130_fd_sc_hd__inv_1", "tt", 1.8, 25.0)
+    assert data["method"] == "restated from lib/tt/sky130_fd_sc_hd__inv_1.lib"
+    assert data["pins"]["A"]["rise_capacitance"] == float(pin["rise_capacitance"])
+    assert data["pins"]["A"]["fall_capacitance"] == float(pin["fall_capacitance"])
+    assert data["pins"]["Y"]["direction"] == "output"
+    (arc,) = data["arcs"]
+    assert (arc["related_pin"], arc["pin"], arc["timing_sense"]) == ("A", "Y", "negative_unate")
+    assert data["withheld"] == []
+
+
+def test_measurement_of_two_cells_fails(written, tmp_path):
+    merged = liberty.merge([written["dlxtp_1"], written["inv_1"]], tmp_path / "tt.lib")
+    with pytest.raises(liberty.LibertyError, match="holds 2 cells, expected one"):
+        liberty.measurement_of(merged, "tt")
+    with pytest.raises(liberty.LibertyError, match="holds 2 cells"):
+        liberty.restate(merged, "tt", tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_measurement_of_unknown_cell_fails(tmp_path):
+    path = _edited(tmp_path, "inv_1", 'cell ("sky130_fd_sc_hd__inv_1")',
+                   'cell ("sky130_fd_sc_hd__nand2_1")')
+    with pytest.raises(liberty.LibertyError, match="nand2_1' is not in the cell table"):
+        liberty.measurement_of(path, "tt")
+
+
+def test_measurement_of_pin_without_rise_capacitance_fails(tmp_path):
+    text = _committed("inv_1").read_text()
+    line = re.search(r"\n\s*rise_capacitance : [^;]*;", text).group(0)
+    path = _edited(tmp_path, "inv_1", line, "")
+    with pytest.raises(liberty.LibertyError, match="pin A: needs one rise_capacitance, found 0"):
+        liberty.measurement_of(path, "tt")
+
+
+def test_measurement_of_missing_file_or_unknown_corner_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.measurement_of(tmp_path / "none.lib", "tt")
+    with pytest.raises(liberty.LibertyError, match="unknown corner 'nokit'"):
+        liberty.measurement_of(_committed("inv_1"), "nokit")
+
+
+def test_restate_refuses_an_arc_not_in_the_cell_table(tmp_path):
+    path = _edited(tmp_path, "dlxtp_1", "timing_type : hold_falling;",
+                   "timing_type : hold_rising;")
+    with pytest.raises(liberty.LibertyError, match="GATE -> D hold_rising is not an arc"):
+        liberty.restate(path, "tt", tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_restate_withholds_an_arc_the_file_leaves_out(tmp_path):
+    library = _parse(_committed("dlxtp_1"))
+    data_pin = _pin(_cell(library, "sky130_fd_sc_hd__dlxtp_1"), "D")
+    data_pin.groups = [group for group in data_pin.groups if not (
+        group.group_name == "timing" and group["timing_type"] == "hold_falling")]
+    path = tmp_path / "sky130_fd_sc_hd__dlxtp_1.lib"
+    path.write_text(f"/* without the hold arc */\n{library}\n")
+
+    data = liberty.measurement_of(path, "tt")
+    print("withheld", data["withheld"])
+    assert [(arc["related_pin"], arc["pin"], arc["timing_type"]) for arc in data["withheld"]] \
+        == [("GATE", "D", "hold_falling")]
+    assert data["withheld"][0]["error"].startswith("not in ")
+    assert len(data["arcs"]) == 3
+
+    # Check the restated arcs
+    out = liberty.restate(path, "tt", tmp_path / "restated.lib")
+    cell_group = _cell(_parse(out), "sky130_fd_sc_hd__dlxtp_1")
+    assert [timing["timing_type"] for timing in _pin(cell_group, "D").get_groups("timing")] \
+        == ["setup_falling"]
+    assert len(_pin(cell_group, "Q").get_groups("timing")) == 2
+    arcs = liberty.read_arcs(out)["sky130_fd_sc_hd__dlxtp_1"]
+    assert sorted(arc["timing_type"] for arc in arcs) == \
+        ["combinational", "rising_edge", "setup_falling"]
+    original = {arc["timing_type"]: arc["tables"] for arc in liberty.read_arcs(
+        _committed("dlxtp_1"))["sky130_fd_sc_hd__dlxtp_1"]}
+    assert all(arc["tables"] == original[arc["timing_type"]] for arc in arcs)

@@ -83,3 +83,23 @@ def test_stop_time_is_a_whole_number_of_steps_after_the_last_corner():
         found = methods.stop_time(stimulus, cells.cell("inv_1"), 1.8, HEADER, 0.005)
         assert found == pytest.approx(expected, abs=1e-21)
         assert found >= stop * 1e-9
+
+
+def test_flop_clock_edge_waits_for_the_written_bit_on_a_heavy_load():
+    cell = cells.cell("sdfxtp_1")
+    corner = kit.corner("tt")
+    arc = cell.delay_arcs()[0]
+    state = methods.delay_states(cell, arc, "fall")[0]
+    header = kit.kit_header()
+    settle = methods.SETTLE_NS["tt"]
+    for load in (0.0005, 0.163):
+        stimulus = methods.delay_stimulus(cell, corner, arc, "fall", 0.01, load, state)
+        start = stimulus.timed.at - methods.ramp(0.01, header) / 2
+        written = 2 * settle + methods.tail(corner, load)
+        print(f"load {load} pF: timed CLK ramp starts at {start:.4f} ns, written bit settled "
+              f"by {written:.4f} ns")
+        assert start == pytest.approx(max(4 * settle, written))
+        assert stimulus.timed.pin == "CLK" and stimulus.timed.level == 1
+        assert (stimulus.before, stimulus.after) == (1, 0)
+    with pytest.raises(methods.MeasureFailure, match="side state"):
+        methods.delay_stimulus(cell, corner, arc, "fall", 0.01, 0.0005)

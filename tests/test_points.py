@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from amber_gate import cells, points, tables
+from amber_gate import cells, pending, points, tables
 from amber_gate.__main__ import main
 
 INVERTER = (cells.INV_1.name, "A", "Y", "combinational")
@@ -166,11 +166,18 @@ def test_committed_points_pass_against_the_committed_grids():
     grids = points.committed_grids(points.ROOT)
     committed = points.read(points.ROOT / points.POINTS)
     counts = points.check(committed, grids)
+    listed = {key for key, _ in pending.read(points.ROOT / "signoff" / "pending")}
+
+    # Take an arc left out of the library only where the pending list names it
     for cell in cells.CELLS.values():
         for arc in cell.arcs:
             key = (cell.name, arc.related_pin, arc.pin, arc.timing_type)
+            if key not in grids:
+                print(points.label(key), "left out of the library")
+                assert f"arc:{cell.name}/tt/{arc.name}" in listed
+                continue
             print(points.label(key), counts[key])
-            assert counts[key][0] >= 12 and counts[key][1] >= 4
+            assert counts[key][0] >= points.count_for(key) and counts[key][1] >= 4
 
 
 def test_points_command_passes(capsys):

@@ -109,3 +109,48 @@ def test_delay_convergence_limit():
     assert not reference.delay_converged(0.100101, 0.1)[0]
     assert reference.delay_converged(0.010049, 0.01)[0]
     assert not reference.delay_converged(0.010051, 0.01)[0]
+
+
+# Start of the sweep away from the written value
+
+def test_coarse_search_stops_at_its_width_on_the_passing_side():
+    calls = []
+
+    def passes(offset):
+        calls.append(offset)
+        return offset >= 0.1234
+    found = constraints.search(passes, -3.0, 4.0, resolution=reference.COARSE_NS)
+    print(f"coarse start {found * 1000:.3f} ps after {len(calls)} runs")
+    assert 0.1234 <= found <= 0.1234 + reference.COARSE_NS
+    assert len(calls) == constraints.steps_for(-3.0, 4.0, reference.COARSE_NS) + 2
+
+
+class FakeReference(reference.ReferenceSearch):
+    """Hold-still reference search whose figure falls through zero at a set offset."""
+
+    def __init__(self, boundary):
+        arc = type("Arc", (), {"rule": "hold_still", "recipe": "latch_hold"})()
+        point = constraints.Point(arc, "rise", 0.1, 0.1)
+        super().__init__(None, None, kit.corner("tt"), point, 0.0005)
+        self.boundary, self.offsets = boundary, []
+
+    def figure(self, offset):
+        self.offsets.append(offset)
+        return 2.0 * (self.boundary - offset)
+
+
+@pytest.mark.parametrize("distance", [0.004, -0.004, 0.15, -0.15])
+def test_sweep_starts_at_the_guess_only_when_the_boundary_is_near(distance):
+    guess = 0.05
+    search = FakeReference(guess + distance)
+    found = search.find(guess)
+    near = abs(distance) < constraints.GUESS_HALF_WIDTH_NS
+    print(f"boundary {distance * 1000:+.0f} ps from the guess: {len(search.offsets)} runs, "
+          f"found {found * 1000:.4f} ps")
+    assert found == pytest.approx(guess + distance, abs=1e-12)
+    assert len(set(search.offsets)) == len(search.offsets)
+    # Check the far case started within the coarse width, so its sweep stays short
+    if near:
+        assert len(search.offsets) < 12
+    else:
+        assert search.straddle.runs <= 6

@@ -114,3 +114,58 @@ def test_build_measures_on_the_committed_grid(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="stop"):
         sample.build(write(tmp_path, "tt dlxtp_1\n"), root=tmp_path)
     assert taken == [("sky130_fd_sc_hd__dlxtp_1", committed)]
+
+
+def test_restated_files_all_come_from_the_built_folder(tmp_path):
+    make_libs(tmp_path, ["cell_a", "cell_b", "cell_c"], ["cell_a", "cell_b", "cell_c"])
+    chosen = sample.files("tt", [("tt", "cell_a")], tmp_path / "build", tmp_path / "lib",
+                          restated=True)
+    print([str(path.relative_to(tmp_path)) for path in chosen])
+    assert chosen == [tmp_path / "build" / "tt" / f"cell_{name}.lib" for name in "abc"]
+    assert [path.read_text() for path in chosen] == ["built"] * 3
+
+
+def test_restated_files_fail_when_one_is_missing(tmp_path):
+    make_libs(tmp_path, ["cell_a", "cell_b"], ["cell_a"])
+    with pytest.raises(sample.SampleError, match="rebuilt Liberty .*cell_b.lib is missing"):
+        sample.files("tt", [("tt", "cell_a")], tmp_path / "build", tmp_path / "lib",
+                     restated=True)
+    assert len(sample.files("tt", [("tt", "cell_a")], tmp_path / "build",
+                            tmp_path / "lib")) == 2
+
+
+def sample_root(tmp_path):
+    """Folder with both committed files and a measurement of the inverter alone."""
+    for name in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1"):
+        copy_committed(tmp_path, name)
+    measured = tmp_path / "build" / "measure" / "tt" / "sky130_fd_sc_hd__inv_1.json"
+    measured.parent.mkdir(parents=True)
+    measured.write_text((ROOT / "tests" / "cases" / "liberty" / "inv_1_tt.json").read_text())
+    return tmp_path
+
+
+def test_build_restates_the_cells_outside_the_sample(tmp_path, monkeypatch, started):
+    root = sample_root(tmp_path)
+    monkeypatch.chdir(root)
+    sample.build(write(root, "tt inv_1\n"), simulate=False, root=root)
+    built = root / "build" / "lib" / "tt"
+    print(sorted(path.name for path in built.iterdir()))
+    assert started == []
+    assert sorted(path.name for path in built.iterdir()) == \
+        ["sky130_fd_sc_hd__dlxtp_1.lib", "sky130_fd_sc_hd__inv_1.lib"]
+    restated = (built / "sky130_fd_sc_hd__dlxtp_1.lib").read_text().splitlines()
+    assert "from the tables of" in restated[0]
+    assert "build/measure/tt/sky130_fd_sc_hd__inv_1.json" in \
+        (built / "sky130_fd_sc_hd__inv_1.lib").read_text().splitlines()[0]
+    merged = (root / "build" / "lib" / "amber_gate__tt.lib").read_text()
+    assert merged.count('cell ("') == 2
+
+
+def test_build_reads_measurements_under_its_root(tmp_path, monkeypatch, started):
+    # Run from another folder. The measurement lies under root, not the working folder.
+    root = sample_root(tmp_path / "root")
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    sample.build(write(root, "tt inv_1\n"), simulate=False, root=root)
+    assert (root / "build" / "lib" / "amber_gate__tt.lib").is_file()

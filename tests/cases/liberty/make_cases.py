@@ -19,6 +19,14 @@ GRIDS = {
     ("GATE", "D", "hold_falling"): ([0.0109, 0.2412, 1.4689], [0.0133, 0.2604, 1.5137]),
     ("A", "Y"): ([0.0118, 0.0262, 0.0591, 0.1342, 0.3057, 0.6962, 1.4953],
                  [0.00047, 0.00121, 0.00318, 0.00836, 0.0221, 0.0583, 0.1538]),
+    ("CLK", "Q"): ([0.0114, 0.0247, 0.0563, 0.1307, 0.3021, 0.6918, 1.4987],
+                   [0.00053, 0.00132, 0.00347, 0.00917, 0.0244, 0.0641, 0.1609]),
+    ("CLK", "D", "setup_rising"): ([0.0106, 0.2281, 1.4843], [0.0117, 0.2463, 1.5192]),
+    ("CLK", "D", "hold_rising"): ([0.0111, 0.2359, 1.4762], [0.0128, 0.2547, 1.5061]),
+    ("CLK", "SCD", "setup_rising"): ([0.0102, 0.2316, 1.4891], [0.0124, 0.2488, 1.5238]),
+    ("CLK", "SCD", "hold_rising"): ([0.0113, 0.2394, 1.4717], [0.0131, 0.2572, 1.5109]),
+    ("CLK", "SCE", "setup_rising"): ([0.0108, 0.2263, 1.4935], [0.0119, 0.2431, 1.5216]),
+    ("CLK", "SCE", "hold_rising"): ([0.0115, 0.2378, 1.4804], [0.0126, 0.2591, 1.5153]),
 }
 
 
@@ -80,7 +88,33 @@ def inv_1():
     return _record("sky130_fd_sc_hd__inv_1", pins, arcs)
 
 
-CASES = {"dlxtp_1_tt.json": dlxtp_1, "inv_1_tt.json": inv_1}
+def sdfxtp_1():
+    pins = {
+        "CLK": {"direction": "input", "rise_capacitance": 0.00178426,
+                "fall_capacitance": 0.00169813},
+        "D": {"direction": "input", "rise_capacitance": 0.00191357,
+              "fall_capacitance": 0.00176249},
+        "SCD": {"direction": "input", "rise_capacitance": 0.00186942,
+                "fall_capacitance": 0.00174518},
+        "SCE": {"direction": "input", "rise_capacitance": 0.00341275,
+                "fall_capacitance": 0.00318664},
+        "Q": {"direction": "output", "max_capacitance": 0.160937},
+    }
+    # Shift setups to straddle zero and holds below zero; the offsets keep every entry of
+    # the file distinct.
+    arcs = [
+        _delay_arc(1, "CLK", "Q", "rising_edge", "non_unate"),
+        _constraint_arc(2, "CLK", "D", "setup_rising", -0.57313),
+        _constraint_arc(3, "CLK", "D", "hold_rising", -0.79137),
+        _constraint_arc(4, "CLK", "SCD", "setup_rising", -0.58271),
+        _constraint_arc(5, "CLK", "SCD", "hold_rising", -0.80699),
+        _constraint_arc(6, "CLK", "SCE", "setup_rising", -0.61424),
+        _constraint_arc(7, "CLK", "SCE", "hold_rising", -0.83576),
+    ]
+    return _record("sky130_fd_sc_hd__sdfxtp_1", pins, arcs)
+
+
+CASES = {"dlxtp_1_tt.json": dlxtp_1, "inv_1_tt.json": inv_1, "sdfxtp_1_tt.json": sdfxtp_1}
 
 
 def main():

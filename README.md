@@ -32,8 +32,10 @@ The project needs `signoff`, which is installed on the machine and is not part o
 |---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
+| sky130_fd_sc_hd__sdfxtp_1 | tt | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D and SCD setup_rising and hold_rising, DE and SCE hold_rising to CLK (DE and SCE setup_rising are withheld, see Results) |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. The clock's min_pulse_width is not written yet. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -49,11 +51,13 @@ Delays are taken at 50 % of the swing and slews between 20 % and 80 % with a der
 
 The library is written with `alter-cubic-5p`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, and cubic crossings. The method comparison below chose it against a fine-step reference.
 
-Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge), and the output level just before the timed edge is checked. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
+Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge, and a flop is clocked once with inputs that store the opposite bit whatever it held), and the output level just before the timed edge is checked. A flop's timed clock edge waits until the written bit has settled on the load.
+
+A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. The states differed by less than 1 ps in the runs so far, so this costs CPU rather than accuracy. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
 
 ### Grids
 
-A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error.
+A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list is empty at present.
 
 This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
 
@@ -64,7 +68,13 @@ A constraint is found by bisection on the data-to-clock offset, from a bracket t
 | Pass rule | Used for | A run passes when |
 |---|---|---|
 | pushout | dlxtp_1 D setup_falling | Q crosses 50 % no later than 10 % after its D to Q delay with relaxed data, and ends within 10 % of its new rail |
+| pushout | every flop setup and hold where the captured bit differs from the stored one | Q crosses 50 % no later than 10 % after its CLK to Q delay with relaxed data, and ends within 10 % of the captured bit's rail |
 | hold-still | dlxtp_1 D hold_falling | Q stays within 10 % of its old rail from the first edge to the end of the run |
+| hold-still | sedfxtp_1 DE setup_rising with DE falling, and DE hold_rising with DE rising (DE selects the stored bit while D differs from it) | Q stays within 10 % of the stored bit's rail from the end of the write to the end of the run |
+
+A flop constraint run stores a bit with one clock pulse, sets the side pins, and then moves the constrained pin and the timed clock edge by the offset. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
+
+SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. Between grid points the second level's first bracket is placed from the first level's distance below it at the nearest grid point.
 
 ### Capacitance
 
@@ -95,7 +105,7 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, because rebuilding one on its committed grids would cost more CPU time than the rest of CI together, so in CI the gate judges inv_1 and dlxtp_1 only. The flop classes are judged against the reference by `make methods`, at every one of their points.
 
 ## Results
 
@@ -118,7 +128,7 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose L
 | transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
 | transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
 
-The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside.
+The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge.
 
 The method comparison of commit 6a5ffab (`make methods`, eight workers, nothing else running, `doc/methods.md`) gave the figures below, at 12 off-grid points per class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. An earlier run of commit c44340c gave the same errors to the last digit.
 
@@ -180,16 +190,17 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`), writes their Liberty into `build/lib/CORNER/`, and merges it with the committed files of the other cells into `build/lib/amber_gate__CORNER.lib`. It fails when lookup between points misses its full bound anywhere on a committed grid.
+3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them are merged into `build/lib/amber_gate__CORNER.lib`.
 4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
 5. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
 
-The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
+The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | dlxtp_1 D to Q written with rise and fall swapped, transitions too | `tests/faults/dlxtp_rise_fall_swap.patch` | the sign-off's `arcs` check |
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
+| sdfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | the sign-off's `logic` check, through the rewritten sdfxtp_1 file |
 | RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
