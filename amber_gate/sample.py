@@ -85,6 +85,7 @@ def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_cell_file(measure.path_for(root, corner_name, name), target)
         print(f"wrote {target.relative_to(root)}", file=sys.stderr)
+
     # Restate the other committed files through the writer and the cell table
     for corner_name in sorted({corner for corner, _ in entries}):
         sampled = {name for corner, name in entries if corner == corner_name}

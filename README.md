@@ -109,7 +109,7 @@ CI holds the rebuilt sample's tables to the reference. `make gate` runs the refe
 
 ## Results
 
-The figures below come from the `make` run on 2026-12-19 (eight workers) whose Liberty is committed in `lib/tt`, and from the `signoff run` that followed it. The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
+The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop run named below, and from the `signoff run` of the CI run of commit cb4c743 (kit medians). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -118,19 +118,41 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose L
 | dlxtp_1 | GATE to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | dlxtp_1 | D setup_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.80 (rise_constraint) |
 | dlxtp_1 | D hold_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.78 (rise_constraint) |
+| sdfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
+| sdfxtp_1 | D setup_rising | 8 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
+| sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.69 (fall_constraint) |
+| sdfxtp_1 | SCD setup_rising | 7 by 6 (three rounds) | 0.70 (rise_constraint) |
+| sdfxtp_1 | SCD hold_rising | 6 by 6 (two rounds) | 0.78 (rise_constraint) |
+| sdfxtp_1 | SCE setup_rising | 10 by 10 (three rounds) | 0.81 (fall_constraint) |
+| sdfxtp_1 | SCE hold_rising | 6 by 11 (three rounds) | 0.98 (rise_constraint) |
+| sedfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.45 (cell_rise) |
+| sedfxtp_1 | D setup_rising | 8 by 7 (three rounds) | 0.58 (fall_constraint) |
+| sedfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.61 (fall_constraint) |
+| sedfxtp_1 | DE setup_rising | withheld after three rounds | 1.20: rise_constraint lookup 6.02 ps off a direct run at (0.101875, 1.375) |
+| sedfxtp_1 | DE hold_rising | 7 by 12 (three rounds) | 0.89 (rise_constraint) |
+| sedfxtp_1 | SCD setup_rising | 7 by 7 (three rounds) | 0.63 (fall_constraint) |
+| sedfxtp_1 | SCD hold_rising | 7 by 6 (three rounds) | 0.79 (fall_constraint) |
+| sedfxtp_1 | SCE setup_rising | withheld after three rounds | 1.20: rise_constraint lookup 6.02 ps off a direct run at (0.040625, 1.25) |
+| sedfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | 0.75 (rise_constraint) |
+
+The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round, so they are left out of the library and stand on the pending list with their errors: sedfxtp_1 DE setup_rising and SCE setup_rising. Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends. Both misses lie on the pessimistic side (the lookup is larger than the direct run).
 
 | Figure | Value |
 |---|---|
-| kit median error at tt, delays and slews (sign-off, 1016 entries) | 13.9 % |
+| kit median error at tt, delays and slews (sign-off, 1408 entries) | 16.4 % |
 | the same for inv_1 alone (624 entries, from the sign-off's `reference.tt.csv`) | 11.2 % (3.5 % fast at the signed median) |
 | the same for dlxtp_1 alone (392 entries) | 19.0 % (19.0 % fast at the signed median) |
-| constraints against the kit at tt, median (sign-off, not judged) | 30.2 % |
+| the same for sdfxtp_1 alone (196 entries) | 25.3 % (25.3 % fast at the signed median) |
+| the same for sedfxtp_1 alone (196 entries) | 23.7 % (23.7 % fast at the signed median) |
+| constraints against the kit at tt, median (from `reference.tt.csv`, not judged): dlxtp_1, sdfxtp_1, sedfxtp_1 | 30.2 %, 24.8 %, 29.8 % |
 | transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
 | transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
+| transients and ngspice CPU time, sdfxtp_1 | 46139 transients, 19701 s (2742 s wall) |
+| transients and ngspice CPU time, sedfxtp_1 | 79850 transients, 48306 s (6747 s wall) |
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge.
 
-The method comparison of commit 6a5ffab (`make methods`, eight workers, nothing else running, `doc/methods.md`) gave the figures below, at 12 off-grid points per class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. An earlier run of commit c44340c gave the same errors to the last digit.
+The method comparison of commit cb4c743 (`make methods` on six workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. The inv_1 and dlxtp_1 figures equal those of the earlier runs of commits c44340c and 6a5ffab to the last digit.
 
 | Arc class | meas-deck | alter-linear-5p | alter-cubic-5p | alter-linear-20p | alter-cubic-20p | Written table | CPU per point, meas-deck over alter-cubic-5p |
 |---|---|---|---|---|---|---|---|
@@ -139,6 +161,10 @@ The method comparison of commit 6a5ffab (`make methods`, eight workers, nothing 
 | dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 18.3 s over 1.53 s (11.9) |
 | dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 | |
 | dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 | |
+| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 84.5 s over 5.25 s (16.1) |
+| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 119.9 s over 7.33 s (16.4) |
+
+For the flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.16 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. sedfxtp_1 DE and SCE setup_rising were not compared, because the library leaves them out.
 
 The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load (about 9 s over six points) outweighs its transients.
 
@@ -211,6 +237,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit 8d493e7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 12 s (dlxtp_1 sample 479 s, the sign-off's four faults 47 s) |
 | `.ci/run` of commit 4039f0d on this machine (eight cores), with the accuracy gate and five faults | 13 min 52 s (the sign-off's five faults 166 s) |
 | `.ci/run` of commit 3ac8b86 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 20 min 40 s (dlxtp_1 sample 674 s, the sign-off's five faults 184 s) |
+| `.ci/run` of commit cb4c743 (both flops, six faults) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on the other six cores | 22 min 41 s (618 tests in 174 s, dlxtp_1 sample 661 s, the sign-off's six faults 218 s) |
 
 ## Pending list
 
