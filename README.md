@@ -53,7 +53,7 @@ The library is written with `alter-cubic-5p`: one ngspice session per worker, a 
 
 Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge, and a flop is clocked once with inputs that store the opposite bit whatever it held), and the output level just before the timed edge is checked. A flop's timed clock edge waits until the written bit has settled on the load.
 
-A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. The states differed by less than 1 ps in the runs so far, so this costs CPU rather than accuracy. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
+A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
 
 ### Grids
 
