@@ -728,7 +728,8 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
         progress(f"not compared: {key} is not in the written library")
     keys = list(used)
     classes_used = list(used.values())
-    arcs = committed_library(classes_used)
+    arcs = {name: found for name, found in written.items()
+            if name in {c.cell.name for c in classes_used}}
     check_points(point_list, arcs)
     guesses = table_guesses(point_list, arcs)
     loads = {c.cell.name: constraint_load(arcs, c.cell) for c in classes_used}

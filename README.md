@@ -105,7 +105,7 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, because rebuilding one on its committed grids would cost more CPU time than the rest of CI together, so in CI the gate judges inv_1 and dlxtp_1 only. The flop classes are judged against the reference by `make methods`, at every one of their points.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild was not timed. Its full characterisation took 19701 s (sdfxtp_1) and 48306 s (sedfxtp_1) of CPU, against about 1200 s for the dlxtp_1 sample, so it was judged too slow for the 60-minute limit on two cores. The flop classes are judged against the reference by `make methods`, at every one of their points.
 
 ## Results
 
