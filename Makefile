@@ -6,7 +6,8 @@ CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdf
 	sky130_fd_sc_hd__sedfxtp_1
 # Arcs withheld after the default rounds of added points, run again with more, as
 # CELL:ARC:ROUNDS per corner
-RERUN_tt ?=
+RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4
 SIGNOFF ?= signoff
 SAMPLE ?= signoff/ci_sample
 
@@ -14,7 +15,7 @@ export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
 .PHONY: all measure lib merge sample sample-liberty unit studies study-report methods gate \
-	signoff test fixtures clean
+	median signoff test fixtures clean
 
 all: $(PYTHON)
 	$(MAKE) measure
@@ -26,7 +27,8 @@ measure: $(PYTHON)
 	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate characterise --corner $(corner) $(CELLS_$(corner)) &&) true
 	$(foreach corner,$(CORNERS),$(foreach entry,$(RERUN_$(corner)),$(PYTHON) -m amber_gate characterise --corner $(corner) --arcs $(word 2,$(subst :, ,$(entry))) --rounds $(word 3,$(subst :, ,$(entry))) $(word 1,$(subst :, ,$(entry))) &&)) true
 
-# Write the committed per-cell Liberty from the measurement files
+# Write the committed per-cell Liberty from the measurement files, and keep a cell over the
+# kit median in lib/unreleased instead
 lib: $(PYTHON)
 	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate liberty --corner $(corner) $(CELLS_$(corner)) &&) true
 
@@ -61,12 +63,16 @@ methods: $(PYTHON)
 gate: $(PYTHON)
 	$(PYTHON) -m amber_gate gate --sample $(SAMPLE)
 
+# Hold every cell of the merged libraries to the kit median bound
+median: $(PYTHON)
+	$(PYTHON) -m amber_gate median
+
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit studies sample gate signoff
+test: unit studies sample gate median signoff
 
 # Create the virtual environment on first use
 .venv/bin/python:

@@ -9,22 +9,33 @@ def characterise_command(args):
     from . import characterise
     for name in args.cells:
         if args.arcs:
-            characterise.rerun(name, args.corner, args.arcs, args.rounds, args.jobs)
+            base = Path(args.base) / args.corner / f"{name}.lib" if args.base else None
+            characterise.rerun(name, args.corner, args.arcs, args.rounds, args.jobs, base=base)
         else:
             characterise.characterise(name, args.corner, args.jobs)
     return 0
 
 
 def liberty_command(args):
-    from . import cells, liberty, measure, spice
+    from . import cells, kitmedian, liberty, measure, spice
     for name in args.cells:
         cell = cells.cell(name)
         source = measure.path_for(spice.ROOT, args.corner, cell.name).relative_to(spice.ROOT)
         target = Path(args.out) / args.corner / f"{cell.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_cell_file(source, target)
-        print(f"wrote {target}", file=sys.stderr)
+
+        # Leave a cell over the kit median out of the library
+        figure, placed = kitmedian.place(target, args.corner, Path(args.out))
+        verdict = "left out" if placed != target else "in the library"
+        print(f"wrote {placed}: kit median {figure.median_pct:.2f} % over {figure.entries} "
+              f"entries, {verdict}", file=sys.stderr)
     return 0
+
+
+def median_command(args):
+    from . import kitmedian
+    return kitmedian.main(args.lib, Path(args.library))
 
 
 def merge_command(args):
@@ -42,7 +53,7 @@ def sample_command(args):
 
 def pending_command(args):
     from . import pending
-    return 0 if pending.check(args.list, args.measure) else 1
+    return 0 if pending.check(args.list, args.measure, args.library) else 1
 
 
 def raw_command(args):
@@ -151,6 +162,9 @@ def main(argv=None):
                           "measurement file")
     run.add_argument("--rounds", type=int, default=None,
                      help="rounds of added points for --arcs (default: as make)")
+    run.add_argument("--base", default=None,
+                     help="with --arcs: first make the measurement file from the committed "
+                          "Liberty in this folder (as lib/CORNER/CELL.lib)")
     run.set_defaults(handler=characterise_command)
 
     write = commands.add_parser("liberty", help="write per-cell Liberty from measurement files")
@@ -158,6 +172,13 @@ def main(argv=None):
     write.add_argument("--corner", default="tt")
     write.add_argument("--out", default="lib")
     write.set_defaults(handler=liberty_command)
+
+    middle = commands.add_parser("median", help="hold every cell of the merged libraries to "
+                                                "the kit median bound")
+    middle.add_argument("--lib", default="build/lib", help="folder of amber_gate__CORNER.lib")
+    middle.add_argument("--library", default="lib", help="committed library, whose unreleased "
+                                                         "folder is shown")
+    middle.set_defaults(handler=median_command)
 
     join = commands.add_parser("merge", help="merge per-cell Liberty files into one library")
     join.add_argument("files", nargs="+")
@@ -176,6 +197,8 @@ def main(argv=None):
                                                "the withheld arcs")
     rows.add_argument("--list", default="signoff/pending")
     rows.add_argument("--measure", default="build/measure")
+    rows.add_argument("--library", default="lib", help="committed library, whose unreleased "
+                                                       "cells need a presence row")
     rows.set_defaults(handler=pending_command)
 
     reader = commands.add_parser("raw", help="list the plots and vectors of a raw file")
@@ -221,6 +244,8 @@ def main(argv=None):
     check.set_defaults(handler=gate_command)
 
     args = parser.parse_args(argv)
+    if args.command == "characterise" and args.base and not args.arcs:
+        parser.error("--base goes with --arcs")
     if args.command == "log" and bool(args.raw) != bool(args.analysis):
         parser.error("--raw and --command go together")
     return args.handler(args)

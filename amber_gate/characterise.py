@@ -319,14 +319,28 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     return data
 
 
-def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=methods.CHOSEN):
+def seed(path, base, corner, method):
+    """Measurement record taken from a committed per-cell Liberty file that the given method
+    wrote, for a rerun where the cell's own measurement file is gone."""
+    if path.exists():
+        raise CharacteriseError(f"{path} exists; remove it to seed it from {base}")
+    data = liberty.measurement_of(base, corner.name)
+    data.update({"method": method.name, "seeded_from": data["method"], "checks": [],
+                 "runs": {"transients": 0, "cpu_s": 0.0, "wall_s": 0.0}})
+    measure.save(path, data)
+    progress(f"seeded {path.relative_to(spice.ROOT)} from {base}")
+    return data
+
+
+def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=methods.CHOSEN,
+          base=None):
     """Run some arcs of a characterised cell again from the kit's grid with the given number of
     rounds of added points, and put them into its measurement file in place of their earlier
-    entries."""
+    entries. With base, the measurement file is first made from that committed Liberty."""
     cell = cells.cell(cell_name)
     corner = kit.corner(corner_name)
     path = measure.path_for(spice.ROOT, corner.name, cell.name)
-    data = measure.load(path)
+    data = seed(path, base, corner, method) if base else measure.load(path)
     if data["method"] != method.name:
         raise CharacteriseError(f"{path} was written with {data['method']}, not {method.name}")
     rounds = tables.MAX_ROUNDS if rounds is None else rounds

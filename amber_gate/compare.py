@@ -647,7 +647,7 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
 def committed_library(arc_classes_used, root=spice.ROOT, corner_name="tt"):
     arcs = {}
     for cell in {arc_class.cell.name: arc_class.cell for arc_class in arc_classes_used}.values():
-        path = Path(root, "lib", corner_name, f"{cell.name}.lib")
+        path = liberty.committed_file(Path(root, "lib"), corner_name, cell.name)
         found = liberty.read_arcs(path)
         if cell.name not in found:
             raise ChoiceError(f"{path} does not hold {cell.name}")

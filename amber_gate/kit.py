@@ -237,3 +237,28 @@ def kit_max_capacitance(cell, pin, corner_name="tt"):
     if value is None:
         raise KitError(f"kit has no max_capacitance on {cell}/{pin}")
     return float(value)
+
+
+def kit_arc_tables(cell, pin, related, timing_type, corner_name="tt"):
+    """Every table of the kit's one timing group for an arc at a corner, as
+    {table: (index_1, index_2, rows)} in ns and pF."""
+    found = []
+    for timing in _timing_groups(corner_name, cell, pin, related):
+        kind = timing["timing_type"]
+        kind = "combinational" if kind is None else str(kind).strip('"')
+        if kind == timing_type:
+            found.append(timing)
+    if len(found) != 1:
+        raise KitError(f"kit {corner_name} has {len(found)} {timing_type} timing groups for "
+                       f"{cell} {related} -> {pin}, expected one")
+    tables = {}
+    for group in found[0].groups:
+        index_1 = group.get_attributes("index_1")
+        index_2 = group.get_attributes("index_2")
+        values = group.get_attributes("values")
+        if len(index_1) != 1 or len(index_2) != 1 or len(values) != 1:
+            continue
+        rows = values[0] if isinstance(values[0], list) else [values[0]]
+        tables[group.group_name] = (_floats(index_1[0]), _floats(index_2[0]),
+                                    [_floats(row) for row in rows])
+    return tables

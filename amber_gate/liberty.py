@@ -543,6 +543,31 @@ def read_arcs(path):
     return found
 
 
+# Committed files
+
+UNRELEASED = "unreleased"
+
+
+def committed_file(library, corner_name, cell_name):
+    """The committed per-cell file of a cell, in the library or in its unreleased folder."""
+    found = [path for path in (Path(library, corner_name, f"{cell_name}.lib"),
+                               Path(library, UNRELEASED, corner_name, f"{cell_name}.lib"))
+             if path.is_file()]
+    if not found:
+        raise LibertyError(f"{cell_name} at {corner_name} has no committed Liberty in "
+                           f"{library}")
+    if len(found) > 1:
+        raise LibertyError(f"{cell_name} at {corner_name} is committed both released and "
+                           f"unreleased: {found[0]} and {found[1]}")
+    return found[0]
+
+
+def committed_files(library, corner_name):
+    """Released and unreleased per-cell files of a corner."""
+    return sorted(Path(library, corner_name).glob("*.lib")) + \
+        sorted(Path(library, UNRELEASED, corner_name).glob("*.lib"))
+
+
 # Restate a committed file through the writer
 
 def _pin_number(group, name, where):

@@ -4,11 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure
+from . import liberty, measure
 
 # Rows that would excuse an accuracy gate: delay, slew, constraint and median checks of the
 # sign-off, and the project's own accuracy figures
-ACCURACY = re.compile(r"^(amber_gate:(arcs|reference)(:|$)|accuracy:|offgrid:|paths:)")
+ACCURACY = re.compile(r"^(amber_gate:(arcs|reference)(:|$)|accuracy:|offgrid:|paths:|median:)")
 
 
 class PendingError(Exception):
@@ -53,14 +53,28 @@ def unlisted_withheld(rows, records):
     return missing
 
 
-def check(path, measure_root):
-    """Print the list and fail on an accuracy row or an unlisted withheld arc."""
+def unlisted_unreleased(rows, library):
+    """Cells kept in the unreleased folder that have no presence row."""
+    keys = {key for key, _ in rows}
+    missing = []
+    for path in sorted(Path(library, liberty.UNRELEASED).glob("*/*.lib")):
+        key = f"amber_gate:liberty:{path.stem}/{path.parent.name}/present"
+        if key not in keys:
+            missing.append(key)
+    return missing
+
+
+def check(path, measure_root, library="lib"):
+    """Print the list and fail on an accuracy row, an unlisted withheld arc or an unlisted
+    cell left out of the library."""
     rows = read(path)
     records = [measure.load(item) for item in sorted(Path(measure_root).glob("*/*.json"))]
     problems = [f"{key} names an accuracy gate, which must fail instead"
                 for key in accuracy_rows(rows)]
     problems += [f"withheld arc has no pending row: {text}"
                  for text in unlisted_withheld(rows, records)]
+    problems += [f"cell left out of the library has no pending row: {key}"
+                 for key in unlisted_unreleased(rows, library)]
     print(f"{path}: {len(rows)} rows, {len(records)} measurement files read")
     for problem in problems:
         print(f"  {problem}", file=sys.stderr)

@@ -6,7 +6,9 @@ case below was fixed in the plan or in the code. The table gives the failing cas
 severity, the fix, and the test or run that covers it. A case whose part is not built
 yet says so, and its part stands on the pending list (``signoff/pending``) until it
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
-second, and cases 19 to 22 from the work on the method comparison.
+second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
+work on the scan flops, and case 28 from the review of the plan for the complete tt
+library. Case 31 was found when the flops' kit medians were taken per cell.
 
 .. list-table::
    :header-rows: 1
@@ -221,5 +223,29 @@ second, and cases 19 to 22 from the work on the method comparison.
      - ``make sample`` writes every committed file outside the sample again from its own
        tables through the writer and the cell table, and ``[[rebuilt]]`` compares each with
        the committed one.
-     - The ``[[fault]]`` entry ``scan_enable_inverted``, which must fail the sign-off's
-       ``logic`` check, and ``test_restate_keeps_committed_latch_lines``.
+     - The ``[[fault]]`` entry ``scan_enable_inverted`` (now on sedfxtp_1, because
+       sdfxtp_1 left the library by case 31), which must fail the sign-off's ``logic``
+       check, and ``test_restate_keeps_committed_latch_lines``.
+   * - 28
+     - The kit median per cell at the kit's own index points at ss: the written grids come
+       from the tt header (slews to 1.5 ns) while the kit's ss tables reach 5.0 ns, so many
+       kit points lie outside the written table and the lookup raises for every cell.
+     - high
+     - The median is taken at the written table's points, with the kit's table of that
+       corner interpolated there. A written point outside the kit's table fails and is
+       never extrapolated.
+     - ``test_written_point_outside_the_kit_table_fails`` and
+       ``test_written_point_between_kit_points_uses_the_kit_lookup``. ss and ff are not
+       built yet, so no ss run has been made.
+   * - 31
+     - The sign-off pools the kit median over a corner. At tt it gave 16.4 % over 1408
+       entries and passed, while sdfxtp_1 alone stood at 25.26 %, past the 25 % for plain
+       netlists, so a cell over the bound was released.
+     - high
+     - The project holds every cell of each merged library to the bound on its own
+       (``make median`` in CI). ``make lib`` keeps a cell over it in ``lib/unreleased``,
+       which nothing released reads, and the cell stands on the pending list with its
+       figure.
+     - ``test_median_just_over_and_just_under_the_limit``,
+       ``test_gate_fails_on_a_released_cell_over_the_limit`` and
+       ``test_cell_left_out_needs_a_presence_row``.

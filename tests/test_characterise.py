@@ -218,3 +218,30 @@ def test_rerun_refuses_an_unknown_arc_or_a_missing_file(fake_runs):
     characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
     with pytest.raises(characterise.CharacteriseError, match="no arc GATE_Q_hold"):
         characterise.rerun(DLXTP, "tt", ["GATE_Q_hold"], rounds=0)
+
+
+def test_rerun_seeds_a_missing_measurement_file_from_committed_liberty(fake_runs):
+    fake_runs(0.5)
+    again = characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0, base=COMMITTED)
+    committed = {(arc["related_pin"], arc["pin"], arc["timing_type"]): arc
+                 for arc in liberty.read_arcs(COMMITTED)[DLXTP]}
+    print(again["seeded_from"], again["runs"])
+    assert again["method"] == methods.CHOSEN.name
+    assert again["seeded_from"] == "restated from lib/tt/sky130_fd_sc_hd__dlxtp_1.lib"
+
+    # Keep the other arcs as committed and put the rerun one in their place
+    for arc in again["arcs"]:
+        key = (arc["related_pin"], arc["pin"], arc["timing_type"])
+        if key == ("GATE", "D", "hold_falling"):
+            assert arc["tables"]["rise_constraint"] == [[0.1] * 3] * 3
+        else:
+            assert arc["tables"] == committed[key]["tables"]
+    assert len(again["arcs"]) == len(committed)
+    assert [check["arc"] for check in again["checks"]] == ["GATE_D_hold_falling"]
+
+
+def test_seed_refuses_to_overwrite_a_measurement_file(fake_runs):
+    fake_runs(0.0)
+    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    with pytest.raises(characterise.CharacteriseError, match="exists"):
+        characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0, base=COMMITTED)

@@ -76,3 +76,11 @@ def test_exit_status_of_the_module():
                                 capture_output=True, text=True)
         print(arguments[0], result.returncode, result.stdout.strip())
         assert result.returncode == status
+
+
+def test_base_without_arcs_is_refused(capsys):
+    import pytest
+    with pytest.raises(SystemExit) as stop:
+        main(["characterise", "--base", "lib", "sky130_fd_sc_hd__dlxtp_1"])
+    assert stop.value.code == 2
+    assert "--base goes with --arcs" in capsys.readouterr().err

@@ -6,11 +6,11 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from amber_gate import kit, spice
+from amber_gate import kit, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
-LIBRARY = ROOT / "lib" / "tt" / f"{CELL}.lib"
+LIBRARY = liberty.committed_file(ROOT / "lib", "tt", CELL)
 DECK = ROOT / "tests" / "cases" / "flop_constraint.spice"
 
 # Offset from the written value on either side (ns), table point slews (ns), half swing (V)

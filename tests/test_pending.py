@@ -66,3 +66,24 @@ def test_withheld_arc_needs_a_row(tmp_path):
     assert pending.unlisted_withheld(bare, [record([arc])]) == \
         [f"{key}  cell_rise misses by 3 ps"]
     assert pending.unlisted_withheld(bare, [record([])]) == []
+
+
+def test_cell_left_out_needs_a_presence_row(tmp_path):
+    aside = tmp_path / "lib" / "unreleased" / "tt"
+    aside.mkdir(parents=True)
+    (aside / "sky130_fd_sc_hd__sdfxtp_1.lib").write_text("library (x) { }\n")
+    key = "amber_gate:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present"
+    listed = pending.read(write(tmp_path, f"{key}  kit median 25.3 %\n"))
+    assert pending.unlisted_unreleased(listed, tmp_path / "lib") == []
+    bare = pending.read(write(tmp_path, "ring:bench  not built\n"))
+    assert pending.unlisted_unreleased(bare, tmp_path / "lib") == [key]
+
+
+def test_committed_left_out_cells_are_listed():
+    rows = pending.read(ROOT / "signoff" / "pending")
+    assert pending.unlisted_unreleased(rows, ROOT / "lib") == []
+
+
+def test_median_row_is_an_accuracy_row(tmp_path):
+    rows = pending.read(write(tmp_path, "median:sky130_fd_sc_hd__sdfxtp_1/tt  25.3 %\n"))
+    assert pending.accuracy_rows(rows) == ["median:sky130_fd_sc_hd__sdfxtp_1/tt"]

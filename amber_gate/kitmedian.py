@@ -1,0 +1,163 @@
+# Kit median per cell and corner
+
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, liberty, measure, tables
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+LIMITS = REPOSITORY / "signoff" / "amber_gate.limits.toml"
+LIBRARY = REPOSITORY / "lib"
+UNRELEASED = liberty.UNRELEASED
+
+
+class MedianError(Exception):
+    pass
+
+
+def limit_pct(path=LIMITS):
+    """The specification's median bound for plain netlists, from the limits file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise MedianError(f"limits file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MedianError(f"limits file {path} does not read ({error})") from None
+    value = data.get("limits", {}).get("reference_plain_pct")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise MedianError(f"limits file {path} has no positive [limits] reference_plain_pct")
+    return float(value)
+
+
+@dataclass
+class Median:
+    cell: str
+    corner: str
+    entries: int
+    median_pct: float
+    signed_pct: float
+
+    def over(self, limit):
+        return self.median_pct > limit
+
+
+def errors(arc, kit_tables, where):
+    """Signed relative error of every entry of a written delay arc against the kit's table
+    interpolated at the written point; a point outside the kit's table fails."""
+    found = []
+    for name in measure.DELAY_TABLES:
+        if name not in arc["tables"]:
+            raise MedianError(f"{where}: written arc has no {name}")
+        if name not in kit_tables:
+            raise MedianError(f"{where}: kit has no {name}")
+        index_1, index_2, rows = kit_tables[name]
+        for i, x in enumerate(arc["index_1"]):
+            for j, y in enumerate(arc["index_2"]):
+                try:
+                    reference = tables.bilinear(index_1, index_2, rows, x, y)
+                except tables.TableError as error:
+                    raise MedianError(f"{where} {name}: {error} of the kit") from None
+                if not reference > 0:
+                    raise MedianError(f"{where} {name}: kit value {reference!r} at "
+                                      f"({x:.6g}, {y:.6g}) is not positive")
+                found.append((arc["tables"][name][i][j] - reference) / reference)
+    return found
+
+
+def cell_median(cell, corner_name, arcs, kit_tables=kit.kit_arc_tables):
+    """Median over the delays and slews of one cell's written arcs."""
+    found = []
+    for arc in arcs:
+        if arc["timing_type"] not in measure.DELAY_TYPES:
+            continue
+        where = f"{cell} {arc['related_pin']} -> {arc['pin']} at {corner_name}"
+        try:
+            reference = kit_tables(cell, arc["pin"], arc["related_pin"], arc["timing_type"],
+                                   corner_name)
+        except kit.KitError as error:
+            raise MedianError(f"{where}: {error}") from None
+        found += errors(arc, reference, where)
+    if not found:
+        raise MedianError(f"{cell} at {corner_name}: no delay or slew entry to compare")
+    return Median(cell, corner_name, len(found),
+                  100 * statistics.median(abs(value) for value in found),
+                  100 * statistics.median(found))
+
+
+def file_medians(path, corner_name, kit_tables=kit.kit_arc_tables):
+    """Median of every cell in a Liberty file, in file order."""
+    try:
+        library = liberty.read_arcs(path)
+    except liberty.LibertyError as error:
+        raise MedianError(str(error)) from None
+    return [cell_median(cell, corner_name, arcs, kit_tables) for cell, arcs in library.items()]
+
+
+def unreleased_path(library, corner_name, cell):
+    return Path(library) / UNRELEASED / corner_name / f"{cell}.lib"
+
+
+def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc_tables):
+    """Keep a just-written per-cell file in the library when its median is within the
+    limit, or move it to the library's unreleased folder; returns the median and the final
+    path."""
+    limit = limit_pct() if limit is None else limit
+    path = Path(path)
+    (figure,) = file_medians(path, corner_name, kit_tables)
+    aside = unreleased_path(library, corner_name, figure.cell)
+    if figure.over(limit):
+        aside.parent.mkdir(parents=True, exist_ok=True)
+        path.replace(aside)
+        return figure, aside
+    aside.unlink(missing_ok=True)
+    return figure, path
+
+
+def row(figure, verdict):
+    return (f"| {figure.cell} | {figure.corner} | {figure.entries} | "
+            f"{figure.median_pct:.2f} % | {figure.signed_pct:+.2f} % | {verdict} |")
+
+
+def main(lib_root="build/lib", library=LIBRARY, kit_tables=kit.kit_arc_tables):
+    """Hold every cell of each merged library to the limit, and show the cells left out.
+    Returns the exit status."""
+    problems = []
+    lines = ["| Cell | Corner | Entries | Median | Signed median | Verdict |",
+             "|---|---|---|---|---|---|"]
+    try:
+        limit = limit_pct()
+        merged = [(name, Path(lib_root, f"amber_gate__{name}.lib")) for name in kit.CORNERS]
+        merged = [(name, path) for name, path in merged if path.is_file()]
+        if not merged:
+            raise MedianError(f"{lib_root}: no merged library amber_gate__CORNER.lib")
+
+        # Hold the released cells
+        for corner_name, path in merged:
+            print(f"median: reading {path}", file=sys.stderr)
+            for figure in file_medians(path, corner_name, kit_tables):
+                if figure.over(limit):
+                    problems.append(f"{figure.cell} at {corner_name}: median "
+                                    f"{figure.median_pct:.2f} % is over {limit:g} %")
+                    lines.append(row(figure, "over, yet in the library"))
+                else:
+                    lines.append(row(figure, "in the library"))
+
+        # Show the cells kept aside
+        for corner_name in kit.CORNERS:
+            for path in sorted(Path(library, UNRELEASED, corner_name).glob("*.lib")):
+                for figure in file_medians(path, corner_name, kit_tables):
+                    if not figure.over(limit):
+                        problems.append(f"{figure.cell} at {corner_name}: median "
+                                        f"{figure.median_pct:.2f} % is within {limit:g} %, "
+                                        f"yet the cell is left out; run make lib")
+                    lines.append(row(figure, "left out"))
+    except MedianError as error:
+        problems.append(str(error))
+    print("\n".join(lines))
+    for text in problems:
+        print(f"FAIL {text}")
+    print("median: " + ("FAIL" if problems else "PASS"))
+    return 1 if problems else 0

@@ -32,10 +32,14 @@ The project needs `signoff`, which is installed on the machine and is not part o
 |---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
-| sky130_fd_sc_hd__sdfxtp_1 | tt | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D and SCD setup_rising and hold_rising, DE and SCE hold_rising to CLK (DE and SCE setup_rising are withheld, see Results) |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. The clock's min_pulse_width is not written yet. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type.
+
+sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
+
+The clock's min_pulse_width is not written yet. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -75,6 +79,12 @@ A constraint is found by bisection on the data-to-clock offset, from a bracket t
 A flop constraint run stores a bit with one clock pulse, sets the side pins, and then moves the constrained pin and the timed clock edge by the offset. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
 
 SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. Between grid points the second level's first bracket is placed from the first level's distance below it at the nearest grid point.
+
+### Kit median
+
+The kit's tables come from extracted layouts with wiring parasitics, while amber-gate simulates the kit's plain netlists, so its delays are faster. The specification bounds the median error against the kit at 25 % for plain netlists (`reference_plain_pct` in the limits file), and the bound holds for each cell at each corner. The median is taken over every delay and slew entry of the cell's written tables, at the written table's own points, with the kit's table of the same corner interpolated bilinearly there. A written point outside the kit's table fails the check and is never extrapolated, and so does a missing kit table or an arc with more than one kit timing group.
+
+`make lib` takes the median of each cell file it writes. A cell over the bound is moved to `lib/unreleased/CORNER/`, and it must stand on the pending list as `amber_gate:liberty:CELL/CORNER/present` with its figure (`python -m amber_gate pending` fails otherwise). In CI, `make median` holds every cell of each merged library to the bound and fails on a cell over it. It also prints the cells left out, and fails on one that is within the bound, because only `make lib` may move a cell. The sign-off's own `reference` check pools every cell of a corner, so it cannot see a single cell over the bound.
 
 ### Capacitance
 
@@ -216,9 +226,10 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them are merged into `build/lib/amber_gate__CORNER.lib`.
+3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
 4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
-5. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, and every withheld arc needs its `arc:` row), and runs `signoff run signoff/amber_gate.toml` whole.
+5. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
+6. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -226,7 +237,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 |---|---|---|
 | dlxtp_1 D to Q written with rise and fall swapped, transitions too | `tests/faults/dlxtp_rise_fall_swap.patch` | the sign-off's `arcs` check |
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
-| sdfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | the sign-off's `logic` check, through the rewritten sdfxtp_1 file |
+| sedfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | the sign-off's `logic` check, through the rewritten sedfxtp_1 file |
 | RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
@@ -250,6 +261,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer) |
 | `decks/` | SPICE deck templates (cell testbench, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
+| `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
