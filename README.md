@@ -33,7 +33,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
 | sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
-| sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D and SCD setup_rising and hold_rising, DE and SCE hold_rising to CLK (DE and SCE setup_rising are withheld, see Results) |
+| sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
 
 Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type.
 
@@ -61,7 +61,9 @@ A flop's CLK to Q is run in every side state in which the clock edge moves Q to 
 
 ### Grids
 
-A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list is empty at present.
+A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising at tt, with four rounds each.
+
+Where the measurement file of the cell is gone (it lives in `build/`, which is not committed), `--base lib` first makes it from the committed Liberty of the cell, with the tables, capacitances and loads that the file holds, and records the file it came from. Only the arcs named in `--arcs` are simulated.
 
 This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
 
@@ -115,11 +117,11 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild was not timed. Its full characterisation took 19701 s (sdfxtp_1) and 48306 s (sedfxtp_1) of CPU, against about 1200 s for the dlxtp_1 sample, so it was judged too slow for the 60-minute limit on two cores. The flop classes are judged against the reference by `make methods`, at every one of their points.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild was not timed. Its full characterisation took 19701 s (sdfxtp_1) and 48306 s (sedfxtp_1) of CPU, against about 1200 s for the dlxtp_1 sample in the CI runs of that time, so it was judged too slow for the 60-minute limit on two cores. The flop classes are judged against the reference by `make methods`, at every one of their points.
 
 ## Results
 
-The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop run named below, and from the `signoff run` of the CI run of commit cb4c743 (kit medians). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
+The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop runs named below, and from `make median` and `signoff run` in the CI run of commit b0ccf40 (kit medians). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -128,7 +130,7 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose i
 | dlxtp_1 | GATE to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | dlxtp_1 | D setup_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.80 (rise_constraint) |
 | dlxtp_1 | D hold_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.78 (rise_constraint) |
-| sdfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
+| sdfxtp_1 (unreleased) | CLK to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | sdfxtp_1 | D setup_rising | 8 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
 | sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.69 (fall_constraint) |
 | sdfxtp_1 | SCD setup_rising | 7 by 6 (three rounds) | 0.70 (rise_constraint) |
@@ -138,45 +140,51 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose i
 | sedfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.45 (cell_rise) |
 | sedfxtp_1 | D setup_rising | 8 by 7 (three rounds) | 0.58 (fall_constraint) |
 | sedfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.61 (fall_constraint) |
-| sedfxtp_1 | DE setup_rising | withheld after three rounds | 1.20: rise_constraint lookup 6.02 ps off a direct run at (0.101875, 1.375) |
+| sedfxtp_1 | DE setup_rising | 10 by 13 (four rounds) | 0.78 (rise_constraint) |
 | sedfxtp_1 | DE hold_rising | 7 by 12 (three rounds) | 0.89 (rise_constraint) |
 | sedfxtp_1 | SCD setup_rising | 7 by 7 (three rounds) | 0.63 (fall_constraint) |
 | sedfxtp_1 | SCD hold_rising | 7 by 6 (three rounds) | 0.79 (fall_constraint) |
-| sedfxtp_1 | SCE setup_rising | withheld after three rounds | 1.20: rise_constraint lookup 6.02 ps off a direct run at (0.040625, 1.25) |
+| sedfxtp_1 | SCE setup_rising | 11 by 9 (four rounds) | 0.58 (rise_constraint) |
 | sedfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | 0.75 (rise_constraint) |
 
-The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round, so they are left out of the library and stand on the pending list with their errors: sedfxtp_1 DE setup_rising and SCE setup_rising. Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends. Both misses lie on the pessimistic side (the lookup is larger than the direct run).
+The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round: sedfxtp_1 DE setup_rising and SCE setup_rising, each with rise_constraint 6.02 ps (1.20 of the bound) off a direct run, at (0.101875, 1.375) and (0.040625, 1.25). Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends, and both misses lay on the pessimistic side (the lookup larger than the direct run). They were run again from the kit's grid with four rounds (`characterise --arcs CLK_DE_setup_rising CLK_SCE_setup_rising --rounds 4 --base lib`, seven workers, on the working tree that became commit b0ccf40), which took 39825 transients and 5815 s of ngspice CPU (875 s wall). Both now meet the bound and are written.
+
+| Cell at tt | Delay and slew entries | Kit median | Signed median | Library |
+|---|---|---|---|---|
+| inv_1 | 624 | 11.22 % | 3.53 % fast | released |
+| dlxtp_1 | 392 | 19.01 % | 19.01 % fast | released |
+| sdfxtp_1 | 196 | 25.26 % | 25.26 % fast | left out (over 25 %) |
+| sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
+
+The sign-off's pooled figure over the released cells is 15.53 % (1212 entries), and its `reference.tt.csv` gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 29.7 % from the kit's at the median over the released cells.
 
 | Figure | Value |
 |---|---|
-| kit median error at tt, delays and slews (sign-off, 1408 entries) | 16.4 % |
-| the same for inv_1 alone (624 entries, from the sign-off's `reference.tt.csv`) | 11.2 % (3.5 % fast at the signed median) |
-| the same for dlxtp_1 alone (392 entries) | 19.0 % (19.0 % fast at the signed median) |
-| the same for sdfxtp_1 alone (196 entries) | 25.3 % (25.3 % fast at the signed median) |
-| the same for sedfxtp_1 alone (196 entries) | 23.7 % (23.7 % fast at the signed median) |
-| constraints against the kit at tt, median (from `reference.tt.csv`, not judged): dlxtp_1, sdfxtp_1, sedfxtp_1 | 30.2 %, 24.8 %, 29.8 % |
 | transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
 | transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
 | transients and ngspice CPU time, sdfxtp_1 | 46139 transients, 19701 s (2742 s wall) |
 | transients and ngspice CPU time, sedfxtp_1 | 79850 transients, 48306 s (6747 s wall) |
+| the same for sedfxtp_1 DE and SCE setup_rising, run again with four rounds | 39825 transients, 5815 s (875 s wall, seven workers) |
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge.
 
-The method comparison of commit cb4c743 (`make methods` on six workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. The inv_1 and dlxtp_1 figures equal those of the earlier runs of commits c44340c and 6a5ffab to the last digit.
+The method comparison of commit b0ccf40 (`make methods` on six workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. Every error of the classes that the run of cb4c743 also compared equals that run's to the last digit. The CPU times per point are four to five times lower than that run's, with the same code for those classes, and the cause was not looked into.
 
 | Arc class | meas-deck | alter-linear-5p | alter-cubic-5p | alter-linear-20p | alter-cubic-20p | Written table | CPU per point, meas-deck over alter-cubic-5p |
 |---|---|---|---|---|---|---|---|
-| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 16.9 s over 1.37 s (12.3) |
-| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 20.8 s over 1.96 s (10.6) |
-| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 18.3 s over 1.53 s (11.9) |
+| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 4.62 s over 0.34 s (13.6) |
+| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 4.24 s over 0.44 s (9.6) |
+| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 4.22 s over 0.44 s (9.6) |
 | dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 | |
 | dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 | |
-| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 84.5 s over 5.25 s (16.1) |
-| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 119.9 s over 7.33 s (16.4) |
+| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 18.45 s over 1.09 s (16.9) |
+| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 25.93 s over 1.59 s (16.3) |
+| sedfxtp_1 DE setup_rising | not measured | 0.041 | 0.041 | 0.497 | 0.497 | 0.120 | |
+| sedfxtp_1 SCE setup_rising | not measured | 0.025 | 0.025 | 0.272 | 0.272 | 0.331 | |
 
-For the flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.16 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. sedfxtp_1 DE and SCE setup_rising were not compared, because the library leaves them out.
+For the other flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.12 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The two sedfxtp_1 tables written after four rounds lie 0.60 ps (DE setup_rising) and 1.66 ps (SCE setup_rising) from the reference at their worst point. The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), in this run as in that of cb4c743, so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
 
-The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load (about 9 s over six points) outweighs its transients.
+The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load outweighs its transients.
 
 ## Raw files and logs
 
@@ -249,6 +257,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit 4039f0d on this machine (eight cores), with the accuracy gate and five faults | 13 min 52 s (the sign-off's five faults 166 s) |
 | `.ci/run` of commit 3ac8b86 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 20 min 40 s (dlxtp_1 sample 674 s, the sign-off's five faults 184 s) |
 | `.ci/run` of commit cb4c743 (both flops, six faults) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on the other six cores | 22 min 41 s (618 tests in 174 s, dlxtp_1 sample 661 s, the sign-off's six faults 218 s) |
+| `.ci/run` of commit b0ccf40 (kit median per cell) under `taskset -c 6,7` with `AMBER_GATE_JOBS=2`, while `make methods` ran on six other cores | 4 min 54 s (636 tests in 35 s, dlxtp_1 sample 137 s, the sign-off's six faults 48 s) |
 
 ## Pending list
 

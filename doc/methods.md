@@ -5,11 +5,11 @@ amber-gate can take delay, slew, setup and hold out of ngspice in several ways. 
 | Run | |
 |---|---|
 | Date | 2026-12-20 |
-| Commit | cb4c743 |
+| Commit | b0ccf40 |
 | Command | `python -m amber_gate methods --report doc/methods.md` |
 | Simulator | ngspice-45 |
 | Workers | 6 |
-| Points | 132 (`tests/cases/methods/points.csv`) |
+| Points | 140 (`tests/cases/methods/points.csv`) |
 
 ## Methods
 
@@ -39,11 +39,11 @@ The rule chooses **alter-cubic-5p**. The committed library is written with **alt
 
 | Method | Outcome |
 |---|---|
-| meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
 | alter-linear-5p | worst error above 0.25 of the bound in dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, sdfxtp_1 CLK to Q rising_edge, sedfxtp_1 CLK to Q rising_edge |
-| alter-cubic-5p | eligible, 370.61 s CPU per point summed over the classes, worst 0.185 of the bound |
-| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
-| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-cubic-5p | eligible, 113.07 s CPU per point summed over the classes, worst 0.185 of the bound |
+| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
 
 ## Errors per arc class
 
@@ -53,11 +53,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 17.96 |
-| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 1.51 |
-| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 1.51 |
-| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 1.40 |
-| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 1.40 |
+| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 4.62 |
+| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.34 |
+| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.34 |
+| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 0.40 |
+| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 0.40 |
 | written table | 12 | 0 | 0.283 | 27.454 | 0.075 | 0.702 | |
 
 ![inv_1 A to Y combinational](methods/inv_1_A_to_Y_combinational.png)
@@ -66,11 +66,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 17.32 |
-| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 1.88 |
-| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 1.88 |
-| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 1.66 |
-| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 1.66 |
+| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 4.24 |
+| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.44 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.44 |
+| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 0.37 |
+| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 0.37 |
 | written table | 12 | 0 | 0.182 | 4.696 | 0.054 | 0.260 | |
 
 ![dlxtp_1 D to Q combinational](methods/dlxtp_1_D_to_Q_combinational.png)
@@ -79,11 +79,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 20.18 |
-| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 1.94 |
-| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 1.94 |
-| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 1.63 |
-| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 1.63 |
+| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 4.22 |
+| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 0.44 |
+| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.44 |
+| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 0.39 |
+| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 0.39 |
 | written table | 12 | 0 | 0.225 | 3.389 | 0.043 | 0.302 | |
 
 ![dlxtp_1 GATE to Q rising_edge](methods/dlxtp_1_GATE_to_Q_rising_edge.png)
@@ -92,10 +92,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 9.08 |
-| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 8.97 |
-| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 4.37 |
-| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 4.30 |
+| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 1.96 |
+| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 1.98 |
+| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 0.95 |
+| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 0.85 |
 | written table | 12 | 0 | 0.511 | 2.663 | 0.102 | 0.533 | |
 
 ![dlxtp_1 D setup_falling to GATE](methods/dlxtp_1_D_setup_falling_to_GATE.png)
@@ -104,10 +104,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.64 |
-| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 7.77 |
-| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 3.94 |
-| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 3.91 |
+| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 1.60 |
+| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 1.68 |
+| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 0.75 |
+| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 0.75 |
 | written table | 12 | 0 | 0.938 | 2.938 | 0.188 | 0.588 | |
 
 ![dlxtp_1 D hold_falling to GATE](methods/dlxtp_1_D_hold_falling_to_GATE.png)
@@ -116,11 +116,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 84.45 |
-| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 5.25 |
-| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 5.25 |
-| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 2.90 |
-| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 2.90 |
+| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 18.45 |
+| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 1.09 |
+| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 1.09 |
+| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 0.58 |
+| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 0.58 |
 | written table | 12 | 0 | 0.167 | 2.437 | 0.041 | 0.178 | |
 
 ![sdfxtp_1 CLK to Q rising_edge](methods/sdfxtp_1_CLK_to_Q_rising_edge.png)
@@ -129,10 +129,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.045 | 0.087 | 0.009 | 0.017 | 21.40 |
-| alter-cubic-5p | 4 | 0 | 0.042 | 0.072 | 0.008 | 0.014 | 21.66 |
-| alter-linear-20p | 4 | 0 | 0.681 | 1.272 | 0.136 | 0.254 | 8.80 |
-| alter-cubic-20p | 4 | 0 | 0.681 | 1.283 | 0.136 | 0.257 | 8.87 |
+| alter-linear-5p | 4 | 0 | 0.045 | 0.087 | 0.009 | 0.017 | 4.69 |
+| alter-cubic-5p | 4 | 0 | 0.042 | 0.072 | 0.008 | 0.014 | 4.78 |
+| alter-linear-20p | 4 | 0 | 0.681 | 1.272 | 0.136 | 0.254 | 1.80 |
+| alter-cubic-20p | 4 | 0 | 0.681 | 1.283 | 0.136 | 0.257 | 1.97 |
 | written table | 4 | 0 | 0.507 | 3.150 | 0.101 | 0.630 | |
 
 ![sdfxtp_1 D setup_rising to CLK](methods/sdfxtp_1_D_setup_rising_to_CLK.png)
@@ -141,10 +141,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.110 | 0.202 | 0.022 | 0.040 | 21.64 |
-| alter-cubic-5p | 4 | 0 | 0.058 | 0.202 | 0.012 | 0.040 | 22.39 |
-| alter-linear-20p | 4 | 0 | 1.983 | 6.869 | 0.397 | 1.374 | 9.59 |
-| alter-cubic-20p | 4 | 0 | 1.951 | 6.433 | 0.390 | 1.287 | 8.63 |
+| alter-linear-5p | 4 | 0 | 0.110 | 0.202 | 0.022 | 0.040 | 5.02 |
+| alter-cubic-5p | 4 | 0 | 0.058 | 0.202 | 0.012 | 0.040 | 5.06 |
+| alter-linear-20p | 4 | 0 | 1.983 | 6.869 | 0.397 | 1.374 | 1.94 |
+| alter-cubic-20p | 4 | 0 | 1.951 | 6.433 | 0.390 | 1.287 | 2.03 |
 | written table | 4 | 0 | 0.349 | 1.206 | 0.070 | 0.241 | |
 
 ![sdfxtp_1 D hold_rising to CLK](methods/sdfxtp_1_D_hold_rising_to_CLK.png)
@@ -153,24 +153,24 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 22.18 |
-| alter-cubic-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 22.47 |
-| alter-linear-20p | 4 | 0 | 0.186 | 0.625 | 0.037 | 0.125 | 9.12 |
-| alter-cubic-20p | 4 | 0 | 0.187 | 0.625 | 0.037 | 0.125 | 8.53 |
+| alter-linear-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.07 |
+| alter-cubic-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.00 |
+| alter-linear-20p | 4 | 0 | 0.186 | 0.625 | 0.037 | 0.125 | 1.99 |
+| alter-cubic-20p | 4 | 0 | 0.187 | 0.625 | 0.037 | 0.125 | 1.88 |
 | written table | 3 | 0 | 0.914 | 1.504 | 0.183 | 0.301 | |
 
 ![sdfxtp_1 SCD setup_rising to CLK](methods/sdfxtp_1_SCD_setup_rising_to_CLK.png)
 
-reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/main/build/runs/methods/job-106: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 4.31004e-09, timestep = 6.25e-25: trouble with node "vin_sce#branch"
+reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mrun/build/runs/methods/job-106: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 4.31004e-09, timestep = 6.25e-25: trouble with node "vin_sce#branch"
 
 ### sdfxtp_1 SCD hold_rising to CLK
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.070 | 0.159 | 0.014 | 0.032 | 21.65 |
-| alter-cubic-5p | 4 | 0 | 0.070 | 0.238 | 0.014 | 0.048 | 22.29 |
-| alter-linear-20p | 4 | 0 | 1.146 | 3.295 | 0.229 | 0.659 | 8.94 |
-| alter-cubic-20p | 4 | 0 | 1.107 | 3.036 | 0.221 | 0.607 | 9.05 |
+| alter-linear-5p | 4 | 0 | 0.070 | 0.159 | 0.014 | 0.032 | 5.09 |
+| alter-cubic-5p | 4 | 0 | 0.070 | 0.238 | 0.014 | 0.048 | 4.95 |
+| alter-linear-20p | 4 | 0 | 1.146 | 3.295 | 0.229 | 0.659 | 2.19 |
+| alter-cubic-20p | 4 | 0 | 1.107 | 3.036 | 0.221 | 0.607 | 2.19 |
 | written table | 4 | 0 | 0.958 | 2.140 | 0.192 | 0.428 | |
 
 ![sdfxtp_1 SCD hold_rising to CLK](methods/sdfxtp_1_SCD_hold_rising_to_CLK.png)
@@ -179,10 +179,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.202 | 0.009 | 0.040 | 39.81 |
-| alter-cubic-5p | 4 | 0 | 0.031 | 0.202 | 0.006 | 0.040 | 39.54 |
-| alter-linear-20p | 4 | 0 | 1.030 | 1.727 | 0.206 | 0.345 | 14.51 |
-| alter-cubic-20p | 4 | 0 | 1.362 | 1.700 | 0.272 | 0.340 | 14.79 |
+| alter-linear-5p | 4 | 0 | 0.046 | 0.202 | 0.009 | 0.040 | 8.86 |
+| alter-cubic-5p | 4 | 0 | 0.031 | 0.202 | 0.006 | 0.040 | 8.86 |
+| alter-linear-20p | 4 | 0 | 1.030 | 1.727 | 0.206 | 0.345 | 3.28 |
+| alter-cubic-20p | 4 | 0 | 1.362 | 1.700 | 0.272 | 0.340 | 3.08 |
 | written table | 4 | 0 | 0.371 | 0.811 | 0.074 | 0.162 | |
 
 ![sdfxtp_1 SCE setup_rising to CLK](methods/sdfxtp_1_SCE_setup_rising_to_CLK.png)
@@ -191,10 +191,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.084 | 0.157 | 0.017 | 0.031 | 36.73 |
-| alter-cubic-5p | 4 | 0 | 0.096 | 0.157 | 0.019 | 0.031 | 37.10 |
-| alter-linear-20p | 4 | 0 | 1.620 | 4.685 | 0.324 | 0.937 | 13.94 |
-| alter-cubic-20p | 4 | 0 | 1.486 | 4.521 | 0.297 | 0.904 | 14.25 |
+| alter-linear-5p | 4 | 0 | 0.084 | 0.157 | 0.017 | 0.031 | 8.37 |
+| alter-cubic-5p | 4 | 0 | 0.096 | 0.157 | 0.019 | 0.031 | 8.09 |
+| alter-linear-20p | 4 | 0 | 1.620 | 4.685 | 0.324 | 0.937 | 3.02 |
+| alter-cubic-20p | 4 | 0 | 1.486 | 4.521 | 0.297 | 0.904 | 3.04 |
 | written table | 4 | 0 | 0.686 | 3.506 | 0.137 | 0.701 | |
 
 ![sdfxtp_1 SCE hold_rising to CLK](methods/sdfxtp_1_SCE_hold_rising_to_CLK.png)
@@ -203,11 +203,11 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 119.89 |
-| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 7.33 |
-| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 7.33 |
-| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 3.51 |
-| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 3.51 |
+| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 25.93 |
+| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 1.59 |
+| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 1.59 |
+| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 0.75 |
+| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 0.75 |
 | written table | 12 | 0 | 0.498 | 5.958 | 0.071 | 0.381 | |
 
 ![sedfxtp_1 CLK to Q rising_edge](methods/sedfxtp_1_CLK_to_Q_rising_edge.png)
@@ -216,10 +216,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.134 | 0.009 | 0.027 | 24.64 |
-| alter-cubic-5p | 4 | 0 | 0.061 | 0.102 | 0.012 | 0.020 | 24.09 |
-| alter-linear-20p | 4 | 0 | 0.617 | 1.992 | 0.123 | 0.398 | 9.27 |
-| alter-cubic-20p | 4 | 0 | 0.604 | 1.992 | 0.121 | 0.398 | 9.39 |
+| alter-linear-5p | 4 | 0 | 0.046 | 0.134 | 0.009 | 0.027 | 5.79 |
+| alter-cubic-5p | 4 | 0 | 0.061 | 0.102 | 0.012 | 0.020 | 5.71 |
+| alter-linear-20p | 4 | 0 | 0.617 | 1.992 | 0.123 | 0.398 | 2.26 |
+| alter-cubic-20p | 4 | 0 | 0.604 | 1.992 | 0.121 | 0.398 | 2.29 |
 | written table | 4 | 0 | 0.729 | 1.206 | 0.146 | 0.241 | |
 
 ![sedfxtp_1 D setup_rising to CLK](methods/sedfxtp_1_D_setup_rising_to_CLK.png)
@@ -228,22 +228,34 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.118 | 0.183 | 0.024 | 0.037 | 25.36 |
-| alter-cubic-5p | 4 | 0 | 0.101 | 0.183 | 0.020 | 0.037 | 20.57 |
-| alter-linear-20p | 4 | 0 | 1.343 | 2.741 | 0.269 | 0.548 | 8.28 |
-| alter-cubic-20p | 4 | 0 | 1.372 | 2.687 | 0.274 | 0.537 | 7.28 |
+| alter-linear-5p | 4 | 0 | 0.118 | 0.183 | 0.024 | 0.037 | 5.60 |
+| alter-cubic-5p | 4 | 0 | 0.101 | 0.183 | 0.020 | 0.037 | 5.63 |
+| alter-linear-20p | 4 | 0 | 1.343 | 2.741 | 0.269 | 0.548 | 2.13 |
+| alter-cubic-20p | 4 | 0 | 1.372 | 2.687 | 0.274 | 0.537 | 2.15 |
 | written table | 4 | 0 | 0.574 | 1.571 | 0.115 | 0.314 | |
 
 ![sedfxtp_1 D hold_rising to CLK](methods/sedfxtp_1_D_hold_rising_to_CLK.png)
+
+### sedfxtp_1 DE setup_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.14 |
+| alter-cubic-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.29 |
+| alter-linear-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.21 |
+| alter-cubic-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.01 |
+| written table | 4 | 0 | 0.098 | 0.600 | 0.020 | 0.120 | |
+
+![sedfxtp_1 DE setup_rising to CLK](methods/sedfxtp_1_DE_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 DE hold_rising to CLK
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 39.48 |
-| alter-cubic-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 42.02 |
-| alter-linear-20p | 4 | 0 | 2.047 | 2.458 | 0.409 | 0.492 | 15.02 |
-| alter-cubic-20p | 4 | 0 | 2.047 | 2.554 | 0.409 | 0.511 | 15.89 |
+| alter-linear-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 10.38 |
+| alter-cubic-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 10.53 |
+| alter-linear-20p | 4 | 0 | 2.047 | 2.458 | 0.409 | 0.492 | 4.15 |
+| alter-cubic-20p | 4 | 0 | 2.047 | 2.554 | 0.409 | 0.511 | 4.05 |
 | written table | 4 | 0 | 0.904 | 1.904 | 0.181 | 0.381 | |
 
 ![sedfxtp_1 DE hold_rising to CLK](methods/sedfxtp_1_DE_hold_rising_to_CLK.png)
@@ -252,10 +264,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.051 | 0.101 | 0.010 | 0.020 | 20.38 |
-| alter-cubic-5p | 4 | 0 | 0.045 | 0.101 | 0.009 | 0.020 | 21.36 |
-| alter-linear-20p | 4 | 0 | 0.628 | 1.151 | 0.126 | 0.230 | 7.52 |
-| alter-cubic-20p | 4 | 0 | 0.505 | 1.370 | 0.101 | 0.274 | 8.32 |
+| alter-linear-5p | 4 | 0 | 0.051 | 0.101 | 0.010 | 0.020 | 5.54 |
+| alter-cubic-5p | 4 | 0 | 0.045 | 0.101 | 0.009 | 0.020 | 5.79 |
+| alter-linear-20p | 4 | 0 | 0.628 | 1.151 | 0.126 | 0.230 | 2.18 |
+| alter-cubic-20p | 4 | 0 | 0.505 | 1.370 | 0.101 | 0.274 | 2.10 |
 | written table | 4 | 0 | 0.258 | 0.663 | 0.052 | 0.133 | |
 
 ![sedfxtp_1 SCD setup_rising to CLK](methods/sedfxtp_1_SCD_setup_rising_to_CLK.png)
@@ -264,22 +276,34 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /work/m
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 22.05 |
-| alter-cubic-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 20.58 |
-| alter-linear-20p | 4 | 0 | 1.668 | 3.552 | 0.334 | 0.710 | 8.88 |
-| alter-cubic-20p | 4 | 0 | 1.668 | 3.610 | 0.334 | 0.722 | 9.01 |
+| alter-linear-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.29 |
+| alter-cubic-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.54 |
+| alter-linear-20p | 4 | 0 | 1.668 | 3.552 | 0.334 | 0.710 | 2.40 |
+| alter-cubic-20p | 4 | 0 | 1.668 | 3.610 | 0.334 | 0.722 | 2.38 |
 | written table | 4 | 0 | 0.579 | 0.659 | 0.116 | 0.132 | |
 
 ![sedfxtp_1 SCD hold_rising to CLK](methods/sedfxtp_1_SCD_hold_rising_to_CLK.png)
+
+### sedfxtp_1 SCE setup_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 11.76 |
+| alter-cubic-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 11.69 |
+| alter-linear-20p | 4 | 0 | 0.541 | 1.359 | 0.108 | 0.272 | 4.07 |
+| alter-cubic-20p | 4 | 0 | 0.422 | 1.359 | 0.084 | 0.272 | 3.96 |
+| written table | 4 | 0 | 0.719 | 1.657 | 0.144 | 0.331 | |
+
+![sedfxtp_1 SCE setup_rising to CLK](methods/sedfxtp_1_SCE_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 SCE hold_rising to CLK
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.090 | 0.167 | 0.018 | 0.033 | 39.26 |
-| alter-cubic-5p | 4 | 0 | 0.117 | 0.167 | 0.023 | 0.033 | 41.89 |
-| alter-linear-20p | 4 | 0 | 1.507 | 2.546 | 0.301 | 0.509 | 17.08 |
-| alter-cubic-20p | 4 | 0 | 1.507 | 2.457 | 0.301 | 0.491 | 13.86 |
+| alter-linear-5p | 4 | 0 | 0.090 | 0.167 | 0.018 | 0.033 | 11.64 |
+| alter-cubic-5p | 4 | 0 | 0.117 | 0.167 | 0.023 | 0.033 | 11.60 |
+| alter-linear-20p | 4 | 0 | 1.507 | 2.546 | 0.301 | 0.509 | 4.10 |
+| alter-cubic-20p | 4 | 0 | 1.507 | 2.457 | 0.301 | 0.491 | 4.15 |
 | written table | 4 | 0 | 0.624 | 1.256 | 0.125 | 0.251 | |
 
 ![sedfxtp_1 SCE hold_rising to CLK](methods/sedfxtp_1_SCE_hold_rising_to_CLK.png)
@@ -330,17 +354,19 @@ The reference is run once more at one point per class with its maximum step halv
 | sedfxtp_1 D setup_rising to CLK | 0.06508, 0.4175 | fall_constraint | 396.887 | 396.887 | -0.000 | 0.100 | pass |
 | sedfxtp_1 D hold_rising to CLK | 0.2201, 0.2279 | rise_constraint | -143.473 | -143.473 | 0.001 | 0.100 | pass |
 | sedfxtp_1 D hold_rising to CLK | 0.2201, 0.2279 | fall_constraint | -247.502 | -247.500 | 0.001 | 0.100 | pass |
+| sedfxtp_1 DE setup_rising to CLK | 0.2287, 1.476 | rise_constraint | 284.810 | 284.810 | -0.000 | 0.100 | pass |
+| sedfxtp_1 DE setup_rising to CLK | 0.2287, 1.476 | fall_constraint | 626.666 | 626.666 | -0.000 | 0.100 | pass |
 | sedfxtp_1 DE hold_rising to CLK | 0.05031, 0.05462 | rise_constraint | -112.915 | -112.915 | -0.000 | 0.100 | pass |
 | sedfxtp_1 DE hold_rising to CLK | 0.05031, 0.05462 | fall_constraint | -149.904 | -149.902 | 0.001 | 0.100 | pass |
 | sedfxtp_1 SCD setup_rising to CLK | 0.2085, 0.2962 | rise_constraint | 118.600 | 118.600 | -0.000 | 0.100 | pass |
 | sedfxtp_1 SCD setup_rising to CLK | 0.2085, 0.2962 | fall_constraint | 236.631 | 236.630 | -0.000 | 0.100 | pass |
 | sedfxtp_1 SCD hold_rising to CLK | 0.1448, 1.418 | rise_constraint | -191.055 | -191.054 | 0.000 | 0.100 | pass |
 | sedfxtp_1 SCD hold_rising to CLK | 0.1448, 1.418 | fall_constraint | -494.573 | -494.571 | 0.001 | 0.100 | pass |
+| sedfxtp_1 SCE setup_rising to CLK | 0.2798, 0.9509 | rise_constraint | 157.512 | 157.512 | -0.000 | 0.100 | pass |
+| sedfxtp_1 SCE setup_rising to CLK | 0.2798, 0.9509 | fall_constraint | 388.278 | 388.278 | -0.000 | 0.100 | pass |
 | sedfxtp_1 SCE hold_rising to CLK | 0.03363, 0.2143 | rise_constraint | -98.036 | -98.035 | 0.001 | 0.100 | pass |
 | sedfxtp_1 SCE hold_rising to CLK | 0.03363, 0.2143 | fall_constraint | -164.780 | -164.778 | 0.001 | 0.100 | pass |
 
 ## What was run and what was not
 
 Every method above was run at every committed point of every class listed, in one run. A flop constraint class has four points, each a CI point, because one point runs the reference sweep for each edge and stored level. The meas-deck method measures delay and slew only, because a bisection needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so a hold figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
-
-These classes were not compared, because the written library leaves them out and each stands on the pending list with its measured error: sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 SCE setup_rising to CLK.
