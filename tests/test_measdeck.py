@@ -154,10 +154,15 @@ def test_cpu_time_of_batch_runs_and_sessions(inverter, session, batch_points, tm
         print(f"meas-deck {direction}: {point.cpu_s:.3f} s CPU")
         assert point.cpu_s > 0
 
+    # Run up to 20 transients, because /proc counts CPU in clock ticks of 10 ms and one
+    # inverter transient can take less than a tick.
     before = session.cpu_seconds()
-    methods.measure_delay(session, cell, corner, arc, "rise", SLEW_NS, LOAD_PF, CHECK)
-    after = session.cpu_seconds()
-    print(f"session: {before:.2f} s CPU before a transient, {after:.2f} s after")
+    for count in range(1, 21):
+        methods.measure_delay(session, cell, corner, arc, "rise", SLEW_NS, LOAD_PF, CHECK)
+        after = session.cpu_seconds()
+        if after > before:
+            break
+    print(f"session: {before:.2f} s CPU before, {after:.2f} s after {count} transients")
     assert after > before
 
     closed = spice.Session(tmp_path)
