@@ -11,7 +11,6 @@ from . import kit, liberty, measure, tables
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "amber_gate.limits.toml"
 LIBRARY = REPOSITORY / "lib"
-UNRELEASED = liberty.UNRELEASED
 
 
 class MedianError(Exception):
@@ -96,10 +95,6 @@ def file_medians(path, corner_name, kit_tables=kit.kit_arc_tables):
     return [cell_median(cell, corner_name, arcs, kit_tables) for cell, arcs in library.items()]
 
 
-def unreleased_path(library, corner_name, cell):
-    return Path(library) / UNRELEASED / corner_name / f"{cell}.lib"
-
-
 def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc_tables):
     """Keep a just-written per-cell file in the library when its median is within the
     limit, or move it to the library's unreleased folder; returns the median and the final
@@ -107,7 +102,7 @@ def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc
     limit = limit_pct() if limit is None else limit
     path = Path(path)
     (figure,) = file_medians(path, corner_name, kit_tables)
-    aside = unreleased_path(library, corner_name, figure.cell)
+    aside = liberty.unreleased_folder(library, corner_name) / f"{figure.cell}.lib"
     if figure.over(limit):
         aside.parent.mkdir(parents=True, exist_ok=True)
         path.replace(aside)
@@ -147,7 +142,7 @@ def main(lib_root="build/lib", library=LIBRARY, kit_tables=kit.kit_arc_tables):
 
         # Show the cells kept aside
         for corner_name in kit.CORNERS:
-            for path in sorted(Path(library, UNRELEASED, corner_name).glob("*.lib")):
+            for path in sorted(liberty.unreleased_folder(library, corner_name).glob("*.lib")):
                 for figure in file_medians(path, corner_name, kit_tables):
                     if not figure.over(limit):
                         problems.append(f"{figure.cell} at {corner_name}: median "

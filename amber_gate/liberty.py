@@ -548,10 +548,15 @@ def read_arcs(path):
 UNRELEASED = "unreleased"
 
 
+def unreleased_folder(library, corner_name):
+    """Folder of the per-cell files of a corner that are left out of the library."""
+    return Path(library, UNRELEASED, corner_name)
+
+
 def committed_file(library, corner_name, cell_name):
     """The committed per-cell file of a cell, in the library or in its unreleased folder."""
     found = [path for path in (Path(library, corner_name, f"{cell_name}.lib"),
-                               Path(library, UNRELEASED, corner_name, f"{cell_name}.lib"))
+                               unreleased_folder(library, corner_name) / f"{cell_name}.lib")
              if path.is_file()]
     if not found:
         raise LibertyError(f"{cell_name} at {corner_name} has no committed Liberty in "
@@ -565,7 +570,7 @@ def committed_file(library, corner_name, cell_name):
 def committed_files(library, corner_name):
     """Released and unreleased per-cell files of a corner."""
     return sorted(Path(library, corner_name).glob("*.lib")) + \
-        sorted(Path(library, UNRELEASED, corner_name).glob("*.lib"))
+        sorted(unreleased_folder(library, corner_name).glob("*.lib"))
 
 
 # Restate a committed file through the writer

@@ -58,7 +58,7 @@ def files(corner_name, entries, built, committed, restated=False):
 
 def committed_file(root, corner_name, name):
     path = Path(root, "lib", corner_name, f"{name}.lib")
-    if Path(root, "lib", liberty.UNRELEASED, corner_name, path.name).is_file():
+    if (liberty.unreleased_folder(Path(root, "lib"), corner_name) / path.name).is_file():
         raise SampleError(f"sampled cell {name} at {corner_name} is left out of the library "
                           f"(lib/{liberty.UNRELEASED}/{corner_name}); sample a released cell")
     if not path.is_file():
@@ -97,8 +97,9 @@ def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
                 target = Path(root, "build", "lib", corner_name, path.name)
                 liberty.restate(path, corner_name, target)
                 print(f"restated {target.relative_to(root)}", file=sys.stderr)
-        for path in sorted(Path(root, "lib", liberty.UNRELEASED, corner_name).glob("*.lib")):
-            target = Path(root, "build", "lib", liberty.UNRELEASED, corner_name, path.name)
+        aside = liberty.unreleased_folder(Path(root, "lib"), corner_name)
+        for path in sorted(aside.glob("*.lib")):
+            target = liberty.unreleased_folder(Path(root, "build", "lib"), corner_name) / path.name
             liberty.restate(path, corner_name, target)
             print(f"restated {target.relative_to(root)}, left out of the merge",
                   file=sys.stderr)

@@ -53,3 +53,18 @@ def test_missing_cell_and_arc_fail():
         kit.kit_delay_grid("sky130_fd_sc_hd__inv_1", "Y", "B")
     with pytest.raises(kit.KitError):
         kit.kit_constraint_grid("sky130_fd_sc_hd__dlxtp_1", "D", "GATE", "setup_rising")
+
+
+def test_kit_arc_tables_need_exactly_one_timing_group(monkeypatch):
+    found = kit.kit_arc_tables("sky130_fd_sc_hd__inv_1", "Y", "A", "combinational")
+    assert sorted(found) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    index_1, index_2, rows = found["cell_fall"]
+    assert (len(index_1), len(index_2), len(rows), len(rows[0])) == (7, 7, 7, 7)
+    with pytest.raises(kit.KitError, match="has 0 rising_edge timing groups"):
+        kit.kit_arc_tables("sky130_fd_sc_hd__inv_1", "Y", "A", "rising_edge")
+
+    # Refuse two groups for one arc rather than pick one
+    groups = kit._timing_groups("tt", "sky130_fd_sc_hd__inv_1", "Y", "A")
+    monkeypatch.setattr(kit, "_timing_groups", lambda *args: groups * 2)
+    with pytest.raises(kit.KitError, match="has 2 combinational timing groups"):
+        kit.kit_arc_tables("sky130_fd_sc_hd__inv_1", "Y", "A", "combinational")
