@@ -2,7 +2,8 @@
 
 PYTHON ?= .venv/bin/python
 CORNERS ?= tt
-CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdfxtp_1 \
+CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 \
+	sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 \
 	sky130_fd_sc_hd__sedfxtp_1
 # Arcs withheld after the default rounds of added points, run again with more, as
 # CELL:ARC:ROUNDS per corner
@@ -15,7 +16,7 @@ export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
 .PHONY: all measure lib merge sample sample-liberty unit studies study-report methods gate \
-	median signoff test fixtures clean
+	median borrow borrow-check signoff test fixtures clean
 
 all: $(PYTHON)
 	$(MAKE) measure
@@ -67,12 +68,21 @@ gate: $(PYTHON)
 median: $(PYTHON)
 	$(PYTHON) -m amber_gate median
 
+# Compare latch time borrowing in ngspice and OpenSTA on the committed library, and rewrite
+# doc/time_borrowing.md
+borrow: $(PYTHON)
+	$(PYTHON) -m amber_gate borrow --report doc/time_borrowing.md
+
+# Hold the library just written in build/lib to the same borrowing bounds
+borrow-check: $(PYTHON)
+	$(PYTHON) -m amber_gate borrow --lib build/lib
+
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit studies sample gate median signoff
+test: unit studies sample gate median borrow-check signoff
 
 # Create the virtual environment on first use
 .venv/bin/python:

@@ -149,6 +149,17 @@ def gate_command(args):
     return gate.main(args.points, args.sample, args.lib, args.jobs)
 
 
+def borrow_command(args):
+    from . import borrow
+    missed = borrow.main(args.out, args.report, args.cells,
+                         command=" ".join(["python -m amber_gate", *sys.argv[1:]]),
+                         library=args.lib)
+    for text in missed:
+        print(f"FAIL {text}")
+    print("borrow: " + ("FAIL" if missed else "PASS"))
+    return 1 if missed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amber_gate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -242,6 +253,16 @@ def main(argv=None):
                                                           "folders to judge")
     check.add_argument("--jobs", type=int, default=None)
     check.set_defaults(handler=gate_command)
+
+    lend = commands.add_parser("borrow", help="compare latch time borrowing in ngspice and "
+                                              "OpenSTA")
+    lend.add_argument("--out", default="build/borrow")
+    lend.add_argument("--report", help="write the report here as well")
+    lend.add_argument("--lib", default="lib",
+                      help="library folder that holds CORNER/CELL.lib (default: lib)")
+    lend.add_argument("--cells", nargs="+", default=None,
+                      help="latches of the borrowing table to run (default: all)")
+    lend.set_defaults(handler=borrow_command)
 
     args = parser.parse_args(argv)
     if args.command == "characterise" and args.base and not args.arcs:

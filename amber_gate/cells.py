@@ -48,6 +48,7 @@ class Cell:
     latch: dict | None = None
     ff: dict | None = None
     test_cell: dict | None = None
+    clock_gate: dict | None = None
     capacitance_side: dict = field(default_factory=dict)
 
     @property
@@ -62,6 +63,21 @@ class Cell:
 
     def constraint_arcs(self):
         return [arc for arc in self.arcs if arc.kind == "constraint"]
+
+    def latch_enable(self):
+        """Enable pin of a latch and the level at which the latch is transparent."""
+        if not self.latch:
+            raise KeyError(f"{self.name} has no latch group")
+        enable = self.latch["enable"].replace(" ", "")
+        if enable.startswith("!"):
+            return enable[1:], 0
+        return enable, 1
+
+    def gate_enabled(self, levels):
+        """1 when a clock gate passes its clock with the inputs at levels."""
+        if not self.clock_gate:
+            raise KeyError(f"{self.name} is not a clock gate")
+        return logic.evaluate(self.clock_gate["enable"], levels)
 
     def next_state(self, levels, stored):
         """Flop state after a clock edge with the inputs at levels and the given stored bit."""
@@ -165,7 +181,73 @@ SEDFXTP_1 = Cell(
                       "SCE": ({"D": 0, "DE": 1, "SCD": 1}, {"D": 1, "DE": 1, "SCD": 0})},
 )
 
-CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, SDFXTP_1, SEDFXTP_1)}
+# Latch, transparent while GATE_N is low
+DLXTN_2 = Cell(
+    name=PREFIX + "dlxtn_2",
+    inputs=("D", "GATE_N"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    clocks=("GATE_N",),
+    latch={"variables": ("IQ", "IQ_N"), "data_in": "D", "enable": "!GATE_N"},
+    arcs=(
+        Arc("Q", "D", "combinational", "comb", timing_sense="positive_unate",
+            side=(("GATE_N", 0),)),
+        Arc("Q", "GATE_N", "falling_edge", "latch_enable", timing_sense="non_unate"),
+        Arc("D", "GATE_N", "setup_rising", "latch_setup", rule="pushout"),
+        Arc("D", "GATE_N", "hold_rising", "latch_hold", rule="hold_still"),
+    ),
+    capacitance_side={"D": ({"GATE_N": 1}, {"GATE_N": 0}), "GATE_N": ({"D": 0}, {"D": 1})},
+)
+
+# Clock gates: a latch transparent while CLK is low holds the enable in M0, and GCLK is
+# CLK and M0. The statetable is written out here as Liberty gives it; a unit test holds it
+# to the enable function that the stimuli use.
+DLCLKP_1 = Cell(
+    name=PREFIX + "dlclkp_1",
+    inputs=("CLK", "GATE"),
+    outputs=("GCLK",),
+    functions={},
+    clocks=("CLK",),
+    clock_gate={"type": "latch_posedge", "clock": "CLK", "enable": "GATE",
+                "pins": {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin",
+                         "GCLK": "clock_gate_out_pin"},
+                "state": "M0", "state_function": "CLK & M0",
+                "statetable": ("CLK GATE", ("L L : - : L", "L H : - : H", "H - : - : N"))},
+    arcs=(
+        Arc("GCLK", "CLK", "combinational", "gate_clock", timing_sense="positive_unate"),
+        Arc("GATE", "CLK", "setup_rising", "gate_setup"),
+        Arc("GATE", "CLK", "hold_rising", "gate_hold"),
+    ),
+    capacitance_side={"CLK": ({"GATE": 0}, {"GATE": 1}), "GATE": ({"CLK": 0}, {"CLK": 1})},
+)
+
+SDLCLKP_4 = Cell(
+    name=PREFIX + "sdlclkp_4",
+    inputs=("CLK", "GATE", "SCE"),
+    outputs=("GCLK",),
+    functions={},
+    clocks=("CLK",),
+    clock_gate={"type": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE | SCE",
+                "pins": {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin",
+                         "SCE": "clock_gate_test_pin", "GCLK": "clock_gate_out_pin"},
+                "state": "M0", "state_function": "CLK & M0",
+                "statetable": ("CLK GATE SCE", ("L L L : - : L", "L L H : - : H",
+                                                "L H L : - : H", "L H H : - : H",
+                                                "H - - : - : N"))},
+    arcs=(
+        Arc("GCLK", "CLK", "combinational", "gate_clock", timing_sense="positive_unate"),
+        Arc("GATE", "CLK", "setup_rising", "gate_setup", side=(("SCE", 0),)),
+        Arc("GATE", "CLK", "hold_rising", "gate_hold", side=(("SCE", 0),)),
+        Arc("SCE", "CLK", "setup_rising", "gate_setup", side=(("GATE", 0),)),
+        Arc("SCE", "CLK", "hold_rising", "gate_hold", side=(("GATE", 0),)),
+    ),
+    capacitance_side={"CLK": ({"GATE": 0, "SCE": 0}, {"GATE": 1, "SCE": 0}),
+                      "GATE": ({"CLK": 0, "SCE": 0}, {"CLK": 1, "SCE": 0}),
+                      "SCE": ({"CLK": 0, "GATE": 0}, {"CLK": 1, "GATE": 0})},
+)
+
+CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, DLXTN_2, DLCLKP_1, SDLCLKP_4, SDFXTP_1,
+                                      SEDFXTP_1)}
 
 
 def cell(name):

@@ -533,7 +533,11 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "table's value to the two offsets whose pass figures straddle zero, runs one more "
         "offset on each side to show the figure is monotonic there, and interpolates the "
         "figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed "
-        "delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). "
+        "delay (pushout rule), the excursion beyond 10 % of the rail (hold-still rule), or, "
+        "where a clock gate must pass a whole, on-time GCLK pulse, the largest of the pulse's "
+        "push-out beyond 10 % as a share of the relaxed delay, its fall from the high rail "
+        "beyond 10 % while the clock is high, and its level beyond 10 % at the end of the run "
+        "(pulse rule). "
         "Where the written value is not within 10 ps of the boundary, which happens for the "
         "smaller of a select pin's two stored levels, the sweep starts from a bisection at the "
         "reference step stopped at 2 ps.",
@@ -628,9 +632,9 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "The meas-deck method measures delay and slew only, because a bisection needs a "
         "loaded session. The hold-still rule reads no crossing, so a hold bisection gives the "
         "same figure with linear and with cubic crossings. Only the tt corner was compared. "
-        "Where a hold-still figure jumps from a full-rail failure to a pass within one 1 ps "
-        "step, the interpolated reference can lie anywhere in that step, so a hold figure's "
-        "reference is good to about 1 ps there. The convergence run halves the time step, not "
+        "Where a hold-still or pulse figure jumps from a full-rail failure to a pass within "
+        "one 1 ps step, the interpolated reference can lie anywhere in that step, so such a "
+        "figure's reference is good to about 1 ps there. The convergence run halves the time step, not "
         "the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of "
         "the points against the library rebuilt in CI, and is not part of this report.",
         "",

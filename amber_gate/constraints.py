@@ -62,6 +62,45 @@ def pushout_passes(delay, relaxed, final_share, final_level):
     return delay <= relaxed * (1 + DEGRADE)
 
 
+def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
+    """How far a clock gate's output misses a whole, on-time pulse: the larger of its push-out
+    beyond DEGRADE of the relaxed delay (as a share of that delay), its shortfall from the
+    rail while the clock is high, and its distance from the low rail at the end, each less
+    its margin. Zero or less passes; None when the output never rises through the delay
+    threshold between the start of the clock's rising ramp (start_at) and the start of its
+    falling ramp (fall_at). find(time, value, level, start) gives the rising crossing."""
+    time_ns = np.asarray(time_ns, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if shares.size < 2 or shares.size != time_ns.size or not np.all(np.isfinite(shares)):
+        raise MeasureFailure("pulse rule got an empty, uneven or non-finite waveform")
+    if not relaxed > 0:
+        raise MeasureFailure(f"relaxed delay {relaxed:.4g} ns is not positive")
+    if not start_at <= edge_at < fall_at:
+        raise MeasureFailure(f"clock edge at {edge_at:.4g} ns does not lie between "
+                             f"{start_at:.4g} ns and {fall_at:.4g} ns")
+    header = kit.kit_header()
+    middle = header.delay_rise / 100
+    if not len(crossing.intervals(time_ns, shares, middle, "rise", start_at)):
+        return None
+    crossed = find(time_ns, shares, middle, start_at)
+    if crossed > fall_at:
+        return None
+    pushout = (crossed - edge_at) / relaxed - (1 + DEGRADE)
+
+    # Take the lowest level after the output first reaches its high margin
+    high = shares[(time_ns >= crossed) & (time_ns <= fall_at)]
+    reached = np.flatnonzero(high >= 1 - RAIL_MARGIN)
+    lowest = float(np.max(high)) if not reached.size else float(np.min(high[reached[0]:]))
+    shortfall = (1 - lowest) - RAIL_MARGIN
+    tail_level = float(shares[-1]) - RAIL_MARGIN
+    return max(pushout, shortfall, tail_level)
+
+
+def pulse_passes(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
+    figure = pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find)
+    return figure is not None and figure <= 0
+
+
 def hold_still_passes(shares, level):
     """Output stays within RAIL_MARGIN of its held rail through the whole window."""
     shares = np.asarray(shares, dtype=float)
@@ -98,15 +137,16 @@ def placed(point, recipes, offset, settle, base):
 def latch_stimulus(cell, corner, point, offset, load):
     """Data edge and closing enable edge."""
     settle = SETTLE_NS[corner.name]
-    data, enable = cell.latch["data_in"], cell.latch["enable"]
+    data = cell.latch["data_in"]
+    enable, transparent = cell.latch_enable()
     new = 1 if point.direction == "rise" else 0
     data_at, clock_at, last = placed(point, ("latch_setup", "latch_hold"), offset, settle,
                                      settle)
     initial = {pin: 0 for pin in cell.inputs}
     initial[data] = 1 - new
-    initial[enable] = 1
+    initial[enable] = transparent
     edges = [Edge(data, new, data_at, point.data_slew),
-             Edge(enable, 0, clock_at, point.related_slew)]
+             Edge(enable, 1 - transparent, clock_at, point.related_slew)]
     stop = last + tail(corner, load) + settle
     return Stimulus(initial, edges, edges[0], point.arc.pin, 1 - new, new, stop,
                     notes={"start": settle, "from": edges[0]})
@@ -171,6 +211,45 @@ def flop_stimulus(cell, corner, point, case, offset, load):
                     notes={"start": 3 * settle, "from": timed})
 
 
+def gate_case(cell, arc, direction):
+    """Pass rule of one clock-gate table: where the latched enable passes the clock pulse,
+    the output must give a whole, on-time pulse; where it blocks it, no pulse at all."""
+    new = 1 if direction == "rise" else 0
+    side = arc.side_levels()
+    stored = cell.gate_enabled({**side, arc.pin: 1 - new})
+    after = cell.gate_enabled({**side, arc.pin: new})
+    if stored == after:
+        raise MeasureFailure(f"{cell.short} {arc.pin} {direction} with {side} does not change "
+                             f"the enable")
+    captured = after if arc.recipe == "gate_setup" else stored
+    return Case(tuple(sorted(side.items())), stored, "pulse" if captured else "hold_still",
+                captured)
+
+
+def gate_stimulus(cell, corner, point, case, offset, load):
+    """Enable edge and a clock pulse whose rising edge is timed; the clock stays high one
+    tail and two settling times after its rising ramp, so a passed pulse reaches its rail."""
+    settle = SETTLE_NS[corner.name]
+    header = kit.kit_header()
+    clock = cell.clock_gate["clock"]
+    pin = point.arc.pin
+    new = 1 if point.direction == "rise" else 0
+    data_at, clock_at, last = placed(point, ("gate_setup", "gate_hold"), offset, settle,
+                                     settle)
+    width = ramp(point.related_slew, header)
+    fall_start = clock_at + width / 2 + 2 * settle + tail(corner, load)
+    initial = {name: 0 for name in cell.inputs}
+    initial.update(case.side_levels())
+    initial[pin] = 1 - new
+    initial[clock] = 0
+    timed = Edge(clock, 1, clock_at, point.related_slew)
+    edges = [Edge(pin, new, data_at, point.data_slew), timed,
+             Edge(clock, 0, fall_start + width / 2, point.related_slew)]
+    stop = max(last, fall_start + width) + tail(corner, load) + settle
+    return Stimulus(initial, edges, timed, cell.outputs[0], 0, 1,
+                    stop, notes={"start": settle, "from": timed, "fall": fall_start})
+
+
 def bracket(corner, point):
     header = kit.kit_header()
     widths = 0.5 * (ramp(point.data_slew, header) + ramp(point.related_slew, header))
@@ -193,6 +272,9 @@ class ConstraintSearch:
         return self.case.rule if self.case else self.point.arc.rule
 
     def stimulus(self, offset):
+        if self.cell.clock_gate:
+            return gate_stimulus(self.cell, self.corner, self.point, self.case, offset,
+                                 self.load)
         if self.case:
             return flop_stimulus(self.cell, self.corner, self.point, self.case, offset,
                                  self.load)
@@ -227,8 +309,32 @@ class ConstraintSearch:
             delay = found / NS - edge.at
         return stimulus, delay, float(value[-1]) / vdd
 
+    def pulse(self, stimulus, plot, crossing_name, relaxed=None):
+        """Pulse figure of one run with the given crossing, and the output's delay."""
+        header = kit.kit_header()
+        edge = stimulus.notes["from"]
+        value = plot.vector(f"v({node(self.cell.outputs[0])})") / self.corner.vdd
+        method = crossing.METHODS[crossing_name]
+
+        def find(time, shares, level, start):
+            return method(time, shares, level, "rise", start)
+
+        time = plot.scale / NS
+        start = edge.at - ramp(edge.slew, header) / 2
+        if not len(crossing.intervals(time, value, header.delay_rise / 100, "rise", start)):
+            return None, None
+        delay = find(time, value, header.delay_rise / 100, start) - edge.at
+        figure = pulse_figure(time, value, edge.at, start, stimulus.notes["fall"],
+                              relaxed or self.relaxed, find)
+        return figure, delay
+
     def passes(self, offset):
         rule = self.rule
+        if rule == "pulse":
+            if self.relaxed is None:
+                raise MeasureFailure("pulse rule needs the relaxed arrival first")
+            figure, _ = self.pulse(*self.run(offset), self.method.crossing)
+            return figure is not None and figure <= 0
         if rule == "hold_still":
             stimulus, plot = self.run(offset)
             value = plot.vector(f"v({node(self.cell.outputs[0])})")
@@ -241,6 +347,20 @@ class ConstraintSearch:
             return pushout_passes(delay, self.relaxed, final, stimulus.after)
         raise MeasureFailure(f"unknown pass rule {rule!r}")
 
+    def relaxed_pulse(self, offset, error, crossing_name=None):
+        """Delay of a clock gate's output pulse with the enable far from the clock edge; the
+        pulse must be whole by the same rule, its own delay taken as the relaxed one."""
+        stimulus, plot = self.run(offset)
+        figure, delay = self.pulse(stimulus, plot, crossing_name or self.method.crossing,
+                                   relaxed=1.0)
+        if delay is None or not delay > 0:
+            raise error(f"relaxed run at offset {offset:.4g} ns gives no pulse")
+        figure, _ = self.pulse(stimulus, plot, crossing_name or self.method.crossing,
+                               relaxed=delay)
+        if figure is None or figure > 0:
+            raise error(f"relaxed run at offset {offset:.4g} ns gives no whole pulse")
+        return delay
+
     def find(self, guess=None):
         low, high = bracket(self.corner, self.point)
 
@@ -250,6 +370,8 @@ class ConstraintSearch:
             if delay is None or abs(final - stimulus.after) > RAIL_MARGIN:
                 raise BracketError(f"relaxed run at offset {high:.4g} ns does not capture")
             self.relaxed = delay
+        if self.rule == "pulse":
+            self.relaxed = self.relaxed_pulse(high, BracketError)
 
         # Try a narrow bracket around the guess, and the full one if it does not hold
         if guess is not None:
@@ -262,6 +384,8 @@ class ConstraintSearch:
 
 def cases(cell, point):
     """Flop cases of a constraint point, one per side assignment; None for a latch."""
+    if point.arc.recipe in ("gate_setup", "gate_hold"):
+        return [gate_case(cell, point.arc, point.direction)]
     if point.arc.recipe not in ("flop_setup", "flop_hold"):
         return [None]
     return [flop_case(cell, point.arc, point.direction, side)

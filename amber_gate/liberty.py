@@ -183,6 +183,8 @@ def _input_pin(name, cell, data, timings, max_transition):
     ]
     if name in cell.clocks:
         group.attributes.append(Attribute("clock", "true"))
+    if cell.clock_gate and name in cell.clock_gate["pins"]:
+        group.attributes.append(Attribute(cell.clock_gate["pins"][name], "true"))
     group.attributes += [
         Attribute("max_transition", number(max_transition)),
         Attribute("related_power_pin", EscapedString("VPWR")),
@@ -194,9 +196,15 @@ def _input_pin(name, cell, data, timings, max_transition):
 
 def _output_pin(name, cell, data, timings, max_transition):
     group = Group("pin", [EscapedString(name)])
-    group.attributes = [
-        Attribute("direction", "output"),
-        Attribute("function", EscapedString(cell.functions[name])),
+    group.attributes = [Attribute("direction", "output")]
+    if cell.clock_gate:
+        group.attributes += [
+            Attribute("state_function", EscapedString(cell.clock_gate["state_function"])),
+            Attribute(cell.clock_gate["pins"][name], "true"),
+        ]
+    else:
+        group.attributes.append(Attribute("function", EscapedString(cell.functions[name])))
+    group.attributes += [
         Attribute("max_capacitance", number(data["pins"][name]["max_capacitance"])),
         Attribute("max_transition", number(max_transition)),
         Attribute("related_power_pin", EscapedString("VPWR")),
@@ -232,9 +240,24 @@ def _test_cell(cell):
     return group
 
 
+def _clock_gate_groups(cell):
+    """Internal state pin and statetable of a clock gate."""
+    state = cell.clock_gate["state"]
+    pin = Group("pin", [EscapedString(state)])
+    pin.attributes = [Attribute("direction", "internal"),
+                      Attribute("internal_node", EscapedString(state))]
+    inputs, rows = cell.clock_gate["statetable"]
+    table = Group("statetable", [EscapedString(inputs), EscapedString(state)])
+    table.attributes = [Attribute("table", EscapedString(", ".join(rows)))]
+    return [table, pin]
+
+
 def _cell_group(data, cell, measured):
     group = Group("cell", [EscapedString(cell.name)])
     group.attributes.append(Attribute("area", f"{kit.cell_area(cell.name):.10g}"))
+    if cell.clock_gate:
+        group.attributes.append(Attribute("clock_gating_integrated_cell",
+                                          EscapedString(cell.clock_gate["type"])))
 
     # Add supply pins and latch state
     group.groups = [_pg_pin(*pg) for pg in PG_PINS]
@@ -248,6 +271,9 @@ def _cell_group(data, cell, measured):
     if cell.ff:
         group.groups.append(_ff_group(cell.ff["variables"], cell.ff["clocked_on"],
                                       cell.ff["next_state"]))
+
+    if cell.clock_gate:
+        group.groups += _clock_gate_groups(cell)
 
     # Add the non-scan view of a scan flop
     if cell.test_cell:
@@ -613,8 +639,12 @@ def measurement_of(path, corner_name):
         elif directions == ["output"]:
             pins[pin] = {"direction": "output",
                          "max_capacitance": _pin_number(group, "max_capacitance", where)}
+        elif directions == ["internal"] and cell.clock_gate and \
+                pin == cell.clock_gate["state"]:
+            continue
         else:
-            raise LibertyError(f"{where}: direction {directions} is not input or output")
+            raise LibertyError(f"{where}: direction {directions} is not input or output, "
+                               "or the internal state of a clock gate")
 
     # Read arcs and list the left-out ones as withheld
     arcs = []

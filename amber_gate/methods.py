@@ -148,17 +148,40 @@ def pwl_pairs(pin, stimulus, vdd, header):
     return [(float(f"{t:.6e}"), float(f"{v:.6g}")) for t, v in pwl(pin, stimulus, vdd, header)]
 
 
+# Share of a step within which a stop counts as half a step off a corner, and the finer
+# offsets tried after a whole step
+HALF_STEP_MARGIN = 0.01
+STOP_OFFSETS = (0.0, 0.25, 0.125, 0.375, 0.625, 0.75, 0.875)
+
+
+def half_step_off(stop, corner, step):
+    """True when stop lies an odd number of half steps after corner."""
+    share = ((stop - corner) / step) % 1.0
+    return abs(share - 0.5) < HALF_STEP_MARGIN
+
+
 def stop_time(stimulus, cell, vdd, header, max_step_ns):
-    """Stop time (s) a whole number of maximum steps after the last PWL corner.
+    """Stop time (s) a whole number of maximum steps after the last PWL corner, and no odd
+    number of half steps after any corner.
 
     ngspice 45 stops with "Timestep too small" at the stop time when the stop lies an odd
-    number of half maximum steps after the last corner (tran 1e-12 6.794e-09 0 5e-12 after
-    a corner at 1.7615e-09 fails, 6.7615e-09 and 6.76275e-09 run), so the stop is moved
-    up to the next whole step."""
-    last = max(t for pin in cell.inputs for t, _ in pwl_pairs(pin, stimulus, vdd, header))
+    number of half maximum steps after a PWL corner (tran 1e-12 6.794e-09 0 5e-12 after
+    a corner at 1.7615e-09 fails, 6.7615e-09 and 6.76275e-09 run). That corner need not be
+    the last: a dlclkp_1 run whose clock ramp ends at 4.5125 ns and whose GATE ramp ends at
+    6.25 ns fails at 7.265, 7.27 and 7.275 ns and runs at 7.2675 ns. The stop is therefore
+    moved up to the next whole step after the last corner, and on by a fraction of a step
+    where it would still lie half a step after another corner."""
+    corners = sorted({t for pin in cell.inputs for t, _ in pwl_pairs(pin, stimulus, vdd, header)})
+    last = corners[-1]
     step = max_step_ns * NS
     steps = math.ceil((stimulus.stop * NS - last) / step - 1e-6)
-    return float(f"{last + steps * step:.12g}")
+    for whole in range(steps, steps + 2):
+        for offset in STOP_OFFSETS:
+            stop = float(f"{last + (whole + offset) * step:.12g}")
+            if not any(half_step_off(stop, corner, step) for corner in corners):
+                return stop
+    raise MeasureFailure(f"no stop near {stimulus.stop:.6g} ns keeps clear of half a step "
+                         f"after every PWL corner")
 
 
 def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
@@ -241,10 +264,16 @@ def write_state(cell, levels, stored):
 def delay_states(cell, arc, direction):
     """Side states of one delay arc: every data-input assignment in which the clock edge moves
     a flop's output to the new level, or the arc's own side levels."""
+    pins = data_inputs(cell)
+    if arc.recipe == "gate_clock":
+        states = [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+        states = [state for state in states if cell.gate_enabled(state)]
+        if not states:
+            raise MeasureFailure(f"no input levels of {cell.short} enable {arc.pin}")
+        return states
     if arc.recipe != "flop_clock":
         return [arc.side_levels()]
     after = 1 if direction == "rise" else 0
-    pins = data_inputs(cell)
     states = []
     for levels in itertools.product((0, 1), repeat=len(pins)):
         state = dict(zip(pins, levels))
@@ -298,14 +327,32 @@ def delay_stimulus(cell, corner, arc, direction, slew, load, state=None):
 
     elif arc.recipe == "latch_enable":
         # Open the latch on the old value, close it, move D, then open it again
-        data, enable = cell.latch["data_in"], cell.latch["enable"]
+        data = cell.latch["data_in"]
+        enable, transparent = cell.latch_enable()
         initial = {pin: 0 for pin in cell.inputs}
         initial[data] = before
-        initial[enable] = 1
-        close = Edge(enable, 0, settle, SETUP_SLEW_NS)
+        initial[enable] = transparent
+        close = Edge(enable, 1 - transparent, settle, SETUP_SLEW_NS)
         move = Edge(data, after, 2 * settle, SETUP_SLEW_NS)
-        timed = Edge(enable, 1, 3 * settle + width / 2, slew)
+        timed = Edge(enable, transparent, 3 * settle + width / 2, slew)
         edges = [close, move, timed]
+
+    elif arc.recipe == "gate_clock":
+        # Enable the gate with the clock low; for a falling output raise the clock first and
+        # wait for the output to settle high
+        if state is None:
+            raise MeasureFailure(f"arc {arc.name} needs a side state")
+        clock = cell.clock_gate["clock"]
+        initial = {pin: 0 for pin in cell.inputs}
+        initial.update(state)
+        initial[clock] = 0
+        if after:
+            edges = []
+            timed = Edge(clock, 1, settle + width / 2, slew)
+        else:
+            edges = [Edge(clock, 1, settle, SETUP_SLEW_NS)]
+            timed = Edge(clock, 0, 2 * settle + tail(corner, load) + width / 2, slew)
+        edges.append(timed)
 
     elif arc.recipe == "flop_clock":
         # Clock the opposite bit in, move the data inputs, then clock the new bit

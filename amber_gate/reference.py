@@ -188,6 +188,11 @@ class ReferenceSearch(ConstraintSearch):
             value = plot.vector(f"v({node(self.cell.outputs[0])})")
             window = plot.scale >= stimulus.notes["start"] * NS
             return hold_still_figure(value[window] / self.corner.vdd, stimulus.before)
+        if rule == "pulse":
+            if self.relaxed is None:
+                raise MeasureFailure("pulse figure needs the relaxed arrival first")
+            figure, _ = self.pulse(stimulus, plot, "linear")
+            return figure
         if rule == "pushout":
             if self.relaxed is None:
                 raise MeasureFailure("pushout figure needs the relaxed arrival first")
@@ -207,6 +212,8 @@ class ReferenceSearch(ConstraintSearch):
             if relaxed is None or abs(final - stimulus.after) > RAIL_MARGIN:
                 raise SweepError(f"relaxed run at offset {high:.4g} ns does not capture")
             self.relaxed = relaxed
+        if self.rule == "pulse":
+            self.relaxed = self.relaxed_pulse(high, SweepError, "linear")
 
         # Keep each offset's figure, so the start check and the sweep share runs
         known = {}

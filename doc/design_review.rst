@@ -8,7 +8,8 @@ yet says so, and its part stands on the pending list (``signoff/pending``) until
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
 second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
 work on the scan flops, and case 28 from the review of the plan for the complete tt
-library. Case 31 was found when the flops' kit medians were taken per cell.
+library. Case 31 was found when the flops' kit medians were taken per cell, and cases 32
+and 33 in the work on the clock gates and the time-borrowing study.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,8 @@ library. Case 31 was found when the flops' kit medians were taken per cell.
        output must move, hold-still where it must keep its level. dlxtp_1 uses pushout
        for ``setup_falling`` and hold-still for ``hold_falling``.
      - ``tests/test_constraints.py`` (hold-still passes only within 10 % of the rail, a
-       glitch fails). The clock-gate part is not built yet.
+       glitch fails) and ``tests/test_clock_gates.py`` (each clock-gate table passes only
+       its own expected GCLK waveform).
    * - 4
      - The first CI sample does not finish within 60 minutes on a 2-core machine.
      - high
@@ -133,7 +135,9 @@ library. Case 31 was found when the flops' kit medians were taken per cell.
      - Each clock-gate table states its expected GCLK result: a whole, on-time pulse for
        GATE-rise setup and GATE-fall hold, no pulse for GATE-fall setup and GATE-rise
        hold, and anything else fails. SCE follows the same rule.
-     - Not written yet: the clock gates are not built (their pending rows name the rule).
+     - ``test_each_table_passes_only_its_expected_waveform`` (whole, runt, absent and
+       late GCLK waveforms against each table's rule), ``test_pulse_rule_limits``, and the
+       second simulation of dlclkp_1 GATE setup in ``tests/test_gate_constraint_check.py``.
    * - 16
      - If dlxtp_1 misses the kit median at ss, it is left out of the ss library and the
        ring has no latch arcs to sum at ss.
@@ -249,3 +253,23 @@ library. Case 31 was found when the flops' kit medians were taken per cell.
      - ``test_median_just_over_and_just_under_the_limit``,
        ``test_gate_fails_on_a_released_cell_over_the_limit`` and
        ``test_cell_left_out_needs_a_presence_row``.
+   * - 32
+     - A dlclkp_1 hold run whose clock ramp ends at 4.5125 ns and whose GATE ramp ends at
+       6.25 ns stopped with ``Timestep too small`` at its stop, 7.265 ns. The stop was a
+       whole number of steps after the last corner, as case 20 asks, but 550.5 steps after
+       the clock's corner. The first clock-gate characterisation stopped on it.
+     - high
+     - The stop is moved up to a whole step after the last corner and then on by a
+       fraction of a step until it lies no odd number of half steps after any corner.
+     - ``test_stop_half_a_step_after_an_earlier_corner`` (the hazard itself, and the moved
+       stop) and ``test_stop_time_keeps_half_a_step_clear_of_every_corner``.
+   * - 33
+     - OpenSTA gives an ideal clock a slew of 0, below the first index of the latch tables,
+       and extrapolates. In the borrowing study this moved dlxtp_1's setup from 0.131 ns to
+       0.170 ns and GATE to Q from 0.2915 ns to 0.2499 ns.
+     - medium
+     - The study's SDC sets the clock and input transitions and the load inside the
+       written tables, and the study fails when a slew or load lies outside a table it
+       reads, or when OpenSTA's setup and max time borrow differ from its own lookup.
+     - ``test_load_outside_the_written_tables_fails`` and
+       ``test_setup_other_than_the_written_one_fails``.

@@ -104,7 +104,7 @@ def _check_tables(library, data):
 @pytest.fixture
 def written(tmp_path):
     paths = {}
-    for name in ("dlxtp_1", "inv_1", "sdfxtp_1"):
+    for name in ("dlxtp_1", "inv_1", "sdfxtp_1", "sdlclkp_4", "dlxtn_2"):
         paths[name] = liberty.write_cell_file(CASES / f"{name}_tt.json", tmp_path / f"{name}.lib")
     return paths
 
@@ -117,11 +117,11 @@ def test_case_files_match_generator():
 
 
 def test_case_entries_are_all_different():
-    for name in ("dlxtp_1", "inv_1", "sdfxtp_1"):
+    for name in ("dlxtp_1", "inv_1", "sdfxtp_1", "sdlclkp_4", "dlxtn_2"):
         values = [value for arc in _data(name)["arcs"] for table in arc["tables"].values()
                   for row in table for value in row]
         assert len(set(values)) == len(values), name
-    for name in ("dlxtp_1", "sdfxtp_1"):
+    for name in ("dlxtp_1", "sdfxtp_1", "sdlclkp_4", "dlxtn_2"):
         data = _data(name)
         grids = [(tuple(arc["index_1"]), tuple(arc["index_2"])) for arc in data["arcs"]]
         assert len(set(grids)) == len(grids), name
@@ -158,12 +158,12 @@ def test_number_drops_negative_zero():
 
 # Per-cell files
 
-@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1"])
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1", "sdlclkp_4", "dlxtn_2"])
 def test_tables_land_in_place(written, name):
     _check_tables(_parse(written[name]), _data(name))
 
 
-@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1"])
+@pytest.mark.parametrize("name", ["dlxtp_1", "inv_1", "sdfxtp_1", "sdlclkp_4", "dlxtn_2"])
 def test_pins_and_area(written, name):
     data = _data(name)
     cell = cells.cell(data["cell"])
@@ -187,7 +187,10 @@ def test_pins_and_area(written, name):
     for pin_name in cell.outputs:
         pin = _pin(cell_group, pin_name)
         assert pin["direction"] == "output"
-        assert pin["function"] == cell.functions[pin_name]
+        if cell.clock_gate:
+            assert (pin["function"], pin["state_function"]) == (None, "CLK & M0")
+        else:
+            assert (pin["function"], pin["state_function"]) == (cell.functions[pin_name], None)
         assert _close(float(pin["max_capacitance"]), data["pins"][pin_name]["max_capacitance"])
         assert _close(float(pin["max_transition"]), largest)
         assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VPWR", "VGND")
@@ -208,6 +211,63 @@ def test_supply_pins_and_latch(written):
     assert (latch["data_in"], latch["enable"]) == ("D", "GATE")
     inverter = _cell(_parse(written["inv_1"]), "sky130_fd_sc_hd__inv_1")
     assert inverter.get_groups("latch") == []
+
+
+def test_low_latch_enable(written):
+    cell_group = _cell(_parse(written["dlxtn_2"]), "sky130_fd_sc_hd__dlxtn_2")
+    latch = cell_group.get_group("latch")
+    assert (latch["data_in"], latch["enable"]) == ("D", "!GATE_N")
+    assert _pin(cell_group, "GATE_N")["clock"] == "true"
+    assert _timing(_pin(cell_group, "Q"), "GATE_N", "falling_edge")["timing_sense"] == \
+        "non_unate"
+    assert sorted(timing["timing_type"] for timing in _pin(cell_group, "D").get_groups("timing")) \
+        == ["hold_rising", "setup_rising"]
+
+
+def test_clock_gate_groups(written):
+    cell_group = _cell(_parse(written["sdlclkp_4"]), "sky130_fd_sc_hd__sdlclkp_4")
+    assert cell_group["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    assert cell_group.get_groups("latch") == [] and cell_group.get_groups("ff") == []
+    (table,) = cell_group.get_groups("statetable")
+    print("statetable", [arg.value for arg in table.args], table["table"])
+    assert [arg.value for arg in table.args] == ["CLK GATE SCE", "M0"]
+    assert table["table"] == ("L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, "
+                              "H - - : - : N")
+    state = _pin(cell_group, "M0")
+    assert (state["direction"], state["internal_node"]) == ("internal", "M0")
+    assert state.get_groups("timing") == []
+
+    # Check the clock-gate pin roles
+    roles = {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin",
+             "SCE": "clock_gate_test_pin", "GCLK": "clock_gate_out_pin"}
+    for name, role in roles.items():
+        pin = _pin(cell_group, name)
+        assert pin[role] == "true", name
+        assert [other for other in roles.values() if other != role and pin[other]] == [], name
+    gclk = _timing(_pin(cell_group, "GCLK"), "CLK", "combinational")
+    assert gclk["timing_sense"] == "positive_unate"
+    for name in ("GATE", "SCE"):
+        timings = _pin(cell_group, name).get_groups("timing")
+        assert sorted(timing["timing_type"] for timing in timings) == \
+            ["hold_rising", "setup_rising"], name
+    plain = _cell(_parse(written["dlxtp_1"]), "sky130_fd_sc_hd__dlxtp_1")
+    assert plain["clock_gating_integrated_cell"] is None
+    assert plain.get_groups("statetable") == []
+
+
+def test_clock_gate_restates_without_its_state_pin(written, tmp_path):
+    data = liberty.measurement_of(written["sdlclkp_4"], "tt")
+    assert sorted(data["pins"]) == ["CLK", "GATE", "GCLK", "SCE"]
+    out = liberty.restate(written["sdlclkp_4"], "tt", tmp_path / "restated.lib")
+    assert str(_cell(_parse(out), "sky130_fd_sc_hd__sdlclkp_4")) == \
+        str(_cell(_parse(written["sdlclkp_4"]), "sky130_fd_sc_hd__sdlclkp_4"))
+
+    # Refuse an internal pin that is not the clock gate's state
+    text = written["sdlclkp_4"].read_text().replace('pin ("M0")', 'pin ("M1")')
+    edited = tmp_path / "edited.lib"
+    edited.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="internal state of a clock gate"):
+        liberty.measurement_of(edited, "tt")
 
 
 def test_flop_groups(written):

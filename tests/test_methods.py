@@ -103,3 +103,31 @@ def test_flop_clock_edge_waits_for_the_written_bit_on_a_heavy_load():
         assert (stimulus.before, stimulus.after) == (1, 0)
     with pytest.raises(methods.MeasureFailure, match="side state"):
         methods.delay_stimulus(cell, corner, arc, "fall", 0.01, 0.0005)
+
+
+def test_stop_time_keeps_half_a_step_clear_of_every_corner():
+    # Clock ramp ending at 4.5125 ns, GATE ramp ending at 6.25 ns, as in a dlclkp_1 hold run
+    clock = [methods.Edge("CLK", 1, 1.125, 0.75), methods.Edge("CLK", 0, 3.8875, 0.75)]
+    gate = methods.Edge("GATE", 0, 5.0, 1.5)
+    stimulus = methods.Stimulus({"CLK": 0, "GATE": 1}, clock + [gate], clock[0], "GCLK", 0, 1,
+                                7.26)
+    cell = cells.cell("dlclkp_1")
+    corners = [t for pin in cell.inputs for t, _ in methods.pwl_pairs(pin, stimulus, 1.8, HEADER)]
+    assert max(corners) == pytest.approx(6.25e-9) and 4.5125e-9 in corners
+    found = methods.stop_time(stimulus, cell, 1.8, HEADER, 0.005)
+    print(f"stop moved to {found:.6g} s")
+
+    # A whole step after the last corner is half a step after the clock corner, so the stop
+    # moves on by a quarter step
+    assert found == pytest.approx(6.25e-9 + 202.25 * 5e-12, abs=1e-21)
+    assert not methods.half_step_off(found, 4.5125e-9, 5e-12)
+    assert methods.half_step_off(6.25e-9 + 202 * 5e-12, 4.5125e-9, 5e-12)
+
+
+def test_half_step_margin_limits():
+    step = 5e-12
+    assert methods.half_step_off(1e-9 + 10.5 * step, 1e-9, step)
+    assert methods.half_step_off(1e-9 + 10.509 * step, 1e-9, step)
+    assert not methods.half_step_off(1e-9 + 10.511 * step, 1e-9, step)
+    assert not methods.half_step_off(1e-9 + 10.489 * step, 1e-9, step)
+    assert not methods.half_step_off(1e-9 + 11 * step, 1e-9, step)

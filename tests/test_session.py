@@ -113,3 +113,34 @@ def test_stop_half_a_step_after_the_last_corner(tmp_path):
         assert plot.scale[-1] == pytest.approx(stop, abs=1e-21)
     finally:
         session.close()
+
+
+def test_stop_half_a_step_after_an_earlier_corner(tmp_path):
+    # dlclkp_1 hold run: CLK ramp ends at 4.5125 ns, GATE ramp at 6.25 ns
+    cell = cells.cell("dlclkp_1")
+    corner = kit.corner("tt")
+    clock = [methods.Edge("CLK", 1, 1.125, 0.75), methods.Edge("CLK", 0, 3.8875, 0.75)]
+    gate = methods.Edge("GATE", 0, 5.0, 1.5)
+    stimulus = methods.Stimulus({"CLK": 0, "GATE": 1}, clock + [gate], clock[0], "GCLK", 0, 1,
+                                7.265)
+    header = kit.kit_header()
+    session = methods.open_session(cell, corner, tmp_path)
+    try:
+        # Show the hazard: a whole number of steps after the last corner, but 550.5 after
+        # the clock's, and ngspice gives up at the stop
+        for pin in cell.inputs:
+            pairs = " ".join(f"{t:.6e} {v:.6g}"
+                             for t, v in methods.pwl(pin, stimulus, corner.vdd, header))
+            session.checked(f"alter @vin_{pin.lower()}[pwl] = [ {pairs} ]")
+        session.checked("alter cload_gclk = 5e-16")
+        with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+            session.tran(1e-12, 7.265e-09, 5e-12, methods.vectors(cell))
+
+        # Run the same stimulus with the moved stop
+        stop = methods.stop_time(stimulus, cell, corner.vdd, header, 0.005)
+        print(f"stop {stimulus.stop:.6g} ns moved to {stop:.6g} s")
+        assert stop == pytest.approx(6.25e-9 + 203.25 * 5e-12, abs=1e-21)
+        plot = methods.simulate(session, cell, corner, stimulus, {"GCLK": 0.0005})
+        assert plot.scale[-1] == pytest.approx(stop, abs=1e-21)
+    finally:
+        session.close()

@@ -29,6 +29,22 @@ GRIDS = {
     ("CLK", "SCE", "hold_rising"): ([0.0115, 0.2378, 1.4804], [0.0126, 0.2591, 1.5153]),
 }
 
+# Grids of the clock gate and the low latch, apart from the ones above
+GATE_GRIDS = {
+    ("CLK", "GCLK"): ([0.0109, 0.0244, 0.0552, 0.1296, 0.2988, 0.6871, 1.4962],
+                      [0.00051, 0.00163, 0.00524, 0.0168, 0.0536, 0.1712, 0.5361]),
+    ("CLK", "GATE", "setup_rising"): ([0.0103, 0.2296, 1.4874], [0.0118, 0.2447, 1.5207]),
+    ("CLK", "GATE", "hold_rising"): ([0.0107, 0.2331, 1.4826], [0.0122, 0.2509, 1.5176]),
+    ("CLK", "SCE", "setup_rising"): ([0.0101, 0.2354, 1.4908], [0.0129, 0.2483, 1.5122]),
+    ("CLK", "SCE", "hold_rising"): ([0.0116, 0.2272, 1.4781], [0.0125, 0.2536, 1.5249]),
+    ("D", "Q"): ([0.0113, 0.0258, 0.0584, 0.1329, 0.3017, 0.6894, 1.4931],
+                 [0.00048, 0.00146, 0.00427, 0.0124, 0.0362, 0.1047, 0.3052]),
+    ("GATE_N", "Q"): ([0.0099, 0.0236, 0.0541, 0.1274, 0.3009, 0.7036, 1.5048],
+                      [0.00054, 0.00141, 0.00419, 0.0121, 0.0355, 0.1038, 0.3027]),
+    ("GATE_N", "D", "setup_rising"): ([0.0105, 0.2308, 1.4857], [0.0114, 0.2496, 1.5183]),
+    ("GATE_N", "D", "hold_rising"): ([0.0112, 0.2365, 1.4733], [0.0127, 0.2558, 1.5096]),
+}
+
 
 def _value(table, arc, row, column):
     """A value whose digits spell table, arc, row and column, plus a fraction past 6 digits."""
@@ -36,8 +52,8 @@ def _value(table, arc, row, column):
     return round((code + 0.4142136) * 1e-4, 10)
 
 
-def _delay_arc(number, related, pin, timing_type, sense):
-    index_1, index_2 = GRIDS[(related, pin)]
+def _delay_arc(number, related, pin, timing_type, sense, grids=GRIDS):
+    index_1, index_2 = grids[(related, pin)]
     tables = {name: [[_value(table, number, row, column) for column in range(len(index_2))]
                      for row in range(len(index_1))]
               for table, name in enumerate(measure.DELAY_TABLES, start=1)}
@@ -45,8 +61,8 @@ def _delay_arc(number, related, pin, timing_type, sense):
             "timing_sense": sense, "index_1": index_1, "index_2": index_2, "tables": tables}
 
 
-def _constraint_arc(number, related, pin, timing_type, offset):
-    index_1, index_2 = GRIDS[(related, pin, timing_type)]
+def _constraint_arc(number, related, pin, timing_type, offset, grids=GRIDS):
+    index_1, index_2 = grids[(related, pin, timing_type)]
     tables = {name: [[round(_value(table, number, row, column) + offset, 10)
                       for column in range(len(index_2))]
                       for row in range(len(index_1))]
@@ -114,7 +130,45 @@ def sdfxtp_1():
     return _record("sky130_fd_sc_hd__sdfxtp_1", pins, arcs)
 
 
-CASES = {"dlxtp_1_tt.json": dlxtp_1, "inv_1_tt.json": inv_1, "sdfxtp_1_tt.json": sdfxtp_1}
+def sdlclkp_4():
+    pins = {
+        "CLK": {"direction": "input", "rise_capacitance": 0.00451328,
+                "fall_capacitance": 0.00402716},
+        "GATE": {"direction": "input", "rise_capacitance": 0.00207391,
+                 "fall_capacitance": 0.00179254},
+        "SCE": {"direction": "input", "rise_capacitance": 0.00193846,
+                "fall_capacitance": 0.00172639},
+        "GCLK": {"direction": "output", "max_capacitance": 0.536127},
+    }
+    arcs = [
+        _delay_arc(1, "CLK", "GCLK", "combinational", "positive_unate", GATE_GRIDS),
+        _constraint_arc(2, "CLK", "GATE", "setup_rising", -0.52746, GATE_GRIDS),
+        _constraint_arc(3, "CLK", "GATE", "hold_rising", -0.78913, GATE_GRIDS),
+        _constraint_arc(4, "CLK", "SCE", "setup_rising", -0.53518, GATE_GRIDS),
+        _constraint_arc(5, "CLK", "SCE", "hold_rising", -0.81362, GATE_GRIDS),
+    ]
+    return _record("sky130_fd_sc_hd__sdlclkp_4", pins, arcs)
+
+
+def dlxtn_2():
+    pins = {
+        "D": {"direction": "input", "rise_capacitance": 0.00188437,
+              "fall_capacitance": 0.00169582},
+        "GATE_N": {"direction": "input", "rise_capacitance": 0.00183719,
+                   "fall_capacitance": 0.00166245},
+        "Q": {"direction": "output", "max_capacitance": 0.305218},
+    }
+    arcs = [
+        _delay_arc(1, "D", "Q", "combinational", "positive_unate", GATE_GRIDS),
+        _delay_arc(2, "GATE_N", "Q", "falling_edge", "non_unate", GATE_GRIDS),
+        _constraint_arc(3, "GATE_N", "D", "setup_rising", -0.54187, GATE_GRIDS),
+        _constraint_arc(4, "GATE_N", "D", "hold_rising", -0.72459, GATE_GRIDS),
+    ]
+    return _record("sky130_fd_sc_hd__dlxtn_2", pins, arcs)
+
+
+CASES = {"dlxtp_1_tt.json": dlxtp_1, "inv_1_tt.json": inv_1, "sdfxtp_1_tt.json": sdfxtp_1,
+         "sdlclkp_4_tt.json": sdlclkp_4, "dlxtn_2_tt.json": dlxtn_2}
 
 
 def main():

@@ -32,14 +32,17 @@ The project needs `signoff`, which is installed on the machine and is not part o
 |---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
+| sky130_fd_sc_hd__dlxtn_2 | tt | latch, data_in D, enable `!GATE_N` | D to Q (combinational), GATE_N to Q (falling_edge), D setup_rising and hold_rising to GATE_N |
+| sky130_fd_sc_hd__dlclkp_1 | tt | clock_gating_integrated_cell `latch_posedge`, statetable over CLK and GATE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sdlclkp_4 | tt | clock_gating_integrated_cell `latch_posedge_precontrol`, statetable over CLK, GATE and SCE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. A clock gate's pins carry their roles (`clock_gate_clock_pin` on CLK, `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE, `clock_gate_out_pin` on GCLK), and its internal pin M0 (`direction : internal`) holds the enable that the latch, transparent while CLK is low, has taken. The statetable is written out in the cell table, and a unit test holds it to the enable function (`GATE`, or `GATE | SCE`) that the stimuli use.
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-The clock's min_pulse_width is not written yet. The other cells of the specification, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+The clock's min_pulse_width is not written yet. nand2_1 and buf_1, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -57,7 +60,7 @@ The library is written with `alter-cubic-5p`: one ngspice session per worker, a 
 
 Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge, and a flop is clocked once with inputs that store the opposite bit whatever it held), and the output level just before the timed edge is checked. A flop's timed clock edge waits until the written bit has settled on the load.
 
-A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, because ngspice 45 stops with `Timestep too small` at a stop that lies an odd number of half steps after it.
+A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, and then on by a fraction of a step until it lies no odd number of half steps after any PWL corner, because ngspice 45 stops with `Timestep too small` at such a stop (a dlclkp_1 run stopped at 7.265 ns, 550.5 steps after its clock ramp ended and a whole 203 steps after its last corner).
 
 ### Grids
 
@@ -73,12 +76,16 @@ A constraint is found by bisection on the data-to-clock offset, from a bracket t
 
 | Pass rule | Used for | A run passes when |
 |---|---|---|
-| pushout | dlxtp_1 D setup_falling | Q crosses 50 % no later than 10 % after its D to Q delay with relaxed data, and ends within 10 % of its new rail |
+| pushout | dlxtp_1 D setup_falling, dlxtn_2 D setup_rising | Q crosses 50 % no later than 10 % after its D to Q delay with relaxed data, and ends within 10 % of its new rail |
 | pushout | every flop setup and hold where the captured bit differs from the stored one | Q crosses 50 % no later than 10 % after its CLK to Q delay with relaxed data, and ends within 10 % of the captured bit's rail |
-| hold-still | dlxtp_1 D hold_falling | Q stays within 10 % of its old rail from the first edge to the end of the run |
+| hold-still | dlxtp_1 D hold_falling, dlxtn_2 D hold_rising | Q stays within 10 % of its old rail from the first edge to the end of the run |
 | hold-still | sedfxtp_1 DE setup_rising with DE falling, and DE hold_rising with DE rising (DE selects the stored bit while D differs from it) | Q stays within 10 % of the stored bit's rail from the end of the write to the end of the run |
+| pulse | clock-gate setup_rising with the enable pin rising, and hold_rising with it falling | GCLK crosses 50 % no later than 10 % after its CLK to GCLK delay with a relaxed enable, stays within 10 % of the high rail from first reaching it until the clock starts to fall, and ends within 10 % of the low rail |
+| hold-still | clock-gate setup_rising with the enable pin falling, and hold_rising with it rising | GCLK stays within 10 % of the low rail from the first edge to the end of the run |
 
 A flop constraint run stores a bit with one clock pulse, sets the side pins, and then moves the constrained pin and the timed clock edge by the offset. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
+
+A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
 SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. Between grid points the second level's first bracket is placed from the first level's distance below it at the nearest grid point.
 
@@ -130,6 +137,18 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose i
 | dlxtp_1 | GATE to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | dlxtp_1 | D setup_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.80 (rise_constraint) |
 | dlxtp_1 | D hold_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.78 (rise_constraint) |
+| dlxtn_2 | D to Q | 7 by 7 (the kit's grid) | 0.27 (cell_rise) |
+| dlxtn_2 | GATE_N to Q | 7 by 7 (the kit's grid) | 0.30 (cell_fall) |
+| dlxtn_2 | D setup_rising | 7 by 6 (kit 3 by 3, three rounds added) | 0.75 (rise_constraint) |
+| dlxtn_2 | D hold_rising | 7 by 6 (three rounds) | 0.77 (rise_constraint) |
+| dlclkp_1 | CLK to GCLK | 7 by 7 (the kit's grid) | 0.73 (cell_rise) |
+| dlclkp_1 | GATE setup_rising | 7 by 6 (kit 3 by 3, three rounds added) | 0.69 (rise_constraint) |
+| dlclkp_1 | GATE hold_rising | 7 by 6 (three rounds) | 0.76 (fall_constraint) |
+| sdlclkp_4 | CLK to GCLK | 7 by 7 (the kit's grid) | 0.69 (cell_rise) |
+| sdlclkp_4 | GATE setup_rising | 7 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
+| sdlclkp_4 | GATE hold_rising | 7 by 7 (three rounds) | 0.64 (fall_constraint) |
+| sdlclkp_4 | SCE setup_rising | 7 by 6 (three rounds) | 0.80 (fall_constraint) |
+| sdlclkp_4 | SCE hold_rising | 7 by 7 (three rounds) | 0.52 (rise_constraint) |
 | sdfxtp_1 (unreleased) | CLK to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | sdfxtp_1 | D setup_rising | 8 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
 | sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.69 (fall_constraint) |
@@ -147,12 +166,17 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose i
 | sedfxtp_1 | SCE setup_rising | 11 by 9 (four rounds) | 0.58 (rise_constraint) |
 | sedfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | 0.75 (rise_constraint) |
 
+The dlxtn_2, dlclkp_1 and sdlclkp_4 rows come from `python -m amber_gate characterise --corner tt` (six workers) on the working tree that became the commit that added them. dlxtn_2 comes from a first run, whose dlclkp_1 then stopped on the hazard of design review case 32. The two clock gates come from a second run after the stop time was moved off half steps after every PWL corner, which is the only code change between the runs and moves only the end of a run by a fraction of a step.
+
 The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round: sedfxtp_1 DE setup_rising and SCE setup_rising, each with rise_constraint 6.02 ps (1.20 of the bound) off a direct run, at (0.101875, 1.375) and (0.040625, 1.25). Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends, and both misses lay on the pessimistic side (the lookup larger than the direct run). They were run again from the kit's grid with four rounds (`characterise --arcs CLK_DE_setup_rising CLK_SCE_setup_rising --rounds 4 --base lib`, seven workers, on the working tree that became commit b0ccf40), which took 39825 transients and 5815 s of ngspice CPU (875 s wall). Both now meet the bound and are written.
 
 | Cell at tt | Delay and slew entries | Kit median | Signed median | Library |
 |---|---|---|---|---|
 | inv_1 | 624 | 11.22 % | 3.53 % fast | released |
 | dlxtp_1 | 392 | 19.01 % | 19.01 % fast | released |
+| dlxtn_2 | 392 | 17.57 % | 17.57 % fast | released |
+| dlclkp_1 | 196 | 14.73 % | 14.73 % fast | released |
+| sdlclkp_4 | 196 | 13.31 % | 13.31 % fast | released |
 | sdfxtp_1 | 196 | 25.26 % | 25.26 % fast | left out (over 25 %) |
 | sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
 
@@ -162,11 +186,14 @@ The sign-off's pooled figure over the released cells is 15.53 % (1212 entries), 
 |---|---|
 | transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
 | transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
+| transients and ngspice CPU time, dlxtn_2 | 7217 transients, 288 s (53 s wall, six workers) |
+| transients and ngspice CPU time, dlclkp_1 | 6902 transients, 425 s (77 s wall, six workers) |
+| transients and ngspice CPU time, sdlclkp_4 (three enabling states for CLK to GCLK, two enable pins) | 15877 transients, 1382 s (247 s wall, six workers) |
 | transients and ngspice CPU time, sdfxtp_1 | 46139 transients, 19701 s (2742 s wall) |
 | transients and ngspice CPU time, sedfxtp_1 | 79850 transients, 48306 s (6747 s wall) |
 | the same for sedfxtp_1 DE and SCE setup_rising, run again with four rounds | 39825 transients, 5815 s (875 s wall, seven workers) |
 
-The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge.
+The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
 The method comparison of commit b0ccf40 (`make methods` on six workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. Every error of the classes that the run of cb4c743 also compared equals that run's to the last digit. The CPU times per point are four to five times lower than that run's, with the same code for those classes, and the cause was not looked into.
 
@@ -185,6 +212,20 @@ The method comparison of commit b0ccf40 (`make methods` on six workers, `doc/met
 For the other flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.12 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The two sedfxtp_1 tables written after four rounds lie 0.60 ps (DE setup_rising) and 1.66 ps (SCE setup_rising) from the reference at their worst point. The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), in this run as in that of cb4c743, so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
 
 The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load outweighs its transients.
+
+## Time borrowing
+
+A latch lends the time by which D arrives after its opening edge to the path that follows it. `make borrow` checks that OpenSTA, reading the written tt library, lends the same time as the transistor netlist does in ngspice, for dlxtp_1 and dlxtn_2. Each D direction is run at eight arrivals: two before the opening edge (Q follows the enable), four inside the transparent phase (Q follows D), and two at or past the setup limit, which lies the written setup before the closing edge. The enable clock has a 4 ns period and a 2 ns transparent phase, D and the enable have a slew of 0.122474 ns, and Q drives 0.01 pF, all inside the tables that OpenSTA reads. The netlist, SDC and Tcl for `sta` are in `sta/`.
+
+| Check | Bound |
+|---|---|
+| Q arrival, OpenSTA against ngspice, before the opening edge and inside the phase | within 10 % of the ngspice arrival, both taken from the 50 % point of the opening edge |
+| the latch in ngspice at those points | captures D |
+| OpenSTA's borrowed time inside the phase | the D arrival exactly (none before the opening edge) |
+| OpenSTA's setup and max time borrow | the written table's own lookup, to 0.05 ps |
+| OpenSTA past the setup limit | reports a violation (negative slack) at the latch D |
+
+`make borrow` writes `doc/time_borrowing.md` from the committed library, and CI runs the same study on the library it has just written (`make borrow-check`) and fails on any miss. A missing or unreleased latch file, a missing line in the OpenSTA report, or a slew or load outside a table fails the study.
 
 ## Raw files and logs
 
@@ -237,7 +278,8 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
 4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
 5. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
-6. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+6. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
+7. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -247,6 +289,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
 | sedfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | the sign-off's `logic` check, through the rewritten sedfxtp_1 file |
 | RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
+| dlclkp_1 statetable written with its H and L results swapped | `tests/faults/gate_statetable_swapped.patch` | the sign-off's `logic` check, through the rewritten dlclkp_1 file |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
 
@@ -267,7 +310,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer, kit median, time-borrowing study) |
 | `decks/` | SPICE deck templates (cell testbench, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
@@ -275,5 +318,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
 | `doc/methods.md`, `doc/methods/` | the method comparison report and its histograms, written by `make methods` |
+| `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study) |
+| `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
 | `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
