@@ -225,6 +225,13 @@ A latch lends the time by which D arrives after its opening edge to the path tha
 | OpenSTA's setup and max time borrow | the written table's own lookup, to 0.05 ps |
 | OpenSTA past the setup limit | reports a violation (negative slack) at the latch D |
 
+The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time_borrowing.md` holds every point.
+
+| Latch | Points inside the bound | Worst Q arrival error | Past the setup limit |
+|---|---|---|---|
+| dlxtp_1 | 12 of 12 | -0.19 % (-4.1 ps), D falling 20 ps before the limit | 4 of 4 violations in OpenSTA, D lost in ngspice at all 4 |
+| dlxtn_2 | 12 of 12 | -0.36 % (-7.8 ps), D rising 20 ps before the limit | 4 of 4 violations in OpenSTA, D lost in ngspice at all 4 |
+
 `make borrow` writes `doc/time_borrowing.md` from the committed library, and CI runs the same study on the library it has just written (`make borrow-check`) and fails on any miss. A missing or unreleased latch file, a missing line in the OpenSTA report, or a slew or load outside a table fails the study.
 
 ## Raw files and logs
