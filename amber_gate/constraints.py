@@ -87,10 +87,17 @@ def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
         return None
     pushout = (crossed - edge_at) / relaxed - (1 + DEGRADE)
 
-    # Take the lowest level after the output first reaches its high margin
+    # Take the lowest level after the output's first peak above its high margin. The rising
+    # edge itself passes the margin, so a figure taken from there would sit at zero for
+    # every whole pulse; the edge is monotonic up to the peak, so the verdict is the same.
     high = shares[(time_ns >= crossed) & (time_ns <= fall_at)]
     reached = np.flatnonzero(high >= 1 - RAIL_MARGIN)
-    lowest = float(np.max(high)) if not reached.size else float(np.min(high[reached[0]:]))
+    if not reached.size:
+        lowest = float(np.max(high))
+    else:
+        after = high[reached[0]:]
+        falls = np.flatnonzero(np.diff(after) < 0)
+        lowest = float(np.min(after[falls[0]:])) if falls.size else float(after[-1])
     shortfall = (1 - lowest) - RAIL_MARGIN
     tail_level = float(shares[-1]) - RAIL_MARGIN
     return max(pushout, shortfall, tail_level)

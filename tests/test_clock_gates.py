@@ -10,6 +10,7 @@ from amber_gate.constraints import Point
 
 # Clock rises at 1 ns (ramp from 0.95 ns), falls from 2.5 ns; relaxed GCLK delay 120 ps
 EDGE_AT, START_AT, FALL_AT, RELAXED = 1.0, 0.95, 2.5, 0.12
+RAIL = methods.RAIL_MARGIN
 TIME = np.linspace(0.0, 4.0, 4001)
 
 
@@ -208,3 +209,25 @@ def test_gate_stimulus_times_the_rising_clock_and_ends_low():
     assert stimulus.timed is timed and stimulus.notes["from"] is timed
     assert timed.at < stimulus.notes["fall"] < fall.at < stimulus.stop
     assert (stimulus.initial["GATE"], stimulus.initial["CLK"], stimulus.before) == (1, 0, 0)
+
+
+def test_whole_pulse_figure_is_its_margin_not_zero():
+    # The rising edge passes the high margin on its way up; that must not pin the figure
+    # at zero, or the reference sweep cannot place a push-out boundary
+    early = constraints.pulse_figure(TIME, pulse(0.09), EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                     find)
+    figure = constraints.pulse_figure(TIME, pulse(0.13), EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                      find)
+    print(f"figures of whole pulses 90 and 130 ps after the clock: {early:.4f}, {figure:.4f}")
+    assert early == pytest.approx(-RAIL, abs=1e-9)
+    assert figure == pytest.approx(0.13 / 0.12 - 1.1, abs=2e-3)
+
+    # Overshoot and settle back to the rail: still whole, with the push-out deciding
+    overshoot = np.where((TIME > 1.25) & (TIME < 1.3), 1.05, pulse(0.13))
+    assert constraints.pulse_figure(TIME, overshoot, EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                    find) == pytest.approx(figure, abs=1e-9)
+
+    # A dip after the first peak counts from the peak
+    dipped = pulse(0.13, lowest=0.8)
+    assert constraints.pulse_figure(TIME, dipped, EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                    find) == pytest.approx(0.1, abs=1e-9)

@@ -128,7 +128,7 @@ CI holds the rebuilt sample's tables to the reference. `make gate` runs the refe
 
 ## Results
 
-The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop runs named below, and from `make median` and `signoff run` in the CI run of commit b0ccf40 (kit medians). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
+The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop runs named below, and from `make median` and `signoff run` in the CI runs of commit b0ccf40 (kit medians of inv_1, dlxtp_1 and the flops) and commit df543f1 (kit medians of dlxtn_2, dlclkp_1 and sdlclkp_4). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -180,7 +180,7 @@ The flop rows come from one run of `python -m amber_gate characterise --corner t
 | sdfxtp_1 | 196 | 25.26 % | 25.26 % fast | left out (over 25 %) |
 | sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
 
-The sign-off's pooled figure over the released cells is 15.53 % (1212 entries), and its `reference.tt.csv` gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 29.7 % from the kit's at the median over the released cells.
+The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) in the CI run of df543f1, with dlxtn_2 and the clock gates in, and was 15.53 % (1212 entries) before them. Its `reference.tt.csv` from that run gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 27.4 % from the kit's at the median over the released cells in the CI run of df543f1.
 
 | Figure | Value |
 |---|---|
@@ -308,6 +308,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit 3ac8b86 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 20 min 40 s (dlxtp_1 sample 674 s, the sign-off's five faults 184 s) |
 | `.ci/run` of commit cb4c743 (both flops, six faults) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on the other six cores | 22 min 41 s (618 tests in 174 s, dlxtp_1 sample 661 s, the sign-off's six faults 218 s) |
 | `.ci/run` of commit b0ccf40 (kit median per cell) under `taskset -c 6,7` with `AMBER_GATE_JOBS=2`, while `make methods` ran on six other cores | 4 min 54 s (636 tests in 35 s, dlxtp_1 sample 137 s, the sign-off's six faults 48 s) |
+| `.ci/run` of commit df543f1 (clock gates, dlxtn_2, time borrowing) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on five other cores | 4 min 45 s (706 tests in 38 s, dlxtp_1 sample 124 s, the sign-off's seven faults 49 s) |
 
 ## Pending list
 
