@@ -9,7 +9,7 @@ lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from
 second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
 work on the scan flops, and case 28 from the review of the plan for the complete tt
 library. Case 31 was found when the flops' kit medians were taken per cell, and cases 32
-and 33 in the work on the clock gates and the time-borrowing study.
+to 34 in the work on the clock gates and the time-borrowing study.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,15 @@ and 33 in the work on the clock gates and the time-borrowing study.
        reads, or when OpenSTA's setup and max time borrow differ from its own lookup.
      - ``test_load_outside_the_written_tables_fails`` and
        ``test_setup_other_than_the_written_one_fails``.
+   * - 34
+     - The reference sweep of a clock-gate table whose GCLK pulse must be whole took the
+       pulse's droop from the first sample above 90 % of the rail on its rising edge, so
+       the figure sat within a few thousandths of zero on every whole pulse. Halving the
+       step moved dlclkp_1 GATE setup_rising by 0.485 ps, past the 0.1 ps convergence
+       bound, and three holds by 0.2 to 0.3 ps.
+     - medium
+     - The droop is taken from the pulse's first peak above the margin. The edge rises
+       monotonically to that peak, so every run passes or fails as before, and the
+       committed tables stand.
+     - ``test_whole_pulse_figure_is_its_margin_not_zero`` and the convergence table of
+       ``doc/methods.md`` (every clock-gate table converged in the run of 5e41932).

@@ -195,21 +195,35 @@ The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) i
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
-The method comparison of commit b0ccf40 (`make methods` on six workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. Every error of the classes that the run of cb4c743 also compared equals that run's to the last digit. The CPU times per point are four to five times lower than that run's, with the same code for those classes, and the cause was not looked into.
+The method comparison of commit 5e41932 (`make methods` on seven workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch and clock-gate constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. Every error of the classes that the run of b0ccf40 also compared equals that run's to the last digit, so the stop time's move off half steps (design review case 32) changed none of them.
 
 | Arc class | meas-deck | alter-linear-5p | alter-cubic-5p | alter-linear-20p | alter-cubic-20p | Written table | CPU per point, meas-deck over alter-cubic-5p |
 |---|---|---|---|---|---|---|---|
-| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 4.62 s over 0.34 s (13.6) |
-| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 4.24 s over 0.44 s (9.6) |
-| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 4.22 s over 0.44 s (9.6) |
-| dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 | |
-| dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 | |
-| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 18.45 s over 1.09 s (16.9) |
-| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 25.93 s over 1.59 s (16.3) |
-| sedfxtp_1 DE setup_rising | not measured | 0.041 | 0.041 | 0.497 | 0.497 | 0.120 | |
-| sedfxtp_1 SCE setup_rising | not measured | 0.025 | 0.025 | 0.272 | 0.272 | 0.331 | |
+| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 5.32 s over 0.43 s (12.4) |
+| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 5.77 s over 0.51 s (11.3) |
+| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 5.72 s over 0.59 s (9.7) |
+| dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 |  |
+| dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 |  |
+| dlxtn_2 D to Q | 1.259 | 0.428 | 0.170 | 3.606 | 2.782 | 0.228 | 5.29 s over 0.55 s (9.6) |
+| dlxtn_2 GATE_N to Q | 1.229 | 0.322 | 0.127 | 1.861 | 1.452 | 0.236 | 6.94 s over 0.79 s (8.8) |
+| dlxtn_2 D setup_rising | not measured | 0.047 | 0.047 | 0.845 | 0.829 | 0.474 |  |
+| dlxtn_2 D hold_rising | not measured | 0.124 | 0.124 | 0.841 | 0.841 | 0.492 |  |
+| dlclkp_1 CLK to GCLK | 1.240 | 0.268 | 0.159 | 3.397 | 2.548 | 0.405 | 7.48 s over 0.70 s (10.7) |
+| dlclkp_1 GATE setup_rising | not measured | 0.103 | 0.103 | 1.403 | 1.403 | 0.457 |  |
+| dlclkp_1 GATE hold_rising | not measured | 0.193 | 0.193 | 0.567 | 0.567 | 0.399 |  |
+| sdlclkp_4 CLK to GCLK | 0.886 | 0.164 | 0.069 | 1.226 | 0.742 | 0.389 | 11.92 s over 0.77 s (15.5) |
+| sdlclkp_4 GATE setup_rising | not measured | 0.149 | 0.149 | 0.850 | 0.735 | 0.581 |  |
+| sdlclkp_4 GATE hold_rising | not measured | 0.172 | 0.172 | 1.105 | 1.050 | 0.482 |  |
+| sdlclkp_4 SCE setup_rising | not measured | 0.132 | 0.132 | 0.808 | 0.589 | 0.419 |  |
+| sdlclkp_4 SCE hold_rising | not measured | 0.184 | 0.184 | 0.842 | 0.842 | 0.381 |  |
+| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 32.07 s over 1.79 s (17.9) |
+| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 35.34 s over 2.66 s (13.3) |
+| sedfxtp_1 DE setup_rising | not measured | 0.041 | 0.041 | 0.497 | 0.497 | 0.120 |  |
+| sedfxtp_1 SCE setup_rising | not measured | 0.025 | 0.025 | 0.272 | 0.272 | 0.331 |  |
 
-For the other flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.12 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The two sedfxtp_1 tables written after four rounds lie 0.60 ps (DE setup_rising) and 1.66 ps (SCE setup_rising) from the reference at their worst point. The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), in this run as in that of cb4c743, so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
+For the other flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.12 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The two sedfxtp_1 tables written after four rounds lie 0.60 ps (DE setup_rising) and 1.66 ps (SCE setup_rising) from the reference at their worst point. The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), in this run as in those of cb4c743 and b0ccf40, so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
+
+The clock-gate classes need the pulse rule's figure in the reference sweep. In the first run of the comparison with them (commit df543f1), the reference did not converge on four of the six pulse tables: halving its step moved dlclkp_1 GATE setup_rising by 0.485 ps, and three GATE-fall or SCE-fall holds by 0.198 to 0.288 ps, against the 0.1 ps bound. The figure's droop part was taken from the first sample above 90 % of the rail on the rising edge, so it sat within a few thousandths of zero on every whole pulse and hid the push-out near the boundary. It is now taken from the pulse's first peak, which gives the same pass or fail for every run (the edge rises monotonically to that peak), and in the run of 5e41932 every clock-gate table converges.
 
 The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load outweighs its transients.
 

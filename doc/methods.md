@@ -5,11 +5,11 @@ amber-gate can take delay, slew, setup and hold out of ngspice in several ways. 
 | Run | |
 |---|---|
 | Date | 2026-12-20 |
-| Commit | b0ccf40 |
+| Commit | 5e41932 |
 | Command | `python -m amber_gate methods --report doc/methods.md` |
 | Simulator | ngspice-45 |
-| Workers | 6 |
-| Points | 140 (`tests/cases/methods/points.csv`) |
+| Workers | 7 |
+| Points | 284 (`tests/cases/methods/points.csv`) |
 
 ## Methods
 
@@ -25,7 +25,7 @@ Every method runs the same testbench (`decks/cell_tb.spice`) with the same stimu
 | reference | one session per class and six points, raw file per transient | linear | 0.5 ps (tstep 0.1 ps) | reltol=1e-6 | delay and slew, setup and hold (1 ps sweep) |
 | reference-halved | one session per class and six points, raw file per transient | linear | 0.25 ps (tstep 0.05 ps) | reltol=1e-6 | delay and slew, setup and hold (1 ps sweep) |
 
-A bisection stops when its bracket is 0.1 ps wide and reports the passing end. The reference places a setup or hold by sweeping the offset in 1 ps steps from the written table's value to the two offsets whose pass figures straddle zero, runs one more offset on each side to show the figure is monotonic there, and interpolates the figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). Where the written value is not within 10 ps of the boundary, which happens for the smaller of a select pin's two stored levels, the sweep starts from a bisection at the reference step stopped at 2 ps.
+A bisection stops when its bracket is 0.1 ps wide and reports the passing end. The reference places a setup or hold by sweeping the offset in 1 ps steps from the written table's value to the two offsets whose pass figures straddle zero, runs one more offset on each side to show the figure is monotonic there, and interpolates the figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule), the excursion beyond 10 % of the rail (hold-still rule), or, where a clock gate must pass a whole, on-time GCLK pulse, the largest of the pulse's push-out beyond 10 % as a share of the relaxed delay, its fall from the high rail beyond 10 % while the clock is high, and its level beyond 10 % at the end of the run (pulse rule). Where the written value is not within 10 ps of the boundary, which happens for the smaller of a select pin's two stored levels, the sweep starts from a bisection at the reference step stopped at 2 ps.
 
 A flop's CLK to Q figure is the slowest, table by table, over every side state in which the clock edge moves Q, and a flop setup or hold on a select pin (SCE, DE) is the larger over its two stored levels. Every method and the reference take the same slowest state and larger level, so the errors compare like with like.
 
@@ -39,11 +39,11 @@ The rule chooses **alter-cubic-5p**. The committed library is written with **alt
 
 | Method | Outcome |
 |---|---|
-| meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
-| alter-linear-5p | worst error above 0.25 of the bound in dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, sdfxtp_1 CLK to Q rising_edge, sedfxtp_1 CLK to Q rising_edge |
-| alter-cubic-5p | eligible, 113.07 s CPU per point summed over the classes, worst 0.185 of the bound |
-| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
-| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-linear-5p | worst error above 0.25 of the bound in dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlclkp_1 CLK to GCLK combinational, sdfxtp_1 CLK to Q rising_edge, sedfxtp_1 CLK to Q rising_edge |
+| alter-cubic-5p | eligible, 168.84 s CPU per point summed over the classes, worst 0.193 of the bound |
+| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
 
 ## Errors per arc class
 
@@ -53,11 +53,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 4.62 |
-| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.34 |
-| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.34 |
-| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 0.40 |
-| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 0.40 |
+| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 5.32 |
+| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.43 |
+| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.43 |
+| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 0.42 |
+| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 0.42 |
 | written table | 12 | 0 | 0.283 | 27.454 | 0.075 | 0.702 | |
 
 ![inv_1 A to Y combinational](methods/inv_1_A_to_Y_combinational.png)
@@ -66,11 +66,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 4.24 |
-| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.44 |
-| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.44 |
-| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 0.37 |
-| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 0.37 |
+| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 5.77 |
+| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.51 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.51 |
+| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 0.56 |
+| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 0.56 |
 | written table | 12 | 0 | 0.182 | 4.696 | 0.054 | 0.260 | |
 
 ![dlxtp_1 D to Q combinational](methods/dlxtp_1_D_to_Q_combinational.png)
@@ -79,11 +79,11 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 4.22 |
-| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 0.44 |
-| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.44 |
-| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 0.39 |
-| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 0.39 |
+| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 5.72 |
+| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 0.59 |
+| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.59 |
+| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 0.51 |
+| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 0.51 |
 | written table | 12 | 0 | 0.225 | 3.389 | 0.043 | 0.302 | |
 
 ![dlxtp_1 GATE to Q rising_edge](methods/dlxtp_1_GATE_to_Q_rising_edge.png)
@@ -92,10 +92,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 1.96 |
-| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 1.98 |
-| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 0.95 |
-| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 0.85 |
+| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 2.69 |
+| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 2.66 |
+| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 1.18 |
+| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 1.20 |
 | written table | 12 | 0 | 0.511 | 2.663 | 0.102 | 0.533 | |
 
 ![dlxtp_1 D setup_falling to GATE](methods/dlxtp_1_D_setup_falling_to_GATE.png)
@@ -104,23 +104,171 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 1.60 |
-| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 1.68 |
-| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 0.75 |
-| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 0.75 |
+| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 2.05 |
+| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 2.23 |
+| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 1.05 |
+| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 1.07 |
 | written table | 12 | 0 | 0.938 | 2.938 | 0.188 | 0.588 | |
 
 ![dlxtp_1 D hold_falling to GATE](methods/dlxtp_1_D_hold_falling_to_GATE.png)
+
+### dlxtn_2 D to Q combinational
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.280 | 2.517 | 0.016 | 1.259 | 5.29 |
+| alter-linear-5p | 12 | 0 | 0.074 | 0.857 | 0.004 | 0.428 | 0.55 |
+| alter-cubic-5p | 12 | 0 | 0.065 | 0.339 | 0.004 | 0.170 | 0.55 |
+| alter-linear-20p | 12 | 0 | 0.615 | 7.213 | 0.038 | 3.606 | 0.50 |
+| alter-cubic-20p | 12 | 0 | 0.506 | 5.564 | 0.030 | 2.782 | 0.50 |
+| written table | 12 | 0 | 0.274 | 4.548 | 0.048 | 0.228 | |
+
+![dlxtn_2 D to Q combinational](methods/dlxtn_2_D_to_Q_combinational.png)
+
+### dlxtn_2 GATE_N to Q falling_edge
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.240 | 2.458 | 0.013 | 1.229 | 6.94 |
+| alter-linear-5p | 12 | 0 | 0.060 | 0.643 | 0.003 | 0.322 | 0.79 |
+| alter-cubic-5p | 12 | 0 | 0.059 | 0.254 | 0.003 | 0.127 | 0.79 |
+| alter-linear-20p | 12 | 0 | 0.591 | 3.722 | 0.042 | 1.861 | 0.72 |
+| alter-cubic-20p | 12 | 0 | 0.504 | 2.903 | 0.032 | 1.452 | 0.72 |
+| written table | 12 | 0 | 0.340 | 4.880 | 0.044 | 0.236 | |
+
+![dlxtn_2 GATE_N to Q falling_edge](methods/dlxtn_2_GATE_N_to_Q_falling_edge.png)
+
+### dlxtn_2 D setup_rising to GATE_N
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.101 | 0.235 | 0.020 | 0.047 | 3.43 |
+| alter-cubic-5p | 12 | 0 | 0.086 | 0.235 | 0.017 | 0.047 | 3.37 |
+| alter-linear-20p | 12 | 0 | 1.471 | 4.226 | 0.294 | 0.845 | 1.54 |
+| alter-cubic-20p | 12 | 0 | 1.454 | 4.144 | 0.291 | 0.829 | 1.58 |
+| written table | 12 | 0 | 0.603 | 2.372 | 0.121 | 0.474 | |
+
+![dlxtn_2 D setup_rising to GATE_N](methods/dlxtn_2_D_setup_rising_to_GATE_N.png)
+
+### dlxtn_2 D hold_rising to GATE_N
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.360 | 0.619 | 0.072 | 0.124 | 3.03 |
+| alter-cubic-5p | 12 | 0 | 0.360 | 0.619 | 0.072 | 0.124 | 3.02 |
+| alter-linear-20p | 12 | 0 | 1.644 | 4.204 | 0.329 | 0.841 | 1.46 |
+| alter-cubic-20p | 12 | 0 | 1.644 | 4.204 | 0.329 | 0.841 | 1.39 |
+| written table | 12 | 0 | 0.121 | 2.461 | 0.024 | 0.492 | |
+
+![dlxtn_2 D hold_rising to GATE_N](methods/dlxtn_2_D_hold_rising_to_GATE_N.png)
+
+### dlclkp_1 CLK to GCLK combinational
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.139 | 2.479 | 0.017 | 1.240 | 7.48 |
+| alter-linear-5p | 12 | 0 | 0.038 | 0.535 | 0.007 | 0.268 | 0.70 |
+| alter-cubic-5p | 12 | 0 | 0.019 | 0.318 | 0.003 | 0.159 | 0.70 |
+| alter-linear-20p | 12 | 0 | 0.491 | 6.794 | 0.080 | 3.397 | 0.65 |
+| alter-cubic-20p | 12 | 0 | 0.268 | 5.097 | 0.042 | 2.548 | 0.65 |
+| written table | 12 | 0 | 0.319 | 8.152 | 0.075 | 0.405 | |
+
+![dlclkp_1 CLK to GCLK combinational](methods/dlclkp_1_CLK_to_GCLK_combinational.png)
+
+### dlclkp_1 GATE setup_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.110 | 0.513 | 0.022 | 0.103 | 4.09 |
+| alter-cubic-5p | 12 | 0 | 0.100 | 0.513 | 0.020 | 0.103 | 4.09 |
+| alter-linear-20p | 12 | 0 | 1.714 | 7.015 | 0.343 | 1.403 | 1.72 |
+| alter-cubic-20p | 12 | 0 | 1.300 | 7.015 | 0.260 | 1.403 | 1.66 |
+| written table | 12 | 0 | 0.739 | 2.285 | 0.148 | 0.457 | |
+
+![dlclkp_1 GATE setup_rising to CLK](methods/dlclkp_1_GATE_setup_rising_to_CLK.png)
+
+### dlclkp_1 GATE hold_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.367 | 0.967 | 0.073 | 0.193 | 3.71 |
+| alter-cubic-5p | 12 | 0 | 0.367 | 0.967 | 0.073 | 0.193 | 3.42 |
+| alter-linear-20p | 12 | 0 | 0.843 | 2.834 | 0.169 | 0.567 | 1.37 |
+| alter-cubic-20p | 12 | 0 | 0.843 | 2.834 | 0.169 | 0.567 | 1.23 |
+| written table | 12 | 0 | 0.630 | 1.996 | 0.126 | 0.399 | |
+
+![dlclkp_1 GATE hold_rising to CLK](methods/dlclkp_1_GATE_hold_rising_to_CLK.png)
+
+### sdlclkp_4 CLK to GCLK combinational
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.354 | 1.772 | 0.056 | 0.886 | 11.92 |
+| alter-linear-5p | 12 | 0 | 0.073 | 0.328 | 0.013 | 0.164 | 0.77 |
+| alter-cubic-5p | 12 | 0 | 0.044 | 0.225 | 0.008 | 0.069 | 0.77 |
+| alter-linear-20p | 12 | 0 | 0.561 | 2.451 | 0.090 | 1.226 | 0.46 |
+| alter-cubic-20p | 12 | 0 | 0.396 | 1.483 | 0.062 | 0.742 | 0.46 |
+| written table | 12 | 0 | 0.485 | 11.936 | 0.103 | 0.389 | |
+
+![sdlclkp_4 CLK to GCLK combinational](methods/sdlclkp_4_CLK_to_GCLK_combinational.png)
+
+### sdlclkp_4 GATE setup_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.130 | 0.745 | 0.026 | 0.149 | 3.80 |
+| alter-cubic-5p | 12 | 0 | 0.087 | 0.745 | 0.017 | 0.149 | 3.74 |
+| alter-linear-20p | 12 | 0 | 0.812 | 4.249 | 0.162 | 0.850 | 1.41 |
+| alter-cubic-20p | 12 | 0 | 0.720 | 3.676 | 0.144 | 0.735 | 1.54 |
+| written table | 12 | 0 | 0.897 | 2.905 | 0.179 | 0.581 | |
+
+![sdlclkp_4 GATE setup_rising to CLK](methods/sdlclkp_4_GATE_setup_rising_to_CLK.png)
+
+### sdlclkp_4 GATE hold_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.345 | 0.862 | 0.069 | 0.172 | 4.03 |
+| alter-cubic-5p | 12 | 0 | 0.345 | 0.862 | 0.069 | 0.172 | 3.90 |
+| alter-linear-20p | 12 | 0 | 1.731 | 5.525 | 0.346 | 1.105 | 1.51 |
+| alter-cubic-20p | 12 | 0 | 1.785 | 5.250 | 0.357 | 1.050 | 1.54 |
+| written table | 12 | 0 | 0.808 | 2.412 | 0.162 | 0.482 | |
+
+![sdlclkp_4 GATE hold_rising to CLK](methods/sdlclkp_4_GATE_hold_rising_to_CLK.png)
+
+### sdlclkp_4 SCE setup_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.095 | 0.660 | 0.019 | 0.132 | 4.00 |
+| alter-cubic-5p | 12 | 0 | 0.106 | 0.660 | 0.021 | 0.132 | 4.40 |
+| alter-linear-20p | 12 | 0 | 0.874 | 4.039 | 0.175 | 0.808 | 1.71 |
+| alter-cubic-20p | 12 | 0 | 0.800 | 2.945 | 0.160 | 0.589 | 1.78 |
+| written table | 12 | 0 | 0.618 | 2.094 | 0.124 | 0.419 | |
+
+![sdlclkp_4 SCE setup_rising to CLK](methods/sdlclkp_4_SCE_setup_rising_to_CLK.png)
+
+### sdlclkp_4 SCE hold_rising to CLK
+
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
+|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.210 | 0.920 | 0.042 | 0.184 | 5.49 |
+| alter-cubic-5p | 12 | 0 | 0.196 | 0.920 | 0.039 | 0.184 | 5.91 |
+| alter-linear-20p | 12 | 0 | 1.937 | 4.208 | 0.387 | 0.842 | 2.51 |
+| alter-cubic-20p | 12 | 0 | 1.788 | 4.208 | 0.358 | 0.842 | 2.52 |
+| written table | 12 | 0 | 0.905 | 1.905 | 0.181 | 0.381 | |
+
+![sdlclkp_4 SCE hold_rising to CLK](methods/sdlclkp_4_SCE_hold_rising_to_CLK.png)
 
 ### sdfxtp_1 CLK to Q rising_edge
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 18.45 |
-| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 1.09 |
-| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 1.09 |
-| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 0.58 |
-| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 0.58 |
+| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 32.07 |
+| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 1.79 |
+| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 1.79 |
+| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 1.03 |
+| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 1.03 |
 | written table | 12 | 0 | 0.167 | 2.437 | 0.041 | 0.178 | |
 
 ![sdfxtp_1 CLK to Q rising_edge](methods/sdfxtp_1_CLK_to_Q_rising_edge.png)
@@ -129,10 +277,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.045 | 0.087 | 0.009 | 0.017 | 4.69 |
-| alter-cubic-5p | 4 | 0 | 0.042 | 0.072 | 0.008 | 0.014 | 4.78 |
-| alter-linear-20p | 4 | 0 | 0.681 | 1.272 | 0.136 | 0.254 | 1.80 |
-| alter-cubic-20p | 4 | 0 | 0.681 | 1.283 | 0.136 | 0.257 | 1.97 |
+| alter-linear-5p | 4 | 0 | 0.045 | 0.087 | 0.009 | 0.017 | 6.22 |
+| alter-cubic-5p | 4 | 0 | 0.042 | 0.072 | 0.008 | 0.014 | 5.93 |
+| alter-linear-20p | 4 | 0 | 0.681 | 1.272 | 0.136 | 0.254 | 2.75 |
+| alter-cubic-20p | 4 | 0 | 0.681 | 1.283 | 0.136 | 0.257 | 2.62 |
 | written table | 4 | 0 | 0.507 | 3.150 | 0.101 | 0.630 | |
 
 ![sdfxtp_1 D setup_rising to CLK](methods/sdfxtp_1_D_setup_rising_to_CLK.png)
@@ -141,10 +289,10 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.110 | 0.202 | 0.022 | 0.040 | 5.02 |
-| alter-cubic-5p | 4 | 0 | 0.058 | 0.202 | 0.012 | 0.040 | 5.06 |
-| alter-linear-20p | 4 | 0 | 1.983 | 6.869 | 0.397 | 1.374 | 1.94 |
-| alter-cubic-20p | 4 | 0 | 1.951 | 6.433 | 0.390 | 1.287 | 2.03 |
+| alter-linear-5p | 4 | 0 | 0.110 | 0.202 | 0.022 | 0.040 | 5.33 |
+| alter-cubic-5p | 4 | 0 | 0.058 | 0.202 | 0.012 | 0.040 | 5.29 |
+| alter-linear-20p | 4 | 0 | 1.983 | 6.869 | 0.397 | 1.374 | 2.02 |
+| alter-cubic-20p | 4 | 0 | 1.951 | 6.433 | 0.390 | 1.287 | 2.10 |
 | written table | 4 | 0 | 0.349 | 1.206 | 0.070 | 0.241 | |
 
 ![sdfxtp_1 D hold_rising to CLK](methods/sdfxtp_1_D_hold_rising_to_CLK.png)
@@ -153,24 +301,24 @@ The method error is a method's own measurement against the reference at the same
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.07 |
-| alter-cubic-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.00 |
-| alter-linear-20p | 4 | 0 | 0.186 | 0.625 | 0.037 | 0.125 | 1.99 |
-| alter-cubic-20p | 4 | 0 | 0.187 | 0.625 | 0.037 | 0.125 | 1.88 |
+| alter-linear-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.12 |
+| alter-cubic-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.42 |
+| alter-linear-20p | 4 | 0 | 0.186 | 0.625 | 0.037 | 0.125 | 1.89 |
+| alter-cubic-20p | 4 | 0 | 0.187 | 0.625 | 0.037 | 0.125 | 1.99 |
 | written table | 3 | 0 | 0.914 | 1.504 | 0.183 | 0.301 | |
 
 ![sdfxtp_1 SCD setup_rising to CLK](methods/sdfxtp_1_SCD_setup_rising_to_CLK.png)
 
-reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mrun/build/runs/methods/job-106: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 4.31004e-09, timestep = 6.25e-25: trouble with node "vin_sce#branch"
+reference failed at point 3: 'tran 1e-13 5.323161e-09 0 5e-13' failed in /tmp/meth2/build/runs/methods/job-258: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 4.31004e-09, timestep = 6.25e-25: trouble with node "vin_sce#branch"
 
 ### sdfxtp_1 SCD hold_rising to CLK
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.070 | 0.159 | 0.014 | 0.032 | 5.09 |
-| alter-cubic-5p | 4 | 0 | 0.070 | 0.238 | 0.014 | 0.048 | 4.95 |
-| alter-linear-20p | 4 | 0 | 1.146 | 3.295 | 0.229 | 0.659 | 2.19 |
-| alter-cubic-20p | 4 | 0 | 1.107 | 3.036 | 0.221 | 0.607 | 2.19 |
+| alter-linear-5p | 4 | 0 | 0.070 | 0.159 | 0.014 | 0.032 | 5.47 |
+| alter-cubic-5p | 4 | 0 | 0.070 | 0.238 | 0.014 | 0.048 | 5.25 |
+| alter-linear-20p | 4 | 0 | 1.146 | 3.295 | 0.229 | 0.659 | 1.98 |
+| alter-cubic-20p | 4 | 0 | 1.107 | 3.036 | 0.221 | 0.607 | 2.06 |
 | written table | 4 | 0 | 0.958 | 2.140 | 0.192 | 0.428 | |
 
 ![sdfxtp_1 SCD hold_rising to CLK](methods/sdfxtp_1_SCD_hold_rising_to_CLK.png)
@@ -179,10 +327,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.202 | 0.009 | 0.040 | 8.86 |
-| alter-cubic-5p | 4 | 0 | 0.031 | 0.202 | 0.006 | 0.040 | 8.86 |
-| alter-linear-20p | 4 | 0 | 1.030 | 1.727 | 0.206 | 0.345 | 3.28 |
-| alter-cubic-20p | 4 | 0 | 1.362 | 1.700 | 0.272 | 0.340 | 3.08 |
+| alter-linear-5p | 4 | 0 | 0.046 | 0.202 | 0.009 | 0.040 | 8.87 |
+| alter-cubic-5p | 4 | 0 | 0.031 | 0.202 | 0.006 | 0.040 | 8.97 |
+| alter-linear-20p | 4 | 0 | 1.030 | 1.727 | 0.206 | 0.345 | 3.06 |
+| alter-cubic-20p | 4 | 0 | 1.362 | 1.700 | 0.272 | 0.340 | 3.25 |
 | written table | 4 | 0 | 0.371 | 0.811 | 0.074 | 0.162 | |
 
 ![sdfxtp_1 SCE setup_rising to CLK](methods/sdfxtp_1_SCE_setup_rising_to_CLK.png)
@@ -191,10 +339,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.084 | 0.157 | 0.017 | 0.031 | 8.37 |
-| alter-cubic-5p | 4 | 0 | 0.096 | 0.157 | 0.019 | 0.031 | 8.09 |
-| alter-linear-20p | 4 | 0 | 1.620 | 4.685 | 0.324 | 0.937 | 3.02 |
-| alter-cubic-20p | 4 | 0 | 1.486 | 4.521 | 0.297 | 0.904 | 3.04 |
+| alter-linear-5p | 4 | 0 | 0.084 | 0.157 | 0.017 | 0.031 | 9.12 |
+| alter-cubic-5p | 4 | 0 | 0.096 | 0.157 | 0.019 | 0.031 | 8.80 |
+| alter-linear-20p | 4 | 0 | 1.620 | 4.685 | 0.324 | 0.937 | 3.21 |
+| alter-cubic-20p | 4 | 0 | 1.486 | 4.521 | 0.297 | 0.904 | 3.34 |
 | written table | 4 | 0 | 0.686 | 3.506 | 0.137 | 0.701 | |
 
 ![sdfxtp_1 SCE hold_rising to CLK](methods/sdfxtp_1_SCE_hold_rising_to_CLK.png)
@@ -203,11 +351,11 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 25.93 |
-| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 1.59 |
-| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 1.59 |
-| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 0.75 |
-| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 0.75 |
+| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 35.34 |
+| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 2.66 |
+| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 2.66 |
+| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 1.28 |
+| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 1.28 |
 | written table | 12 | 0 | 0.498 | 5.958 | 0.071 | 0.381 | |
 
 ![sedfxtp_1 CLK to Q rising_edge](methods/sedfxtp_1_CLK_to_Q_rising_edge.png)
@@ -216,10 +364,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.134 | 0.009 | 0.027 | 5.79 |
-| alter-cubic-5p | 4 | 0 | 0.061 | 0.102 | 0.012 | 0.020 | 5.71 |
-| alter-linear-20p | 4 | 0 | 0.617 | 1.992 | 0.123 | 0.398 | 2.26 |
-| alter-cubic-20p | 4 | 0 | 0.604 | 1.992 | 0.121 | 0.398 | 2.29 |
+| alter-linear-5p | 4 | 0 | 0.046 | 0.134 | 0.009 | 0.027 | 9.21 |
+| alter-cubic-5p | 4 | 0 | 0.061 | 0.102 | 0.012 | 0.020 | 8.98 |
+| alter-linear-20p | 4 | 0 | 0.617 | 1.992 | 0.123 | 0.398 | 3.60 |
+| alter-cubic-20p | 4 | 0 | 0.604 | 1.992 | 0.121 | 0.398 | 3.38 |
 | written table | 4 | 0 | 0.729 | 1.206 | 0.146 | 0.241 | |
 
 ![sedfxtp_1 D setup_rising to CLK](methods/sedfxtp_1_D_setup_rising_to_CLK.png)
@@ -228,10 +376,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.118 | 0.183 | 0.024 | 0.037 | 5.60 |
-| alter-cubic-5p | 4 | 0 | 0.101 | 0.183 | 0.020 | 0.037 | 5.63 |
-| alter-linear-20p | 4 | 0 | 1.343 | 2.741 | 0.269 | 0.548 | 2.13 |
-| alter-cubic-20p | 4 | 0 | 1.372 | 2.687 | 0.274 | 0.537 | 2.15 |
+| alter-linear-5p | 4 | 0 | 0.118 | 0.183 | 0.024 | 0.037 | 7.06 |
+| alter-cubic-5p | 4 | 0 | 0.101 | 0.183 | 0.020 | 0.037 | 6.74 |
+| alter-linear-20p | 4 | 0 | 1.343 | 2.741 | 0.269 | 0.548 | 2.45 |
+| alter-cubic-20p | 4 | 0 | 1.372 | 2.687 | 0.274 | 0.537 | 2.31 |
 | written table | 4 | 0 | 0.574 | 1.571 | 0.115 | 0.314 | |
 
 ![sedfxtp_1 D hold_rising to CLK](methods/sedfxtp_1_D_hold_rising_to_CLK.png)
@@ -240,10 +388,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.14 |
-| alter-cubic-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.29 |
-| alter-linear-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.21 |
-| alter-cubic-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.01 |
+| alter-linear-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.67 |
+| alter-cubic-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.65 |
+| alter-linear-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.00 |
+| alter-cubic-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.00 |
 | written table | 4 | 0 | 0.098 | 0.600 | 0.020 | 0.120 | |
 
 ![sedfxtp_1 DE setup_rising to CLK](methods/sedfxtp_1_DE_setup_rising_to_CLK.png)
@@ -252,10 +400,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 10.38 |
-| alter-cubic-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 10.53 |
-| alter-linear-20p | 4 | 0 | 2.047 | 2.458 | 0.409 | 0.492 | 4.15 |
-| alter-cubic-20p | 4 | 0 | 2.047 | 2.554 | 0.409 | 0.511 | 4.05 |
+| alter-linear-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 11.20 |
+| alter-cubic-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 11.27 |
+| alter-linear-20p | 4 | 0 | 2.047 | 2.458 | 0.409 | 0.492 | 4.08 |
+| alter-cubic-20p | 4 | 0 | 2.047 | 2.554 | 0.409 | 0.511 | 4.39 |
 | written table | 4 | 0 | 0.904 | 1.904 | 0.181 | 0.381 | |
 
 ![sedfxtp_1 DE hold_rising to CLK](methods/sedfxtp_1_DE_hold_rising_to_CLK.png)
@@ -264,10 +412,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.051 | 0.101 | 0.010 | 0.020 | 5.54 |
-| alter-cubic-5p | 4 | 0 | 0.045 | 0.101 | 0.009 | 0.020 | 5.79 |
-| alter-linear-20p | 4 | 0 | 0.628 | 1.151 | 0.126 | 0.230 | 2.18 |
-| alter-cubic-20p | 4 | 0 | 0.505 | 1.370 | 0.101 | 0.274 | 2.10 |
+| alter-linear-5p | 4 | 0 | 0.051 | 0.101 | 0.010 | 0.020 | 6.01 |
+| alter-cubic-5p | 4 | 0 | 0.045 | 0.101 | 0.009 | 0.020 | 5.93 |
+| alter-linear-20p | 4 | 0 | 0.628 | 1.151 | 0.126 | 0.230 | 2.21 |
+| alter-cubic-20p | 4 | 0 | 0.505 | 1.370 | 0.101 | 0.274 | 2.23 |
 | written table | 4 | 0 | 0.258 | 0.663 | 0.052 | 0.133 | |
 
 ![sedfxtp_1 SCD setup_rising to CLK](methods/sedfxtp_1_SCD_setup_rising_to_CLK.png)
@@ -276,10 +424,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.29 |
-| alter-cubic-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.54 |
-| alter-linear-20p | 4 | 0 | 1.668 | 3.552 | 0.334 | 0.710 | 2.40 |
-| alter-cubic-20p | 4 | 0 | 1.668 | 3.610 | 0.334 | 0.722 | 2.38 |
+| alter-linear-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.68 |
+| alter-cubic-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 7.10 |
+| alter-linear-20p | 4 | 0 | 1.668 | 3.552 | 0.334 | 0.710 | 2.44 |
+| alter-cubic-20p | 4 | 0 | 1.668 | 3.610 | 0.334 | 0.722 | 2.36 |
 | written table | 4 | 0 | 0.579 | 0.659 | 0.116 | 0.132 | |
 
 ![sedfxtp_1 SCD hold_rising to CLK](methods/sedfxtp_1_SCD_hold_rising_to_CLK.png)
@@ -288,10 +436,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 11.76 |
-| alter-cubic-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 11.69 |
-| alter-linear-20p | 4 | 0 | 0.541 | 1.359 | 0.108 | 0.272 | 4.07 |
-| alter-cubic-20p | 4 | 0 | 0.422 | 1.359 | 0.084 | 0.272 | 3.96 |
+| alter-linear-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 13.63 |
+| alter-cubic-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 14.70 |
+| alter-linear-20p | 4 | 0 | 0.541 | 1.359 | 0.108 | 0.272 | 4.77 |
+| alter-cubic-20p | 4 | 0 | 0.422 | 1.359 | 0.084 | 0.272 | 5.61 |
 | written table | 4 | 0 | 0.719 | 1.657 | 0.144 | 0.331 | |
 
 ![sedfxtp_1 SCE setup_rising to CLK](methods/sedfxtp_1_SCE_setup_rising_to_CLK.png)
@@ -300,10 +448,10 @@ reference failed at point 3: 'tran 1e-13 5.323036e-09 0 5e-13' failed in /tmp/mr
 
 | Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
 |---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.090 | 0.167 | 0.018 | 0.033 | 11.64 |
-| alter-cubic-5p | 4 | 0 | 0.117 | 0.167 | 0.023 | 0.033 | 11.60 |
-| alter-linear-20p | 4 | 0 | 1.507 | 2.546 | 0.301 | 0.509 | 4.10 |
-| alter-cubic-20p | 4 | 0 | 1.507 | 2.457 | 0.301 | 0.491 | 4.15 |
+| alter-linear-5p | 4 | 0 | 0.090 | 0.167 | 0.018 | 0.033 | 16.90 |
+| alter-cubic-5p | 4 | 0 | 0.117 | 0.167 | 0.023 | 0.033 | 17.27 |
+| alter-linear-20p | 4 | 0 | 1.507 | 2.546 | 0.301 | 0.509 | 5.59 |
+| alter-cubic-20p | 4 | 0 | 1.507 | 2.457 | 0.301 | 0.491 | 6.51 |
 | written table | 4 | 0 | 0.624 | 1.256 | 0.125 | 0.251 | |
 
 ![sedfxtp_1 SCE hold_rising to CLK](methods/sedfxtp_1_SCE_hold_rising_to_CLK.png)
@@ -330,6 +478,38 @@ The reference is run once more at one point per class with its maximum step halv
 | dlxtp_1 D setup_falling to GATE | 0.04325, 1.396 | fall_constraint | 322.140 | 322.140 | -0.001 | 0.100 | pass |
 | dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | rise_constraint | -167.600 | -167.597 | 0.004 | 0.100 | pass |
 | dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | fall_constraint | -321.112 | -321.111 | 0.001 | 0.100 | pass |
+| dlxtn_2 D to Q combinational | 0.01156, 0.003811 | cell_rise | 239.487 | 239.487 | 0.000 | 0.239 | pass |
+| dlxtn_2 D to Q combinational | 0.01156, 0.003811 | rise_transition | 29.973 | 29.970 | -0.003 | 0.050 | pass |
+| dlxtn_2 D to Q combinational | 0.01156, 0.003811 | cell_fall | 168.928 | 168.929 | 0.001 | 0.169 | pass |
+| dlxtn_2 D to Q combinational | 0.01156, 0.003811 | fall_transition | 20.969 | 20.968 | -0.001 | 0.050 | pass |
+| dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | cell_rise | 557.347 | 557.347 | -0.000 | 0.557 | pass |
+| dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | rise_transition | 437.976 | 437.976 | -0.000 | 0.438 | pass |
+| dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | cell_fall | 318.406 | 318.406 | 0.000 | 0.318 | pass |
+| dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | fall_transition | 179.367 | 179.367 | -0.000 | 0.179 | pass |
+| dlxtn_2 D setup_rising to GATE_N | 0.05306, 1.054 | rise_constraint | 173.279 | 173.278 | -0.001 | 0.100 | pass |
+| dlxtn_2 D setup_rising to GATE_N | 0.05306, 1.054 | fall_constraint | 320.694 | 320.694 | -0.000 | 0.100 | pass |
+| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | rise_constraint | -162.756 | -162.755 | 0.001 | 0.100 | pass |
+| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | fall_constraint | -177.684 | -177.684 | 0.000 | 0.100 | pass |
+| dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | cell_rise | 67.104 | 67.103 | -0.001 | 0.067 | pass |
+| dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | rise_transition | 18.766 | 18.763 | -0.004 | 0.050 | pass |
+| dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | cell_fall | 71.251 | 71.252 | 0.001 | 0.071 | pass |
+| dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | fall_transition | 12.785 | 12.781 | -0.004 | 0.050 | pass |
+| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | rise_constraint | 198.687 | 198.687 | 0.000 | 0.100 | pass |
+| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | fall_constraint | 341.233 | 341.232 | -0.001 | 0.100 | pass |
+| dlclkp_1 GATE hold_rising to CLK | 0.05341, 1.143 | rise_constraint | -134.478 | -134.478 | 0.000 | 0.100 | pass |
+| dlclkp_1 GATE hold_rising to CLK | 0.05341, 1.143 | fall_constraint | -378.784 | -378.783 | 0.000 | 0.100 | pass |
+| sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | cell_rise | 113.413 | 113.412 | -0.000 | 0.113 | pass |
+| sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | rise_transition | 39.008 | 39.008 | -0.000 | 0.050 | pass |
+| sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | cell_fall | 120.922 | 120.924 | 0.002 | 0.121 | pass |
+| sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | fall_transition | 28.892 | 28.890 | -0.002 | 0.050 | pass |
+| sdlclkp_4 GATE setup_rising to CLK | 0.08469, 0.1776 | rise_constraint | 116.364 | 116.364 | 0.000 | 0.100 | pass |
+| sdlclkp_4 GATE setup_rising to CLK | 0.08469, 0.1776 | fall_constraint | 169.992 | 169.992 | 0.000 | 0.100 | pass |
+| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | rise_constraint | -127.944 | -127.944 | -0.000 | 0.100 | pass |
+| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | fall_constraint | -287.150 | -287.147 | 0.003 | 0.100 | pass |
+| sdlclkp_4 SCE setup_rising to CLK | 0.01634, 0.4563 | rise_constraint | 191.837 | 191.837 | 0.000 | 0.100 | pass |
+| sdlclkp_4 SCE setup_rising to CLK | 0.01634, 0.4563 | fall_constraint | 288.482 | 288.482 | 0.000 | 0.100 | pass |
+| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | rise_constraint | -168.487 | -168.487 | -0.000 | 0.100 | pass |
+| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | fall_constraint | -387.134 | -387.132 | 0.002 | 0.100 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | cell_rise | 457.012 | 457.013 | 0.000 | 0.457 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | rise_transition | 413.619 | 413.619 | -0.000 | 0.414 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | cell_fall | 286.017 | 286.016 | -0.000 | 0.286 | pass |
@@ -369,4 +549,4 @@ The reference is run once more at one point per class with its maximum step halv
 
 ## What was run and what was not
 
-Every method above was run at every committed point of every class listed, in one run. A flop constraint class has four points, each a CI point, because one point runs the reference sweep for each edge and stored level. The meas-deck method measures delay and slew only, because a bisection needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so a hold figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
+Every method above was run at every committed point of every class listed, in one run. A flop constraint class has four points, each a CI point, because one point runs the reference sweep for each edge and stored level. The meas-deck method measures delay and slew only, because a bisection needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still or pulse figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so such a figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
