@@ -62,13 +62,14 @@ def pushout_passes(delay, relaxed, final_share, final_level):
     return delay <= relaxed * (1 + DEGRADE)
 
 
-def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
+def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle):
     """How far a clock gate's output misses a whole, on-time pulse: the larger of its push-out
     beyond DEGRADE of the relaxed delay (as a share of that delay), its shortfall from the
     rail while the clock is high, and its distance from the low rail at the end, each less
     its margin. Zero or less passes; None when the output never rises through the delay
     threshold between the start of the clock's rising ramp (start_at) and the start of its
-    falling ramp (fall_at). find(time, value, level, start) gives the rising crossing."""
+    falling ramp (fall_at). find(time, value, level, start) gives the rising crossing, and
+    middle is the delay threshold as a share of the swing."""
     time_ns = np.asarray(time_ns, dtype=float)
     shares = np.asarray(shares, dtype=float)
     if shares.size < 2 or shares.size != time_ns.size or not np.all(np.isfinite(shares)):
@@ -78,8 +79,8 @@ def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
     if not start_at <= edge_at < fall_at:
         raise MeasureFailure(f"clock edge at {edge_at:.4g} ns does not lie between "
                              f"{start_at:.4g} ns and {fall_at:.4g} ns")
-    header = kit.kit_header()
-    middle = header.delay_rise / 100
+    if not 0 < middle < 1:
+        raise MeasureFailure(f"delay threshold {middle!r} is not a share of the swing")
     if not len(crossing.intervals(time_ns, shares, middle, "rise", start_at)):
         return None
     crossed = find(time_ns, shares, middle, start_at)
@@ -103,8 +104,8 @@ def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
     return max(pushout, shortfall, tail_level)
 
 
-def pulse_passes(time_ns, shares, edge_at, start_at, fall_at, relaxed, find):
-    figure = pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find)
+def pulse_passes(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle):
+    figure = pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle)
     return figure is not None and figure <= 0
 
 
@@ -316,9 +317,13 @@ class ConstraintSearch:
             delay = found / NS - edge.at
         return stimulus, delay, float(value[-1]) / vdd
 
+    def rise_share(self):
+        """Delay threshold of a rising output, as a share of the swing."""
+        return kit.kit_header().delay_rise / 100
+
     def pulse(self, stimulus, plot, crossing_name, relaxed=None):
-        """Pulse figure of one run with the given crossing, and the output's delay."""
-        header = kit.kit_header()
+        """Pulse figure of one run with the given crossing, and the output's delay (ns) from
+        the timed clock edge; both None when the output never rises through the threshold."""
         edge = stimulus.notes["from"]
         value = plot.vector(f"v({node(self.cell.outputs[0])})") / self.corner.vdd
         method = crossing.METHODS[crossing_name]
@@ -327,12 +332,15 @@ class ConstraintSearch:
             return method(time, shares, level, "rise", start)
 
         time = plot.scale / NS
-        start = edge.at - ramp(edge.slew, header) / 2
-        if not len(crossing.intervals(time, value, header.delay_rise / 100, "rise", start)):
+        middle = self.rise_share()
+        start = edge.at - ramp(edge.slew, kit.kit_header()) / 2
+        if not len(crossing.intervals(time, value, middle, "rise", start)):
             return None, None
-        delay = find(time, value, header.delay_rise / 100, start) - edge.at
-        figure = pulse_figure(time, value, edge.at, start, stimulus.notes["fall"],
-                              relaxed or self.relaxed, find)
+        delay = find(time, value, middle, start) - edge.at
+        if relaxed is None:
+            relaxed = self.relaxed
+        figure = pulse_figure(time, value, edge.at, start, stimulus.notes["fall"], relaxed,
+                              find, middle)
         return figure, delay
 
     def passes(self, offset):
@@ -358,12 +366,11 @@ class ConstraintSearch:
         """Delay of a clock gate's output pulse with the enable far from the clock edge; the
         pulse must be whole by the same rule, its own delay taken as the relaxed one."""
         stimulus, plot = self.run(offset)
-        figure, delay = self.pulse(stimulus, plot, crossing_name or self.method.crossing,
-                                   relaxed=1.0)
+        name = crossing_name or self.method.crossing
+        _, delay = self.pulse(stimulus, plot, name, relaxed=1.0)
         if delay is None or not delay > 0:
             raise error(f"relaxed run at offset {offset:.4g} ns gives no pulse")
-        figure, _ = self.pulse(stimulus, plot, crossing_name or self.method.crossing,
-                               relaxed=delay)
+        figure, _ = self.pulse(stimulus, plot, name, relaxed=delay)
         if figure is None or figure > 0:
             raise error(f"relaxed run at offset {offset:.4g} ns gives no whole pulse")
         return delay

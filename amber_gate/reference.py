@@ -181,6 +181,10 @@ class ReferenceSearch(ConstraintSearch):
         found = crossing.linear(time, value, share * self.corner.vdd, direction, start)
         return found / NS - edge.at, float(value[-1]) / self.corner.vdd
 
+    def rise_share(self):
+        """Delay threshold of a rising output, from the reference's own header reading."""
+        return thresholds(kit.kit_header(), "rise")[0]
+
     def figure(self, offset):
         rule = self.rule
         stimulus, plot = self.run(offset)

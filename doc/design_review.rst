@@ -190,9 +190,10 @@ to 34 in the work on the clock gates and the time-borrowing study.
        accuracy gate passes a wrong library.
      - high
      - The reference takes its delay and slew thresholds from the kit's header with its
-       own code and its own linear crossings.
-     - The ``[[fault]]`` entry ``slew_thresholds``, which must fail ``make gate``, and
-       ``test_delay_and_slew_method_error_by_hand``.
+       own code and its own linear crossings, and so does its clock-gate pulse figure.
+     - The ``[[fault]]`` entry ``slew_thresholds``, which must fail ``make gate``,
+       ``test_delay_and_slew_method_error_by_hand`` and
+       ``test_reference_reads_its_pulse_threshold_with_its_own_code``.
    * - 22
      - A ``meas tran`` line run on a dc plot returns a value with no complaint, and a
        failed ``meas`` leaves exit status 0.
@@ -265,8 +266,9 @@ to 34 in the work on the clock gates and the time-borrowing study.
        stop) and ``test_stop_time_keeps_half_a_step_clear_of_every_corner``.
    * - 33
      - OpenSTA gives an ideal clock a slew of 0, below the first index of the latch tables,
-       and extrapolates. In the borrowing study this moved dlxtp_1's setup from 0.131 ns to
-       0.170 ns and GATE to Q from 0.2915 ns to 0.2499 ns.
+       and extrapolates. A trial run of the borrowing study without a clock transition, made
+       while the study was written and not kept, gave dlxtp_1 a setup of 0.170 ns against
+       the table's 0.131 ns and GATE to Q of 0.2499 ns against 0.2915 ns.
      - medium
      - The study's SDC sets the clock and input transitions and the load inside the
        written tables, and the study fails when a slew or load lies outside a table it

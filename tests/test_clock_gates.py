@@ -11,6 +11,7 @@ from amber_gate.constraints import Point
 # Clock rises at 1 ns (ramp from 0.95 ns), falls from 2.5 ns; relaxed GCLK delay 120 ps
 EDGE_AT, START_AT, FALL_AT, RELAXED = 1.0, 0.95, 2.5, 0.12
 RAIL = methods.RAIL_MARGIN
+MIDDLE = 0.5
 TIME = np.linspace(0.0, 4.0, 4001)
 
 
@@ -49,7 +50,7 @@ TABLES = {
 def judge(rule, shares):
     if rule == "pulse":
         return constraints.pulse_passes(TIME, shares, EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                        find)
+                                        find, MIDDLE)
     if rule == "hold_still":
         return constraints.hold_still_passes(shares[TIME >= 0.5], 0)
     raise AssertionError(f"unexpected rule {rule}")
@@ -89,43 +90,43 @@ def test_pulse_rule_limits():
 
 def test_pulse_figure_takes_the_worst_of_its_parts():
     late = constraints.pulse_figure(TIME, pulse(0.15), EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                    find)
+                                    find, MIDDLE)
     drooped = constraints.pulse_figure(TIME, pulse(0.11, lowest=0.7), EDGE_AT, START_AT,
-                                       FALL_AT, RELAXED, find)
+                                       FALL_AT, RELAXED, find, MIDDLE)
     both = constraints.pulse_figure(TIME, pulse(0.15, lowest=0.7), EDGE_AT, START_AT, FALL_AT,
-                                    RELAXED, find)
+                                    RELAXED, find, MIDDLE)
     assert late == pytest.approx(0.15 / 0.12 - 1.1, abs=2e-3)
     assert drooped == pytest.approx(0.2, abs=1e-9)
     assert both == pytest.approx(max(late, drooped), abs=2e-3)
 
     # Keep the larger part in either order
     later = constraints.pulse_figure(TIME, pulse(0.20, lowest=0.85), EDGE_AT, START_AT,
-                                     FALL_AT, RELAXED, find)
+                                     FALL_AT, RELAXED, find, MIDDLE)
     assert later == pytest.approx(0.20 / 0.12 - 1.1, abs=2e-3)
 
 
 def test_pulse_rule_has_no_figure_without_a_rising_edge():
     assert constraints.pulse_figure(TIME, WAVEFORMS["absent"], EDGE_AT, START_AT, FALL_AT,
-                                    RELAXED, find) is None
+                                    RELAXED, find, MIDDLE) is None
     # An edge that comes only after the clock falls is no pulse either
     assert constraints.pulse_figure(TIME, pulse(1.8), EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                    find) is None
+                                    find, MIDDLE) is None
 
 
 def test_pulse_rule_rejects_garbled_input():
     broken = WAVEFORMS["whole"].copy()
     broken[100] = np.nan
     with pytest.raises(methods.MeasureFailure, match="non-finite"):
-        constraints.pulse_figure(TIME, broken, EDGE_AT, START_AT, FALL_AT, RELAXED, find)
+        constraints.pulse_figure(TIME, broken, EDGE_AT, START_AT, FALL_AT, RELAXED, find, MIDDLE)
     with pytest.raises(methods.MeasureFailure, match="uneven"):
         constraints.pulse_figure(TIME[:-1], WAVEFORMS["whole"], EDGE_AT, START_AT, FALL_AT,
-                                 RELAXED, find)
+                                 RELAXED, find, MIDDLE)
     with pytest.raises(methods.MeasureFailure, match="relaxed"):
         constraints.pulse_figure(TIME, WAVEFORMS["whole"], EDGE_AT, START_AT, FALL_AT, 0.0,
-                                 find)
+                                 find, MIDDLE)
     with pytest.raises(methods.MeasureFailure, match="does not lie between"):
         constraints.pulse_figure(TIME, WAVEFORMS["whole"], FALL_AT, START_AT, EDGE_AT, RELAXED,
-                                 find)
+                                 find, MIDDLE)
 
 
 def test_gate_cases_follow_the_enable():
@@ -215,9 +216,9 @@ def test_whole_pulse_figure_is_its_margin_not_zero():
     # The rising edge passes the high margin on its way up; that must not pin the figure
     # at zero, or the reference sweep cannot place a push-out boundary
     early = constraints.pulse_figure(TIME, pulse(0.09), EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                     find)
+                                     find, MIDDLE)
     figure = constraints.pulse_figure(TIME, pulse(0.13), EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                      find)
+                                      find, MIDDLE)
     print(f"figures of whole pulses 90 and 130 ps after the clock: {early:.4f}, {figure:.4f}")
     assert early == pytest.approx(-RAIL, abs=1e-9)
     assert figure == pytest.approx(0.13 / 0.12 - 1.1, abs=2e-3)
@@ -225,9 +226,29 @@ def test_whole_pulse_figure_is_its_margin_not_zero():
     # Overshoot and settle back to the rail: still whole, with the push-out deciding
     overshoot = np.where((TIME > 1.25) & (TIME < 1.3), 1.05, pulse(0.13))
     assert constraints.pulse_figure(TIME, overshoot, EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                    find) == pytest.approx(figure, abs=1e-9)
+                                    find, MIDDLE) == pytest.approx(figure, abs=1e-9)
 
     # A dip after the first peak counts from the peak
     dipped = pulse(0.13, lowest=0.8)
     assert constraints.pulse_figure(TIME, dipped, EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                    find) == pytest.approx(0.1, abs=1e-9)
+                                    find, MIDDLE) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_pulse_rule_takes_its_threshold_from_the_caller():
+    # A 30 % threshold is crossed earlier on the same edge, so the push-out shrinks
+    at_half = constraints.pulse_figure(TIME, pulse(0.13), EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                       find, MIDDLE)
+    at_third = constraints.pulse_figure(TIME, pulse(0.13), EDGE_AT, START_AT, FALL_AT,
+                                        RELAXED, find, 0.3)
+    assert at_third < at_half
+    for share in (0.0, 1.0, float("nan")):
+        with pytest.raises(methods.MeasureFailure, match="share of the swing"):
+            constraints.pulse_figure(TIME, pulse(0.13), EDGE_AT, START_AT, FALL_AT, RELAXED,
+                                     find, share)
+
+
+def test_reference_reads_its_pulse_threshold_with_its_own_code():
+    from amber_gate import reference
+    assert reference.ReferenceSearch.rise_share is not constraints.ConstraintSearch.rise_share
+    search = reference.ReferenceSearch.__new__(reference.ReferenceSearch)
+    assert search.rise_share() == pytest.approx(methods.kit.kit_header().delay_rise / 100)

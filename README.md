@@ -166,7 +166,7 @@ The figures below come from the `make` run on 2026-12-19 (eight workers) whose i
 | sedfxtp_1 | SCE setup_rising | 11 by 9 (four rounds) | 0.58 (rise_constraint) |
 | sedfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | 0.75 (rise_constraint) |
 
-The dlxtn_2, dlclkp_1 and sdlclkp_4 rows come from `python -m amber_gate characterise --corner tt` (six workers) on the working tree that became the commit that added them. dlxtn_2 comes from a first run, whose dlclkp_1 then stopped on the hazard of design review case 32. The two clock gates come from a second run after the stop time was moved off half steps after every PWL corner, which is the only code change between the runs and moves only the end of a run by a fraction of a step.
+The dlxtn_2, dlclkp_1 and sdlclkp_4 rows come from `python -m amber_gate characterise --corner tt` (six workers) on the working tree that became commit df543f1. dlxtn_2 comes from a first run, whose dlclkp_1 then stopped on the hazard of design review case 32. The two clock gates come from a second run after the stop time was moved off half steps after every PWL corner, which is the only code change between the runs and moves only the end of a run by a fraction of a step.
 
 The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round: sedfxtp_1 DE setup_rising and SCE setup_rising, each with rise_constraint 6.02 ps (1.20 of the bound) off a direct run, at (0.101875, 1.375) and (0.040625, 1.25). Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends, and both misses lay on the pessimistic side (the lookup larger than the direct run). They were run again from the kit's grid with four rounds (`characterise --arcs CLK_DE_setup_rising CLK_SCE_setup_rising --rounds 4 --base lib`, seven workers, on the working tree that became commit b0ccf40), which took 39825 transients and 5815 s of ngspice CPU (875 s wall). Both now meet the bound and are written.
 
