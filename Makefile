@@ -8,7 +8,9 @@ CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlx
 # Arcs withheld after the default rounds of added points, run again with more, as
 # CELL:ARC:ROUNDS per corner
 RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
-	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
 SIGNOFF ?= signoff
 SAMPLE ?= signoff/ci_sample
 

@@ -1,6 +1,5 @@
 # Cell characterisation with the chosen method
 
-import math
 import resource
 import sys
 import threading
@@ -9,6 +8,15 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import cells, constraints, kit, liberty, measure, methods, power, spice, tables
 from .constraints import Point
+
+
+# Stated in every measurement file beside the checks
+CHECK_NOTE = (
+    "A between-point check of a constraint table passes on two runs, at 0.8 of the 5 ps bound "
+    "(at the full bound on a committed grid) above and below the lookup, and is recorded as "
+    "within that share, with no direct value. Only a check that misses is searched to 0.1 ps. "
+    "The exact between-point error of a constraint table comes from the method comparison and "
+    "the accuracy gate, not from the refinement.")
 
 
 class CharacteriseError(Exception):
@@ -48,6 +56,24 @@ class Pool:
     def transients(self):
         return sum(session.transients for session in self.sessions if session)
 
+    def kinds(self):
+        """Transients and ngspice CPU by kind of run, with each session's model load and
+        commands outside its transients as their own kind."""
+        found = {}
+        for session in self.sessions:
+            if not session:
+                continue
+            counted = 0.0
+            for kind, (transients, cpu_s) in session.tally.items():
+                entry = found.setdefault(kind, [0, 0.0])
+                entry[0] += transients
+                entry[1] += cpu_s
+                counted += cpu_s
+            entry = found.setdefault("session load", [0, 0.0])
+            entry[1] += session.cpu_seconds() - counted
+        return {kind: {"transients": transients, "cpu_s": round(cpu_s, 1)}
+                for kind, (transients, cpu_s) in sorted(found.items())}
+
     def close(self):
         self.executor.shutdown(wait=True, cancel_futures=True)
         for session in self.sessions:
@@ -62,8 +88,9 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
 
     def task(session, item):
         (slew, load), direction, number = item
-        return methods.measure_delay(session, cell, corner, arc, direction, slew, load,
-                                     pool.method, states[direction][number])
+        with spice.counting(session, "delay point"):
+            return methods.measure_delay(session, cell, corner, arc, direction, slew, load,
+                                         pool.method, states[direction][number])
 
     def run(points, guesses):
         # Run every side state and keep the slowest of each table
@@ -86,47 +113,51 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
     return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds)
 
 
-def case_guesses(measured, point, direction, guess):
-    """Guess for each case at a point between the grid: the table's guess less each case's
-    distance below the larger one at the nearest point already measured."""
-    if guess is None:
-        return None
-    near = [where for where, edge in measured if edge == direction]
-    if not near:
-        return guess
-    nearest = min(near, key=lambda where: sum(abs(math.log(a / b))
-                                              for a, b in zip(where, point)))
-    values = measured[(nearest, direction)]
-    return [guess - (max(values) - value) for value in values]
-
-
-def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS):
+def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS,
+                   check_share=tables.REFINE_SHARE):
+    """Constraint tables of one arc: grid points searched to the resolution, points between
+    them checked by two runs at check_share of the bound."""
     cell, corner = pool.cell, pool.corner
-    measured = {}
-    lock = threading.Lock()
+    store = constraints.Store()
+    names = {direction: f"{direction}_constraint" for direction in ("rise", "fall")}
 
-    def task(session, item):
-        (related, data), direction, guess = item
+    def grid_task(session, item):
+        (related, data), direction, hint = item
+        if isinstance(hint, float):
+            return hint
         point = Point(arc, direction, related, data)
-        with lock:
-            known = dict(measured)
-        guesses = case_guesses(known, (related, data), direction, guess)
-        values = constraints.find_each(session, cell, corner, point, load, pool.method,
-                                       guesses)
-        with lock:
-            measured[((related, data), direction)] = values
-        return constraints.larger(values)
+        return constraints.measure_point(session, cell, corner, point, load, pool.method, store,
+                                         hint)
 
-    def run(points, guesses):
-        items = [(point, direction,
-                  guesses.get(point, {}).get(f"{direction}_constraint"))
+    def measure(points, hints):
+        items = [(point, direction, hints.get(point, {}).get(names[direction]))
                  for point in points for direction in ("rise", "fall")]
-        results = {item[:2]: value for item, value in zip(items, pool.map(task, items))}
-        progress(f"  {arc.pin} {arc.timing_type}: {len(points)} points")
-        return {point: {"rise_constraint": results[(point, "rise")],
-                        "fall_constraint": results[(point, "fall")]} for point in points}
+        results = {item[:2]: value for item, value in zip(items, pool.map(grid_task, items))}
+        progress(f"  {arc.pin} {arc.timing_type}: {len(points)} grid points")
+        return {point: {names[direction]: results[(point, direction)]
+                        for direction in ("rise", "fall")} for point in points}
 
-    return tables.refine(index_1, index_2, run, tables.constraint_tolerance, rounds=rounds)
+    def check_task(session, item):
+        (related, data), direction, lookup, allowance = item
+        point = Point(arc, direction, related, data)
+        return constraints.check_at(session, cell, corner, point, load, lookup, allowance,
+                                    check_share, pool.method, store)
+
+    def check(points, lookups, allowances):
+        items = [(point, direction, lookups[point][names[direction]],
+                  allowances[point][names[direction]])
+                 for point in points for direction in ("rise", "fall")
+                 if names[direction] in lookups[point]]
+        found = {}
+        for item, result in zip(items, pool.map(check_task, items)):
+            found.setdefault(item[0], {})[names[item[1]]] = result
+        missed = sum(not isinstance(result, tables.Within) for result in
+                     (value for by_name in found.values() for value in by_name.values()))
+        progress(f"  {arc.pin} {arc.timing_type}: {len(items)} two-run checks, {missed} missed")
+        return found
+
+    return tables.refine(index_1, index_2, measure, tables.constraint_tolerance, rounds=rounds,
+                         check=check, check_share=check_share)
 
 
 def capacitances(pool):
@@ -139,7 +170,8 @@ def capacitances(pool):
 
     def task(session, item):
         pin, side, direction = item
-        return power.measure_capacitance(session, cell, corner, pin, dict(side), direction)
+        with spice.counting(session, "capacitance"):
+            return power.measure_capacitance(session, cell, corner, pin, dict(side), direction)
 
     values = dict(zip(items, pool.map(task, items)))
     pins = {}
@@ -235,11 +267,23 @@ def committed_grids(path, cell):
 
 
 def summary(refined):
+    """Checks of a refined arc. A two-run check that passed has no direct value, and its
+    ratio is the share it was run at, which bounds the error."""
     worst = refined.worst()
+    within = [check for check in refined.checks if check.direct is None]
     return {"rounds": refined.rounds, "checks": len(refined.checks),
+            "two_run_passes": len(within),
             "worst_ratio": round(worst.ratio, 4), "worst_table": worst.table,
             "worst_point": list(worst.point), "worst_direct": worst.direct,
-            "worst_lookup": worst.lookup}
+            "worst_lookup": worst.lookup, "worst_within": worst.direct is None}
+
+
+def cost_lines(kinds):
+    """Table of transients and CPU by kind of run, for the end of a run."""
+    lines = [f"  {'kind of run':<22} {'transients':>10} {'CPU (s)':>10}"]
+    for kind, entry in kinds.items():
+        lines.append(f"  {kind:<22} {entry['transients']:>10} {entry['cpu_s']:>10.1f}")
+    return lines
 
 
 def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
@@ -286,9 +330,11 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
         for arc in cell.constraint_arcs():
             index_1, index_2 = grid(arc)
             load = min(min(values) for values in loads.values())
-            refined = constraint_arc(pool, arc, index_1, index_2, load, rounds)
+            refined = constraint_arc(pool, arc, index_1, index_2, load, rounds,
+                                     1.0 if committed is not None else tables.REFINE_SHARE)
             file_arc(arc, refined, {"rules": rules(cell, arc), "load": load})
         transients = pool.transients()
+        kinds = pool.kinds()
     finally:
         pool.close()
 
@@ -309,13 +355,16 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
         "vdd": corner.vdd, "temp": corner.temp, "method": method.name,
         "units": {"time": "ns", "capacitance": "pF"},
         "pins": pins, "arcs": arcs, "withheld": withheld, "checks": checks,
+        "check_note": CHECK_NOTE,
         "runs": {"transients": transients, "cpu_s": round(cpu, 1),
-                 "wall_s": round(time.time() - started, 1)},
+                 "wall_s": round(time.time() - started, 1), "by_kind": kinds},
     }
     path = measure.path_for(spice.ROOT, corner.name, cell.name)
     measure.save(path, data)
     progress(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
              f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
+    for line in cost_lines(kinds):
+        progress(line)
     return data
 
 
@@ -374,6 +423,7 @@ def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=metho
                 extra = {"rules": rules(cell, arc), "load": min(loads)}
             found.append((arc, refined, extra))
         transients = pool.transients()
+        kinds = pool.kinds()
     finally:
         pool.close()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -393,8 +443,10 @@ def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=metho
     data["runs"]["wall_s"] = round(data["runs"]["wall_s"] + time.time() - started, 1)
     data["runs"].setdefault("reruns", []).append(
         {"arcs": list(names), "rounds": rounds, "transients": transients,
-         "cpu_s": round(cpu, 1)})
+         "cpu_s": round(cpu, 1), "by_kind": kinds})
     measure.save(path, data)
     progress(f"rewrote {path.relative_to(spice.ROOT)}: {transients} more transients, "
              f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
+    for line in cost_lines(kinds):
+        progress(line)
     return data

@@ -189,25 +189,26 @@ def reference_delays(session, arc_class, corner, point, method):
     return found
 
 
-def deck_delays(arc_class, corner, point, folder):
+def deck_delays(arc_class, corner, point, folder, method):
     """Meas-deck figures of one point, one deck per direction and side state; returns the
-    slowest of each table and the CPU time."""
-    found, cpu_s = {}, 0.0
+    slowest of each table, the CPU time and the number of decks."""
+    found, cpu_s, decks = {}, 0.0, 0
     for direction in ("rise", "fall"):
         figures = []
         states = methods.delay_states(arc_class.cell, arc_class.arc, direction)
         for number, state in enumerate(states):
             result = measdeck.measure_delay(arc_class.cell, corner, arc_class.arc, direction,
                                             point.x, point.y, folder / f"{direction}-{number}",
-                                            state)
+                                            state, method)
             figures.append({f"cell_{direction}": result.delay,
                             f"{direction}_transition": result.transition})
             cpu_s += result.cpu_s
+            decks += 1
         found.update(methods.slowest(figures))
-    return found, cpu_s
+    return found, cpu_s, decks
 
 
-def bisection(session, arc_class, corner, point, load, method):
+def constraint_search(session, arc_class, corner, point, load, method):
     found = {}
     for direction in ("rise", "fall"):
         target = constraints.Point(arc_class.arc, direction, point.x, point.y)
@@ -243,6 +244,7 @@ class Job:
     failures: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
     cpu_s: float = 0.0
+    transients: int = 0
 
 
 def plan(point_list, rows, reference_method=reference.REFERENCE):
@@ -282,9 +284,10 @@ def run_job(job, corner, folder, guesses, loads):
     if rows[0].mode == "deck":
         for point in job.points:
             try:
-                figures, cpu_s = deck_delays(arc_class, corner, point,
-                                             folder / f"point-{point.number}")
+                figures, cpu_s, decks = deck_delays(arc_class, corner, point,
+                                                    folder / f"point-{point.number}", rows[0])
                 job.cpu_s += cpu_s
+                job.transients += decks
                 job.results.setdefault(rows[0].name, {})[point.number] = figures
             except POINT_ERRORS as error:
                 job.failures.setdefault(rows[0].name, {})[point.number] = str(error)
@@ -308,14 +311,16 @@ def run_job(job, corner, folder, guesses, loads):
                     found = {rows[0].name: figures}
                     job.extra.setdefault("sweeps", {})[point.number] = sweeps
                 else:
-                    found = {rows[0].name: bisection(session, arc_class, corner, point,
-                                                     loads[arc_class.cell.name], rows[0])}
+                    found = {rows[0].name: constraint_search(session, arc_class, corner, point,
+                                                             loads[arc_class.cell.name],
+                                                             rows[0])}
                 for name, figures in found.items():
                     job.results.setdefault(name, {})[point.number] = figures
             except POINT_ERRORS as error:
                 for row in rows:
                     job.failures.setdefault(row.name, {})[point.number] = str(error)
         job.cpu_s = session.cpu_seconds()
+        job.transients = session.transients
     finally:
         session.close()
     return job
@@ -353,6 +358,7 @@ class Stat:
     errors_ns: list
     shares: list
     cpu_per_point_s: float
+    transients_per_figure: float = 0.0
 
     @property
     def worst_share(self):
@@ -386,8 +392,9 @@ def errors(kind, found, truth):
 
 
 def collect(jobs):
-    """Merge job results into {class: {row: {point: figures}}}, failures and CPU."""
-    results, failures, cpu, counts = {}, {}, {}, {}
+    """Merge job results into {class: {row: {point: figures}}}, failures, CPU, points and
+    transients."""
+    results, failures, cpu, counts, transients = {}, {}, {}, {}, {}
     for job in jobs:
         key = job.arc_class.key
         for row in job.rows:
@@ -397,10 +404,11 @@ def collect(jobs):
                 failures.setdefault(key, {}).setdefault(row.name, {})[number] = text
             cpu[(key, row.name)] = cpu.get((key, row.name), 0.0) + job.cpu_s
             counts[(key, row.name)] = counts.get((key, row.name), 0) + len(job.points)
-    return results, failures, cpu, counts
+            transients[(key, row.name)] = transients.get((key, row.name), 0) + job.transients
+    return results, failures, cpu, counts, transients
 
 
-def statistics_of(kind, rows_results, row_failures, truth, cpu_s, count):
+def statistics_of(kind, rows_results, row_failures, truth, cpu_s, count, transients=0):
     signed, shares = [], []
     for number, figures in rows_results.items():
         if number not in truth:
@@ -408,7 +416,9 @@ def statistics_of(kind, rows_results, row_failures, truth, cpu_s, count):
         point_signed, point_shares = errors(kind, figures, truth[number])
         signed += point_signed
         shares += point_shares
-    return Stat(count, len(row_failures), signed, shares, cpu_s / count if count else 0.0)
+    figures = count * len(tables_of(kind))
+    return Stat(count, len(row_failures), signed, shares, cpu_s / count if count else 0.0,
+                transients / figures if figures else 0.0)
 
 
 def choose(stats, classes):
@@ -521,15 +531,26 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
                            "per transient",
                 "reference": "one session per class and six points, raw file per transient"
                 }[row.mode]
-        what = ", ".join("delay and slew" if kind == "delay" else "setup and hold (bisection)"
+        searches = {"bisection": "setup and hold (bisection)",
+                    "root": "setup and hold (false position)"}
+        what = ", ".join("delay and slew" if kind == "delay" else searches[row.search]
                          if row.mode == "session" else "setup and hold (1 ps sweep)"
                          for kind in row.kinds)
         lines.append(f"| {row.name} | {runs} | {row.crossing} | {step} | "
                      f"{row.options or 'ngspice defaults'} | {what} |")
     lines += [
         "",
-        "A bisection stops when its bracket is 0.1 ps wide and reports the passing end. The "
-        "reference places a setup or hold by sweeping the offset in 1 ps steps from the written "
+        "A constraint search starts from the full bracket, whose two ends are run first, and "
+        "stops when its bracket is 0.1 ps wide, reporting the passing end. Bisection halves the "
+        "bracket. False position places each run where a straight line through the two ends' "
+        "pass figures crosses zero, at least 0.045 ps inside the bracket, and halves the "
+        "figure kept at an end that two steps in a row left in place (Illinois). It halves "
+        "the bracket instead where the failing end has no figure (a push-out run without an "
+        "output edge), where a hold-still or pulse figure there is 0.4 or more (the output "
+        "swung across the middle of the rail, so the figure has jumped), and where two steps "
+        "did not halve the bracket. A select pin's later stored level is searched only where "
+        "it fails at the boundary found for the first, which takes one run where it passes. "
+        "The reference places a setup or hold by sweeping the offset in 1 ps steps from the written "
         "table's value to the two offsets whose pass figures straddle zero, runs one more "
         "offset on each side to show the figure is monotonic there, and interpolates the "
         "figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed "
@@ -570,9 +591,11 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "against the reference. Only the library's method has whole tables, so only it has a "
         "table error. Errors are absolute, in ps and as a share of the bound (5 % or 2 ps for "
         "delay and slew, 5 ps for setup and hold). CPU time is that of the ngspice processes, "
-        "including the model load, divided by the points run. The session methods with linear "
-        "and cubic crossings at one step read the same delay transients, so they share one CPU "
-        "figure for delay classes. Each histogram shows the signed error of every figure as a "
+        "including the model load, divided by the points run, and a figure is one table value "
+        "(a constraint point has two, a delay point four). The session methods at one step "
+        "read the same delay transients with their own crossings, so they share one CPU "
+        "figure for delay classes, and the two searches with cubic crossings give the same "
+        "delays. Each histogram shows the signed error of every figure as a "
         "share of its bound, with the quarter of the bound dashed and the bound solid. Errors "
         "beyond 1.5 of the bound are drawn in the outermost bins.",
         "",
@@ -580,8 +603,8 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
     for key in classes:
         lines += [f"### {key}", "",
                   "| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | "
-                  "Worst share | CPU per point (s) |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "Worst share | Transients per figure | CPU per point (s) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for row_name, by_class in stats.items():
             if key not in by_class:
                 continue
@@ -590,15 +613,17 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
                 lines.append(f"| {row_name} | {stat.points} | {stat.failed} | "
                              f"{ps(stat.median_ns)} | {ps(stat.worst_ns)} | "
                              f"{stat.median_share:.3f} | {stat.worst_share:.3f} | "
+                             f"{stat.transients_per_figure:.1f} | "
                              f"{stat.cpu_per_point_s:.2f} |")
             else:
                 lines.append(f"| {row_name} | {stat.points} | {stat.failed} | no figure | "
-                             f"no figure | | | {stat.cpu_per_point_s:.2f} |")
+                             f"no figure | | | {stat.transients_per_figure:.1f} | "
+                             f"{stat.cpu_per_point_s:.2f} |")
         if key in table_stats:
             stat = table_stats[key]
             lines.append(f"| written table | {stat.points} | {stat.failed} | "
                          f"{ps(stat.median_ns)} | {ps(stat.worst_ns)} | "
-                         f"{stat.median_share:.3f} | {stat.worst_share:.3f} | |")
+                         f"{stat.median_share:.3f} | {stat.worst_share:.3f} | | |")
         if key in images:
             relative = Path(images[key]).relative_to(doc_folder)
             lines += ["", f"![{key}]({relative.as_posix()})"]
@@ -627,11 +652,10 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "## What was run and what was not",
         "",
         "Every method above was run at every committed point of every class listed, in one "
-        "run. A flop constraint class has four points, each a CI point, because one point "
-        "runs the reference sweep for each edge and stored level. "
-        "The meas-deck method measures delay and slew only, because a bisection needs a "
-        "loaded session. The hold-still rule reads no crossing, so a hold bisection gives the "
-        "same figure with linear and with cubic crossings. Only the tt corner was compared. "
+        "run. Every class has twelve points, four of them CI points. "
+        "The meas-deck methods measure delay and slew only, because a constraint search needs "
+        "a loaded session. The hold-still rule reads no crossing, so a hold bisection gives "
+        "the same figure with linear and with cubic crossings. Only the tt corner was compared. "
         "Where a hold-still or pulse figure jumps from a full-rail failure to a pass within "
         "one 1 ps step, the interpolated reference can lie anywhere in that step, so such a "
         "figure's reference is good to about 1 ps there. The convergence run halves the time step, not "
@@ -749,7 +773,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
              f"{len(jobs)} jobs on {workers} workers")
     runs = spice.run_folder("methods")
     jobs = run_jobs(jobs, corner, runs, guesses, loads, workers)
-    results, failures, cpu, counts = collect(jobs)
+    results, failures, cpu, counts, transients = collect(jobs)
 
     # Hold the reference to every point
     problems = []
@@ -769,7 +793,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
                 used[key].kind,
                 results.get(key, {}).get(row.name, {}),
                 failures.get(key, {}).get(row.name, {}), truth[key], cpu[(key, row.name)],
-                counts[(key, row.name)])
+                counts[(key, row.name)], transients[(key, row.name)])
     table_stats = table_statistics(point_list, arcs, truth)
     chosen, reasons = choose(stats, keys)
     if chosen != methods.CHOSEN.name:
@@ -791,6 +815,7 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
         "results": results, "failures": failures,
         "cpu_s": {f"{key} | {name}": value for (key, name), value in cpu.items()},
         "points": {f"{key} | {name}": value for (key, name), value in counts.items()},
+        "transients": {f"{key} | {name}": value for (key, name), value in transients.items()},
         "sweeps": {job.arc_class.key + " | " + job.rows[0].name: job.extra["sweeps"]
                    for job in jobs if "sweeps" in job.extra},
         "chosen": chosen}, indent=1, default=str) + "\n")

@@ -1,22 +1,30 @@
 # Setup and hold search
 
 import math
+import threading
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import crossing, kit
+from . import crossing, kit, spice
+from .tables import Within
 from .methods import (NS, RAIL_MARGIN, SETTLE_NS, SETUP_SLEW_NS, CHOSEN, Edge, MeasureFailure,
                       Stimulus, expect_level, node, ramp, simulate, tail, write_state)
 
 # Allowed push-out of the output edge against its arrival with relaxed data
 DEGRADE = 0.10
 
-# Bisection ends when the bracket is this narrow (ns); the step count follows from it
+# A search ends when the bracket is this narrow (ns), and reports its passing end
 RESOLUTION_NS = 1e-4
 
-# Half width of the first bracket around a guess from the table (ns)
+# Half width of the reference sweep's first bracket around the written value (ns)
 GUESS_HALF_WIDTH_NS = 0.01
+
+# First step out from a known offset, which doubles until the verdict turns (ns)
+STEP_OUT_NS = 0.01
+
+# Hold-still or pulse figure at which the output has crossed the middle of the rail
+JUMP_FIGURE = 0.4
 
 # Extra bracket room beyond the two ramps, by corner (ns)
 MARGIN_NS = {"tt": 1.0, "ff": 0.8, "ss": 2.0}
@@ -27,7 +35,23 @@ class BracketError(Exception):
 
 
 def steps_for(low, high, resolution=RESOLUTION_NS):
-    return max(1, math.ceil(math.log2((high - low) / resolution)))
+    """Halvings that bring a bracket down to the resolution; none when it is there already."""
+    width = high - low
+    if not width > resolution:
+        return 0
+    return math.ceil(math.log2(width / resolution) - 1e-9)
+
+
+def bisect(passes, low, high, resolution=RESOLUTION_NS):
+    """Passing end of a bracket from a failing low end to a passing high end, halved down to
+    the resolution."""
+    for _ in range(steps_for(low, high, resolution)):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def search(passes, low, high, ends_checked=False, resolution=RESOLUTION_NS):
@@ -40,27 +64,59 @@ def search(passes, low, high, ends_checked=False, resolution=RESOLUTION_NS):
             raise BracketError(f"offset {high:.4g} ns should pass and does not")
         if passes(low):
             raise BracketError(f"offset {low:.4g} ns should fail and passes")
-    for _ in range(steps_for(low, high, resolution)):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            high = middle
+    return bisect(passes, low, high, resolution)
+
+
+def verdict(figure):
+    """A run passes when its figure is zero or less; a run without a figure fails."""
+    return figure is not None and figure <= 0
+
+
+def root(figure, failing, passing, resolution=RESOLUTION_NS, jump=None):
+    """Passing end of a bracket narrowed to the resolution by false position on the pass
+    figure (Illinois). failing and passing are (offset, figure) pairs that straddle the
+    boundary. A failing end without a figure (no output edge), or with one at or past jump
+    (the output swung across the rail), gives no slope, so the next step halves; so does
+    a pair of steps that did not halve the bracket."""
+    (low, low_figure), (high, high_figure) = failing, passing
+    if not high > low:
+        raise BracketError(f"bracket [{low:.4g}, {high:.4g}] is empty")
+    if not verdict(high_figure):
+        raise BracketError(f"offset {high:.4g} ns should pass and has figure {high_figure!r}")
+    if verdict(low_figure):
+        raise BracketError(f"offset {low:.4g} ns should fail and has figure {low_figure!r}")
+    widths = [high - low]
+    kept = None
+    while high - low > resolution:
+        sloped = low_figure is not None and (jump is None or low_figure < jump)
+        slow = len(widths) >= 3 and widths[-1] > 0.5 * widths[-3]
+        if sloped and not slow:
+            trial = high - high_figure * (high - low) / (high_figure - low_figure)
+
+            # Keep the trial inside the bracket, so a trial that lands on the boundary
+            # still narrows it below the resolution
+            edge = 0.45 * resolution
+            trial = min(max(trial, low + edge), high - edge)
         else:
-            low = middle
+            trial = 0.5 * (low + high)
+        found = figure(trial)
+        if found is not None and not math.isfinite(found):
+            raise BracketError(f"pass figure at {trial:.6g} ns is not finite")
+        if verdict(found):
+            high, high_figure = trial, found
+            if kept == "low" and low_figure is not None:
+                low_figure *= 0.5
+            kept = "low"
+        else:
+            low, low_figure = trial, found
+            if kept == "high":
+                high_figure *= 0.5
+            kept = "high"
+        widths.append(high - low)
     return high
 
 
 # Pass rules
-
-def pushout_passes(delay, relaxed, final_share, final_level):
-    """Output edge no later than DEGRADE after its relaxed arrival, and settled at its new level."""
-    if not relaxed > 0:
-        raise MeasureFailure(f"relaxed delay {relaxed:.4g} ns is not positive")
-    if delay is None:
-        return False
-    if abs(final_share - final_level) > RAIL_MARGIN:
-        return False
-    return delay <= relaxed * (1 + DEGRADE)
-
 
 def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle):
     """How far a clock gate's output misses a whole, on-time pulse: the larger of its push-out
@@ -104,18 +160,21 @@ def pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, mid
     return max(pushout, shortfall, tail_level)
 
 
-def pulse_passes(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle):
-    figure = pulse_figure(time_ns, shares, edge_at, start_at, fall_at, relaxed, find, middle)
-    return figure is not None and figure <= 0
+def pushout_figure(delay_ns, relaxed_ns, final_share, final_level):
+    """Push-out beyond its limit (ns): zero or less passes; None when nothing was captured."""
+    if not relaxed_ns > 0:
+        raise MeasureFailure(f"relaxed delay {relaxed_ns:.4g} ns is not positive")
+    if delay_ns is None or abs(final_share - final_level) > RAIL_MARGIN:
+        return None
+    return delay_ns - relaxed_ns * (1 + DEGRADE)
 
 
-def hold_still_passes(shares, level):
-    """Output stays within RAIL_MARGIN of its held rail through the whole window."""
+def hold_still_figure(shares, level):
+    """Largest excursion from the held rail beyond its margin: zero or less passes."""
     shares = np.asarray(shares, dtype=float)
-    if shares.size == 0:
-        raise MeasureFailure("hold-still rule got an empty window")
-    return bool(np.max(np.abs(shares - level)) <= RAIL_MARGIN)
-
+    if shares.size == 0 or not np.all(np.isfinite(shares)):
+        raise MeasureFailure("hold-still figure got an empty or non-finite window")
+    return float(np.max(np.abs(shares - level)) - RAIL_MARGIN)
 
 # Constraint points and stimuli
 
@@ -265,13 +324,46 @@ def bracket(corner, point):
     return -(widths + margin), widths + 2 * margin
 
 
-class ConstraintSearch:
-    """Bisection for one constraint point in a loaded session: a latch point, or a flop point
-    in one side assignment (case)."""
+class Relaxed:
+    """Relaxed arrivals of one arc by key, each run once and shared by its searches."""
 
-    def __init__(self, session, cell, corner, point, load, method=CHOSEN, case=None):
+    def __init__(self):
+        self.values, self.locks = {}, {}
+        self.lock = threading.Lock()
+
+    def get(self, key, run):
+        with self.lock:
+            lock = self.locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.values:
+                self.values[key] = run()
+            return self.values[key]
+
+
+class Store:
+    """What the searches of one arc keep across points and rounds: the relaxed arrivals,
+    and the pass figure of every run by point, case and offset."""
+
+    def __init__(self):
+        self.relaxed = Relaxed()
+        self.figures = {}
+
+    def figures_of(self, point, number):
+        return self.figures.setdefault(
+            (point.direction, point.related_slew, point.data_slew, number), {})
+
+
+class ConstraintSearch:
+    """Search for one constraint point in a loaded session: a latch point, or a flop or clock
+    gate point in one side assignment (case, the number-th of the point)."""
+
+    def __init__(self, session, cell, corner, point, load, method=CHOSEN, case=None,
+                 store=None, number=0):
         self.session, self.cell, self.corner = session, cell, corner
         self.point, self.load, self.method, self.case = point, load, method, case
+        self.store = store if store is not None else Store()
+        self.number = number
+        self.figures = self.store.figures_of(point, number)
         self.relaxed = None
         self.runs = 0
 
@@ -279,28 +371,29 @@ class ConstraintSearch:
     def rule(self):
         return self.case.rule if self.case else self.point.arc.rule
 
-    def stimulus(self, offset):
+    def stimulus(self, offset, point=None):
+        point = point or self.point
         if self.cell.clock_gate:
-            return gate_stimulus(self.cell, self.corner, self.point, self.case, offset,
-                                 self.load)
+            return gate_stimulus(self.cell, self.corner, point, self.case, offset, self.load)
         if self.case:
-            return flop_stimulus(self.cell, self.corner, self.point, self.case, offset,
-                                 self.load)
-        return latch_stimulus(self.cell, self.corner, self.point, offset, self.load)
+            return flop_stimulus(self.cell, self.corner, point, self.case, offset, self.load)
+        return latch_stimulus(self.cell, self.corner, point, offset, self.load)
 
-    def run(self, offset):
-        stimulus = self.stimulus(offset)
-        plot = simulate(self.session, self.cell, self.corner, stimulus,
-                        {out: self.load for out in self.cell.outputs}, self.method)
+    def run(self, offset, point=None):
+        stimulus = self.stimulus(offset, point)
+
+        # Count a select pin's later stored levels apart
+        with spice.counting(self.session, "second stored level" if self.number else None):
+            plot = simulate(self.session, self.cell, self.corner, stimulus,
+                            {out: self.load for out in self.cell.outputs}, self.method)
         self.runs += 1
         expect_level(plot, self.cell.outputs[0], stimulus.notes["start"], stimulus.before,
                      self.corner.vdd, "before the first edge")
         return stimulus, plot
 
-    def arrival(self, offset):
+    def delay_of(self, stimulus, plot):
         """Delay (ns) of the captured output edge from the timing edge (the latch's data edge,
         the flop's clock edge), or None, and the final level."""
-        stimulus, plot = self.run(offset)
         output = self.cell.outputs[0]
         vdd = self.corner.vdd
         time = plot.scale
@@ -315,7 +408,11 @@ class ConstraintSearch:
             found = crossing.METHODS[self.method.crossing](time, value, share * vdd,
                                                           direction, start)
             delay = found / NS - edge.at
-        return stimulus, delay, float(value[-1]) / vdd
+        return delay, float(value[-1]) / vdd
+
+    def arrival(self, offset, point=None):
+        stimulus, plot = self.run(offset, point)
+        return (stimulus, *self.delay_of(stimulus, plot))
 
     def rise_share(self):
         """Delay threshold of a rising output, as a share of the swing."""
@@ -343,29 +440,42 @@ class ConstraintSearch:
                               find, middle)
         return figure, delay
 
-    def passes(self, offset):
+    def measure_figure(self, offset):
+        """Pass figure of one run: zero or less passes, None fails."""
         rule = self.rule
+        if rule in ("pulse", "pushout") and self.relaxed is None:
+            raise MeasureFailure(f"{rule} rule needs the relaxed arrival first")
         if rule == "pulse":
-            if self.relaxed is None:
-                raise MeasureFailure("pulse rule needs the relaxed arrival first")
             figure, _ = self.pulse(*self.run(offset), self.method.crossing)
-            return figure is not None and figure <= 0
+            return figure
         if rule == "hold_still":
             stimulus, plot = self.run(offset)
             value = plot.vector(f"v({node(self.cell.outputs[0])})")
             window = plot.scale >= stimulus.notes["start"] * NS
-            return hold_still_passes(value[window] / self.corner.vdd, stimulus.before)
+            return hold_still_figure(value[window] / self.corner.vdd, stimulus.before)
         if rule == "pushout":
-            if self.relaxed is None:
-                raise MeasureFailure("pushout rule needs the relaxed arrival first")
             stimulus, delay, final = self.arrival(offset)
-            return pushout_passes(delay, self.relaxed, final, stimulus.after)
+            return pushout_figure(delay, self.relaxed, final, stimulus.after)
         raise MeasureFailure(f"unknown pass rule {rule!r}")
 
-    def relaxed_pulse(self, offset, error, crossing_name=None):
+    def figure(self, offset):
+        key = round(offset, 9)
+        if key not in self.figures:
+            self.figures[key] = self.measure_figure(offset)
+        return self.figures[key]
+
+    def passes(self, offset):
+        return verdict(self.figure(offset))
+
+    def jump(self):
+        """Figure at or past which the output has swung across the rail, so it gives no
+        slope; a push-out figure has none."""
+        return None if self.rule == "pushout" else JUMP_FIGURE
+
+    def relaxed_pulse(self, offset, error, crossing_name=None, point=None):
         """Delay of a clock gate's output pulse with the enable far from the clock edge; the
         pulse must be whole by the same rule, its own delay taken as the relaxed one."""
-        stimulus, plot = self.run(offset)
+        stimulus, plot = self.run(offset, point)
         name = crossing_name or self.method.crossing
         _, delay = self.pulse(stimulus, plot, name, relaxed=1.0)
         if delay is None or not delay > 0:
@@ -375,25 +485,87 @@ class ConstraintSearch:
             raise error(f"relaxed run at offset {offset:.4g} ns gives no whole pulse")
         return delay
 
-    def find(self, guess=None):
+    def timing_slew(self):
+        """Slew of the edge the output is timed from: the data edge of a latch, else the
+        clock edge."""
+        if self.point.arc.recipe in ("latch_setup", "latch_hold"):
+            return self.point.data_slew
+        return self.point.related_slew
+
+    def relaxed_run(self, slew):
+        """Relaxed arrival with the output's timing edge at the given slew and the other edge
+        at the same slew, far from it."""
+        point = Point(self.point.arc, self.point.direction, slew, slew)
+        high = bracket(self.corner, point)[1]
+        with spice.counting(self.session, "relaxed"):
+            if self.rule == "pulse":
+                return self.relaxed_pulse(high, BracketError, point=point)
+            stimulus, delay, final = self.arrival(high, point)
+        if delay is None or abs(final - stimulus.after) > RAIL_MARGIN:
+            raise BracketError(f"relaxed run at offset {high:.4g} ns does not capture")
+        return delay
+
+    def prepare(self):
+        """Take the relaxed arrival, which depends on the timing edge's slew, the load and
+        the case but not on the offset or the other slew, so each arc runs it once per key."""
+        if self.rule not in ("pushout", "pulse") or self.relaxed is not None:
+            return
+        slew = self.timing_slew()
+        key = (self.point.direction, slew, self.load, self.case)
+        self.relaxed = self.store.relaxed.get(key, lambda: self.relaxed_run(slew))
+
+    def widen(self, fail_at=None, pass_at=None, step=STEP_OUT_NS):
+        """Bracket from what is known: with one end, step away from it, doubling each time,
+        until the verdict turns, no further than the full bracket; with none, the full
+        bracket, whose ends must fail and pass."""
         low, high = bracket(self.corner, self.point)
+        if fail_at is None and pass_at is None:
+            if not self.passes(high):
+                raise BracketError(f"offset {high:.4g} ns should pass and does not")
+            if self.passes(low):
+                raise BracketError(f"offset {low:.4g} ns should fail and passes")
+            return low, high
+        while pass_at is None:
+            trial = min(fail_at + step, high)
+            if self.passes(trial):
+                pass_at = trial
+            elif trial >= high:
+                raise BracketError(f"offset {high:.4g} ns should pass and does not")
+            else:
+                fail_at, step = trial, 2 * step
+        while fail_at is None:
+            trial = max(pass_at - step, low)
+            if not self.passes(trial):
+                fail_at = trial
+            elif trial <= low:
+                raise BracketError(f"offset {low:.4g} ns should fail and passes")
+            else:
+                pass_at, step = trial, 2 * step
+        if not pass_at > fail_at:
+            raise BracketError(f"failing offset {fail_at:.4g} ns does not lie below passing "
+                               f"offset {pass_at:.4g} ns")
+        return fail_at, pass_at
 
-        # Time the output with data far ahead of the clock
-        if self.rule == "pushout":
-            stimulus, delay, final = self.arrival(high)
-            if delay is None or abs(final - stimulus.after) > RAIL_MARGIN:
-                raise BracketError(f"relaxed run at offset {high:.4g} ns does not capture")
-            self.relaxed = delay
-        if self.rule == "pulse":
-            self.relaxed = self.relaxed_pulse(high, BracketError)
+    def locate(self, fail_at=None, pass_at=None):
+        """Boundary to the resolution, with the method's search, from an offset known to
+        fail, one known to pass, both or neither; returns the passing end."""
+        self.prepare()
+        low, high = self.widen(fail_at, pass_at)
+        if self.method.search == "root":
+            return root(self.figure, (low, self.figure(low)), (high, self.figure(high)),
+                        RESOLUTION_NS, self.jump())
+        if self.method.search != "bisection":
+            raise MeasureFailure(f"unknown constraint search {self.method.search!r}")
+        return bisect(self.passes, low, high)
 
-        # Try a narrow bracket around the guess, and the full one if it does not hold
-        if guess is not None:
-            near_low, near_high = guess - GUESS_HALF_WIDTH_NS, guess + GUESS_HALF_WIDTH_NS
-            if low < near_low and near_high < high:
-                if self.passes(near_high) and not self.passes(near_low):
-                    return search(self.passes, near_low, near_high, ends_checked=True)
-        return search(self.passes, low, high)
+    def find(self, guess=None):
+        """Boundary to the resolution, stepping out from a guess where there is one."""
+        if guess is None:
+            return self.locate()
+        self.prepare()
+        if self.passes(guess):
+            return self.locate(pass_at=guess)
+        return self.locate(fail_at=guess)
 
 
 def cases(cell, point):
@@ -416,18 +588,79 @@ def larger(values):
     return max(values)
 
 
-def find_each(session, cell, corner, point, load, method=CHOSEN, guesses=None):
-    """Constraint of one point for each case; guesses is None, one value for every case, or
-    a list with one value per case."""
-    found = cases(cell, point)
-    if guesses is None or isinstance(guesses, (int, float)):
-        guesses = [guesses] * len(found)
-    if len(guesses) != len(found):
-        raise MeasureFailure(f"{len(guesses)} guesses for {len(found)} cases")
-    return [ConstraintSearch(session, cell, corner, point, load, method, case).find(guess)
-            for case, guess in zip(found, guesses)]
+def searches_at(session, cell, corner, point, load, method=CHOSEN, store=None):
+    store = store if store is not None else Store()
+    return [ConstraintSearch(session, cell, corner, point, load, method, case, store, number)
+            for number, case in enumerate(cases(cell, point))]
 
 
-def find(session, cell, corner, point, load, method=CHOSEN, guess=None):
-    """Constraint of one point: the larger over the side assignments of a flop pin."""
-    return larger(find_each(session, cell, corner, point, load, method, guess))
+def larger_boundary(searches, known):
+    """Larger boundary over a point's cases, to the resolution. known gives each case an
+    offset at which it fails and one at which it passes, either None. A case known to fail
+    somewhere is searched first, and each later case only where it fails at the boundary
+    found so far, which takes one run where it does not."""
+    if len(known) != len(searches):
+        raise MeasureFailure(f"{len(known)} known brackets for {len(searches)} cases")
+    order = sorted(range(len(searches)), key=lambda number: known[number][0] is None)
+    best = None
+    for number in order:
+        search = searches[number]
+        fail_at, pass_at = known[number]
+        if best is not None:
+            if pass_at is not None and pass_at <= best:
+                continue
+            if fail_at is None or fail_at < best:
+                search.prepare()
+                if search.passes(best):
+                    continue
+                fail_at = best
+        found = search.locate(fail_at, pass_at)
+        best = found if best is None else max(best, found)
+    return larger([best])
+
+
+def check_point(searches, lookup, allowance, share):
+    """Two-run check of a table's lookup between grid points: every case must pass at the
+    allowance above it and one case must fail at the allowance below. Returns Within, which
+    holds what the runs showed, or, where the check misses, the boundary searched from the
+    side its runs gave."""
+    session = searches[0].session
+    above, below = lookup + allowance, lookup - allowance
+    known = [(None, None)] * len(searches)
+    for number, search in enumerate(searches):
+        search.prepare()
+        if not search.passes(above):
+            known[number] = (above, None)
+            with spice.counting(session, "searched check"):
+                return larger_boundary(searches, known)
+        known[number] = (None, above)
+    for number, search in enumerate(searches):
+        if not search.passes(below):
+            known[number] = (below, above)
+            return Within(share, tuple(known))
+        known[number] = (None, below)
+    with spice.counting(session, "searched check"):
+        return larger_boundary(searches, known)
+
+
+def measure_point(session, cell, corner, point, load, method=CHOSEN, store=None, hint=None):
+    """Constraint of one grid point to the resolution, the larger over a select pin's cases;
+    a Within hint from an earlier check at this point bounds each case's search."""
+    searches = searches_at(session, cell, corner, point, load, method, store)
+    known = list(hint.detail) if hint is not None else [(None, None)] * len(searches)
+    with spice.counting(session, "constraint grid"):
+        return larger_boundary(searches, known)
+
+
+def check_at(session, cell, corner, point, load, lookup, allowance, share, method=CHOSEN,
+             store=None):
+    """Two-run check of one point between the grid."""
+    searches = searches_at(session, cell, corner, point, load, method, store)
+    with spice.counting(session, "two-run check"):
+        return check_point(searches, lookup, allowance, share)
+
+
+def find(session, cell, corner, point, load, method=CHOSEN, store=None):
+    """Constraint of one point from the full bracket: the larger over the side assignments
+    of a flop pin."""
+    return measure_point(session, cell, corner, point, load, method, store)

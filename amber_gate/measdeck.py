@@ -49,7 +49,7 @@ def sources(cell, corner, stimulus, header):
     return "\n".join(lines)
 
 
-def control(cell, corner, stimulus, loads, header):
+def control(cell, corner, stimulus, loads, header, method=METHOD):
     """Control block for one delay point: load, transient and meas lines."""
     timed = stimulus.timed
     start = timed.at - methods.ramp(timed.slew, header) / 2
@@ -64,10 +64,12 @@ def control(cell, corner, stimulus, loads, header):
 
     alters = "\n".join(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}"
                        for pin in cell.outputs)
-    stop = methods.stop_time(stimulus, cell, corner.vdd, header, METHOD.step_ns)
+    step = method.max_step_ns or method.step_ns
+    stop = methods.stop_time(stimulus, cell, corner.vdd, header, step)
+    limit = f" 0 {seconds(method.max_step_ns)}" if method.max_step_ns else ""
     return spice.render(
-        "meas_delay.spice", alters=alters, step=seconds(METHOD.step_ns), stop=f"{stop:.12g}",
-        marker=MARKER,
+        "meas_delay.spice", alters=alters, step=seconds(method.step_ns), stop=f"{stop:.12g}",
+        max_step=limit, marker=MARKER,
         input=node(timed.pin), input_volts=volts(input_share / 100 * corner.vdd),
         input_edge=input_edge, output=node(stimulus.output),
         output_volts=volts(delay_share * corner.vdd), output_edge=output_edge,
@@ -122,14 +124,14 @@ def expect_level(value, level, vdd, what):
 
 # Delay point
 
-def measure_delay(cell, corner, arc, direction, slew, load, folder, state=None):
+def measure_delay(cell, corner, arc, direction, slew, load, folder, state=None, method=METHOD):
     """Delay and output slew (ns) of one arc in one side state from one batch deck with meas
     lines."""
     header = kit.kit_header()
     stimulus = methods.delay_stimulus(cell, corner, arc, direction, slew, load, state)
     deck = methods.testbench(
-        cell, corner, METHOD, sources=sources(cell, corner, stimulus, header),
-        control=control(cell, corner, stimulus, {arc.pin: load}, header))
+        cell, corner, method, sources=sources(cell, corner, stimulus, header),
+        control=control(cell, corner, stimulus, {arc.pin: load}, header, method))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -37,20 +37,24 @@ class Method:
     step_ns: float = 0.001
     mode: str = "session"
     kinds: tuple = ("delay", "constraint")
+    search: str = "bisection"
 
 
-# Measurement methods, one row each; a session row also runs the bisection of constraints.
-# The meas deck leaves the maximum step to ngspice, whose limit is min(tstep, span/50).
+# Measurement methods, one row each; a session row also searches constraints, by bisection
+# or by false position on the pass figure (root). The first meas deck leaves the maximum step
+# to ngspice, whose limit is min(tstep, span/50); the second runs at the library's step.
 METHODS = {method.name: method for method in (
     Method("meas-deck", "meas", None, "", 0.01, "deck", ("delay",)),
+    Method("meas-deck-5p", "meas", 0.005, "reltol=1e-4", 0.001, "deck", ("delay",)),
     Method("alter-linear-5p", "linear", 0.005),
     Method("alter-cubic-5p", "cubic", 0.005),
+    Method("alter-cubic-5p-root", "cubic", 0.005, search="root"),
     Method("alter-linear-20p", "linear", 0.02),
     Method("alter-cubic-20p", "cubic", 0.02),
     Method("reference", "linear", 0.0005, "reltol=1e-6", 0.0001, "reference"),
 )}
 
-CHOSEN = METHODS["alter-cubic-5p"]
+CHOSEN = METHODS["alter-cubic-5p-root"]
 
 
 @dataclass(frozen=True)
@@ -184,15 +188,91 @@ def stop_time(stimulus, cell, vdd, header, max_step_ns):
                          f"after every PWL corner")
 
 
+# Time grid of a quiet transient
+
+# Move each PWL corner or stop that the time grid of a quiet ngspice 45 run would reach end on
+# (from GRID_AFTER_S short of it to half of GRID_LEAD_S past it) to GRID_LEAD_S before the grid
+# point, so ngspice cuts a whole step to land on it. Left there, the summed time stops a few
+# hundred ulp short, and ngspice drops the corner or takes a step of only the shortfall, which
+# does not converge ("Timestep too small").
+GRID_AFTER_S = 1e-16
+GRID_LEAD_S = 1e-17
+
+
+def clear_of_grid(corners, stop, max_step, step):
+    """Moved corners {old: new} and the stop (all s), from a walk over the time points that
+    ngspice 45 takes with tran step stop 0 max_step when no step is cut for accuracy.
+
+    The walk follows dctran: the first step is step/100, is taken twice and then doubles up to
+    max_step; a step that would pass the next breakpoint is cut to land on it; after landing,
+    the step restarts at the smallest of twice the landing step, max_step and a tenth of the
+    step before the cut or of the span to the next breakpoint. A circuit that cuts its own
+    steps for accuracy leaves this grid for points set by its truncation error, which a
+    corner meets end on only by chance."""
+    points = sorted({corner for corner in corners if 0 < corner < stop}) + [stop]
+    moved = {}
+
+    # Start as at time zero, which is itself a breakpoint
+    delta = min(min(stop / 100, step) / 10, 0.1 * min(stop / 50, points[0])) / 10
+    time = 0.0
+    grow = False
+    index = 0
+    while True:
+        target = points[index]
+
+        # Skip whole maximum steps up to the last two before the breakpoint
+        if delta == max_step and target - time > 3 * max_step:
+            time += (math.floor((target - time) / max_step) - 2) * max_step
+        reach = time + delta
+
+        # Move a breakpoint that this point would reach end on
+        if target - GRID_AFTER_S < reach < target + GRID_LEAD_S / 2:
+            target = reach - GRID_LEAD_S
+            moved[points[index]] = target
+
+        # Take a whole step short of the breakpoint
+        if reach <= target:
+            time = reach
+            if grow:
+                delta = min(2 * delta, max_step)
+            grow = True
+            continue
+
+        # Land on the breakpoint with a cut step and restart the step
+        index += 1
+        if index == len(points):
+            return {old: new for old, new in moved.items() if old != stop}, moved.get(stop, stop)
+        landing = target - time
+        time = target
+        delta = min(2 * landing, max_step, 0.1 * min(delta, points[index] - target))
+
+
+def corner_text(time):
+    """A corner as the session writes it: six decimals, or twelve for a moved corner."""
+    short = f"{time:.6e}"
+    return short if float(short) == time else f"{time:.12e}"
+
+
+def session_pairs(stimulus, cell, vdd, header, method):
+    """PWL pairs of every input and the stop time (s) of one session run, with the corners
+    and the stop that the time grid would meet end on moved off it."""
+    pairs = {pin: pwl_pairs(pin, stimulus, vdd, header) for pin in cell.inputs}
+    stop = stop_time(stimulus, cell, vdd, header, method.max_step_ns)
+    corners = [time for found in pairs.values() for time, _ in found]
+    moved, stop = clear_of_grid(corners, stop, method.max_step_ns * NS, method.step_ns * NS)
+    return {pin: [(moved.get(time, time), value) for time, value in found]
+            for pin, found in pairs.items()}, stop
+
+
 def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
     """Apply a stimulus and output loads (pF) in a loaded session and run one transient."""
     header = kit.kit_header()
+    pairs, stop = session_pairs(stimulus, cell, corner.vdd, header, method)
     for pin in cell.inputs:
-        pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in pwl(pin, stimulus, corner.vdd, header))
-        session.checked(f"alter @vin_{node(pin)}[pwl] = [ {pairs} ]")
+        text = " ".join(f"{corner_text(time)} {value:.6g}" for time, value in pairs[pin])
+        session.checked(f"alter @vin_{node(pin)}[pwl] = [ {text} ]")
     for pin in cell.outputs:
         session.checked(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}")
-    stop = stop_time(stimulus, cell, corner.vdd, header, method.max_step_ns)
     return session.tran(method.step_ns * NS, stop, method.max_step_ns * NS, vectors(cell))
 
 

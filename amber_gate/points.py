@@ -22,10 +22,6 @@ SEED = 20261219
 COUNT = 12
 CI_COUNT = 4
 
-# A flop constraint point runs the reference sweep for each edge and stored level, about
-# fifteen 0.5 ps transients of 6 ns each, so those classes get four points, every one for CI
-FLOP_CONSTRAINT_COUNT = 4
-
 # Allowed shares of an interval on each axis. The grid refinement already runs the middles
 # and rectangle centres, so the points keep clear of them as well as of the grid lines.
 BANDS = ((0.1, 0.4), (0.6, 0.9))
@@ -69,7 +65,7 @@ def count_for(key):
     cell_name, related_pin, pin, timing_type = key
     for arc in cells.cell(cell_name).arcs:
         if (arc.related_pin, arc.pin, arc.timing_type) == (related_pin, pin, timing_type):
-            return FLOP_CONSTRAINT_COUNT if arc.recipe in ("flop_setup", "flop_hold") else COUNT
+            return COUNT
     raise PointError(f"{label(key)} is not an arc of the cell table")
 
 

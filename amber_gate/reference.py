@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import crossing, kit
-from .constraints import (DEGRADE, GUESS_HALF_WIDTH_NS, BracketError, ConstraintSearch, Point,
-                          bracket, cases, larger, search)
+from .constraints import (GUESS_HALF_WIDTH_NS, BracketError, ConstraintSearch, Point, bracket,
+                          cases, hold_still_figure, larger, pushout_figure, search)
 from .methods import METHODS, NS, RAIL_MARGIN, Method, MeasureFailure, delay_run, node, ramp
 
 # Reference and halved-step runs; tstep stays below the maximum step, because a run with
@@ -81,23 +81,6 @@ def delay_converged(fine, halved):
 
 
 # Constraints
-
-def pushout_figure(delay_ns, relaxed_ns, final_share, final_level):
-    """Push-out beyond its limit (ns): zero or less passes; None when nothing was captured."""
-    if not relaxed_ns > 0:
-        raise MeasureFailure(f"relaxed delay {relaxed_ns:.4g} ns is not positive")
-    if delay_ns is None or abs(final_share - final_level) > RAIL_MARGIN:
-        return None
-    return delay_ns - relaxed_ns * (1 + DEGRADE)
-
-
-def hold_still_figure(shares, level):
-    """Largest excursion from the held rail beyond its margin: zero or less passes."""
-    shares = np.asarray(shares, dtype=float)
-    if shares.size == 0 or not np.all(np.isfinite(shares)):
-        raise MeasureFailure("hold-still figure got an empty or non-finite window")
-    return float(np.max(np.abs(shares - level)) - RAIL_MARGIN)
-
 
 @dataclass
 class Straddle:

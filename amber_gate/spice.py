@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 from string import Template
 
@@ -119,6 +120,21 @@ def _drain(pipe, name, streams):
 
 # Pipe-mode sessions
 
+@contextmanager
+def counting(session, kind):
+    """Count a session's transients under one kind of run while inside; a kind of None
+    leaves the kind as it is."""
+    if session is None or kind is None:
+        yield
+        return
+    saved = getattr(session, "kind", None)
+    session.kind = kind
+    try:
+        yield
+    finally:
+        session.kind = saved
+
+
 class Session:
     """One ngspice process that loads a circuit once and takes analysis steps."""
 
@@ -132,6 +148,8 @@ class Session:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, bufsize=1)
         self.transients = 0
+        self.kind = None
+        self.tally = {}
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()
@@ -209,7 +227,9 @@ class Session:
         if self.raw_path.exists():
             self.raw_path.unlink()
         stop_text = f"{stop:.12g}"
+        before = self.cpu_seconds()
         self.checked(f"tran {step:.6g} {stop_text} 0 {max_step:.6g}")
+        self.count(self.kind or "other", self.cpu_seconds() - before)
 
         # A failed analysis leaves no new plot, so a stale one is never read
         if not self.current_plot().startswith("tran"):
@@ -222,6 +242,10 @@ class Session:
         self.command("destroy all")
         self.transients += 1
         return plots[0]
+
+    def count(self, kind, cpu_s):
+        transients, total = self.tally.get(kind, (0, 0.0))
+        self.tally[kind] = (transients + 1, total + cpu_s)
 
     def close(self):
         if self.process.poll() is None:

@@ -44,18 +44,31 @@ def constraint_tolerance(value, floor=0.005):
     return floor
 
 
+@dataclass(frozen=True)
+class Within:
+    """Verdict of a two-run check: the direct value lies within share of the bound of the
+    lookup, and detail holds what the runs showed, for a later search at the point."""
+    share: float
+    detail: object = None
+
+
 @dataclass
 class Check:
     kind: str
     where: tuple
     point: tuple
     table: str
-    direct: float
+    direct: float | None
     lookup: float
     allowed: float
+    within: float | None = None
 
     @property
     def ratio(self):
+        """Share of the bound by which lookup misses the direct value; for a two-run check
+        that passed, the share it was run at, which bounds it."""
+        if self.direct is None:
+            return self.within
         return abs(self.lookup - self.direct) / self.allowed
 
 
@@ -119,40 +132,97 @@ def splits(checks, share):
     return axis_1, axis_2
 
 
-def refine(index_1, index_2, measure, tolerance, share=REFINE_SHARE, rounds=MAX_ROUNDS):
+def refine(index_1, index_2, measure, tolerance, share=REFINE_SHARE, rounds=MAX_ROUNDS,
+           check=None, check_share=None):
     """Measure a grid and add points until bilinear lookup between points is within share of
-    the tolerance. measure(points, guesses) returns {point: {table: value}}, where guesses
-    holds the current lookup at points between the grid; tolerance(value) gives the allowed
-    error."""
-    cache = {}
+    the tolerance. measure(points, hints) returns {point: {table: value}}; tolerance(value)
+    gives the allowed error.
 
-    def fetch(points, guesses=None):
+    Without check, every point between the grid is measured too, with the current lookup
+    there as its hint. With check, check(points, lookups, allowances) decides each one by
+    two runs at check_share of the bound (share when not given) and returns {point: {table:
+    Within or value}}, a value where the check missed. A point between the grid that joins
+    it later is measured with its Within verdicts as hints."""
+    check_share = share if check_share is None else check_share
+    cache, verdicts = {}, {}
+
+    def fetch(points, hints=None):
         missing = [p for p in dict.fromkeys(points) if p not in cache]
         if missing:
-            found = measure(missing, guesses or {})
+            found = measure(missing, hints or {})
             for point in missing:
                 if point not in found:
                     raise TableError(f"no measurement returned for point {point}")
             cache.update(found)
 
+    def checked(planned, names, tables, index_1, index_2):
+        """Verdict or value of every table at every point between the grid."""
+        lookups, allowances = {}, {}
+        for _, _, point in planned:
+            for name in names:
+                if point in cache:
+                    continue
+                lookup = bilinear(index_1, index_2, tables[name], *point)
+                allowed = check_share * tolerance(lookup)
+                kept = verdicts.get((point, name))
+                if kept is not None and kept[:2] == (lookup, allowed):
+                    continue
+                lookups.setdefault(point, {})[name] = lookup
+                allowances.setdefault(point, {})[name] = allowed
+        if lookups:
+            found = check(list(lookups), lookups, allowances)
+            for point, by_name in lookups.items():
+                for name in by_name:
+                    result = found.get(point, {}).get(name)
+                    if result is None:
+                        raise TableError(f"no check returned for {name} at point {point}")
+                    verdicts[(point, name)] = (lookups[point][name], allowances[point][name],
+                                               result)
+
     index_1, index_2 = list(index_1), list(index_2)
+    names = []
     for round_number in range(rounds + 1):
         grid = [(x, y) for x in index_1 for y in index_2]
-        fetch(grid)
+
+        # Hand a point that joins the grid what its checks found, and take it as measured
+        # where every check missed and so gave its value
+        hints = {}
+        for (point, name), (_, _, result) in verdicts.items():
+            if point not in cache and point in grid:
+                hints.setdefault(point, {})[name] = result
+        for point, found in list(hints.items()):
+            if sorted(found) == names and not any(isinstance(value, Within)
+                                                  for value in found.values()):
+                cache[point] = found
+                del hints[point]
+        fetch(grid, hints)
         names = sorted(cache[grid[0]])
         tables = {name: [[cache[(x, y)][name] for y in index_2] for x in index_1]
                   for name in names}
 
         planned = check_points(index_1, index_2)
-        guesses = {point: {name: bilinear(index_1, index_2, tables[name], *point)
-                           for name in names} for _, _, point in planned}
-        fetch([point for _, _, point in planned], guesses)
+        if check is None:
+            guesses = {point: {name: bilinear(index_1, index_2, tables[name], *point)
+                               for name in names} for _, _, point in planned}
+            fetch([point for _, _, point in planned], guesses)
+        else:
+            checked(planned, names, tables, index_1, index_2)
         checks = []
         for kind, where, point in planned:
             for name in names:
-                direct = cache[point][name]
                 lookup = bilinear(index_1, index_2, tables[name], *point)
-                checks.append(Check(kind, where, point, name, direct, lookup, tolerance(direct)))
+                if point in cache:
+                    direct = cache[point][name]
+                    checks.append(Check(kind, where, point, name, direct, lookup,
+                                        tolerance(direct)))
+                    continue
+                result = verdicts[(point, name)][2]
+                if isinstance(result, Within):
+                    checks.append(Check(kind, where, point, name, None, lookup,
+                                        tolerance(lookup), result.share))
+                else:
+                    checks.append(Check(kind, where, point, name, result, lookup,
+                                        tolerance(result)))
 
         result = Refined(index_1, index_2, tables, checks, round_number)
         axis_1, axis_2 = splits(checks, share)

@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 ${alters}
-tran ${step} ${stop}
+tran ${step} ${stop}${max_step}
 echo ${marker} $$curplot
 
 * delay from the timed input to the output

@@ -7,9 +7,10 @@ severity, the fix, and the test or run that covers it. A case whose part is not 
 yet says so, and its part stands on the pending list (``signoff/pending``) until it
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
 second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
-work on the scan flops, and case 28 from the review of the plan for the complete tt
-library. Case 31 was found when the flops' kit medians were taken per cell, and cases 32
-to 34 in the work on the clock gates and the time-borrowing study.
+work on the scan flops, and cases 26 and 28 from the review of the plan for root finding,
+the complete tt library and the counter. Case 31 was found when the flops' kit medians
+were taken per cell, cases 32 to 34 in the work on the clock gates and the time-borrowing
+study, and case 35 in the reference run that failed in the method comparison.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +232,17 @@ to 34 in the work on the clock gates and the time-borrowing study.
      - The ``[[fault]]`` entry ``scan_enable_inverted`` (now on sedfxtp_1, because
        sdfxtp_1 left the library by case 31), which must fail the sign-off's ``logic``
        check, and ``test_restate_keeps_committed_latch_lines``.
+   * - 26
+     - A root finder that takes a run without an output crossing as a fail breaks every
+       hold-still table (dlxtp_1 D hold_falling, sedfxtp_1 DE setup and hold, the clock
+       gates' disabling edges), because there a passing run never crosses. The bracket
+       check raises, and one raise loses the whole cell's run.
+     - high
+     - The no-figure rule holds for the pushout rule only. Under hold-still every run has a
+       figure, the peak excursion less 10 % of the rail, and a figure that has jumped
+       across the middle of the rail makes the search halve instead of interpolate.
+     - ``test_root_converges_on_a_hold_still_bracket_without_a_crossing_at_its_passing_end``
+       and ``test_root_takes_a_run_without_a_figure_as_a_fail``.
    * - 28
      - The kit median per cell at the kit's own index points at ss: the written grids come
        from the tt header (slews to 1.5 ns) while the kit's ss tables reach 5.0 ns, so many
@@ -287,3 +299,21 @@ to 34 in the work on the clock gates and the time-borrowing study.
        committed tables stand.
      - ``test_whole_pulse_figure_is_its_margin_not_zero`` and the convergence table of
        ``doc/methods.md`` (every clock-gate table converged in the run of 5e41932).
+   * - 35
+     - The reference sweep of sdfxtp_1 SCD setup_rising with falling data, at point 3 of the
+       method comparison, stopped with ``Timestep too small`` mid-run at 4.31 ns, the end of
+       the clock ramp (``tran 1e-13 5.323161e-09 0 5e-13``), 1119.5 maximum steps after the
+       end of the SCD ramp. After each breakpoint ngspice 45 steps on a fixed grid of
+       maximum steps. Where the grid meets a later corner end on, its summed time falls a
+       few hundred ulp short, and ngspice drops the corner or takes a step of only the
+       shortfall, which does not converge. Every offset of that sweep lies on the grid, and
+       cases 20 and 32 are the same hazard at the stop.
+     - high
+     - ``methods.simulate`` walks the time points of the run as if no step were cut for
+       accuracy, and moves each corner or stop that the grid would reach end on to 1e-17 s
+       before its grid point, so that ngspice cuts a step to land on it. A corner moves by
+       a few 1e-17 s at most.
+     - ``test_reference_run_with_a_corner_on_the_time_grid`` (the hazard itself, and the
+       run with the moved corner), ``test_corner_on_the_time_grid_stops_the_run`` (five
+       arrangements at the three maximum steps) and the ``test_grid_*`` tests of
+       ``tests/test_methods.py``.

@@ -31,17 +31,30 @@ class FakePool:
     def transients(self):
         return 0
 
+    def kinds(self):
+        return {}
+
     def close(self):
         pass
 
 
 def fake_search(share):
-    def find_each(session, cell, corner, point, load, method=None, guesses=None):
+    def value_at(point):
         where = (point.related_slew, point.data_slew)
         if (point.arc.name, point.direction, where) == (BUMP_ARC, "rise", BUMP_POINT):
-            return [0.1 + share * BOUND_NS]
-        return [0.1]
-    return find_each
+            return 0.1 + share * BOUND_NS
+        return 0.1
+
+    def measure_point(session, cell, corner, point, load, method=None, store=None, hint=None):
+        return value_at(point)
+
+    def check_at(session, cell, corner, point, load, lookup, allowance, check_share,
+                 method=None, store=None):
+        value = value_at(point)
+        if abs(value - lookup) <= allowance:
+            return tables.Within(check_share)
+        return value
+    return measure_point, check_at
 
 
 @pytest.fixture
@@ -53,7 +66,9 @@ def fake_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(methods, "measure_delay", lambda *args: (0.1, 0.05))
 
     def bump(share):
-        monkeypatch.setattr(characterise.constraints, "find_each", fake_search(share))
+        measure_point, check_at = fake_search(share)
+        monkeypatch.setattr(characterise.constraints, "measure_point", measure_point)
+        monkeypatch.setattr(characterise.constraints, "check_at", check_at)
     return bump
 
 
@@ -108,8 +123,11 @@ def test_miss_inside_the_bound_passes_on_the_committed_grid(fake_runs):
 
     checks = {check["arc"]: check for check in data["checks"]}
     assert all(check["rounds"] == 0 for check in checks.values())
-    assert checks[BUMP_ARC]["worst_ratio"] == pytest.approx(0.99)
-    assert checks[BUMP_ARC]["worst_point"] == list(BUMP_POINT)
+
+    # Check the committed grid by two runs at the full bound, which bound the error by it
+    assert checks[BUMP_ARC]["worst_ratio"] == 1.0
+    assert checks[BUMP_ARC]["worst_within"] is True
+    assert checks[BUMP_ARC]["two_run_passes"] == checks[BUMP_ARC]["checks"]
 
 
 def test_constraints_run_at_the_lightest_committed_load(fake_runs):
@@ -193,7 +211,7 @@ def test_rerun_replaces_one_arc_and_keeps_the_rest(fake_runs):
     assert (len(hold["index_1"]), len(hold["index_2"])) == (3, 3)
     assert again["runs"]["reruns"] == [{"arcs": ["GATE_D_hold_falling"], "rounds": 0,
                                        "transients": 0, "cpu_s": again["runs"]["reruns"][0]
-                                       ["cpu_s"]}]
+                                       ["cpu_s"], "by_kind": {}}]
     assert [check["arc"] for check in again["checks"]].count("GATE_D_hold_falling") == 1
 
 

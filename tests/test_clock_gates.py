@@ -49,10 +49,10 @@ TABLES = {
 
 def judge(rule, shares):
     if rule == "pulse":
-        return constraints.pulse_passes(TIME, shares, EDGE_AT, START_AT, FALL_AT, RELAXED,
-                                        find, MIDDLE)
+        return constraints.verdict(constraints.pulse_figure(
+            TIME, shares, EDGE_AT, START_AT, FALL_AT, RELAXED, find, MIDDLE))
     if rule == "hold_still":
-        return constraints.hold_still_passes(shares[TIME >= 0.5], 0)
+        return constraints.verdict(constraints.hold_still_figure(shares[TIME >= 0.5], 0))
     raise AssertionError(f"unexpected rule {rule}")
 
 

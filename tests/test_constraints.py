@@ -30,36 +30,36 @@ def test_search_rejects_a_bracket_that_does_not_hold():
 
 def test_pushout_rule_limit():
     relaxed = 0.300
-    assert constraints.pushout_passes(0.329, relaxed, 1.0, 1)
-    assert not constraints.pushout_passes(0.331, relaxed, 1.0, 1)
-    assert not constraints.pushout_passes(None, relaxed, 1.0, 1)
+    assert constraints.verdict(constraints.pushout_figure(0.329, relaxed, 1.0, 1))
+    assert not constraints.verdict(constraints.pushout_figure(0.331, relaxed, 1.0, 1))
+    assert not constraints.verdict(constraints.pushout_figure(None, relaxed, 1.0, 1))
 
 
 def test_pushout_rule_needs_the_new_level():
-    assert constraints.pushout_passes(0.3, 0.3, 0.91, 1)
-    assert not constraints.pushout_passes(0.3, 0.3, 0.89, 1)
-    assert not constraints.pushout_passes(0.3, 0.3, 0.11, 0)
+    assert constraints.verdict(constraints.pushout_figure(0.3, 0.3, 0.91, 1))
+    assert not constraints.verdict(constraints.pushout_figure(0.3, 0.3, 0.89, 1))
+    assert not constraints.verdict(constraints.pushout_figure(0.3, 0.3, 0.11, 0))
 
 
 def test_pushout_rule_rejects_a_bad_relaxed_delay():
     with pytest.raises(methods.MeasureFailure, match="relaxed"):
-        constraints.pushout_passes(0.1, 0.0, 1.0, 1)
+        constraints.verdict(constraints.pushout_figure(0.1, 0.0, 1.0, 1))
 
 
 def test_hold_still_rule_limit():
     quiet = np.array([0.0, 0.02, 0.099, 0.01])
-    assert constraints.hold_still_passes(quiet, 0)
-    assert not constraints.hold_still_passes(np.append(quiet, 0.101), 0)
-    assert constraints.hold_still_passes(1 - quiet, 1)
-    assert not constraints.hold_still_passes(np.append(1 - quiet, 0.899), 1)
+    assert constraints.verdict(constraints.hold_still_figure(quiet, 0))
+    assert not constraints.verdict(constraints.hold_still_figure(np.append(quiet, 0.101), 0))
+    assert constraints.verdict(constraints.hold_still_figure(1 - quiet, 1))
+    assert not constraints.verdict(constraints.hold_still_figure(np.append(1 - quiet, 0.899), 1))
 
 
 def test_hold_still_rule_fails_on_a_moved_output():
     # Q leaves its rail and comes back: still a failure
     glitch = np.array([0.0, 0.05, 0.4, 0.05, 0.0])
-    assert not constraints.hold_still_passes(glitch, 0)
+    assert not constraints.verdict(constraints.hold_still_figure(glitch, 0))
     with pytest.raises(methods.MeasureFailure, match="empty"):
-        constraints.hold_still_passes([], 0)
+        constraints.verdict(constraints.hold_still_figure([], 0))
 
 
 def plot_of(time, value):
@@ -81,35 +81,44 @@ class FakeSearch(constraints.ConstraintSearch):
     """Latch search whose runs follow a known boundary instead of ngspice."""
 
     def __init__(self, boundary, rule="hold_still", captures=True):
-        arc = SimpleNamespace(rule=rule, timing_type="hold_falling")
+        arc = SimpleNamespace(rule=rule, timing_type="hold_falling", recipe="latch_hold")
         point = constraints.Point(arc, "rise", 0.1, 0.1)
         corner = SimpleNamespace(name="tt")
         super().__init__(None, None, corner, point, 0.0005)
         self.boundary, self.captures, self.calls = boundary, captures, []
 
-    def passes(self, offset):
+    def measure_figure(self, offset):
         self.calls.append(offset)
-        return offset >= self.boundary
+        return -0.05 if offset >= self.boundary else 0.8
 
-    def arrival(self, offset):
+    def arrival(self, offset, point=None):
         self.calls.append(offset)
         return SimpleNamespace(after=1), (0.3 if self.captures else None), 1.0
 
 
-def test_find_uses_a_narrow_bracket_around_a_good_guess():
+def test_find_steps_out_from_a_good_guess():
     near = FakeSearch(0.0421)
     assert near.find(0.040) == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
     far = FakeSearch(0.0421)
     assert far.find() == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
+    print(f"{len(near.calls)} runs from the guess, {len(far.calls)} from the full bracket")
     assert len(near.calls) < len(far.calls)
 
 
-def test_find_falls_back_when_the_guess_bracket_does_not_hold():
-    # boundary above and below the guess bracket, in both orders
+def test_find_steps_out_past_a_guess_on_either_side():
+    # boundary above and below the guess, in both orders
     high = FakeSearch(0.2)
     assert high.find(0.0) == pytest.approx(0.2, abs=constraints.RESOLUTION_NS)
     low = FakeSearch(-0.2)
     assert low.find(0.0) == pytest.approx(-0.2, abs=constraints.RESOLUTION_NS)
+
+
+def test_find_fails_where_the_full_bracket_does_not_hold():
+    low, high = constraints.bracket(SimpleNamespace(name="tt"), FakeSearch(0.0).point)
+    with pytest.raises(constraints.BracketError, match="should pass"):
+        FakeSearch(high + 0.1).find(0.0)
+    with pytest.raises(constraints.BracketError, match="should fail"):
+        FakeSearch(low - 0.1).find(0.0)
 
 
 def test_find_needs_a_capturing_relaxed_run():

@@ -341,9 +341,9 @@ class ScriptedSearch(constraints.ConstraintSearch):
         super().__init__(None, cell, TT, point, LOAD, case=case)
         self.shape, self.offsets, self.plots = shape, [], []
 
-    def run(self, offset):
-        stimulus = constraints.flop_stimulus(self.cell, self.corner, self.point, self.case,
-                                             offset, self.load)
+    def run(self, offset, point=None):
+        stimulus = constraints.flop_stimulus(self.cell, self.corner, point or self.point,
+                                             self.case, offset, self.load)
         self.runs += 1
         self.offsets.append(offset)
         time = np.arange(0.0, stimulus.stop * NS, 1e-12)
@@ -446,57 +446,19 @@ def test_larger_fails_without_finite_values(values, message):
         constraints.larger(values)
 
 
-def fake_search(by_stored, seen):
-    class FakeSearch:
-        def __init__(self, session, cell, corner, point, load, method=None, case=None):
-            self.case = case
-
-        def find(self, guess=None):
-            seen.append((self.case.stored, guess))
-            return by_stored[self.case.stored]
-    return FakeSearch
-
-
 @pytest.mark.parametrize("by_stored", [{0: 0.0742, 1: 0.1705}, {0: 0.1705, 1: 0.0742}])
 def test_find_writes_the_larger_over_the_select_variants(monkeypatch, by_stored):
     cell = cells.SDFXTP_1
     point = constraints.Point(arc_of(cell, "SCE", "setup_rising"), "rise", 0.1, 0.1)
     seen = []
-    monkeypatch.setattr(constraints, "ConstraintSearch", fake_search(by_stored, seen))
-    each = constraints.find_each(None, cell, TT, point, LOAD, guesses=[0.05, 0.06])
-    found = constraints.find(None, cell, TT, point, LOAD, guess=0.07)
-    print(by_stored, "each", each, "written", found)
-    assert sorted(stored for stored, _ in seen[:2]) == [0, 1]
-    assert each == [by_stored[stored] for stored, _ in seen[:2]]
-    assert [guess for _, guess in seen] == [0.05, 0.06, 0.07, 0.07]
-    assert found == 0.1705
 
-
-def test_find_each_fails_on_a_wrong_guess_count(monkeypatch):
-    cell = cells.SDFXTP_1
-    point = constraints.Point(arc_of(cell, "SCE", "hold_rising"), "fall", 0.1, 0.1)
-    monkeypatch.setattr(constraints, "ConstraintSearch", fake_search({0: 0.1, 1: 0.2}, []))
-    with pytest.raises(MeasureFailure, match="3 guesses for 2 cases"):
-        constraints.find_each(None, cell, TT, point, LOAD, guesses=[0.1, 0.2, 0.3])
-
-
-# Guesses between grid points
-
-def test_case_guesses():
-    assert characterise.case_guesses({}, (0.1, 0.1), "rise", 0.083) == 0.083
-    assert characterise.case_guesses({}, (0.1, 0.1), "rise", None) is None
-    measured = {((0.01, 0.01), "rise"): [0.10, 0.13],
-                ((1.0, 1.0), "rise"): [0.30, 0.25],
-                ((0.12, 0.12), "fall"): [0.50, 0.90]}
-    assert characterise.case_guesses(measured, (0.12, 0.12), "rise", None) is None
-
-    # Only the other direction measured
-    only_fall = {key: value for key, value in measured.items() if key[1] == "fall"}
-    assert characterise.case_guesses(only_fall, (0.1, 0.1), "rise", 0.2) == 0.2
-
-    # Nearest point in log distance
-    for point, wanted in (((0.02, 0.02), [0.17, 0.2]), ((0.12, 0.12), [0.2, 0.15]),
-                          ((0.5, 0.6), [0.2, 0.15])):
-        found = characterise.case_guesses(measured, point, "rise", 0.2)
-        print(point, found)
-        assert found == pytest.approx(wanted, abs=1e-12)
+    def measure_figure(search, offset):
+        seen.append(search.case.stored)
+        return -0.01 if offset >= by_stored[search.case.stored] else 0.02
+    monkeypatch.setattr(constraints.ConstraintSearch, "measure_figure", measure_figure)
+    monkeypatch.setattr(constraints.ConstraintSearch, "prepare", lambda search: None)
+    found = constraints.find(None, cell, TT, point, LOAD)
+    print(by_stored, "written", found, "runs per stored level",
+          {stored: seen.count(stored) for stored in (0, 1)})
+    assert sorted(set(seen)) == [0, 1]
+    assert 0.1705 <= found <= 0.1705 + constraints.RESOLUTION_NS

@@ -1,14 +1,20 @@
 # Stimulus and waveform tests
 
+import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from amber_gate import cells, kit, methods, power
+from amber_gate import cells, constraints, kit, methods, power, reference
 
 TT = kit.corner("tt")
 HEADER = kit.kit_header()
+GRID_CASE = Path(__file__).parent / "cases" / "methods" / "grid_corner_sdfxtp_1.json"
+
+# Maximum step and tstep (s) of the library method, the reference and the halved reference
+GRIDS = {"library": (5e-12, 1e-12), "reference": (5e-13, 1e-13), "halved": (2.5e-13, 5e-14)}
 
 
 def test_ramp_is_slew_over_the_threshold_span():
@@ -131,3 +137,99 @@ def test_half_step_margin_limits():
     assert not methods.half_step_off(1e-9 + 10.511 * step, 1e-9, step)
     assert not methods.half_step_off(1e-9 + 10.489 * step, 1e-9, step)
     assert not methods.half_step_off(1e-9 + 11 * step, 1e-9, step)
+
+
+def grid_case():
+    case = json.loads(GRID_CASE.read_text())
+    corners = [float(time) for text in case["pwl"].values() for time in text.split()[::2]]
+    return case, corners
+
+
+def test_grid_moves_the_clock_corner_of_the_failing_reference_run():
+    case, corners = grid_case()
+    for name, (max_step, step) in GRIDS.items():
+        moved, stop = methods.clear_of_grid(corners, case["stop_s"], max_step, step)
+        print(f"{name}: moved {moved}, stop {stop!r}")
+        assert stop == pytest.approx(case["stop_s"], abs=methods.GRID_AFTER_S)
+        if name == "reference":
+            # Check that the clock ramp ends 1119.5 steps after the SCD ramp
+            assert (4.310036e-9 - 3.750286e-9) / max_step == pytest.approx(1119.5)
+            assert list(moved) == [4.310036e-9]
+            assert 4.310036e-9 - moved[4.310036e-9] == pytest.approx(methods.GRID_LEAD_S, rel=1e-3)
+        else:
+            assert moved == {}
+
+
+def test_grid_moves_a_corner_on_the_time_zero_grid():
+    # The first step is tstep/100 and doubles to 512 of them, so the grid starts 0.024 of a
+    # maximum step past zero when tstep is a fifth of it
+    for name, (max_step, step) in GRIDS.items():
+        on_grid = float(f"{(2001 + 0.024) * max_step:.6e}")
+        off_grid = float(f"{(2001 + 0.524) * max_step:.6e}")
+        for ramp, expected in ((on_grid, True), (off_grid, False)):
+            moved, _ = methods.clear_of_grid([ramp, ramp + 1e-10], ramp + 6e-10, max_step, step)
+            print(f"{name}: ramp at {ramp!r} s, moved {moved}")
+            assert (ramp in moved) == expected
+
+
+def test_grid_moves_a_corner_after_a_short_landing():
+    # A flat corner 0.02 steps past a grid point is reached with a cut step of 10 fs, after
+    # which the grid restarts at 20 fs and lies 0.24 of a step past that corner
+    max_step, step = GRIDS["reference"]
+    first, second, ramp = 2.0e-9, 2.15026e-9, 2.65038e-9
+    assert (second - first) / max_step == pytest.approx(300.52)
+    assert (ramp - second) / max_step == pytest.approx(1000.24)
+    moved, _ = methods.clear_of_grid([first, second, ramp, ramp + 1e-10], 3.25e-9, max_step, step)
+    print(f"moved {moved}")
+    assert list(moved) == [ramp]
+
+
+def test_grid_moves_a_half_step_corner_of_the_library_method():
+    # At 5 ps the grid falls short of this corner by less than ngspice's least breakpoint gap,
+    # so ngspice drops the corner and the grid runs on to the stop
+    max_step, step = GRIDS["library"]
+    moved, stop = methods.clear_of_grid([1.239968e-9, 6.547468e-9, 6.647468e-9], 7.152468e-9,
+                                        max_step, step)
+    print(f"moved {moved}, stop {stop!r}")
+    assert list(moved) == [6.547468e-9] and stop == 7.152468e-9
+
+
+def test_grid_moves_are_small_and_final():
+    cell = cells.cell("sdfxtp_1")
+    arc = next(a for a in cell.arcs if a.pin == "SCD" and a.timing_type == "setup_rising")
+    rows = {"library": methods.CHOSEN, "reference": reference.REFERENCE,
+            "halved": reference.HALVED}
+    for name, row in rows.items():
+        moves = 0
+        for direction in ("rise", "fall"):
+            point = constraints.Point(arc, direction, 1.1858132539057964, 1.0501718357961876)
+            case = constraints.cases(cell, point)[0]
+            # Walk the offsets of the failing reference sweep, 1 ps apart
+            for offset in 0.4367152048893126 + 0.001 * np.arange(-200, 200):
+                stimulus = constraints.flop_stimulus(cell, TT, point, case, offset, 0.0005)
+                pairs, stop = methods.session_pairs(stimulus, cell, TT.vdd, HEADER, row)
+                plain = {pin: methods.pwl_pairs(pin, stimulus, TT.vdd, HEADER)
+                         for pin in cell.inputs}
+
+                # Check that corners only move earlier, by a few GRID_LEAD_S at most
+                for pin in cell.inputs:
+                    for (old, level), (new, same) in zip(plain[pin], pairs[pin]):
+                        assert level == same and 0 <= old - new <= 4 * methods.GRID_LEAD_S
+                        moves += old != new
+                assert stop == methods.stop_time(stimulus, cell, TT.vdd, HEADER,
+                                                 row.max_step_ns)
+
+                # Walk again and find nothing more to move
+                corners = [time for found in pairs.values() for time, _ in found]
+                again, end = methods.clear_of_grid(corners, stop, row.max_step_ns * 1e-9,
+                                                   row.step_ns * 1e-9)
+                assert again == {} and end == stop
+        print(f"{name}: {moves} corners moved over 800 runs")
+
+
+def test_corner_text_keeps_six_decimals_unless_moved():
+    assert methods.corner_text(4.310036e-9) == "4.310036e-09"
+    assert methods.corner_text(0.0) == "0.000000e+00"
+    moved = 4.310036e-9 - methods.GRID_LEAD_S
+    assert methods.corner_text(moved) == "4.310035990000e-09"
+    assert float(methods.corner_text(moved)) == pytest.approx(moved, abs=1e-21)

@@ -58,23 +58,25 @@ def test_sweep_refuses_a_non_finite_figure():
         reference.sweep(lambda offset: float("nan"), 0.0)
 
 
-def test_pushout_figure_agrees_with_the_pass_rule():
+def test_pushout_figure_is_the_push_out_beyond_the_limit():
     relaxed = 0.300
     for delay in (0.329, 0.3299, 0.331, 0.35):
         figure = reference.pushout_figure(delay, relaxed, 1.0, 1)
-        assert (figure <= 0) == constraints.pushout_passes(delay, relaxed, 1.0, 1)
+        print(f"delay {delay} ns: figure {figure:.5f} ns")
+        assert figure == pytest.approx(delay - 0.330, abs=1e-12)
+        assert constraints.verdict(figure) is (delay <= 0.330)
     assert reference.pushout_figure(None, relaxed, 1.0, 1) is None
     assert reference.pushout_figure(0.3, relaxed, 0.89, 1) is None
 
 
-def test_hold_still_figure_agrees_with_the_pass_rule():
+def test_hold_still_figure_is_the_excursion_beyond_the_margin():
     quiet = np.array([0.0, 0.02, 0.099])
     for extra in (0.05, 0.0999, 0.1001, 0.4):
         shares = np.append(quiet, extra)
         figure = reference.hold_still_figure(shares, 0)
-        assert (figure <= 0) == constraints.hold_still_passes(shares, 0)
-        assert (reference.hold_still_figure(1 - shares, 1) <= 0) == \
-            constraints.hold_still_passes(1 - shares, 1)
+        assert figure == pytest.approx(max(extra, 0.099) - 0.1, abs=1e-12)
+        assert constraints.verdict(figure) is (extra <= 0.1)
+        assert reference.hold_still_figure(1 - shares, 1) == pytest.approx(figure, abs=1e-12)
     with pytest.raises(Exception, match="empty"):
         reference.hold_still_figure([], 0)
 

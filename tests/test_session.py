@@ -1,12 +1,16 @@
 # ngspice session tests
 
+import json
 import os
 import resource
 import time
+from pathlib import Path
 
 import pytest
 
-from amber_gate import cells, kit, methods, spice
+from amber_gate import cells, constraints, kit, methods, reference, spice
+
+GRID_CASE = Path(__file__).parent / "cases" / "methods" / "grid_corner_sdfxtp_1.json"
 
 
 def resident_kb(pid):
@@ -142,5 +146,95 @@ def test_stop_half_a_step_after_an_earlier_corner(tmp_path):
         assert stop == pytest.approx(6.25e-9 + 203.25 * 5e-12, abs=1e-21)
         plot = methods.simulate(session, cell, corner, stimulus, {"GCLK": 0.0005})
         assert plot.scale[-1] == pytest.approx(stop, abs=1e-21)
+    finally:
+        session.close()
+
+
+def test_reference_run_with_a_corner_on_the_time_grid(tmp_path):
+    # sdfxtp_1 SCD setup_rising, falling data, point 3 of the method comparison, at the first
+    # offset of the reference sweep
+    case = json.loads(GRID_CASE.read_text())
+    cell = cells.cell(case["cell"])
+    corner = kit.corner("tt")
+    header = kit.kit_header()
+    arc = next(a for a in cell.arcs if (a.pin, a.related_pin, a.timing_type)
+               == (case["pin"], case["related_pin"], case["timing_type"]))
+    point = constraints.Point(arc, case["direction"], case["related_slew_ns"],
+                              case["data_slew_ns"])
+    stimulus = constraints.flop_stimulus(cell, corner, point, constraints.cases(cell, point)[0],
+                                         case["offset_ns"], case["load_pf"])
+
+    # Check that the committed PWL is what the stimulus writes before the walk
+    for pin, text in case["pwl"].items():
+        written = " ".join(f"{t:.6e} {v:.6g}" for t, v in methods.pwl_pairs(pin, stimulus,
+                                                                          corner.vdd, header))
+        assert written == text
+    session = methods.open_session(cell, corner, tmp_path, reference.REFERENCE)
+    try:
+        # Show the hazard: the clock ramp ends 1119.5 steps after the SCD ramp
+        for pin, text in case["pwl"].items():
+            session.checked(f"alter @vin_{pin.lower()}[pwl] = [ {text} ]")
+        session.checked(f"alter cload_q = {case['load_pf'] * 1e-12:.6e}")
+        _, step, stop, _, max_step = case["tran"].split()
+        print(f"old stimulus: {case['tran']}")
+        with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+            session.tran(float(step), float(stop), float(max_step), methods.vectors(cell))
+
+        # Run the same stimulus with the clock corner moved off the grid
+        pairs, stop = methods.session_pairs(stimulus, cell, corner.vdd, header,
+                                            reference.REFERENCE)
+        print(f"moved clock corner: {pairs['CLK'][-1][0]!r} s")
+        plot = methods.simulate(session, cell, corner, stimulus, {"Q": case["load_pf"]},
+                                reference.REFERENCE)
+        print(f"ran to {plot.scale[-1]!r} s in {len(plot.scale)} points")
+        assert plot.scale[-1] == pytest.approx(stop, abs=1e-21)
+    finally:
+        session.close()
+
+
+# Inverter runs with flat corners before one 0.1 ns ramp on A: a half step after a corner,
+# the grid after a short landing, the grid from time zero, and half steps whose dropped
+# corner carries the grid on to the ramp's end or to the stop
+GRID_RUNS = {
+    "reference, half step": (reference.REFERENCE, [6.631495e-9], 6.911245e-9, 7.51137e-9),
+    "reference, short landing": (reference.REFERENCE, [2.0e-9, 2.15026e-9], 2.65038e-9,
+                                 3.250505e-9),
+    "halved, time zero": (reference.HALVED, [], 2.757506e-9, 3.357568e-9),
+    "halved, ramp end after a dropped corner": (reference.HALVED, [6e-10], 7.96625e-10,
+                                                1.296688e-9),
+    "library, stop after a dropped corner": (methods.CHOSEN, [1.239968e-9], 6.547468e-9,
+                                             7.152468e-9),
+}
+
+
+@pytest.mark.parametrize("name", list(GRID_RUNS))
+def test_corner_on_the_time_grid_stops_the_run(tmp_path, name):
+    method, flats, ramp, stop = GRID_RUNS[name]
+    cell = cells.cell("inv_1")
+    corner = kit.corner("tt")
+    step, max_step = method.step_ns * 1e-9, method.max_step_ns * 1e-9
+    corners = flats + [ramp, ramp + 1e-10]
+    session = methods.open_session(cell, corner, tmp_path, method)
+    try:
+        session.checked("alter cload_y = 5e-15")
+
+        def run(times, end):
+            levels = [0.0] * (len(times) - 1) + [1.8]
+            text = " ".join(f"{methods.corner_text(t)} {v:g}" for t, v in zip(times, levels))
+            session.checked(f"alter @vin_a[pwl] = [ 0 0 {text} ]")
+            return session.tran(step, end, max_step, methods.vectors(cell))
+
+        # Show the hazard with the corners as written
+        print(f"{name}: corners {corners}, stop {stop!r}")
+        with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+            run(corners, stop)
+
+        # Run with the corners moved off the grid
+        moved, end = methods.clear_of_grid(corners, stop, max_step, step)
+        print(f"{name}: moved {moved}")
+        assert moved and all(0 < old - new < 2 * methods.GRID_LEAD_S
+                             for old, new in moved.items())
+        plot = run([moved.get(t, t) for t in corners], end)
+        assert plot.scale[-1] == pytest.approx(end, abs=1e-21)
     finally:
         session.close()

@@ -150,3 +150,94 @@ def test_refine_fails_on_a_missing_measurement():
         return {point: {"value": 1.0} for point in points[1:]}
     with pytest.raises(tables.TableError, match="no measurement"):
         tables.refine([0.0, 1.0], [0.0, 1.0], partial, tables.constraint_tolerance)
+
+
+# Two-run checks between points
+
+def two_run(function, log):
+    """Check that passes where the direct value lies within the allowance of the lookup and
+    gives the value where it does not, as the constraint check does."""
+    def check(points, lookups, allowances):
+        found = {}
+        for point in points:
+            for name, lookup in lookups[point].items():
+                direct = function(*point)
+                log.append((point, name, lookup))
+                if abs(direct - lookup) <= allowances[point][name]:
+                    found.setdefault(point, {})[name] = tables.Within(
+                        allowances[point][name] / 0.005, ("bracket", point))
+                else:
+                    found.setdefault(point, {})[name] = direct
+        return found
+    return check
+
+
+def test_refine_with_checks_measures_no_point_twice_and_hints_a_joining_point():
+    # 14 (x^2 + y^2) ps: 3.5 ps at each edge middle passes, 7 ps at the centre misses
+    def bowl(x, y):
+        return 0.014 * (x * x + y * y)
+    measured, hints, log, shape = [], {}, [], [bowl]
+
+    def measure(points, given):
+        measured.extend(points)
+        hints.update(given)
+        return {point: {"value": shape[0](*point)} for point in points}
+
+    refined = tables.refine([0.0, 1.0], [0.0, 1.0], measure, tables.constraint_tolerance,
+                            check=two_run(bowl, log))
+    print(refined.index_1, refined.index_2, len(measured), len(log))
+    assert len(measured) == len(set(measured))
+    assert refined.worst().ratio <= tables.REFINE_SHARE
+
+    # Search a passed middle that joins the grid from its hint
+    joined = [point for point in measured if point in hints]
+    assert joined and all(isinstance(hints[point]["value"], tables.Within) for point in joined)
+    within = [check for check in refined.checks if check.direct is None]
+    assert within and all(check.ratio == pytest.approx(tables.REFINE_SHARE) for check in within)
+
+    # Take a missed middle's value without a search: 7.5 ps off at x = 0.5
+    def trough(x, y):
+        return 0.03 * x * x
+    measured.clear()
+    shape[0] = trough
+    refined = tables.refine([0.0, 1.0], [0.0, 1.0], measure, tables.constraint_tolerance,
+                            check=two_run(trough, []))
+    print(refined.index_1, refined.index_2, measured)
+    assert refined.index_1 == [0.0, 0.5, 1.0]
+    assert sorted(measured) == [(0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0)]
+    assert refined.tables["value"][1] == [pytest.approx(0.0075)] * 2
+
+
+def test_refine_checks_again_where_the_lookup_moved():
+    def bowl(x, y):
+        return 0.014 * (x * x + y * y)
+    log = []
+    tables.refine([0.0, 1.0], [0.0, 1.0], measure_with(bowl), tables.constraint_tolerance,
+                  check=two_run(bowl, log))
+    by_point = {}
+    for point, name, lookup in log:
+        by_point.setdefault(point, []).append(lookup)
+    print(by_point)
+    assert all(len(set(lookups)) == len(lookups) for lookups in by_point.values())
+
+
+def test_refine_runs_committed_checks_at_the_full_bound():
+    allowed = []
+
+    def check(points, lookups, allowances):
+        allowed.extend(value for point in points for value in allowances[point].values())
+        return {point: {name: tables.Within(1.0) for name in lookups[point]} for point in points}
+    kept = tables.refine([0.0, 1.0], [0.0, 1.0], measure_with(lambda x, y: 0.1),
+                         tables.constraint_tolerance, rounds=0, check=check, check_share=1.0)
+    assert allowed and all(value == pytest.approx(0.005) for value in allowed)
+    assert kept.worst().ratio == 1.0
+    assert not kept.misses(1.0)
+
+
+def test_refine_fails_on_a_missing_check():
+    def partial(points, lookups, allowances):
+        return {point: {name: tables.Within(0.8) for name in lookups[point]}
+                for point in points[1:]}
+    with pytest.raises(tables.TableError, match="no check"):
+        tables.refine([0.0, 1.0], [0.0, 1.0], measure_with(lambda x, y: 0.1),
+                      tables.constraint_tolerance, check=partial)
