@@ -15,7 +15,17 @@ COMMITTED = ROOT / "lib" / "tt" / f"{DLXTP}.lib"
 
 # Centre of the first rectangle of the committed setup_falling grid
 BUMP_ARC = "GATE_D_setup_falling"
-BUMP_POINT = (tables.midpoint([0.01, 0.1325], 0),) * 2
+
+
+def first_centre(arc_name):
+    """Centre of the first rectangle of one committed constraint grid."""
+    for arc in liberty.read_arcs(COMMITTED)[DLXTP]:
+        if f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}" == arc_name:
+            return (tables.midpoint(arc["index_1"], 0), tables.midpoint(arc["index_2"], 0))
+    raise AssertionError(f"no {arc_name} in {COMMITTED}")
+
+
+BUMP_POINT = first_centre(BUMP_ARC)
 BOUND_NS = 0.005
 
 
@@ -102,7 +112,7 @@ def test_miss_past_the_bound_fails(fake_runs, tmp_path):
     message = str(caught.value)
     assert BUMP_ARC in message
     assert "rise_constraint" in message
-    assert "(0.07125, 0.07125)" in message
+    assert f"({BUMP_POINT[0]:.6g}, {BUMP_POINT[1]:.6g})" in message
     assert "5.05 ps" in message
     assert "1.01 times its bound" in message
     assert not (tmp_path / "build" / "measure").exists()

@@ -56,23 +56,25 @@ Delays are taken at 50 % of the swing and slews between 20 % and 80 % with a der
 
 ## Method
 
-The library is written with `alter-cubic-5p`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, and cubic crossings. The method comparison below chose it against a fine-step reference.
+The library is written with `alter-cubic-5p-root`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, cubic crossings, and setup and hold placed by false position on the pass figure. The method comparison below chose it against a fine-step reference.
 
 Every stimulus first writes the opposite value into the cell (a latch is opened on the old data, closed, and the data moved before the timed edge, and a flop is clocked once with inputs that store the opposite bit whatever it held), and the output level just before the timed edge is checked. A flop's timed clock edge waits until the written bit has settled on the load.
 
-A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, and then on by a fraction of a step until it lies no odd number of half steps after any PWL corner, because ngspice 45 stops with `Timestep too small` at such a stop (a dlclkp_1 run stopped at 7.265 ns, 550.5 steps after its clock ramp ended and a whole 203 steps after its last corner).
+A flop's CLK to Q is run in every side state in which the clock edge moves Q to the new level (four per edge on sdfxtp_1, six on sedfxtp_1, with SCE, SCD, D and DE at each legal level), and each table keeps its slowest state. A run ends once the output has settled. The run time after the last edge is 0.5 ns plus 25 ns per pF of load at tt, and the output must lie within 10 % of its final rail at the end. The stop time is then moved up to a whole number of maximum steps after the last PWL corner, and then on by a fraction of a step until it lies no odd number of half steps after any PWL corner, because ngspice 45 stops with `Timestep too small` at such a stop (a dlclkp_1 run stopped at 7.265 ns, 550.5 steps after its clock ramp ended and a whole 203 steps after its last corner). Each PWL corner or stop that the time grid of a quiet run would reach end on is then moved 1e-17 s earlier, off the grid, because ngspice 45 otherwise drops that corner or stops mid-run with the same error (design review case 35).
 
 ### Grids
 
-A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then run directly and compared with bilinear lookup. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising at tt, with four rounds each.
+A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then checked against bilinear lookup. A delay or slew is run there directly. A constraint is checked by two runs, at 0.8 of the bound above the lookup and below it: the check passes when the run above passes and the run below fails, so the boundary lies within 0.8 of the bound of the lookup. For a select pin every stored level must pass above and at least one must fail below. Only a check that misses is searched to 0.1 ps, from the side its two runs gave, because its interval is then halved and the point joins the grid. A passed check that joins the grid later is searched inside its two runs. A passed check is recorded in the measurement file as within 0.8 of the bound, with no direct value, so the exact between-point error of a constraint table comes from the method comparison and the accuracy gate (`make gate`), not from the refinement. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising at tt, with four rounds each.
 
 Where the measurement file of the cell is gone (it lives in `build/`, which is not committed), `--base lib` first makes it from the committed Liberty of the cell, with the tables, capacitances and loads that the file holds, and records the file it came from. Only the arcs named in `--arcs` are simulated.
 
-This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
+This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once, a constraint check by two runs at the full bound. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
 
 ### Constraints
 
-A constraint is found by bisection on the data-to-clock offset, from a bracket that must be checked to fail at one end and pass at the other. Between grid points the first bracket is 20 ps wide around the table's own lookup, and the full bracket is used when that one does not hold. Bisection stops when the bracket is 0.1 ps wide. The constraint runs use the lightest load of the cell's delay grid.
+A constraint is placed on the data-to-clock offset between an offset that fails and one that passes. A grid point of the kit's grid starts from the full bracket, whose ends must fail and pass. A point that a check has already run starts from its runs, and where only one side is known the search steps out from it by 10 ps, doubling, until the run turns. The library's search is false position on the pass figure (Illinois), as the method comparison chose: each run is placed where a straight line through the two ends' figures crosses zero, at least 0.045 ps inside the bracket, and the bracket is halved instead where the failing end has no figure (a push-out run without an output edge), where a hold-still or pulse figure there is 0.4 or more (the output swung across the middle of the rail), or where two steps did not halve it. The search stops when the bracket is 0.1 ps wide and reports its passing end. The pass figure is the push-out beyond 10 % of the relaxed delay (ns), the excursion beyond 10 % of the rail, or the pulse figure of the clock gates, zero or less passing.
+
+The relaxed arrival, with the data far from the clock, depends on the slew of the edge the output is timed from (the clock of a flop or clock gate, the data of a latch), the load and the side levels, but not on the offset or the other slew. It is therefore run once per arc for each such key and edge, with both edges at that slew, and shared by every point. The constraint runs use the lightest load of the cell's delay grid.
 
 | Pass rule | Used for | A run passes when |
 |---|---|---|
@@ -87,7 +89,7 @@ A flop constraint run stores a bit with one clock pulse, sets the side pins, and
 
 A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
-SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. Between grid points the second level's first bracket is placed from the first level's distance below it at the nearest grid point.
+SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. A later stored level is searched only where it fails at the boundary found for the first, which costs one run where it passes.
 
 ### Kit median
 
@@ -106,11 +108,13 @@ You can take delay, slew, setup and hold out of ngspice in several ways, and the
 | Method | Runs | Crossing | Maximum step | Options |
 |---|---|---|---|---|
 | meas-deck | one batch deck per point (`decks/meas_delay.spice`), `meas tran` lines read from the log | ngspice's own | ngspice's default, min(tstep, span/50), with `tran 10p` | ngspice's defaults |
+| meas-deck-5p | the same | ngspice's own | 5 ps (tstep 1 ps) | `reltol=1e-4` |
 | alter-linear-5p, alter-cubic-5p | one session per worker, `alter` per point, a raw file per transient | linear, cubic | 5 ps | `reltol=1e-4` |
+| alter-cubic-5p-root | the same, with false position for setup and hold | cubic | 5 ps | `reltol=1e-4` |
 | alter-linear-20p, alter-cubic-20p | the same | linear, cubic | 20 ps | `reltol=1e-4` |
 | reference | the same | linear | 0.5 ps (tstep 0.1 ps) | `reltol=1e-6` |
 
-Every method runs the same testbench with the same stimulus, so only the measurement differs. A session method measures setup and hold by bisection with its own crossing and step. The meas deck measures delay and slew only. It checks that its `meas` lines ran on a tran plot, because a `meas tran` on a dc plot returns a value with no complaint, and a failed `meas` fails the point although ngspice exits 0.
+Every method runs the same testbench with the same stimulus, so only the measurement differs. A session method measures setup and hold with its own crossing and step, from the full bracket, by bisection or, in `alter-cubic-5p-root`, by false position. That row's delays are those of `alter-cubic-5p`, from the same transients. The meas decks measure delay and slew only, and `meas-deck-5p` runs at the library's own step and tolerance, so that the two meas decks separate what the crossing costs from what the step costs. A meas deck checks that its `meas` lines ran on a tran plot, because a `meas tran` on a dc plot returns a value with no complaint, and a failed `meas` fails the point although ngspice exits 0.
 
 The reference reads its thresholds from the kit's header with its own code, so a threshold mistake in the characteriser cannot cancel in the comparison. It places a setup or hold by sweeping the offset in 1 ps steps from the written table's value until two neighbouring offsets straddle the boundary, runs one more offset on each side to show that the pass figure is monotonic there, and interpolates the pass figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). A sweep that finds no straddle within 30 runs fails. The reference is converged when halving its step moves a delay or slew by at most 0.1 % or 0.05 ps, whichever is larger, and a setup or hold by at most 0.1 ps. That is shown once per arc class in the report.
 
@@ -124,51 +128,51 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild was not timed. Its full characterisation took 19701 s (sdfxtp_1) and 48306 s (sedfxtp_1) of CPU, against about 1200 s for the dlxtp_1 sample in the CI runs of that time, so it was judged too slow for the 60-minute limit on two cores. The flop classes are judged against the reference by `make methods`, at every one of their points.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation now takes 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points.
 
 ## Results
 
-The figures below come from the `make` run on 2026-12-19 (eight workers) whose inv_1 and dlxtp_1 Liberty is committed in `lib/tt`, from the flop runs named below, and from `make median` and `signoff run` in the CI runs of commit b0ccf40 (kit medians of inv_1, dlxtp_1 and the flops) and commit df543f1 (kit medians of dlxtn_2, dlclkp_1 and sdlclkp_4). The CPU times are those of the ngspice processes, including the model load of each of the eight workers.
+The figures below come from one `make measure` run (seven workers) on the working tree that became commit 281b64b, followed by the reruns of sedfxtp_1 DE and SCE hold_rising that `RERUN_tt` now lists (`characterise --arcs ARC --rounds N`, eight workers), whose Liberty is committed in `lib/tt` and `lib/unreleased/tt`, and from `make median` and `signoff run` in the CI runs named with each figure. The CPU times are those of the ngspice processes, including the model load of each worker. inv_1 came out of that run unchanged, and every delay and slew table of the other cells equals its earlier value, because only the constraint search changed.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
 | inv_1 | A to Y | 12 slews by 13 loads (kit 7 by 7, two rounds added) | 0.70 (cell_fall) |
 | dlxtp_1 | D to Q | 7 by 7 (the kit's grid) | 0.28 (cell_rise) |
 | dlxtp_1 | GATE to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
-| dlxtp_1 | D setup_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.80 (rise_constraint) |
-| dlxtp_1 | D hold_falling | 6 by 6 (kit 3 by 3, two rounds added) | 0.78 (rise_constraint) |
+| dlxtp_1 | D setup_falling | 7 by 6 (kit 3 by 3, three rounds added) | within 0.80 |
+| dlxtp_1 | D hold_falling | 6 by 6 (two rounds) | within 0.80 |
 | dlxtn_2 | D to Q | 7 by 7 (the kit's grid) | 0.27 (cell_rise) |
 | dlxtn_2 | GATE_N to Q | 7 by 7 (the kit's grid) | 0.30 (cell_fall) |
-| dlxtn_2 | D setup_rising | 7 by 6 (kit 3 by 3, three rounds added) | 0.75 (rise_constraint) |
-| dlxtn_2 | D hold_rising | 7 by 6 (three rounds) | 0.77 (rise_constraint) |
+| dlxtn_2 | D setup_rising | 7 by 6 (three rounds) | within 0.80 |
+| dlxtn_2 | D hold_rising | 7 by 6 (three rounds) | within 0.80 |
 | dlclkp_1 | CLK to GCLK | 7 by 7 (the kit's grid) | 0.73 (cell_rise) |
-| dlclkp_1 | GATE setup_rising | 7 by 6 (kit 3 by 3, three rounds added) | 0.69 (rise_constraint) |
-| dlclkp_1 | GATE hold_rising | 7 by 6 (three rounds) | 0.76 (fall_constraint) |
+| dlclkp_1 | GATE setup_rising | 7 by 6 (three rounds) | within 0.80 |
+| dlclkp_1 | GATE hold_rising | 7 by 6 (three rounds) | within 0.80 |
 | sdlclkp_4 | CLK to GCLK | 7 by 7 (the kit's grid) | 0.69 (cell_rise) |
-| sdlclkp_4 | GATE setup_rising | 7 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
-| sdlclkp_4 | GATE hold_rising | 7 by 7 (three rounds) | 0.64 (fall_constraint) |
-| sdlclkp_4 | SCE setup_rising | 7 by 6 (three rounds) | 0.80 (fall_constraint) |
-| sdlclkp_4 | SCE hold_rising | 7 by 7 (three rounds) | 0.52 (rise_constraint) |
+| sdlclkp_4 | GATE setup_rising | 7 by 7 (three rounds) | within 0.80 |
+| sdlclkp_4 | GATE hold_rising | 7 by 7 (three rounds) | within 0.80 |
+| sdlclkp_4 | SCE setup_rising | 7 by 6 (three rounds) | within 0.80 |
+| sdlclkp_4 | SCE hold_rising | 7 by 7 (three rounds) | within 0.80 |
 | sdfxtp_1 (unreleased) | CLK to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
-| sdfxtp_1 | D setup_rising | 8 by 7 (kit 3 by 3, three rounds added) | 0.77 (fall_constraint) |
-| sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.69 (fall_constraint) |
-| sdfxtp_1 | SCD setup_rising | 7 by 6 (three rounds) | 0.70 (rise_constraint) |
-| sdfxtp_1 | SCD hold_rising | 6 by 6 (two rounds) | 0.78 (rise_constraint) |
-| sdfxtp_1 | SCE setup_rising | 10 by 10 (three rounds) | 0.81 (fall_constraint) |
-| sdfxtp_1 | SCE hold_rising | 6 by 11 (three rounds) | 0.98 (rise_constraint) |
+| sdfxtp_1 | D setup_rising | 8 by 7 (three rounds) | within 0.80 |
+| sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | within 0.80 |
+| sdfxtp_1 | SCD setup_rising | 7 by 6 (three rounds) | within 0.80 |
+| sdfxtp_1 | SCD hold_rising | 6 by 6 (two rounds) | within 0.80 |
+| sdfxtp_1 | SCE setup_rising | 11 by 8 (three rounds) | 0.93 (rise_constraint) |
+| sdfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | within 0.80 |
 | sedfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.45 (cell_rise) |
-| sedfxtp_1 | D setup_rising | 8 by 7 (three rounds) | 0.58 (fall_constraint) |
-| sedfxtp_1 | D hold_rising | 8 by 7 (three rounds) | 0.61 (fall_constraint) |
-| sedfxtp_1 | DE setup_rising | 10 by 13 (four rounds) | 0.78 (rise_constraint) |
-| sedfxtp_1 | DE hold_rising | 7 by 12 (three rounds) | 0.89 (rise_constraint) |
-| sedfxtp_1 | SCD setup_rising | 7 by 7 (three rounds) | 0.63 (fall_constraint) |
-| sedfxtp_1 | SCD hold_rising | 7 by 6 (three rounds) | 0.79 (fall_constraint) |
-| sedfxtp_1 | SCE setup_rising | 11 by 9 (four rounds) | 0.58 (rise_constraint) |
-| sedfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | 0.75 (rise_constraint) |
+| sedfxtp_1 | D setup_rising | 8 by 6 (three rounds) | within 0.80 |
+| sedfxtp_1 | D hold_rising | 8 by 6 (three rounds) | 0.80 (rise_constraint) |
+| sedfxtp_1 | DE setup_rising | 10 by 13 (four rounds, rerun) | within 0.80 |
+| sedfxtp_1 | DE hold_rising | 9 by 12 (four rounds, rerun) | within 0.80 |
+| sedfxtp_1 | SCD setup_rising | 7 by 7 (three rounds) | within 0.80 |
+| sedfxtp_1 | SCD hold_rising | 7 by 6 (three rounds) | within 0.80 |
+| sedfxtp_1 | SCE setup_rising | 12 by 7 (four rounds, rerun) | 0.92 (rise_constraint) |
+| sedfxtp_1 | SCE hold_rising | 9 by 11 (five rounds, rerun) | within 0.80 |
 
-The dlxtn_2, dlclkp_1 and sdlclkp_4 rows come from `python -m amber_gate characterise --corner tt` (six workers) on the working tree that became commit df543f1. dlxtn_2 comes from a first run, whose dlclkp_1 then stopped on the hazard of design review case 32. The two clock gates come from a second run after the stop time was moved off half steps after every PWL corner, which is the only code change between the runs and moves only the end of a run by a fraction of a step.
+A constraint table whose every check passed on its two runs has no direct between-point value, so its row says "within 0.80". Its error against the reference at off-grid points is in the method comparison below. A row with a figure had a check in the last round that missed its two runs, was searched, and lay at or above 0.8 of the bound, which is allowed in the last round.
 
-The flop rows come from one run of `python -m amber_gate characterise --corner tt sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1` (eight workers) on the working tree that became commit cb4c743. Between the start of that run and the commit, the characterisation code changed only by a lock around the table of case guesses. Three tables ended their third round above 0.8 of the bound and below it, so they are written: sdfxtp_1 SCE setup_rising and hold_rising, and sedfxtp_1 DE hold_rising. Two tables missed the bound after the third round: sedfxtp_1 DE setup_rising and SCE setup_rising, each with rise_constraint 6.02 ps (1.20 of the bound) off a direct run, at (0.101875, 1.375) and (0.040625, 1.25). Both are select-pin setups with a rising pin and a slow data edge, where the larger of the two stored levels bends, and both misses lay on the pessimistic side (the lookup larger than the direct run). They were run again from the kit's grid with four rounds (`characterise --arcs CLK_DE_setup_rising CLK_SCE_setup_rising --rounds 4 --base lib`, seven workers, on the working tree that became commit b0ccf40), which took 39825 transients and 5815 s of ngspice CPU (875 s wall). Both now meet the bound and are written.
+After its third round, sedfxtp_1 missed the bound on three tables: DE hold_rising by 6.38 ps (1.28 of the bound) at (0.875, 0.625), SCE setup_rising by 6.02 ps (1.20) at (0.040625, 1.25), the point where the run of cb4c743 also missed, and SCE hold_rising by 5.59 ps (1.12) at (1.125, 0.07125). DE setup_rising, which missed in the run of cb4c743, passed. Every miss lay on the pessimistic side. `RERUN_tt` now runs DE setup_rising, SCE setup_rising and DE hold_rising again with four rounds and SCE hold_rising with five, because with four it still missed by 5.18 ps (1.04) at (1.125, 0.07125). Every constraint of sedfxtp_1 is written, so a design that uses the scan enable or the data enable gets its setup and hold checks.
 
 | Cell at tt | Delay and slew entries | Kit median | Signed median | Library |
 |---|---|---|---|---|
@@ -180,52 +184,111 @@ The flop rows come from one run of `python -m amber_gate characterise --corner t
 | sdfxtp_1 | 196 | 25.26 % | 25.26 % fast | left out (over 25 %) |
 | sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
 
-The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) in the CI run of df543f1, with dlxtn_2 and the clock gates in, and was 15.53 % (1212 entries) before them. Its `reference.tt.csv` from that run gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 27.4 % from the kit's at the median over the released cells in the CI run of df543f1.
+`make lib` of this run gives every kit median above to the last digit. The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) in the CI run of df543f1, with dlxtn_2 and the clock gates in, and was 15.53 % (1212 entries) before them. Its `reference.tt.csv` from that run gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 27.4 % from the kit's at the median over the released cells in the CI run of df543f1.
 
-| Figure | Value |
-|---|---|
-| transients and ngspice CPU time, inv_1 | 1152 transients, 123 s (35 s wall) |
-| transients and ngspice CPU time, dlxtp_1 | 6360 transients, 1081 s (157 s wall) |
-| transients and ngspice CPU time, dlxtn_2 | 7217 transients, 288 s (53 s wall, six workers) |
-| transients and ngspice CPU time, dlclkp_1 | 6902 transients, 425 s (77 s wall, six workers) |
-| transients and ngspice CPU time, sdlclkp_4 (three enabling states for CLK to GCLK, two enable pins) | 15877 transients, 1382 s (247 s wall, six workers) |
-| transients and ngspice CPU time, sdfxtp_1 | 46139 transients, 19701 s (2742 s wall) |
-| transients and ngspice CPU time, sedfxtp_1 | 79850 transients, 48306 s (6747 s wall) |
-| the same for sedfxtp_1 DE and SCE setup_rising, run again with four rounds | 39825 transients, 5815 s (875 s wall, seven workers) |
+### What the library costs
+
+A run prints, and the measurement file keeps under `runs`, its transients and ngspice CPU by kind of run: delay points, capacitance, constraint grid points, two-run checks, checks searched after a miss, relaxed runs, runs of a select pin's later stored level, whichever step of the search they belong to, and the model load of each session. The table gives transients and CPU seconds for the runs of 281b64b.
+
+| Cell | Delay points | Capacitance | Constraint grid | Two-run checks | Searched checks | Relaxed | Second stored level | Session load | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 1150, 6 s | 2, 0 s | | | | | | 19 s | 1152, 25 s |
+| dlxtp_1 | 676, 27 s | 8, 0 s | 753, 33 s | 998, 37 s | 819, 32 s | 22, 2 s | | 22 s | 3276, 152 s |
+| dlxtn_2 | 676, 37 s | 8, 0 s | 751, 40 s | 1100, 48 s | 960, 42 s | 22, 2 s | | 22 s | 3517, 192 s |
+| dlclkp_1 | 338, 18 s | 8, 0 s | 839, 71 s | 1112, 85 s | 721, 54 s | 26, 3 s | | 26 s | 3044, 256 s |
+| sdlclkp_4 | 1014, 121 s | 12, 0 s | 1734, 212 s | 2574, 282 s | 1643, 177 s | 52, 7 s | | 30 s | 7029, 830 s |
+| sdfxtp_1 | 1352, 178 s | 16, 1 s | 2752, 351 s | 5055, 597 s | 2467, 288 s | 176, 31 s | 3114, 366 s | 64 s | 14932, 1878 s |
+| sedfxtp_1 | 2028, 303 s | 20, 1 s | 3774, 659 s | 7855, 1275 s | 3616, 572 s | 220, 52 s | 7352, 1227 s | 126 s | 24865, 4215 s |
+| sedfxtp_1 reruns (`RERUN_tt`) | | | 2493, 402 s | 6525, 1004 s | 2110, 320 s | 116, 26 s | 8670, 1344 s | 126 s | 19914, 3224 s |
+
+The constraint transients of each cell against its run before the two-run checks, the shared relaxed run and the root search. The delay and capacitance transients are taken off both at their counts in this run, because their code and grids did not change:
+
+| Cell | Earlier run | Constraint transients then | Now | Now over then | ngspice CPU then | Now |
+|---|---|---|---|---|---|---|
+| dlxtp_1 | `make` of 2026-12-19 | 5676 | 2592 | 0.46 | 1081 s | 152 s |
+| dlxtn_2 | df543f1 | 6533 | 2833 | 0.43 | 288 s | 192 s |
+| dlclkp_1 | df543f1 | 6556 | 2698 | 0.41 | 425 s | 256 s |
+| sdlclkp_4 | df543f1 | 14851 | 6003 | 0.40 | 1382 s | 830 s |
+| sdfxtp_1 | cb4c743 | 44771 | 13564 | 0.30 | 19701 s | 1878 s |
+| sedfxtp_1 | cb4c743 | 77802 | 22817 | 0.29 | 48306 s | 4215 s |
+| sedfxtp_1 reruns | b0ccf40 (two arcs, four rounds) | 39825 | 19914 (four arcs) | 0.50 | 5815 s | 3224 s |
+
+The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and 0.17 s now, while the latch and clock-gate runs of df543f1 took 0.04 to 0.09 s against 0.05 to 0.12 s now. The load on the machine during the flop runs was not recorded, so their CPU seconds are not compared here, and the transients are the measure of the saving. A fifth-round rerun of SCE hold_rising replaced a four-round one of 4341 transients and 790 s, which is left out of the table. At tt the seven cells now cost about 10,800 s of ngspice CPU with the reruns, and about 29 min of wall time.
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
-The method comparison of commit 5e41932 (`make methods` on seven workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per delay class and per latch and clock-gate constraint class, and 4 per flop constraint class. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p`, the method the library is written with. Every error of the classes that the run of b0ccf40 also compared equals that run's to the last digit, so the stop time's move off half steps (design review case 32) changed none of them.
+The method comparison of commit 281b64b (`make methods` on eight workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per arc class, 396 in all. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p-root`, the method the library is written with, at 121.43 s of CPU per point summed over the classes against 130.15 s for `alter-cubic-5p`, the only other method within a quarter of the bound everywhere (worst 0.183 against 0.188). Every point of every method and of the reference ran, and halving the reference's step moved no figure past its convergence bound.
 
-| Arc class | meas-deck | alter-linear-5p | alter-cubic-5p | alter-linear-20p | alter-cubic-20p | Written table | CPU per point, meas-deck over alter-cubic-5p |
-|---|---|---|---|---|---|---|---|
-| inv_1 A to Y | 0.576 | 0.178 | 0.063 | 2.737 | 1.859 | 0.702 | 5.32 s over 0.43 s (12.4) |
-| dlxtp_1 D to Q | 1.326 | 0.368 | 0.165 | 3.808 | 2.957 | 0.260 | 5.77 s over 0.51 s (11.3) |
-| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.178 | 3.310 | 2.375 | 0.302 | 5.72 s over 0.59 s (9.7) |
-| dlxtp_1 D setup_falling | not measured | 0.033 | 0.041 | 0.785 | 0.665 | 0.533 |  |
-| dlxtp_1 D hold_falling | not measured | 0.177 | 0.177 | 0.786 | 0.786 | 0.588 |  |
-| dlxtn_2 D to Q | 1.259 | 0.428 | 0.170 | 3.606 | 2.782 | 0.228 | 5.29 s over 0.55 s (9.6) |
-| dlxtn_2 GATE_N to Q | 1.229 | 0.322 | 0.127 | 1.861 | 1.452 | 0.236 | 6.94 s over 0.79 s (8.8) |
-| dlxtn_2 D setup_rising | not measured | 0.047 | 0.047 | 0.845 | 0.829 | 0.474 |  |
-| dlxtn_2 D hold_rising | not measured | 0.124 | 0.124 | 0.841 | 0.841 | 0.492 |  |
-| dlclkp_1 CLK to GCLK | 1.240 | 0.268 | 0.159 | 3.397 | 2.548 | 0.405 | 7.48 s over 0.70 s (10.7) |
-| dlclkp_1 GATE setup_rising | not measured | 0.103 | 0.103 | 1.403 | 1.403 | 0.457 |  |
-| dlclkp_1 GATE hold_rising | not measured | 0.193 | 0.193 | 0.567 | 0.567 | 0.399 |  |
-| sdlclkp_4 CLK to GCLK | 0.886 | 0.164 | 0.069 | 1.226 | 0.742 | 0.389 | 11.92 s over 0.77 s (15.5) |
-| sdlclkp_4 GATE setup_rising | not measured | 0.149 | 0.149 | 0.850 | 0.735 | 0.581 |  |
-| sdlclkp_4 GATE hold_rising | not measured | 0.172 | 0.172 | 1.105 | 1.050 | 0.482 |  |
-| sdlclkp_4 SCE setup_rising | not measured | 0.132 | 0.132 | 0.808 | 0.589 | 0.419 |  |
-| sdlclkp_4 SCE hold_rising | not measured | 0.184 | 0.184 | 0.842 | 0.842 | 0.381 |  |
-| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.150 | 2.496 | 2.047 | 0.178 | 32.07 s over 1.79 s (17.9) |
-| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.095 | 2.585 | 1.807 | 0.381 | 35.34 s over 2.66 s (13.3) |
-| sedfxtp_1 DE setup_rising | not measured | 0.041 | 0.041 | 0.497 | 0.497 | 0.120 |  |
-| sedfxtp_1 SCE setup_rising | not measured | 0.025 | 0.025 | 0.272 | 0.272 | 0.331 |  |
+| Arc class | meas-deck | meas-deck-5p | alter-linear-5p | alter-cubic-5p | alter-cubic-5p-root | alter-linear-20p | alter-cubic-20p | Written table |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 A to Y | 0.576 | 0.178 | 0.178 | 0.063 | 0.063 | 2.737 | 1.859 | 0.702 |
+| dlxtp_1 D to Q | 1.326 | 0.368 | 0.368 | 0.165 | 0.165 | 3.808 | 2.957 | 0.260 |
+| dlxtp_1 GATE to Q | 0.835 | 0.376 | 0.376 | 0.178 | 0.178 | 3.310 | 2.375 | 0.302 |
+| dlxtp_1 D setup_falling to GATE | not measured | not measured | 0.023 | 0.023 | 0.021 | 1.025 | 0.893 | 0.388 |
+| dlxtp_1 D hold_falling to GATE | not measured | not measured | 0.177 | 0.177 | 0.181 | 0.790 | 0.790 | 0.588 |
+| dlxtn_2 D to Q | 1.259 | 0.429 | 0.428 | 0.170 | 0.170 | 3.606 | 2.782 | 0.228 |
+| dlxtn_2 GATE_N to Q | 1.229 | 0.322 | 0.322 | 0.127 | 0.127 | 1.861 | 1.452 | 0.236 |
+| dlxtn_2 D setup_rising to GATE_N | not measured | not measured | 0.047 | 0.047 | 0.048 | 0.845 | 0.828 | 0.478 |
+| dlxtn_2 D hold_rising to GATE_N | not measured | not measured | 0.124 | 0.124 | 0.120 | 0.838 | 0.838 | 0.493 |
+| dlclkp_1 CLK to GCLK | 1.240 | 0.268 | 0.268 | 0.159 | 0.159 | 3.397 | 2.548 | 0.405 |
+| dlclkp_1 GATE setup_rising to CLK | not measured | not measured | 0.103 | 0.103 | 0.104 | 1.403 | 1.403 | 0.453 |
+| dlclkp_1 GATE hold_rising to CLK | not measured | not measured | 0.183 | 0.183 | 0.179 | 0.567 | 0.567 | 0.392 |
+| sdlclkp_4 CLK to GCLK | 0.886 | 0.164 | 0.164 | 0.069 | 0.069 | 1.226 | 0.742 | 0.389 |
+| sdlclkp_4 GATE setup_rising to CLK | not measured | not measured | 0.157 | 0.157 | 0.157 | 0.850 | 0.735 | 0.581 |
+| sdlclkp_4 GATE hold_rising to CLK | not measured | not measured | 0.176 | 0.176 | 0.176 | 1.105 | 1.050 | 0.485 |
+| sdlclkp_4 SCE setup_rising to CLK | not measured | not measured | 0.136 | 0.136 | 0.125 | 0.702 | 0.589 | 0.419 |
+| sdlclkp_4 SCE hold_rising to CLK | not measured | not measured | 0.188 | 0.188 | 0.183 | 0.842 | 0.842 | 0.381 |
+| sdfxtp_1 CLK to Q | 1.209 | 0.292 | 0.292 | 0.150 | 0.150 | 2.496 | 2.047 | 0.178 |
+| sdfxtp_1 D setup_rising to CLK | not measured | not measured | 0.021 | 0.021 | 0.021 | 0.286 | 0.257 | 0.633 |
+| sdfxtp_1 D hold_rising to CLK | not measured | not measured | 0.081 | 0.047 | 0.050 | 1.373 | 1.286 | 0.554 |
+| sdfxtp_1 SCD setup_rising to CLK | not measured | not measured | 0.017 | 0.017 | 0.016 | 0.538 | 0.517 | 0.310 |
+| sdfxtp_1 SCD hold_rising to CLK | not measured | not measured | 0.050 | 0.048 | 0.049 | 1.553 | 1.259 | 0.473 |
+| sdfxtp_1 SCE setup_rising to CLK | not measured | not measured | 0.038 | 0.038 | 0.038 | 0.439 | 0.434 | 0.859 |
+| sdfxtp_1 SCE hold_rising to CLK | not measured | not measured | 0.040 | 0.031 | 0.036 | 1.075 | 1.003 | 0.585 |
+| sedfxtp_1 CLK to Q | 0.995 | 0.256 | 0.256 | 0.095 | 0.095 | 2.585 | 1.807 | 0.381 |
+| sedfxtp_1 D setup_rising to CLK | not measured | not measured | 0.041 | 0.041 | 0.045 | 0.306 | 0.362 | 0.663 |
+| sedfxtp_1 D hold_rising to CLK | not measured | not measured | 0.100 | 0.100 | 0.096 | 1.159 | 1.229 | 0.622 |
+| sedfxtp_1 DE setup_rising to CLK | not measured | not measured | 0.143 | 0.143 | 0.146 | 0.585 | 0.585 | 0.420 |
+| sedfxtp_1 DE hold_rising to CLK | not measured | not measured | 0.156 | 0.156 | 0.155 | 0.530 | 0.530 | 0.419 |
+| sedfxtp_1 SCD setup_rising to CLK | not measured | not measured | 0.071 | 0.071 | 0.058 | 0.403 | 0.436 | 0.365 |
+| sedfxtp_1 SCD hold_rising to CLK | not measured | not measured | 0.072 | 0.072 | 0.079 | 0.710 | 0.722 | 0.661 |
+| sedfxtp_1 SCE setup_rising to CLK | not measured | not measured | 0.053 | 0.053 | 0.038 | 0.306 | 0.292 | 0.335 |
+| sedfxtp_1 SCE hold_rising to CLK | not measured | not measured | 0.034 | 0.031 | 0.035 | 0.609 | 0.609 | 0.921 |
 
-For the other flop constraint classes `doc/methods.md` gives each method's figures. The written tables lie within 0.12 to 0.70 of the 5 ps bound of the reference (worst: sdfxtp_1 SCE hold_rising, 3.51 ps), and `alter-cubic-5p` bisection within 0.185 (sedfxtp_1 DE hold_rising, 0.93 ps). The two sedfxtp_1 tables written after four rounds lie 0.60 ps (DE setup_rising) and 1.66 ps (SCE setup_rising) from the reference at their worst point. The reference failed at one point: sdfxtp_1 SCD setup_rising point 3 stopped with `Timestep too small` at 4.31 ns (trouble with node `vin_sce#branch`), in this run as in those of cb4c743 and b0ccf40, so that class is judged on three points, `make methods` ends with FAIL, and the point stands on the pending list as a miss. The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
+Both searches stop at 0.1 ps and report the passing end, and their worst errors differ by 0.015 of the bound at most. False position took fewer transients per figure than bisection in 21 of the 24 constraint classes, as many in the hold-still classes of the two latches, and more in dlclkp_1 GATE hold_rising, whose hold-still figure jumps from a quiet output to a full-rail failure, so the search halves there. Its CPU per point was higher in three classes (dlxtp_1 D hold_falling, dlclkp_1 GATE hold_rising and sedfxtp_1 DE setup_rising).
+
+| Constraint class | Transients per figure, bisection | False position | CPU per point, bisection (s) | False position (s) |
+|---|---|---|---|---|
+| dlxtp_1 D setup_falling to GATE | 19.2 | 17.0 | 2.47 | 2.36 |
+| dlxtp_1 D hold_falling to GATE | 18.0 | 18.0 | 2.09 | 2.18 |
+| dlxtn_2 D setup_rising to GATE_N | 19.1 | 17.7 | 2.41 | 2.25 |
+| dlxtn_2 D hold_rising to GATE_N | 18.1 | 18.1 | 2.09 | 2.09 |
+| dlclkp_1 GATE setup_rising to CLK | 18.6 | 15.7 | 3.04 | 2.86 |
+| dlclkp_1 GATE hold_rising to CLK | 18.6 | 19.0 | 3.30 | 3.46 |
+| sdlclkp_4 GATE setup_rising to CLK | 18.5 | 16.3 | 4.46 | 3.96 |
+| sdlclkp_4 GATE hold_rising to CLK | 18.6 | 17.5 | 4.25 | 4.07 |
+| sdlclkp_4 SCE setup_rising to CLK | 18.6 | 16.8 | 4.95 | 4.42 |
+| sdlclkp_4 SCE hold_rising to CLK | 18.4 | 17.7 | 4.74 | 4.38 |
+| sdfxtp_1 D setup_rising to CLK | 19.2 | 17.4 | 4.51 | 4.11 |
+| sdfxtp_1 D hold_rising to CLK | 19.1 | 16.9 | 4.51 | 4.07 |
+| sdfxtp_1 SCD setup_rising to CLK | 19.1 | 17.4 | 4.66 | 4.32 |
+| sdfxtp_1 SCD hold_rising to CLK | 19.2 | 16.9 | 4.81 | 4.34 |
+| sdfxtp_1 SCE setup_rising to CLK | 25.0 | 22.5 | 5.47 | 4.94 |
+| sdfxtp_1 SCE hold_rising to CLK | 26.7 | 23.5 | 5.93 | 5.32 |
+| sedfxtp_1 D setup_rising to CLK | 19.1 | 17.3 | 6.04 | 5.77 |
+| sedfxtp_1 D hold_rising to CLK | 19.1 | 16.8 | 6.06 | 5.54 |
+| sedfxtp_1 DE setup_rising to CLK | 29.0 | 27.7 | 9.68 | 10.19 |
+| sedfxtp_1 DE hold_rising to CLK | 23.2 | 22.6 | 7.64 | 7.23 |
+| sedfxtp_1 SCD setup_rising to CLK | 19.0 | 17.5 | 5.91 | 5.48 |
+| sedfxtp_1 SCD hold_rising to CLK | 19.1 | 16.9 | 6.17 | 5.03 |
+| sedfxtp_1 SCE setup_rising to CLK | 24.2 | 21.6 | 8.50 | 6.97 |
+| sedfxtp_1 SCE hold_rising to CLK | 28.1 | 25.7 | 9.78 | 9.40 |
+
+The reference ran at every point, including the sdfxtp_1 SCD setup_rising point (1.18581, 1.05017) where it had stopped with `Timestep too small` at 4.31 ns in the runs of cb4c743 to 5e41932. That stop was a PWL corner on ngspice's time grid (design review case 35), and the corners are now moved off it. The written tables lie within 0.178 to 0.921 of the bound of the reference. The worst is sedfxtp_1 SCE hold_rising at 4.60 ps (0.921), the table written after five rounds, and the worst of the other tables is sdfxtp_1 SCE setup_rising at 4.30 ps (0.859). The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
 
 The clock-gate classes need the pulse rule's figure in the reference sweep. In the first run of the comparison with them (commit df543f1), the reference did not converge on four of the six pulse tables: halving its step moved dlclkp_1 GATE setup_rising by 0.485 ps, and three GATE-fall or SCE-fall holds by 0.198 to 0.288 ps, against the 0.1 ps bound. The figure's droop part was taken from the first sample above 90 % of the rail on the rising edge, so it sat within a few thousandths of zero on every whole pulse and hid the push-out near the boundary. It is now taken from the pulse's first peak, which gives the same pass or fail for every run (the edge rises monotonically to that peak), and in the run of 5e41932 every clock-gate table converges.
 
-The meas deck misses its bound on dlxtp_1 D to Q, where its fall_transition of a 12 ps output edge reads 14.4 ps against the reference's 11.7 ps. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load outweighs its transients.
+The meas deck at ngspice's own step misses its bound on five delay classes, worst dlxtp_1 D to Q at 1.326 of the bound. At the library's 5 ps step and tolerance (`meas-deck-5p`) it gives the errors of `alter-linear-5p` to within 0.001 of the bound, so its error comes from the step and not from its crossing, and it still costs 9 to 16 times the CPU per point of the session, the model load of one batch deck per point. A 20 ps step misses on every delay class. It saves little CPU there, because a session's model load outweighs its transients.
 
 ## Time borrowing
 
@@ -296,7 +359,7 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
+3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
 4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
 5. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
 6. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.

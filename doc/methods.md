@@ -5,11 +5,11 @@ amber-gate can take delay, slew, setup and hold out of ngspice in several ways. 
 | Run | |
 |---|---|
 | Date | 2026-12-20 |
-| Commit | 5e41932 |
+| Commit | 281b64b |
 | Command | `python -m amber_gate methods --report doc/methods.md` |
 | Simulator | ngspice-45 |
-| Workers | 7 |
-| Points | 284 (`tests/cases/methods/points.csv`) |
+| Workers | 8 |
+| Points | 396 (`tests/cases/methods/points.csv`) |
 
 ## Methods
 
@@ -18,14 +18,16 @@ Every method runs the same testbench (`decks/cell_tb.spice`) with the same stimu
 | Method | Runs | Crossing | Maximum step | Options | Measures |
 |---|---|---|---|---|---|
 | meas-deck | one batch deck per point, `meas tran` in `.control` | meas | ngspice's own, min(tstep, span/50) with tstep 10 ps | ngspice defaults | delay and slew |
+| meas-deck-5p | one batch deck per point, `meas tran` in `.control` | meas | 5 ps (tstep 1 ps) | reltol=1e-4 | delay and slew |
 | alter-linear-5p | one session per class and six points, `alter` and a raw file per transient | linear | 5 ps (tstep 1 ps) | reltol=1e-4 | delay and slew, setup and hold (bisection) |
 | alter-cubic-5p | one session per class and six points, `alter` and a raw file per transient | cubic | 5 ps (tstep 1 ps) | reltol=1e-4 | delay and slew, setup and hold (bisection) |
+| alter-cubic-5p-root | one session per class and six points, `alter` and a raw file per transient | cubic | 5 ps (tstep 1 ps) | reltol=1e-4 | delay and slew, setup and hold (false position) |
 | alter-linear-20p | one session per class and six points, `alter` and a raw file per transient | linear | 20 ps (tstep 1 ps) | reltol=1e-4 | delay and slew, setup and hold (bisection) |
 | alter-cubic-20p | one session per class and six points, `alter` and a raw file per transient | cubic | 20 ps (tstep 1 ps) | reltol=1e-4 | delay and slew, setup and hold (bisection) |
 | reference | one session per class and six points, raw file per transient | linear | 0.5 ps (tstep 0.1 ps) | reltol=1e-6 | delay and slew, setup and hold (1 ps sweep) |
 | reference-halved | one session per class and six points, raw file per transient | linear | 0.25 ps (tstep 0.05 ps) | reltol=1e-6 | delay and slew, setup and hold (1 ps sweep) |
 
-A bisection stops when its bracket is 0.1 ps wide and reports the passing end. The reference places a setup or hold by sweeping the offset in 1 ps steps from the written table's value to the two offsets whose pass figures straddle zero, runs one more offset on each side to show the figure is monotonic there, and interpolates the figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule), the excursion beyond 10 % of the rail (hold-still rule), or, where a clock gate must pass a whole, on-time GCLK pulse, the largest of the pulse's push-out beyond 10 % as a share of the relaxed delay, its fall from the high rail beyond 10 % while the clock is high, and its level beyond 10 % at the end of the run (pulse rule). Where the written value is not within 10 ps of the boundary, which happens for the smaller of a select pin's two stored levels, the sweep starts from a bisection at the reference step stopped at 2 ps.
+A constraint search starts from the full bracket, whose two ends are run first, and stops when its bracket is 0.1 ps wide, reporting the passing end. Bisection halves the bracket. False position places each run where a straight line through the two ends' pass figures crosses zero, at least 0.045 ps inside the bracket, and halves the figure kept at an end that two steps in a row left in place (Illinois). It halves the bracket instead where the failing end has no figure (a push-out run without an output edge), where a hold-still or pulse figure there is 0.4 or more (the output swung across the middle of the rail, so the figure has jumped), and where two steps did not halve the bracket. A select pin's later stored level is searched only where it fails at the boundary found for the first, which takes one run where it passes. The reference places a setup or hold by sweeping the offset in 1 ps steps from the written table's value to the two offsets whose pass figures straddle zero, runs one more offset on each side to show the figure is monotonic there, and interpolates the figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule), the excursion beyond 10 % of the rail (hold-still rule), or, where a clock gate must pass a whole, on-time GCLK pulse, the largest of the pulse's push-out beyond 10 % as a share of the relaxed delay, its fall from the high rail beyond 10 % while the clock is high, and its level beyond 10 % at the end of the run (pulse rule). Where the written value is not within 10 ps of the boundary, which happens for the smaller of a select pin's two stored levels, the sweep starts from a bisection at the reference step stopped at 2 ps.
 
 A flop's CLK to Q figure is the slowest, table by table, over every side state in which the clock edge moves Q, and a flop setup or hold on a select pin (SCE, DE) is the larger over its two stored levels. Every method and the reference take the same slowest state and larger level, so the errors compare like with like.
 
@@ -35,424 +37,466 @@ The rule below was written into `amber_gate/compare.py` before the comparison wa
 
 > A method can write the library when it measures every arc class, ran every point without a failure, and its worst method error in every class is at most a quarter of the bound (5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for setup and hold). Of those, the one with the least CPU time per point, summed over the classes, is chosen. CPU times within 5 % of each other count as equal, and the smaller worst share of the bound then decides.
 
-The rule chooses **alter-cubic-5p**. The committed library is written with **alter-cubic-5p**.
+The rule chooses **alter-cubic-5p-root**. The committed library is written with **alter-cubic-5p-root**.
 
 | Method | Outcome |
 |---|---|
 | meas-deck | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| meas-deck-5p | does not measure dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
 | alter-linear-5p | worst error above 0.25 of the bound in dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlclkp_1 CLK to GCLK combinational, sdfxtp_1 CLK to Q rising_edge, sedfxtp_1 CLK to Q rising_edge |
-| alter-cubic-5p | eligible, 168.84 s CPU per point summed over the classes, worst 0.193 of the bound |
-| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
-| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-cubic-5p | eligible, 130.15 s CPU per point summed over the classes, worst 0.188 of the bound |
+| alter-cubic-5p-root | eligible, 121.43 s CPU per point summed over the classes, worst 0.183 of the bound |
+| alter-linear-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
+| alter-cubic-20p | worst error above 0.25 of the bound in inv_1 A to Y combinational, dlxtp_1 D to Q combinational, dlxtp_1 GATE to Q rising_edge, dlxtp_1 D setup_falling to GATE, dlxtp_1 D hold_falling to GATE, dlxtn_2 D to Q combinational, dlxtn_2 GATE_N to Q falling_edge, dlxtn_2 D setup_rising to GATE_N, dlxtn_2 D hold_rising to GATE_N, dlclkp_1 CLK to GCLK combinational, dlclkp_1 GATE setup_rising to CLK, dlclkp_1 GATE hold_rising to CLK, sdlclkp_4 CLK to GCLK combinational, sdlclkp_4 GATE setup_rising to CLK, sdlclkp_4 GATE hold_rising to CLK, sdlclkp_4 SCE setup_rising to CLK, sdlclkp_4 SCE hold_rising to CLK, sdfxtp_1 CLK to Q rising_edge, sdfxtp_1 D setup_rising to CLK, sdfxtp_1 D hold_rising to CLK, sdfxtp_1 SCD setup_rising to CLK, sdfxtp_1 SCD hold_rising to CLK, sdfxtp_1 SCE setup_rising to CLK, sdfxtp_1 SCE hold_rising to CLK, sedfxtp_1 CLK to Q rising_edge, sedfxtp_1 D setup_rising to CLK, sedfxtp_1 D hold_rising to CLK, sedfxtp_1 DE setup_rising to CLK, sedfxtp_1 DE hold_rising to CLK, sedfxtp_1 SCD setup_rising to CLK, sedfxtp_1 SCD hold_rising to CLK, sedfxtp_1 SCE setup_rising to CLK, sedfxtp_1 SCE hold_rising to CLK |
 
 ## Errors per arc class
 
-The method error is a method's own measurement against the reference at the same point. The table error is the committed library's table, interpolated bilinearly, against the reference. Only the library's method has whole tables, so only it has a table error. Errors are absolute, in ps and as a share of the bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). CPU time is that of the ngspice processes, including the model load, divided by the points run. The session methods with linear and cubic crossings at one step read the same delay transients, so they share one CPU figure for delay classes. Each histogram shows the signed error of every figure as a share of its bound, with the quarter of the bound dashed and the bound solid. Errors beyond 1.5 of the bound are drawn in the outermost bins.
+The method error is a method's own measurement against the reference at the same point. The table error is the committed library's table, interpolated bilinearly, against the reference. Only the library's method has whole tables, so only it has a table error. Errors are absolute, in ps and as a share of the bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). CPU time is that of the ngspice processes, including the model load, divided by the points run, and a figure is one table value (a constraint point has two, a delay point four). The session methods at one step read the same delay transients with their own crossings, so they share one CPU figure for delay classes, and the two searches with cubic crossings give the same delays. Each histogram shows the signed error of every figure as a share of its bound, with the quarter of the bound dashed and the bound solid. Errors beyond 1.5 of the bound are drawn in the outermost bins.
 
 ### inv_1 A to Y combinational
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 5.32 |
-| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.43 |
-| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.43 |
-| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 0.42 |
-| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 0.42 |
-| written table | 12 | 0 | 0.283 | 27.454 | 0.075 | 0.702 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.099 | 1.152 | 0.016 | 0.576 | 0.5 | 4.60 |
+| meas-deck-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.5 | 5.23 |
+| alter-linear-5p | 12 | 0 | 0.024 | 0.356 | 0.003 | 0.178 | 0.5 | 0.35 |
+| alter-cubic-5p | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.5 | 0.35 |
+| alter-cubic-5p-root | 12 | 0 | 0.012 | 0.211 | 0.001 | 0.063 | 0.5 | 0.35 |
+| alter-linear-20p | 12 | 0 | 0.341 | 5.474 | 0.033 | 2.737 | 0.5 | 0.41 |
+| alter-cubic-20p | 12 | 0 | 0.191 | 3.717 | 0.018 | 1.859 | 0.5 | 0.41 |
+| written table | 12 | 0 | 0.283 | 27.454 | 0.075 | 0.702 | | |
 
 ![inv_1 A to Y combinational](methods/inv_1_A_to_Y_combinational.png)
 
 ### dlxtp_1 D to Q combinational
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 5.77 |
-| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.51 |
-| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.51 |
-| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 0.56 |
-| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 0.56 |
-| written table | 12 | 0 | 0.182 | 4.696 | 0.054 | 0.260 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.387 | 2.653 | 0.024 | 1.326 | 0.5 | 5.21 |
+| meas-deck-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.5 | 5.24 |
+| alter-linear-5p | 12 | 0 | 0.101 | 0.736 | 0.007 | 0.368 | 0.5 | 0.46 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.5 | 0.46 |
+| alter-cubic-5p-root | 12 | 0 | 0.089 | 0.329 | 0.005 | 0.165 | 0.5 | 0.46 |
+| alter-linear-20p | 12 | 0 | 1.327 | 7.615 | 0.077 | 3.808 | 0.5 | 0.48 |
+| alter-cubic-20p | 12 | 0 | 0.777 | 5.914 | 0.067 | 2.957 | 0.5 | 0.48 |
+| written table | 12 | 0 | 0.182 | 4.696 | 0.054 | 0.260 | | |
 
 ![dlxtp_1 D to Q combinational](methods/dlxtp_1_D_to_Q_combinational.png)
 
 ### dlxtp_1 GATE to Q rising_edge
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 5.72 |
-| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 0.59 |
-| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.59 |
-| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 0.51 |
-| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 0.51 |
-| written table | 12 | 0 | 0.225 | 3.389 | 0.043 | 0.302 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.277 | 1.670 | 0.018 | 0.835 | 0.5 | 5.45 |
+| meas-deck-5p | 12 | 0 | 0.065 | 0.752 | 0.005 | 0.376 | 0.5 | 5.16 |
+| alter-linear-5p | 12 | 0 | 0.065 | 0.751 | 0.005 | 0.376 | 0.5 | 0.48 |
+| alter-cubic-5p | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.5 | 0.48 |
+| alter-cubic-5p-root | 12 | 0 | 0.049 | 0.356 | 0.004 | 0.178 | 0.5 | 0.48 |
+| alter-linear-20p | 12 | 0 | 0.908 | 6.621 | 0.054 | 3.310 | 0.5 | 0.41 |
+| alter-cubic-20p | 12 | 0 | 0.545 | 4.749 | 0.045 | 2.375 | 0.5 | 0.41 |
+| written table | 12 | 0 | 0.225 | 3.389 | 0.043 | 0.302 | | |
 
 ![dlxtp_1 GATE to Q rising_edge](methods/dlxtp_1_GATE_to_Q_rising_edge.png)
 
 ### dlxtp_1 D setup_falling to GATE
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.073 | 0.165 | 0.015 | 0.033 | 2.69 |
-| alter-cubic-5p | 12 | 0 | 0.063 | 0.206 | 0.013 | 0.041 | 2.66 |
-| alter-linear-20p | 12 | 0 | 1.271 | 3.923 | 0.254 | 0.785 | 1.18 |
-| alter-cubic-20p | 12 | 0 | 1.312 | 3.323 | 0.262 | 0.665 | 1.20 |
-| written table | 12 | 0 | 0.511 | 2.663 | 0.102 | 0.533 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.068 | 0.116 | 0.014 | 0.023 | 19.2 | 2.47 |
+| alter-cubic-5p | 12 | 0 | 0.068 | 0.116 | 0.014 | 0.023 | 19.2 | 2.47 |
+| alter-cubic-5p-root | 12 | 0 | 0.041 | 0.103 | 0.008 | 0.021 | 17.0 | 2.36 |
+| alter-linear-20p | 12 | 0 | 1.201 | 5.127 | 0.240 | 1.025 | 19.2 | 1.13 |
+| alter-cubic-20p | 12 | 0 | 1.215 | 4.465 | 0.243 | 0.893 | 19.2 | 1.14 |
+| written table | 12 | 0 | 0.361 | 1.942 | 0.072 | 0.388 | | |
 
 ![dlxtp_1 D setup_falling to GATE](methods/dlxtp_1_D_setup_falling_to_GATE.png)
 
 ### dlxtp_1 D hold_falling to GATE
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 2.05 |
-| alter-cubic-5p | 12 | 0 | 0.212 | 0.884 | 0.042 | 0.177 | 2.23 |
-| alter-linear-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 1.05 |
-| alter-cubic-20p | 12 | 0 | 1.334 | 3.930 | 0.267 | 0.786 | 1.07 |
-| written table | 12 | 0 | 0.938 | 2.938 | 0.188 | 0.588 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.216 | 0.885 | 0.043 | 0.177 | 18.0 | 2.09 |
+| alter-cubic-5p | 12 | 0 | 0.216 | 0.885 | 0.043 | 0.177 | 18.0 | 2.09 |
+| alter-cubic-5p-root | 12 | 0 | 0.228 | 0.905 | 0.046 | 0.181 | 18.0 | 2.18 |
+| alter-linear-20p | 12 | 0 | 1.340 | 3.950 | 0.268 | 0.790 | 18.0 | 1.04 |
+| alter-cubic-20p | 12 | 0 | 1.340 | 3.950 | 0.268 | 0.790 | 18.0 | 1.00 |
+| written table | 12 | 0 | 0.938 | 2.938 | 0.188 | 0.588 | | |
 
 ![dlxtp_1 D hold_falling to GATE](methods/dlxtp_1_D_hold_falling_to_GATE.png)
 
 ### dlxtn_2 D to Q combinational
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.280 | 2.517 | 0.016 | 1.259 | 5.29 |
-| alter-linear-5p | 12 | 0 | 0.074 | 0.857 | 0.004 | 0.428 | 0.55 |
-| alter-cubic-5p | 12 | 0 | 0.065 | 0.339 | 0.004 | 0.170 | 0.55 |
-| alter-linear-20p | 12 | 0 | 0.615 | 7.213 | 0.038 | 3.606 | 0.50 |
-| alter-cubic-20p | 12 | 0 | 0.506 | 5.564 | 0.030 | 2.782 | 0.50 |
-| written table | 12 | 0 | 0.274 | 4.548 | 0.048 | 0.228 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.280 | 2.517 | 0.016 | 1.259 | 0.5 | 5.05 |
+| meas-deck-5p | 12 | 0 | 0.074 | 0.857 | 0.004 | 0.429 | 0.5 | 5.25 |
+| alter-linear-5p | 12 | 0 | 0.074 | 0.857 | 0.004 | 0.428 | 0.5 | 0.48 |
+| alter-cubic-5p | 12 | 0 | 0.065 | 0.339 | 0.004 | 0.170 | 0.5 | 0.48 |
+| alter-cubic-5p-root | 12 | 0 | 0.065 | 0.339 | 0.004 | 0.170 | 0.5 | 0.48 |
+| alter-linear-20p | 12 | 0 | 0.615 | 7.213 | 0.038 | 3.606 | 0.5 | 0.46 |
+| alter-cubic-20p | 12 | 0 | 0.506 | 5.564 | 0.030 | 2.782 | 0.5 | 0.46 |
+| written table | 12 | 0 | 0.274 | 4.548 | 0.048 | 0.228 | | |
 
 ![dlxtn_2 D to Q combinational](methods/dlxtn_2_D_to_Q_combinational.png)
 
 ### dlxtn_2 GATE_N to Q falling_edge
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.240 | 2.458 | 0.013 | 1.229 | 6.94 |
-| alter-linear-5p | 12 | 0 | 0.060 | 0.643 | 0.003 | 0.322 | 0.79 |
-| alter-cubic-5p | 12 | 0 | 0.059 | 0.254 | 0.003 | 0.127 | 0.79 |
-| alter-linear-20p | 12 | 0 | 0.591 | 3.722 | 0.042 | 1.861 | 0.72 |
-| alter-cubic-20p | 12 | 0 | 0.504 | 2.903 | 0.032 | 1.452 | 0.72 |
-| written table | 12 | 0 | 0.340 | 4.880 | 0.044 | 0.236 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.240 | 2.458 | 0.013 | 1.229 | 0.5 | 5.22 |
+| meas-deck-5p | 12 | 0 | 0.060 | 0.643 | 0.003 | 0.322 | 0.5 | 5.21 |
+| alter-linear-5p | 12 | 0 | 0.060 | 0.643 | 0.003 | 0.322 | 0.5 | 0.58 |
+| alter-cubic-5p | 12 | 0 | 0.059 | 0.254 | 0.003 | 0.127 | 0.5 | 0.58 |
+| alter-cubic-5p-root | 12 | 0 | 0.059 | 0.254 | 0.003 | 0.127 | 0.5 | 0.58 |
+| alter-linear-20p | 12 | 0 | 0.591 | 3.722 | 0.042 | 1.861 | 0.5 | 0.55 |
+| alter-cubic-20p | 12 | 0 | 0.504 | 2.903 | 0.032 | 1.452 | 0.5 | 0.55 |
+| written table | 12 | 0 | 0.340 | 4.880 | 0.044 | 0.236 | | |
 
 ![dlxtn_2 GATE_N to Q falling_edge](methods/dlxtn_2_GATE_N_to_Q_falling_edge.png)
 
 ### dlxtn_2 D setup_rising to GATE_N
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.101 | 0.235 | 0.020 | 0.047 | 3.43 |
-| alter-cubic-5p | 12 | 0 | 0.086 | 0.235 | 0.017 | 0.047 | 3.37 |
-| alter-linear-20p | 12 | 0 | 1.471 | 4.226 | 0.294 | 0.845 | 1.54 |
-| alter-cubic-20p | 12 | 0 | 1.454 | 4.144 | 0.291 | 0.829 | 1.58 |
-| written table | 12 | 0 | 0.603 | 2.372 | 0.121 | 0.474 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.099 | 0.234 | 0.020 | 0.047 | 19.1 | 2.33 |
+| alter-cubic-5p | 12 | 0 | 0.086 | 0.234 | 0.017 | 0.047 | 19.1 | 2.41 |
+| alter-cubic-5p-root | 12 | 0 | 0.080 | 0.241 | 0.016 | 0.048 | 17.7 | 2.25 |
+| alter-linear-20p | 12 | 0 | 1.469 | 4.223 | 0.294 | 0.845 | 19.1 | 1.18 |
+| alter-cubic-20p | 12 | 0 | 1.453 | 4.140 | 0.291 | 0.828 | 19.1 | 1.02 |
+| written table | 12 | 0 | 0.635 | 2.391 | 0.127 | 0.478 | | |
 
 ![dlxtn_2 D setup_rising to GATE_N](methods/dlxtn_2_D_setup_rising_to_GATE_N.png)
 
 ### dlxtn_2 D hold_rising to GATE_N
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.360 | 0.619 | 0.072 | 0.124 | 3.03 |
-| alter-cubic-5p | 12 | 0 | 0.360 | 0.619 | 0.072 | 0.124 | 3.02 |
-| alter-linear-20p | 12 | 0 | 1.644 | 4.204 | 0.329 | 0.841 | 1.46 |
-| alter-cubic-20p | 12 | 0 | 1.644 | 4.204 | 0.329 | 0.841 | 1.39 |
-| written table | 12 | 0 | 0.121 | 2.461 | 0.024 | 0.492 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.337 | 0.622 | 0.067 | 0.124 | 18.1 | 2.22 |
+| alter-cubic-5p | 12 | 0 | 0.337 | 0.622 | 0.067 | 0.124 | 18.1 | 2.09 |
+| alter-cubic-5p-root | 12 | 0 | 0.357 | 0.601 | 0.071 | 0.120 | 18.1 | 2.09 |
+| alter-linear-20p | 12 | 0 | 1.642 | 4.192 | 0.328 | 0.838 | 18.1 | 0.98 |
+| alter-cubic-20p | 12 | 0 | 1.642 | 4.192 | 0.328 | 0.838 | 18.1 | 0.96 |
+| written table | 12 | 0 | 0.163 | 2.464 | 0.033 | 0.493 | | |
 
 ![dlxtn_2 D hold_rising to GATE_N](methods/dlxtn_2_D_hold_rising_to_GATE_N.png)
 
 ### dlclkp_1 CLK to GCLK combinational
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.139 | 2.479 | 0.017 | 1.240 | 7.48 |
-| alter-linear-5p | 12 | 0 | 0.038 | 0.535 | 0.007 | 0.268 | 0.70 |
-| alter-cubic-5p | 12 | 0 | 0.019 | 0.318 | 0.003 | 0.159 | 0.70 |
-| alter-linear-20p | 12 | 0 | 0.491 | 6.794 | 0.080 | 3.397 | 0.65 |
-| alter-cubic-20p | 12 | 0 | 0.268 | 5.097 | 0.042 | 2.548 | 0.65 |
-| written table | 12 | 0 | 0.319 | 8.152 | 0.075 | 0.405 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.139 | 2.479 | 0.017 | 1.240 | 0.5 | 4.40 |
+| meas-deck-5p | 12 | 0 | 0.038 | 0.536 | 0.007 | 0.268 | 0.5 | 4.35 |
+| alter-linear-5p | 12 | 0 | 0.038 | 0.535 | 0.007 | 0.268 | 0.5 | 0.50 |
+| alter-cubic-5p | 12 | 0 | 0.019 | 0.318 | 0.003 | 0.159 | 0.5 | 0.50 |
+| alter-cubic-5p-root | 12 | 0 | 0.019 | 0.318 | 0.003 | 0.159 | 0.5 | 0.50 |
+| alter-linear-20p | 12 | 0 | 0.491 | 6.794 | 0.080 | 3.397 | 0.5 | 0.39 |
+| alter-cubic-20p | 12 | 0 | 0.268 | 5.097 | 0.042 | 2.548 | 0.5 | 0.39 |
+| written table | 12 | 0 | 0.319 | 8.152 | 0.075 | 0.405 | | |
 
 ![dlclkp_1 CLK to GCLK combinational](methods/dlclkp_1_CLK_to_GCLK_combinational.png)
 
 ### dlclkp_1 GATE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.110 | 0.513 | 0.022 | 0.103 | 4.09 |
-| alter-cubic-5p | 12 | 0 | 0.100 | 0.513 | 0.020 | 0.103 | 4.09 |
-| alter-linear-20p | 12 | 0 | 1.714 | 7.015 | 0.343 | 1.403 | 1.72 |
-| alter-cubic-20p | 12 | 0 | 1.300 | 7.015 | 0.260 | 1.403 | 1.66 |
-| written table | 12 | 0 | 0.739 | 2.285 | 0.148 | 0.457 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.102 | 0.513 | 0.020 | 0.103 | 18.6 | 3.11 |
+| alter-cubic-5p | 12 | 0 | 0.116 | 0.513 | 0.023 | 0.103 | 18.6 | 3.04 |
+| alter-cubic-5p-root | 12 | 0 | 0.118 | 0.518 | 0.024 | 0.104 | 15.7 | 2.86 |
+| alter-linear-20p | 12 | 0 | 1.691 | 7.015 | 0.338 | 1.403 | 18.6 | 1.32 |
+| alter-cubic-20p | 12 | 0 | 1.300 | 7.015 | 0.260 | 1.403 | 18.6 | 1.26 |
+| written table | 12 | 0 | 0.739 | 2.264 | 0.148 | 0.453 | | |
 
 ![dlclkp_1 GATE setup_rising to CLK](methods/dlclkp_1_GATE_setup_rising_to_CLK.png)
 
 ### dlclkp_1 GATE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.367 | 0.967 | 0.073 | 0.193 | 3.71 |
-| alter-cubic-5p | 12 | 0 | 0.367 | 0.967 | 0.073 | 0.193 | 3.42 |
-| alter-linear-20p | 12 | 0 | 0.843 | 2.834 | 0.169 | 0.567 | 1.37 |
-| alter-cubic-20p | 12 | 0 | 0.843 | 2.834 | 0.169 | 0.567 | 1.23 |
-| written table | 12 | 0 | 0.630 | 1.996 | 0.126 | 0.399 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.361 | 0.916 | 0.072 | 0.183 | 18.6 | 3.43 |
+| alter-cubic-5p | 12 | 0 | 0.361 | 0.916 | 0.072 | 0.183 | 18.6 | 3.30 |
+| alter-cubic-5p-root | 12 | 0 | 0.364 | 0.893 | 0.073 | 0.179 | 19.0 | 3.46 |
+| alter-linear-20p | 12 | 0 | 0.849 | 2.834 | 0.170 | 0.567 | 18.6 | 1.43 |
+| alter-cubic-20p | 12 | 0 | 0.849 | 2.834 | 0.170 | 0.567 | 18.6 | 1.48 |
+| written table | 12 | 0 | 0.614 | 1.961 | 0.123 | 0.392 | | |
 
 ![dlclkp_1 GATE hold_rising to CLK](methods/dlclkp_1_GATE_hold_rising_to_CLK.png)
 
 ### sdlclkp_4 CLK to GCLK combinational
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.354 | 1.772 | 0.056 | 0.886 | 11.92 |
-| alter-linear-5p | 12 | 0 | 0.073 | 0.328 | 0.013 | 0.164 | 0.77 |
-| alter-cubic-5p | 12 | 0 | 0.044 | 0.225 | 0.008 | 0.069 | 0.77 |
-| alter-linear-20p | 12 | 0 | 0.561 | 2.451 | 0.090 | 1.226 | 0.46 |
-| alter-cubic-20p | 12 | 0 | 0.396 | 1.483 | 0.062 | 0.742 | 0.46 |
-| written table | 12 | 0 | 0.485 | 11.936 | 0.103 | 0.389 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.354 | 1.772 | 0.056 | 0.886 | 1.5 | 14.52 |
+| meas-deck-5p | 12 | 0 | 0.073 | 0.328 | 0.013 | 0.164 | 1.5 | 14.75 |
+| alter-linear-5p | 12 | 0 | 0.073 | 0.328 | 0.013 | 0.164 | 1.5 | 0.96 |
+| alter-cubic-5p | 12 | 0 | 0.044 | 0.225 | 0.008 | 0.069 | 1.5 | 0.96 |
+| alter-cubic-5p-root | 12 | 0 | 0.044 | 0.225 | 0.008 | 0.069 | 1.5 | 0.96 |
+| alter-linear-20p | 12 | 0 | 0.561 | 2.451 | 0.090 | 1.226 | 1.5 | 0.61 |
+| alter-cubic-20p | 12 | 0 | 0.396 | 1.483 | 0.062 | 0.742 | 1.5 | 0.61 |
+| written table | 12 | 0 | 0.485 | 11.936 | 0.103 | 0.389 | | |
 
 ![sdlclkp_4 CLK to GCLK combinational](methods/sdlclkp_4_CLK_to_GCLK_combinational.png)
 
 ### sdlclkp_4 GATE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.130 | 0.745 | 0.026 | 0.149 | 3.80 |
-| alter-cubic-5p | 12 | 0 | 0.087 | 0.745 | 0.017 | 0.149 | 3.74 |
-| alter-linear-20p | 12 | 0 | 0.812 | 4.249 | 0.162 | 0.850 | 1.41 |
-| alter-cubic-20p | 12 | 0 | 0.720 | 3.676 | 0.144 | 0.735 | 1.54 |
-| written table | 12 | 0 | 0.897 | 2.905 | 0.179 | 0.581 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.114 | 0.785 | 0.023 | 0.157 | 18.5 | 4.40 |
+| alter-cubic-5p | 12 | 0 | 0.114 | 0.785 | 0.023 | 0.157 | 18.5 | 4.46 |
+| alter-cubic-5p-root | 12 | 0 | 0.111 | 0.785 | 0.022 | 0.157 | 16.3 | 3.96 |
+| alter-linear-20p | 12 | 0 | 0.815 | 4.249 | 0.163 | 0.850 | 18.5 | 1.64 |
+| alter-cubic-20p | 12 | 0 | 0.680 | 3.676 | 0.136 | 0.735 | 18.5 | 1.62 |
+| written table | 12 | 0 | 0.907 | 2.905 | 0.181 | 0.581 | | |
 
 ![sdlclkp_4 GATE setup_rising to CLK](methods/sdlclkp_4_GATE_setup_rising_to_CLK.png)
 
 ### sdlclkp_4 GATE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.345 | 0.862 | 0.069 | 0.172 | 4.03 |
-| alter-cubic-5p | 12 | 0 | 0.345 | 0.862 | 0.069 | 0.172 | 3.90 |
-| alter-linear-20p | 12 | 0 | 1.731 | 5.525 | 0.346 | 1.105 | 1.51 |
-| alter-cubic-20p | 12 | 0 | 1.785 | 5.250 | 0.357 | 1.050 | 1.54 |
-| written table | 12 | 0 | 0.808 | 2.412 | 0.162 | 0.482 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.342 | 0.882 | 0.068 | 0.176 | 18.6 | 4.41 |
+| alter-cubic-5p | 12 | 0 | 0.342 | 0.882 | 0.068 | 0.176 | 18.6 | 4.25 |
+| alter-cubic-5p-root | 12 | 0 | 0.355 | 0.882 | 0.071 | 0.176 | 17.5 | 4.07 |
+| alter-linear-20p | 12 | 0 | 1.737 | 5.526 | 0.347 | 1.105 | 18.6 | 1.69 |
+| alter-cubic-20p | 12 | 0 | 1.786 | 5.251 | 0.357 | 1.050 | 18.6 | 1.84 |
+| written table | 12 | 0 | 0.809 | 2.426 | 0.162 | 0.485 | | |
 
 ![sdlclkp_4 GATE hold_rising to CLK](methods/sdlclkp_4_GATE_hold_rising_to_CLK.png)
 
 ### sdlclkp_4 SCE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.095 | 0.660 | 0.019 | 0.132 | 4.00 |
-| alter-cubic-5p | 12 | 0 | 0.106 | 0.660 | 0.021 | 0.132 | 4.40 |
-| alter-linear-20p | 12 | 0 | 0.874 | 4.039 | 0.175 | 0.808 | 1.71 |
-| alter-cubic-20p | 12 | 0 | 0.800 | 2.945 | 0.160 | 0.589 | 1.78 |
-| written table | 12 | 0 | 0.618 | 2.094 | 0.124 | 0.419 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.093 | 0.678 | 0.019 | 0.136 | 18.6 | 4.73 |
+| alter-cubic-5p | 12 | 0 | 0.095 | 0.678 | 0.019 | 0.136 | 18.6 | 4.95 |
+| alter-cubic-5p-root | 12 | 0 | 0.095 | 0.625 | 0.019 | 0.125 | 16.8 | 4.42 |
+| alter-linear-20p | 12 | 0 | 0.835 | 3.511 | 0.167 | 0.702 | 18.6 | 1.90 |
+| alter-cubic-20p | 12 | 0 | 0.800 | 2.945 | 0.160 | 0.589 | 18.6 | 1.84 |
+| written table | 12 | 0 | 0.663 | 2.094 | 0.133 | 0.419 | | |
 
 ![sdlclkp_4 SCE setup_rising to CLK](methods/sdlclkp_4_SCE_setup_rising_to_CLK.png)
 
 ### sdlclkp_4 SCE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 12 | 0 | 0.210 | 0.920 | 0.042 | 0.184 | 5.49 |
-| alter-cubic-5p | 12 | 0 | 0.196 | 0.920 | 0.039 | 0.184 | 5.91 |
-| alter-linear-20p | 12 | 0 | 1.937 | 4.208 | 0.387 | 0.842 | 2.51 |
-| alter-cubic-20p | 12 | 0 | 1.788 | 4.208 | 0.358 | 0.842 | 2.52 |
-| written table | 12 | 0 | 0.905 | 1.905 | 0.181 | 0.381 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.214 | 0.940 | 0.043 | 0.188 | 18.4 | 4.44 |
+| alter-cubic-5p | 12 | 0 | 0.210 | 0.940 | 0.042 | 0.188 | 18.4 | 4.74 |
+| alter-cubic-5p-root | 12 | 0 | 0.217 | 0.917 | 0.043 | 0.183 | 17.7 | 4.38 |
+| alter-linear-20p | 12 | 0 | 1.972 | 4.208 | 0.394 | 0.842 | 18.4 | 1.73 |
+| alter-cubic-20p | 12 | 0 | 1.824 | 4.208 | 0.365 | 0.842 | 18.4 | 1.81 |
+| written table | 12 | 0 | 0.904 | 1.905 | 0.181 | 0.381 | | |
 
 ![sdlclkp_4 SCE hold_rising to CLK](methods/sdlclkp_4_SCE_hold_rising_to_CLK.png)
 
 ### sdfxtp_1 CLK to Q rising_edge
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 32.07 |
-| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 1.79 |
-| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 1.79 |
-| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 1.03 |
-| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 1.03 |
-| written table | 12 | 0 | 0.167 | 2.437 | 0.041 | 0.178 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.410 | 2.418 | 0.024 | 1.209 | 2.0 | 17.55 |
+| meas-deck-5p | 12 | 0 | 0.111 | 0.585 | 0.007 | 0.292 | 2.0 | 19.42 |
+| alter-linear-5p | 12 | 0 | 0.111 | 0.584 | 0.007 | 0.292 | 2.0 | 1.20 |
+| alter-cubic-5p | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 2.0 | 1.20 |
+| alter-cubic-5p-root | 12 | 0 | 0.074 | 0.301 | 0.005 | 0.150 | 2.0 | 1.20 |
+| alter-linear-20p | 12 | 0 | 1.025 | 4.992 | 0.080 | 2.496 | 2.0 | 0.69 |
+| alter-cubic-20p | 12 | 0 | 0.650 | 4.094 | 0.066 | 2.047 | 2.0 | 0.69 |
+| written table | 12 | 0 | 0.167 | 2.437 | 0.041 | 0.178 | | |
 
 ![sdfxtp_1 CLK to Q rising_edge](methods/sdfxtp_1_CLK_to_Q_rising_edge.png)
 
 ### sdfxtp_1 D setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.045 | 0.087 | 0.009 | 0.017 | 6.22 |
-| alter-cubic-5p | 4 | 0 | 0.042 | 0.072 | 0.008 | 0.014 | 5.93 |
-| alter-linear-20p | 4 | 0 | 0.681 | 1.272 | 0.136 | 0.254 | 2.75 |
-| alter-cubic-20p | 4 | 0 | 0.681 | 1.283 | 0.136 | 0.257 | 2.62 |
-| written table | 4 | 0 | 0.507 | 3.150 | 0.101 | 0.630 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.030 | 0.104 | 0.006 | 0.021 | 19.2 | 4.60 |
+| alter-cubic-5p | 12 | 0 | 0.032 | 0.104 | 0.006 | 0.021 | 19.2 | 4.51 |
+| alter-cubic-5p-root | 12 | 0 | 0.030 | 0.105 | 0.006 | 0.021 | 17.4 | 4.11 |
+| alter-linear-20p | 12 | 0 | 0.425 | 1.430 | 0.085 | 0.286 | 19.2 | 1.67 |
+| alter-cubic-20p | 12 | 0 | 0.408 | 1.284 | 0.082 | 0.257 | 19.2 | 1.64 |
+| written table | 12 | 0 | 0.529 | 3.163 | 0.106 | 0.633 | | |
 
 ![sdfxtp_1 D setup_rising to CLK](methods/sdfxtp_1_D_setup_rising_to_CLK.png)
 
 ### sdfxtp_1 D hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.110 | 0.202 | 0.022 | 0.040 | 5.33 |
-| alter-cubic-5p | 4 | 0 | 0.058 | 0.202 | 0.012 | 0.040 | 5.29 |
-| alter-linear-20p | 4 | 0 | 1.983 | 6.869 | 0.397 | 1.374 | 2.02 |
-| alter-cubic-20p | 4 | 0 | 1.951 | 6.433 | 0.390 | 1.287 | 2.10 |
-| written table | 4 | 0 | 0.349 | 1.206 | 0.070 | 0.241 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.106 | 0.407 | 0.021 | 0.081 | 19.1 | 4.55 |
+| alter-cubic-5p | 12 | 0 | 0.070 | 0.237 | 0.014 | 0.047 | 19.1 | 4.51 |
+| alter-cubic-5p-root | 12 | 0 | 0.080 | 0.250 | 0.016 | 0.050 | 16.9 | 4.07 |
+| alter-linear-20p | 12 | 0 | 2.273 | 6.867 | 0.455 | 1.373 | 19.1 | 1.73 |
+| alter-cubic-20p | 12 | 0 | 2.089 | 6.432 | 0.418 | 1.286 | 19.1 | 1.77 |
+| written table | 12 | 0 | 0.634 | 2.770 | 0.127 | 0.554 | | |
 
 ![sdfxtp_1 D hold_rising to CLK](methods/sdfxtp_1_D_hold_rising_to_CLK.png)
 
 ### sdfxtp_1 SCD setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.12 |
-| alter-cubic-5p | 4 | 0 | 0.024 | 0.074 | 0.005 | 0.015 | 5.42 |
-| alter-linear-20p | 4 | 0 | 0.186 | 0.625 | 0.037 | 0.125 | 1.89 |
-| alter-cubic-20p | 4 | 0 | 0.187 | 0.625 | 0.037 | 0.125 | 1.99 |
-| written table | 3 | 0 | 0.914 | 1.504 | 0.183 | 0.301 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.024 | 0.083 | 0.005 | 0.017 | 19.1 | 4.60 |
+| alter-cubic-5p | 12 | 0 | 0.034 | 0.083 | 0.007 | 0.017 | 19.1 | 4.66 |
+| alter-cubic-5p-root | 12 | 0 | 0.023 | 0.080 | 0.005 | 0.016 | 17.4 | 4.32 |
+| alter-linear-20p | 12 | 0 | 0.348 | 2.691 | 0.070 | 0.538 | 19.1 | 1.64 |
+| alter-cubic-20p | 12 | 0 | 0.285 | 2.585 | 0.057 | 0.517 | 19.1 | 1.71 |
+| written table | 12 | 0 | 0.437 | 1.549 | 0.087 | 0.310 | | |
 
 ![sdfxtp_1 SCD setup_rising to CLK](methods/sdfxtp_1_SCD_setup_rising_to_CLK.png)
 
-reference failed at point 3: 'tran 1e-13 5.323161e-09 0 5e-13' failed in /tmp/meth2/build/runs/methods/job-258: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 4.31004e-09, timestep = 6.25e-25: trouble with node "vin_sce#branch"
-
 ### sdfxtp_1 SCD hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.070 | 0.159 | 0.014 | 0.032 | 5.47 |
-| alter-cubic-5p | 4 | 0 | 0.070 | 0.238 | 0.014 | 0.048 | 5.25 |
-| alter-linear-20p | 4 | 0 | 1.146 | 3.295 | 0.229 | 0.659 | 1.98 |
-| alter-cubic-20p | 4 | 0 | 1.107 | 3.036 | 0.221 | 0.607 | 2.06 |
-| written table | 4 | 0 | 0.958 | 2.140 | 0.192 | 0.428 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.076 | 0.252 | 0.015 | 0.050 | 19.2 | 4.84 |
+| alter-cubic-5p | 12 | 0 | 0.077 | 0.238 | 0.015 | 0.048 | 19.2 | 4.81 |
+| alter-cubic-5p-root | 12 | 0 | 0.097 | 0.244 | 0.019 | 0.049 | 16.9 | 4.34 |
+| alter-linear-20p | 12 | 0 | 1.251 | 7.764 | 0.250 | 1.553 | 19.2 | 1.84 |
+| alter-cubic-20p | 12 | 0 | 1.182 | 6.297 | 0.236 | 1.259 | 19.2 | 1.84 |
+| written table | 12 | 0 | 0.740 | 2.364 | 0.148 | 0.473 | | |
 
 ![sdfxtp_1 SCD hold_rising to CLK](methods/sdfxtp_1_SCD_hold_rising_to_CLK.png)
 
 ### sdfxtp_1 SCE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.202 | 0.009 | 0.040 | 8.87 |
-| alter-cubic-5p | 4 | 0 | 0.031 | 0.202 | 0.006 | 0.040 | 8.97 |
-| alter-linear-20p | 4 | 0 | 1.030 | 1.727 | 0.206 | 0.345 | 3.06 |
-| alter-cubic-20p | 4 | 0 | 1.362 | 1.700 | 0.272 | 0.340 | 3.25 |
-| written table | 4 | 0 | 0.371 | 0.811 | 0.074 | 0.162 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.048 | 0.189 | 0.010 | 0.038 | 25.0 | 5.53 |
+| alter-cubic-5p | 12 | 0 | 0.048 | 0.189 | 0.010 | 0.038 | 25.0 | 5.47 |
+| alter-cubic-5p-root | 12 | 0 | 0.033 | 0.189 | 0.007 | 0.038 | 22.5 | 4.94 |
+| alter-linear-20p | 12 | 0 | 0.483 | 2.193 | 0.097 | 0.439 | 25.1 | 2.06 |
+| alter-cubic-20p | 12 | 0 | 0.401 | 2.169 | 0.080 | 0.434 | 25.1 | 1.97 |
+| written table | 12 | 0 | 0.785 | 4.297 | 0.157 | 0.859 | | |
 
 ![sdfxtp_1 SCE setup_rising to CLK](methods/sdfxtp_1_SCE_setup_rising_to_CLK.png)
 
 ### sdfxtp_1 SCE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.084 | 0.157 | 0.017 | 0.031 | 9.12 |
-| alter-cubic-5p | 4 | 0 | 0.096 | 0.157 | 0.019 | 0.031 | 8.80 |
-| alter-linear-20p | 4 | 0 | 1.620 | 4.685 | 0.324 | 0.937 | 3.21 |
-| alter-cubic-20p | 4 | 0 | 1.486 | 4.521 | 0.297 | 0.904 | 3.34 |
-| written table | 4 | 0 | 0.686 | 3.506 | 0.137 | 0.701 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.106 | 0.200 | 0.021 | 0.040 | 26.7 | 5.94 |
+| alter-cubic-5p | 12 | 0 | 0.108 | 0.156 | 0.022 | 0.031 | 26.7 | 5.93 |
+| alter-cubic-5p-root | 12 | 0 | 0.130 | 0.180 | 0.026 | 0.036 | 23.5 | 5.32 |
+| alter-linear-20p | 12 | 0 | 1.967 | 5.376 | 0.393 | 1.075 | 26.7 | 2.18 |
+| alter-cubic-20p | 12 | 0 | 1.868 | 5.015 | 0.374 | 1.003 | 26.7 | 2.24 |
+| written table | 12 | 0 | 0.646 | 2.924 | 0.129 | 0.585 | | |
 
 ![sdfxtp_1 SCE hold_rising to CLK](methods/sdfxtp_1_SCE_hold_rising_to_CLK.png)
 
 ### sedfxtp_1 CLK to Q rising_edge
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 35.34 |
-| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 2.66 |
-| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 2.66 |
-| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 1.28 |
-| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 1.28 |
-| written table | 12 | 0 | 0.498 | 5.958 | 0.071 | 0.381 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| meas-deck | 12 | 0 | 0.368 | 1.989 | 0.036 | 0.995 | 3.0 | 26.25 |
+| meas-deck-5p | 12 | 0 | 0.091 | 0.511 | 0.009 | 0.256 | 3.0 | 26.82 |
+| alter-linear-5p | 12 | 0 | 0.091 | 0.512 | 0.009 | 0.256 | 3.0 | 1.68 |
+| alter-cubic-5p | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 3.0 | 1.68 |
+| alter-cubic-5p-root | 12 | 0 | 0.040 | 0.191 | 0.006 | 0.095 | 3.0 | 1.68 |
+| alter-linear-20p | 12 | 0 | 1.220 | 5.169 | 0.131 | 2.585 | 3.0 | 0.78 |
+| alter-cubic-20p | 12 | 0 | 0.887 | 3.613 | 0.096 | 1.807 | 3.0 | 0.78 |
+| written table | 12 | 0 | 0.498 | 5.958 | 0.071 | 0.381 | | |
 
 ![sedfxtp_1 CLK to Q rising_edge](methods/sedfxtp_1_CLK_to_Q_rising_edge.png)
 
 ### sedfxtp_1 D setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.134 | 0.009 | 0.027 | 9.21 |
-| alter-cubic-5p | 4 | 0 | 0.061 | 0.102 | 0.012 | 0.020 | 8.98 |
-| alter-linear-20p | 4 | 0 | 0.617 | 1.992 | 0.123 | 0.398 | 3.60 |
-| alter-cubic-20p | 4 | 0 | 0.604 | 1.992 | 0.121 | 0.398 | 3.38 |
-| written table | 4 | 0 | 0.729 | 1.206 | 0.146 | 0.241 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.031 | 0.206 | 0.006 | 0.041 | 19.1 | 6.18 |
+| alter-cubic-5p | 12 | 0 | 0.029 | 0.206 | 0.006 | 0.041 | 19.1 | 6.04 |
+| alter-cubic-5p-root | 12 | 0 | 0.030 | 0.226 | 0.006 | 0.045 | 17.3 | 5.77 |
+| alter-linear-20p | 12 | 0 | 0.485 | 1.532 | 0.097 | 0.306 | 19.1 | 2.32 |
+| alter-cubic-20p | 12 | 0 | 0.645 | 1.808 | 0.129 | 0.362 | 19.1 | 2.39 |
+| written table | 12 | 0 | 0.554 | 3.315 | 0.111 | 0.663 | | |
 
 ![sedfxtp_1 D setup_rising to CLK](methods/sedfxtp_1_D_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 D hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.118 | 0.183 | 0.024 | 0.037 | 7.06 |
-| alter-cubic-5p | 4 | 0 | 0.101 | 0.183 | 0.020 | 0.037 | 6.74 |
-| alter-linear-20p | 4 | 0 | 1.343 | 2.741 | 0.269 | 0.548 | 2.45 |
-| alter-cubic-20p | 4 | 0 | 1.372 | 2.687 | 0.274 | 0.537 | 2.31 |
-| written table | 4 | 0 | 0.574 | 1.571 | 0.115 | 0.314 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.089 | 0.500 | 0.018 | 0.100 | 19.1 | 5.97 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.500 | 0.018 | 0.100 | 19.1 | 6.06 |
+| alter-cubic-5p-root | 12 | 0 | 0.109 | 0.479 | 0.022 | 0.096 | 16.8 | 5.54 |
+| alter-linear-20p | 12 | 0 | 1.266 | 5.796 | 0.253 | 1.159 | 19.1 | 2.29 |
+| alter-cubic-20p | 12 | 0 | 1.323 | 6.144 | 0.265 | 1.229 | 19.1 | 2.22 |
+| written table | 12 | 0 | 0.540 | 3.109 | 0.108 | 0.622 | | |
 
 ![sedfxtp_1 D hold_rising to CLK](methods/sedfxtp_1_D_hold_rising_to_CLK.png)
 
 ### sedfxtp_1 DE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.67 |
-| alter-cubic-5p | 4 | 0 | 0.046 | 0.205 | 0.009 | 0.041 | 11.65 |
-| alter-linear-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.00 |
-| alter-cubic-20p | 4 | 0 | 0.972 | 2.486 | 0.194 | 0.497 | 4.00 |
-| written table | 4 | 0 | 0.098 | 0.600 | 0.020 | 0.120 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.089 | 0.717 | 0.018 | 0.143 | 29.0 | 9.59 |
+| alter-cubic-5p | 12 | 0 | 0.089 | 0.717 | 0.018 | 0.143 | 29.0 | 9.68 |
+| alter-cubic-5p-root | 12 | 0 | 0.073 | 0.728 | 0.015 | 0.146 | 27.7 | 10.19 |
+| alter-linear-20p | 12 | 0 | 1.395 | 2.927 | 0.279 | 0.585 | 29.0 | 3.80 |
+| alter-cubic-20p | 12 | 0 | 1.379 | 2.927 | 0.276 | 0.585 | 29.0 | 3.69 |
+| written table | 12 | 0 | 0.098 | 2.098 | 0.020 | 0.420 | | |
 
 ![sedfxtp_1 DE setup_rising to CLK](methods/sedfxtp_1_DE_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 DE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 11.20 |
-| alter-cubic-5p | 4 | 0 | 0.404 | 0.925 | 0.081 | 0.185 | 11.27 |
-| alter-linear-20p | 4 | 0 | 2.047 | 2.458 | 0.409 | 0.492 | 4.08 |
-| alter-cubic-20p | 4 | 0 | 2.047 | 2.554 | 0.409 | 0.511 | 4.39 |
-| written table | 4 | 0 | 0.904 | 1.904 | 0.181 | 0.381 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.118 | 0.780 | 0.024 | 0.156 | 23.2 | 7.64 |
+| alter-cubic-5p | 12 | 0 | 0.118 | 0.780 | 0.024 | 0.156 | 23.2 | 7.64 |
+| alter-cubic-5p-root | 12 | 0 | 0.141 | 0.774 | 0.028 | 0.155 | 22.6 | 7.23 |
+| alter-linear-20p | 12 | 0 | 1.291 | 2.651 | 0.258 | 0.530 | 23.3 | 2.68 |
+| alter-cubic-20p | 12 | 0 | 1.329 | 2.651 | 0.266 | 0.530 | 23.3 | 2.55 |
+| written table | 12 | 0 | 0.386 | 2.095 | 0.077 | 0.419 | | |
 
 ![sedfxtp_1 DE hold_rising to CLK](methods/sedfxtp_1_DE_hold_rising_to_CLK.png)
 
 ### sedfxtp_1 SCD setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.051 | 0.101 | 0.010 | 0.020 | 6.01 |
-| alter-cubic-5p | 4 | 0 | 0.045 | 0.101 | 0.009 | 0.020 | 5.93 |
-| alter-linear-20p | 4 | 0 | 0.628 | 1.151 | 0.126 | 0.230 | 2.21 |
-| alter-cubic-20p | 4 | 0 | 0.505 | 1.370 | 0.101 | 0.274 | 2.23 |
-| written table | 4 | 0 | 0.258 | 0.663 | 0.052 | 0.133 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.053 | 0.357 | 0.011 | 0.071 | 19.0 | 5.79 |
+| alter-cubic-5p | 12 | 0 | 0.045 | 0.357 | 0.009 | 0.071 | 19.0 | 5.91 |
+| alter-cubic-5p-root | 12 | 0 | 0.045 | 0.291 | 0.009 | 0.058 | 17.5 | 5.48 |
+| alter-linear-20p | 12 | 0 | 0.695 | 2.014 | 0.139 | 0.403 | 19.0 | 2.15 |
+| alter-cubic-20p | 12 | 0 | 0.529 | 2.178 | 0.106 | 0.436 | 19.0 | 2.36 |
+| written table | 12 | 0 | 0.496 | 1.826 | 0.099 | 0.365 | | |
 
 ![sedfxtp_1 SCD setup_rising to CLK](methods/sedfxtp_1_SCD_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 SCD hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 6.68 |
-| alter-cubic-5p | 4 | 0 | 0.093 | 0.190 | 0.019 | 0.038 | 7.10 |
-| alter-linear-20p | 4 | 0 | 1.668 | 3.552 | 0.334 | 0.710 | 2.44 |
-| alter-cubic-20p | 4 | 0 | 1.668 | 3.610 | 0.334 | 0.722 | 2.36 |
-| written table | 4 | 0 | 0.579 | 0.659 | 0.116 | 0.132 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.116 | 0.360 | 0.023 | 0.072 | 19.1 | 6.33 |
+| alter-cubic-5p | 12 | 0 | 0.116 | 0.360 | 0.023 | 0.072 | 19.1 | 6.17 |
+| alter-cubic-5p-root | 12 | 0 | 0.111 | 0.397 | 0.022 | 0.079 | 16.9 | 5.03 |
+| alter-linear-20p | 12 | 0 | 1.324 | 3.552 | 0.265 | 0.710 | 19.1 | 2.14 |
+| alter-cubic-20p | 12 | 0 | 1.296 | 3.610 | 0.259 | 0.722 | 19.1 | 2.38 |
+| written table | 12 | 0 | 0.562 | 3.307 | 0.112 | 0.661 | | |
 
 ![sedfxtp_1 SCD hold_rising to CLK](methods/sedfxtp_1_SCD_hold_rising_to_CLK.png)
 
 ### sedfxtp_1 SCE setup_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 13.63 |
-| alter-cubic-5p | 4 | 0 | 0.055 | 0.126 | 0.011 | 0.025 | 14.70 |
-| alter-linear-20p | 4 | 0 | 0.541 | 1.359 | 0.108 | 0.272 | 4.77 |
-| alter-cubic-20p | 4 | 0 | 0.422 | 1.359 | 0.084 | 0.272 | 5.61 |
-| written table | 4 | 0 | 0.719 | 1.657 | 0.144 | 0.331 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.058 | 0.263 | 0.012 | 0.053 | 24.2 | 8.37 |
+| alter-cubic-5p | 12 | 0 | 0.058 | 0.263 | 0.012 | 0.053 | 24.2 | 8.50 |
+| alter-cubic-5p-root | 12 | 0 | 0.050 | 0.192 | 0.010 | 0.038 | 21.6 | 6.97 |
+| alter-linear-20p | 12 | 0 | 0.368 | 1.528 | 0.074 | 0.306 | 24.2 | 2.62 |
+| alter-cubic-20p | 12 | 0 | 0.452 | 1.459 | 0.090 | 0.292 | 24.2 | 2.71 |
+| written table | 12 | 0 | 0.687 | 1.677 | 0.137 | 0.335 | | |
 
 ![sedfxtp_1 SCE setup_rising to CLK](methods/sedfxtp_1_SCE_setup_rising_to_CLK.png)
 
 ### sedfxtp_1 SCE hold_rising to CLK
 
-| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | CPU per point (s) |
-|---|---|---|---|---|---|---|---|
-| alter-linear-5p | 4 | 0 | 0.090 | 0.167 | 0.018 | 0.033 | 16.90 |
-| alter-cubic-5p | 4 | 0 | 0.117 | 0.167 | 0.023 | 0.033 | 17.27 |
-| alter-linear-20p | 4 | 0 | 1.507 | 2.546 | 0.301 | 0.509 | 5.59 |
-| alter-cubic-20p | 4 | 0 | 1.507 | 2.457 | 0.301 | 0.491 | 6.51 |
-| written table | 4 | 0 | 0.624 | 1.256 | 0.125 | 0.251 | |
+| Method | Points | Failed | Median (ps) | Worst (ps) | Median share | Worst share | Transients per figure | CPU per point (s) |
+|---|---|---|---|---|---|---|---|---|
+| alter-linear-5p | 12 | 0 | 0.104 | 0.172 | 0.021 | 0.034 | 28.1 | 9.62 |
+| alter-cubic-5p | 12 | 0 | 0.104 | 0.156 | 0.021 | 0.031 | 28.1 | 9.78 |
+| alter-cubic-5p-root | 12 | 0 | 0.116 | 0.174 | 0.023 | 0.035 | 25.7 | 9.40 |
+| alter-linear-20p | 12 | 0 | 1.635 | 3.046 | 0.327 | 0.609 | 27.8 | 3.48 |
+| alter-cubic-20p | 12 | 0 | 1.638 | 3.046 | 0.328 | 0.609 | 27.8 | 3.67 |
+| written table | 12 | 0 | 0.167 | 4.603 | 0.033 | 0.921 | | |
 
 ![sedfxtp_1 SCE hold_rising to CLK](methods/sedfxtp_1_SCE_hold_rising_to_CLK.png)
 
@@ -474,10 +518,10 @@ The reference is run once more at one point per class with its maximum step halv
 | dlxtp_1 GATE to Q rising_edge | 0.01901, 0.003128 | rise_transition | 40.639 | 40.638 | -0.001 | 0.050 | pass |
 | dlxtp_1 GATE to Q rising_edge | 0.01901, 0.003128 | cell_fall | 164.591 | 164.590 | -0.001 | 0.165 | pass |
 | dlxtp_1 GATE to Q rising_edge | 0.01901, 0.003128 | fall_transition | 21.832 | 21.830 | -0.003 | 0.050 | pass |
-| dlxtp_1 D setup_falling to GATE | 0.04325, 1.396 | rise_constraint | 163.870 | 163.869 | -0.001 | 0.100 | pass |
-| dlxtp_1 D setup_falling to GATE | 0.04325, 1.396 | fall_constraint | 322.140 | 322.140 | -0.001 | 0.100 | pass |
-| dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | rise_constraint | -167.600 | -167.597 | 0.004 | 0.100 | pass |
-| dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | fall_constraint | -321.112 | -321.111 | 0.001 | 0.100 | pass |
+| dlxtp_1 D setup_falling to GATE | 0.05932, 1.136 | rise_constraint | 164.825 | 164.824 | -0.001 | 0.100 | pass |
+| dlxtp_1 D setup_falling to GATE | 0.05932, 1.136 | fall_constraint | 275.062 | 275.061 | -0.001 | 0.100 | pass |
+| dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | rise_constraint | -167.553 | -167.550 | 0.003 | 0.100 | pass |
+| dlxtp_1 D hold_falling to GATE | 0.02661, 1.356 | fall_constraint | -321.085 | -321.084 | 0.000 | 0.100 | pass |
 | dlxtn_2 D to Q combinational | 0.01156, 0.003811 | cell_rise | 239.487 | 239.487 | 0.000 | 0.239 | pass |
 | dlxtn_2 D to Q combinational | 0.01156, 0.003811 | rise_transition | 29.973 | 29.970 | -0.003 | 0.050 | pass |
 | dlxtn_2 D to Q combinational | 0.01156, 0.003811 | cell_fall | 168.928 | 168.929 | 0.001 | 0.169 | pass |
@@ -486,67 +530,67 @@ The reference is run once more at one point per class with its maximum step halv
 | dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | rise_transition | 437.976 | 437.976 | -0.000 | 0.438 | pass |
 | dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | cell_fall | 318.406 | 318.406 | 0.000 | 0.318 | pass |
 | dlxtn_2 GATE_N to Q falling_edge | 0.01976, 0.08215 | fall_transition | 179.367 | 179.367 | -0.000 | 0.179 | pass |
-| dlxtn_2 D setup_rising to GATE_N | 0.05306, 1.054 | rise_constraint | 173.279 | 173.278 | -0.001 | 0.100 | pass |
+| dlxtn_2 D setup_rising to GATE_N | 0.05306, 1.054 | rise_constraint | 173.278 | 173.277 | -0.001 | 0.100 | pass |
 | dlxtn_2 D setup_rising to GATE_N | 0.05306, 1.054 | fall_constraint | 320.694 | 320.694 | -0.000 | 0.100 | pass |
-| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | rise_constraint | -162.756 | -162.755 | 0.001 | 0.100 | pass |
-| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | fall_constraint | -177.684 | -177.684 | 0.000 | 0.100 | pass |
+| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | rise_constraint | -162.732 | -162.730 | 0.001 | 0.100 | pass |
+| dlxtn_2 D hold_rising to GATE_N | 0.06141, 0.3309 | fall_constraint | -177.683 | -177.683 | 0.000 | 0.100 | pass |
 | dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | cell_rise | 67.104 | 67.103 | -0.001 | 0.067 | pass |
 | dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | rise_transition | 18.766 | 18.763 | -0.004 | 0.050 | pass |
 | dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | cell_fall | 71.251 | 71.252 | 0.001 | 0.071 | pass |
 | dlclkp_1 CLK to GCLK combinational | 0.02012, 0.0007254 | fall_transition | 12.785 | 12.781 | -0.004 | 0.050 | pass |
-| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | rise_constraint | 198.687 | 198.687 | 0.000 | 0.100 | pass |
-| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | fall_constraint | 341.233 | 341.232 | -0.001 | 0.100 | pass |
-| dlclkp_1 GATE hold_rising to CLK | 0.05341, 1.143 | rise_constraint | -134.478 | -134.478 | 0.000 | 0.100 | pass |
+| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | rise_constraint | 198.686 | 198.686 | 0.000 | 0.100 | pass |
+| dlclkp_1 GATE setup_rising to CLK | 0.01932, 0.84 | fall_constraint | 341.246 | 341.245 | -0.001 | 0.100 | pass |
+| dlclkp_1 GATE hold_rising to CLK | 0.05341, 1.143 | rise_constraint | -134.486 | -134.486 | 0.000 | 0.100 | pass |
 | dlclkp_1 GATE hold_rising to CLK | 0.05341, 1.143 | fall_constraint | -378.784 | -378.783 | 0.000 | 0.100 | pass |
 | sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | cell_rise | 113.413 | 113.412 | -0.000 | 0.113 | pass |
 | sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | rise_transition | 39.008 | 39.008 | -0.000 | 0.050 | pass |
 | sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | cell_fall | 120.922 | 120.924 | 0.002 | 0.121 | pass |
 | sdlclkp_4 CLK to GCLK combinational | 0.01211, 0.008081 | fall_transition | 28.892 | 28.890 | -0.002 | 0.050 | pass |
 | sdlclkp_4 GATE setup_rising to CLK | 0.08469, 0.1776 | rise_constraint | 116.364 | 116.364 | 0.000 | 0.100 | pass |
-| sdlclkp_4 GATE setup_rising to CLK | 0.08469, 0.1776 | fall_constraint | 169.992 | 169.992 | 0.000 | 0.100 | pass |
-| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | rise_constraint | -127.944 | -127.944 | -0.000 | 0.100 | pass |
-| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | fall_constraint | -287.150 | -287.147 | 0.003 | 0.100 | pass |
+| sdlclkp_4 GATE setup_rising to CLK | 0.08469, 0.1776 | fall_constraint | 169.957 | 169.957 | 0.000 | 0.100 | pass |
+| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | rise_constraint | -127.933 | -127.933 | -0.000 | 0.100 | pass |
+| sdlclkp_4 GATE hold_rising to CLK | 0.01684, 0.5774 | fall_constraint | -287.152 | -287.148 | 0.003 | 0.100 | pass |
 | sdlclkp_4 SCE setup_rising to CLK | 0.01634, 0.4563 | rise_constraint | 191.837 | 191.837 | 0.000 | 0.100 | pass |
-| sdlclkp_4 SCE setup_rising to CLK | 0.01634, 0.4563 | fall_constraint | 288.482 | 288.482 | 0.000 | 0.100 | pass |
-| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | rise_constraint | -168.487 | -168.487 | -0.000 | 0.100 | pass |
-| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | fall_constraint | -387.134 | -387.132 | 0.002 | 0.100 | pass |
+| sdlclkp_4 SCE setup_rising to CLK | 0.01634, 0.4563 | fall_constraint | 288.491 | 288.491 | 0.000 | 0.100 | pass |
+| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | rise_constraint | -168.513 | -168.513 | -0.000 | 0.100 | pass |
+| sdlclkp_4 SCE hold_rising to CLK | 0.02593, 1.078 | fall_constraint | -387.137 | -387.135 | 0.002 | 0.100 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | cell_rise | 457.012 | 457.013 | 0.000 | 0.457 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | rise_transition | 413.619 | 413.619 | -0.000 | 0.414 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | cell_fall | 286.017 | 286.016 | -0.000 | 0.286 | pass |
 | sdfxtp_1 CLK to Q rising_edge | 0.01436, 0.0388 | fall_transition | 167.863 | 167.863 | -0.000 | 0.168 | pass |
-| sdfxtp_1 D setup_rising to CLK | 0.3052, 0.04116 | rise_constraint | 47.511 | 47.511 | 0.000 | 0.100 | pass |
-| sdfxtp_1 D setup_rising to CLK | 0.3052, 0.04116 | fall_constraint | 87.914 | 87.914 | 0.000 | 0.100 | pass |
-| sdfxtp_1 D hold_rising to CLK | 0.4399, 1.186 | rise_constraint | -140.009 | -140.008 | 0.001 | 0.100 | pass |
-| sdfxtp_1 D hold_rising to CLK | 0.4399, 1.186 | fall_constraint | -368.972 | -368.971 | 0.001 | 0.100 | pass |
-| sdfxtp_1 SCD setup_rising to CLK | 0.4703, 1.301 | rise_constraint | 224.515 | 224.515 | 0.000 | 0.100 | pass |
-| sdfxtp_1 SCD setup_rising to CLK | 0.4703, 1.301 | fall_constraint | 502.699 | 502.699 | -0.000 | 0.100 | pass |
-| sdfxtp_1 SCD hold_rising to CLK | 0.1776, 1.11 | rise_constraint | -199.171 | -199.171 | 0.001 | 0.100 | pass |
-| sdfxtp_1 SCD hold_rising to CLK | 0.1776, 1.11 | fall_constraint | -400.771 | -400.769 | 0.002 | 0.100 | pass |
-| sdfxtp_1 SCE setup_rising to CLK | 0.08177, 0.1728 | rise_constraint | 180.454 | 180.454 | -0.001 | 0.100 | pass |
-| sdfxtp_1 SCE setup_rising to CLK | 0.08177, 0.1728 | fall_constraint | 177.465 | 177.465 | -0.000 | 0.100 | pass |
-| sdfxtp_1 SCE hold_rising to CLK | 0.05847, 1.408 | rise_constraint | -134.396 | -134.395 | 0.001 | 0.100 | pass |
-| sdfxtp_1 SCE hold_rising to CLK | 0.05847, 1.408 | fall_constraint | -375.309 | -375.309 | 0.001 | 0.100 | pass |
+| sdfxtp_1 D setup_rising to CLK | 0.0178, 0.03065 | rise_constraint | 70.147 | 70.147 | -0.000 | 0.100 | pass |
+| sdfxtp_1 D setup_rising to CLK | 0.0178, 0.03065 | fall_constraint | 134.827 | 134.825 | -0.001 | 0.100 | pass |
+| sdfxtp_1 D hold_rising to CLK | 0.03245, 1.442 | rise_constraint | -154.287 | -154.287 | 0.000 | 0.100 | pass |
+| sdfxtp_1 D hold_rising to CLK | 0.03245, 1.442 | fall_constraint | -438.707 | -438.705 | 0.002 | 0.100 | pass |
+| sdfxtp_1 SCD setup_rising to CLK | 0.06338, 0.2169 | rise_constraint | 127.305 | 127.305 | -0.000 | 0.100 | pass |
+| sdfxtp_1 SCD setup_rising to CLK | 0.06338, 0.2169 | fall_constraint | 235.488 | 235.487 | -0.000 | 0.100 | pass |
+| sdfxtp_1 SCD hold_rising to CLK | 0.03856, 0.4599 | rise_constraint | -152.240 | -152.239 | 0.001 | 0.100 | pass |
+| sdfxtp_1 SCD hold_rising to CLK | 0.03856, 0.4599 | fall_constraint | -250.845 | -250.843 | 0.002 | 0.100 | pass |
+| sdfxtp_1 SCE setup_rising to CLK | 0.02358, 0.7929 | rise_constraint | 217.075 | 217.075 | 0.000 | 0.100 | pass |
+| sdfxtp_1 SCE setup_rising to CLK | 0.02358, 0.7929 | fall_constraint | 379.239 | 379.238 | -0.001 | 0.100 | pass |
+| sdfxtp_1 SCE hold_rising to CLK | 0.03635, 0.1083 | rise_constraint | -78.179 | -78.178 | 0.001 | 0.100 | pass |
+| sdfxtp_1 SCE hold_rising to CLK | 0.03635, 0.1083 | fall_constraint | -110.132 | -110.131 | 0.001 | 0.100 | pass |
 | sedfxtp_1 CLK to Q rising_edge | 0.01163, 0.04909 | cell_rise | 512.806 | 512.806 | 0.001 | 0.513 | pass |
 | sedfxtp_1 CLK to Q rising_edge | 0.01163, 0.04909 | rise_transition | 522.858 | 522.858 | -0.000 | 0.523 | pass |
 | sedfxtp_1 CLK to Q rising_edge | 0.01163, 0.04909 | cell_fall | 457.742 | 457.743 | 0.001 | 0.458 | pass |
 | sedfxtp_1 CLK to Q rising_edge | 0.01163, 0.04909 | fall_transition | 236.184 | 236.184 | -0.000 | 0.236 | pass |
-| sedfxtp_1 D setup_rising to CLK | 0.06508, 0.4175 | rise_constraint | 210.588 | 210.587 | -0.000 | 0.100 | pass |
-| sedfxtp_1 D setup_rising to CLK | 0.06508, 0.4175 | fall_constraint | 396.887 | 396.887 | -0.000 | 0.100 | pass |
-| sedfxtp_1 D hold_rising to CLK | 0.2201, 0.2279 | rise_constraint | -143.473 | -143.473 | 0.001 | 0.100 | pass |
-| sedfxtp_1 D hold_rising to CLK | 0.2201, 0.2279 | fall_constraint | -247.502 | -247.500 | 0.001 | 0.100 | pass |
-| sedfxtp_1 DE setup_rising to CLK | 0.2287, 1.476 | rise_constraint | 284.810 | 284.810 | -0.000 | 0.100 | pass |
-| sedfxtp_1 DE setup_rising to CLK | 0.2287, 1.476 | fall_constraint | 626.666 | 626.666 | -0.000 | 0.100 | pass |
-| sedfxtp_1 DE hold_rising to CLK | 0.05031, 0.05462 | rise_constraint | -112.915 | -112.915 | -0.000 | 0.100 | pass |
-| sedfxtp_1 DE hold_rising to CLK | 0.05031, 0.05462 | fall_constraint | -149.904 | -149.902 | 0.001 | 0.100 | pass |
-| sedfxtp_1 SCD setup_rising to CLK | 0.2085, 0.2962 | rise_constraint | 118.600 | 118.600 | -0.000 | 0.100 | pass |
-| sedfxtp_1 SCD setup_rising to CLK | 0.2085, 0.2962 | fall_constraint | 236.631 | 236.630 | -0.000 | 0.100 | pass |
-| sedfxtp_1 SCD hold_rising to CLK | 0.1448, 1.418 | rise_constraint | -191.055 | -191.054 | 0.000 | 0.100 | pass |
-| sedfxtp_1 SCD hold_rising to CLK | 0.1448, 1.418 | fall_constraint | -494.573 | -494.571 | 0.001 | 0.100 | pass |
-| sedfxtp_1 SCE setup_rising to CLK | 0.2798, 0.9509 | rise_constraint | 157.512 | 157.512 | -0.000 | 0.100 | pass |
-| sedfxtp_1 SCE setup_rising to CLK | 0.2798, 0.9509 | fall_constraint | 388.278 | 388.278 | -0.000 | 0.100 | pass |
-| sedfxtp_1 SCE hold_rising to CLK | 0.03363, 0.2143 | rise_constraint | -98.036 | -98.035 | 0.001 | 0.100 | pass |
-| sedfxtp_1 SCE hold_rising to CLK | 0.03363, 0.2143 | fall_constraint | -164.780 | -164.778 | 0.001 | 0.100 | pass |
+| sedfxtp_1 D setup_rising to CLK | 0.0201, 0.3519 | rise_constraint | 210.517 | 210.517 | -0.000 | 0.100 | pass |
+| sedfxtp_1 D setup_rising to CLK | 0.0201, 0.3519 | fall_constraint | 388.214 | 388.212 | -0.001 | 0.100 | pass |
+| sedfxtp_1 D hold_rising to CLK | 0.02064, 0.9193 | rise_constraint | -254.875 | -254.874 | 0.001 | 0.100 | pass |
+| sedfxtp_1 D hold_rising to CLK | 0.02064, 0.9193 | fall_constraint | -510.505 | -510.502 | 0.003 | 0.100 | pass |
+| sedfxtp_1 DE setup_rising to CLK | 0.03396, 1.039 | rise_constraint | 315.399 | 315.398 | -0.001 | 0.100 | pass |
+| sedfxtp_1 DE setup_rising to CLK | 0.03396, 1.039 | fall_constraint | 545.383 | 545.383 | 0.000 | 0.100 | pass |
+| sedfxtp_1 DE hold_rising to CLK | 0.03192, 0.09267 | rise_constraint | -127.699 | -127.699 | -0.000 | 0.100 | pass |
+| sedfxtp_1 DE hold_rising to CLK | 0.03192, 0.09267 | fall_constraint | -170.190 | -170.188 | 0.001 | 0.100 | pass |
+| sedfxtp_1 SCD setup_rising to CLK | 0.04922, 0.1116 | rise_constraint | 91.043 | 91.042 | -0.001 | 0.100 | pass |
+| sedfxtp_1 SCD setup_rising to CLK | 0.04922, 0.1116 | fall_constraint | 200.223 | 200.222 | -0.000 | 0.100 | pass |
+| sedfxtp_1 SCD hold_rising to CLK | 0.02001, 1.101 | rise_constraint | -196.863 | -196.863 | 0.001 | 0.100 | pass |
+| sedfxtp_1 SCD hold_rising to CLK | 0.02001, 1.101 | fall_constraint | -447.524 | -447.521 | 0.003 | 0.100 | pass |
+| sedfxtp_1 SCE setup_rising to CLK | 0.1123, 0.1139 | rise_constraint | 159.746 | 159.746 | -0.001 | 0.100 | pass |
+| sedfxtp_1 SCE setup_rising to CLK | 0.1123, 0.1139 | fall_constraint | 171.151 | 171.151 | -0.000 | 0.100 | pass |
+| sedfxtp_1 SCE hold_rising to CLK | 0.09562, 1.457 | rise_constraint | -132.813 | -132.812 | 0.001 | 0.100 | pass |
+| sedfxtp_1 SCE hold_rising to CLK | 0.09562, 1.457 | fall_constraint | -392.188 | -392.187 | 0.001 | 0.100 | pass |
 
 ## What was run and what was not
 
-Every method above was run at every committed point of every class listed, in one run. A flop constraint class has four points, each a CI point, because one point runs the reference sweep for each edge and stored level. The meas-deck method measures delay and slew only, because a bisection needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still or pulse figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so such a figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
+Every method above was run at every committed point of every class listed, in one run. Every class has twelve points, four of them CI points. The meas-deck methods measure delay and slew only, because a constraint search needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still or pulse figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so such a figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
