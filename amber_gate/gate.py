@@ -102,7 +102,7 @@ def run(points_path, sample_path, library_root, workers=None):
     print(f"gate: reference at {len(point_list)} points in {len(jobs)} jobs", file=sys.stderr,
           flush=True)
     jobs = compare.run_jobs(jobs, kit.corner("tt"), runs, guesses, loads, workers)
-    results, failures, _, _ = compare.collect(jobs)
+    results, failures, _, _, _ = compare.collect(jobs)
     for key, by_row in failures.items():
         for number, text in by_row.get(reference.REFERENCE.name, {}).items():
             raise GateError(f"reference failed at {key} point {number}: {text}")

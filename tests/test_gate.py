@@ -102,3 +102,18 @@ def test_only_a_miss_prints_its_table_line(monkeypatch, capsys):
     print(printed)
     assert "FAIL inv_1 A to Y combinational point 1" in printed
     assert printed.count("rise_transition: table") == 1 and "gate: FAIL 1 of 3" in printed
+
+
+def test_gate_takes_the_reference_from_its_jobs(monkeypatch):
+    # Stand in for the reference with the written lookup, so every figure must agree
+    def run_jobs(jobs, corner, runs, guesses, loads, workers=None):
+        for job in jobs:
+            for point in job.points:
+                job.results.setdefault(job.rows[0].name, {})[point.number] = \
+                    guesses[(job.arc_class.key, point.number)]
+        return jobs
+    monkeypatch.setattr(compare, "run_jobs", run_jobs)
+    figures = gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods" / "points.csv",
+                       liberty.REPOSITORY / "signoff" / "ci_sample", liberty.REPOSITORY / "lib")
+    print(f"{len(figures)} figures")
+    assert figures and all(item.written == pytest.approx(item.reference) for item in figures)
