@@ -438,6 +438,7 @@ def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=metho
         data["checks"] = [entry for entry in data["checks"] if entry["arc"] != arc.name]
         record(data["arcs"], data["withheld"], arc, refined, extra)
         data["checks"].append({"arc": arc.name, **summary(refined)})
+    data["check_note"] = CHECK_NOTE
     data["runs"]["transients"] += transients
     data["runs"]["cpu_s"] = round(data["runs"]["cpu_s"] + cpu, 1)
     data["runs"]["wall_s"] = round(data["runs"]["wall_s"] + time.time() - started, 1)

@@ -266,6 +266,7 @@ def test_rerun_seeds_a_missing_measurement_file_from_committed_liberty(fake_runs
             assert arc["tables"] == committed[key]["tables"]
     assert len(again["arcs"]) == len(committed)
     assert [check["arc"] for check in again["checks"]] == ["GATE_D_hold_falling"]
+    assert again["check_note"] == characterise.CHECK_NOTE
 
 
 def test_seed_refuses_to_overwrite_a_measurement_file(fake_runs):
