@@ -558,15 +558,6 @@ class ConstraintSearch:
             raise MeasureFailure(f"unknown constraint search {self.method.search!r}")
         return bisect(self.passes, low, high)
 
-    def find(self, guess=None):
-        """Boundary to the resolution, stepping out from a guess where there is one."""
-        if guess is None:
-            return self.locate()
-        self.prepare()
-        if self.passes(guess):
-            return self.locate(pass_at=guess)
-        return self.locate(fail_at=guess)
-
 
 def cases(cell, point):
     """Flop cases of a constraint point, one per side assignment; None for a latch."""

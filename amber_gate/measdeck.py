@@ -40,16 +40,12 @@ def seconds(value_ns):
     return f"{value_ns * NS:.9e}"
 
 
-def sources(cell, corner, stimulus, header):
-    lines = []
-    for pin in cell.inputs:
-        pairs = " ".join(f"{t:.6e} {v:.6g}"
-                         for t, v in methods.pwl(pin, stimulus, corner.vdd, header))
-        lines.append(f"Vin_{node(pin)} {node(pin)} 0 pwl({pairs})")
-    return "\n".join(lines)
+def sources(cell, pairs):
+    return "\n".join(f"Vin_{node(pin)} {node(pin)} 0 pwl({methods.pwl_text(pairs[pin])})"
+                     for pin in cell.inputs)
 
 
-def control(cell, corner, stimulus, loads, header, method=METHOD):
+def control(cell, corner, stimulus, loads, header, stop, method=METHOD):
     """Control block for one delay point: load, transient and meas lines."""
     timed = stimulus.timed
     start = timed.at - methods.ramp(timed.slew, header) / 2
@@ -64,8 +60,6 @@ def control(cell, corner, stimulus, loads, header, method=METHOD):
 
     alters = "\n".join(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}"
                        for pin in cell.outputs)
-    step = method.max_step_ns or method.step_ns
-    stop = methods.stop_time(stimulus, cell, corner.vdd, header, step)
     limit = f" 0 {seconds(method.max_step_ns)}" if method.max_step_ns else ""
     return spice.render(
         "meas_delay.spice", alters=alters, step=seconds(method.step_ns), stop=f"{stop:.12g}",
@@ -129,9 +123,10 @@ def measure_delay(cell, corner, arc, direction, slew, load, folder, state=None, 
     lines."""
     header = kit.kit_header()
     stimulus = methods.delay_stimulus(cell, corner, arc, direction, slew, load, state)
+    pairs, stop = methods.run_pairs(stimulus, cell, corner.vdd, header, method)
     deck = methods.testbench(
-        cell, corner, method, sources=sources(cell, corner, stimulus, header),
-        control=control(cell, corner, stimulus, {arc.pin: load}, header, method))
+        cell, corner, method, sources=sources(cell, pairs),
+        control=control(cell, corner, stimulus, {arc.pin: load}, header, stop, method))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

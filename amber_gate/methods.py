@@ -253,24 +253,31 @@ def corner_text(time):
     return short if float(short) == time else f"{time:.12e}"
 
 
-def session_pairs(stimulus, cell, vdd, header, method):
-    """PWL pairs of every input and the stop time (s) of one session run, with the corners
-    and the stop that the time grid would meet end on moved off it."""
+def run_pairs(stimulus, cell, vdd, header, method):
+    """PWL pairs of every input and the stop time (s) of one run, in a session or a batch
+    deck, with the corners and the stop that the time grid would meet end on moved off it.
+    A deck with no maximum step gets ngspice's own, min(tstep, span/50), which is tstep for
+    runs of a few ns."""
+    max_step_ns = method.max_step_ns or method.step_ns
     pairs = {pin: pwl_pairs(pin, stimulus, vdd, header) for pin in cell.inputs}
-    stop = stop_time(stimulus, cell, vdd, header, method.max_step_ns)
+    stop = stop_time(stimulus, cell, vdd, header, max_step_ns)
     corners = [time for found in pairs.values() for time, _ in found]
-    moved, stop = clear_of_grid(corners, stop, method.max_step_ns * NS, method.step_ns * NS)
+    moved, stop = clear_of_grid(corners, stop, max_step_ns * NS, method.step_ns * NS)
     return {pin: [(moved.get(time, time), value) for time, value in found]
             for pin, found in pairs.items()}, stop
+
+
+def pwl_text(pairs):
+    """PWL pairs as a deck or an alter line writes them."""
+    return " ".join(f"{corner_text(time)} {value:.6g}" for time, value in pairs)
 
 
 def simulate(session, cell, corner, stimulus, loads, method=CHOSEN):
     """Apply a stimulus and output loads (pF) in a loaded session and run one transient."""
     header = kit.kit_header()
-    pairs, stop = session_pairs(stimulus, cell, corner.vdd, header, method)
+    pairs, stop = run_pairs(stimulus, cell, corner.vdd, header, method)
     for pin in cell.inputs:
-        text = " ".join(f"{corner_text(time)} {value:.6g}" for time, value in pairs[pin])
-        session.checked(f"alter @vin_{node(pin)}[pwl] = [ {text} ]")
+        session.checked(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(pairs[pin])} ]")
     for pin in cell.outputs:
         session.checked(f"alter cload_{node(pin)} = {loads.get(pin, 0.0) * PF:.6e}")
     return session.tran(method.step_ns * NS, stop, method.max_step_ns * NS, vectors(cell))

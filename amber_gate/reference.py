@@ -3,8 +3,6 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import crossing, kit
 from .constraints import (GUESS_HALF_WIDTH_NS, BracketError, ConstraintSearch, Point, bracket,
                           cases, hold_still_figure, larger, pushout_figure, search)

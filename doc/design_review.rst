@@ -309,11 +309,13 @@ study, and case 35 in the reference run that failed in the method comparison.
        shortfall, which does not converge. Every offset of that sweep lies on the grid, and
        cases 20 and 32 are the same hazard at the stop.
      - high
-     - ``methods.simulate`` walks the time points of the run as if no step were cut for
-       accuracy, and moves each corner or stop that the grid would reach end on to 1e-17 s
-       before its grid point, so that ngspice cuts a step to land on it. A corner moves by
-       a few 1e-17 s at most.
+     - ``methods.run_pairs``, which writes the PWL of every session run and every meas
+       deck, walks the time points of the run as if no step were cut for accuracy, and
+       moves each corner or stop that the grid would reach end on to 1e-17 s before its
+       grid point, so that ngspice cuts a step to land on it. A corner moves by a few
+       1e-17 s at most.
      - ``test_reference_run_with_a_corner_on_the_time_grid`` (the hazard itself, and the
        run with the moved corner), ``test_corner_on_the_time_grid_stops_the_run`` (five
-       arrangements at the three maximum steps) and the ``test_grid_*`` tests of
-       ``tests/test_methods.py``.
+       arrangements at the three maximum steps), the ``test_grid_*`` tests of
+       ``tests/test_methods.py`` and
+       ``test_meas_deck_takes_its_corners_and_stop_from_the_grid_walk``.

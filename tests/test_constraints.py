@@ -96,40 +96,42 @@ class FakeSearch(constraints.ConstraintSearch):
         return SimpleNamespace(after=1), (0.3 if self.captures else None), 1.0
 
 
-def test_find_steps_out_from_a_good_guess():
+def test_search_steps_out_from_a_known_end():
     near = FakeSearch(0.0421)
-    assert near.find(0.040) == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
+    assert near.locate(pass_at=0.045) == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
     far = FakeSearch(0.0421)
-    assert far.find() == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
-    print(f"{len(near.calls)} runs from the guess, {len(far.calls)} from the full bracket")
+    assert far.locate() == pytest.approx(0.0421, abs=constraints.RESOLUTION_NS)
+    print(f"{len(near.calls)} runs from a known end, {len(far.calls)} from the full bracket")
     assert len(near.calls) < len(far.calls)
 
 
-def test_find_steps_out_past_a_guess_on_either_side():
-    # boundary above and below the guess, in both orders
+def test_search_steps_out_past_a_known_end_on_either_side():
+    # boundary above a failing end and below a passing one
     high = FakeSearch(0.2)
-    assert high.find(0.0) == pytest.approx(0.2, abs=constraints.RESOLUTION_NS)
+    assert high.locate(fail_at=0.0) == pytest.approx(0.2, abs=constraints.RESOLUTION_NS)
     low = FakeSearch(-0.2)
-    assert low.find(0.0) == pytest.approx(-0.2, abs=constraints.RESOLUTION_NS)
+    assert low.locate(pass_at=0.0) == pytest.approx(-0.2, abs=constraints.RESOLUTION_NS)
 
 
-def test_find_fails_where_the_full_bracket_does_not_hold():
+def test_search_fails_where_the_full_bracket_does_not_hold():
     low, high = constraints.bracket(SimpleNamespace(name="tt"), FakeSearch(0.0).point)
     with pytest.raises(constraints.BracketError, match="should pass"):
-        FakeSearch(high + 0.1).find(0.0)
+        FakeSearch(high + 0.1).locate(fail_at=0.0)
     with pytest.raises(constraints.BracketError, match="should fail"):
-        FakeSearch(low - 0.1).find(0.0)
+        FakeSearch(low - 0.1).locate(pass_at=0.0)
+    with pytest.raises(constraints.BracketError, match="does not lie below"):
+        FakeSearch(0.0).locate(fail_at=0.1, pass_at=0.05)
 
 
-def test_find_needs_a_capturing_relaxed_run():
+def test_search_needs_a_capturing_relaxed_run():
     search = FakeSearch(0.05, rule="pushout", captures=False)
     with pytest.raises(constraints.BracketError, match="does not capture"):
-        search.find(0.05)
+        search.locate()
 
 
 def test_pushout_search_times_the_relaxed_run_first():
     search = FakeSearch(0.05, rule="pushout")
-    search.find()
+    search.locate()
     assert search.relaxed == pytest.approx(0.3)
     low, high = constraints.bracket(search.corner, search.point)
     assert search.calls[0] == pytest.approx(high)

@@ -169,3 +169,37 @@ def test_cpu_time_of_batch_runs_and_sessions(inverter, session, batch_points, tm
     closed.close()
     with pytest.raises(spice.SpiceError, match="has ended"):
         closed.cpu_seconds()
+
+
+# PWL corners off the time grid
+
+@pytest.mark.parametrize("name", ["meas-deck", "meas-deck-5p"])
+def test_meas_deck_takes_its_corners_and_stop_from_the_grid_walk(inverter, tmp_path,
+                                                                 monkeypatch, name):
+    cell, corner, arc = inverter
+    method = methods.METHODS[name]
+    walked = []
+
+    # Move the last corner as a corner on the grid would be moved, and keep the deck
+    def clear_of_grid(corners, stop, max_step, step):
+        walked.append((max_step, step))
+        last = max(corners)
+        return {last: last - methods.GRID_LEAD_S}, stop
+
+    def run_batch_timed(deck, folder):
+        decks.append(deck)
+        raise spice.SpiceError("deck kept, not run")
+    decks = []
+    monkeypatch.setattr(methods, "clear_of_grid", clear_of_grid)
+    monkeypatch.setattr(spice, "run_batch_timed", run_batch_timed)
+    with pytest.raises(methods.MeasureFailure, match="deck kept"):
+        measdeck.measure_delay(cell, corner, arc, "rise", SLEW_NS, LOAD_PF, tmp_path, None,
+                               method)
+    stimulus = methods.delay_stimulus(cell, corner, arc, "rise", SLEW_NS, LOAD_PF)
+    pairs, stop = methods.run_pairs(stimulus, cell, corner.vdd, kit.kit_header(), method)
+    text = methods.pwl_text(pairs["A"])
+    print(f"{name}: walked at {walked[0]}, A pwl({text}), stop {stop!r}")
+    assert walked[0] == ((method.max_step_ns or method.step_ns) * 1e-9, method.step_ns * 1e-9)
+    assert f"Vin_a a 0 pwl({text})" in decks[0]
+    assert len(text.split()[-2]) > len("0.000000e+00")
+    assert f"tran {measdeck.seconds(method.step_ns)} {stop:.12g}" in decks[0]

@@ -207,7 +207,7 @@ def test_grid_moves_are_small_and_final():
             # Walk the offsets of the failing reference sweep, 1 ps apart
             for offset in 0.4367152048893126 + 0.001 * np.arange(-200, 200):
                 stimulus = constraints.flop_stimulus(cell, TT, point, case, offset, 0.0005)
-                pairs, stop = methods.session_pairs(stimulus, cell, TT.vdd, HEADER, row)
+                pairs, stop = methods.run_pairs(stimulus, cell, TT.vdd, HEADER, row)
                 plain = {pin: methods.pwl_pairs(pin, stimulus, TT.vdd, HEADER)
                          for pin in cell.inputs}
 

@@ -181,7 +181,7 @@ def test_reference_run_with_a_corner_on_the_time_grid(tmp_path):
             session.tran(float(step), float(stop), float(max_step), methods.vectors(cell))
 
         # Run the same stimulus with the clock corner moved off the grid
-        pairs, stop = methods.session_pairs(stimulus, cell, corner.vdd, header,
+        pairs, stop = methods.run_pairs(stimulus, cell, corner.vdd, header,
                                             reference.REFERENCE)
         print(f"moved clock corner: {pairs['CLK'][-1][0]!r} s")
         plot = methods.simulate(session, cell, corner, stimulus, {"Q": case["load_pf"]},
