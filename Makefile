@@ -2,42 +2,78 @@
 
 PYTHON ?= .venv/bin/python
 CORNERS ?= tt
+ALL_CORNERS := tt ss ff
 CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 \
 	sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 \
 	sky130_fd_sc_hd__sedfxtp_1
-# Arcs withheld after the default rounds of added points, run again with more, as
+# Arcs that miss their bound after the default rounds of added points, run with more, as
 # CELL:ARC:ROUNDS per corner
 RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
+CHARACTERISE ?= $(PYTHON) -m amber_gate characterise
 SIGNOFF ?= signoff
 SAMPLE ?= signoff/ci_sample
 
 export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all measure lib merge sample sample-liberty unit studies study-report methods gate \
-	median borrow borrow-check signoff test fixtures clean
+# Files of the listed cells, by corner
+MEASURE_FILES := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+	build/measure/$(corner)/$(cell).json))
+STAMPS := $(MEASURE_FILES:build/measure/%.json=build/stamp/%.stamp)
+WRITTEN := $(MEASURE_FILES:build/measure/%.json=build/written/%.done)
+MERGED := $(foreach corner,$(CORNERS),build/lib/amber_gate__$(corner).lib)
+$(foreach corner,$(CORNERS),$(eval WRITTEN_$(corner) := $(filter build/written/$(corner)/%,\
+	$(WRITTEN))))
 
-all: $(PYTHON)
-	$(MAKE) measure
-	$(MAKE) lib
-	$(MAKE) merge
+PLAN_CELLS := $(foreach corner,$(CORNERS),--cells $(corner) $(CELLS_$(corner)))
 
-# Simulate every cell at every corner
-measure: $(PYTHON)
-	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate characterise --corner $(corner) $(CELLS_$(corner)) &&) true
-	$(foreach corner,$(CORNERS),$(foreach entry,$(RERUN_$(corner)),$(PYTHON) -m amber_gate characterise --corner $(corner) --arcs $(word 2,$(subst :, ,$(entry))) --rounds $(word 3,$(subst :, ,$(entry))) $(word 1,$(subst :, ,$(entry))) &&)) true
+# Rerun rows of the listed cells, and of every cell for the stale check
+LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
+	"$(filter $(addsuffix :%,$(CELLS_$(corner))),$(RERUN_$(corner)))")
+ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
 
-# Write the committed per-cell Liberty from the measurement files, and keep a cell over the
-# kit median in lib/unreleased instead
-lib: $(PYTHON)
-	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate liberty --corner $(corner) $(CELLS_$(corner)) &&) true
+.PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
+	methods gate median borrow borrow-check signoff test fixtures clean FORCE
 
-# Merge the committed files into one library per corner
-merge: $(PYTHON)
-	$(foreach corner,$(CORNERS),$(PYTHON) -m amber_gate merge --out build/lib/amber_gate__$(corner).lib lib/$(corner)/*.lib &&) true
+all: merge
+
+# Print which measurements will run and why; make -n prints the commands as well
+plan: $(STAMPS)
+
+measure: $(MEASURE_FILES)
+
+lib: $(WRITTEN)
+
+merge: $(MERGED)
+
+# Set every stamp in one step, so the whole plan is printed before the first run. The stamp
+# of a current measurement is dated 1970, and of one to run, now.
+$(STAMPS) &: FORCE | $(PYTHON)
+	+@$(PYTHON) -m amber_gate plan $(PLAN_CELLS) $(LISTED_RERUNS)
+
+# Simulate one cell at one corner with its own rerun rows
+OWN_RERUNS = $(addprefix --rerun ,$(filter $(*F):%,$(RERUN_$(*D))))
+build/measure/%.json: build/stamp/%.stamp
+	$(CHARACTERISE) --corner $(*D) $(*F) $(OWN_RERUNS)
+
+# Write the committed per-cell Liberty, and keep a cell over the kit median in lib/unreleased
+build/written/%.done: build/measure/%.json amber_gate/liberty.py amber_gate/kitmedian.py \
+		amber_gate/cells.py
+	$(PYTHON) -m amber_gate liberty --corner $(*D) $(*F)
+	@mkdir -p $(@D) && touch $@
+
+# Merge the committed files into one library per corner. The committed files are not listed
+# as prerequisites, because the kit median moves a file between lib and lib/unreleased.
+.SECONDEXPANSION:
+build/lib/amber_gate__%.lib: $$(WRITTEN_$$*)
+	$(PYTHON) -m amber_gate merge --out $@ lib/$*/*.lib
+
+# Fail on a committed file that the current code can no longer make
+stale: $(PYTHON)
+	$(PYTHON) -m amber_gate stale $(ALL_RERUNS)
 
 # Rebuild the CI sample from scratch and merge it with the committed rest
 sample: $(PYTHON)
@@ -84,7 +120,7 @@ signoff: $(PYTHON)
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit studies sample gate median borrow-check signoff
+test: unit stale studies sample gate median borrow-check signoff
 
 # Create the virtual environment on first use
 .venv/bin/python:

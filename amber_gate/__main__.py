@@ -4,23 +4,33 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import cells, kit
+
+
+class UsageError(Exception):
+    pass
+
 
 def characterise_command(args):
-    from . import characterise
-    for name in args.cells:
-        if args.arcs:
-            base = Path(args.base) / args.corner / f"{name}.lib" if args.base else None
-            characterise.rerun(name, args.corner, args.arcs, args.rounds, args.jobs, base=base)
-        else:
-            characterise.characterise(name, args.corner, args.jobs)
+    from . import characterise, plan
+    rows = plan.reruns(args.rerun, args.corner)
+    names = [cells.cell(name).name for name in args.cells]
+    for name in sorted(set(rows) - set(names)):
+        raise UsageError(f"rerun row for {name}, which is not characterised here")
+    for name in names:
+        characterise.characterise(name, args.corner, args.jobs, rounds=rows.get(name))
     return 0
 
 
 def liberty_command(args):
-    from . import cells, kitmedian, liberty, measure, spice
+    from . import kitmedian, liberty, measure, spice
+    kit.corner(args.corner)
     for name in args.cells:
         cell = cells.cell(name)
         source = measure.path_for(spice.ROOT, args.corner, cell.name).relative_to(spice.ROOT)
+        if not (spice.ROOT / source).is_file():
+            raise UsageError(f"{source} is missing; make it with "
+                             f"make measure CELLS_{args.corner}={cell.name}")
         target = Path(args.out) / args.corner / f"{cell.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_cell_file(source, target)
@@ -31,6 +41,20 @@ def liberty_command(args):
         print(f"wrote {placed}: kit median {figure.median_pct:.2f} % over {figure.entries} "
               f"entries, {verdict}", file=sys.stderr)
     return 0
+
+
+def plan_command(args):
+    from . import plan, spice
+    selection = [(words[0], words[1:]) for words in args.cells]
+    rerun_rows = {corner: entries.split() for corner, entries in args.rerun}
+    plan.plan(selection, rerun_rows, spice.ROOT, args.stamps)
+    return 0
+
+
+def stale_command(args):
+    from . import plan, spice
+    rerun_rows = {corner: entries.split() for corner, entries in args.rerun}
+    return plan.stale_main(args.library, rerun_rows, args.list, spice.ROOT)
 
 
 def median_command(args):
@@ -168,15 +192,27 @@ def main(argv=None):
     run.add_argument("cells", nargs="+")
     run.add_argument("--corner", default="tt")
     run.add_argument("--jobs", type=int, default=None)
-    run.add_argument("--arcs", nargs="+", default=None,
-                     help="run only these arcs (as in the cell table) again, into the cell's "
-                          "measurement file")
-    run.add_argument("--rounds", type=int, default=None,
-                     help="rounds of added points for --arcs (default: as make)")
-    run.add_argument("--base", default=None,
-                     help="with --arcs: first make the measurement file from the committed "
-                          "Liberty in this folder (as lib/CORNER/CELL.lib)")
+    run.add_argument("--rerun", nargs="+", action="extend", default=[],
+                     metavar="CELL:ARC:ROUNDS",
+                     help="run these arcs with more rounds of added points than the default")
     run.set_defaults(handler=characterise_command)
+
+    ahead = commands.add_parser("plan", help="print which measurement files make will run "
+                                             "and why, and set their stamps")
+    ahead.add_argument("--cells", nargs="+", action="append", default=[],
+                       metavar="CORNER CELL", help="a corner and its cells")
+    ahead.add_argument("--rerun", nargs=2, action="append", default=[],
+                       metavar=("CORNER", "ROWS"), help="rerun rows of a corner")
+    ahead.add_argument("--stamps", default="build/stamp")
+    ahead.set_defaults(handler=plan_command)
+
+    old = commands.add_parser("stale", help="fail on a committed Liberty file made from "
+                                            "another digest than the current code gives")
+    old.add_argument("--rerun", nargs=2, action="append", default=[],
+                     metavar=("CORNER", "ROWS"), help="rerun rows of a corner")
+    old.add_argument("--library", default="lib")
+    old.add_argument("--list", default="signoff/pending")
+    old.set_defaults(handler=stale_command)
 
     write = commands.add_parser("liberty", help="write per-cell Liberty from measurement files")
     write.add_argument("cells", nargs="+")
@@ -265,11 +301,17 @@ def main(argv=None):
     lend.set_defaults(handler=borrow_command)
 
     args = parser.parse_args(argv)
-    if args.command == "characterise" and args.base and not args.arcs:
-        parser.error("--base goes with --arcs")
     if args.command == "log" and bool(args.raw) != bool(args.analysis):
         parser.error("--raw and --command go together")
-    return args.handler(args)
+
+    # Name an unknown cell, corner or arc, or a missing kit, in one line
+    from . import digest, plan
+    try:
+        return args.handler(args)
+    except (UsageError, cells.UnknownCell, kit.KitError, plan.PlanError,
+            digest.DigestError) as error:
+        print(f"amber_gate {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -250,10 +250,15 @@ CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, DLXTN_2, DLCLKP_1, SDLCLKP
                                       SEDFXTP_1)}
 
 
+class UnknownCell(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
 def cell(name):
     full = name if name.startswith(PREFIX) else PREFIX + name
     try:
         return CELLS[full]
     except KeyError:
-        raise KeyError(f"cell {name!r} is not in the cell table "
-                       f"(known: {', '.join(c.short for c in CELLS.values())})") from None
+        raise UnknownCell(f"cell {name!r} is not in the cell table "
+                          f"(known: {', '.join(c.short for c in CELLS.values())})") from None

@@ -1,13 +1,14 @@
 # Cell characterisation with the chosen method
 
+import json
 import resource
-import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, constraints, kit, liberty, measure, methods, power, spice, tables
+from . import cells, constraints, digest, kit, liberty, measure, methods, power, spice, tables
 from .constraints import Point
+from .progress import Tracker, say
 
 
 # Stated in every measurement file beside the checks
@@ -23,10 +24,6 @@ class CharacteriseError(Exception):
     pass
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
 class Pool:
     """Worker threads, each with its own run folder and ngspice session for one cell."""
 
@@ -37,6 +34,8 @@ class Pool:
         self.sessions = []
         self.lock = threading.Lock()
         self.executor = ThreadPoolExecutor(max_workers=self.workers)
+        self.tracker = Tracker(cell.short, corner.name, self.workers)
+        self.round = 0
 
     def session(self):
         if getattr(self.local, "session", None) is None:
@@ -50,8 +49,17 @@ class Pool:
             self.local.session = session
         return self.local.session
 
-    def map(self, task, items):
-        return list(self.executor.map(lambda item: task(self.session(), item), items))
+    def map(self, task, items, arc=None, kind=None):
+        """Run task on every item; with arc and kind, count the items as done points."""
+        results = list(self.executor.map(lambda item: task(self.session(), item), items))
+        if arc is not None:
+            cpu_s = sum(cpu for session in self.sessions if session
+                        for _, cpu in session.tally.values())
+            self.tracker.finished(arc, kind, len(items), self.round, self.transients(), cpu_s)
+        return results
+
+    def start_round(self, number):
+        self.round = number
 
     def transients(self):
         return sum(session.transients for session in self.sessions if session)
@@ -96,7 +104,7 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
         # Run every side state and keep the slowest of each table
         items = [(point, direction, number) for point in points
                  for direction in ("rise", "fall") for number in range(len(states[direction]))]
-        results = dict(zip(items, pool.map(task, items)))
+        results = dict(zip(items, pool.map(task, items, arc.name, "delay point")))
         found = {}
         for point in points:
             figures = {}
@@ -106,11 +114,10 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
                      f"{direction}_transition": results[(point, direction, number)][1]}
                     for number in range(len(states[direction]))))
             found[point] = figures
-        progress(f"  {arc.related_pin} -> {arc.pin}: {len(points)} points, "
-                 f"{len(states['rise'])} and {len(states['fall'])} side states")
         return found
 
-    return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds)
+    return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds,
+                         on_round=pool.start_round)
 
 
 def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS,
@@ -132,8 +139,8 @@ def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS,
     def measure(points, hints):
         items = [(point, direction, hints.get(point, {}).get(names[direction]))
                  for point in points for direction in ("rise", "fall")]
-        results = {item[:2]: value for item, value in zip(items, pool.map(grid_task, items))}
-        progress(f"  {arc.pin} {arc.timing_type}: {len(points)} grid points")
+        results = {item[:2]: value for item, value in
+                   zip(items, pool.map(grid_task, items, arc.name, "grid point"))}
         return {point: {names[direction]: results[(point, direction)]
                         for direction in ("rise", "fall")} for point in points}
 
@@ -149,15 +156,16 @@ def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS,
                  for point in points for direction in ("rise", "fall")
                  if names[direction] in lookups[point]]
         found = {}
-        for item, result in zip(items, pool.map(check_task, items)):
+        for item, result in zip(items, pool.map(check_task, items, arc.name, "check")):
             found.setdefault(item[0], {})[names[item[1]]] = result
         missed = sum(not isinstance(result, tables.Within) for result in
                      (value for by_name in found.values() for value in by_name.values()))
-        progress(f"  {arc.pin} {arc.timing_type}: {len(items)} two-run checks, {missed} missed")
+        if missed:
+            say(f"  {arc.name}: {missed} of {len(items)} two-run checks missed")
         return found
 
     return tables.refine(index_1, index_2, measure, tables.constraint_tolerance, rounds=rounds,
-                         check=check, check_share=check_share)
+                         check=check, check_share=check_share, on_round=pool.start_round)
 
 
 def capacitances(pool):
@@ -173,7 +181,7 @@ def capacitances(pool):
         with spice.counting(session, "capacitance"):
             return power.measure_capacitance(session, cell, corner, pin, dict(side), direction)
 
-    values = dict(zip(items, pool.map(task, items)))
+    values = dict(zip(items, pool.map(task, items, "pins", "capacitance run")))
     pins = {}
     for pin in cell.inputs:
         entry = {"direction": "input"}
@@ -215,7 +223,7 @@ def record(arcs, withheld, arc, refined, extra):
     entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type}
     if refined.worst().ratio > 1.0:
         withheld.append({**entry, "error": miss_text(refined)})
-        progress(f"  withheld {arc.name}: {miss_text(refined)}")
+        say(f"  withheld {arc.name}: {miss_text(refined)}")
         return
     arcs.append({**entry, **extra, "index_1": refined.index_1, "index_2": refined.index_2,
                  "tables": refined.tables})
@@ -227,7 +235,7 @@ def record_committed(arcs, failures, arc, refined, extra):
     if misses:
         failures.append(f"{arc.name}: {miss_text(refined)} "
                         f"({len(misses)} of {len(refined.checks)} checks past the bound)")
-        progress(f"  failed {arc.name}: {miss_text(refined)}")
+        say(f"  failed {arc.name}: {miss_text(refined)}")
     arcs.append({"pin": arc.pin, "related_pin": arc.related_pin,
                  "timing_type": arc.timing_type, **extra, "index_1": refined.index_1,
                  "index_2": refined.index_2, "tables": refined.tables})
@@ -286,8 +294,29 @@ def cost_lines(kinds):
     return lines
 
 
+def expected_points(cell, arc, index_1, index_2):
+    """Points of the first round of an arc, as (kind, count) pairs."""
+    between = len(tables.check_points(index_1, index_2))
+    grid = len(index_1) * len(index_2)
+    if arc.kind == "delay":
+        states = sum(len(methods.delay_states(cell, arc, direction))
+                     for direction in ("rise", "fall"))
+        return [("delay point", (grid + between) * states)]
+    return [("grid point", 2 * grid), ("check", 2 * between)]
+
+
+def arc_rounds(cell, rounds):
+    """Rounds of added points of every arc, from the rerun rows ({arc: rounds})."""
+    try:
+        return digest.rounds_entry(cell, rounds or {})
+    except digest.DigestError as error:
+        raise CharacteriseError(str(error)) from None
+
+
 def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
-                  grids_from=None):
+                 grids_from=None, rounds=None):
+    """Measure every arc of a cell and write its measurement file whole. rounds gives the
+    rounds of added points of arcs that need more than the default."""
     cell = cells.cell(cell_name)
     corner = kit.corner(corner_name)
     started = time.time()
@@ -295,12 +324,17 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
 
     # Choose kit grids with added points, or a committed grid as it stands
     if grids_from is None:
-        committed, rounds = None, tables.MAX_ROUNDS
-        progress(f"characterising {cell.name} at {corner.name} with {method.name}")
+        committed, by_arc = None, arc_rounds(cell, rounds)
+        made_from = digest.record(cell, corner, rounds or {})
+        say(f"characterising {cell.name} at {corner.name} with {method.name}")
     else:
-        committed, rounds = committed_grids(grids_from, cell), 0
-        progress(f"characterising {cell.name} at {corner.name} with {method.name} "
-                 f"on the grid of {grids_from}")
+        if rounds:
+            raise CharacteriseError("a committed grid is run as it stands, with no rounds")
+        committed = committed_grids(grids_from, cell)
+        by_arc = {arc.name: 0 for arc in cell.arcs}
+        made_from = digest.record(cell, corner, json.dumps(committed, sort_keys=True))
+        say(f"characterising {cell.name} at {corner.name} with {method.name} "
+            f"on the grid of {grids_from}")
 
     def grid(arc):
         if committed is not None:
@@ -319,18 +353,24 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     pool = Pool(cell, corner, workers, method)
     arcs, withheld, failures, checks, loads = [], [], [], [], {}
     try:
+        # Plan the first round of every arc
+        grids = {arc.name: grid(arc) for arc in cell.arcs}
+        for arc in cell.arcs:
+            for kind, count in expected_points(cell, arc, *grids[arc.name]):
+                pool.tracker.expect(arc.name, kind, count)
+
         pins = capacitances(pool)
         for arc in cell.delay_arcs():
-            index_1, index_2 = grid(arc)
+            index_1, index_2 = grids[arc.name]
             loads[arc.pin] = index_2
-            refined = delay_arc(pool, arc, index_1, index_2, rounds)
+            refined = delay_arc(pool, arc, index_1, index_2, by_arc[arc.name])
             file_arc(arc, refined, {"timing_sense": arc.timing_sense})
 
         # Run constraints at the lightest load of the delay grids
         for arc in cell.constraint_arcs():
-            index_1, index_2 = grid(arc)
+            index_1, index_2 = grids[arc.name]
             load = min(min(values) for values in loads.values())
-            refined = constraint_arc(pool, arc, index_1, index_2, load, rounds,
+            refined = constraint_arc(pool, arc, index_1, index_2, load, by_arc[arc.name],
                                      1.0 if committed is not None else tables.REFINE_SHARE)
             file_arc(arc, refined, {"rules": rules(cell, arc), "load": load})
         transients = pool.transients()
@@ -343,8 +383,8 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
 
     # Stop before writing when a committed grid misses its bound
     if failures:
-        progress(f"stopped {cell.name}: {transients} transients, {cpu:.0f} s CPU, "
-                 f"{time.time() - started:.0f} s wall")
+        say(f"stopped {cell.name}: {transients} transients, {cpu:.0f} s CPU, "
+            f"{time.time() - started:.0f} s wall")
         raise CharacteriseError(f"{cell.name} at {corner.name} misses its between-point bound "
                                 f"on the grid of {grids_from}:\n  " + "\n  ".join(failures))
 
@@ -353,7 +393,9 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     data = {
         "format": measure.FORMAT, "cell": cell.name, "corner": corner.name,
         "vdd": corner.vdd, "temp": corner.temp, "method": method.name,
-        "units": {"time": "ns", "capacitance": "pF"},
+        "units": {"time": "ns", "capacitance": "pF"}, "digest": made_from,
+        "rounds": {name: count for name, count in by_arc.items()
+                   if count != tables.MAX_ROUNDS} if committed is None else {},
         "pins": pins, "arcs": arcs, "withheld": withheld, "checks": checks,
         "check_note": CHECK_NOTE,
         "runs": {"transients": transients, "cpu_s": round(cpu, 1),
@@ -361,93 +403,8 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     }
     path = measure.path_for(spice.ROOT, corner.name, cell.name)
     measure.save(path, data)
-    progress(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
-             f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
+    say(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
+        f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
     for line in cost_lines(kinds):
-        progress(line)
-    return data
-
-
-def seed(path, base, corner, method):
-    """Measurement record taken from a committed per-cell Liberty file that the given method
-    wrote, for a rerun where the cell's own measurement file is gone."""
-    if path.exists():
-        raise CharacteriseError(f"{path} exists; remove it to seed it from {base}")
-    data = liberty.measurement_of(base, corner.name)
-    data.update({"method": method.name, "seeded_from": data["method"], "checks": [],
-                 "runs": {"transients": 0, "cpu_s": 0.0, "wall_s": 0.0}})
-    measure.save(path, data)
-    progress(f"seeded {path.relative_to(spice.ROOT)} from {base}")
-    return data
-
-
-def rerun(cell_name, corner_name, names, rounds=None, workers=None, method=methods.CHOSEN,
-          base=None):
-    """Run some arcs of a characterised cell again from the kit's grid with the given number of
-    rounds of added points, and put them into its measurement file in place of their earlier
-    entries. With base, the measurement file is first made from that committed Liberty."""
-    cell = cells.cell(cell_name)
-    corner = kit.corner(corner_name)
-    path = measure.path_for(spice.ROOT, corner.name, cell.name)
-    data = seed(path, base, corner, method) if base else measure.load(path)
-    if data["method"] != method.name:
-        raise CharacteriseError(f"{path} was written with {data['method']}, not {method.name}")
-    rounds = tables.MAX_ROUNDS if rounds is None else rounds
-    listed = {arc.name: arc for arc in cell.arcs}
-    unknown = [name for name in names if name not in listed]
-    if unknown:
-        raise CharacteriseError(f"{cell.name} has no arc {', '.join(unknown)}")
-    loads = [min(arc["index_2"]) for arc in data["arcs"] if arc["timing_type"] in
-             measure.DELAY_TYPES]
-    if not loads:
-        raise CharacteriseError(f"{path} holds no delay arc to take the constraint load from")
-    started = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"running {', '.join(names)} of {cell.name} at {corner.name} again with "
-             f"{rounds} rounds")
-
-    # Run each arc from the kit's grid
-    pool = Pool(cell, corner, workers, method)
-    found = []
-    try:
-        for name in names:
-            arc = listed[name]
-            if arc.kind == "delay":
-                index_1, index_2 = kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
-                refined = delay_arc(pool, arc, index_1, index_2, rounds)
-                extra = {"timing_sense": arc.timing_sense}
-            else:
-                index_1, index_2 = kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin,
-                                                           arc.timing_type)
-                refined = constraint_arc(pool, arc, index_1, index_2, min(loads), rounds)
-                extra = {"rules": rules(cell, arc), "load": min(loads)}
-            found.append((arc, refined, extra))
-        transients = pool.transients()
-        kinds = pool.kinds()
-    finally:
-        pool.close()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    # Replace the earlier entries
-    for arc, refined, extra in found:
-        key = (arc.pin, arc.related_pin, arc.timing_type)
-        for section in ("arcs", "withheld"):
-            data[section] = [entry for entry in data.get(section, [])
-                             if (entry["pin"], entry["related_pin"], entry["timing_type"]) != key]
-        data["checks"] = [entry for entry in data["checks"] if entry["arc"] != arc.name]
-        record(data["arcs"], data["withheld"], arc, refined, extra)
-        data["checks"].append({"arc": arc.name, **summary(refined)})
-    data["check_note"] = CHECK_NOTE
-    data["runs"]["transients"] += transients
-    data["runs"]["cpu_s"] = round(data["runs"]["cpu_s"] + cpu, 1)
-    data["runs"]["wall_s"] = round(data["runs"]["wall_s"] + time.time() - started, 1)
-    data["runs"].setdefault("reruns", []).append(
-        {"arcs": list(names), "rounds": rounds, "transients": transients,
-         "cpu_s": round(cpu, 1), "by_kind": kinds})
-    measure.save(path, data)
-    progress(f"rewrote {path.relative_to(spice.ROOT)}: {transients} more transients, "
-             f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
-    for line in cost_lines(kinds):
-        progress(line)
+        say(line)
     return data

@@ -41,7 +41,7 @@ def corner(name):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set or empty")
     path = Path(root) / os.environ.get("PDK", "sky130A")
     if path.name != "sky130A":
         raise KitError(f"kit {path.name!r} is not supported (only sky130A)")
@@ -122,20 +122,34 @@ def _liberty_text(path):
     return Path(path).read_text()
 
 
+def _header_end(path, text):
+    first = re.search(r'^\s*cell\s*\(', text, re.MULTILINE)
+    if not first:
+        raise KitError(f"no cell group in {path}")
+    return first.start()
+
+
+def _cell_group(path, text, cell):
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE)
+    if not match:
+        raise KitError(f"cell {cell} not found in {path}")
+    return text[match.start():_group_end(text, match.start())]
+
+
+def kit_cell_text(corner_name, cell):
+    """Header text of the kit Liberty and the text of one cell group, as read."""
+    path = kit_liberty(corner_name)
+    text = _liberty_text(str(path))
+    return text[:_header_end(path, text)], _cell_group(path, text, cell)
+
+
 @lru_cache(maxsize=None)
 def kit_library(corner_name, cells=()):
     """Parse the kit Liberty header with only the given cells, to keep parsing fast."""
     path = kit_liberty(corner_name)
     text = _liberty_text(str(path))
-    first = re.search(r'^\s*cell\s*\(', text, re.MULTILINE)
-    if not first:
-        raise KitError(f"no cell group in {path}")
-    pieces = [text[:first.start()]]
-    for cell in cells:
-        match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.MULTILINE)
-        if not match:
-            raise KitError(f"cell {cell} not found in {path}")
-        pieces.append(text[match.start():_group_end(text, match.start())])
+    pieces = [text[:_header_end(path, text)]]
+    pieces += [_cell_group(path, text, cell) for cell in cells]
     pieces.append("}\n")
     return parse_liberty("\n".join(pieces))
 

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 from pathlib import Path
 
 FORMAT = "amber-gate measurements 1"
@@ -76,6 +77,11 @@ def validate(data):
             raise MeasureError(f"{where}: tables must be exactly {', '.join(names)}")
         for name in names:
             _check_table(f"{where} {name}", tables[name], len(arc["index_1"]), len(arc["index_2"]))
+    made_from = data.get("digest")
+    if made_from is not None and not (isinstance(made_from, dict) and
+                                      isinstance(made_from.get("value"), str) and
+                                      isinstance(made_from.get("parts"), dict)):
+        raise MeasureError("digest entry needs a value and its parts")
     for arc in data.get("withheld", []):
         for key in ("pin", "related_pin", "timing_type", "error"):
             if not isinstance(arc.get(key), str) or not arc[key]:
@@ -98,7 +104,10 @@ def load(path):
 
 
 def save(path, data):
+    """Write a measurement file whole or not at all, so a stopped run leaves no partial one."""
     validate(data)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    os.replace(partial, path)

@@ -133,7 +133,7 @@ def splits(checks, share):
 
 
 def refine(index_1, index_2, measure, tolerance, share=REFINE_SHARE, rounds=MAX_ROUNDS,
-           check=None, check_share=None):
+           check=None, check_share=None, on_round=None):
     """Measure a grid and add points until bilinear lookup between points is within share of
     the tolerance. measure(points, hints) returns {point: {table: value}}; tolerance(value)
     gives the allowed error.
@@ -142,7 +142,8 @@ def refine(index_1, index_2, measure, tolerance, share=REFINE_SHARE, rounds=MAX_
     there as its hint. With check, check(points, lookups, allowances) decides each one by
     two runs at check_share of the bound (share when not given) and returns {point: {table:
     Within or value}}, a value where the check missed. A point between the grid that joins
-    it later is measured with its Within verdicts as hints."""
+    it later is measured with its Within verdicts as hints. on_round(number) is called as
+    each round starts."""
     check_share = share if check_share is None else check_share
     cache, verdicts = {}, {}
 
@@ -182,6 +183,8 @@ def refine(index_1, index_2, measure, tolerance, share=REFINE_SHARE, rounds=MAX_
     index_1, index_2 = list(index_1), list(index_2)
     names = []
     for round_number in range(rounds + 1):
+        if on_round is not None:
+            on_round(round_number)
         grid = [(x, y) for x in index_1 for y in index_2]
 
         # Hand a point that joins the grid what its checks found, and take it as measured

@@ -7,10 +7,12 @@ severity, the fix, and the test or run that covers it. A case whose part is not 
 yet says so, and its part stands on the pending list (``signoff/pending``) until it
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
 second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
-work on the scan flops, and cases 26 and 28 from the review of the plan for root finding,
-the complete tt library and the counter. Case 31 was found when the flops' kit medians
-were taken per cell, cases 32 to 34 in the work on the clock gates and the time-borrowing
-study, and case 35 in the reference run that failed in the method comparison.
+work on the scan flops, and cases 26, 28 and 30 from the review of the plan for root
+finding, the complete tt library and the counter. Case 31 was found when the flops' kit
+medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
+time-borrowing study, and case 35 in the reference run that failed in the method
+comparison. Case 39 comes from the review of the plan for the ss and ff corners and the
+ring.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +256,21 @@ study, and case 35 in the reference run that failed in the method comparison.
      - ``test_written_point_outside_the_kit_table_fails`` and
        ``test_written_point_between_kit_points_uses_the_kit_lookup``. ss and ff are not
        built yet, so no ss run has been made.
+   * - 30
+     - A fix to the stimulus (a PWL corner, a settling, tail or margin constant in the code
+       rather than in ``decks/``) leaves the cell table, the deck templates and the method
+       name as they were. A ``make`` that tracks only those calls every cell current, and
+       committed tables that the code can no longer make stand unnoticed.
+     - medium
+     - Each measurement file records a digest of what it was made from: the syntax tree
+       (without comments and docstrings) of every module that a measurement runs, the cell
+       testbench template, the cell entry as a measurement reads it, the corner entry, the
+       kit's models, netlist and tt Liberty cell, and the rounds of every arc. ``make``
+       runs a cell again when its digest changes, and every committed Liberty file
+       carries the digest in its first comment.
+     - ``test_settling_constant_changes_the_methods_part_alone``,
+       ``test_settling_constant_reruns_every_cell_and_a_comment_none`` and the
+       ``settle_constant`` fault, which must fail ``make stale``.
    * - 31
      - The sign-off pools the kit median over a corner. At tt it gave 16.4 % over 1408
        entries and passed, while sdfxtp_1 alone stood at 25.26 %, past the 25 % for plain
@@ -319,3 +336,16 @@ study, and case 35 in the reference run that failed in the method comparison.
        arrangements at the three maximum steps), the ``test_grid_*`` tests of
        ``tests/test_methods.py`` and
        ``test_meas_deck_takes_its_corners_and_stop_from_the_grid_walk``.
+   * - 39
+     - A staleness check placed in ``make sample``, ``make sample-liberty`` or ``make gate``
+       stops every fault patch that edits code under the digest (the statetable, SCE and
+       slew-threshold patches) before the file that its named check judges is written,
+       and a crash is no catch.
+     - medium
+     - The staleness check is its own step, ``make stale``, in ``make test``, and no other
+       step calls it. The digest covers what a measurement reads and leaves out the
+       Liberty-only fields of a cell entry (function, statetable, test_cell, the clock
+       gate's type, pin roles and state function).
+     - ``test_liberty_only_fields_of_a_cell_leave_the_digest``, the ``settle_constant``
+       fault on ``make stale``, and the sign-off's fault run in CI, where every earlier
+       fault still fails the check it names.

@@ -1,6 +1,7 @@
 # Committed-grid characterisation tests
 
 import copy
+import json
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute
 
 from amber_gate import characterise, liberty, methods, spice, tables
+from amber_gate.progress import Tracker
 
 ROOT = Path(__file__).resolve().parent.parent
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
@@ -34,9 +36,17 @@ class FakePool:
 
     def __init__(self, cell, corner, workers=None, method=None):
         self.cell, self.corner, self.method = cell, corner, method
+        self.tracker = Tracker(cell.short, corner.name, 1)
+        self.round = 0
 
-    def map(self, task, items):
-        return [task(None, item) for item in items]
+    def map(self, task, items, arc=None, kind=None):
+        results = [task(None, item) for item in items]
+        if arc is not None:
+            self.tracker.finished(arc, kind, len(items), self.round, 0, 0.0)
+        return results
+
+    def start_round(self, number):
+        self.round = number
 
     def transients(self):
         return 0
@@ -205,72 +215,86 @@ def test_missing_committed_file_fails(tmp_path, no_runs):
         characterise.characterise(DLXTP, "tt", grids_from=tmp_path / f"{DLXTP}.lib")
 
 
-# Arcs run again into a measurement file
+# Rounds of added points per arc
 
-def test_rerun_replaces_one_arc_and_keeps_the_rest(fake_runs):
-    fake_runs(0.0)
-    first = characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
-    fake_runs(0.5)
-    again = characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0)
-    names = [f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}" for arc in again["arcs"]]
-    print(names, again["runs"]["reruns"])
-    assert sorted(names) == sorted(f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
-                                   for arc in first["arcs"])
-    assert names[-1] == "GATE_D_hold_falling"
-    hold = again["arcs"][-1]
-    assert (len(hold["index_1"]), len(hold["index_2"])) == (3, 3)
-    assert again["runs"]["reruns"] == [{"arcs": ["GATE_D_hold_falling"], "rounds": 0,
-                                       "transients": 0, "cpu_s": again["runs"]["reruns"][0]
-                                       ["cpu_s"], "by_kind": {}}]
-    assert [check["arc"] for check in again["checks"]].count("GATE_D_hold_falling") == 1
-
-
-def test_rerun_withholds_an_arc_that_still_misses(fake_runs, monkeypatch):
-    fake_runs(0.0)
-    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
-
-    # Bump the centre of the first rectangle of the kit's 3 by 3 grid
+def test_rerun_rounds_apply_to_their_arc_alone(fake_runs, monkeypatch):
+    # Bump the centre of the first rectangle of the kit's 3 by 3 setup grid
     monkeypatch.setitem(globals(), "BUMP_POINT", (tables.midpoint([0.01, 0.5], 0),) * 2)
     fake_runs(1.5)
-    again = characterise.rerun(DLXTP, "tt", [BUMP_ARC], rounds=0)
-    assert [entry["timing_type"] for entry in again["withheld"]] == ["setup_falling"]
-    assert "1.50 times its bound" in again["withheld"][0]["error"]
-    assert all(arc["timing_type"] != "setup_falling" for arc in again["arcs"])
+    data = characterise.characterise(DLXTP, "tt", rounds={BUMP_ARC: 0})
+    print(data["withheld"], data["rounds"])
+    assert [entry["timing_type"] for entry in data["withheld"]] == ["setup_falling"]
+    assert "1.50 times its bound" in data["withheld"][0]["error"]
+    assert data["rounds"] == {BUMP_ARC: 0}
+    checks = {check["arc"]: check for check in data["checks"]}
+    assert checks[BUMP_ARC]["rounds"] == 0
+
+    # Add points with the default rounds, which bring the same bump within the bound
+    again = characterise.characterise(DLXTP, "tt")
+    assert again["withheld"] == [] and again["rounds"] == {}
+    assert {check["arc"]: check for check in again["checks"]}[BUMP_ARC]["rounds"] > 0
+    assert data["digest"]["parts"]["rounds"] != again["digest"]["parts"]["rounds"]
+    assert data["digest"]["value"] != again["digest"]["value"]
 
 
-def test_rerun_refuses_an_unknown_arc_or_a_missing_file(fake_runs):
-    from amber_gate import measure
-    with pytest.raises(measure.MeasureError, match="missing"):
-        characterise.rerun(DLXTP, "tt", [BUMP_ARC], rounds=0)
+def test_measurement_records_the_digest_of_what_made_it(fake_runs):
+    from amber_gate import cells, digest, kit
     fake_runs(0.0)
-    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
+    data = characterise.characterise(DLXTP, "tt", rounds={BUMP_ARC: 2})
+    made_now = digest.record(cells.cell(DLXTP), kit.corner("tt"), {BUMP_ARC: 2})
+    assert data["digest"] == made_now
+    assert json.loads((spice.ROOT / "build" / "measure" / "tt" / f"{DLXTP}.json")
+                      .read_text())["digest"] == made_now
+
+
+def test_unknown_arc_in_the_rounds_fails_before_a_run(no_runs):
     with pytest.raises(characterise.CharacteriseError, match="no arc GATE_Q_hold"):
-        characterise.rerun(DLXTP, "tt", ["GATE_Q_hold"], rounds=0)
+        characterise.characterise(DLXTP, "tt", rounds={"GATE_Q_hold": 4})
 
 
-def test_rerun_seeds_a_missing_measurement_file_from_committed_liberty(fake_runs):
-    fake_runs(0.5)
-    again = characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0, base=COMMITTED)
-    committed = {(arc["related_pin"], arc["pin"], arc["timing_type"]): arc
-                 for arc in liberty.read_arcs(COMMITTED)[DLXTP]}
-    print(again["seeded_from"], again["runs"])
-    assert again["method"] == methods.CHOSEN.name
-    assert again["seeded_from"] == "restated from lib/tt/sky130_fd_sc_hd__dlxtp_1.lib"
-
-    # Keep the other arcs as committed and put the rerun one in their place
-    for arc in again["arcs"]:
-        key = (arc["related_pin"], arc["pin"], arc["timing_type"])
-        if key == ("GATE", "D", "hold_falling"):
-            assert arc["tables"]["rise_constraint"] == [[0.1] * 3] * 3
-        else:
-            assert arc["tables"] == committed[key]["tables"]
-    assert len(again["arcs"]) == len(committed)
-    assert [check["arc"] for check in again["checks"]] == ["GATE_D_hold_falling"]
-    assert again["check_note"] == characterise.CHECK_NOTE
+def test_committed_grid_takes_no_rounds(no_runs):
+    with pytest.raises(characterise.CharacteriseError, match="no rounds"):
+        characterise.characterise(DLXTP, "tt", grids_from=COMMITTED, rounds={BUMP_ARC: 4})
 
 
-def test_seed_refuses_to_overwrite_a_measurement_file(fake_runs):
+# A stopped run
+
+def test_run_that_stops_mid_cell_leaves_the_earlier_file_whole(fake_runs, monkeypatch):
     fake_runs(0.0)
-    characterise.characterise(DLXTP, "tt", grids_from=COMMITTED)
-    with pytest.raises(characterise.CharacteriseError, match="exists"):
-        characterise.rerun(DLXTP, "tt", ["GATE_D_hold_falling"], rounds=0, base=COMMITTED)
+    first = characterise.characterise(DLXTP, "tt")
+    path = spice.ROOT / "build" / "measure" / "tt" / f"{DLXTP}.json"
+    before = path.read_text()
+
+    # Stop in the last constraint arc
+    def stop(*args, **keywords):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(characterise.constraints, "check_at", stop)
+    with pytest.raises(KeyboardInterrupt):
+        characterise.characterise(DLXTP, "tt", rounds={BUMP_ARC: 1})
+    assert path.read_text() == before
+    assert json.loads(before)["digest"] == first["digest"]
+    assert sorted(item.name for item in path.parent.iterdir()) == [path.name]
+
+
+def test_run_that_stops_leaves_no_file(fake_runs, monkeypatch):
+    fake_runs(0.0)
+
+    def stop(*args, **keywords):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(characterise.constraints, "check_at", stop)
+    with pytest.raises(KeyboardInterrupt):
+        characterise.characterise(DLXTP, "tt")
+    assert not (spice.ROOT / "build" / "measure" / "tt").exists() or \
+        not any((spice.ROOT / "build" / "measure" / "tt").iterdir())
+
+
+# Progress
+
+def test_progress_names_arc_round_points_and_time_left(fake_runs, capsys):
+    fake_runs(0.0)
+    characterise.characterise(DLXTP, "tt")
+    lines = [line for line in capsys.readouterr().err.splitlines() if " round " in line]
+    print("\n".join(lines))
+    assert any(line.startswith(f"  dlxtp_1 tt {BUMP_ARC} round 0: ") for line in lines)
+    assert all(" points done, " in line and " transients, " in line and " CPU so far" in line
+               for line in lines)

@@ -1,8 +1,10 @@
-# Command-line tests for raw and log
+# Command-line tests
 
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 from amber_gate.__main__ import main
 
@@ -78,9 +80,56 @@ def test_exit_status_of_the_module():
         assert result.returncode == status
 
 
-def test_base_without_arcs_is_refused(capsys):
-    import pytest
-    with pytest.raises(SystemExit) as stop:
-        main(["characterise", "--base", "lib", "sky130_fd_sc_hd__dlxtp_1"])
-    assert stop.value.code == 2
-    assert "--base goes with --arcs" in capsys.readouterr().err
+# Errors on the command line: one line, status 2
+
+def one_line(capsys):
+    err = capsys.readouterr().err
+    print(err)
+    assert err.count("\n") == 1 and "Traceback" not in err
+    return err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["characterise", "sky130_fd_sc_hd__nokit_1"],
+     "cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table (known: inv_1, dlxtp_1"),
+    (["characterise", "--corner", "sf", "inv_1"], "unknown corner 'sf' (known: tt, ss, ff)"),
+    (["characterise", "dlxtp_1", "--rerun", "dlxtp_1:GATE_Q_hold:4"],
+     "dlxtp_1 has no arc GATE_Q_hold (known: D_Q_combinational, GATE_D_hold_falling"),
+    (["characterise", "dlxtp_1", "--rerun", "dlxtp_1:GATE_D_hold_falling"],
+     "is not CELL:ARC:ROUNDS"),
+    (["characterise", "inv_1", "--rerun", "dlxtp_1:GATE_D_hold_falling:4"],
+     "rerun row for sky130_fd_sc_hd__dlxtp_1, which is not characterised here"),
+    (["liberty", "--corner", "ss", "inv_1"],
+     "build/measure/ss/sky130_fd_sc_hd__inv_1.json is missing; make it with make measure "
+     "CELLS_ss=sky130_fd_sc_hd__inv_1"),
+    (["plan", "--cells", "tt", "nokit_1"], "cell 'nokit_1' is not in the cell table"),
+    (["stale", "--rerun", "sf", ""], "unknown corner 'sf'"),
+])
+def test_unknown_names_fail_in_one_line(capsys, arguments, message):
+    assert main(arguments) == 2
+    assert message in one_line(capsys)
+
+
+def test_empty_or_wrong_kit_fails_in_one_line(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert main(["characterise", "inv_1"]) == 2
+    assert "PDK_ROOT is not set or empty" in one_line(capsys)
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    assert main(["characterise", "inv_1"]) == 2
+    assert "kit 'nokit' is not supported (only sky130A)" in one_line(capsys)
+
+    # Point at a kit folder without its files
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK", "sky130A")
+    assert main(["characterise", "inv_1"]) == 2
+    assert "sky130.lib.spice is missing" in one_line(capsys)
+
+
+def test_module_exits_2_without_a_traceback():
+    result = subprocess.run([sys.executable, "-m", "amber_gate", "characterise", "nokit_1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr

@@ -1,0 +1,175 @@
+# Build plan and stale committed files
+
+import os
+import sys
+from pathlib import Path
+
+from . import cells, digest, kit, liberty, measure, pending
+
+STALE_KEY = "miss:stale/{cell}/{corner}"
+
+
+class PlanError(Exception):
+    pass
+
+
+def reruns(entries, corner_name):
+    """Rerun rows of one corner, as CELL:ARC:ROUNDS words, into {cell: {arc: rounds}}."""
+    kit.corner(corner_name)
+    found = {}
+    for entry in entries:
+        words = entry.split(":")
+        if len(words) != 3 or not words[2].isdigit():
+            raise PlanError(f"rerun row {entry!r} at {corner_name} is not CELL:ARC:ROUNDS")
+        cell = cells.cell(words[0])
+        arcs = found.setdefault(cell.name, {})
+        if words[1] in arcs:
+            raise PlanError(f"rerun row {entry!r} at {corner_name} names its arc twice")
+        arcs[words[1]] = int(words[2])
+    for name, arcs in found.items():
+        try:
+            digest.rounds_entry(cells.cell(name), arcs)
+        except digest.DigestError as error:
+            raise PlanError(f"rerun row at {corner_name}: {error}") from None
+    return found
+
+
+def verdict(path, made_now):
+    """Why a measurement file must be made, or None when it is current."""
+    path = Path(path)
+    if not path.is_file():
+        return "measurement file is missing"
+    try:
+        data = measure.load(path)
+    except measure.MeasureError as error:
+        return f"measurement file does not read ({error})"
+    recorded = data.get("digest")
+    if recorded is None:
+        return "measurement file records no digest"
+    if recorded["value"] == made_now["value"]:
+        return None
+    names = digest.changed(recorded, made_now)
+    return f"made from another digest (changed: {', '.join(names) or 'the digest value'})"
+
+
+def stamp(path, value, run):
+    """Write a stamp that is newer than the measurement when it must run, and older when not."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != value + "\n":
+        path.write_text(value + "\n")
+    if run:
+        os.utime(path)
+    else:
+        os.utime(path, (0, 0))
+
+
+def plan(selection, rerun_rows, root, stamps):
+    """Print what make will run and why, and set the stamp of every measurement file.
+    selection is [(corner, [cell names])]; returns the number of cells to run."""
+    jobs = []
+    for corner_name, names in selection:
+        corner = kit.corner(corner_name)
+        rows = reruns(rerun_rows.get(corner_name, []), corner_name)
+        for name in names:
+            cell = cells.cell(name)
+            jobs.append((cell, corner, rows.get(cell.name, {})))
+
+    to_run = 0
+    for cell, corner, rounds in jobs:
+        made_now = digest.record(cell, corner, rounds, root)
+        path = measure.path_for(root, corner.name, cell.name)
+        reason = verdict(path, made_now)
+        stamp(Path(stamps, corner.name, f"{cell.name}.stamp"), made_now["value"],
+              reason is not None)
+        if reason is None:
+            print(f"plan: {cell.name} at {corner.name} is current "
+                  f"(digest {made_now['value']})")
+        else:
+            to_run += 1
+            print(f"plan: {cell.name} at {corner.name} runs: {reason}")
+    print(f"plan: {to_run} of {len(jobs)} cells to run")
+    return to_run
+
+
+# Committed files
+
+def committed(library):
+    """(corner, path) of every committed per-cell file, released or not."""
+    found = []
+    for corner_name in kit.CORNERS:
+        for path in liberty.committed_files(library, corner_name):
+            found.append((corner_name, path))
+    return found
+
+
+def _shown(path, root):
+    try:
+        return Path(path).resolve().relative_to(Path(root).resolve())
+    except ValueError:
+        return Path(path)
+
+
+def stale(library, rerun_rows, rows, root):
+    """Problems of the committed files: a file made from another digest than the current code
+    gives, unless a miss:stale row names its cell, corner and every changed part, and a
+    stale row that stands for a current or missing file."""
+    problems, lines = [], []
+    keys = dict(rows)
+    used = set()
+    rerun_by_corner = {corner: reruns(entries, corner) for corner, entries in rerun_rows.items()}
+    files = committed(library)
+    if not files:
+        raise PlanError(f"{library}: no committed Liberty file to check")
+    for corner_name, path in files:
+        shown = _shown(path, root)
+        try:
+            cell = cells.cell(path.stem)
+        except cells.UnknownCell as error:
+            problems.append(f"{shown}: {error}")
+            continue
+        try:
+            recorded = digest.read_liberty(path)
+        except digest.DigestError as error:
+            problems.append(str(error))
+            continue
+        rounds = rerun_by_corner.get(corner_name, {}).get(cell.name, {})
+        made_now = digest.record(cell, kit.corner(corner_name), rounds, root)
+        if recorded["value"] == made_now["value"]:
+            lines.append(f"current: {shown} (digest {recorded['value']})")
+            continue
+        names = digest.changed(recorded, made_now)
+        key = STALE_KEY.format(cell=cell.name, corner=corner_name)
+        reason = keys.get(key)
+        if reason is None:
+            problems.append(f"{shown} is stale, made from another digest (changed: "
+                            f"{', '.join(names)}); rebuild it, or list it as {key} with "
+                            f"the change")
+            continue
+        used.add(key)
+        unnamed = [name for name in names if name not in reason]
+        if unnamed:
+            problems.append(f"{key} does not name the changed {', '.join(unnamed)}")
+            continue
+        lines.append(f"stale, listed: {shown} (changed: {', '.join(names)})")
+
+    # Refuse a stale row with nothing stale under it
+    for key in keys:
+        if key.startswith("miss:stale/") and key not in used:
+            problems.append(f"{key} stands, but no committed file under it is stale")
+    return lines, problems
+
+
+def stale_main(library, rerun_rows, pending_path, root):
+    """Print the stale check of the committed files; returns the exit status."""
+    try:
+        rows = pending.read(pending_path)
+        lines, problems = stale(Path(library), rerun_rows, rows, root)
+    except (PlanError, digest.DigestError, pending.PendingError) as error:
+        lines, problems = [], [str(error)]
+    for line in lines:
+        print(f"stale: {line}")
+    for problem in problems:
+        print(f"FAIL {problem}")
+    print("stale: " + ("FAIL" if problems else "PASS"), file=sys.stdout)
+    return 1 if problems else 0

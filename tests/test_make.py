@@ -1,0 +1,114 @@
+# Make tests: file targets, restarts and dry runs
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STUB = ROOT / "tests" / "cases" / "make" / "characterise_stub.py"
+INV = "sky130_fd_sc_hd__inv_1"
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+SEDF = "sky130_fd_sc_hd__sedfxtp_1"
+
+
+@pytest.fixture
+def project(tmp_path):
+    """Copy of the project that make runs in, with the stand-in characteriser."""
+    for name in ("amber_gate", "decks", "lib", "signoff"):
+        shutil.copytree(ROOT / name, tmp_path / name,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    return tmp_path
+
+
+def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True):
+    """Run make in the copy; returns (exit status, output, cells the stand-in ran)."""
+    log = project / "stub.log"
+    before = log.read_text().splitlines() if log.is_file() else []
+    env = dict(os.environ, STUB_LOG=str(log), STUB_STOP=stop)
+    command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}",
+               f"CELLS_tt={cells}"]
+    if stub:
+        command.append(f"CHARACTERISE={sys.executable} {STUB}")
+    print("running", " ".join(command[:2] + list(targets)), flush=True)
+    done = subprocess.run(command, cwd=project, env=env, capture_output=True, text=True,
+                          timeout=600)
+    output = done.stdout + done.stderr
+    print(output)
+    after = log.read_text().splitlines() if log.is_file() else []
+    return done.returncode, output, [line.split()[1] for line in after[len(before):]]
+
+
+def test_restart_runs_only_the_stopped_cell_and_a_second_make_runs_nothing(project):
+    status, output, ran = make(project, stop=DLXTP)
+    assert status != 0 and ran == [INV, DLXTP]
+    assert f"plan: {INV} at tt runs: measurement file is missing" in output
+    assert not (project / "build" / "measure" / "tt" / f"{DLXTP}.json").exists()
+
+    # Restart after the stop
+    status, output, ran = make(project)
+    assert status == 0 and ran == [DLXTP]
+    assert f"plan: {INV} at tt is current" in output
+    assert f"plan: {DLXTP} at tt runs: measurement file is missing" in output
+    assert (project / "build" / "lib" / "amber_gate__tt.lib").is_file()
+
+    # Run nothing the second time
+    status, output, ran = make(project)
+    assert status == 0 and ran == []
+    assert "plan: 0 of 2 cells to run" in output
+    assert "amber_gate liberty" not in output and "amber_gate merge" not in output
+
+
+def test_settling_constant_reruns_every_cell_and_a_comment_none(project):
+    assert make(project)[0] == 0
+    methods = project / "amber_gate" / "methods.py"
+    text = methods.read_text()
+
+    # Change a comment elsewhere
+    constraints = project / "amber_gate" / "constraints.py"
+    constraints.write_text(constraints.read_text().replace("# Setup and hold search",
+                                                           "# Setup and hold"))
+    status, output, ran = make(project)
+    assert status == 0 and ran == []
+
+    # Change a settling constant
+    methods.write_text(text.replace('SETTLE_NS = {"tt": 0.5,', 'SETTLE_NS = {"tt": 0.45,'))
+    status, output, ran = make(project)
+    assert status == 0 and ran == [INV, DLXTP]
+    assert f"plan: {INV} at tt runs: made from another digest (changed: " \
+           "amber_gate/methods.py)" in output
+
+
+def test_dry_run_with_one_cell_names_no_other(project):
+    status, output, ran = make(project, "-n", cells=INV, stub=False)
+    assert status == 0 and ran == []
+    assert f"characterise --corner tt {INV}" in output
+    others = [name for name in ("dlxtp_1", "dlxtn_2", "dlclkp_1", "sdlclkp_4", "sdfxtp_1",
+                                "sedfxtp_1") if name in output]
+    assert others == []
+
+
+def test_rerun_rows_go_with_their_cell(project):
+    status, output, ran = make(project, "-n", cells=SEDF, stub=False)
+    assert status == 0
+    commands = [line for line in output.splitlines() if "characterise --corner" in line]
+    assert len(commands) == 1
+    assert commands[0].count("--rerun ") == 4
+    assert f"--rerun {SEDF}:CLK_SCE_hold_rising:5" in commands[0]
+
+    # Build the cell with its reruns in one run
+    status, output, ran = make(project, "measure", cells=SEDF)
+    assert status == 0 and ran == [SEDF]
+    log = (project / "stub.log").read_text()
+    assert log.count("CLK_DE_setup_rising:4") == 1
+
+
+def test_unknown_cell_stops_make_in_one_line(project):
+    status, output, ran = make(project, "measure", cells="sky130_fd_sc_hd__nokit_1")
+    assert status != 0 and ran == []
+    assert "amber_gate plan: cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table" in output
+    assert "Traceback" not in output

@@ -9,8 +9,8 @@ Each simulation is a plain deck written from a template in `decks/`. A worker lo
 On a machine with the tools below, two commands do everything:
 
 ```
-make          # characterise every built cell and write lib/CORNER/CELL.lib
-make test     # unit tests, the raw-file studies, the CI sample rebuilt from scratch, and the sign-off
+make          # characterise every missing or stale cell, write lib/CORNER/CELL.lib and merge
+make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, and the sign-off
 ```
 
 The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest into it. `.ci/run` installs the same environment and then runs `make test`.
@@ -25,6 +25,43 @@ The first call creates a Python 3.11 virtual environment in `.venv` and installs
 | the sky130A kit in `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), cell netlists, LEF areas, and the tt Liberty header, thresholds and index grids |
 
 The project needs `signoff`, which is installed on the machine and is not part of this repository. `make test` ends with `signoff run signoff/amber_gate.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (`signoff/pending`), and the library is not signed off.
+
+## Building the library
+
+`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt unless you set it), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+
+| Command | What it does |
+|---|---|
+| `make` | runs every missing or stale cell, writes its Liberty, and merges each corner |
+| `make plan` | prints which cells `make` will run and why, and runs nothing |
+| `make -n` | prints the same plan and every command that `make` will run |
+| `make CELLS_tt=sky130_fd_sc_hd__inv_1` | runs inv_1 alone at tt with its own `RERUN_tt` rows, writes `lib/tt/sky130_fd_sc_hd__inv_1.lib` and merges it with the other committed files |
+| `make stale` | fails on a committed Liberty file that the current code would make differently |
+
+A second `make` after a finished one prints `plan: CELL at tt is current` for every cell and `plan: 0 of 7 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
+
+A cell runs again when the digest of what its measurement is made from differs from the digest recorded in its measurement file. The digest is taken over these parts, and the measurement file and the Liberty file written from it list each part's own digest, so the plan line names the parts that changed.
+
+| Part | Taken from |
+|---|---|
+| code | the syntax tree, without comments, docstrings and layout, of every module a measurement runs (`cells`, `characterise`, `constraints`, `crossing`, `kit`, `log`, `logic`, `methods`, `power`, `raw`, `spice`, `sweep`, `tables`), with the cell and corner tables left to their own entries |
+| deck | `decks/cell_tb.spice`, without its comment lines |
+| cell entry | what a measurement reads of the cell table: pins, arcs with their side states, capacitance side states, the latch enable, the flop's next state and the clock gate's enable. The function, statetable, test_cell and clock-gate pin roles are written into Liberty only and are left out |
+| corner entry | the corner's model section, supply and temperature |
+| kit | every file of `libs.tech/combined`, the cell's subcircuit, and the tt Liberty header with the cell's group (thresholds and grids) |
+| rounds | the rounds of added points of every arc, after the `RERUN_CORNER` rows |
+
+A changed comment, docstring or line break leaves every cell current, as does a change to the Liberty writer, the kit median or the method comparison. `make sample` (in `make test`) writes the measurement files of the sampled cells from their committed grids, which is another digest, so the next `make` runs those cells again. The module code is read as Python 3.11 parses it, so another Python version gives other digests.
+
+Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines. A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
+
+A long run prints a line for each batch of points of an arc and round, with the points done out of those planned, the transients and ngspice CPU so far, and an estimate of the CPU left from the points still planned:
+
+```
+  dlclkp_1 tt CLK_GATE_hold_rising round 2: 18 grid points, 878 of 878 points done, 2661 transients, 10 min CPU so far
+```
+
+A later round adds points that the plan cannot foresee, so the count of planned points grows as rounds are reached. An unknown cell, corner or arc on the command line, a garbled `RERUN_CORNER` row, an empty `PDK_ROOT` or a missing kit file stops the command with one line that names it (and the known names), and exit status 2.
 
 ## What is built
 
@@ -64,9 +101,7 @@ A flop's CLK to Q is run in every side state in which the clock edge moves Q to 
 
 ### Grids
 
-A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then checked against bilinear lookup. A delay or slew is run there directly. A constraint is checked by two runs, at 0.8 of the bound above the lookup and below it: the check passes when the run above passes and the run below fails, so the boundary lies within 0.8 of the bound of the lookup. For a select pin every stored level must pass above and at least one must fail below. Only a check that misses is searched to 0.1 ps, from the side its two runs gave, because its interval is then halved and the point joins the grid. A passed check that joins the grid later is searched inside its two runs. A passed check is recorded in the measurement file as within 0.8 of the bound, with no direct value, so the exact between-point error of a constraint table comes from the method comparison and the accuracy gate (`make gate`), not from the refinement. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. `make` then runs the arcs listed in `RERUN_CORNER` of the Makefile again from the kit's grid with more rounds, and puts them into the measurement file in place of the withheld entry (`python -m amber_gate characterise --arcs ARC --rounds N CELL`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising at tt, with four rounds each.
-
-Where the measurement file of the cell is gone (it lives in `build/`, which is not committed), `--base lib` first makes it from the committed Liberty of the cell, with the tables, capacitances and loads that the file holds, and records the file it came from. Only the arcs named in `--arcs` are simulated.
+A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then checked against bilinear lookup. A delay or slew is run there directly. A constraint is checked by two runs, at 0.8 of the bound above the lookup and below it: the check passes when the run above passes and the run below fails, so the boundary lies within 0.8 of the bound of the lookup. For a select pin every stored level must pass above and at least one must fail below. Only a check that misses is searched to 0.1 ps, from the side its two runs gave, because its interval is then halved and the point joins the grid. A passed check that joins the grid later is searched inside its two runs. A passed check is recorded in the measurement file as within 0.8 of the bound, with no direct value, so the exact between-point error of a constraint table comes from the method comparison and the accuracy gate (`make gate`), not from the refinement. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. An arc that needs more rounds is given them by a row of `RERUN_CORNER` in the Makefile (`CELL:ARC:ROUNDS`), which `make` hands to the cell's own run (`python -m amber_gate characterise CELL --rerun CELL:ARC:ROUNDS`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising and DE hold_rising at tt with four rounds, and SCE hold_rising with five.
 
 This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once, a constraint check by two runs at the full bound. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
 
@@ -358,12 +393,13 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 `.ci/run` installs the virtual environment, prints the pending list, and runs `make test`:
 
 1. `make unit` runs pytest. Some tests start ngspice.
-2. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-3. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
-4. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
-5. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
-6. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
-7. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+2. `make stale` fails on a committed Liberty file made from another digest than the current code gives, as described under Building the library. No other step calls it, so a fault patch that edits code under the digest still reaches the check it must fail.
+3. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
+4. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
+5. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
+6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
+7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
+8. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -376,6 +412,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | dlclkp_1 statetable written with its H and L results swapped | `tests/faults/gate_statetable_swapped.patch` | the sign-off's `logic` check, through the rewritten dlclkp_1 file |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
+| settling time at tt shortened in the stimulus code, with no new measurement | `tests/faults/settle_constant.patch` | `make stale`, which must name `amber_gate/methods.py` as changed |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -396,7 +433,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer, kit median, time-borrowing study) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer, kit median, time-borrowing study, measurement digests, build plan and stale check, progress lines) |
 | `decks/` | SPICE deck templates (cell testbench, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
@@ -406,5 +443,5 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `doc/methods.md`, `doc/methods/` | the method comparison report and its histograms, written by `make methods` |
 | `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study) |
 | `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
-| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`), deliberate-bug patches |
+| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
