@@ -167,7 +167,7 @@ CI holds the rebuilt sample's tables to the reference. `make gate` runs the refe
 
 ## Results
 
-The figures below come from one `make measure` run (seven workers) on the working tree that became commit 281b64b, followed by the reruns of sedfxtp_1 DE and SCE hold_rising that `RERUN_tt` now lists (`characterise --arcs ARC --rounds N`, eight workers), whose Liberty is committed in `lib/tt` and `lib/unreleased/tt`, and from `make median` and `signoff run` in the CI runs named with each figure. The CPU times are those of the ngspice processes, including the model load of each worker. inv_1 came out of that run unchanged, and every delay and slew table of the other cells equals its earlier value, because only the constraint search changed.
+The figures below come from one `make measure` run (seven workers) on the working tree that became commit 281b64b, followed by the reruns of sedfxtp_1 DE and SCE hold_rising that `RERUN_tt` now lists (then run by a separate command, eight workers), and from `make median` and `signoff run` in the CI runs named with each figure. The CPU times are those of the ngspice processes, including the model load of each worker. inv_1 came out of that run unchanged, and every delay and slew table of the other cells equals its earlier value, because only the constraint search changed. The committed Liberty in `lib/tt` and `lib/unreleased/tt` was written again by `make` with the code of commit 6a2b87c (seven workers), the first run that records digests. Every table of every cell came out equal to the last digit, with the same transient counts for the six cells without rerun rows, so the figures below stand.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -248,7 +248,9 @@ The constraint transients of each cell against its run before the two-run checks
 | sedfxtp_1 | cb4c743 | 77802 | 22817 | 0.29 | 48306 s | 4215 s |
 | sedfxtp_1 reruns | b0ccf40 (two arcs, four rounds) | 39825 | 19914 (four arcs) | 0.50 | 5815 s | 3224 s |
 
-The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and 0.17 s now, while the latch and clock-gate runs of df543f1 took 0.04 to 0.09 s against 0.05 to 0.12 s now. The load on the machine during the flop runs was not recorded, so their CPU seconds are not compared here, and the transients are the measure of the saving. A fifth-round rerun of SCE hold_rising replaced a four-round one of 4341 transients and 790 s, which is left out of the table. At tt the seven cells now cost about 10,800 s of ngspice CPU with the reruns, and about 29 min of wall time.
+The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and 0.17 s now, while the latch and clock-gate runs of df543f1 took 0.04 to 0.09 s against 0.05 to 0.12 s now. The load on the machine during the flop runs was not recorded, so their CPU seconds are not compared here, and the transients are the measure of the saving. A fifth-round rerun of SCE hold_rising replaced a four-round one of 4341 transients and 790 s, which is left out of the table. At tt the seven cells cost about 10,800 s of ngspice CPU with the reruns in the runs of 281b64b, and about 29 min of wall time.
+
+Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, in the cell's run, where before it ran first with the default rounds and then again. sedfxtp_1 now takes 27793 transients in one run against 24865 and 19914 in the two runs above. The whole tt library took 60743 transients and 58 min of wall time in the `make` run of 6a2b87c on seven workers. That machine also ran the unit tests for part of the time, so the run's CPU seconds (12068 s for sedfxtp_1) are not compared with the table.
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
