@@ -122,10 +122,10 @@ signoff: $(PYTHON)
 
 test: unit stale studies sample gate median borrow-check signoff
 
-# Create the virtual environment on first use
+# Create the virtual environment on first use, in a dry run too, which needs it for the plan
 .venv/bin/python:
-	python3.11 -m venv .venv
-	.venv/bin/python -m pip install -q -e .
+	+python3.11 -m venv .venv
+	+.venv/bin/python -m pip install -q -e .
 
 # Copy a reference document that the tests read, unchanged
 fixtures:
