@@ -64,7 +64,7 @@ def test_restart_runs_only_the_stopped_cell_and_a_second_make_runs_nothing(proje
 
 
 def test_settling_constant_reruns_every_cell_and_a_comment_none(project):
-    assert make(project)[0] == 0
+    assert make(project, "measure")[0] == 0
     methods = project / "amber_gate" / "methods.py"
     text = methods.read_text()
 
@@ -72,12 +72,12 @@ def test_settling_constant_reruns_every_cell_and_a_comment_none(project):
     constraints = project / "amber_gate" / "constraints.py"
     constraints.write_text(constraints.read_text().replace("# Setup and hold search",
                                                            "# Setup and hold"))
-    status, output, ran = make(project)
+    status, output, ran = make(project, "measure")
     assert status == 0 and ran == []
 
     # Change a settling constant
     methods.write_text(text.replace('SETTLE_NS = {"tt": 0.5,', 'SETTLE_NS = {"tt": 0.45,'))
-    status, output, ran = make(project)
+    status, output, ran = make(project, "measure")
     assert status == 0 and ran == [INV, DLXTP]
     assert f"plan: {INV} at tt runs: made from another digest (changed: " \
            "amber_gate/methods.py)" in output
