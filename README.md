@@ -426,6 +426,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit b0ccf40 (kit median per cell) under `taskset -c 6,7` with `AMBER_GATE_JOBS=2`, while `make methods` ran on six other cores | 4 min 54 s (636 tests in 35 s, dlxtp_1 sample 137 s, the sign-off's six faults 48 s) |
 | `.ci/run` of commit df543f1 (clock gates, dlxtn_2, time borrowing) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on five other cores | 4 min 45 s (706 tests in 38 s, dlxtp_1 sample 124 s, the sign-off's seven faults 49 s) |
 | `.ci/run` of commit 0363459 (two-run checks, false position) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 4 min 54 s (755 tests in 66 s, dlxtp_1 sample 82 s, the sign-off's seven faults 59 s) |
+| `.ci/run` of commit bd8196f (digests, `make stale`) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while pytest ran on the other six cores for part of the time | 18 min 19 s (814 tests in 293 s, dlxtp_1 sample 331 s, the sign-off's eight faults 176 s) |
 
 ## Pending list
 
