@@ -55,7 +55,7 @@ A changed comment, docstring or line break leaves every cell current, as does a 
 
 Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines. A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
 
-A long run prints a line for each batch of points of an arc and round, with the points done out of those planned, the transients and ngspice CPU so far, and an estimate of the CPU left from the points still planned:
+A long run prints a line for each batch of points of an arc and round, with the points done out of those planned, the transients and ngspice CPU so far, and an estimate of the CPU left from the points still planned. This line comes from the `make` run on the code of 6a2b87c:
 
 ```
   dlclkp_1 tt CLK_GATE_hold_rising round 2: 18 grid points, 878 of 878 points done, 2661 transients, 10 min CPU so far
@@ -163,7 +163,7 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation now takes 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points.
 
 ## Results
 
@@ -250,7 +250,7 @@ The constraint transients of each cell against its run before the two-run checks
 
 The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and 0.17 s now, while the latch and clock-gate runs of df543f1 took 0.04 to 0.09 s against 0.05 to 0.12 s now. The load on the machine during the flop runs was not recorded, so their CPU seconds are not compared here, and the transients are the measure of the saving. A fifth-round rerun of SCE hold_rising replaced a four-round one of 4341 transients and 790 s, which is left out of the table. At tt the seven cells cost about 10,800 s of ngspice CPU with the reruns in the runs of 281b64b, and about 29 min of wall time.
 
-Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, in the cell's run, where before it ran first with the default rounds and then again. sedfxtp_1 now takes 27793 transients in one run against 24865 and 19914 in the two runs above. The whole tt library took 60743 transients and 58 min of wall time in the `make` run of 6a2b87c on seven workers. That machine also ran the unit tests for part of the time, so the run's CPU seconds (12068 s for sedfxtp_1) are not compared with the table.
+Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, in the cell's run, where before it ran first with the default rounds and then again. sedfxtp_1 now takes 27793 transients in one run against 24865 and 19914 in the two runs above. The whole tt library took 60743 transients and 58 min of wall time in the `make` runs on the code of 6a2b87c, seven workers for the other six cells after inv_1 had run alone on eight. That machine also ran the unit tests for part of the time, so the run's CPU seconds (12068 s for sedfxtp_1) are not compared with the table.
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
