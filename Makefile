@@ -3,9 +3,9 @@
 PYTHON ?= .venv/bin/python
 CORNERS ?= tt
 ALL_CORNERS := tt ss ff
-CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 \
-	sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 \
-	sky130_fd_sc_hd__sedfxtp_1
+CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
+	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
+	sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1
 # Arcs that miss their bound after the default rounds of added points, run with more, as
 # CELL:ARC:ROUNDS per corner
 RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \

@@ -50,6 +50,8 @@ class Cell:
     test_cell: dict | None = None
     clock_gate: dict | None = None
     capacitance_side: dict = field(default_factory=dict)
+    pulse_data: str | None = None
+    pulse_side: dict = field(default_factory=dict)
 
     @property
     def short(self):
@@ -100,6 +102,28 @@ INV_1 = Cell(
     ),
 )
 
+NAND2_1 = Cell(
+    name=PREFIX + "nand2_1",
+    inputs=("A", "B"),
+    outputs=("Y",),
+    functions={"Y": "!(A&B)"},
+    arcs=(
+        Arc("Y", "A", "combinational", "comb", timing_sense="negative_unate", side=(("B", 1),)),
+        Arc("Y", "B", "combinational", "comb", timing_sense="negative_unate", side=(("A", 1),)),
+    ),
+    capacitance_side={"A": ({"B": 0}, {"B": 1}), "B": ({"A": 0}, {"A": 1})},
+)
+
+BUF_1 = Cell(
+    name=PREFIX + "buf_1",
+    inputs=("A",),
+    outputs=("X",),
+    functions={"X": "A"},
+    arcs=(
+        Arc("X", "A", "combinational", "comb", timing_sense="positive_unate"),
+    ),
+)
+
 # Latch, transparent while GATE is high
 DLXTP_1 = Cell(
     name=PREFIX + "dlxtp_1",
@@ -116,6 +140,7 @@ DLXTP_1 = Cell(
         Arc("D", "GATE", "hold_falling", "latch_hold", rule="hold_still"),
     ),
     capacitance_side={"D": ({"GATE": 0}, {"GATE": 1}), "GATE": ({"D": 0}, {"D": 1})},
+    pulse_data="D",
 )
 
 # Scan flip-flops; side variants of a select pin store either level
@@ -144,6 +169,8 @@ SDFXTP_1 = Cell(
     capacitance_side={"CLK": ({"D": 0}, {"D": 1}), "D": ({"SCE": 0}, {"SCE": 1}),
                       "SCD": ({"SCE": 0}, {"SCE": 1}), "SCE": ({"D": 0, "SCD": 1},
                                                               {"D": 1, "SCD": 0})},
+    pulse_data="D",
+    pulse_side={"SCD": 0, "SCE": 0},
 )
 
 # Scan flip-flop with data enable: SCE ? SCD : (DE ? D : IQ)
@@ -179,6 +206,8 @@ SEDFXTP_1 = Cell(
                       "D": ({"DE": 0}, {"DE": 1}), "DE": ({"D": 0}, {"D": 1}),
                       "SCD": ({"SCE": 0}, {"SCE": 1}),
                       "SCE": ({"D": 0, "DE": 1, "SCD": 1}, {"D": 1, "DE": 1, "SCD": 0})},
+    pulse_data="D",
+    pulse_side={"DE": 1, "SCD": 0, "SCE": 0},
 )
 
 # Latch, transparent while GATE_N is low
@@ -197,6 +226,7 @@ DLXTN_2 = Cell(
         Arc("D", "GATE_N", "hold_rising", "latch_hold", rule="hold_still"),
     ),
     capacitance_side={"D": ({"GATE_N": 1}, {"GATE_N": 0}), "GATE_N": ({"D": 0}, {"D": 1})},
+    pulse_data="D",
 )
 
 # Clock gates: a latch transparent while CLK is low holds the enable in M0, and GCLK is
@@ -219,6 +249,7 @@ DLCLKP_1 = Cell(
         Arc("GATE", "CLK", "hold_rising", "gate_hold"),
     ),
     capacitance_side={"CLK": ({"GATE": 0}, {"GATE": 1}), "GATE": ({"CLK": 0}, {"CLK": 1})},
+    pulse_data="GATE",
 )
 
 SDLCLKP_4 = Cell(
@@ -244,10 +275,12 @@ SDLCLKP_4 = Cell(
     capacitance_side={"CLK": ({"GATE": 0, "SCE": 0}, {"GATE": 1, "SCE": 0}),
                       "GATE": ({"CLK": 0, "SCE": 0}, {"CLK": 1, "SCE": 0}),
                       "SCE": ({"CLK": 0, "GATE": 0}, {"CLK": 1, "GATE": 0})},
+    pulse_data="GATE",
+    pulse_side={"SCE": 0},
 )
 
-CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, DLXTN_2, DLCLKP_1, SDLCLKP_4, SDFXTP_1,
-                                      SEDFXTP_1)}
+CELLS = {cell.name: cell for cell in (INV_1, NAND2_1, BUF_1, DLXTP_1, DLXTN_2, DLCLKP_1,
+                                      SDLCLKP_4, SDFXTP_1, SEDFXTP_1)}
 
 
 class UnknownCell(KeyError):

@@ -6,7 +6,8 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cells, constraints, digest, kit, liberty, measure, methods, power, spice, tables
+from . import (cells, constraints, digest, kit, liberty, measure, methods, power, pulse, spice,
+               tables)
 from .constraints import Point
 from .progress import Tracker, say
 
@@ -58,6 +59,10 @@ class Pool:
             self.tracker.finished(arc, kind, len(items), self.round, self.transients(), cpu_s)
         return results
 
+    def run(self, task, items):
+        """Run a task that needs no session on every item, in the pool's threads."""
+        return list(self.executor.map(task, items))
+
     def start_round(self, number):
         self.round = number
 
@@ -90,15 +95,18 @@ class Pool:
 
 
 def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
+    """Refined delay and slew tables of one arc, and the internal energy of its output edges
+    on the final grid, the largest over the side states."""
     cell, corner = pool.cell, pool.corner
     states = {direction: methods.delay_states(cell, arc, direction)
               for direction in ("rise", "fall")}
+    energies = {}
 
     def task(session, item):
         (slew, load), direction, number = item
         with spice.counting(session, "delay point"):
-            return methods.measure_delay(session, cell, corner, arc, direction, slew, load,
-                                         pool.method, states[direction][number])
+            return power.delay_point(session, cell, corner, arc, direction, slew, load,
+                                     pool.method, states[direction][number])
 
     def run(points, guesses):
         # Run every side state and keep the slowest of each table
@@ -113,11 +121,17 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
                     {f"cell_{direction}": results[(point, direction, number)][0],
                      f"{direction}_transition": results[(point, direction, number)][1]}
                     for number in range(len(states[direction]))))
+                energies.setdefault(point, {})[f"{direction}_power"] = power.largest(
+                    results[(point, direction, number)][2]
+                    for number in range(len(states[direction])))
             found[point] = figures
         return found
 
-    return tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds,
-                         on_round=pool.start_round)
+    refined = tables.refine(index_1, index_2, run, tables.arc_tolerance, rounds=rounds,
+                            on_round=pool.start_round)
+    refined.power = {name: [[energies[(x, y)][name] for y in refined.index_2]
+                            for x in refined.index_1] for name in power.POWER_TABLES}
+    return refined
 
 
 def constraint_arc(pool, arc, index_1, index_2, load, rounds=tables.MAX_ROUNDS,
@@ -192,6 +206,66 @@ def capacitances(pool):
                 if name == pin and edge == direction)
         pins[pin] = entry
     return pins
+
+
+def input_energies(pool):
+    """Rise and fall energy of each input over its slew index, in every state where the input
+    moves no output, one entry with its when per state. An input that moves an output in
+    every state (an inverter's) gets none."""
+    cell, corner = pool.cell, pool.corner
+    items = []
+    for pin in cell.inputs:
+        for side, stored, when in power.input_cases(cell, pin):
+            for slew in power.kit_input_grid(cell, pin):
+                items.append((pin, when, tuple(sorted(side.items())), stored, slew))
+
+    def task(session, item):
+        pin, _, side, stored, slew = item
+        with spice.counting(session, "input energy"):
+            return power.measure_input_energy(session, cell, corner, pin, dict(side), stored,
+                                              slew)
+
+    values = dict(zip(items, pool.map(task, items, "pins", "input energy run")))
+    found = {}
+    for pin in cell.inputs:
+        for _, _, when in power.input_cases(cell, pin):
+            entry = {"when": when, "index_1": power.kit_input_grid(cell, pin)}
+            for direction in ("rise", "fall"):
+                entry[f"{direction}_power"] = [
+                    value[direction] for key, value in values.items()
+                    if key[0] == pin and key[1] == when]
+            found.setdefault(pin, []).append(entry)
+    return found
+
+
+def pulse_widths(pool, load):
+    """min_pulse_width tables of every clock and enable pin: the shortest passing pulse of
+    each level over the pin's slew index, the largest over the level's jobs."""
+    cell, corner = pool.cell, pool.corner
+    items = []
+    for pin in pulse.pulse_pins(cell):
+        for level in (1, 0):
+            for case in pulse.cases(cell, pin, level):
+                for slew in pulse.pulse_grid(cell, pin):
+                    items.append((case, slew))
+
+    def task(session, item):
+        case, slew = item
+        with spice.counting(session, "pulse width"):
+            return pulse.PulseSearch(session, cell, corner, case, slew, load,
+                                     pool.method).locate()
+
+    values = dict(zip(items, pool.map(task, items, "pulses", "pulse search")))
+    found = []
+    for pin in pulse.pulse_pins(cell):
+        slews = pulse.pulse_grid(cell, pin)
+        found.append({"pin": pin, "related_output": cell.outputs[0], "index_1": slews,
+                      "tables": {pulse.TABLES[level]: [
+                          pulse.widest(value for (case, at), value in values.items()
+                                       if case.pin == pin and case.level == level and
+                                       at == slew) for slew in slews]
+                          for level in (1, 0)}})
+    return found
 
 
 def rules(cell, arc):
@@ -360,11 +434,17 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
                 pool.tracker.expect(arc.name, kind, count)
 
         pins = capacitances(pool)
+        for pin, entry in input_energies(pool).items():
+            pins[pin]["power"] = entry
+        leakage = power.leakage(cell, corner, spice.run_folder(corner.name, cell.short,
+                                                               "leakage"), runner=pool.run)
         for arc in cell.delay_arcs():
             index_1, index_2 = grids[arc.name]
             loads[arc.pin] = index_2
             refined = delay_arc(pool, arc, index_1, index_2, by_arc[arc.name])
-            file_arc(arc, refined, {"timing_sense": arc.timing_sense})
+            file_arc(arc, refined, {"timing_sense": arc.timing_sense, "power": refined.power})
+        pulses = pulse_widths(pool, min(min(values) for values in loads.values())) \
+            if pulse.pulse_pins(cell) else []
 
         # Run constraints at the lightest load of the delay grids
         for arc in cell.constraint_arcs():
@@ -397,6 +477,7 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
         "rounds": {name: count for name, count in by_arc.items()
                    if count != tables.MAX_ROUNDS} if committed is None else {},
         "pins": pins, "arcs": arcs, "withheld": withheld, "checks": checks,
+        "leakage": leakage, "pulses": pulses,
         "check_note": CHECK_NOTE,
         "runs": {"transients": transients, "cpu_s": round(cpu, 1),
                  "wall_s": round(time.time() - started, 1), "by_kind": kinds},

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Modules whose code a measurement runs. liberty.py, kitmedian.py and this module only write
 # and judge what was measured, so a change there leaves every measurement current.
 CODE = ("cells", "characterise", "constraints", "crossing", "kit", "log", "logic", "methods",
-        "power", "raw", "spice", "sweep", "tables")
-DECKS = ("cell_tb.spice",)
+        "power", "pulse", "raw", "spice", "sweep", "tables")
+DECKS = ("cell_tb.spice", "leakage_tb.spice")
 
 # Module-level tables that enter the digest as their own entries, so that adding a cell or a
 # corner leaves the others current

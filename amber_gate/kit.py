@@ -88,6 +88,23 @@ def subckt_ports(cell):
     return match.group(1).split()
 
 
+def subckt_nets(cell):
+    """Every net of the subcircuit's device lines, ports included, in order of appearance."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends",
+                      _netlist_text(), re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise KitError(f"subcircuit {cell} not found in {cell_netlist()}")
+    nets = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0][0].upper() == "X":
+            continue
+        for net in words[1:5]:
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
 # LEF area
 
 def cell_area(cell):
@@ -182,6 +199,16 @@ class Header:
     slew_upper_rise: float
     slew_upper_fall: float
     slew_derate: float
+    leakage_power_unit: str = "1nW"
+
+    def leakage_watts(self):
+        """Watts in one leakage_power_unit."""
+        match = re.fullmatch(r"(1|10|100)([munpf]?)W", self.leakage_power_unit)
+        if not match:
+            raise KitError(f"leakage_power_unit {self.leakage_power_unit!r} is not a power "
+                           "unit such as 1nW")
+        scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+        return float(match.group(1)) * scale[match.group(2)]
 
 
 def kit_header(corner_name="tt"):
@@ -203,6 +230,7 @@ def kit_header(corner_name="tt"):
         slew_upper_rise=_number(lib, "slew_upper_threshold_pct_rise"),
         slew_upper_fall=_number(lib, "slew_upper_threshold_pct_fall"),
         slew_derate=_number(lib, "slew_derate_from_library"),
+        leakage_power_unit=_unit(lib, "leakage_power_unit"),
     )
     if header.time_unit != "1ns" or header.capacitance_unit != "1pf":
         raise KitError(f"unexpected kit units {header.time_unit}, {header.capacitance_unit}")
@@ -243,6 +271,16 @@ def kit_constraint_grid(cell, pin, related, timing_type, corner_name="tt"):
                 return _floats(group.get_attributes("index_1")[0]), \
                     _floats(group.get_attributes("index_2")[0])
     raise KitError(f"kit has no {timing_type} table {cell} {related} -> {pin}")
+
+
+def kit_power_grid(cell, pin, corner_name="tt"):
+    """Slew index of the kit's internal_power table of an input pin, in ns."""
+    lib = kit_library(corner_name, (cell,))
+    for group in lib.get_group("cell", cell).get_group("pin", pin).get_groups("internal_power"):
+        for table in ("rise_power", "fall_power"):
+            for found in group.get_groups(table):
+                return _floats(found.get_attributes("index_1")[0])
+    raise KitError(f"kit has no internal_power table on {cell}/{pin}")
 
 
 def kit_max_capacitance(cell, pin, corner_name="tt"):

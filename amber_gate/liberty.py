@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from . import cells, digest, kit, measure
+from . import cells, digest, kit, measure, power, pulse
 
 LIBRARY = "amber_gate"
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -16,7 +16,10 @@ TEMPERATURE_TOLERANCE = 1e-6
 TEMPLATE_VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
+    "power": ("input_transition_time", "total_output_net_capacitance"),
 }
+PULSE_TYPE = "min_pulse_width"
 
 PG_PINS = (
     ("VGND", "primary_ground", "VNB"),
@@ -117,7 +120,36 @@ def _check_measurement(data, cell, corner):
         if key not in measured and key not in withheld:
             raise LibertyError(f"{cell.name}: arc {key[1]} -> {key[0]} {key[2]} of the cell "
                                "table is missing from the measurement")
+    _check_power(data, cell)
     return measured
+
+
+def _check_power(data, cell):
+    """Leakage of every state, energy of every input that has a still state, and the pulse
+    widths of every clock and enable pin, as the cell table asks."""
+    expected = [when for _, _, when in power.leakage_states(cell)]
+    found = [state["when"] for state in data["leakage"]["states"]]
+    if found != expected:
+        missing = [when for when in expected if when not in found]
+        raise LibertyError(f"{cell.name}: leakage states {', '.join(found)} differ from the "
+                           f"cell's {', '.join(expected)}"
+                           + (f"; missing {', '.join(missing)}" if missing else ""))
+    for pin in cell.inputs:
+        wanted = [when for _, _, when in power.input_cases(cell, pin)]
+        found = [entry["when"] for entry in data["pins"][pin].get("power", [])]
+        if found != wanted:
+            if not wanted:
+                raise LibertyError(f"{cell.name}: input {pin} has an energy, yet moves an "
+                                   "output in every state")
+            missing = [when for when in wanted if when not in found]
+            raise LibertyError(f"{cell.name}: input {pin} has energies when "
+                               f"{', '.join(found) or 'nothing'}, expected "
+                               f"{', '.join(wanted)}"
+                               + (f"; missing {', '.join(missing)}" if missing else ""))
+    pins = [entry["pin"] for entry in data["pulses"]]
+    if pins != pulse.pulse_pins(cell):
+        raise LibertyError(f"{cell.name}: pulse widths on {pins or 'no pin'}, expected "
+                           f"{pulse.pulse_pins(cell) or 'none'}")
 
 
 # Cell group
@@ -126,19 +158,64 @@ def _kind(table_name):
     return "delay" if table_name in measure.DELAY_TABLES else "constraint"
 
 
-def _template_name(kind, rows, columns):
-    return f"{kind}_{rows}x{columns}"
+def _template_name(kind, rows, columns=None):
+    return f"{kind}_{rows}" if columns is None else f"{kind}_{rows}x{columns}"
+
+
+def _lookup(name, kind, index_1, index_2, values):
+    """A table group over one or two indices."""
+    if index_2 is None:
+        group = Group(name, [_template_name(kind, len(index_1))])
+        group.attributes = [Attribute("index_1", [row_text(index_1)]),
+                            Attribute("values", [row_text(values)])]
+        return group
+    group = Group(name, [_template_name(kind, len(index_1), len(index_2))])
+    group.attributes = [
+        Attribute("index_1", [row_text(index_1)]),
+        Attribute("index_2", [row_text(index_2)]),
+        Attribute("values", [row_text(row) for row in values]),
+    ]
+    return group
 
 
 def _table(name, arc):
-    rows, columns = len(arc["index_1"]), len(arc["index_2"])
-    group = Group(name, [_template_name(_kind(name), rows, columns)])
-    group.attributes = [
-        Attribute("index_1", [row_text(arc["index_1"])]),
-        Attribute("index_2", [row_text(arc["index_2"])]),
-        Attribute("values", [row_text(row) for row in arc["tables"][name]]),
-    ]
+    return _lookup(name, _kind(name), arc["index_1"], arc["index_2"], arc["tables"][name])
+
+
+def _pulse_timing(entry):
+    group = Group("timing", [])
+    group.attributes = [Attribute("related_pin", EscapedString(entry["pin"])),
+                        Attribute("related_output_pin", EscapedString(entry["related_output"])),
+                        Attribute("timing_type", PULSE_TYPE)]
+    group.groups = [_lookup(name, "pulse", entry["index_1"], None, entry["tables"][name])
+                    for name in measure.PULSE_TABLES]
     return group
+
+
+def _input_power(entry):
+    group = Group("internal_power", [])
+    group.attributes = [Attribute("when", EscapedString(entry["when"]))]
+    group.groups = [_lookup(name, "power", entry["index_1"], None, entry[name])
+                    for name in measure.POWER_TABLES]
+    return group
+
+
+def _arc_power(arc):
+    group = Group("internal_power", [])
+    group.attributes = [Attribute("related_pin", EscapedString(arc["related_pin"]))]
+    group.groups = [_lookup(name, "power", arc["index_1"], arc["index_2"], arc["power"][name])
+                    for name in measure.POWER_TABLES]
+    return group
+
+
+def _leakage_groups(data):
+    groups = []
+    for state in data["leakage"]["states"]:
+        group = Group("leakage_power", [])
+        group.attributes = [Attribute("value", number(state["value"])),
+                            Attribute("when", EscapedString(state["when"]))]
+        groups.append(group)
+    return groups
 
 
 def _timing(listed, arc):
@@ -172,6 +249,13 @@ def _pg_pin(name, pg_type, bias):
 
 def _input_pin(name, cell, data, timings, max_transition):
     pin = data["pins"][name]
+    energies = [_input_power(entry) for entry in pin.get("power", [])]
+    timings = timings + [_pulse_timing(entry) for entry in data["pulses"]
+                         if entry["pin"] == name]
+    return _pin_group(name, cell, pin, energies + timings, max_transition)
+
+
+def _pin_group(name, cell, pin, groups, max_transition):
     # Average the written digits, so the file's own figures give its capacitance
     rise, fall = float(number(pin["rise_capacitance"])), float(number(pin["fall_capacitance"]))
     group = Group("pin", [EscapedString(name)])
@@ -190,11 +274,11 @@ def _input_pin(name, cell, data, timings, max_transition):
         Attribute("related_power_pin", EscapedString("VPWR")),
         Attribute("related_ground_pin", EscapedString("VGND")),
     ]
-    group.groups = timings
+    group.groups = groups
     return group
 
 
-def _output_pin(name, cell, data, timings, max_transition):
+def _output_pin(name, cell, data, timings, max_transition, energies=()):
     group = Group("pin", [EscapedString(name)])
     group.attributes = [Attribute("direction", "output")]
     if cell.clock_gate:
@@ -210,7 +294,7 @@ def _output_pin(name, cell, data, timings, max_transition):
         Attribute("related_power_pin", EscapedString("VPWR")),
         Attribute("related_ground_pin", EscapedString("VGND")),
     ]
-    group.groups = timings
+    group.groups = list(energies) + timings
     return group
 
 
@@ -255,12 +339,13 @@ def _clock_gate_groups(cell):
 def _cell_group(data, cell, measured):
     group = Group("cell", [EscapedString(cell.name)])
     group.attributes.append(Attribute("area", f"{kit.cell_area(cell.name):.10g}"))
+    group.attributes.append(Attribute("cell_leakage_power", number(data["leakage"]["cell"])))
     if cell.clock_gate:
         group.attributes.append(Attribute("clock_gating_integrated_cell",
                                           EscapedString(cell.clock_gate["type"])))
 
-    # Add supply pins and latch state
-    group.groups = [_pg_pin(*pg) for pg in PG_PINS]
+    # Add leakage states, supply pins and latch state
+    group.groups = _leakage_groups(data) + [_pg_pin(*pg) for pg in PG_PINS]
     if cell.latch:
         latch = Group("latch", [EscapedString(v) for v in cell.latch["variables"]])
         latch.attributes = [
@@ -284,51 +369,74 @@ def _cell_group(data, cell, measured):
     for name in cell.inputs + cell.outputs:
         timings = [_timing(arc, measured[_arc_key(arc)]) for arc in cell.arcs
                    if arc.pin == name and _arc_key(arc) in measured]
-        build = _input_pin if name in cell.inputs else _output_pin
-        group.groups.append(build(name, cell, data, timings, max_transition))
+        if name in cell.inputs:
+            group.groups.append(_input_pin(name, cell, data, timings, max_transition))
+        else:
+            energies = [_arc_power(measured[_arc_key(arc)]) for arc in cell.arcs
+                        if arc.pin == name and _arc_key(arc) in measured and arc.kind == "delay"]
+            group.groups.append(_output_pin(name, cell, data, timings, max_transition, energies))
     return group
 
 
 # Library header
 
-def _tables(cell_groups):
-    """Yield (name, index_1, index_2) of every timing table, in file order."""
+def _tables(cell_groups, two_axes=True):
+    """Yield (kind, name, index_1, index_2) of every timing and power table, in file order;
+    index_2 is None for a table over one index. two_axes leaves out the others."""
     for cell_group in cell_groups:
         for pin in cell_group.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                for table in timing.groups:
-                    if table.group_name in measure.DELAY_TABLES + measure.CONSTRAINT_TABLES:
-                        yield (table.group_name, table.get_attribute("index_1"),
-                               table.get_attribute("index_2"))
+            for group in pin.groups:
+                if group.group_name not in ("timing", "internal_power"):
+                    continue
+                for table in group.groups:
+                    name = table.group_name
+                    if group.group_name == "internal_power":
+                        kind = "power"
+                    elif name in measure.DELAY_TABLES:
+                        kind = "delay"
+                    elif name in measure.CONSTRAINT_TABLES:
+                        kind = "constraint"
+                    else:
+                        continue
+                    index_2 = table.get_attribute("index_2")
+                    if index_2 is None:
+                        if two_axes:
+                            continue
+                        if kind == "constraint":
+                            kind = "pulse"
+                    yield kind, name, table.get_attribute("index_1"), index_2
 
 
 def _templates(cell_groups):
     # Take each template's index from the first table of its shape; every table carries
     # its own index, which overrides the template's.
     templates = {}
-    for name, index_1, index_2 in _tables(cell_groups):
-        kind = _kind(name)
-        rows, columns = len(_floats(index_1)), len(_floats(index_2))
+    for kind, name, index_1, index_2 in _tables(cell_groups, two_axes=False):
+        rows = len(_floats(index_1))
+        columns = None if index_2 is None else len(_floats(index_2))
         key = _template_name(kind, rows, columns)
         if key in templates:
             continue
-        group = Group("lu_table_template", [key])
-        variable_1, variable_2 = TEMPLATE_VARIABLES[kind]
-        group.attributes = [
-            Attribute("variable_1", variable_1),
-            Attribute("variable_2", variable_2),
-            Attribute("index_1", [EscapedString(item.value) for item in index_1]),
-            Attribute("index_2", [EscapedString(item.value) for item in index_2]),
-        ]
+        variables = TEMPLATE_VARIABLES[kind][:1 if columns is None else 2]
+        group = Group("power_lut_template" if kind == "power" else "lu_table_template", [key])
+        group.attributes = [Attribute(f"variable_{number}", variable)
+                            for number, variable in enumerate(variables, 1)]
+        group.attributes.append(Attribute("index_1", [EscapedString(item.value)
+                                                      for item in index_1]))
+        if columns is not None:
+            group.attributes.append(Attribute("index_2", [EscapedString(item.value)
+                                                          for item in index_2]))
         templates[key] = group
     return list(templates.values())
 
 
 def _default_max_transition(cell_groups):
     slews = []
-    for name, index_1, index_2 in _tables(cell_groups):
+    for kind, name, index_1, index_2 in _tables(cell_groups):
+        if kind == "power":
+            continue
         slews += _floats(index_1)
-        if _kind(name) == "constraint":
+        if kind == "constraint":
             slews += _floats(index_2)
     if not slews:
         raise LibertyError("library has no timing table to take default_max_transition from")
@@ -344,7 +452,7 @@ def _library(corner, cell_groups):
         Attribute("time_unit", EscapedString(header.time_unit)),
         Attribute("voltage_unit", EscapedString(header.voltage_unit)),
         Attribute("current_unit", EscapedString("1mA")),
-        Attribute("leakage_power_unit", EscapedString("1nW")),
+        Attribute("leakage_power_unit", EscapedString(header.leakage_power_unit)),
         Attribute("pulling_resistance_unit", EscapedString("1kohm")),
         Attribute("capacitive_load_unit", ["1", "pf"]),
         Attribute("input_threshold_pct_rise", number(header.input_rise)),
@@ -442,7 +550,7 @@ def _read(path):
 def _is_derived(item):
     if isinstance(item, Attribute):
         return item.name == "default_max_transition"
-    return item.group_name in ("cell", "lu_table_template")
+    return item.group_name in ("cell", "lu_table_template", "power_lut_template")
 
 
 def _header(library):
@@ -462,9 +570,10 @@ def _check_derived(library):
     cell_groups = library.get_groups("cell")
     if not cell_groups:
         raise LibertyError("file holds no cell")
-    templates = [str(group) for group in library.get_groups("lu_table_template")]
+    templates = [str(group) for group in library.groups
+                 if group.group_name in ("lu_table_template", "power_lut_template")]
     if templates != [str(group) for group in _templates(cell_groups)]:
-        raise LibertyError("lu_table_template groups do not match the file's tables")
+        raise LibertyError("table template groups do not match the file's tables")
     largest = library.get_attributes("default_max_transition")
     if [number(value) for value in largest] != [_default_max_transition(cell_groups)]:
         raise LibertyError(f"default_max_transition {largest} is not the largest "
@@ -529,6 +638,14 @@ def _values(attribute, where):
     return rows
 
 
+def _row(table, where):
+    """Values of a table over one index."""
+    rows = _values(table.get_attributes("values")[0], where)
+    if len(rows) != 1:
+        raise LibertyError(f"{where}: {table.group_name} holds {len(rows)} rows, expected one")
+    return rows[0]
+
+
 def read_arcs(path):
     """Timing tables of every cell in a Liberty file: {cell: [arc dict as in the
     measurement files]}, each with pin, related_pin, timing_type, index_1, index_2, tables."""
@@ -545,6 +662,8 @@ def read_arcs(path):
                 if len(related) != 1 or len(timing_type) != 1:
                     raise LibertyError(f"{path}: {name} pin {pin} has a timing group without "
                                        f"one related_pin and one timing_type")
+                if _text(timing_type[0]) == PULSE_TYPE:
+                    continue
                 arc = {"pin": pin, "related_pin": _text(related[0]),
                        "timing_type": _text(timing_type[0]), "tables": {}}
                 where = f"{path}: {name} {arc['related_pin']} -> {pin} {arc['timing_type']}"
@@ -650,12 +769,56 @@ def measurement_of(path, corner_name):
             raise LibertyError(f"{where}: direction {directions} is not input or output, "
                                "or the internal state of a clock gate")
 
+    # Read energies and pulse widths
+    energies, pulses = {}, []
+    for group in groups[0].get_groups("pin"):
+        pin = _text(group.args[0])
+        where = f"{path}: {name} pin {pin}"
+        for found in group.get_groups("internal_power"):
+            related = found.get_attributes("related_pin")
+            tables = {table.group_name: table for table in found.groups}
+            if sorted(tables) != sorted(measure.POWER_TABLES):
+                raise LibertyError(f"{where}: internal_power holds {', '.join(tables)}")
+            if not related:
+                index_1 = _floats(tables["rise_power"].get_attributes("index_1")[0])
+                when = [_text(value) for value in found.get_attributes("when")]
+                if len(when) != 1:
+                    raise LibertyError(f"{where}: input internal_power needs one when")
+                pins[pin].setdefault("power", []).append({"when": when[0], "index_1": index_1, **{
+                    key: _row(tables[key], where) for key in measure.POWER_TABLES}})
+                continue
+            energies[(pin, _text(related[0]))] = {
+                key: _values(tables[key].get_attributes("values")[0], where)
+                for key in measure.POWER_TABLES}
+        for timing in group.get_groups("timing"):
+            if [_text(value) for value in timing.get_attributes("timing_type")] != [PULSE_TYPE]:
+                continue
+            tables = {table.group_name: table for table in timing.groups}
+            if sorted(tables) != sorted(measure.PULSE_TABLES):
+                raise LibertyError(f"{where}: min_pulse_width holds {', '.join(tables)}")
+            pulses.append({
+                "pin": pin, "related_output": _text(timing.get_attributes(
+                    "related_output_pin")[0]),
+                "index_1": _floats(tables["rise_constraint"].get_attributes("index_1")[0]),
+                "tables": {key: _row(tables[key], where) for key in measure.PULSE_TABLES}})
+
+    # Read leakage
+    states = []
+    for group in groups[0].get_groups("leakage_power"):
+        value = _pin_number(group, "value", f"{path}: {name} leakage_power")
+        states.append({"when": _text(group.get_attributes("when")[0]), "value": value,
+                       "check": value})
+    leakage = {"gmin": None, "check_gmin": None, "states": states,
+               "cell": _pin_number(groups[0], "cell_leakage_power", f"{path}: {name}")}
+
     # Read arcs and list the left-out ones as withheld
     arcs = []
     for arc in read_arcs(path)[name]:
         listed = [entry for entry in cell.arcs if _arc_key(entry) == _arc_key(arc)]
         if listed and listed[0].timing_sense:
             arc["timing_sense"] = listed[0].timing_sense
+        if arc["timing_type"] in measure.DELAY_TYPES:
+            arc["power"] = energies.get((arc["pin"], arc["related_pin"]))
         arcs.append(arc)
     found = {_arc_key(arc) for arc in arcs}
     withheld = [{"pin": arc.pin, "related_pin": arc.related_pin,
@@ -663,7 +826,8 @@ def measurement_of(path, corner_name):
                 for arc in cell.arcs if _arc_key(arc) not in found]
     data = {"format": measure.FORMAT, "cell": cell.name, "corner": corner.name,
             "vdd": corner.vdd, "temp": corner.temp, "method": f"restated from {_shown(path)}",
-            "pins": pins, "arcs": arcs, "withheld": withheld}
+            "pins": pins, "arcs": arcs, "withheld": withheld, "leakage": leakage,
+            "pulses": pulses}
     try:
         return measure.validate(data)
     except measure.MeasureError as error:

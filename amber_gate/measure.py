@@ -5,12 +5,14 @@ import math
 import os
 from pathlib import Path
 
-FORMAT = "amber-gate measurements 1"
+FORMAT = "amber-gate measurements 2"
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+POWER_TABLES = ("rise_power", "fall_power")
+PULSE_TABLES = ("rise_constraint", "fall_constraint")
 
 
 class MeasureError(Exception):
@@ -40,6 +42,55 @@ def _check_table(where, table, rows, columns):
             raise MeasureError(f"{where}: table holds a missing or non-numeric value")
 
 
+def _check_row(where, values, length):
+    if not isinstance(values, list) or len(values) != length:
+        raise MeasureError(f"{where}: expected {length} values")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+               for v in values):
+        raise MeasureError(f"{where}: holds a missing or non-numeric value")
+
+
+def _check_leakage(entry):
+    if not isinstance(entry, dict):
+        raise MeasureError("leakage entry is missing")
+    states = entry.get("states")
+    if not isinstance(states, list) or not states:
+        raise MeasureError("leakage entry holds no state")
+    for state in states:
+        if not isinstance(state, dict) or not isinstance(state.get("when"), str) or \
+                not state["when"]:
+            raise MeasureError("leakage state lacks its when")
+        for key in ("value", "check"):
+            value = state.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or \
+                    not math.isfinite(value) or not value > 0:
+                raise MeasureError(f"leakage state {state['when']}: {key} {value!r} is not a "
+                                   "positive number")
+    whens = [state["when"] for state in states]
+    if len(set(whens)) != len(whens):
+        raise MeasureError("leakage entry lists a state twice")
+    value = entry.get("cell")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+        raise MeasureError(f"cell leakage {value!r} is not a positive number")
+
+
+def _check_pulses(entries, pins):
+    if not isinstance(entries, list):
+        raise MeasureError("pulse entry is missing")
+    for entry in entries:
+        where = f"min_pulse_width of {entry.get('pin')}"
+        if entry.get("pin") not in pins or entry.get("related_output") not in pins:
+            raise MeasureError(f"{where}: pin not declared")
+        _check_axis(where + " index_1", entry.get("index_1"))
+        tables = entry.get("tables", {})
+        if sorted(tables) != sorted(PULSE_TABLES):
+            raise MeasureError(f"{where}: tables must be exactly {', '.join(PULSE_TABLES)}")
+        for name in PULSE_TABLES:
+            _check_row(f"{where} {name}", tables[name], len(entry["index_1"]))
+            if not all(value > 0 for value in tables[name]):
+                raise MeasureError(f"{where} {name}: a width is not positive")
+
+
 def validate(data):
     """Raise MeasureError unless data is a complete measurement record."""
     if data.get("format") != FORMAT:
@@ -54,6 +105,21 @@ def validate(data):
                 value = pin.get(key)
                 if not isinstance(value, (int, float)) or not value > 0:
                     raise MeasureError(f"pin {name}: {key} missing or not positive")
+            if "power" in pin:
+                entries = pin["power"]
+                if not isinstance(entries, list) or not entries:
+                    raise MeasureError(f"pin {name}: power holds no state")
+                for entry in entries:
+                    when = entry.get("when") if isinstance(entry, dict) else None
+                    if not isinstance(when, str) or not when:
+                        raise MeasureError(f"pin {name}: a power entry lacks its when")
+                    where = f"pin {name} when {when}"
+                    _check_axis(f"{where} index_1", entry.get("index_1"))
+                    for key in POWER_TABLES:
+                        _check_row(f"{where} {key}", entry.get(key), len(entry["index_1"]))
+                whens = [entry["when"] for entry in entries]
+                if len(set(whens)) != len(whens):
+                    raise MeasureError(f"pin {name}: power lists a state twice")
         elif direction == "output":
             if not pin.get("max_capacitance", 0) > 0:
                 raise MeasureError(f"pin {name}: max_capacitance missing")
@@ -77,6 +143,16 @@ def validate(data):
             raise MeasureError(f"{where}: tables must be exactly {', '.join(names)}")
         for name in names:
             _check_table(f"{where} {name}", tables[name], len(arc["index_1"]), len(arc["index_2"]))
+        if timing_type in DELAY_TYPES:
+            energies = arc.get("power")
+            if not isinstance(energies, dict) or sorted(energies) != sorted(POWER_TABLES):
+                raise MeasureError(f"{where}: power must hold exactly "
+                                   f"{', '.join(POWER_TABLES)}")
+            for name in POWER_TABLES:
+                _check_table(f"{where} {name}", energies[name], len(arc["index_1"]),
+                             len(arc["index_2"]))
+    _check_leakage(data.get("leakage"))
+    _check_pulses(data.get("pulses"), data["pins"])
     made_from = data.get("digest")
     if made_from is not None and not (isinstance(made_from, dict) and
                                       isinstance(made_from.get("value"), str) and

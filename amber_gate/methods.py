@@ -133,7 +133,7 @@ def testbench(cell, corner, method, sources=None, control=""):
 def vectors(cell):
     voltages = [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)]
     currents = [f"i(vin_{node(pin)})" for pin in cell.inputs]
-    return voltages + currents + ["i(vvpwr)"]
+    return voltages + currents + ["i(vvpwr)", "i(vvpb)"]
 
 
 def open_session(cell, corner, folder, method=CHOSEN):
@@ -480,10 +480,19 @@ def delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN, 
 def measure_delay(session, cell, corner, arc, direction, slew, load, method=CHOSEN,
                   state=None):
     """Delay and output slew (ns) of one arc at one input slew (ns) and load (pF)."""
+    delay, transition, _ = measure_delay_run(session, cell, corner, arc, direction, slew, load,
+                                             method, state)
+    return delay, transition
+
+
+def measure_delay_run(session, cell, corner, arc, direction, slew, load, method=CHOSEN,
+                      state=None):
+    """Delay and output slew (ns) of one arc, and the run they came from as (stimulus, plot,
+    start of the timed ramp in ns)."""
     header = kit.kit_header()
     stimulus, plot, start = delay_run(session, cell, corner, arc, direction, slew, load, method,
                                       state)
     middle, low, high = output_edge(plot, arc.pin, direction, start, corner.vdd, header, method)
     delay = middle - stimulus.timed.at
     transition = abs(high - low) / header.slew_derate
-    return delay, transition
+    return delay, transition, (stimulus, plot, start)

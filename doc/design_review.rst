@@ -11,8 +11,8 @@ work on the scan flops, and cases 26, 28 and 30 from the review of the plan for 
 finding, the complete tt library and the counter. Case 31 was found when the flops' kit
 medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
 time-borrowing study, and case 35 in the reference run that failed in the method
-comparison. Case 39 comes from the review of the plan for the ss and ff corners and the
-ring.
+comparison. Cases 38 and 39 come from the review of the plan for the ss and ff corners
+and the ring.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,23 @@ ring.
        arrangements at the three maximum steps), the ``test_grid_*`` tests of
        ``tests/test_methods.py`` and
        ``test_meas_deck_takes_its_corners_and_stop_from_the_grid_walk``.
+   * - 38
+     - Leakage with ngspice's default gmin of 1e-12 S across every junction: inv_1 with A
+       low gives 3.462 pW at tt against 0.2217 pW with gmin at 1e-18 S. A second
+       simulation with the same options repeats the error, so a comparison within a
+       factor of 1.35 passes it.
+     - high
+     - Leakage comes from an operating point with gmin at 1e-18 S that starts from the
+       state a transient wrote (``.nodeset`` of every node), and every state is run again
+       at 1e-16 S, the two within 5 % of the smaller. The default gmin fails that check
+       by a factor of 94 on inv_1. The sign-off keeps its default gmin, because with
+       1e-18 S its delays moved by up to 0.7 ps from the runs the tables were made with.
+       Its leakage items report a second ngspice figure at 1e-15 S beside the one at the
+       configured gmin, and every written figure lies within 1.5 % of that second figure,
+       so no item holds more than a tenth gmin current and none needs a ``tool:`` row.
+     - ``test_inverter_leakage_at_the_default_gmin_fails_the_check``,
+       ``test_gmin_check_at_five_percent_in_both_orders`` and
+       ``test_inverter_leakage_against_a_batch_operating_point``.
    * - 39
      - A staleness check placed in ``make sample``, ``make sample-liberty`` or ``make gate``
        stops every fault patch that edits code under the digest (the statetable, SCE and

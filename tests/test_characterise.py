@@ -45,6 +45,9 @@ class FakePool:
             self.tracker.finished(arc, kind, len(items), self.round, 0, 0.0)
         return results
 
+    def run(self, task, items):
+        return [task(item) for item in items]
+
     def start_round(self, number):
         self.round = number
 
@@ -83,7 +86,13 @@ def fake_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     monkeypatch.setattr(characterise, "Pool", FakePool)
     monkeypatch.setattr(characterise.power, "measure_capacitance", lambda *args: 0.0017)
-    monkeypatch.setattr(methods, "measure_delay", lambda *args: (0.1, 0.05))
+    monkeypatch.setattr(characterise.power, "delay_point", lambda *args: (0.1, 0.05, 0.004))
+    monkeypatch.setattr(characterise.power, "measure_input_energy",
+                        lambda *args: {"rise": 0.002, "fall": 0.003})
+    monkeypatch.setattr(characterise.power, "leakage_chunk", lambda cell, corner, folder, states,
+                        gmin: [{"when": when, "value": 0.01, "check": 0.01}
+                               for _, _, when in states])
+    monkeypatch.setattr(characterise.pulse.PulseSearch, "locate", lambda self: 0.12)
 
     def bump(share):
         measure_point, check_at = fake_search(share)
@@ -298,3 +307,14 @@ def test_progress_names_arc_round_points_and_time_left(fake_runs, capsys):
     assert any(line.startswith(f"  dlxtp_1 tt {BUMP_ARC} round 0: ") for line in lines)
     assert all(" points done, " in line and " transients, " in line and " CPU so far" in line
                for line in lines)
+
+
+@pytest.mark.parametrize("name", ["inv_1", "buf_1"])
+def test_cell_whose_input_moves_its_output_in_every_state_runs_without_input_energy(
+        fake_runs, name):
+    fake_runs(0.0)
+    committed = ROOT / "lib" / "tt" / f"sky130_fd_sc_hd__{name}.lib"
+    data = characterise.characterise(name, "tt", grids_from=committed)
+    assert "power" not in data["pins"]["A"]
+    assert [state["when"] for state in data["leakage"]["states"]] == ["!A", "A"]
+    assert sorted(data["arcs"][0]["power"]) == ["fall_power", "rise_power"]

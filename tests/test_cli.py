@@ -91,7 +91,7 @@ def one_line(capsys):
 
 @pytest.mark.parametrize("arguments, message", [
     (["characterise", "sky130_fd_sc_hd__nokit_1"],
-     "cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table (known: inv_1, dlxtp_1"),
+     "cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table (known: inv_1, nand2_1, buf_1"),
     (["characterise", "--corner", "sf", "inv_1"], "unknown corner 'sf' (known: tt, ss, ff)"),
     (["characterise", "dlxtp_1", "--rerun", "dlxtp_1:GATE_Q_hold:4"],
      "dlxtp_1 has no arc GATE_Q_hold (known: D_Q_combinational, GATE_D_hold_falling"),

@@ -72,7 +72,10 @@ def _check_tables(library, data):
     cell_group = _cell(library, cell.name)
     for name in data["pins"]:
         arcs = [arc for arc in data["arcs"] if arc["pin"] == name]
-        assert len(_pin(cell_group, name).get_groups("timing")) == len(arcs)
+        timings = [group for group in _pin(cell_group, name).get_groups("timing")
+                   if group["timing_type"] != "min_pulse_width"]
+        assert len(timings) == len(arcs)
+    _check_power(cell_group, data)
 
     for arc in data["arcs"]:
         where = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
@@ -99,6 +102,54 @@ def _check_tables(library, data):
                 for j in range(columns):
                     assert _close(written[i][j], values[i][j]), \
                         f"{where} {name} [{i}][{j}]: {written[i][j]} against {values[i][j]}"
+
+
+def _check_power(cell_group, data):
+    """Check leakage, energies and pulse widths against their places in the cell group."""
+    leakage = cell_group.get_groups("leakage_power")
+    assert [(group["when"], float(group["value"])) for group in leakage] == \
+        [(state["when"], float(liberty.number(state["value"])))
+         for state in data["leakage"]["states"]]
+    assert _close(float(cell_group["cell_leakage_power"]), data["leakage"]["cell"])
+
+    for name, pin in data["pins"].items():
+        groups = _pin(cell_group, name).get_groups("internal_power")
+        if pin["direction"] == "input":
+            entries = pin.get("power", [])
+            assert len(groups) == len(entries), name
+            for group, entry in zip(groups, entries):
+                assert group.get_attributes("related_pin") == []
+                assert group["when"] == entry["when"]
+                for key in measure.POWER_TABLES:
+                    table = group.get_group(key)
+                    assert table.args == [f"power_{len(entry['index_1'])}"]
+                    assert _numbers(table["index_1"]) == entry["index_1"]
+                    assert all(_close(a, b) for a, b in
+                               zip(_numbers(table["values"]), entry[key])), key
+            continue
+        arcs = [arc for arc in data["arcs"] if arc["pin"] == name and
+                arc["timing_type"] in measure.DELAY_TYPES]
+        assert [group["related_pin"] for group in groups] == \
+            [arc["related_pin"] for arc in arcs]
+        for group, arc in zip(groups, arcs):
+            for key in measure.POWER_TABLES:
+                table = group.get_group(key)
+                assert table.args == [f"power_{len(arc['index_1'])}x{len(arc['index_2'])}"]
+                written = [_numbers([row]) for row in table["values"]]
+                for i, row in enumerate(arc["power"][key]):
+                    assert all(_close(a, b) for a, b in zip(written[i], row)), (key, i)
+
+    for entry in data["pulses"]:
+        (timing,) = [group for group in _pin(cell_group, entry["pin"]).get_groups("timing")
+                     if group["timing_type"] == "min_pulse_width"]
+        assert timing["related_pin"] == entry["pin"]
+        assert timing["related_output_pin"] == entry["related_output"]
+        for key in measure.PULSE_TABLES:
+            table = timing.get_group(key)
+            assert table.args == [f"pulse_{len(entry['index_1'])}"]
+            assert _numbers(table["index_1"]) == entry["index_1"]
+            assert all(_close(a, b) for a, b in zip(_numbers(table["values"]),
+                                                    entry["tables"][key])), key
 
 
 @pytest.fixture
@@ -351,7 +402,15 @@ def test_header(written):
 def test_templates(written):
     library = _parse(written["dlxtp_1"])
     templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
-    assert sorted(templates) == ["constraint_3x3", "delay_7x7"]
+    assert sorted(templates) == ["constraint_3x3", "delay_7x7", "pulse_3"]
+    assert templates["pulse_3"]["variable_1"] == "related_pin_transition"
+    assert templates["pulse_3"].get_attributes("variable_2") == []
+    energies = {group.args[0]: group for group in library.get_groups("power_lut_template")}
+    assert sorted(energies) == ["power_7", "power_7x7"]
+    assert energies["power_7"]["variable_1"] == "input_transition_time"
+    assert energies["power_7"].get_attributes("index_2") == []
+    assert (energies["power_7x7"]["variable_1"], energies["power_7x7"]["variable_2"]) == \
+        ("input_transition_time", "total_output_net_capacitance")
     assert (templates["delay_7x7"]["variable_1"], templates["delay_7x7"]["variable_2"]) == \
         ("input_net_transition", "total_output_net_capacitance")
     assert (templates["constraint_3x3"]["variable_1"],
@@ -362,6 +421,8 @@ def test_templates(written):
         assert len(_numbers(templates[name]["index_2"])) == columns
     inverter = _parse(written["inv_1"])
     assert [group.args[0] for group in inverter.get_groups("lu_table_template")] == ["delay_7x7"]
+    assert [group.args[0] for group in inverter.get_groups("power_lut_template")] == \
+        ["power_7x7"]
 
 
 def test_default_max_transition_takes_constrained_slew(written):
@@ -423,6 +484,7 @@ def test_missing_pin(tmp_path):
     data = _data("dlxtp_1")
     del data["pins"]["GATE"]
     data["arcs"] = [arc for arc in data["arcs"] if "GATE" not in (arc["pin"], arc["related_pin"])]
+    data["pulses"] = []
     _expect_error(tmp_path, data, "pin GATE of the cell table was not measured")
 
 
@@ -464,7 +526,7 @@ def test_timing_sense_differs(tmp_path):
 
 def test_unknown_cell(tmp_path):
     data = _data("inv_1")
-    data["cell"] = "sky130_fd_sc_hd__nand2_1"
+    data["cell"] = "sky130_fd_sc_hd__o21ai_1"
     _expect_error(tmp_path, data, "not in the cell table")
 
 
@@ -530,7 +592,7 @@ def test_merge(written, tmp_path):
     assert len(library.get_attributes("voltage_map")) == 4
     assert len(library.get_groups("operating_conditions")) == 1
     assert sorted(group.args[0] for group in library.get_groups("lu_table_template")) == \
-        ["constraint_3x3", "delay_7x7"]
+        ["constraint_3x3", "delay_7x7", "pulse_3"]
     assert float(library["default_max_transition"]) == 1.5274
 
     # Check the cells came through unchanged
@@ -547,7 +609,7 @@ def test_merge_order(written, tmp_path):
     assert float(forward["default_max_transition"]) == 1.5274
     assert float(backward["default_max_transition"]) == 1.5274
     assert sorted(group.args[0] for group in backward.get_groups("lu_table_template")) == \
-        ["constraint_3x3", "delay_7x7"]
+        ["constraint_3x3", "delay_7x7", "pulse_3"]
 
 
 def test_merge_threshold_differs(written, tmp_path):
@@ -617,7 +679,7 @@ def test_merge_edited_template(written, tmp_path):
     text = written["inv_1"].read_text()
     assert text.count("lu_table_template (delay_7x7)") == 1
     edited.write_text(text.replace("lu_table_template (delay_7x7)", "lu_table_template (delay)"))
-    with pytest.raises(liberty.LibertyError, match="edited.lib: lu_table_template groups"):
+    with pytest.raises(liberty.LibertyError, match="edited.lib: table template groups"):
         liberty.merge([written["dlxtp_1"], edited], tmp_path / "tt.lib")
 
 
@@ -642,7 +704,7 @@ def test_read_arcs_of_committed_inverter():
 
 def test_read_arcs_refuses_garbled_value(tmp_path):
     text = Path(liberty.REPOSITORY, "lib", "tt", "sky130_fd_sc_hd__inv_1.lib").read_text()
-    first = text.index("values (")
+    first = text.index("values (", text.index("cell_rise ("))
     garbled = text[:first] + text[first:].replace("0.0", "0.x0", 1)
     path = tmp_path / "garbled.lib"
     path.write_text(garbled)
@@ -728,8 +790,8 @@ def test_measurement_of_two_cells_fails(written, tmp_path):
 
 def test_measurement_of_unknown_cell_fails(tmp_path):
     path = _edited(tmp_path, "inv_1", 'cell ("sky130_fd_sc_hd__inv_1")',
-                   'cell ("sky130_fd_sc_hd__nand2_1")')
-    with pytest.raises(liberty.LibertyError, match="nand2_1' is not in the cell table"):
+                   'cell ("sky130_fd_sc_hd__o21ai_1")')
+    with pytest.raises(liberty.LibertyError, match="o21ai_1' is not in the cell table"):
         liberty.measurement_of(path, "tt")
 
 
@@ -783,3 +845,65 @@ def test_restate_withholds_an_arc_the_file_leaves_out(tmp_path):
     original = {arc["timing_type"]: arc["tables"] for arc in liberty.read_arcs(
         _committed("dlxtp_1"))["sky130_fd_sc_hd__dlxtp_1"]}
     assert all(arc["tables"] == original[arc["timing_type"]] for arc in arcs)
+
+
+# Leakage, energy and pulse width entries
+
+def test_missing_leakage_state_fails(tmp_path):
+    data = _data("dlxtp_1")
+    del data["leakage"]["states"][2]
+    _expect_error(tmp_path, data, "missing !D&GATE&!Q")
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -0.001])
+def test_leakage_that_is_not_a_positive_number_fails(tmp_path, value):
+    data = _data("dlxtp_1")
+    data["leakage"]["states"][1]["value"] = value
+    _expect_error(tmp_path, data, "is not a positive number", measure.MeasureError)
+
+
+def test_input_without_its_energy_fails(tmp_path):
+    data = _data("dlxtp_1")
+    del data["pins"]["D"]["power"]
+    _expect_error(tmp_path, data, "input D has energies when nothing, expected")
+
+
+def test_input_missing_one_state_of_its_energy_fails(tmp_path):
+    data = _data("dlxtp_1")
+    del data["pins"]["GATE"]["power"][1]
+    _expect_error(tmp_path, data, "missing D&Q")
+
+
+def test_energy_on_an_input_with_no_still_state_fails(tmp_path):
+    data = _data("inv_1")
+    data["pins"]["A"]["power"] = copy.deepcopy(_data("dlxtp_1")["pins"]["D"]["power"])
+    _expect_error(tmp_path, data, "input A has an energy, yet moves an output")
+
+
+def test_energy_that_is_not_a_number_fails(tmp_path):
+    data = _data("inv_1")
+    data["arcs"][0]["power"]["fall_power"][3][4] = float("nan")
+    _expect_error(tmp_path, data, "fall_power: table holds a missing", measure.MeasureError)
+
+
+def test_arc_without_its_energy_fails(tmp_path):
+    data = _data("inv_1")
+    del data["arcs"][0]["power"]
+    _expect_error(tmp_path, data, "power must hold exactly", measure.MeasureError)
+
+
+def test_missing_pulse_width_fails(tmp_path):
+    data = _data("dlxtp_1")
+    data["pulses"] = []
+    _expect_error(tmp_path, data, "pulse widths on no pin, expected")
+
+
+def test_pulse_width_that_is_not_a_number_fails(tmp_path):
+    data = _data("sdfxtp_1")
+    data["pulses"][0]["tables"]["fall_constraint"][1] = None
+    _expect_error(tmp_path, data, "fall_constraint: holds a missing", measure.MeasureError)
+
+
+def test_leakage_unit_is_the_kit_header_unit(written):
+    library = _parse(written["inv_1"])
+    assert library["leakage_power_unit"] == kit.kit_header().leakage_power_unit == "1nW"

@@ -18,7 +18,13 @@ def record():
         "arcs": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational",
                   "index_1": [0.01, 0.1], "index_2": [0.001, 0.01, 0.1],
                   "tables": {name: [[0.1, 0.2, 0.3], [0.4, 0.5, 0.6]]
-                             for name in measure.DELAY_TABLES}}],
+                             for name in measure.DELAY_TABLES},
+                  "power": {name: [[0.001, 0.002, 0.003], [0.004, 0.005, 0.006]]
+                            for name in measure.POWER_TABLES}}],
+        "leakage": {"gmin": 1e-18, "check_gmin": 1e-16, "cell": 0.0015,
+                    "states": [{"when": "!A", "value": 0.0002, "check": 0.0002},
+                               {"when": "A", "value": 0.0028, "check": 0.0028}]},
+        "pulses": [],
     }
 
 
@@ -42,6 +48,26 @@ def test_round_trip(tmp_path):
     (lambda d: d["arcs"][0]["tables"]["rise_transition"][0].__setitem__(0, None), "non-numeric"),
     (lambda d: d["arcs"][0].update(related_pin="B"), "not declared"),
     (lambda d: d.update(withheld=[{"pin": "Y", "related_pin": "A"}]), "withheld"),
+    (lambda d: d.pop("leakage"), "leakage entry is missing"),
+    (lambda d: d["leakage"]["states"][0].update(value=float("nan")), "not a positive"),
+    (lambda d: d["leakage"]["states"][1].update(check=0.0), "not a positive"),
+    (lambda d: d["leakage"]["states"][1].update(when="!A"), "lists a state twice"),
+    (lambda d: d["leakage"].update(cell=-1.0), "cell leakage"),
+    (lambda d: d.pop("pulses"), "pulse entry is missing"),
+    (lambda d: d["arcs"][0]["power"]["rise_power"][1].__setitem__(2, float("nan")),
+     "rise_power: table holds a missing"),
+    (lambda d: d["pins"]["A"].update(power=[{"when": "!B", "index_1": [0.01, 0.1],
+                                             "rise_power": [0.001],
+                                             "fall_power": [0.001, 0.002]}]),
+     "pin A when !B rise_power: expected 2 values"),
+    (lambda d: d["pins"]["A"].update(power=[{"index_1": [0.01, 0.1], "rise_power": [0.1, 0.2],
+                                             "fall_power": [0.001, 0.002]}]),
+     "lacks its when"),
+    (lambda d: d["pins"]["A"].update(power=[]), "holds no state"),
+    (lambda d: d.update(pulses=[{"pin": "A", "related_output": "Y", "index_1": [0.01, 0.5],
+                                 "tables": {"rise_constraint": [0.1, 0.0],
+                                            "fall_constraint": [0.1, 0.2]}}]),
+     "width is not positive"),
 ])
 def test_garbled_records_fail(change, message):
     data = copy.deepcopy(record())

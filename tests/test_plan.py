@@ -42,7 +42,9 @@ def check(library, rows=(), reruns=None):
 def measurement(tmp_path, entry):
     path = tmp_path / "m.json"
     data = {"format": measure.FORMAT, "cell": INV.name, "corner": "tt", "vdd": 1.8,
-            "temp": 25, "method": "test", "pins": {}, "arcs": []}
+            "temp": 25, "method": "test", "pins": {}, "arcs": [], "pulses": [],
+            "leakage": {"cell": 0.001, "states": [{"when": "!A", "value": 0.001,
+                                                   "check": 0.001}]}}
     if entry:
         data["digest"] = entry
     path.write_text(json.dumps(data))

@@ -88,7 +88,8 @@ def test_session_keeps_only_saved_vectors(inverter):
     listing = session.command("display")
     names = [line.split(":")[0].strip() for line in listing.splitlines() if " long" in line]
     print("vectors in memory:", names)
-    assert sorted(names) == sorted(["time", "a", "y", "vin_a#branch", "vvpwr#branch"])
+    assert sorted(names) == sorted(["time", "a", "y", "vin_a#branch", "vvpwr#branch",
+                                   "vvpb#branch"])
     session.command("destroy all")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from amber_gate import measure  # noqa: E402
+from amber_gate import cells, measure, power, pulse  # noqa: E402
 
 # Each arc gets its own uneven grid so that a value written against the wrong arc or
 # axis cannot land on a matching index.
@@ -57,8 +57,12 @@ def _delay_arc(number, related, pin, timing_type, sense, grids=GRIDS):
     tables = {name: [[_value(table, number, row, column) for column in range(len(index_2))]
                      for row in range(len(index_1))]
               for table, name in enumerate(measure.DELAY_TABLES, start=1)}
+    energies = {name: [[_value(table, number, row, column) for column in range(len(index_2))]
+                       for row in range(len(index_1))]
+                for table, name in enumerate(measure.POWER_TABLES, start=7)}
     return {"pin": pin, "related_pin": related, "timing_type": timing_type,
-            "timing_sense": sense, "index_1": index_1, "index_2": index_2, "tables": tables}
+            "timing_sense": sense, "index_1": index_1, "index_2": index_2, "tables": tables,
+            "power": energies}
 
 
 def _constraint_arc(number, related, pin, timing_type, offset, grids=GRIDS):
@@ -71,9 +75,34 @@ def _constraint_arc(number, related, pin, timing_type, offset, grids=GRIDS):
             "index_1": index_1, "index_2": index_2, "tables": tables}
 
 
+# Slew index of the input energies and the pulse widths
+POWER_INDEX = [0.0119, 0.0257, 0.0588, 0.1335, 0.3046, 0.6925, 1.4979]
+PULSE_INDEX = [0.0117, 0.4983, 1.5062]
+
+
 def _record(cell, pins, arcs):
+    """A record with leakage in every state, energy on every input that has a still state
+    and pulse widths on every clock and enable pin, all with distinct values."""
+    listed = cells.cell(cell)
+    for number, pin in enumerate(listed.inputs, start=1):
+        for state, (_, _, when) in enumerate(power.input_cases(listed, pin)):
+            pins[pin].setdefault("power", []).append({"when": when, "index_1": POWER_INDEX, **{
+                name: [round(_value(table, number, 9, column) + 0.1 * state, 10)
+                       for column in range(len(POWER_INDEX))]
+                for table, name in enumerate(measure.POWER_TABLES, start=7)}})
+    states = [{"when": when, "value": round(0.0013 + 0.00071 * number, 8),
+               "check": round(0.0013 + 0.00071 * number, 8)}
+              for number, (_, _, when) in enumerate(power.leakage_states(listed))]
+    leakage = {"gmin": 1e-18, "check_gmin": 1e-16, "states": states,
+               "cell": round(sum(state["value"] for state in states) / len(states), 10)}
+    pulses = [{"pin": pin, "related_output": listed.outputs[0], "index_1": PULSE_INDEX,
+               "tables": {name: [round(0.1 + 0.3 * number + 0.01 * level + 0.5 * column, 6)
+                                 for column in range(len(PULSE_INDEX))]
+                          for level, name in enumerate(measure.PULSE_TABLES)}}
+              for number, pin in enumerate(pulse.pulse_pins(listed), start=1)]
     return {"format": measure.FORMAT, "cell": cell, "corner": "tt", "vdd": 1.8, "temp": 25.0,
-            "method": "synthetic", "pins": pins, "arcs": arcs}
+            "method": "synthetic", "pins": pins, "arcs": arcs, "leakage": leakage,
+            "pulses": pulses}
 
 
 def dlxtp_1():

@@ -68,6 +68,8 @@ A later round adds points that the plan cannot foresee, so the count of planned 
 | Cell | Corner | Liberty state model | Arcs written |
 |---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
+| sky130_fd_sc_hd__nand2_1 | tt | function `!(A&B)` | A to Y with B high and B to Y with A high (combinational, negative_unate) |
+| sky130_fd_sc_hd__buf_1 | tt | function `A` | A to X (combinational, positive_unate) |
 | sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
 | sky130_fd_sc_hd__dlxtn_2 | tt | latch, data_in D, enable `!GATE_N` | D to Q (combinational), GATE_N to Q (falling_edge), D setup_rising and hold_rising to GATE_N |
 | sky130_fd_sc_hd__dlclkp_1 | tt | clock_gating_integrated_cell `latch_posedge`, statetable over CLK and GATE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE setup_rising and hold_rising to CLK |
@@ -75,11 +77,11 @@ A later round adds points that the plan cannot foresee, so the count of planned 
 | sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
 
-Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups and its area from the kit's LEF. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. A clock gate's pins carry their roles (`clock_gate_clock_pin` on CLK, `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE, `clock_gate_out_pin` on GCLK), and its internal pin M0 (`direction : internal`) holds the enable that the latch, transparent while CLK is low, has taken. The statetable is written out in the cell table, and a unit test holds it to the enable function (`GATE`, or `GATE | SCE`) that the stimuli use.
+Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups, its area from the kit's LEF, leakage in every state and internal power on its outputs and on each input that has a state in which it moves no output. Every clock and enable pin has a min_pulse_width group with its high and low pulse. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. A clock gate's pins carry their roles (`clock_gate_clock_pin` on CLK, `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE, `clock_gate_out_pin` on GCLK), and its internal pin M0 (`direction : internal`) holds the enable that the latch, transparent while CLK is low, has taken. The statetable is written out in the cell table, and a unit test holds it to the enable function (`GATE`, or `GATE | SCE`) that the stimuli use.
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-The clock's min_pulse_width is not written yet. nand2_1 and buf_1, the ss and ff corners, internal power and leakage are not built yet. Each unbuilt part stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+The ss and ff corners are not built yet, and stand on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -136,6 +138,43 @@ The kit's tables come from extracted layouts with wiring parasitics, while amber
 
 Input capacitance is the charge delivered by the pin's source over a 0.1 ns ramp, divided by the swing. It is run in each side state listed in the cell table, and the largest value of each edge is written.
 
+### Leakage
+
+Every cell has one `leakage_power` group for each state of its inputs, and for each stored level where the inputs leave it free (a closed latch, a flop, a clock gate with CLK high), with a `when` that names the inputs and, for a cell that stores a bit, the output (`D&!GATE&!Q`). `cell_leakage_power` is the mean over the states. The figure is the power that VPWR and VPB deliver, in the kit header's `leakage_power_unit` (1 nW).
+
+Each state is first written by a transient (`decks/leakage_tb.spice`, eight states to a deck, each in an instance with its own supplies), as the stimuli write a stored bit. The node voltages at its end become `.nodeset` values of an operating point in a second deck, so that the operating point keeps the written bit, and the output level of each instance is checked against the state. ngspice puts gmin (1e-12 S by default) across every junction, which adds about gmin times VDD per junction to a supply current, 15 times inv_1's own leakage with A low at tt. The operating point is therefore taken with gmin at 1e-18 S, and again at 1e-16 S, and the two figures of every state must agree within 5 % of the smaller one. A state that does not converge, leaves its output at the wrong level, or moves with gmin stops the cell's run with its `when`. No figure falls back to the default gmin, and no state is written as zero.
+
+| inv_1 at tt, A low | Leakage |
+|---|---|
+| gmin 1e-12 S (ngspice's default) | 3.462 pW |
+| gmin 1e-10 S | 324.2 pW |
+| gmin 1e-18 S (written) | 0.2217 pW |
+| gmin 1e-16 S (check) | 0.2220 pW |
+| one inverter in a deck of its own, gmin 1e-18 S, VDD times the VPWR and VPB currents | 0.2217 pW |
+
+These figures come from `tests/test_power.py` (the two leakage tests) on the code of this release.
+
+### Internal power
+
+Each output has one `internal_power` group for each delay arc, with `rise_power` and `fall_power` over the arc's written grid. They come from the delay runs themselves: the energy that VPWR and VPB deliver from the start of the timed ramp to the end of the run, less the power they deliver at its start (the state's static draw) over that window, and, for a rising output, less VDD times the charge put on the load over the window. The load's share is taken from the output's own swing rather than as the full C times VDD squared, because at the largest loads the output is still about a percent short of its rail when the run ends, and the full figure would take more than the window delivered. Of the side states of an arc, the largest energy is written.
+
+An input has one `internal_power` group for every state in which its rising and falling edges leave every output still (a clock edge with the data equal to the stored bit, a latch's D while it is closed, a clock gate's CLK while it is disabled, nand2_1 A with B low), over the kit's slew index for that pin. Its `when` names the other inputs and, for a cell that stores a bit, the output, as the leakage states do (`!CLK&DE&!SCD&!SCE&!Q` on sedfxtp_1 D). The states differ widely: D of sedfxtp_1 with CLK low and DE high moves the master latch and takes about 34 fJ for a rise and a fall at 10 ps, while with DE low it takes about 1 fJ. A single group with the largest state's figure therefore missed the sign-off's energy check on sedfxtp_1 D, DE and SCE, whose own runs of other states gave -0.8 to 18.6 fJ, and the groups are written per state. An input that moves an output in every state (inv_1 A, buf_1 A) has no such group, because its whole energy is in the output's group. Energies are in pJ (the library's capacitance unit times its voltage unit squared), and an input edge can give a negative figure where its gate-drain overlap charge flows back into VPWR.
+
+### Pulse width
+
+Every clock and enable pin (CLK of the flops and clock gates, GATE of dlxtp_1, GATE_N of dlxtn_2) has a `min_pulse_width` timing group, with `rise_constraint` for the high pulse and `fall_constraint` for the low pulse, over the related index of the kit's constraint tables from that pin (10 ps, 0.5 ns and 1.5 ns). A pulse passes when the cell still does its job after it, and the written value is the shortest passing pulse, placed to 0.1 ps by the library's constraint search (false position on the pass figure). The runs use the constraint load.
+
+| Cell and pulse | Job | A run passes when |
+|---|---|---|
+| flop CLK high | the rising edge captures D (D moved with CLK low) | Q crosses 50 % no later than 10 % after its arrival with a long pulse, and ends at the new bit |
+| flop CLK low | D, moved while CLK was high, is captured by the rising edge that ends the pulse | as above, timed from the rising edge |
+| latch enable, open level | the latch passes D and keeps it after closing | as above, timed from the opening edge |
+| latch enable, closed level | the latch keeps Q through the pulse and after it reopens | Q stays within 10 % of its rail |
+| clock gate CLK high | GCLK passes a whole pulse | the pulse rule of the clock-gate constraints |
+| clock gate CLK low | the latch takes an enable moved while CLK was high, and the next high phase passes a whole GCLK pulse or none at all | the pulse rule, or GCLK within 10 % of the low rail once it has fallen |
+
+Each job is run for both output edges where it has two (or both enable levels on a clock gate), and the larger width is written. A pulse shorter than its own ramps cannot reach the rail. The search therefore starts at the shortest pulse whose two ramps do not overlap (the ramp's 0 to 100 % time, the slew divided by 0.6, plus the 0.1 ps resolution), and where that pulse already passes, this is the written value. At 0.5 ns and 1.5 ns every pin's value is set by the ramp (0.8334 ns and 2.5001 ns), as are the closed-level pulses of both latches and the blocking pulse of the clock gates at every slew. Such a value says that the cell needs no more than a whole pulse at that slew, not that it fails below it. The sign-off simulates the latch's closed-level pulse not at all, because no input sequence changes the output through it.
+
 ## Method comparison
 
 You can take delay, slew, setup and hold out of ngspice in several ways, and they do not agree to the last picosecond. `make methods` runs every method below at fixed off-grid points of every built arc class, compares each with a fine-step reference at the same points, and chooses the method that writes the library by a rule fixed in `amber_gate/compare.py`. It writes the report `doc/methods.md`, with one error histogram per arc class in `doc/methods/`.
@@ -163,7 +202,7 @@ The rule that chooses the method is:
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points.
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1, nand2_1, buf_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -172,6 +211,9 @@ The figures below come from one `make measure` run (seven workers) on the workin
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
 | inv_1 | A to Y | 12 slews by 13 loads (kit 7 by 7, two rounds added) | 0.70 (cell_fall) |
+| nand2_1 | A to Y | 10 by 12 (two rounds) | 0.73 (cell_fall) |
+| nand2_1 | B to Y | 9 by 12 (two rounds) | 0.68 (cell_fall) |
+| buf_1 | A to X | 8 by 7 (one round) | 0.67 (cell_rise) |
 | dlxtp_1 | D to Q | 7 by 7 (the kit's grid) | 0.28 (cell_rise) |
 | dlxtp_1 | GATE to Q | 7 by 7 (the kit's grid) | 0.44 (cell_fall) |
 | dlxtp_1 | D setup_falling | 7 by 6 (kit 3 by 3, three rounds added) | within 0.80 |
@@ -212,6 +254,8 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 | Cell at tt | Delay and slew entries | Kit median | Signed median | Library |
 |---|---|---|---|---|
 | inv_1 | 624 | 11.22 % | 3.53 % fast | released |
+| nand2_1 | 912 | 6.87 % | 1.40 % slow | released |
+| buf_1 | 224 | 11.88 % | 6.42 % fast | released |
 | dlxtp_1 | 392 | 19.01 % | 19.01 % fast | released |
 | dlxtn_2 | 392 | 17.57 % | 17.57 % fast | released |
 | dlclkp_1 | 196 | 14.73 % | 14.73 % fast | released |
@@ -220,6 +264,24 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 | sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
 
 `make lib` of this run gives every kit median above to the last digit. The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) in the CI run of df543f1, with dlxtn_2 and the clock gates in, and was 15.53 % (1212 entries) before them. Its `reference.tt.csv` from that run gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 27.4 % from the kit's at the median over the released cells in the CI run of df543f1.
+
+### Leakage and pulse widths
+
+Leakage is the mean of the states, and the pulse widths are at a 10 ps slew (at 0.5 ns and 1.5 ns the ramp sets every value). The kit's figures come from extracted layouts, and are given only beside them. Every state has its gmin check, and the largest difference between the figures at 1e-18 S and 1e-16 S is that of the last column.
+
+| Cell at tt | States | cell_leakage_power | States span | Kit's cell_leakage_power | Pulse high, own and kit | Pulse low, own and kit | Largest gmin difference |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 2 | 1.473 pW | 0.222 to 2.725 pW | 5.327 pW | | | 0.16 % |
+| nand2_1 | 4 | 1.484 pW | 0.059 to 5.449 pW | 2.118 pW | | | 0.55 % |
+| buf_1 | 2 | 2.784 pW | 2.784 pW | 1.181 pW | | | 0.03 % |
+| dlxtp_1 | 6 | 9.160 pW | 5.889 to 12.48 pW | 7.928 pW | GATE 119.0 ps, kit 177.5 ps | 16.8 ps (ramp), kit none | 0.05 % |
+| dlxtn_2 | 6 | 10.63 pW | 6.098 to 15.21 pW | 8.219 pW | 16.8 ps (ramp), kit none | GATE_N 169.6 ps, kit 146.7 ps | 0.06 % |
+| dlclkp_1 | 6 | 10.01 pW | 8.298 to 12.58 pW | 8.811 pW | CLK 86.1 ps, kit none | 136.0 ps, kit 132.8 ps | 0.04 % |
+| sdlclkp_4 | 12 | 19.38 pW | 13.73 to 23.37 pW | 10.41 pW | CLK 112.5 ps, kit none | 134.1 ps, kit 132.8 ps | 0.04 % |
+| sdfxtp_1 (unreleased) | 32 | 16.50 pW | 10.45 to 21.99 pW | 9.601 pW | CLK 96.5 ps, kit 167.6 ps | 143.5 ps, kit 240.1 ps | 0.05 % |
+| sedfxtp_1 | 64 | 19.10 pW | 11.18 to 31.53 pW | 11.36 pW | CLK 199.2 ps, kit 382.9 ps | 180.6 ps, kit 324.7 ps | 0.06 % |
+
+The low pulse of a clock gate is the larger of its passing and blocking jobs, and the passing one sets it at 10 ps. The kit writes a high pulse for dlxtp_1 and the flops only and a low pulse for dlxtn_2, the clock gates and the flops.
 
 ### What the library costs
 
@@ -251,6 +313,8 @@ The constraint transients of each cell against its run before the two-run checks
 The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and 0.17 s now, while the latch and clock-gate runs of df543f1 took 0.04 to 0.09 s against 0.05 to 0.12 s now. The load on the machine during the flop runs was not recorded, so their CPU seconds are not compared here, and the transients are the measure of the saving. A fifth-round rerun of SCE hold_rising replaced a four-round one of 4341 transients and 790 s, which is left out of the table. At tt the seven cells cost about 10,800 s of ngspice CPU with the reruns in the runs of 281b64b, and about 29 min of wall time.
 
 Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, in the cell's run, where before it ran first with the default rounds and then again. sedfxtp_1 now takes 27793 transients in one run against 24865 and 19914 in the two runs above. The whole tt library took 60743 transients and 58 min of wall time in the `make` runs on the code of 6a2b87c, seven workers for the other six cells after inv_1 had run alone on eight. That machine also ran the unit tests for part of the time, so the run's CPU seconds (12068 s for sedfxtp_1) are not compared with the table.
+
+The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs whose files are committed with this text, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand.
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
@@ -436,8 +500,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, grids, Liberty writer, kit median, time-borrowing study, measurement digests, build plan and stale check, progress lines) |
-| `decks/` | SPICE deck templates (cell testbench, meas-deck control block, nested-sweep and RC studies) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, measurement digests, build plan and stale check, progress lines) |
+| `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
