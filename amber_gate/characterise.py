@@ -94,9 +94,9 @@ class Pool:
                 session.close()
 
 
-def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
+def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS, leakage_w=0.0):
     """Refined delay and slew tables of one arc, and the internal energy of its output edges
-    on the final grid, the largest over the side states."""
+    beyond the cell's leakage (W) on the final grid, the largest over the side states."""
     cell, corner = pool.cell, pool.corner
     states = {direction: methods.delay_states(cell, arc, direction)
               for direction in ("rise", "fall")}
@@ -106,7 +106,7 @@ def delay_arc(pool, arc, index_1, index_2, rounds=tables.MAX_ROUNDS):
         (slew, load), direction, number = item
         with spice.counting(session, "delay point"):
             return power.delay_point(session, cell, corner, arc, direction, slew, load,
-                                     pool.method, states[direction][number])
+                                     leakage_w, pool.method, states[direction][number])
 
     def run(points, guesses):
         # Run every side state and keep the slowest of each table
@@ -208,7 +208,7 @@ def capacitances(pool):
     return pins
 
 
-def input_energies(pool):
+def input_energies(pool, leakage_w):
     """Rise and fall energy of each input over its slew index, in every state where the input
     moves no output, one entry with its when per state. An input that moves an output in
     every state (an inverter's) gets none."""
@@ -223,7 +223,7 @@ def input_energies(pool):
         pin, _, side, stored, slew = item
         with spice.counting(session, "input energy"):
             return power.measure_input_energy(session, cell, corner, pin, dict(side), stored,
-                                              slew)
+                                              slew, leakage_w)
 
     values = dict(zip(items, pool.map(task, items, "pins", "input energy run")))
     found = {}
@@ -434,14 +434,15 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
                 pool.tracker.expect(arc.name, kind, count)
 
         pins = capacitances(pool)
-        for pin, entry in input_energies(pool).items():
-            pins[pin]["power"] = entry
         leakage = power.leakage(cell, corner, spice.run_folder(corner.name, cell.short,
                                                                "leakage"), runner=pool.run)
+        leakage_w = leakage["cell"] * kit.kit_header().leakage_watts()
+        for pin, entry in input_energies(pool, leakage_w).items():
+            pins[pin]["power"] = entry
         for arc in cell.delay_arcs():
             index_1, index_2 = grids[arc.name]
             loads[arc.pin] = index_2
-            refined = delay_arc(pool, arc, index_1, index_2, by_arc[arc.name])
+            refined = delay_arc(pool, arc, index_1, index_2, by_arc[arc.name], leakage_w)
             file_arc(arc, refined, {"timing_sense": arc.timing_sense, "power": refined.power})
         pulses = pulse_widths(pool, min(min(values) for values in loads.values())) \
             if pulse.pulse_pins(cell) else []

@@ -369,9 +369,10 @@ def leakage_record(results, states, gmin=LEAKAGE_GMIN):
 
 # Internal energy
 
-def window_energy(plot, vdd, start_ns, end_ns):
-    """Energy (pJ) the supplies deliver from start to end, less the power they deliver at
-    the start (the state's static draw) over the window."""
+def window_energy(plot, vdd, start_ns, end_ns, leakage_w):
+    """Energy (pJ) the supplies deliver from start to end, less the cell's leakage (W) over
+    the window. The power at the start of the window is no measure of leakage, because the
+    settling current of the stimulus's earlier edges is still a microampere there."""
     time = plot.scale
     if not (time[0] <= start_ns * NS < end_ns * NS <= time[-1] * (1 + 1e-12)):
         raise MeasureFailure(f"energy window {start_ns:.4g} to {end_ns:.4g} ns lies outside "
@@ -386,18 +387,17 @@ def window_energy(plot, vdd, start_ns, end_ns):
     times = np.concatenate(([start], time[inside], [end]))
     values = np.concatenate(([np.interp(start, time, power)], power[inside],
                              [np.interp(end, time, power)]))
-    static = values[0]
-    return float(np.trapezoid(values, times) - static * (end - start)) / PJ
+    return float(np.trapezoid(values, times) - leakage_w * (end - start)) / PJ
 
 
-def arc_energy(plot, corner, pin, start_ns, stop_ns, load, direction):
+def arc_energy(plot, corner, pin, start_ns, stop_ns, load, direction, leakage_w):
     """Internal energy (pJ) of one output edge: the supplies' energy over the run from the
     timed ramp, less the charge they put on a rising output's load times VDD.
 
     The load's share is taken from the output's own swing over the window rather than as the
     full C V^2, because a heavily loaded output is still a percent short of its rail when the
     run ends, and C V^2 would then take more than the window delivered."""
-    energy = window_energy(plot, corner.vdd, start_ns, stop_ns)
+    energy = window_energy(plot, corner.vdd, start_ns, stop_ns, leakage_w)
     if direction == "rise":
         time = plot.scale
         value = plot.vector(f"v({node(pin)})")
@@ -407,12 +407,14 @@ def arc_energy(plot, corner, pin, start_ns, stop_ns, load, direction):
     return energy
 
 
-def delay_point(session, cell, corner, arc, direction, slew, load, method=CHOSEN, state=None):
-    """Delay and output slew (ns) of one arc point, and its internal energy (pJ)."""
+def delay_point(session, cell, corner, arc, direction, slew, load, leakage_w, method=CHOSEN,
+                state=None):
+    """Delay and output slew (ns) of one arc point, and its internal energy (pJ) beyond the
+    cell's leakage (W)."""
     delay, transition, (stimulus, plot, start) = measure_delay_run(
         session, cell, corner, arc, direction, slew, load, method, state)
     return delay, transition, arc_energy(plot, corner, arc.pin, start, stimulus.stop, load,
-                                         direction)
+                                         direction, leakage_w)
 
 
 def input_cases(cell, pin):
@@ -459,8 +461,9 @@ def input_stimulus(cell, corner, pin, side, stored, slew):
                     notes={"outputs": levels_before, "ready": ready}), windows
 
 
-def measure_input_energy(session, cell, corner, pin, side, stored, slew):
-    """Rise and fall energy (pJ) of an input edge that leaves the outputs still."""
+def measure_input_energy(session, cell, corner, pin, side, stored, slew, leakage_w):
+    """Rise and fall energy (pJ) of an input edge that leaves the outputs still, beyond the
+    cell's leakage (W)."""
     stimulus, windows = input_stimulus(cell, corner, pin, side, stored, slew)
     plot = simulate(session, cell, corner, stimulus,
                     {out: CAPACITANCE_LOAD_PF for out in cell.outputs})
@@ -470,7 +473,7 @@ def measure_input_energy(session, cell, corner, pin, side, stored, slew):
         for name, (_, end) in windows.items():
             expect_level(plot, out, end, level, corner.vdd,
                          f"after {pin} {name}s with {side}, stored {stored}")
-    return {direction: window_energy(plot, corner.vdd, *windows[direction])
+    return {direction: window_energy(plot, corner.vdd, *windows[direction], leakage_w)
             for direction in ("rise", "fall")}
 
 

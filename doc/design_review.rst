@@ -348,8 +348,10 @@ and the ring.
        by a factor of 94 on inv_1. The sign-off keeps its default gmin, because with
        1e-18 S its delays moved by up to 0.7 ps from the runs the tables were made with.
        Its leakage items report a second ngspice figure at 1e-15 S beside the one at the
-       configured gmin, and every written figure lies within 1.5 % of that second figure,
-       so no item holds more than a tenth gmin current and none needs a ``tool:`` row.
+       configured gmin and pass on it. Every written figure lies within 5.5 % of that
+       second figure, the largest gap on nand2_1 with both inputs low (0.0586 pW against
+       0.062 pW), about what 1e-15 S still leaves across its junctions. No leakage item
+       fails, so none stands on the pending list.
      - ``test_inverter_leakage_at_the_default_gmin_fails_the_check``,
        ``test_gmin_check_at_five_percent_in_both_orders`` and
        ``test_inverter_leakage_against_a_batch_operating_point``.

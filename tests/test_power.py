@@ -181,31 +181,37 @@ def pulse_plot(static_a=-1e-6, peak_a=-100e-6):
 def test_window_energy_by_hand():
     plot = pulse_plot()
 
-    # 100 uA for 1 ns and 2 uA for 0.5 ns at 1.8 V, over the static draw
+    # 100 uA for 1 ns and 2 uA for 0.5 ns at 1.8 V, over a leakage of 1 uA
     hand = 1.8 * (100e-6 * 1e-9 + 2e-6 * 0.5e-9) / 1e-12
-    assert power.window_energy(plot, 1.8, 1.0, 9.0) == pytest.approx(hand, rel=2e-2)
+    assert power.window_energy(plot, 1.8, 1.0, 9.0, 1.8e-6) == pytest.approx(hand, rel=2e-2)
+
+    # The leakage is taken as given, not as the draw at the window's start
+    plot.vectors["i(vvpwr)"][(plot.scale >= 0.9e-9) & (plot.scale < 1.5e-9)] -= 3e-6
+    settling = 1.8 * 3e-6 * 0.5e-9 / 1e-12
+    assert power.window_energy(plot, 1.8, 1.0, 9.0, 1.8e-6) == \
+        pytest.approx(hand + settling, rel=2e-2)
 
 
 def test_rising_output_gives_up_the_charge_put_on_its_load():
     plot = pulse_plot()
     load = 0.01
-    whole = power.window_energy(plot, 1.8, 1.0, 9.0)
-    rise = power.arc_energy(plot, TT, "Y", 1.0, 9.0, load, "rise")
-    fall = power.arc_energy(plot, TT, "Y", 1.0, 9.0, load, "fall")
+    whole = power.window_energy(plot, 1.8, 1.0, 9.0, 1.8e-6)
+    rise = power.arc_energy(plot, TT, "Y", 1.0, 9.0, load, "rise", 1.8e-6)
+    fall = power.arc_energy(plot, TT, "Y", 1.0, 9.0, load, "fall", 1.8e-6)
     assert whole - rise == pytest.approx(load * 1.8 * 1.8, rel=1e-9)
     assert fall == whole
 
 
 def test_energy_window_outside_the_run_fails():
     with pytest.raises(MeasureFailure, match="outside the run"):
-        power.window_energy(pulse_plot(), 1.8, 1.0, 12.0)
+        power.window_energy(pulse_plot(), 1.8, 1.0, 12.0, 0.0)
 
 
 def test_energy_with_a_current_that_is_not_a_number_fails():
     plot = pulse_plot()
     plot.vectors["i(vvpb)"][500] = float("nan")
     with pytest.raises(MeasureFailure, match="not a number"):
-        power.window_energy(plot, 1.8, 1.0, 9.0)
+        power.window_energy(plot, 1.8, 1.0, 9.0, 0.0)
 
 
 @pytest.mark.parametrize("values, expected", [([0.002, 0.003], 0.003), ([0.003, 0.002], 0.003),
@@ -320,7 +326,9 @@ def test_inverter_rise_energy_against_the_supply_charge_by_hand(tmp_path):
     end = stimulus.stop * 1e-9
 
     # Sum the charge from the supplies over the window, trapezoid by trapezoid
-    charge, static = 0.0, float(np.interp(start, time, current))
+    library = liberty._read(COMMITTED / f"{cell.name}.lib")
+    leakage_w = float(library.get_groups("cell")[0]["cell_leakage_power"]) * 1e-9
+    charge = 0.0
     for i in range(len(time) - 1):
         low, high = max(time[i], start), min(time[i + 1], end)
         if high <= low:
@@ -329,7 +337,7 @@ def test_inverter_rise_energy_against_the_supply_charge_by_hand(tmp_path):
         charge += 0.5 * (a + b) * (high - low)
     swing = float(np.interp(end, time, plot.vector("v(y)")) - np.interp(start, time,
                                                                          plot.vector("v(y)")))
-    by_hand = (-TT.vdd * (charge - static * (end - start)) - load * 1e-12 * TT.vdd * swing) \
+    by_hand = (-TT.vdd * charge - leakage_w * (end - start) - load * 1e-12 * TT.vdd * swing) \
         / 1e-12
     print(f"inv_1 Y rise_power at slew {slew} ns, load {load} pF: {written * 1000:.4f} fJ "
           f"written, {by_hand * 1000:.4f} fJ by hand ({-charge * 1e15:.3f} fC from the "

@@ -81,7 +81,7 @@ Every input pin has capacitance, rise_capacitance and fall_capacitance, and ever
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-The ss and ff corners are not built yet, and stand on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+The committed files of sedfxtp_1 and sdfxtp_1 were made before each energy window took the cell's leakage as its static draw (see Internal power), so their internal energies are off by up to a few fJ. They stand on the pending list as `miss:stale/CELL/tt` rows until they are run again (about 75 and 55 min of wall time). Their timing, leakage and pulse-width tables do not depend on that change. The ss and ff corners are not built yet, and stand on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -152,11 +152,11 @@ Each state is first written by a transient (`decks/leakage_tb.spice`, eight stat
 | gmin 1e-16 S (check) | 0.2220 pW |
 | one inverter in a deck of its own, gmin 1e-18 S, VDD times the VPWR and VPB currents | 0.2217 pW |
 
-These figures come from `tests/test_power.py` (the two leakage tests) on the code of this release.
+These figures come from `tests/test_power.py` (the two leakage tests) on the code of commit 03f1d70.
 
 ### Internal power
 
-Each output has one `internal_power` group for each delay arc, with `rise_power` and `fall_power` over the arc's written grid. They come from the delay runs themselves: the energy that VPWR and VPB deliver from the start of the timed ramp to the end of the run, less the power they deliver at its start (the state's static draw) over that window, and, for a rising output, less VDD times the charge put on the load over the window. The load's share is taken from the output's own swing rather than as the full C times VDD squared, because at the largest loads the output is still about a percent short of its rail when the run ends, and the full figure would take more than the window delivered. Of the side states of an arc, the largest energy is written.
+Each output has one `internal_power` group for each delay arc, with `rise_power` and `fall_power` over the arc's written grid. They come from the delay runs themselves: the energy that VPWR and VPB deliver from the start of the timed ramp to the end of the run, less the cell's leakage (its `cell_leakage_power`) over that window, and, for a rising output, less VDD times the charge put on the load over the window. The supply power at the start of the window is no measure of the static draw, because the settling current of the stimulus's earlier edges is still up to 4 uW there. A first build that subtracted it over the window gave dlxtp_1 D with Q high -0.41 fJ for a rise and a fall, against 5.98 fJ without it and 6.16 fJ from the sign-off's own run. The load's share is taken from the output's own swing rather than as the full C times VDD squared, because at the largest loads the output is still about a percent short of its rail when the run ends, and the full figure would take more than the window delivered. Of the side states of an arc, the largest energy is written.
 
 An input has one `internal_power` group for every state in which its rising and falling edges leave every output still (a clock edge with the data equal to the stored bit, a latch's D while it is closed, a clock gate's CLK while it is disabled, nand2_1 A with B low), over the kit's slew index for that pin. Its `when` names the other inputs and, for a cell that stores a bit, the output, as the leakage states do (`!CLK&DE&!SCD&!SCE&!Q` on sedfxtp_1 D). The states differ widely: D of sedfxtp_1 with CLK low and DE high moves the master latch and takes about 34 fJ for a rise and a fall at 10 ps, while with DE low it takes about 1 fJ. A single group with the largest state's figure therefore missed the sign-off's energy check on sedfxtp_1 D, DE and SCE, whose own runs of other states gave -0.8 to 18.6 fJ, and the groups are written per state. An input that moves an output in every state (inv_1 A, buf_1 A) has no such group, because its whole energy is in the output's group. Energies are in pJ (the library's capacitance unit times its voltage unit squared), and an input edge can give a negative figure where its gate-drain overlap charge flows back into VPWR.
 
@@ -206,7 +206,9 @@ CI holds the rebuilt sample's tables to the reference. `make gate` runs the refe
 
 ## Results
 
-The figures below come from one `make measure` run (seven workers) on the working tree that became commit 281b64b, followed by the reruns of sedfxtp_1 DE and SCE hold_rising that `RERUN_tt` now lists (then run by a separate command, eight workers), and from `make median` and `signoff run` in the CI runs named with each figure. The CPU times are those of the ngspice processes, including the model load of each worker. inv_1 came out of that run unchanged, and every delay and slew table of the other cells equals its earlier value, because only the constraint search changed. The committed Liberty in `lib/tt` and `lib/unreleased/tt` was written again by `make` with the code of commit 6a2b87c (seven workers), the first run that records digests. Every table of every cell came out equal to the last digit, with the same transient counts for the six cells without rerun rows, so the figures below stand.
+The figures below come from one `make measure` run (seven workers) on the working tree that became commit 281b64b, followed by the reruns of sedfxtp_1 DE and SCE hold_rising that `RERUN_tt` now lists (then run by a separate command, eight workers), and from `make median` and `signoff run` in the CI runs named with each figure. The CPU times are those of the ngspice processes, including the model load of each worker. inv_1 came out of that run unchanged, and every delay and slew table of the other cells equals its earlier value, because only the constraint search changed. The committed Liberty in `lib/tt` and `lib/unreleased/tt` was written again by `make` with the code of commit 6a2b87c (seven workers), the first run that records digests. Every table of every cell came out equal to the last digit, with the same transient counts for the six cells without rerun rows, so the figures below stand. The runs of commit 03f1d70 wrote every file again with pulse widths, leakage and internal power, and added nand2_1 and buf_1. Their timing tables are again equal to the last digit, and the rows of nand2_1 and buf_1 come from those runs.
+
+nand2_1 and buf_1 were held to the reference at all twelve comparison points of each class by `python -m amber_gate gate` on the committed files of 03f1d70, with every point of those cells marked for the run. No figure missed its bound, and the worst were 0.376 of the bound (nand2_1 A to Y cell_fall), 0.361 (nand2_1 B to Y cell_fall) and 0.326 (buf_1 A to X cell_fall), over 144 figures.
 
 | Cell | Arc | Written grid | Worst between-point lookup error, as a share of its bound |
 |---|---|---|---|
@@ -314,7 +316,7 @@ The earlier flop runs took 0.43 and 0.60 s of CPU per transient against 0.13 and
 
 Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, in the cell's run, where before it ran first with the default rounds and then again. sedfxtp_1 now takes 27793 transients in one run against 24865 and 19914 in the two runs above. The whole tt library took 60743 transients and 58 min of wall time in the `make` runs on the code of 6a2b87c, seven workers for the other six cells after inv_1 had run alone on eight. That machine also ran the unit tests for part of the time, so the run's CPU seconds (12068 s for sedfxtp_1) are not compared with the table.
 
-The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs whose files are committed with this text, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand.
+The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs on the working tree that became commit 03f1d70, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand. The seven cells other than the flops were then run again with the energy window that takes the cell's leakage as its static draw (see Internal power), and their timing tables again came out equal to the last digit.
 
 The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
