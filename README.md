@@ -156,9 +156,9 @@ These figures come from `tests/test_power.py` (the two leakage tests) on the cod
 
 ### Internal power
 
-Each output has one `internal_power` group for each delay arc, with `rise_power` and `fall_power` over the arc's written grid. They come from the delay runs themselves: the energy that VPWR and VPB deliver from the start of the timed ramp to the end of the run, less the cell's leakage (its `cell_leakage_power`) over that window, and, for a rising output, less VDD times the charge put on the load over the window. The supply power at the start of the window is no measure of the static draw, because the settling current of the stimulus's earlier edges is still up to 4 uW there. A first build that subtracted it over the window gave dlxtp_1 D with Q high -0.41 fJ for a rise and a fall, against 5.98 fJ without it and 6.16 fJ from the sign-off's own run. The load's share is taken from the output's own swing rather than as the full C times VDD squared, because at the largest loads the output is still about a percent short of its rail when the run ends, and the full figure would take more than the window delivered. Of the side states of an arc, the largest energy is written.
+Each output has one `internal_power` group for each delay arc, with `rise_power` and `fall_power` over the arc's written grid. They come from the delay runs themselves: the energy that VPWR and VPB deliver from the start of the timed ramp to the end of the run, less the cell's leakage (its `cell_leakage_power`) over that window, and, for a rising output, less VDD times the charge put on the load over the window. The supply power at the start of the window is no measure of the static draw, because the settling current of the stimulus's earlier edges is still up to 4 uW there. The files of 03f1d70 subtracted it over the window and gave dlxtp_1 D with Q high -0.41 fJ for a rise and a fall, against 6.16 fJ from the sign-off's own run in the CI run of 03f1d70, and 5.98 fJ in the runs of 196174c, which subtract the leakage. The load's share is taken from the output's own swing rather than as the full C times VDD squared, because at the largest loads the output is still about a percent short of its rail when the run ends, and the full figure would take more than the window delivered. Of the side states of an arc, the largest energy is written.
 
-An input has one `internal_power` group for every state in which its rising and falling edges leave every output still (a clock edge with the data equal to the stored bit, a latch's D while it is closed, a clock gate's CLK while it is disabled, nand2_1 A with B low), over the kit's slew index for that pin. Its `when` names the other inputs and, for a cell that stores a bit, the output, as the leakage states do (`!CLK&DE&!SCD&!SCE&!Q` on sedfxtp_1 D). The states differ widely: D of sedfxtp_1 with CLK low and DE high moves the master latch and takes about 34 fJ for a rise and a fall at 10 ps, while with DE low it takes about 1 fJ. A single group with the largest state's figure therefore missed the sign-off's energy check on sedfxtp_1 D, DE and SCE, whose own runs of other states gave -0.8 to 18.6 fJ, and the groups are written per state. An input that moves an output in every state (inv_1 A, buf_1 A) has no such group, because its whole energy is in the output's group. Energies are in pJ (the library's capacitance unit times its voltage unit squared), and an input edge can give a negative figure where its gate-drain overlap charge flows back into VPWR.
+An input has one `internal_power` group for every state in which its rising and falling edges leave every output still (a clock edge with the data equal to the stored bit, a latch's D while it is closed, a clock gate's CLK while it is disabled, nand2_1 A with B low), over the kit's slew index for that pin. Its `when` names the other inputs and, for a cell that stores a bit, the output, as the leakage states do (`!CLK&DE&!SCD&!SCE&!Q` on sedfxtp_1 D). The states differ widely. In a `make test` run on the working tree before 03f1d70, D of sedfxtp_1 with CLK low and DE high (which moves the master latch) took 33.8 fJ for a rise and a fall at 10 ps, and a single group with that largest state's figure missed the sign-off's energy check on sedfxtp_1 D, DE and SCE, whose own runs of other states gave -0.8 to 18.6 fJ. The groups are therefore written per state. An input that moves an output in every state (inv_1 A, buf_1 A) has no such group, because its whole energy is in the output's group. Energies are in pJ (the library's capacitance unit times its voltage unit squared), and an input edge can give a negative figure where its gate-drain overlap charge flows back into VPWR.
 
 ### Pulse width
 
@@ -269,7 +269,7 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 
 ### Leakage and pulse widths
 
-Leakage is the mean of the states, and the pulse widths are at a 10 ps slew (at 0.5 ns and 1.5 ns the ramp sets every value). The kit's figures come from extracted layouts, and are given only beside them. Every state has its gmin check, and the largest difference between the figures at 1e-18 S and 1e-16 S is that of the last column.
+The table comes from the measurement files of the runs of 03f1d70. Leakage is the mean of the states, and the pulse widths are at a 10 ps slew (at 0.5 ns and 1.5 ns the ramp sets every value). The kit's figures come from extracted layouts, and are given only beside them. Every state has its gmin check, and the largest difference between the figures at 1e-18 S and 1e-16 S is that of the last column.
 
 | Cell at tt | States | cell_leakage_power | States span | Kit's cell_leakage_power | Pulse high, own and kit | Pulse low, own and kit | Largest gmin difference |
 |---|---|---|---|---|---|---|---|
