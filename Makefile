@@ -36,7 +36,8 @@ LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
 ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
 
 .PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
-	methods gate median borrow borrow-check signoff test fixtures clean FORCE
+	methods gate median borrow borrow-check counter sta-counter signoff test fixtures clean \
+	FORCE
 
 all: merge
 
@@ -115,12 +116,20 @@ borrow: $(PYTHON)
 borrow-check: $(PYTHON)
 	$(PYTHON) -m amber_gate borrow --lib build/lib
 
+# Map the counter onto the merged tt library and simulate it with the kit's models
+counter: $(PYTHON)
+	$(PYTHON) -m amber_gate counter
+
+# Time the mapped counter in OpenSTA and sum its critical paths from the written tables
+sta-counter: $(PYTHON)
+	$(PYTHON) -m amber_gate sta-counter
+
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit stale studies sample gate median borrow-check signoff
+test: unit stale studies sample gate median borrow-check counter sta-counter signoff
 
 # Create the virtual environment on first use, in a dry run too, which needs it for the plan
 .venv/bin/python:

@@ -184,6 +184,16 @@ def borrow_command(args):
     return 1 if missed else 0
 
 
+def counter_command(args):
+    from . import counter
+    return counter.counter_main()
+
+
+def sta_counter_command(args):
+    from . import counter
+    return counter.sta_main()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m amber_gate")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -299,6 +309,14 @@ def main(argv=None):
     lend.add_argument("--cells", nargs="+", default=None,
                       help="latches of the borrowing table to run (default: all)")
     lend.set_defaults(handler=borrow_command)
+
+    count = commands.add_parser("counter", help="map the counter with Yosys and simulate it "
+                                                "with the kit's models")
+    count.set_defaults(handler=counter_command)
+
+    timed = commands.add_parser("sta-counter", help="time the mapped counter in OpenSTA and "
+                                                    "sum its paths from the written tables")
+    timed.set_defaults(handler=sta_counter_command)
 
     args = parser.parse_args(argv)
     if args.command == "log" and bool(args.raw) != bool(args.analysis):

@@ -547,6 +547,16 @@ def _read(path):
     return library
 
 
+def read_library(path):
+    """Parsed library group of a Liberty file; a missing or unreadable file fails."""
+    return _read(path)
+
+
+def text_of(value):
+    """Attribute value as plain text, without its quotes."""
+    return _text(value)
+
+
 def _is_derived(item):
     if isinstance(item, Attribute):
         return item.name == "default_max_transition"

@@ -7,7 +7,7 @@ severity, the fix, and the test or run that covers it. A case whose part is not 
 yet says so, and its part stands on the pending list (``signoff/pending``) until it
 lands. Cases 1 to 14 come from the first review of the plan, cases 15 to 18 from the
 second, cases 19 to 22 from the work on the method comparison, cases 23 to 25 from the
-work on the scan flops, and cases 26, 28 and 30 from the review of the plan for root
+work on the scan flops, and cases 26 to 30 from the review of the plan for root
 finding, the complete tt library and the counter. Case 31 was found when the flops' kit
 medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
 time-borrowing study, and case 35 in the reference run that failed in the method
@@ -37,8 +37,9 @@ and the ring.
      - high
      - The counter instantiates its scan flops and clock gate, and buf_1 joins the
        library as a third combinational class. Any unmapped cell fails the step.
-     - Not written yet: the counter is not built (pending rows ``yosys:counter`` and
-       ``sta:counter``).
+     - ``make counter`` (``test_one_and_left_fails``, ``test_library_netlist_passes``), and
+       the fault ``comb_function_dropped``, which writes nand2_1 and buf_1 without their
+       function and must fail ``make counter`` on the cells that Yosys leaves unmapped.
    * - 3
      - A latch hold or a clock-gate disabling edge leaves the output still, so a pushout
        rule has no edge to time and settles on the wrong boundary.
@@ -245,6 +246,16 @@ and the ring.
        across the middle of the rail makes the search halve instead of interpolate.
      - ``test_root_converges_on_a_hold_still_bracket_without_a_crossing_at_its_passing_end``
        and ``test_root_takes_a_run_without_a_figure_as_a_fail``.
+   * - 27
+     - sdfxtp_1 leaves the tt library on its kit median, so the counter uses sedfxtp_1,
+       whose SCE setup_rising was once withheld. OpenSTA then reports no setup on the
+       scan-enable path and gives no warning (``check_setup -verbose`` is silent).
+     - high
+     - The withheld sedfxtp_1 tables were run again with more rounds (``RERUN_tt``). The
+       counter's timing step fails when a data or enable input of an instantiated
+       sequential cell has no setup or no hold group in the merged library, and when
+       OpenSTA reports no setup or no hold check on a pin that a signal drives.
+     - ``test_library_without_one_setup_fails`` and ``make sta-counter``.
    * - 28
      - The kit median per cell at the kit's own index points at ss: the written grids come
        from the tt header (slews to 1.5 ns) while the kit's ss tables reach 5.0 ns, so many
@@ -256,6 +267,15 @@ and the ring.
      - ``test_written_point_outside_the_kit_table_fails`` and
        ``test_written_point_between_kit_points_uses_the_kit_lookup``. ss and ff are not
        built yet, so no ss run has been made.
+   * - 29
+     - With OpenSTA's ideal clock the counter's CLK slew is 0, below the 10 ps grid.
+       OpenSTA extrapolates (sdfxtp_1 CLK to Q 177.8 ps) where a lookup at 10 ps gives
+       181.5 ps, so the own path sum misses the 1 ps check on every path.
+     - medium
+     - ``sta/counter.sdc`` sets the input transitions to 50 ps and the output loads to
+       10 fF, inside the tables and below every driver's max_capacitance. The own sum
+       fails on a stage whose slew or load lies outside its table.
+     - ``test_stage_outside_its_table_fails`` and ``make sta-counter``.
    * - 30
      - A fix to the stimulus (a PWL corner, a settling, tail or margin constant in the code
        rather than in ``decks/``) leaves the cell table, the deck templates and the method

@@ -10,7 +10,7 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make          # characterise every missing or stale cell, write lib/CORNER/CELL.lib and merge
-make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, and the sign-off
+make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, and the sign-off
 ```
 
 The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest into it. `.ci/run` installs the same environment and then runs `make test`.
@@ -18,8 +18,9 @@ The first call creates a Python 3.11 virtual environment in `.venv` and installs
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | read by the sign-off, later the ring and counter timing |
-| Yosys | read by the sign-off, later the counter mapping |
+| OpenSTA (`sta`) | read by the sign-off, the time-borrowing study and the counter timing, later the ring |
+| Yosys | read by the sign-off and the counter mapping |
+| Icarus Verilog (`iverilog`, `vvp`) | the counter's simulation with the kit's Verilog models |
 | `signoff` | the project's sign-off |
 | Python 3.11 | the characteriser |
 | the sky130A kit in `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), cell netlists, LEF areas, and the tt Liberty header, thresholds and index grids |
@@ -414,6 +415,32 @@ The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time
 
 `make borrow` writes `doc/time_borrowing.md` from the committed library, and CI runs the same study on the library it has just written (`make borrow-check`) and fails on any miss. A missing or unreleased latch file, a missing line in the OpenSTA report, or a slew or load outside a table fails the study.
 
+## Counter
+
+`synth/counter.v` is a 4-bit counter that shows the written library at work in Yosys and OpenSTA. Its clock is gated by an instantiated sdlclkp_4, its four flops are instantiated sedfxtp_1 with DE tied high and chained through SCD, and its next-state logic is plain RTL that ABC maps. sedfxtp_1 takes the place of sdfxtp_1, which is left out of the tt library on its kit median.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | clock, gated by `clock_gate` (sdlclkp_4) |
+| EN | input | count enable, GATE of the clock gate |
+| SE | input | scan enable, SCE of the clock gate and of every flop |
+| SI | input | scan input, SCD of `bit0` |
+| COUNT[3:0] | output | the count, Q of `bit0` to `bit3` |
+| SO | output | scan output, COUNT[3] |
+
+`make counter` runs `synth/counter.ys` in Yosys. It reads `build/lib/amber_gate__tt.lib` with `read_liberty -lib`, synthesises the counter, maps its logic with `abc -liberty`, and writes the netlist and its cell counts to `build/counter/`. The step fails on any instance that is not a library cell and on logic left in an `assign`. Where Yosys stops before its netlist is written, the step names the cells of the generic netlist that it wrote ahead of the mapping. Icarus Verilog then runs `synth/counter_tb.v` on the RTL and on the mapped netlist with the kit's Verilog models (`libs.ref/sky130_fd_sc_hd/verilog`, functional with unit delays). The testbench shifts 16 bits of a known pattern in through SI, counts for 20 cycles with EN high, low and high again, and shifts the count out through SO. After every falling clock edge it compares COUNT and SO with a behavioural model, once the model holds no unknown bit.
+
+`make sta-counter` runs `sta/counter.tcl` in OpenSTA with `sta/counter.sdc`: a 2 ns clock on CLK, propagated through the clock gate, 50 ps transitions on every input, 0.5 ns input and output delays, and 10 fF on each output. Every slew and load then lies inside the written tables, and each load is below its driver's max_capacitance. The step fails on any of these:
+
+| Check | Fails on |
+|---|---|
+| OpenSTA's output | any `Warning` or `Error` line, or any line from `check_setup -verbose` (an unconstrained endpoint, an unclocked flop) |
+| the merged library | a data or enable input of an instantiated latch, flop or clock gate without a setup or a hold group (a withheld table leaves a path unchecked, and OpenSTA gives no warning) |
+| OpenSTA's endpoints | a pin of a sequential instance that a signal drives (not DE, which is tied high) without a setup or a hold check, or any violated slack |
+| the own path sum | a stage delay, an arrival, a setup or hold, or a required time more than 1 ps from OpenSTA's, or a stage whose slew or load lies outside its table |
+
+The own path sum reads three paths of the report (the worst setup path, the worst setup path that ends at a flop's D, and the worst hold path) and repeats OpenSTA's arithmetic from the written tables. Each stage's delay is looked up at the input slew and the load that OpenSTA prints for that stage, and the setup or hold at the capture clock's slew and the data slew. OpenSTA prints the worst slew of all arcs into a pin, so a stage's own slew is only checked not to exceed OpenSTA's. A swapped index or unit between the writer and OpenSTA shows as a miss, and a stage outside its table fails, because OpenSTA extrapolates there and the own lookup does not.
+
 ## Raw files and logs
 
 ngspice exits 0 when a `meas` fails and prints `Error:` lines that do no harm, so its exit status and its own measurements are never trusted alone. Every raw file is read by `amber_gate/raw.py` and every log is classified by `amber_gate/log.py` before a number is used.
@@ -467,20 +494,22 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 5. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
 6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
 7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
-8. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+8. `make counter` and `make sta-counter` map, simulate and time the counter on the merged tt library just written, as described under Counter.
+9. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | dlxtp_1 D to Q written with rise and fall swapped, transitions too | `tests/faults/dlxtp_rise_fall_swap.patch` | the sign-off's `arcs` check |
-| dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | the sign-off's `logic` check |
-| sedfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | the sign-off's `logic` check, through the rewritten sedfxtp_1 file |
+| dlxtp_1 latch enable written inverted | `tests/faults/latch_enable_inverted.patch` | `make sample-liberty`, whose writer must refuse the cell's measured leakage states as unlike the patched cell table |
+| sedfxtp_1 next state written with SCE inverted | `tests/faults/scan_enable_inverted.patch` | `make sample-liberty`, whose writer must refuse the measured energy states of sedfxtp_1 CLK as unlike the patched cell table |
 | RC study forgets to subtract the pulse delay | `tests/faults/rc_pulse_delay.patch` | `make studies` |
 | dlclkp_1 statetable written with its H and L results swapped | `tests/faults/gate_statetable_swapped.patch` | the sign-off's `logic` check, through the rewritten dlclkp_1 file |
 | log classifier trusts the exit status | `tests/faults/log_trusts_exit_status.patch` | the classifier tests in `tests/test_log.py` |
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
 | settling time at tt shortened in the stimulus code, with no new measurement | `tests/faults/settle_constant.patch` | `make stale`, which must name `amber_gate/methods.py` as changed |
+| nand2_1 and buf_1 written without the function of their output | `tests/faults/comb_function_dropped.patch` | `make sample-liberty counter`, which must name the cells that Yosys leaves unmapped |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -502,7 +531,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, measurement digests, build plan and stale check, progress lines) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, measurement digests, build plan and stale check, progress lines) |
 | `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
@@ -510,7 +539,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
 | `doc/methods.md`, `doc/methods/` | the method comparison report and its histograms, written by `make methods` |
-| `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study) |
+| `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study, the counter) |
+| `synth/` | the counter's RTL, its Yosys script and its testbench |
 | `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
-| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`), deliberate-bug patches |
+| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
