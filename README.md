@@ -441,6 +441,23 @@ The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time
 
 The own path sum reads three paths of the report (the worst setup path, the worst setup path that ends at a flop's D, and the worst hold path) and repeats OpenSTA's arithmetic from the written tables. Each stage's delay is looked up at the input slew and the load that OpenSTA prints for that stage, and the setup or hold at the capture clock's slew and the data slew. OpenSTA prints the worst slew of all arcs into a pin, so a stage's own slew is only checked not to exceed OpenSTA's. A swapped index or unit between the writer and OpenSTA shows as a miss, and a stage outside its table fails, because OpenSTA extrapolates there and the own lookup does not.
 
+A run of `make counter` and `make sta-counter` on the committed tt library of commit fcc2841 (merged with `python -m amber_gate merge`) mapped the counter onto the cells below, passed all 38 checks of the testbench on the RTL and on the mapped netlist, and timed it with 19 setup and 19 hold endpoints (the 14 data and enable pins of the flops and the clock gate, and the five outputs). ABC used no buf_1.
+
+| Cell | Instances |
+|---|---|
+| inv_1 | 8 |
+| nand2_1 | 9 |
+| sdlclkp_4 | 1 |
+| sedfxtp_1 | 4 |
+
+At the 2 ns clock, the worst setup slack is 1.010 ns (bit3 CLK to Q to the output COUNT[3]) and the worst hold slack 0.369 ns (bit1 Q to SCD of bit2). The own path sums agree with OpenSTA as follows.
+
+| Path | Arrival, OpenSTA | Arrival, own sum | Setup or hold, OpenSTA | Own lookup | Required, OpenSTA | Required, own sum |
+|---|---|---|---|---|---|---|
+| worst setup, bit3 to COUNT[3] | 0.48953 ns | 0.48950 ns | none (output delay) | none | 1.50000 ns | 1.50000 ns |
+| worst setup to a D, bit1 to bit3/D, six logic stages | 0.78405 ns | 0.78406 ns | 0.25063 ns | 0.25063 ns | 1.86586 ns | 1.86586 ns |
+| worst hold, bit1 to bit2/SCD | 0.38679 ns | 0.38676 ns | -0.09885 ns | -0.09885 ns | 0.01764 ns | 0.01763 ns |
+
 ## Raw files and logs
 
 ngspice exits 0 when a `meas` fails and prints `Error:` lines that do no harm, so its exit status and its own measurements are never trusted alone. Every raw file is read by `amber_gate/raw.py` and every log is classified by `amber_gate/log.py` before a number is used.
