@@ -1,11 +1,15 @@
 # amber-gate build and test
 
 PYTHON ?= .venv/bin/python
-CORNERS ?= tt
+CORNERS ?= tt ss ff
 ALL_CORNERS := tt ss ff
 CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
 	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
 	sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1
+CELLS_ss ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
+	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
+	sky130_fd_sc_hd__sdlclkp_4
+CELLS_ff ?= $(CELLS_ss)
 # Arcs that miss their bound after the default rounds of added points, run with more, as
 # CELL:ARC:ROUNDS per corner
 RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
@@ -36,8 +40,8 @@ LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
 ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
 
 .PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
-	methods gate median borrow borrow-check counter sta-counter signoff test fixtures clean \
-	FORCE
+	methods corner-methods gate median borrow borrow-check counter sta-counter corners-report \
+	signoff test fixtures clean FORCE
 
 all: merge
 
@@ -99,6 +103,11 @@ study-report: $(PYTHON)
 methods: $(PYTHON)
 	$(PYTHON) -m amber_gate methods --report doc/methods.md
 
+# Hold the committed ss and ff tables and the chosen method to the reference at every
+# comparison point, and replace the corner section of doc/methods.md
+corner-methods: $(PYTHON)
+	$(PYTHON) -m amber_gate corner-methods --corner ss --corner ff --report doc/methods.md
+
 # Hold the rebuilt sample's tables to the reference at the committed CI points
 gate: $(PYTHON)
 	$(PYTHON) -m amber_gate gate --sample $(SAMPLE)
@@ -123,6 +132,11 @@ counter: $(PYTHON)
 # Time the mapped counter in OpenSTA and sum its critical paths from the written tables
 sta-counter: $(PYTHON)
 	$(PYTHON) -m amber_gate sta-counter
+
+# Compare each cell's ss and ff tables with tt against the kit's, study inv_1 on the kit's
+# older models, and rewrite doc/corners.md
+corners-report: $(PYTHON)
+	$(PYTHON) -m amber_gate corners --report doc/corners.md
 
 signoff: $(PYTHON)
 	@cat signoff/pending

@@ -1,6 +1,7 @@
 # amber-gate command line
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -133,25 +134,30 @@ def study_command(args):
 
 def points_command(args):
     from . import points
-    target = points.ROOT / points.POINTS
-    try:
-        grids = points.committed_grids(points.ROOT)
-        if args.draw:
-            drawn = points.draw(grids, None, points.SEED)
-            counts = points.check(drawn, grids)
-            points.write(target, drawn, points.SEED)
-            print(f"wrote {points.POINTS} with seed {points.SEED}", file=sys.stderr)
-        else:
-            counts = points.check(points.read(target), grids)
-    except points.PointError as error:
-        for text in str(error).splitlines():
-            print(f"FAIL {text}")
-        print("points: FAIL")
-        return 1
-    for key, (total, flagged) in counts.items():
-        print(f"{points.label(key)}: {total} points, {flagged} for CI")
-    print("points: PASS")
-    return 0
+    failed = False
+    for corner_name in args.corner or list(kit.CORNERS):
+        target = points.points_file(corner_name)
+        shown = os.path.relpath(target, points.ROOT)
+        try:
+            grids = points.committed_grids(points.ROOT, corner_name)
+            if args.draw:
+                drawn = points.draw(grids, None, points.SEED)
+                counts = points.check(drawn, grids)
+                before = target.read_bytes() if target.is_file() else None
+                points.write(target, drawn, points.SEED, corner_name)
+                verdict = "kept" if target.read_bytes() == before else "wrote"
+                print(f"{verdict} {shown} with seed {points.SEED}", file=sys.stderr)
+            else:
+                counts = points.check(points.read(target), grids)
+        except points.PointError as error:
+            for text in str(error).splitlines():
+                print(f"FAIL {corner_name}: {text}")
+            failed = True
+            continue
+        for key, (total, flagged) in counts.items():
+            print(f"{corner_name} {points.label(key)}: {total} points, {flagged} for CI")
+    print("points: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
 
 
 def methods_command(args):
@@ -170,7 +176,14 @@ def methods_command(args):
 
 def gate_command(args):
     from . import gate
-    return gate.main(args.points, args.sample, args.lib, args.jobs)
+    return gate.main(args.points_folder, args.sample, args.lib, args.jobs)
+
+
+def corner_methods_command(args):
+    from . import cornermethods
+    return cornermethods.main(args.corner or list(cornermethods.CORNERS), args.report,
+                              " ".join(["python -m amber_gate", *sys.argv[1:]]), args.jobs,
+                              args.out)
 
 
 def borrow_command(args):
@@ -182,6 +195,12 @@ def borrow_command(args):
         print(f"FAIL {text}")
     print("borrow: " + ("FAIL" if missed else "PASS"))
     return 1 if missed else 0
+
+
+def corners_command(args):
+    from . import corners
+    return corners.main(args.report, " ".join(["python -m amber_gate", *sys.argv[1:]]),
+                        Path(args.library))
 
 
 def counter_command(args):
@@ -280,6 +299,8 @@ def main(argv=None):
                                                "the committed grids")
     spots.add_argument("--draw", action="store_true",
                        help="draw the points again and rewrite the file")
+    spots.add_argument("--corner", action="append", choices=list(kit.CORNERS),
+                       help="corner whose point file to check or draw (default: every corner)")
     spots.set_defaults(handler=points_command)
 
     compare = commands.add_parser("methods", help="compare the measurement methods with the "
@@ -293,12 +314,25 @@ def main(argv=None):
 
     check = commands.add_parser("gate", help="hold the rebuilt tables to the reference at the "
                                              "CI points")
-    check.add_argument("--points", default="tests/cases/methods/points.csv")
+    check.add_argument("--points-folder", default="tests/cases/methods",
+                       help="folder of the point files, points.csv at tt and "
+                            "points_CORNER.csv at the other corners")
     check.add_argument("--sample", default="signoff/ci_sample")
     check.add_argument("--lib", default="build/lib", help="folder of the per-corner Liberty "
                                                           "folders to judge")
     check.add_argument("--jobs", type=int, default=None)
     check.set_defaults(handler=gate_command)
+
+    across = commands.add_parser("corner-methods",
+                                 help="hold the committed ss and ff tables and the chosen "
+                                      "method to the reference at every comparison point")
+    across.add_argument("--corner", action="append",
+                        choices=[name for name in kit.CORNERS if name != "tt"],
+                        help="corner to compare (default: ss and ff)")
+    across.add_argument("--report", help="replace the corner section of this report")
+    across.add_argument("--out", default="build/corner-methods")
+    across.add_argument("--jobs", type=int, default=None)
+    across.set_defaults(handler=corner_methods_command)
 
     lend = commands.add_parser("borrow", help="compare latch time borrowing in ngspice and "
                                               "OpenSTA")
@@ -309,6 +343,13 @@ def main(argv=None):
     lend.add_argument("--cells", nargs="+", default=None,
                       help="latches of the borrowing table to run (default: all)")
     lend.set_defaults(handler=borrow_command)
+
+    scale = commands.add_parser("corners", help="compare each cell's ss and ff ratios to tt "
+                                                "with the kit's, and study inv_1 on the "
+                                                "older models")
+    scale.add_argument("--report", help="write the report here as well")
+    scale.add_argument("--library", default="lib", help="committed library of CORNER/CELL.lib")
+    scale.set_defaults(handler=corners_command)
 
     count = commands.add_parser("counter", help="map the counter with Yosys and simulate it "
                                                 "with the kit's models")

@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, crossing, kit, liberty, spice, tables
+from . import cells, checkout, crossing, kit, liberty, spice, tables
 from .methods import (CHOSEN, NS, RAIL_MARGIN, SETTLE_NS, SETUP_SLEW_NS, Edge, MeasureFailure,
                       Stimulus, level_at, node, open_session, ramp, simulate, tail)
 
@@ -630,18 +630,10 @@ def run_all(names=None, library=LIBRARY):
 def run_name(command, report_path=None):
     """Command, commit or working tree, date, CPU and tool versions of this run."""
 
-    # Leave the report out of the check for changes, since an earlier run wrote it
-    exclude = []
-    if report_path is not None and Path(report_path).resolve().is_relative_to(ROOT):
-        exclude = [f":!{Path(report_path).resolve().relative_to(ROOT)}"]
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", *exclude],
-                               cwd=ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "no git checkout", ""
+        commit, dirty = checkout.commit(report_path, ROOT)
+    except checkout.CheckoutError:
+        commit, dirty = "no git checkout", False
     tree = f"{commit}, working tree with uncommitted changes" if dirty else commit
     when = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
     models = [line.split(":", 1)[1].strip() for line in

@@ -827,7 +827,12 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
                   doc_folder, absent)
     (out / "methods.md").write_text(text)
     if report_path:
-        Path(report_path).write_text(text)
+        # Keep the corner comparison's section, which this run does not make
+        from . import cornermethods
+        try:
+            Path(report_path).write_text(cornermethods.carried(report_path, text))
+        except cornermethods.CornerError as error:
+            raise ChoiceError(str(error)) from None
     for key in keys:
         for row_name, by_class in stats.items():
             if key in by_class and by_class[key].errors_ns:

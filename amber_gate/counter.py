@@ -9,7 +9,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import liberty, spice, tables
+from . import kit, liberty, pending, spice, tables
 from .borrow import CLOCK as CLOCK_EDGE, HEADER, RULE, SLACK
 
 ROOT = spice.ROOT
@@ -17,6 +17,14 @@ SYNTH = Path("synth")
 STA = Path("sta")
 OUT = Path("build", "counter")
 LIBRARY = Path("build", "lib", "amber_gate__tt.lib")
+PENDING = Path("signoff", "pending")
+
+# Library and output folder as the committed Yosys scripts name them
+SCRIPT_LIBRARY = "build/lib/amber_gate__tt.lib"
+SCRIPT_OUT = "build/counter/"
+
+# Cells the counter instantiates, and how many of each
+INSTANTIATED = {"sky130_fd_sc_hd__sdlclkp_4": 1, "sky130_fd_sc_hd__sedfxtp_1": 4}
 KIT_VERILOG = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
 
 # Agreement of the own table sums with OpenSTA
@@ -204,20 +212,32 @@ def timed_pins(netlist, cells):
 
 # Mapping
 
-def map_counter(library=LIBRARY, out=OUT):
-    """Run Yosys on the counter and hold the netlist to the library's cells."""
+def corner_script(design, library, out):
+    """The committed Yosys script of a design, with its library and output folder swapped."""
+    text = (ROOT / SYNTH / f"{design}.ys").read_text()
+    for old, count in ((SCRIPT_LIBRARY, 3), (SCRIPT_OUT, 3)):
+        if text.count(old) != count:
+            raise CounterError(f"{SYNTH / design}.ys names {old} {text.count(old)} times, "
+                               f"expected {count}")
+    return text.replace(SCRIPT_LIBRARY, str(library)).replace(SCRIPT_OUT, f"{out}/")
+
+
+def map_design(design, library=LIBRARY, out=OUT):
+    """Run Yosys on one design and hold the netlist to the library's cells."""
     library, out = Path(library), Path(out)
     if not (ROOT / library).is_file():
         raise CounterError(f"{library} is missing; make it with make sample or make merge")
     (ROOT / out).mkdir(parents=True, exist_ok=True)
-    generic, mapped = out / "generic.v", out / "counter.v"
+    generic, mapped = out / "generic.v", out / f"{design}.v"
     for stale in (generic, mapped):
         (ROOT / stale).unlink(missing_ok=True)
     cells = library_cells(ROOT / library)
+    script = out / f"{design}.ys"
+    (ROOT / script).write_text(corner_script(design, library, out))
 
     # Synthesise, keeping the generic netlist ahead of the mapping
-    status, text = run(["yosys", "-q", "-l", str(out / "yosys.log"), "-s",
-                        str(SYNTH / "counter.ys")], "yosys")
+    status, text = run(["yosys", "-q", "-l", str(out / "yosys.log"), "-s", str(script)],
+                       "yosys")
     if status != 0:
         errors = [line.strip() for line in text.splitlines()
                   if "ERROR" in line or "cannot be used" in line]
@@ -233,14 +253,20 @@ def map_counter(library=LIBRARY, out=OUT):
         raise CounterError(f"{len(left)} cells of {mapped} are not in the library: "
                            f"{', '.join(left)}")
 
-    # Require the clock gate and the scan flops of the design
+    # Require the clock gate and the scan flops of the counter
     counts = cell_counts(netlist)
-    for kind, wanted in (("sky130_fd_sc_hd__sdlclkp_4", 1), ("sky130_fd_sc_hd__sedfxtp_1", 4)):
+    for kind, wanted in (INSTANTIATED.items() if design == "counter" else ()):
         if counts[kind] != wanted:
             raise CounterError(f"{mapped} holds {counts[kind]} {kind}, expected {wanted}")
     lines = [f"{kind} {count}" for kind, count in sorted(counts.items())]
     (ROOT / out / "cells.txt").write_text("\n".join(lines) + "\n")
     return netlist, counts
+
+
+def missing_cells(library):
+    """Cells that the counter instantiates and the library lacks."""
+    cells = library_cells(ROOT / library)
+    return sorted(name for name in INSTANTIATED if name not in cells)
 
 
 # Function
@@ -257,25 +283,23 @@ def kit_models():
     return models
 
 
-PASS_LINE = re.compile(r"^counter_tb: PASS (\d+) checks$", re.M)
-
-
-def simulate(netlist, out=OUT, name="sim"):
-    """Run the testbench on one netlist with the kit's cell models; return the checks made."""
+def simulate(netlist, out=OUT, name="sim", design="counter"):
+    """Run a design's testbench on one netlist with the kit's cell models; return the checks
+    made."""
     out = Path(out)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     program = out / f"{name}.vvp"
     (ROOT / program).unlink(missing_ok=True)
+    bench = f"{design}_tb"
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
-               "-s", "counter_tb", str(SYNTH / "counter_tb.v"), str(netlist),
-               *map(str, kit_models())]
+               "-s", bench, str(SYNTH / f"{bench}.v"), str(netlist), *map(str, kit_models())]
     status, text = run(command, f"iverilog on {netlist}", out / f"{name}_iverilog.log")
     if status != 0:
         raise CounterError(f"iverilog on {netlist} exited with {status}: "
                            f"{text.strip().splitlines()[-1] if text.strip() else 'no output'}")
     status, text = run(["vvp", "-n", str(program)], f"vvp on {netlist}", out / f"{name}.log")
     failures = [line for line in text.splitlines() if "FAIL" in line]
-    passed = PASS_LINE.findall(text)
+    passed = re.findall(rf"^{bench}: PASS (\d+) checks$", text, re.M)
     if status != 0 or failures or len(passed) != 1:
         shown = failures[-1] if failures else f"exit {status}, {len(passed)} PASS lines"
         raise CounterError(f"testbench on {netlist}: {len(failures)} failing lines, "
@@ -593,7 +617,7 @@ def sta_script(library, netlist):
     return "\n".join(lines + [f"source {STA / 'counter.tcl'}", ""])
 
 
-def time_counter(library=LIBRARY, out=OUT):
+def time_counter(library=LIBRARY, out=OUT / "tt"):
     """Run OpenSTA on the mapped counter and hold its report to the library."""
     library, out = Path(library), Path(out)
     netlist_path = out / "counter.v"
@@ -640,24 +664,69 @@ def time_counter(library=LIBRARY, out=OUT):
 
 # Commands
 
-def counter_main(library=LIBRARY, out=OUT):
+def merged_library(corner_name):
+    return Path("build", "lib", f"{liberty.library_name(corner_name)}.lib")
+
+
+def miss_key(corner_name):
+    return f"miss:counter/{corner_name}"
+
+
+def row_problems(corner_name, lacking, rows):
+    """A corner without the counter's cells needs its miss row, and one with them must not
+    keep it."""
+    key = miss_key(corner_name)
+    if lacking and key not in rows:
+        return [f"the counter does not map at {corner_name} ({', '.join(lacking)} not in its "
+                f"library), and {PENDING} has no {key} row"]
+    if key in rows and not lacking:
+        return [f"the counter maps at {corner_name}, so the row {key} must leave {PENDING}"]
+    if lacking and not all(name in rows[key] for name in lacking):
+        return [f"the row {key} must name every missing cell ({', '.join(lacking)})"]
+    return []
+
+
+def map_corner(corner_name, rows, out=OUT):
+    """Map and simulate the counter with a corner's merged library, or the incrementer where
+    the library lacks the counter's sequential cells; returns the problems found."""
+    library = merged_library(corner_name)
+    folder = Path(out) / corner_name
+    if not (ROOT / library).is_file():
+        raise CounterError(f"{library} is missing; make it with make sample or make merge")
+    lacking = missing_cells(library)
+    problems = row_problems(corner_name, lacking, rows)
+
+    # Fall back to the incrementer where the counter cannot map
+    design = "incrementer" if lacking else "counter"
+    netlist, counts = map_design(design, library, folder)
+    for kind, count in sorted(counts.items()):
+        print(f"{design} at {corner_name}: {count:3d} {kind}")
+    rtl = simulate(SYNTH / f"{design}.v", folder, "rtl", design)
+    print(f"{design} at {corner_name}: RTL with the kit's models, {rtl} checks passed")
+    checked = simulate(folder / f"{design}.v", folder, "mapped", design)
+    print(f"{design} at {corner_name}: mapped netlist with the kit's models, {checked} checks "
+          f"passed")
+    return problems
+
+
+def counter_main(out=OUT):
+    problems = []
     try:
-        netlist, counts = map_counter(library, out)
-        for kind, count in sorted(counts.items()):
-            print(f"counter: {count:3d} {kind}")
-        rtl = simulate(SYNTH / "counter.v", out, "rtl")
-        print(f"counter: RTL with the kit's models, {rtl} checks passed")
-        mapped = simulate(Path(out) / "counter.v", out, "mapped")
-        print(f"counter: mapped netlist with the kit's models, {mapped} checks passed")
-    except (CounterError, liberty.LibertyError) as error:
-        print(f"FAIL {error}")
-        print("counter: FAIL")
-        return 1
-    print("counter: PASS")
-    return 0
+        rows = dict(pending.read(ROOT / PENDING))
+    except pending.PendingError as error:
+        rows, problems = {}, [str(error)]
+    for corner_name in kit.CORNERS:
+        try:
+            problems += map_corner(corner_name, rows, out)
+        except (CounterError, liberty.LibertyError) as error:
+            problems.append(f"{corner_name}: {error}")
+    for text in problems:
+        print(f"FAIL {text}")
+    print("counter: " + ("FAIL" if problems else "PASS"))
+    return 1 if problems else 0
 
 
-def sta_main(library=LIBRARY, out=OUT):
+def sta_main(library=LIBRARY, out=OUT / "tt"):
     try:
         found, checked, slacks, sums, problems = time_counter(library, out)
     except (CounterError, liberty.LibertyError) as error:

@@ -24,26 +24,30 @@ class Figure:
     written: float
     reference: float
     allowed: float
+    corner: str = "tt"
 
     @property
     def share(self):
         return abs(self.written - self.reference) / self.allowed
 
     def text(self):
-        return (f"{self.key} point {self.number} ({self.x:.6g}, {self.y:.6g}) {self.table}: "
-                f"table {self.written * 1000:.3f} ps, reference {self.reference * 1000:.3f} ps, "
+        return (f"{self.key} point {self.number} at {self.corner} ({self.x:.6g}, {self.y:.6g}) "
+                f"{self.table}: table {self.written * 1000:.3f} ps, reference "
+                f"{self.reference * 1000:.3f} ps, "
                 f"error {(self.written - self.reference) * 1000:+.3f} ps, bound "
                 f"{self.allowed * 1000:.3f} ps ({self.share:.3f} of it)")
 
 
-def figures_of(arc_class, point, arc, truth):
+def figures_of(arc_class, point, arc, truth, corner_name="tt"):
     found = []
     for name in arc_class.figures:
         if name not in truth:
-            raise GateError(f"reference at {arc_class.key} point {point.number} lacks {name}")
+            raise GateError(f"reference at {arc_class.key} point {point.number} at "
+                            f"{corner_name} lacks {name}")
         written = compare.lookup(arc, name, point.x, point.y)
         found.append(Figure(arc_class.key, point.number, point.x, point.y, name, written,
-                            truth[name], compare.bound(arc_class.kind, truth[name])))
+                            truth[name], compare.bound(arc_class.kind, truth[name]),
+                            corner_name))
     return found
 
 
@@ -55,12 +59,13 @@ def judge(figures):
     return [figure for figure in figures if figure.share > 1.0], worst
 
 
-def selected(point_list, entries, arcs):
-    """CI points of every sampled cell at tt; every class of such a cell needs LEAST_POINTS."""
+def selected(point_list, entries, arcs, corner_name="tt"):
+    """CI points of every sampled cell at one corner; every class of such a cell needs
+    LEAST_POINTS."""
     chosen = []
-    sampled = {name for corner, name in entries if corner == "tt"}
+    sampled = {name for corner, name in entries if corner == corner_name}
     if not sampled:
-        raise GateError("the CI sample holds no cell at tt, where the points lie")
+        raise GateError(f"the CI sample holds no cell at {corner_name}")
     for arc_class in compare.arc_classes():
         if arc_class.cell.name not in sampled:
             continue
@@ -68,76 +73,120 @@ def selected(point_list, entries, arcs):
         mine = [point for point in point_list
                 if point.ci and compare.class_of(point).key == arc_class.key]
         if len(mine) < LEAST_POINTS:
-            raise GateError(f"{arc_class.key} has {len(mine)} CI points, needs "
-                            f"{LEAST_POINTS}")
+            raise GateError(f"{arc_class.key} at {corner_name} has {len(mine)} CI points, "
+                            f"needs {LEAST_POINTS}")
         chosen += mine
     return chosen
 
 
-def run(points_path, sample_path, library_root, workers=None):
-    entries = sample.read(sample_path)
+def written_file(library_root, corner_name, name):
+    """The file just written of a sampled cell, released or left out of the library."""
+    released = Path(library_root, corner_name, f"{name}.lib")
+    aside = liberty.unreleased_folder(library_root, corner_name) / released.name
+    found = [path for path in (released, aside) if path.is_file()]
+    if len(found) > 1:
+        raise GateError(f"{name} at {corner_name} is written both released and left out: "
+                        f"{released} and {aside}")
+
+    # Name the released place of a missing file, which the reader reports
+    return found[0] if found else released
+
+
+@dataclass
+class CornerPoints:
+    corner: str
+    point_list: list
+    arcs: dict
+    guesses: dict
+    loads: dict
+
+
+def prepare(corner_name, points_folder, entries, library_root):
+    """Written tables and CI points of the cells sampled at one corner."""
     arcs = {}
-    for corner_name, name in entries:
-        if corner_name != "tt":
-            print(f"gate: {corner_name} {name} is not judged, because the comparison points "
-                  f"lie at tt")
-            continue
-        path = Path(library_root, corner_name, f"{name}.lib")
+    for name in [name for corner, name in entries if corner == corner_name]:
+        path = written_file(library_root, corner_name, name)
         found = liberty.read_arcs(path)
         if name not in found:
             raise GateError(f"{path} does not hold {name}")
         arcs[name] = found[name]
+        verdict = "left out of the library" if liberty.in_unreleased(path) else "released"
+        print(f"gate: {corner_name} {name} from {path}, {verdict}", file=sys.stderr,
+              flush=True)
+
     # Hold every point of the judged cells to the point rules on the grids just written
-    every = [point for point in compare.numbered(points.read(points_path))
-             if point.cell in arcs]
+    path = Path(points_folder) / points.file_name(corner_name)
+    every = [point for point in compare.numbered(points.read(path)) if point.cell in arcs]
     compare.check_points(every, arcs)
-    point_list = selected(every, entries, arcs)
+    point_list = selected(every, entries, arcs, corner_name)
     guesses = compare.table_guesses(point_list, arcs)
     loads = {arc_class.cell.name: compare.constraint_load(arcs, arc_class.cell)
              for arc_class in compare.classes_of(point_list).values()}
+    return CornerPoints(corner_name, point_list, arcs, guesses, loads)
 
-    # Run the reference at every selected point
+
+def run_corner(prepared, workers=None):
+    """Figures of every CI point at one corner, against the reference run at the corner's
+    supply and temperature."""
+    corner_name, point_list = prepared.corner, prepared.point_list
     jobs = compare.plan(point_list, ())
-    runs = spice.run_folder("gate")
-    print(f"gate: reference at {len(point_list)} points in {len(jobs)} jobs", file=sys.stderr,
-          flush=True)
-    jobs = compare.run_jobs(jobs, kit.corner("tt"), runs, guesses, loads, workers)
+    runs = spice.run_folder("gate", corner_name)
+    print(f"gate: reference at {corner_name}, {len(point_list)} points in {len(jobs)} jobs",
+          file=sys.stderr, flush=True)
+    jobs = compare.run_jobs(jobs, kit.corner(corner_name), runs, prepared.guesses,
+                            prepared.loads, workers)
     results, failures, _, _, _ = compare.collect(jobs)
     for key, by_row in failures.items():
         for number, text in by_row.get(reference.REFERENCE.name, {}).items():
-            raise GateError(f"reference failed at {key} point {number}: {text}")
+            raise GateError(f"reference failed at {key} point {number} at {corner_name}: "
+                            f"{text}")
 
     figures = []
     for point in point_list:
         arc_class = compare.class_of(point)
         truth = results.get(arc_class.key, {}).get(reference.REFERENCE.name, {})
         if point.number not in truth:
-            raise GateError(f"reference gave no figure at {arc_class.key} point {point.number}")
-        figures += figures_of(arc_class, point, compare.table_arc(arcs, arc_class),
-                              truth[point.number])
+            raise GateError(f"reference gave no figure at {arc_class.key} point "
+                            f"{point.number} at {corner_name}")
+        figures += figures_of(arc_class, point, compare.table_arc(prepared.arcs, arc_class),
+                              truth[point.number], corner_name)
     return figures
 
 
-def main(points_path, sample_path, library_root, workers=None):
+def run(points_folder, sample_path, library_root, workers=None):
+    """Figures of every sampled cell, each judged at its own corner against that corner's
+    points. Every corner's tables and points are read before the first simulation."""
+    entries = sample.read(sample_path)
+    prepared = [prepare(corner_name, points_folder, entries, library_root)
+                for corner_name in dict.fromkeys(corner for corner, _ in entries)]
+    figures = []
+    for corner_points in prepared:
+        figures += run_corner(corner_points, workers)
+    return figures
+
+
+def main(points_folder, sample_path, library_root, workers=None):
     try:
-        figures = run(points_path, sample_path, library_root, workers)
+        figures = run(points_folder, sample_path, library_root, workers)
         misses, worst = judge(figures)
     except (GateError, compare.ChoiceError, points.PointError, sample.SampleError,
-            liberty.LibertyError) as error:
+            liberty.LibertyError, kit.KitError) as error:
         print(f"gate: FAIL {error}")
         return 1
+
     # Print each class's worst figure and every miss
-    for key in dict.fromkeys(figure.key for figure in figures):
-        mine = [figure for figure in figures if figure.key == key]
+    for corner_name, key in dict.fromkeys((figure.corner, figure.key) for figure in figures):
+        mine = [figure for figure in figures
+                if (figure.corner, figure.key) == (corner_name, key)]
         _, class_worst = judge(mine)
-        print(f"{key}: {len(mine)} figures, worst {class_worst.share:.3f} of the bound "
-              f"({class_worst.table} at point {class_worst.number})")
+        print(f"{key} at {corner_name}: {len(mine)} figures, worst {class_worst.share:.3f} of "
+              f"the bound ({class_worst.table} at point {class_worst.number})")
     for figure in misses:
         print("FAIL " + figure.text())
     if misses:
         print(f"gate: FAIL {len(misses)} of {len(figures)} figures miss their bound; worst "
-              f"{worst.key} {worst.table}")
+              f"{worst.key} at {worst.corner} {worst.table}")
         return 1
     print(f"gate: PASS {len(figures)} figures, worst {worst.share:.3f} of the bound "
-          f"({worst.key} {worst.table})")
+          f"({worst.key} at {worst.corner} {worst.table})")
     return 0

@@ -38,15 +38,17 @@ class Median:
     entries: int
     median_pct: float
     signed_pct: float
+    negative: int = 0
 
     def over(self, limit):
         return self.median_pct > limit
 
 
 def errors(arc, kit_tables, where):
-    """Signed relative error of every entry of a written delay arc against the kit's table
-    interpolated at the written point; a point outside the kit's table fails."""
-    found = []
+    """Signed relative errors of every entry of a written delay arc against the kit's table
+    interpolated at the written point, and how many of those kit values are negative. A
+    point outside the kit's table, or a kit value of zero, fails."""
+    found, negative = [], 0
     for name in measure.DELAY_TABLES:
         if name not in arc["tables"]:
             raise MedianError(f"{where}: written arc has no {name}")
@@ -59,16 +61,19 @@ def errors(arc, kit_tables, where):
                     reference = tables.bilinear(index_1, index_2, rows, x, y)
                 except tables.TableError as error:
                     raise MedianError(f"{where} {name}: {error} of the kit") from None
-                if not reference > 0:
-                    raise MedianError(f"{where} {name}: kit value {reference!r} at "
-                                      f"({x:.6g}, {y:.6g}) is not positive")
-                found.append((arc["tables"][name][i][j] - reference) / reference)
-    return found
+                # Take a negative delay (a slow input crossing after the output) like any
+                # other entry, so the error is relative to its magnitude
+                if reference == 0:
+                    raise MedianError(f"{where} {name}: kit value at ({x:.6g}, {y:.6g}) is "
+                                      f"zero, so no relative error exists")
+                negative += reference < 0
+                found.append((arc["tables"][name][i][j] - reference) / abs(reference))
+    return found, negative
 
 
 def cell_median(cell, corner_name, arcs, kit_tables=kit.kit_arc_tables):
     """Median over the delays and slews of one cell's written arcs."""
-    found = []
+    found, negative = [], 0
     for arc in arcs:
         if arc["timing_type"] not in measure.DELAY_TYPES:
             continue
@@ -78,12 +83,14 @@ def cell_median(cell, corner_name, arcs, kit_tables=kit.kit_arc_tables):
                                    corner_name)
         except kit.KitError as error:
             raise MedianError(f"{where}: {error}") from None
-        found += errors(arc, reference, where)
+        arc_errors, arc_negative = errors(arc, reference, where)
+        found += arc_errors
+        negative += arc_negative
     if not found:
         raise MedianError(f"{cell} at {corner_name}: no delay or slew entry to compare")
     return Median(cell, corner_name, len(found),
                   100 * statistics.median(abs(value) for value in found),
-                  100 * statistics.median(found))
+                  100 * statistics.median(found), negative)
 
 
 def file_medians(path, corner_name, kit_tables=kit.kit_arc_tables):
@@ -104,9 +111,10 @@ def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc
     (figure,) = file_medians(path, corner_name, kit_tables)
     aside = liberty.unreleased_folder(library, corner_name) / f"{figure.cell}.lib"
     if figure.over(limit):
-        aside.parent.mkdir(parents=True, exist_ok=True)
-        path.replace(aside)
-        return figure, aside
+        try:
+            return figure, liberty.set_aside(path, aside, corner_name)
+        except liberty.LibertyError as error:
+            raise MedianError(str(error)) from None
     aside.unlink(missing_ok=True)
     return figure, path
 

@@ -445,7 +445,7 @@ def _default_max_transition(cell_groups):
 
 def _library(corner, cell_groups):
     header = kit.kit_header(corner.name)
-    library = Group("library", [f"{LIBRARY}__{corner.name}"])
+    library = Group("library", [library_name(corner.name)])
     library.attributes = [
         Attribute("technology", ["cmos"]),
         Attribute("delay_model", "table_lookup"),
@@ -517,6 +517,16 @@ def write_cell_file(measure_path, out_path):
     return _write_record(data, measure_path, out_path, comment)
 
 
+def library_name(corner_name, unreleased=False):
+    """Library group name of a corner; a left-out cell's file gets its own, so a tool can
+    read it beside the corner's merged library."""
+    return f"{LIBRARY}_{UNRELEASED}__{corner_name}" if unreleased else f"{LIBRARY}__{corner_name}"
+
+
+def in_unreleased(path):
+    return Path(path).parent.parent.name == UNRELEASED
+
+
 def _write_record(data, source, out_path, comment):
     try:
         cell = cells.cell(data["cell"])
@@ -527,7 +537,22 @@ def _write_record(data, source, out_path, comment):
         library = build_cell_library(data, cell, corner)
     except LibertyError as error:
         raise LibertyError(f"{source}: {error}") from None
+    library.args = [library_name(corner.name, in_unreleased(out_path))]
     return _write(out_path, comment, library)
+
+
+def set_aside(path, aside, corner_name):
+    """Move a per-cell file into the unreleased folder under the unreleased library name."""
+    path, aside = Path(path), Path(aside)
+    text = path.read_text()
+    released = f"library ({library_name(corner_name)}) {{"
+    if text.count(released) != 1:
+        raise LibertyError(f"{path}: expected one line {released!r}")
+    aside.parent.mkdir(parents=True, exist_ok=True)
+    aside.write_text(text.replace(released,
+                                  f"library ({library_name(corner_name, True)}) {{"))
+    path.unlink()
+    return aside
 
 
 # Merge

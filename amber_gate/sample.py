@@ -38,13 +38,16 @@ def read(path):
 
 
 def files(corner_name, entries, built, committed, restated=False):
-    """Per-cell Liberty files for one corner: rebuilt ones for sampled cells, and for the rest
-    the committed ones, or their restated copies beside the rebuilt ones."""
+    """Per-cell Liberty files of the merge at one corner: rebuilt ones for sampled cells, and
+    for the rest the committed ones, or their restated copies beside the rebuilt ones. A
+    sampled cell that is left out of the library is left out of the merge too."""
     sampled = {name for corner, name in entries if corner == corner_name}
     chosen = []
     committed_files = sorted(Path(committed, corner_name).glob("*.lib"))
     committed_cells = {path.stem for path in committed_files}
-    for name in sorted(sampled - committed_cells):
+    left_out = {path.stem for path in
+                liberty.unreleased_folder(committed, corner_name).glob("*.lib")}
+    for name in sorted(sampled - committed_cells - left_out):
         raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
                           f"to compare with")
     for path in committed_files:
@@ -57,14 +60,25 @@ def files(corner_name, entries, built, committed, restated=False):
 
 
 def committed_file(root, corner_name, name):
-    path = Path(root, "lib", corner_name, f"{name}.lib")
-    if (liberty.unreleased_folder(Path(root, "lib"), corner_name) / path.name).is_file():
-        raise SampleError(f"sampled cell {name} at {corner_name} is left out of the library "
-                          f"(lib/{liberty.UNRELEASED}/{corner_name}); sample a released cell")
-    if not path.is_file():
+    """Committed file of a sampled cell, released or left out of the library."""
+    released = Path(root, "lib", corner_name, f"{name}.lib")
+    aside = liberty.unreleased_folder(Path(root, "lib"), corner_name) / released.name
+    found = [path for path in (released, aside) if path.is_file()]
+    if not found:
         raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
-                          f"{path.relative_to(root)} to take its grid from")
-    return path
+                          f"{released.relative_to(root)} to take its grid from")
+    if len(found) > 1:
+        raise SampleError(f"sampled cell {name} at {corner_name} is committed both released "
+                          f"and left out: {released.relative_to(root)} and "
+                          f"{aside.relative_to(root)}")
+    return found[0]
+
+
+def rebuilt_files(root, corner_name, name):
+    """Released and left-out places of a rebuilt per-cell file under build/lib."""
+    built = Path(root, "build", "lib")
+    return (built / corner_name / f"{name}.lib",
+            liberty.unreleased_folder(built, corner_name) / f"{name}.lib")
 
 
 def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
@@ -84,10 +98,18 @@ def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
         if simulate:
             characterise.characterise(name, corner_name, jobs,
                                       grids_from=committed[(corner_name, name)])
-        target = Path(root, "build", "lib", corner_name, f"{name}.lib")
+        in_library, set_aside = rebuilt_files(root, corner_name, name)
+        left_out = liberty.in_unreleased(committed[(corner_name, name)])
+        target, other = (set_aside, in_library) if left_out else (in_library, set_aside)
+
+        # Remove a copy in the other folder, which an earlier build leaves when the kit median
+        # has moved the cell since, because the gate must find one file
+        other.unlink(missing_ok=True)
+
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_cell_file(measure.path_for(root, corner_name, name), target)
-        print(f"wrote {target.relative_to(root)}", file=sys.stderr)
+        print(f"wrote {target.relative_to(root)}"
+              + (", left out of the merge" if left_out else ""), file=sys.stderr)
 
     # Restate the other committed files through the writer and the cell table
     for corner_name in sorted({corner for corner, _ in entries}):
@@ -99,6 +121,8 @@ def build(sample_path, simulate=True, jobs=None, root=spice.ROOT):
                 print(f"restated {target.relative_to(root)}", file=sys.stderr)
         aside = liberty.unreleased_folder(Path(root, "lib"), corner_name)
         for path in sorted(aside.glob("*.lib")):
+            if path.stem in sampled:
+                continue
             target = liberty.unreleased_folder(Path(root, "build", "lib"), corner_name) / path.name
             liberty.restate(path, corner_name, target)
             print(f"restated {target.relative_to(root)}, left out of the merge",

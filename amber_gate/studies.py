@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import crossing, kit, raw, spice, sweep
+from . import checkout, crossing, kit, raw, spice, sweep
 from . import log as spicelog
 
 CARD = spice.ROOT / "tests" / "fixtures" / "ngspice-survival-card.txt"
@@ -261,18 +261,10 @@ def rc_verdicts(result):
 def run_name(command, report_path=None):
     """Date, commit and command of this run, for the report."""
 
-    # Leave the report out of the check for changes, since an earlier run rewrote it
-    exclude = []
-    if report_path is not None and Path(report_path).resolve().is_relative_to(spice.ROOT):
-        exclude = [f":!{Path(report_path).resolve().relative_to(spice.ROOT)}"]
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", *exclude],
-                               cwd=spice.ROOT, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "no git checkout", ""
+        commit, dirty = checkout.commit(report_path)
+    except checkout.CheckoutError:
+        commit, dirty = "no git checkout", False
     if dirty:
         commit += " with uncommitted changes"
     version = subprocess.run([spice.ngspice(), "-v"], capture_output=True, text=True,

@@ -11,7 +11,7 @@ work on the scan flops, and cases 26 to 30 from the review of the plan for root
 finding, the complete tt library and the counter. Case 31 was found when the flops' kit
 medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
 time-borrowing study, and case 35 in the reference run that failed in the method
-comparison. Cases 38 and 39 come from the review of the plan for the ss and ff corners
+comparison. Cases 36 to 40 come from the review of the plan for the ss and ff corners
 and the ring.
 
 .. list-table::
@@ -356,6 +356,30 @@ and the ring.
        arrangements at the three maximum steps), the ``test_grid_*`` tests of
        ``tests/test_methods.py`` and
        ``test_meas_deck_takes_its_corners_and_stop_from_the_grid_walk``.
+   * - 36
+     - The 5 ps constraint bound at ss and ff: the grid's two-run check accepts a point up
+       to the full bound, the chosen method sits up to 0.18 of the bound from the
+       reference at tt, so a written table can miss by about 1.1 of the bound between grid
+       points, and at ss and ff nothing but the sign-off's one grid point judged the
+       written latch and clock-gate tables.
+     - high
+     - Every written table at ss and ff, released or not, is compared with the reference
+       at committed off-grid points drawn on that corner's own grids (``make
+       corner-methods``, its section in ``doc/methods.md``), and fails on a table past its
+       full bound. dlxtp_1 joins inv_1 in the CI sample at ss and ff, released or not, so
+       ``make gate`` judges a latch's constraints at every corner on every landing.
+     - ``make corner-methods`` and ``make gate`` on the ss and ff sample in CI.
+   * - 37
+     - The ring at ss reads the merged library for inv_1 and the unreleased dlxtp_1 file,
+       and both were written as ``library (amber_gate__ss)``. OpenSTA prints ``Warning 1140
+       ... library amber_gate__ss already exists``.
+     - high
+     - A left-out cell's file is written as ``library (amber_gate_unreleased__CORNER)``,
+       set when the kit median moves it into ``lib/unreleased/CORNER/`` and kept when the
+       sample restates it.
+     - ``test_opensta_reads_an_unreleased_file_beside_the_merged_library`` and
+       ``test_place_moves_a_cell_over_the_limit_and_back``. The ring itself is not built
+       yet (pending row ``ring:bench``).
    * - 38
      - Leakage with ngspice's default gmin of 1e-12 S across every junction: inv_1 with A
        low gives 3.462 pW at tt against 0.2217 pW with gmin at 1e-18 S. A second
@@ -388,3 +412,13 @@ and the ring.
      - ``test_liberty_only_fields_of_a_cell_leave_the_digest``, the ``settle_constant``
        fault on ``make stale``, and the sign-off's fault run in CI, where every earlier
        fault still fails the check it names.
+   * - 40
+     - Only the tt counter was mapped, so a corner library that Yosys cannot map with
+       would pass CI. At ss the library holds no flop, so the counter cannot map there.
+     - medium
+     - ``make counter`` maps with each corner's merged library: the counter where its
+       clock gate and scan flops are released at that corner, otherwise a 4-bit
+       incrementer on the combinational cells, simulated over every input. A corner where
+       the counter cannot map needs its ``miss:counter/CORNER`` row naming the missing
+       cells, and a row whose corner maps fails.
+     - ``make counter`` in CI and ``test_corner_without_the_counters_cells_needs_its_row``.

@@ -92,22 +92,29 @@ def one_line(capsys):
 @pytest.mark.parametrize("arguments, message", [
     (["characterise", "sky130_fd_sc_hd__nokit_1"],
      "cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table (known: inv_1, nand2_1, buf_1"),
-    (["characterise", "--corner", "sf", "inv_1"], "unknown corner 'sf' (known: tt, ss, ff)"),
+    (["characterise", "--corner", "zz", "inv_1"], "unknown corner 'zz' (known: tt, ss, ff)"),
+    (["liberty", "--corner", "zz", "inv_1"], "unknown corner 'zz' (known: tt, ss, ff)"),
     (["characterise", "dlxtp_1", "--rerun", "dlxtp_1:GATE_Q_hold:4"],
      "dlxtp_1 has no arc GATE_Q_hold (known: D_Q_combinational, GATE_D_hold_falling"),
     (["characterise", "dlxtp_1", "--rerun", "dlxtp_1:GATE_D_hold_falling"],
      "is not CELL:ARC:ROUNDS"),
     (["characterise", "inv_1", "--rerun", "dlxtp_1:GATE_D_hold_falling:4"],
      "rerun row for sky130_fd_sc_hd__dlxtp_1, which is not characterised here"),
-    (["liberty", "--corner", "ss", "inv_1"],
-     "build/measure/ss/sky130_fd_sc_hd__inv_1.json is missing; make it with make measure "
-     "CELLS_ss=sky130_fd_sc_hd__inv_1"),
     (["plan", "--cells", "tt", "nokit_1"], "cell 'nokit_1' is not in the cell table"),
     (["stale", "--rerun", "sf", ""], "unknown corner 'sf'"),
 ])
 def test_unknown_names_fail_in_one_line(capsys, arguments, message):
     assert main(arguments) == 2
     assert message in one_line(capsys)
+
+
+def test_liberty_without_its_measurement_fails_in_one_line(capsys, monkeypatch, tmp_path):
+    from amber_gate import spice
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert main(["liberty", "--corner", "ss", "--out", str(tmp_path / "lib"), "inv_1"]) == 2
+    assert ("build/measure/ss/sky130_fd_sc_hd__inv_1.json is missing; make it with make "
+            "measure CELLS_ss=sky130_fd_sc_hd__inv_1") in one_line(capsys)
+    assert not (tmp_path / "lib").exists()
 
 
 def test_empty_or_wrong_kit_fails_in_one_line(capsys, monkeypatch, tmp_path):

@@ -270,3 +270,34 @@ def test_endpoints_read_and_garbled_line_fails():
 def test_worst_slack_needs_both_lines():
     with pytest.raises(counter.CounterError, match="one max and one min"):
         counter.worst_slacks(["worst slack max 1.0"])
+
+
+# Every corner
+
+def test_corner_without_the_counters_cells_needs_its_row():
+    lacking = ["sky130_fd_sc_hd__sedfxtp_1"]
+    row = {"miss:counter/ss": "sky130_fd_sc_hd__sedfxtp_1 is not built at ss"}
+    assert counter.row_problems("ss", lacking, row) == []
+    assert "has no miss:counter/ss row" in counter.row_problems("ss", lacking, {})[0]
+    assert "must name every missing cell" in counter.row_problems(
+        "ss", lacking + ["sky130_fd_sc_hd__sdlclkp_4"], row)[0]
+    assert "must leave" in counter.row_problems("ss", [], row)[0]
+    assert counter.row_problems("tt", [], {}) == []
+
+
+def test_corner_script_swaps_library_and_folder():
+    text = counter.corner_script("incrementer", "build/lib/amber_gate__ss.lib",
+                                 "build/counter/ss")
+    assert "build/lib/amber_gate__tt.lib" not in text
+    assert text.count("build/lib/amber_gate__ss.lib") == 3
+    assert "write_verilog -noattr -noexpr build/counter/ss/incrementer.v" in text
+
+
+def test_incrementer_with_two_outputs_swapped_fails(tmp_path):
+    bench = Path(__file__).resolve().parent.parent / "synth" / "incrementer.v"
+    text = bench.read_text().replace("assign {CARRY, Y} = A + 5'd1;",
+                                     "assign {CARRY, Y[3], Y[1], Y[2], Y[0]} = A + 5'd1;")
+    (tmp_path / "swapped.v").write_text(text)
+    assert counter.simulate(bench, tmp_path, "right", "incrementer") == 16
+    with pytest.raises(counter.CounterError, match="failing lines"):
+        counter.simulate(tmp_path / "swapped.v", tmp_path, "swapped", "incrementer")

@@ -70,11 +70,11 @@ def test_missing_library_fails(tmp_path):
     listing = tmp_path / "sample"
     listing.write_text("tt sky130_fd_sc_hd__inv_1\n")
     with pytest.raises(liberty.LibertyError, match="missing"):
-        gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods" / "points.csv", listing,
+        gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods", listing,
                  tmp_path / "lib")
     listing.write_text("tt sky130_fd_sc_hd__inv_1 extra\n")
     with pytest.raises(sample.SampleError):
-        gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods" / "points.csv", listing,
+        gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods", listing,
                  tmp_path / "lib")
 
 
@@ -82,11 +82,11 @@ def test_garbled_points_fail_the_gate(tmp_path, capsys):
     points_path = tmp_path / "points.csv"
     points_path.write_text("cell,related_pin,pin,timing_type,x,y,ci\n"
                            "sky130_fd_sc_hd__inv_1,A,Y,combinational,0.1x,0.01,1\n")
-    status = gate.main(points_path, liberty.REPOSITORY / "signoff" / "ci_sample",
+    status = gate.main(tmp_path, liberty.REPOSITORY / "signoff" / "ci_sample",
                        liberty.REPOSITORY / "lib")
     printed = capsys.readouterr().out
     print(printed)
-    assert status == 1 and "gate: FAIL" in printed
+    assert status == 1 and "gate: FAIL" in printed and "x '0.1x'" in printed
 
 
 def test_only_a_miss_prints_its_table_line(monkeypatch, capsys):
@@ -113,7 +113,147 @@ def test_gate_takes_the_reference_from_its_jobs(monkeypatch):
                     guesses[(job.arc_class.key, point.number)]
         return jobs
     monkeypatch.setattr(compare, "run_jobs", run_jobs)
-    figures = gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods" / "points.csv",
+    figures = gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods",
                        liberty.REPOSITORY / "signoff" / "ci_sample", liberty.REPOSITORY / "lib")
     print(f"{len(figures)} figures")
     assert figures and all(item.written == pytest.approx(item.reference) for item in figures)
+
+
+# The gate at ss
+
+POINTS_FOLDER = liberty.REPOSITORY / "tests" / "cases" / "methods"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+
+
+def reference_at(kind, written, share):
+    """Reference value from which a written value lies share of its bound above."""
+    if kind == "constraint":
+        return written - share * 0.005
+    truth = written / (1 + 0.05 * share)
+    return truth if 0.05 * truth >= 0.002 else written - share * 0.002
+
+
+def written_ss(tmp_path, name=INVERTER, left_out=False, change=None):
+    """A built library holding one committed ss file, released or left out."""
+    source = liberty.committed_file(liberty.REPOSITORY / "lib", "ss", name)
+    folder = liberty.unreleased_folder(tmp_path / "lib", "ss") if left_out else \
+        tmp_path / "lib" / "ss"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = source.read_text()
+    (folder / source.name).write_text(change(text) if change else text)
+    listing = tmp_path / "sample"
+    listing.write_text(f"ss {name}\n")
+    return listing
+
+
+@pytest.fixture
+def reference_from_tables(monkeypatch):
+    """Stand in for the reference: each figure lies the asked share of its bound from the
+    written table, and the corner of every run is recorded."""
+    asked = {"share": 0.0, "corners": []}
+
+    def run_jobs(jobs, corner, runs, guesses, loads, workers=None):
+        asked["corners"].append(corner)
+        for job in jobs:
+            for point in job.points:
+                job.results.setdefault(job.rows[0].name, {})[point.number] = {
+                    name: reference_at(job.arc_class.kind, value, asked["share"])
+                    for name, value in guesses[(job.arc_class.key, point.number)].items()}
+        return jobs
+    monkeypatch.setattr(compare, "run_jobs", run_jobs)
+    return asked
+
+
+@pytest.mark.parametrize("share, status", [(0.999, 0), (1.001, 1)])
+def test_ss_table_just_inside_and_just_past_the_bound(tmp_path, reference_from_tables,
+                                                      capsys, share, status):
+    reference_from_tables["share"] = share
+    listing = written_ss(tmp_path)
+    assert gate.main(POINTS_FOLDER, listing, tmp_path / "lib") == status
+    printed = capsys.readouterr().out
+    print(printed)
+    assert [corner.name for corner in reference_from_tables["corners"]] == ["ss"]
+    assert (reference_from_tables["corners"][0].vdd,
+            reference_from_tables["corners"][0].temp) == (1.60, 100.0)
+    assert "inv_1 A to Y combinational at ss: 16 figures" in printed
+    if status:
+        assert "FAIL inv_1 A to Y combinational point" in printed and " at ss (" in printed
+        assert "gate: FAIL 16 of 16 figures" in printed
+    else:
+        assert "gate: PASS 16 figures, worst 0.999" in printed
+
+
+def test_left_out_ss_latch_is_judged(tmp_path, reference_from_tables, capsys):
+    reference_from_tables["share"] = 0.5
+    listing = written_ss(tmp_path, LATCH, left_out=True)
+    assert gate.main(POINTS_FOLDER, listing, tmp_path / "lib") == 0
+    captured = capsys.readouterr()
+    print(captured.out)
+    assert "left out of the library" in captured.err
+    assert "dlxtp_1 D setup_falling to GATE at ss" in captured.out
+
+
+def test_ss_file_both_released_and_left_out_fails(tmp_path, reference_from_tables, capsys):
+    listing = written_ss(tmp_path, LATCH, left_out=True)
+    written_ss(tmp_path, LATCH)
+    assert gate.main(POINTS_FOLDER, listing, tmp_path / "lib") == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "both released and left out" in printed
+    assert reference_from_tables["corners"] == []
+
+
+def drop_table(text, name="cell_rise"):
+    """Liberty text without the first group of that name."""
+    start = text.index(f"{name} (")
+    depth, end = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        end += 1
+        if depth == 0:
+            return text[:start] + text[end:]
+
+
+def test_missing_ss_file_or_table_fails(tmp_path, reference_from_tables, capsys):
+    listing = tmp_path / "sample"
+    listing.write_text(f"ss {INVERTER}\n")
+    assert gate.main(POINTS_FOLDER, listing, tmp_path / "lib") == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "gate: FAIL" in printed and "missing" in printed
+
+    listing = written_ss(tmp_path, change=drop_table)
+    assert gate.main(POINTS_FOLDER, listing, tmp_path / "lib") == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "gate: FAIL written arc lacks its cell_rise table" in printed
+
+
+def test_missing_ss_points_fail(tmp_path, reference_from_tables, capsys):
+    listing = written_ss(tmp_path)
+    assert gate.main(tmp_path, listing, tmp_path / "lib") == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "gate: FAIL" in printed and "points_ss.csv: cannot read" in printed
+    assert reference_from_tables["corners"] == []
+
+
+def test_ss_class_with_too_few_points_fails(tmp_path):
+    arcs = liberty.read_arcs(liberty.committed_file(liberty.REPOSITORY / "lib", "ss",
+                                                    INVERTER))
+    sites = [points.Point(INVERTER, "A", "Y", "combinational", 0.1, 0.01, True, n)
+             for n in range(1, 4)]
+    with pytest.raises(gate.GateError, match="at ss has 3 CI points"):
+        gate.selected(sites, [("ss", INVERTER)], arcs, "ss")
+    with pytest.raises(gate.GateError, match="no cell at ff"):
+        gate.selected(sites, [("ss", INVERTER)], arcs, "ff")
+
+
+def test_worst_figure_across_corners_in_both_orders():
+    at_tt = figure(0.101, 0.100)
+    at_ss = gate.Figure(KEY, 1, 0.1, 0.01, "cell_fall", 0.104, 0.100,
+                        compare.bound("delay", 0.100), "ss")
+    assert gate.judge([at_tt, at_ss])[1] is at_ss
+    assert gate.judge([at_ss, at_tt])[1] is at_ss
+    assert " at ss (" in at_ss.text()

@@ -2,6 +2,7 @@
 
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -74,9 +75,32 @@ def test_written_point_between_kit_points_uses_the_kit_lookup():
     x, y = 0.7, 0.07
     u, v = (x - 0.1) / 0.9, (y - 0.01) / 0.09
     hand = (1 - u) * (1 - v) * 0.25 + u * (1 - v) * 0.45 + (1 - u) * v * 0.50 + u * v * 0.80
-    found = kitmedian.errors(arc, kit_of()("cell_a", "Y", "A", "combinational", "tt"), "here")
+    found, negative = kitmedian.errors(arc, kit_of()("cell_a", "Y", "A", "combinational",
+                                                     "tt"), "here")
+    assert negative == 0
     print(f"kit by hand {hand:.6f} ns at ({x}, {y}), error {found[3]:.6f}")
     assert found[3] == pytest.approx((0.22 - hand) / hand, rel=1e-12)
+
+
+def test_negative_kit_entry_counts_by_its_magnitude():
+    # Kit -0.10 ns at the first corner, own values on both sides of it
+    rows = [[-0.10, 0.20, 0.40], [0.15, 0.25, 0.50], [0.30, 0.45, 0.80]]
+    for own, error in ((-0.08, 0.2), (-0.12, -0.2), (0.02, 1.2)):
+        arc = written([1.0] * 16)
+        for name in measure.DELAY_TABLES:
+            arc["tables"][name][0][0] = own
+        found, negative = kitmedian.errors(arc, kit_of(rows)("cell_a", "Y", "A",
+                                                             "combinational", "tt"), "here")
+        assert negative == 4
+        assert found[0] == pytest.approx(error, rel=1e-12)
+    figure = kitmedian.cell_median("cell_a", "tt", [arc], kit_of(rows))
+    assert figure.negative == 4 and figure.entries == 16
+
+
+def test_zero_kit_entry_fails():
+    rows = [[0.0, 0.20, 0.40], [0.15, 0.25, 0.50], [0.30, 0.45, 0.80]]
+    with pytest.raises(kitmedian.MedianError, match="is zero"):
+        kitmedian.cell_median("cell_a", "tt", [written([1.0] * 16)], kit_of(rows))
 
 
 def test_written_point_outside_the_kit_table_fails():
@@ -126,8 +150,8 @@ def test_inverter_entry_by_hand():
     (arc,) = liberty.read_arcs(ROOT / "lib" / "tt" / f"{INV}.lib")[INV]
     assert (arc["index_1"][0], arc["index_2"][0]) == (0.01, 0.0005)
     own = arc["tables"]["cell_fall"][0][0]
-    found = kitmedian.errors(arc, kit.kit_arc_tables(INV, "Y", "A", "combinational", "tt"),
-                             INV)
+    found, _ = kitmedian.errors(arc, kit.kit_arc_tables(INV, "Y", "A", "combinational",
+                                                        "tt"), INV)
     position = len(arc["index_1"]) * len(arc["index_2"])
     print(f"cell_fall at (0.01, 0.0005): own {own} ns, kit {kit_value} ns")
     assert found[position] == pytest.approx((own - kit_value) / kit_value, rel=1e-9)
@@ -143,11 +167,27 @@ def test_place_moves_a_cell_over_the_limit_and_back(tmp_path):
     assert placed == library / "unreleased" / "tt" / f"{INV}.lib"
     assert placed.is_file() and not target.exists()
     assert liberty.committed_file(library, "tt", INV) == placed
+    assert "\nlibrary (amber_gate_unreleased__tt) {\n" in placed.read_text()
 
     # Write it again and keep it under a looser limit
-    shutil.copy(placed, target)
+    shutil.copy(ROOT / "lib" / "tt" / f"{INV}.lib", target)
     figure, placed = kitmedian.place(target, "tt", library, limit=12.0)
     assert placed == target and not (library / "unreleased" / "tt" / f"{INV}.lib").exists()
+    assert "\nlibrary (amber_gate__tt) {\n" in placed.read_text()
+
+
+def test_opensta_reads_an_unreleased_file_beside_the_merged_library(tmp_path):
+    merged = liberty.merge(sorted((ROOT / "lib" / "tt").glob("*.lib")), tmp_path / "tt.lib")
+    (aside,) = sorted((ROOT / "lib" / "unreleased" / "tt").glob("*.lib"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {merged}\nread_liberty {aside}\n"
+                      f"puts \"libraries: [llength [get_libs *]]\"\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    print(text)
+    assert done.returncode == 0 and "libraries: 2" in text
+    assert "Warning" not in text and "Error" not in text
 
 
 def test_gate_fails_on_a_released_cell_over_the_limit(tmp_path, monkeypatch, capsys):

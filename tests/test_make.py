@@ -31,7 +31,7 @@ def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True):
     before = log.read_text().splitlines() if log.is_file() else []
     env = dict(os.environ, STUB_LOG=str(log), STUB_STOP=stop)
     command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}",
-               f"CELLS_tt={cells}"]
+               "CORNERS=tt", f"CELLS_tt={cells}"]
     if stub:
         command.append(f"CHARACTERISE={sys.executable} {STUB}")
     print("running", " ".join(command[:2] + list(targets)), flush=True)

@@ -190,3 +190,101 @@ def test_draw_repeats_with_the_same_seed():
     assert points.draw(grids, 12, points.SEED) == points.draw(grids, 12, points.SEED)
     assert drawn() == drawn()
     assert points.draw(GRIDS, 12, points.SEED + 1) != drawn()
+
+
+# Points of every corner
+
+OTHER_CORNERS = [name for name in points.kit.CORNERS if name != "tt"]
+
+
+def test_redraw_leaves_the_tt_file_unchanged(tmp_path):
+    committed = points.points_file("tt")
+    assert committed == points.ROOT / points.POINTS
+    drawn_set = points.draw(points.committed_grids(points.ROOT, "tt"), None, points.SEED)
+    path = points.write(tmp_path / "points.csv", drawn_set, points.SEED, "tt")
+    print(f"redrawn tt file: {len(drawn_set)} points")
+    assert path.read_bytes() == committed.read_bytes()
+
+
+def test_each_corner_has_its_own_file():
+    files = {name: points.points_file(name) for name in points.kit.CORNERS}
+    print({name: path.name for name, path in files.items()})
+    assert files["tt"].name == "points.csv"
+    assert len(set(files.values())) == len(files)
+    with pytest.raises(points.kit.KitError, match="nokit"):
+        points.file_name("nokit")
+
+
+def test_ss_points_lie_off_the_ss_grids():
+    grids = points.committed_grids(points.ROOT, "ss")
+    committed = points.read(points.points_file("ss"))
+    assert points.check(committed, grids)
+    print(f"{len(committed)} ss points in {len(grids)} classes")
+
+    # Place each point on the ss grid of its class
+    last = {}
+    for point in committed:
+        spots = [points.place(axis, value, name) for axis, value, name
+                 in zip(grids[point.key], (point.x, point.y), points.AXES)]
+        assert all(reason is None for _, reason in spots), spots
+        for axis, (interval, _) in enumerate(spots):
+            if interval == len(grids[point.key][axis]) - 2:
+                last.setdefault(point.key, set()).add(axis)
+    assert all(last.get(key) == {0, 1} for key in grids)
+
+    # The tt grids would refuse these points, so they were drawn on the ss grids
+    with pytest.raises(points.PointError):
+        points.check(committed, points.committed_grids(points.ROOT, "tt"))
+
+
+def test_ss_header_names_its_own_command():
+    lines = points.points_file("ss").read_text().splitlines()
+    print(lines[1])
+    assert lines[0].endswith("per arc class at ss.")
+    assert '"python -m amber_gate points --draw --corner ss"' in lines[1]
+    assert "lib/ss/*.lib and lib/unreleased/ss/*.lib" in lines[1]
+
+
+@pytest.mark.parametrize("corner_name", OTHER_CORNERS)
+def test_committed_points_pass_at_every_corner(corner_name):
+    grids = points.committed_grids(points.ROOT, corner_name)
+    counts = points.check(points.read(points.points_file(corner_name)), grids)
+    listed = {key for key, _ in pending.read(points.ROOT / "signoff" / "pending")}
+    written = {path.stem for path in points.liberty.committed_files(points.ROOT / "lib",
+                                                                   corner_name)}
+
+    # Take a class without points only for a cell with no file, or an arc on the pending list
+    for cell in cells.CELLS.values():
+        for arc in cell.arcs:
+            key = (cell.name, arc.related_pin, arc.pin, arc.timing_type)
+            if key in grids:
+                assert counts[key][0] >= points.count_for(key) and counts[key][1] >= 4
+            elif cell.name in written:
+                assert f"arc:{cell.name}/{corner_name}/{arc.name}" in listed
+            else:
+                print(f"{corner_name}: {cell.short} has no file")
+
+
+def test_a_class_is_drawn_only_for_the_cells_that_have_it():
+    grids = points.committed_grids(points.ROOT, "ss")
+    drawn_cells = {point.cell for point in points.draw(grids, None, points.SEED)}
+    print(sorted(drawn_cells))
+    assert drawn_cells == {key[0] for key in grids}
+    assert cells.cell("sedfxtp_1").name not in drawn_cells
+
+
+def test_a_missing_corner_file_fails_the_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(points, "points_file", lambda corner_name, root=points.ROOT:
+                        tmp_path / points.file_name(corner_name))
+    assert main(["points", "--corner", "ss"]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "FAIL ss:" in printed and "cannot read" in printed
+    assert printed.endswith("points: FAIL\n")
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(points.kit.KitError, match="nokit"):
+        points.committed_grids(points.ROOT, "nokit")
+    with pytest.raises(SystemExit):
+        main(["points", "--corner", "nokit"])

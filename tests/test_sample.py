@@ -169,3 +169,92 @@ def test_build_reads_measurements_under_its_root(tmp_path, monkeypatch, started)
     monkeypatch.chdir(elsewhere)
     sample.build(write(root, "tt inv_1\n"), simulate=False, root=root)
     assert (root / "build" / "lib" / "amber_gate__tt.lib").is_file()
+
+
+# A sampled cell left out of the library
+
+def left_out_root(tmp_path):
+    """Committed ss files with dlxtp_1 and dlxtn_2 left out, and a measurement of dlxtp_1
+    restated from its committed file."""
+    import json
+    from amber_gate import liberty
+    library = ROOT / "lib"
+    for name in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1",
+                 "sky130_fd_sc_hd__dlxtn_2"):
+        source = liberty.committed_file(library, "ss", name)
+        target = tmp_path / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(source.read_text())
+    aside = liberty.unreleased_folder(tmp_path / "lib", "ss")
+    assert sorted(path.stem for path in aside.glob("*.lib")) == \
+        ["sky130_fd_sc_hd__dlxtn_2", "sky130_fd_sc_hd__dlxtp_1"]
+    measured = tmp_path / "build" / "measure" / "ss" / "sky130_fd_sc_hd__dlxtp_1.json"
+    measured.parent.mkdir(parents=True)
+    data = liberty.measurement_of(aside / "sky130_fd_sc_hd__dlxtp_1.lib", "ss")
+    measured.write_text(json.dumps(data))
+    return tmp_path
+
+
+def test_left_out_cell_is_written_aside_and_kept_out_of_the_merge(tmp_path, monkeypatch,
+                                                                 started, capsys):
+    root = left_out_root(tmp_path)
+    monkeypatch.chdir(root)
+
+    # Leave a released copy from an earlier build, which the sample must remove
+    stale = root / "build" / "lib" / "ss" / "sky130_fd_sc_hd__dlxtp_1.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("earlier build")
+    sample.build(write(root, "ss dlxtp_1\n"), simulate=False, root=root)
+    printed = capsys.readouterr().err
+    print(printed)
+
+    aside = root / "build" / "lib" / "unreleased" / "ss"
+    rebuilt = (aside / "sky130_fd_sc_hd__dlxtp_1.lib").read_text()
+    assert "build/measure/ss/sky130_fd_sc_hd__dlxtp_1.json" in rebuilt.splitlines()[0]
+    assert "\nlibrary (amber_gate_unreleased__ss) {\n" in rebuilt
+    assert "from the tables of" in (aside / "sky130_fd_sc_hd__dlxtn_2.lib").read_text()
+    assert not stale.exists()
+    assert sorted(path.name for path in (root / "build" / "lib" / "ss").iterdir()) == \
+        ["sky130_fd_sc_hd__inv_1.lib"]
+    merged = (root / "build" / "lib" / "amber_gate__ss.lib").read_text()
+    assert merged.count('cell ("') == 1 and "dlxtp_1" not in merged
+    assert "unreleased/ss/sky130_fd_sc_hd__dlxtp_1.lib, left out of the merge" in printed
+    assert started == []
+
+
+def test_left_out_cell_is_measured_on_its_committed_grid(tmp_path, monkeypatch):
+    from amber_gate import characterise
+    taken = []
+
+    def stop(name, corner_name, jobs, grids_from=None):
+        taken.append((name, corner_name, grids_from))
+        raise RuntimeError("stop after the first cell")
+
+    monkeypatch.setattr(characterise, "characterise", stop)
+    root = left_out_root(tmp_path)
+    with pytest.raises(RuntimeError, match="stop"):
+        sample.build(write(root, "ss dlxtp_1\n"), root=root)
+    assert taken == [("sky130_fd_sc_hd__dlxtp_1", "ss", root / "lib" / "unreleased" / "ss" /
+                      "sky130_fd_sc_hd__dlxtp_1.lib")]
+
+
+def test_files_leave_a_sampled_left_out_cell_out_of_the_merge(tmp_path):
+    make_libs(tmp_path, ["cell_a"], ["cell_a"])
+    aside = tmp_path / "lib" / "unreleased" / "tt" / "cell_b.lib"
+    aside.parent.mkdir(parents=True)
+    aside.write_text("left out")
+    entries = [("tt", "cell_a"), ("tt", "cell_b")]
+    chosen = sample.files("tt", entries, tmp_path / "build", tmp_path / "lib")
+    assert chosen == [tmp_path / "build" / "tt" / "cell_a.lib"]
+    with pytest.raises(sample.SampleError, match="cell_c at tt has no committed Liberty"):
+        sample.files("tt", entries + [("tt", "cell_c")], tmp_path / "build", tmp_path / "lib")
+
+
+def test_cell_committed_both_released_and_left_out_fails_before_simulating(tmp_path,
+                                                                           started):
+    root = left_out_root(tmp_path)
+    released = root / "lib" / "ss" / "sky130_fd_sc_hd__dlxtp_1.lib"
+    released.write_text((root / "lib" / "unreleased" / "ss" / released.name).read_text())
+    with pytest.raises(sample.SampleError, match="both released and left out"):
+        sample.build(write(root, "ss dlxtp_1\n"), root=root)
+    assert started == []

@@ -29,7 +29,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 
 ## Building the library
 
-`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt unless you set it), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt, ss and ff unless you set it; the two scan flops are built at tt only), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
 
 | Command | What it does |
 |---|---|
@@ -38,8 +38,10 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | `make -n` | prints the same plan and every command that `make` will run |
 | `make CELLS_tt=sky130_fd_sc_hd__inv_1` | runs inv_1 alone at tt with its own `RERUN_tt` rows, writes `lib/tt/sky130_fd_sc_hd__inv_1.lib` and merges it with the other committed files |
 | `make stale` | fails on a committed Liberty file that the current code would make differently |
+| `make corners-report` | writes `doc/corners.md`, each ss and ff cell's kit median and its corner-over-tt ratios against the kit's |
+| `make corner-methods` | holds every ss and ff table to the reference at that corner's comparison points, as described under Corners |
 
-A second `make` after a finished one prints `plan: CELL at tt is current` for every cell and `plan: 0 of 7 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
+A second `make` after a finished one prints `plan: CELL at CORNER is current` for every cell and `plan: 0 of 23 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
 
 A cell runs again when the digest of what its measurement is made from differs from the digest recorded in its measurement file. The digest is taken over these parts, and the measurement file and the Liberty file written from it list each part's own digest, so the plan line names the parts that changed.
 
@@ -89,10 +91,20 @@ The committed files of sedfxtp_1 and sdfxtp_1 were made before each energy windo
 | Corner | Model section | VDD | Temperature | Kit Liberty compared by the sign-off |
 |---|---|---|---|---|
 | tt | tt | 1.80 V | 25 C | tt_025C_1v80 |
-| ss | ss | 1.60 V | 100 C | ss_100C_1v60 (not built yet) |
-| ff | ff | 1.95 V | -40 C | ff_n40C_1v95 (not built yet) |
+| ss | ss | 1.60 V | 100 C | ss_100C_1v60 |
+| ff | ff | 1.95 V | -40 C | ff_n40C_1v95 |
 
-Delays are taken at 50 % of the swing and slews between 20 % and 80 % with a derate of 1.0, as the kit's tt header gives them. An input edge is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6.
+Delays are taken at 50 % of the swing and slews between 20 % and 80 % with a derate of 1.0, as the kit's tt header gives them, as a share of the corner's own supply. An input edge is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6. Every corner is written on the kit's tt index grids, with points added at that corner against the same between-point bounds.
+
+Each stimulus waits a settling time before every event, and each run goes on for a tail after its timed edge that grows with the load. Both scale with the corner's speed: ss twice tt, ff 0.8 of it.
+
+| Corner | Settling before each event | Tail after the timed edge | Worst share of the tail used |
+|---|---|---|---|
+| tt | 0.5 ns | 0.5 ns + 25 ns per pF | 0.86 |
+| ss | 1.0 ns | 1.0 ns + 50 ns per pF | 0.60 |
+| ff | 0.4 ns | 0.4 ns + 20 ns per pF | 0.90 |
+
+The last column was measured on the written tables of every cell at that corner: the time from the end of the input ramp until the output lies within 10 % of its rail, taken as the delay less half the ramp plus 1.16 times the output slew (the 50 % to 90 % time of an exponential edge), over the tail at that point. The worst point is buf_1 A to X rising at 10 ps and 0.130 pF at every corner. The ss delays are about 1.4 times tt's, not twice, so the ss tail has the widest margin. Every run checks that its output ends within 10 % of its rail, and a run that ends short fails and is never read.
 
 ## Method
 
@@ -131,7 +143,9 @@ SCE selects between D and SCD, and DE between D and the stored bit. Their tables
 
 ### Kit median
 
-The kit's tables come from extracted layouts with wiring parasitics, while amber-gate simulates the kit's plain netlists, so its delays are faster. The specification bounds the median error against the kit at 25 % for plain netlists (`reference_plain_pct` in the limits file), and the bound holds for each cell at each corner. The median is taken over every delay and slew entry of the cell's written tables, at the written table's own points, with the kit's table of the same corner interpolated bilinearly there. A written point outside the kit's table fails the check and is never extrapolated, and so does a missing kit table or an arc with more than one kit timing group.
+The kit's tables come from extracted layouts with wiring parasitics, while amber-gate simulates the kit's plain netlists, so its delays are faster. The specification bounds the median error against the kit at 25 % for plain netlists (`reference_plain_pct` in the limits file), and the bound holds for each cell at each corner. The median is taken over every delay and slew entry of the cell's written tables, at the written table's own points, with the kit's table of the same corner interpolated bilinearly there. A written point outside the kit's table fails the check and is never extrapolated, and so does a missing kit table or an arc with more than one kit timing group. Each entry's error is taken relative to the magnitude of the kit's value, so a negative kit delay counts like any other, and only a kit value of exactly zero fails. The kit's ff inv_1 cell_fall is negative at slow input slews and light loads (down to -0.121 ns at 1.5 ns and 0.5 fF), because the output passes 50 % before a slow input does, and the written ff table holds such entries too. `python -m amber_gate corners` names how many kit entries of each cell are negative.
+
+A left-out cell's file is written as `library (amber_gate_unreleased__CORNER)`, so that a tool can read it beside the corner's merged library, which is `library (amber_gate__CORNER)`, without a second library of one name.
 
 `make lib` takes the median of each cell file it writes. A cell over the bound is moved to `lib/unreleased/CORNER/`, and it must stand on the pending list as `amber_gate:liberty:CELL/CORNER/present` with its figure (`python -m amber_gate pending` fails otherwise). In CI, `make median` holds every cell of each merged library to the bound and fails on a cell over it. It also prints the cells left out, and fails on one that is within the bound, because only `make lib` may move a cell. The sign-off's own `reference` check pools every cell of a corner, so it cannot see a single cell over the bound.
 
@@ -201,9 +215,22 @@ The rule that chooses the method is:
 
 `make methods` fails when the rule chooses another method than the one the library is written with, when the reference fails or does not converge, and when a written table misses the reference by its full bound.
 
+### Corners
+
+`make corner-methods` holds every committed table at ss and ff, released or left out, to the reference at the 12 points of each class of that corner, and runs the chosen method at the same points. It writes its section of `doc/methods.md` between two marker lines and leaves the tt comparison as it is. It fails on a written table past its full bound and on a reference run that cannot place its point. A method error past a quarter of the bound is reported as a finding.
+
+The run on the working tree of e0a0cd7 (six workers, 480 points, 12,748 transients, 14,897 s of ngspice CPU, 44 min) found every written table within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
+
+| Corner | Worst written table, as a share of its bound | Worst method error, as a share of its bound |
+|---|---|---|
+| ss | 0.588 (dlxtp_1 D hold_falling) | 0.184 (sdlclkp_4 GATE hold_rising) |
+| ff | 0.772 (dlxtp_1 D setup_falling) | 0.212 (dlxtp_1 D hold_falling) |
+
+The reference could not place three ff points, because the run 1 ps below the passing offset left the output still, so the pass figure there has no value: dlxtp_1 D setup_falling point 6 and dlclkp_1 GATE hold_rising points 11 and 12. The command fails on them, and they stand on the pending list as `miss:corner-methods/...` rows. None of them is a CI point of the gate. The reference's convergence was shown at tt only.
+
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at tt, interpolates the Liberty just written into `build/lib/tt/` bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds no flop, so in CI the gate judges inv_1, nand2_1, buf_1 and dlxtp_1 only. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 and dlxtp_1 at ss and ff, so a latch's setup and hold are judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -267,6 +294,35 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 | sedfxtp_1 | 196 | 23.67 % | 23.67 % fast | released |
 
 `make lib` of this run gives every kit median above to the last digit. The sign-off's pooled figure over the released cells is 15.22 % (1996 entries) in the CI run of df543f1, with dlxtn_2 and the clock gates in, and was 15.53 % (1212 entries) before them. Its `reference.tt.csv` from that run gives the same per-cell medians to the last digit shown. Before sdfxtp_1 left, the pooled figure was 16.4 % over 1408 entries (CI run of cb4c743), which passed although one cell was over the bound. The constraints, which the sign-off does not judge against the kit, lie 27.4 % from the kit's at the median over the released cells in the CI run of df543f1.
+
+### The ss and ff corners
+
+inv_1, nand2_1, buf_1, dlxtp_1, dlxtn_2, dlclkp_1 and sdlclkp_4 were characterised at ss and ff by `characterise --corner ss` and `--corner ff` (four workers each, at the lowest priority beside other runs) on the working tree of commit e0a0cd7, with every table that the tt library holds. No arc was withheld. The kit medians below come from `make median` on those files, and the ratios from `doc/corners.md` (`make corners-report`) of the same files.
+
+| Cell | tt median | ss median | ss library | ff median | ff library | Own ss/tt against the kit's | Own ff/tt against the kit's |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 11.22 % | 17.76 % | released | 15.63 % | released | -9.06 % | +10.43 % |
+| nand2_1 | 6.87 % | 16.64 % | released | 14.44 % | released | -14.51 % | +11.65 % |
+| buf_1 | 11.88 % | 22.25 % | released | 8.45 % | released | -15.27 % | +11.40 % |
+| dlxtp_1 | 19.01 % | 32.93 % | left out | 16.54 % | released | -17.68 % | +13.84 % |
+| dlxtn_2 | 17.57 % | 30.87 % | left out | 10.52 % | released | -17.77 % | +15.53 % |
+| dlclkp_1 | 14.73 % | 27.38 % | left out | 13.75 % | released | -15.46 % | +12.18 % |
+| sdlclkp_4 | 13.31 % | 28.64 % | left out | 9.42 % | released | -16.94 % | +16.48 % |
+
+Every cell is fast against the kit at ss at the signed median, and the two latches and two clock gates pass the 25 % bound. They stay in `lib/unreleased/ss/` and on the pending list with their figures. The last two columns are the median over every delay and slew entry of the own corner-over-tt ratio against the kit's, less one. The combined models that the library is simulated with move less from tt to ss than the kit's tables do (median ss/tt ratios of the delay tables from 1.26 to 1.64 against the kit's 1.34 to 2.11, 6 to 24 % apart) and more from tt to ff, by 9 to 18 % at the median over each cell. The ss misses therefore come from the models, on top of the plain netlist's gap that tt already shows. A study in the same report runs inv_1 on the kit's older models (`libs.tech/ngspice/sky130.lib.spice`, same sections) at ten points: their corner-over-tt ratios lie within 1.1 % (ss) and 1.9 % (ff) of the kit's at the median, against -12.2 % and +10.5 % for the combined models, so the kit's corner tables follow the older models. No library is written from the older models.
+
+| Cell | tt transients, CPU | ss transients, CPU | ff transients, CPU |
+|---|---|---|---|
+| inv_1 | 1152, 78 s | 884, 97 s | 1136, 94 s |
+| nand2_1 | 1678, 114 s | 1314, 155 s | 1846, 147 s |
+| buf_1 | 392, 51 s | 340, 81 s | 580, 80 s |
+| dlxtp_1 | 3362, 585 s | 3890, 944 s | 3019, 520 s |
+| dlxtn_2 | 3601, 712 s | 4474, 1341 s | 3421, 612 s |
+| dlclkp_1 | 3118, 928 s | 3420, 1597 s | 3355, 1031 s |
+| sdlclkp_4 | 7165, 2982 s | 7693, 4728 s | 6687, 2693 s |
+| all seven | 20,468, 5450 s | 22,015, 8944 s | 20,044, 5177 s |
+
+The tt figures are those of the runs on the working tree of 196174c (two workers per command, three commands at once), so their CPU seconds are not compared with the ss and ff runs, which ran together. Between ss and ff, ss took 1.73 times the CPU of ff for 1.10 times the transients, because each ss transient runs over a longer time.
 
 ### Leakage and pulse widths
 
@@ -430,6 +486,8 @@ The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time
 
 `make counter` runs `synth/counter.ys` in Yosys. It reads `build/lib/amber_gate__tt.lib` with `read_liberty -lib`, synthesises the counter, maps its logic with `abc -liberty`, and writes the netlist and its cell counts to `build/counter/`. The step fails on any instance that is not a library cell and on logic left in an `assign`. Where Yosys stops before its netlist is written, the step names the cells of the generic netlist that it wrote ahead of the mapping. Icarus Verilog then runs `synth/counter_tb.v` on the RTL and on the mapped netlist with the kit's Verilog models (`libs.ref/sky130_fd_sc_hd/verilog`, functional with unit delays). The testbench shifts 16 bits of a known pattern in through SI, counts for 20 cycles with EN high, low and high again, and shifts the count out through SO. After every falling clock edge it compares COUNT and SO with a behavioural model, once the model holds no unknown bit.
 
+`make counter` does this with the merged library of every corner. Where a corner's library lacks the clock gate or the scan flop, it maps `synth/incrementer.v` instead, a 4-bit incrementer on the combinational cells, and simulates it over all 16 inputs with `synth/incrementer_tb.v`. Such a corner must stand on the pending list as `miss:counter/CORNER` with the missing cells named, and a row for a corner where the counter maps fails the step. At ss the clock gate is left out on its kit median and the flops are not built, and at ff the flops are not built, so both corners map the incrementer today.
+
 `make sta-counter` runs `sta/counter.tcl` in OpenSTA with `sta/counter.sdc`: a 2 ns clock on CLK, propagated through the clock gate, 50 ps transitions on every input, 0.5 ns input and output delays, and 10 fF on each output. Every slew and load then lies inside the written tables, and each load is below its driver's max_capacitance. The step fails on any of these:
 
 | Check | Fails on |
@@ -507,11 +565,11 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 1. `make unit` runs pytest. Some tests start ngspice.
 2. `make stale` fails on a committed Liberty file made from another digest than the current code gives, as described under Building the library. No other step calls it, so a fault patch that edits code under the digest still reaches the check it must fail.
 3. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-4. `make sample` characterises the cells in `signoff/ci_sample` from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`) and writes their Liberty into `build/lib/CORNER/`. It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
+4. `make sample` characterises the cells in `signoff/ci_sample` (inv_1, nand2_1, buf_1 and dlxtp_1 at tt, inv_1 and dlxtp_1 at ss and ff) from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`, or `lib/unreleased/CORNER/CELL.lib` for a left-out cell such as dlxtp_1 at ss) and writes their Liberty into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/`). It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
 5. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
 6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
 7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
-8. `make counter` and `make sta-counter` map, simulate and time the counter on the merged tt library just written, as described under Counter.
+8. `make counter` maps and simulates the counter (or, where its cells are not released, the incrementer) with each corner's merged library, and `make sta-counter` times the tt counter, as described under Counter.
 9. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
@@ -527,6 +585,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | output slew taken between 10 % and 90 % instead of the header's thresholds | `tests/faults/slew_thresholds.patch` | `make sample gate` on inv_1 alone (`tests/cases/methods/gate_sample`), whose gate must print a missed `rise_transition` |
 | settling time at tt shortened in the stimulus code, with no new measurement | `tests/faults/settle_constant.patch` | `make stale`, which must name `amber_gate/methods.py` as changed |
 | nand2_1 and buf_1 written without the function of their output | `tests/faults/comb_function_dropped.patch` | `make sample-liberty counter`, which must name the cells that Yosys leaves unmapped |
+| `.temp` dropped from the cell and leakage deck templates, so every corner runs at 27 C | `tests/faults/temp_dropped.patch` | the sign-off's `arcs` check on the ss library, after `make sample` rebuilds inv_1 at ss alone (`tests/cases/corners/ss_sample`) |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -539,6 +598,8 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit df543f1 (clock gates, dlxtn_2, time borrowing) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on five other cores | 4 min 45 s (706 tests in 38 s, dlxtp_1 sample 124 s, the sign-off's seven faults 49 s) |
 | `.ci/run` of commit 0363459 (two-run checks, false position) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 4 min 54 s (755 tests in 66 s, dlxtp_1 sample 82 s, the sign-off's seven faults 59 s) |
 | `.ci/run` of commit bd8196f (digests, `make stale`) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while pytest ran on the other six cores for part of the time | 18 min 19 s (814 tests in 293 s, dlxtp_1 sample 331 s, the sign-off's eight faults 176 s) |
+| `.ci/run` of commit e0a0cd7 (counter, power, pulse widths) on this machine (eight cores), while the ss and ff characterisation ran at the lowest priority | 21 min 56 s (926 tests in 521 s, the sign-off's nine faults 188 s) |
+| `.ci/run` of commit e0a0cd7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while a reference run used six other cores | 28 min 16 s (926 tests in 357 s, dlxtp_1 sample 449 s, the sign-off's nine faults 312 s) |
 
 ## Pending list
 
@@ -548,7 +609,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, measurement digests, build plan and stale check, progress lines) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, corner report and corner comparison, measurement digests, build plan and stale check, progress lines) |
 | `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
@@ -559,5 +620,6 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study, the counter) |
 | `synth/` | the counter's RTL, its Yosys script and its testbench |
 | `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
+| `doc/corners.md` | the corner report, written by `make corners-report` |
 | `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |

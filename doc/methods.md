@@ -594,3 +594,98 @@ The reference is run once more at one point per class with its maximum step halv
 ## What was run and what was not
 
 Every method above was run at every committed point of every class listed, in one run. Every class has twelve points, four of them CI points. The meas-deck methods measure delay and slew only, because a constraint search needs a loaded session. The hold-still rule reads no crossing, so a hold bisection gives the same figure with linear and with cubic crossings. Only the tt corner was compared. Where a hold-still or pulse figure jumps from a full-rail failure to a pass within one 1 ps step, the interpolated reference can lie anywhere in that step, so such a figure's reference is good to about 1 ps there. The convergence run halves the time step, not the offset step. The CI gate (`make gate`) reruns the reference at the CI subset of the points against the library rebuilt in CI, and is not part of this report.
+
+<!-- corner comparison: begin -->
+## Corner comparison
+
+This section holds every committed table at ss and ff, released or left out, and the chosen method (alter-cubic-5p-root), to the reference at each comparison point of its corner. The points follow the rules of the tt points on each corner's own committed grids, and every run uses the corner's model section, supply and temperature. The command below replaces this section only, and leaves the tt comparison above as it was run.
+
+| Run | |
+|---|---|
+| Date | 2026-12-21 |
+| Commit | working tree of e0a0cd7 |
+| Command | `python -m amber_gate corner-methods --corner ss --corner ff --report doc/methods.md` |
+| Simulator | ngspice-45 |
+| Workers | 6 |
+| Points | 480 (`tests/cases/methods/points_ss.csv`, `tests/cases/methods/points_ff.csv`) |
+| Transients | 12748 |
+| ngspice CPU | 14897 s (4.1 h) |
+| Wall time | 44 min |
+
+The written table error is the committed table, interpolated bilinearly, against the reference. The method error is the chosen method's own measurement at the same point. Errors are signed in ps (written or measured less the reference) at the worst figure of the class, and the share is that of its bound (5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for setup and hold). A written table past its full bound fails the command. A method error past a quarter of the bound is a finding below and does not fail it.
+
+### ss (1.60 V, 100 C)
+
+| Class | Library | Points | Failed points | Written table worst (ps) | Share | Method worst (ps) | Share |
+|---|---|---|---|---|---|---|---|
+| inv_1 A to Y combinational | released | 12 | 0 | +0.566 (rise_transition) | 0.280 | +0.149 (fall_transition) | 0.075 |
+| nand2_1 A to Y combinational | released | 12 | 0 | +28.278 (fall_transition) | 0.468 | +0.082 (fall_transition) | 0.041 |
+| nand2_1 B to Y combinational | released | 12 | 0 | +1.336 (rise_transition) | 0.545 | +0.076 (fall_transition) | 0.037 |
+| buf_1 A to X combinational | released | 12 | 0 | -3.240 (cell_rise) | 0.445 | +0.176 (fall_transition) | 0.088 |
+| dlxtp_1 D to Q combinational | left out | 12 | 0 | -7.942 (cell_fall) | 0.297 | +0.217 (fall_transition) | 0.109 |
+| dlxtp_1 GATE to Q rising_edge | left out | 12 | 0 | -5.122 (cell_fall) | 0.210 | +0.227 (fall_transition) | 0.113 |
+| dlxtp_1 D setup_falling to GATE | left out | 12 | 0 | +2.508 (rise_constraint) | 0.502 | +0.208 (rise_constraint) | 0.042 |
+| dlxtp_1 D hold_falling to GATE | left out | 12 | 0 | -2.939 (fall_constraint) | 0.588 | -0.743 (rise_constraint) | 0.149 |
+| dlxtn_2 D to Q combinational | left out | 12 | 0 | -7.727 (cell_fall) | 0.252 | +0.182 (fall_transition) | 0.091 |
+| dlxtn_2 GATE_N to Q falling_edge | left out | 12 | 0 | -7.053 (cell_fall) | 0.242 | +0.151 (fall_transition) | 0.076 |
+| dlxtn_2 D setup_rising to GATE_N | left out | 12 | 0 | +2.126 (fall_constraint) | 0.425 | +0.240 (rise_constraint) | 0.048 |
+| dlxtn_2 D hold_rising to GATE_N | left out | 12 | 0 | -2.935 (fall_constraint) | 0.587 | -0.643 (fall_constraint) | 0.129 |
+| dlclkp_1 CLK to GCLK combinational | left out | 12 | 0 | -11.006 (cell_fall) | 0.421 | +0.223 (fall_transition) | 0.111 |
+| dlclkp_1 GATE setup_rising to CLK | left out | 12 | 0 | +1.437 (rise_constraint) | 0.287 | -0.211 (fall_constraint) | 0.042 |
+| dlclkp_1 GATE hold_rising to CLK | left out | 12 | 0 | -1.911 (rise_constraint) | 0.382 | -0.838 (rise_constraint) | 0.168 |
+| sdlclkp_4 CLK to GCLK combinational | left out | 12 | 0 | +0.907 (fall_transition) | 0.454 | +0.103 (rise_transition) | 0.051 |
+| sdlclkp_4 GATE setup_rising to CLK | left out | 12 | 0 | +2.248 (rise_constraint) | 0.450 | -0.829 (fall_constraint) | 0.166 |
+| sdlclkp_4 GATE hold_rising to CLK | left out | 12 | 0 | -2.289 (fall_constraint) | 0.458 | -0.922 (rise_constraint) | 0.184 |
+| sdlclkp_4 SCE setup_rising to CLK | left out | 12 | 0 | +1.089 (fall_constraint) | 0.218 | -0.666 (fall_constraint) | 0.133 |
+| sdlclkp_4 SCE hold_rising to CLK | left out | 12 | 0 | -2.906 (rise_constraint) | 0.581 | -0.753 (rise_constraint) | 0.151 |
+
+Not compared at ss, for want of a committed table: sdfxtp_1 (7 classes, no ss file), sedfxtp_1 (9 classes, no ss file).
+
+### ff (1.95 V, -40 C)
+
+| Class | Library | Points | Failed points | Written table worst (ps) | Share | Method worst (ps) | Share |
+|---|---|---|---|---|---|---|---|
+| inv_1 A to Y combinational | released | 12 | 0 | +0.670 (fall_transition) | 0.335 | +0.097 (fall_transition) | 0.048 |
+| nand2_1 A to Y combinational | released | 12 | 0 | -0.733 (cell_fall) | 0.366 | -0.104 (cell_rise) | 0.052 |
+| nand2_1 B to Y combinational | released | 12 | 0 | -0.691 (cell_fall) | 0.325 | +0.139 (rise_transition) | 0.070 |
+| buf_1 A to X combinational | released | 12 | 0 | -0.839 (cell_rise) | 0.419 | +0.262 (fall_transition) | 0.131 |
+| dlxtp_1 D to Q combinational | released | 12 | 0 | -1.987 (cell_rise) | 0.310 | +0.354 (fall_transition) | 0.177 |
+| dlxtp_1 GATE to Q rising_edge | released | 12 | 0 | -2.223 (cell_fall) | 0.545 | +0.367 (fall_transition) | 0.184 |
+| dlxtp_1 D setup_falling to GATE | released | 12 | 1 | -3.862 (fall_constraint) | 0.772 | -0.188 (rise_constraint) | 0.038 |
+| dlxtp_1 D hold_falling to GATE | released | 12 | 0 | -3.549 (rise_constraint) | 0.710 | -1.058 (fall_constraint) | 0.212 |
+| dlxtn_2 D to Q combinational | released | 12 | 0 | -1.815 (cell_rise) | 0.314 | +0.367 (rise_transition) | 0.183 |
+| dlxtn_2 GATE_N to Q falling_edge | released | 12 | 0 | +0.379 (rise_transition) | 0.190 | +0.324 (rise_transition) | 0.162 |
+| dlxtn_2 D setup_rising to GATE_N | released | 12 | 0 | -2.552 (rise_constraint) | 0.510 | +0.218 (rise_constraint) | 0.044 |
+| dlxtn_2 D hold_rising to GATE_N | released | 12 | 0 | +3.022 (rise_constraint) | 0.604 | -0.724 (fall_constraint) | 0.145 |
+| dlclkp_1 CLK to GCLK combinational | released | 12 | 0 | -2.284 (cell_rise) | 0.488 | +0.318 (fall_transition) | 0.159 |
+| dlclkp_1 GATE setup_rising to CLK | released | 12 | 0 | +1.319 (rise_constraint) | 0.264 | -0.825 (fall_constraint) | 0.165 |
+| dlclkp_1 GATE hold_rising to CLK | released | 12 | 2 | -1.716 (fall_constraint) | 0.343 | -0.873 (fall_constraint) | 0.175 |
+| sdlclkp_4 CLK to GCLK combinational | released | 12 | 0 | -6.887 (cell_fall) | 0.507 | +0.209 (rise_transition) | 0.104 |
+| sdlclkp_4 GATE setup_rising to CLK | released | 12 | 0 | -2.906 (fall_constraint) | 0.581 | -0.621 (fall_constraint) | 0.124 |
+| sdlclkp_4 GATE hold_rising to CLK | released | 12 | 0 | +3.180 (fall_constraint) | 0.636 | -0.727 (rise_constraint) | 0.145 |
+| sdlclkp_4 SCE setup_rising to CLK | released | 12 | 0 | -1.583 (rise_constraint) | 0.317 | -0.752 (fall_constraint) | 0.150 |
+| sdlclkp_4 SCE hold_rising to CLK | released | 12 | 0 | -2.313 (fall_constraint) | 0.463 | -0.893 (rise_constraint) | 0.179 |
+
+Not compared at ff, for want of a committed table: sdfxtp_1 (7 classes, no ff file), sedfxtp_1 (9 classes, no ff file).
+
+### Cost
+
+CPU time is that of the ngspice processes, including the model load of each session of six points.
+
+| Corner | Runs | Points | Transients | CPU (s) |
+|---|---|---|---|---|
+| ss | alter-cubic-5p-root | 240 | 4598 | 2389 |
+| ss | reference | 240 | 1864 | 6801 |
+| ff | alter-cubic-5p-root | 240 | 4416 | 1554 |
+| ff | reference | 240 | 1870 | 4153 |
+
+### Findings and failures
+
+The chosen method stays within a quarter of the bound in every class.
+
+- FAIL reference failed at dlxtp_1 D setup_falling to GATE at ff point 6: pass figure is undefined at 0.1082 ns, next to the passing offset, so the boundary cannot be placed.
+- FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 11: pass figure is undefined at -0.1434 ns, next to the passing offset, so the boundary cannot be placed.
+- FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 12: pass figure is undefined at -0.1175 ns, next to the passing offset, so the boundary cannot be placed.
+
+The reference's convergence was shown at tt and was not run again at these corners.
+<!-- corner comparison: end -->
