@@ -600,6 +600,10 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit bd8196f (digests, `make stale`) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while pytest ran on the other six cores for part of the time | 18 min 19 s (814 tests in 293 s, dlxtp_1 sample 331 s, the sign-off's eight faults 176 s) |
 | `.ci/run` of commit e0a0cd7 (counter, power, pulse widths) on this machine (eight cores), while the ss and ff characterisation ran at the lowest priority | 21 min 56 s (926 tests in 521 s, the sign-off's nine faults 188 s) |
 | `.ci/run` of commit e0a0cd7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while a reference run used six other cores | 28 min 16 s (926 tests in 357 s, dlxtp_1 sample 449 s, the sign-off's nine faults 312 s) |
+| `.ci/run` of commit e8b8799 (ss and ff) under `taskset -c 2-7` with `AMBER_GATE_JOBS=6`, while the run below used cores 0 and 1 | 35 min 15 s (985 tests in 510 s, the sign-off's ten faults 275 s) |
+| `.ci/run` of commit e8b8799 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while the run above used the other six cores | 55 min 37 s (985 tests in 501 s, dlxtp_1 samples 381 s at tt, 727 s at ss and 330 s at ff, the sign-off's ten faults 449 s) |
+
+The two-core run of e8b8799 ends 4 min 23 s inside the 60-minute limit. The dlxtp_1 samples at three corners take 24 min of it, so a further sampled cell at ss or ff would need time taken from elsewhere first.
 
 ## Pending list
 
