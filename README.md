@@ -70,13 +70,13 @@ A later round adds points that the plan cannot foresee, so the count of planned 
 
 | Cell | Corner | Liberty state model | Arcs written |
 |---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt | function `!A` | A to Y (combinational, negative_unate) |
-| sky130_fd_sc_hd__nand2_1 | tt | function `!(A&B)` | A to Y with B high and B to Y with A high (combinational, negative_unate) |
-| sky130_fd_sc_hd__buf_1 | tt | function `A` | A to X (combinational, positive_unate) |
-| sky130_fd_sc_hd__dlxtp_1 | tt | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
-| sky130_fd_sc_hd__dlxtn_2 | tt | latch, data_in D, enable `!GATE_N` | D to Q (combinational), GATE_N to Q (falling_edge), D setup_rising and hold_rising to GATE_N |
-| sky130_fd_sc_hd__dlclkp_1 | tt | clock_gating_integrated_cell `latch_posedge`, statetable over CLK and GATE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE setup_rising and hold_rising to CLK |
-| sky130_fd_sc_hd__sdlclkp_4 | tt | clock_gating_integrated_cell `latch_posedge_precontrol`, statetable over CLK, GATE and SCE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__inv_1 | tt, ss, ff | function `!A` | A to Y (combinational, negative_unate) |
+| sky130_fd_sc_hd__nand2_1 | tt, ss, ff | function `!(A&B)` | A to Y with B high and B to Y with A high (combinational, negative_unate) |
+| sky130_fd_sc_hd__buf_1 | tt, ss, ff | function `A` | A to X (combinational, positive_unate) |
+| sky130_fd_sc_hd__dlxtp_1 | tt, ff, ss (unreleased) | latch, data_in D, enable GATE | D to Q (combinational), GATE to Q (rising_edge), D setup_falling and hold_falling to GATE |
+| sky130_fd_sc_hd__dlxtn_2 | tt, ff, ss (unreleased) | latch, data_in D, enable `!GATE_N` | D to Q (combinational), GATE_N to Q (falling_edge), D setup_rising and hold_rising to GATE_N |
+| sky130_fd_sc_hd__dlclkp_1 | tt, ff, ss (unreleased) | clock_gating_integrated_cell `latch_posedge`, statetable over CLK and GATE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sdlclkp_4 | tt, ff, ss (unreleased) | clock_gating_integrated_cell `latch_posedge_precontrol`, statetable over CLK, GATE and SCE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
 
@@ -84,7 +84,7 @@ Every input pin has capacitance, rise_capacitance and fall_capacitance, and ever
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-The committed files of sedfxtp_1 and sdfxtp_1 were made before each energy window took the cell's leakage as its static draw (see Internal power), so their internal energies are off by up to a few fJ. They stand on the pending list as `miss:stale/CELL/tt` rows until they are run again (about 75 and 55 min of wall time). Their timing, leakage and pulse-width tables do not depend on that change. The ss and ff corners are not built yet, and stand on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+At ss the two latches and the two clock gates are left out on their kit medians in the same way (27 to 33 %), and the two scan flops are not built at ss and ff yet. Each stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
