@@ -81,15 +81,10 @@ def selected(point_list, entries, arcs, corner_name="tt"):
 
 def written_file(library_root, corner_name, name):
     """The file just written of a sampled cell, released or left out of the library."""
-    released = Path(library_root, corner_name, f"{name}.lib")
-    aside = liberty.unreleased_folder(library_root, corner_name) / released.name
-    found = [path for path in (released, aside) if path.is_file()]
-    if len(found) > 1:
-        raise GateError(f"{name} at {corner_name} is written both released and left out: "
-                        f"{released} and {aside}")
-
-    # Name the released place of a missing file, which the reader reports
-    return found[0] if found else released
+    try:
+        return liberty.committed_file(library_root, corner_name, name)
+    except liberty.LibertyError as error:
+        raise GateError(f"written Liberty is missing or doubled: {error}") from None
 
 
 @dataclass

@@ -520,7 +520,9 @@ def write_cell_file(measure_path, out_path):
 def library_name(corner_name, unreleased=False):
     """Library group name of a corner; a left-out cell's file gets its own, so a tool can
     read it beside the corner's merged library."""
-    return f"{LIBRARY}_{UNRELEASED}__{corner_name}" if unreleased else f"{LIBRARY}__{corner_name}"
+    if unreleased:
+        return f"{LIBRARY}_{UNRELEASED}__{corner_name}"
+    return f"{LIBRARY}__{corner_name}"
 
 
 def in_unreleased(path):
@@ -747,7 +749,7 @@ def committed_file(library, corner_name, cell_name):
                            f"{library}")
     if len(found) > 1:
         raise LibertyError(f"{cell_name} at {corner_name} is committed both released and "
-                           f"unreleased: {found[0]} and {found[1]}")
+                           f"left out: {found[0]} and {found[1]}")
     return found[0]
 
 

@@ -61,17 +61,10 @@ def files(corner_name, entries, built, committed, restated=False):
 
 def committed_file(root, corner_name, name):
     """Committed file of a sampled cell, released or left out of the library."""
-    released = Path(root, "lib", corner_name, f"{name}.lib")
-    aside = liberty.unreleased_folder(Path(root, "lib"), corner_name) / released.name
-    found = [path for path in (released, aside) if path.is_file()]
-    if not found:
-        raise SampleError(f"sampled cell {name} at {corner_name} has no committed Liberty "
-                          f"{released.relative_to(root)} to take its grid from")
-    if len(found) > 1:
-        raise SampleError(f"sampled cell {name} at {corner_name} is committed both released "
-                          f"and left out: {released.relative_to(root)} and "
-                          f"{aside.relative_to(root)}")
-    return found[0]
+    try:
+        return liberty.committed_file(Path(root, "lib"), corner_name, name)
+    except liberty.LibertyError as error:
+        raise SampleError(f"sampled cell: {error}") from None
 
 
 def rebuilt_files(root, corner_name, name):

@@ -178,7 +178,7 @@ def test_garbled_or_missing_input_file_fails(tmp_path):
     aside.parent.mkdir(parents=True)
     aside.write_text((library / "ss" / "cell_a.lib").read_text())
     _, _, problems = corners.survey(library, 25.0, kit_of())
-    assert len(problems) == 1 and "both released and unreleased" in problems[0]
+    assert len(problems) == 1 and "both released and left out" in problems[0]
 
 
 def made_up_study():

@@ -69,7 +69,7 @@ def test_class_with_too_few_points_fails():
 def test_missing_library_fails(tmp_path):
     listing = tmp_path / "sample"
     listing.write_text("tt sky130_fd_sc_hd__inv_1\n")
-    with pytest.raises(liberty.LibertyError, match="missing"):
+    with pytest.raises(gate.GateError, match="missing"):
         gate.run(liberty.REPOSITORY / "tests" / "cases" / "methods", listing,
                  tmp_path / "lib")
     listing.write_text("tt sky130_fd_sc_hd__inv_1 extra\n")

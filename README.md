@@ -104,7 +104,7 @@ Each stimulus waits a settling time before every event, and each run goes on for
 | ss | 1.0 ns | 1.0 ns + 50 ns per pF | 0.60 |
 | ff | 0.4 ns | 0.4 ns + 20 ns per pF | 0.90 |
 
-The last column was measured on the written tables of every cell at that corner: the time from the end of the input ramp until the output lies within 10 % of its rail, taken as the delay less half the ramp plus 1.16 times the output slew (the 50 % to 90 % time of an exponential edge), over the tail at that point. The worst point is buf_1 A to X rising at 10 ps and 0.130 pF at every corner. The ss delays are about 1.4 times tt's, not twice, so the ss tail has the widest margin. Every run checks that its output ends within 10 % of its rail, and a run that ends short fails and is never read.
+The last column comes from the Settling section of `doc/corners.md`, written by `make corners-report` on the working tree of e0a0cd7 from the written tables of every cell at that corner: the time from the end of the input ramp until the output lies within 10 % of its rail, taken as the delay less half the ramp plus 1.161 times the output slew (the 50 % to 90 % time of an exponential edge), over the tail at that point. The worst point is buf_1 A to X rising at 10 ps and 0.130 pF at every corner. The ss delays are about 1.4 times tt's, not twice, so the ss tail has the widest margin. Every run checks that its output ends within 10 % of its rail, and a run that ends short fails and is never read.
 
 ## Method
 
