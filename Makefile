@@ -3,16 +3,27 @@
 PYTHON ?= .venv/bin/python
 CORNERS ?= tt ss ff
 ALL_CORNERS := tt ss ff
-CELLS_tt ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
+LIBRARY_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
 	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
 	sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1
-CELLS_ss ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
-	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
-	sky130_fd_sc_hd__sdlclkp_4
-CELLS_ff ?= $(CELLS_ss)
+CELLS_tt ?= $(LIBRARY_CELLS)
+CELLS_ss ?= $(LIBRARY_CELLS)
+CELLS_ff ?= $(LIBRARY_CELLS)
 # Arcs that miss their bound after the default rounds of added points, run with more, as
 # CELL:ARC:ROUNDS per corner
 RERUN_tt ?= sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
+RERUN_ss ?= sky130_fd_sc_hd__sdfxtp_1:CLK_SCE_setup_rising:5 \
+	sky130_fd_sc_hd__sdfxtp_1:CLK_SCE_hold_rising:5 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
+RERUN_ff ?= sky130_fd_sc_hd__sdfxtp_1:CLK_D_setup_rising:6 \
+	sky130_fd_sc_hd__sdfxtp_1:CLK_SCE_setup_rising:6 \
+	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_setup_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
@@ -41,7 +52,7 @@ ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corne
 
 .PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
 	methods corner-methods gate median borrow borrow-check counter sta-counter corners-report \
-	signoff test fixtures clean FORCE
+	cost signoff test fixtures clean FORCE
 
 all: merge
 
@@ -137,6 +148,10 @@ sta-counter: $(PYTHON)
 # older models, and rewrite doc/corners.md
 corners-report: $(PYTHON)
 	$(PYTHON) -m amber_gate corners --report doc/corners.md
+
+# Tabulate the transients and ngspice CPU of every measurement file into doc/cost.md
+cost: $(PYTHON)
+	$(PYTHON) -m amber_gate cost --report doc/cost.md $(if $(WALL),--wall "$(WALL)")
 
 signoff: $(PYTHON)
 	@cat signoff/pending

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -203,6 +204,14 @@ def corners_command(args):
                         Path(args.library))
 
 
+def cost_command(args):
+    from . import cells, cost
+    names = [cells.cell(name).name for name in args.cells] if args.cells else \
+        [cell.name for cell in cells.CELLS.values()]
+    return cost.main(args.measure, args.corner or ["tt", "ss", "ff"], names, args.report,
+                     shlex.join(["python", "-m", "amber_gate", *sys.argv[1:]]), args.wall)
+
+
 def counter_command(args):
     from . import counter
     return counter.counter_main()
@@ -350,6 +359,16 @@ def main(argv=None):
     scale.add_argument("--report", help="write the report here as well")
     scale.add_argument("--library", default="lib", help="committed library of CORNER/CELL.lib")
     scale.set_defaults(handler=corners_command)
+
+    spent = commands.add_parser("cost", help="tabulate the transients and ngspice CPU of the "
+                                             "measurement files by cell, corner and kind")
+    spent.add_argument("--measure", default="build/measure")
+    spent.add_argument("--corner", action="append", choices=list(kit.CORNERS),
+                       help="corner to tabulate (default: every corner)")
+    spent.add_argument("--cells", nargs="+", help="cells to tabulate (default: every cell)")
+    spent.add_argument("--wall", help="wall time of the runs, as text for the report")
+    spent.add_argument("--report", help="write the report here")
+    spent.set_defaults(handler=cost_command)
 
     count = commands.add_parser("counter", help="map the counter with Yosys and simulate it "
                                                 "with the kit's models")

@@ -446,19 +446,22 @@ def test_larger_fails_without_finite_values(values, message):
         constraints.larger(values)
 
 
+@pytest.mark.parametrize("corner_name", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("cell, pin", [(cells.SDFXTP_1, "SCE"), (cells.SEDFXTP_1, "DE")])
 @pytest.mark.parametrize("by_stored", [{0: 0.0742, 1: 0.1705}, {0: 0.1705, 1: 0.0742}])
-def test_find_writes_the_larger_over_the_select_variants(monkeypatch, by_stored):
-    cell = cells.SDFXTP_1
-    point = constraints.Point(arc_of(cell, "SCE", "setup_rising"), "rise", 0.1, 0.1)
+def test_find_writes_the_larger_over_the_select_variants(monkeypatch, by_stored, cell, pin,
+                                                         corner_name):
+    point = constraints.Point(arc_of(cell, pin, "setup_rising"), "rise", 0.1, 0.1)
     seen = []
 
     def measure_figure(search, offset):
+        assert search.corner.name == corner_name
         seen.append(search.case.stored)
         return -0.01 if offset >= by_stored[search.case.stored] else 0.02
     monkeypatch.setattr(constraints.ConstraintSearch, "measure_figure", measure_figure)
     monkeypatch.setattr(constraints.ConstraintSearch, "prepare", lambda search: None)
-    found = constraints.find(None, cell, TT, point, LOAD)
-    print(by_stored, "written", found, "runs per stored level",
+    found = constraints.find(None, cell, kit.corner(corner_name), point, LOAD)
+    print(cell.short, pin, corner_name, by_stored, "written", found, "runs per stored level",
           {stored: seen.count(stored) for stored in (0, 1)})
     assert sorted(set(seen)) == [0, 1]
     assert 0.1705 <= found <= 0.1705 + constraints.RESOLUTION_NS

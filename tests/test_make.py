@@ -25,13 +25,14 @@ def project(tmp_path):
     return tmp_path
 
 
-def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True):
+def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True, corners="tt",
+         variables=()):
     """Run make in the copy; returns (exit status, output, cells the stand-in ran)."""
     log = project / "stub.log"
     before = log.read_text().splitlines() if log.is_file() else []
     env = dict(os.environ, STUB_LOG=str(log), STUB_STOP=stop)
     command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}",
-               "CORNERS=tt", f"CELLS_tt={cells}"]
+               f"CORNERS={corners}", f"CELLS_{corners}={cells}", *variables]
     if stub:
         command.append(f"CHARACTERISE={sys.executable} {STUB}")
     print("running", " ".join(command[:2] + list(targets)), flush=True)
@@ -105,6 +106,19 @@ def test_rerun_rows_go_with_their_cell(project):
     assert status == 0 and ran == [SEDF]
     log = (project / "stub.log").read_text()
     assert log.count("CLK_DE_setup_rising:4") == 1
+
+
+@pytest.mark.parametrize("corner_name", ["ss", "ff"])
+def test_made_up_arc_in_a_corner_rerun_row_stops_make_in_one_line(project, corner_name):
+    row = f"{SEDF}:CLK_NOKIT_setup_rising:4"
+    for target in ("plan", "stale"):
+        status, output, ran = make(project, target, corners=corner_name, cells=SEDF,
+                                   variables=[f"RERUN_{corner_name}={row}"])
+        assert status != 0 and ran == []
+        message = (f"rerun row at {corner_name}: sedfxtp_1 has no arc CLK_NOKIT_setup_rising "
+                   "(known: CLK_DE_hold_rising")
+        assert [message in line for line in output.splitlines()].count(True) == 1
+        assert "Traceback" not in output
 
 
 def test_unknown_cell_stops_make_in_one_line(project):
