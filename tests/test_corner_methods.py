@@ -160,7 +160,16 @@ def corner_root(tmp_path, corner_name="ss"):
 
 
 def test_plan_covers_every_committed_class(tmp_path):
-    plan = cornermethods.prepare("ss", corner_root(tmp_path))
+    root = corner_root(tmp_path)
+
+    # Take one cell's file and points away
+    name = "sky130_fd_sc_hd__sedfxtp_1"
+    liberty.committed_file(root / "lib", "ss", name).unlink()
+    path = points.points_file("ss", root)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(name + ",")))
+
+    plan = cornermethods.prepare("ss", root)
     classes = compare.classes_of(plan.point_list)
     grids = points.committed_grids(tmp_path, "ss")
     print(f"{len(plan.point_list)} points, {len(plan.jobs)} jobs, absent {plan.absent}")
@@ -168,7 +177,15 @@ def test_plan_covers_every_committed_class(tmp_path):
     assert {row.name for job in plan.jobs for row in job.rows} == \
         {methods.CHOSEN.name, reference.REFERENCE.name}
     assert plan.placement["sky130_fd_sc_hd__dlxtp_1"] == "left out"
-    assert any("sedfxtp_1" in text for text in plan.absent)
+    assert plan.absent == ["sedfxtp_1 (9 classes, no ss file)"]
+
+
+def test_plan_names_the_tables_that_a_committed_file_leaves_out(tmp_path):
+    plan = cornermethods.prepare("ff", corner_root(tmp_path, "ff"))
+    print(plan.absent)
+    assert plan.placement["sky130_fd_sc_hd__sdfxtp_1"] == "released"
+    assert plan.absent == ["sdfxtp_1 D setup_rising to CLK (left out of the ff file)",
+                           "sdfxtp_1 SCE setup_rising to CLK (left out of the ff file)"]
 
 
 def test_plan_fails_on_missing_or_garbled_points(tmp_path):

@@ -266,11 +266,20 @@ def test_committed_points_pass_at_every_corner(corner_name):
 
 
 def test_a_class_is_drawn_only_for_the_cells_that_have_it():
-    grids = points.committed_grids(points.ROOT, "ss")
+    name = cells.cell("sedfxtp_1").name
+    grids = {key: grid for key, grid in points.committed_grids(points.ROOT, "ss").items()
+             if key[0] != name}
     drawn_cells = {point.cell for point in points.draw(grids, None, points.SEED)}
     print(sorted(drawn_cells))
     assert drawn_cells == {key[0] for key in grids}
-    assert cells.cell("sedfxtp_1").name not in drawn_cells
+    assert name not in drawn_cells
+
+    # Draw no point for a table that a committed file leaves out
+    grids = points.committed_grids(points.ROOT, "ff")
+    drawn = {point.key for point in points.draw(grids, None, points.SEED)}
+    withheld = (cells.cell("sdfxtp_1").name, "CLK", "D", "setup_rising")
+    assert withheld not in grids and withheld not in drawn
+    assert drawn == set(grids)
 
 
 def test_a_missing_corner_file_fails_the_command(tmp_path, monkeypatch, capsys):

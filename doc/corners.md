@@ -1,6 +1,6 @@
 # Corner ratios against the kit
 
-This report was written by `python -m amber_gate corners --report doc/corners.md` on the working tree of commit e0a0cd7. Run `make corners-report` to write it again once more corner files exist.
+This report was written by `python -m amber_gate corners --report doc/corners.md` on the working tree of commit d244e93. Run `make corners-report` to write it again once more corner files exist.
 
 It shows, for each cell built at ss or ff, how far its delays and slews move from tt compared with the kit's. At every written point of a corner's delay or slew table, the own ratio is the corner's value over the cell's own tt table looked up bilinearly at that point. The kit ratio is the kit's corner table over the kit's tt table, both looked up at the same point. The ratio difference is the own ratio over the kit ratio, less one. A point outside a table is never extrapolated and fails the report, as does a tt or kit value of zero. A negative value is divided as it stands, and each table names how many of its points had one.
 
@@ -16,14 +16,18 @@ The verdict follows one rule. A cell whose kit median is within the bound of 25 
 | sky130_fd_sc_hd__dlxtp_1 | ss | left out | 392 | 0 | 32.93 % | 32.93 % fast | -17.68 % | 0 | off by its models |
 | sky130_fd_sc_hd__inv_1 | ss | released | 484 | 0 | 17.76 % | 12.27 % fast | -9.06 % | 3 | within the bound |
 | sky130_fd_sc_hd__nand2_1 | ss | released | 720 | 0 | 16.64 % | 16.64 % fast | -14.51 % | 2 | within the bound |
+| sky130_fd_sc_hd__sdfxtp_1 | ss | left out | 196 | 0 | 37.96 % | 37.96 % fast | -17.59 % | 0 | off by its models |
 | sky130_fd_sc_hd__sdlclkp_4 | ss | left out | 196 | 0 | 28.64 % | 28.64 % fast | -16.94 % | 0 | off by its models |
+| sky130_fd_sc_hd__sedfxtp_1 | ss | left out | 196 | 0 | 38.42 % | 38.42 % fast | -15.49 % | 0 | off by its models |
 | sky130_fd_sc_hd__buf_1 | ff | released | 324 | 8 | 8.45 % | 2.02 % fast | +11.40 % | 8 | within the bound |
 | sky130_fd_sc_hd__dlclkp_1 | ff | released | 224 | 0 | 13.75 % | 7.35 % fast | +12.18 % | 0 | within the bound |
 | sky130_fd_sc_hd__dlxtn_2 | ff | released | 392 | 0 | 10.52 % | 7.02 % fast | +15.53 % | 0 | within the bound |
 | sky130_fd_sc_hd__dlxtp_1 | ff | released | 392 | 0 | 16.54 % | 9.70 % fast | +13.84 % | 0 | within the bound |
 | sky130_fd_sc_hd__inv_1 | ff | released | 616 | 20 | 15.63 % | 13.25 % slow | +10.43 % | 21 | within the bound |
 | sky130_fd_sc_hd__nand2_1 | ff | released | 1000 | 30 | 14.44 % | 14.32 % slow | +11.65 % | 30 | within the bound |
+| sky130_fd_sc_hd__sdfxtp_1 | ff | released | 196 | 0 | 24.93 % | 16.85 % fast | +12.92 % | 0 | within the bound |
 | sky130_fd_sc_hd__sdlclkp_4 | ff | released | 224 | 0 | 9.42 % | 3.36 % fast | +16.48 % | 0 | within the bound |
+| sky130_fd_sc_hd__sedfxtp_1 | ff | released | 196 | 0 | 19.62 % | 13.61 % fast | +11.69 % | 0 | within the bound |
 
 ## Tables
 
@@ -105,6 +109,17 @@ The ss file is `lib/ss/sky130_fd_sc_hd__nand2_1.lib`.
 | B to Y combinational | rise_transition | 81 | 0 | 1.3495 | 1.5662 | -14.06 % |
 | B to Y combinational | fall_transition | 81 | 0 | 1.5788 | 2.1757 | -27.10 % |
 
+### sky130_fd_sc_hd__sdfxtp_1 at ss
+
+The ss file is `lib/unreleased/ss/sky130_fd_sc_hd__sdfxtp_1.lib`.
+
+| Arc | Table | Points | Negative points | Own ratio | Kit ratio | Ratio difference |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | cell_rise | 49 | 0 | 1.5877 | 1.9266 | -17.10 % |
+| CLK to Q rising_edge | cell_fall | 49 | 0 | 1.5960 | 1.8944 | -15.91 % |
+| CLK to Q rising_edge | rise_transition | 49 | 0 | 1.3702 | 1.6245 | -15.65 % |
+| CLK to Q rising_edge | fall_transition | 49 | 0 | 1.5177 | 1.8634 | -19.46 % |
+
 ### sky130_fd_sc_hd__sdlclkp_4 at ss
 
 The ss file is `lib/unreleased/ss/sky130_fd_sc_hd__sdlclkp_4.lib`.
@@ -115,6 +130,17 @@ The ss file is `lib/unreleased/ss/sky130_fd_sc_hd__sdlclkp_4.lib`.
 | CLK to GCLK combinational | cell_fall | 49 | 0 | 1.3799 | 1.6195 | -15.87 % |
 | CLK to GCLK combinational | rise_transition | 49 | 0 | 1.3827 | 1.6376 | -15.51 % |
 | CLK to GCLK combinational | fall_transition | 49 | 0 | 1.3671 | 1.6624 | -15.52 % |
+
+### sky130_fd_sc_hd__sedfxtp_1 at ss
+
+The ss file is `lib/unreleased/ss/sky130_fd_sc_hd__sedfxtp_1.lib`.
+
+| Arc | Table | Points | Negative points | Own ratio | Kit ratio | Ratio difference |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | cell_rise | 49 | 0 | 1.6521 | 1.8678 | -13.76 % |
+| CLK to Q rising_edge | cell_fall | 49 | 0 | 1.6652 | 2.0782 | -21.60 % |
+| CLK to Q rising_edge | rise_transition | 49 | 0 | 1.4180 | 1.6648 | -14.02 % |
+| CLK to Q rising_edge | fall_transition | 49 | 0 | 1.5362 | 1.9721 | -22.26 % |
 
 ### sky130_fd_sc_hd__buf_1 at ff
 
@@ -194,6 +220,17 @@ The ff file is `lib/ff/sky130_fd_sc_hd__nand2_1.lib`.
 | B to Y combinational | rise_transition | 120 | 0 | 0.9274 | 0.8013 | +16.65 % |
 | B to Y combinational | fall_transition | 120 | 0 | 0.7970 | 0.7804 | +2.68 % |
 
+### sky130_fd_sc_hd__sdfxtp_1 at ff
+
+The ff file is `lib/ff/sky130_fd_sc_hd__sdfxtp_1.lib`.
+
+| Arc | Table | Points | Negative points | Own ratio | Kit ratio | Ratio difference |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | cell_rise | 49 | 0 | 0.7077 | 0.6329 | +13.46 % |
+| CLK to Q rising_edge | cell_fall | 49 | 0 | 0.7146 | 0.6439 | +7.58 % |
+| CLK to Q rising_edge | rise_transition | 49 | 0 | 0.9154 | 0.7466 | +22.10 % |
+| CLK to Q rising_edge | fall_transition | 49 | 0 | 0.7402 | 0.7063 | +4.80 % |
+
 ### sky130_fd_sc_hd__sdlclkp_4 at ff
 
 The ff file is `lib/ff/sky130_fd_sc_hd__sdlclkp_4.lib`.
@@ -204,6 +241,17 @@ The ff file is `lib/ff/sky130_fd_sc_hd__sdlclkp_4.lib`.
 | CLK to GCLK combinational | cell_fall | 56 | 0 | 0.8123 | 0.7295 | +9.01 % |
 | CLK to GCLK combinational | rise_transition | 56 | 0 | 0.8978 | 0.7571 | +17.08 % |
 | CLK to GCLK combinational | fall_transition | 56 | 0 | 0.8986 | 0.7427 | +11.98 % |
+
+### sky130_fd_sc_hd__sedfxtp_1 at ff
+
+The ff file is `lib/ff/sky130_fd_sc_hd__sedfxtp_1.lib`.
+
+| Arc | Table | Points | Negative points | Own ratio | Kit ratio | Ratio difference |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | cell_rise | 49 | 0 | 0.7173 | 0.6480 | +11.67 % |
+| CLK to Q rising_edge | cell_fall | 49 | 0 | 0.6671 | 0.5975 | +9.09 % |
+| CLK to Q rising_edge | rise_transition | 49 | 0 | 0.8967 | 0.7275 | +22.09 % |
+| CLK to Q rising_edge | fall_transition | 49 | 0 | 0.7436 | 0.6872 | +9.44 % |
 
 ## Settling
 
@@ -217,7 +265,7 @@ Each run goes on for a tail after its timed edge (see `amber_gate/methods.py`, `
 
 ## Study: inv_1 on the older models
 
-This study writes no Liberty and holds no figure of the library. It runs sky130_fd_sc_hd__inv_1 from A to Y on the kit's older models, `libs.tech/ngspice/sky130.lib.spice`, and on the combined models that the library is written with. Both use the library's testbench, session and delay measurement, with the same model sections, supplies and temperatures, and only the model path differs. The points are the four corners and the centre of the kit's tt index. The runs took 60 transients and 135 s of ngspice CPU with the model loads, in `build/runs/corners/`.
+This study writes no Liberty and holds no figure of the library. It runs sky130_fd_sc_hd__inv_1 from A to Y on the kit's older models, `libs.tech/ngspice/sky130.lib.spice`, and on the combined models that the library is written with. Both use the library's testbench, session and delay measurement, with the same model sections, supplies and temperatures, and only the model path differs. The points are the four corners and the centre of the kit's tt index. The runs took 60 transients and 61 s of ngspice CPU with the model loads, in `build/runs/corners/`.
 
 | Table | Slew (ns) | Load (pF) | Older models at tt (ns) | Combined models at tt (ns) | Kit at tt (ns) |
 |---|---|---|---|---|---|
