@@ -29,7 +29,7 @@ The project needs `signoff`, which is installed on the machine and is not part o
 
 ## Building the library
 
-`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt, ss and ff unless you set it; the two scan flops are built at tt only), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt, ss and ff unless you set it), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
 
 | Command | What it does |
 |---|---|
@@ -40,8 +40,9 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | `make stale` | fails on a committed Liberty file that the current code would make differently |
 | `make corners-report` | writes `doc/corners.md`, each ss and ff cell's kit median and its corner-over-tt ratios against the kit's |
 | `make corner-methods` | holds every ss and ff table to the reference at that corner's comparison points, as described under Corners |
+| `make cost` | writes `doc/cost.md`, the transients and ngspice CPU of every measurement file in `build/measure/` by cell, corner and kind of run (set `WALL` to the wall time of the runs, as text) |
 
-A second `make` after a finished one prints `plan: CELL at CORNER is current` for every cell and `plan: 0 of 23 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
+A second `make` after a finished one prints `plan: CELL at CORNER is current` for every cell and `plan: 0 of 27 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
 
 A cell runs again when the digest of what its measurement is made from differs from the digest recorded in its measurement file. The digest is taken over these parts, and the measurement file and the Liberty file written from it list each part's own digest, so the plan line names the parts that changed.
 
@@ -77,14 +78,14 @@ A later round adds points that the plan cannot foresee, so the count of planned 
 | sky130_fd_sc_hd__dlxtn_2 | tt, ff, ss (unreleased) | latch, data_in D, enable `!GATE_N` | D to Q (combinational), GATE_N to Q (falling_edge), D setup_rising and hold_rising to GATE_N |
 | sky130_fd_sc_hd__dlclkp_1 | tt, ff, ss (unreleased) | clock_gating_integrated_cell `latch_posedge`, statetable over CLK and GATE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE setup_rising and hold_rising to CLK |
 | sky130_fd_sc_hd__sdlclkp_4 | tt, ff, ss (unreleased) | clock_gating_integrated_cell `latch_posedge_precontrol`, statetable over CLK, GATE and SCE into M0, GCLK state_function `CLK & M0` | CLK to GCLK (combinational, positive_unate), GATE and SCE setup_rising and hold_rising to CLK |
-| sky130_fd_sc_hd__sdfxtp_1 | tt (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
-| sky130_fd_sc_hd__sedfxtp_1 | tt | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sdfxtp_1 | ff, tt and ss (unreleased) | ff, next_state `(D&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `D` | CLK to Q (rising_edge, non_unate), D, SCD and SCE setup_rising and hold_rising to CLK |
+| sky130_fd_sc_hd__sedfxtp_1 | tt, ff, ss (unreleased) | ff, next_state `(D&DE&!SCE) \| (IQ&!DE&!SCE) \| (SCD&SCE)`, clocked_on CLK, test_cell with next_state `(D&DE) \| (IQ&!DE)` | CLK to Q (rising_edge, non_unate), D, DE, SCD and SCE setup_rising and hold_rising to CLK |
 
 Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups, its area from the kit's LEF, leakage in every state and internal power on its outputs and on each input that has a state in which it moves no output. Every clock and enable pin has a min_pulse_width group with its high and low pulse. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. A clock gate's pins carry their roles (`clock_gate_clock_pin` on CLK, `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE, `clock_gate_out_pin` on GCLK), and its internal pin M0 (`direction : internal`) holds the enable that the latch, transparent while CLK is low, has taken. The statetable is written out in the cell table, and a unit test holds it to the enable function (`GATE`, or `GATE | SCE`) that the stimuli use.
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-At ss the two latches and the two clock gates are left out on their kit medians in the same way (27 to 33 %), and the two scan flops are not built at ss and ff yet. Each stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D and SCE setup_rising tables, which no grid brings within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
 
 ## Corners and thresholds
 
@@ -230,7 +231,7 @@ The reference could not place three ff points, because the run 1 ps below the pa
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 and dlxtp_1 at ss and ff, so a latch's setup and hold are judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods`, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 and dlxtp_1 at ss and ff, so a latch's setup and hold are judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt and by `make corner-methods` at ss and ff, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -297,7 +298,7 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 
 ### The ss and ff corners
 
-inv_1, nand2_1, buf_1, dlxtp_1, dlxtn_2, dlclkp_1 and sdlclkp_4 were characterised at ss and ff by `characterise --corner ss` and `--corner ff` (four workers each, at the lowest priority beside other runs) on the working tree of commit e0a0cd7, with every table that the tt library holds. No arc was withheld. The kit medians below come from `make median` on those files, and the ratios from `doc/corners.md` (`make corners-report`) of the same files.
+Every cell was characterised at all three corners from an empty `build/` on the working tree that became commit d244e93, with every table that the tt library holds (see What the library costs for the run). The files of every cell at tt and of the seven cells built earlier at ss and ff came out byte for byte equal to the committed ones. The kit medians below come from `make median` on those files, and the ratios from `doc/corners.md` (`make corners-report`) of the same files.
 
 | Cell | tt median | ss median | ss library | ff median | ff library | Own ss/tt against the kit's | Own ff/tt against the kit's |
 |---|---|---|---|---|---|---|---|
@@ -308,21 +309,28 @@ inv_1, nand2_1, buf_1, dlxtp_1, dlxtn_2, dlclkp_1 and sdlclkp_4 were characteris
 | dlxtn_2 | 17.57 % | 30.87 % | left out | 10.52 % | released | -17.77 % | +15.53 % |
 | dlclkp_1 | 14.73 % | 27.38 % | left out | 13.75 % | released | -15.46 % | +12.18 % |
 | sdlclkp_4 | 13.31 % | 28.64 % | left out | 9.42 % | released | -16.94 % | +16.48 % |
+| sdfxtp_1 | 25.26 % (left out) | 37.96 % | left out | 24.93 % | released | -17.59 % | +12.92 % |
+| sedfxtp_1 | 23.67 % | 38.42 % | left out | 19.62 % | released | -15.49 % | +11.69 % |
 
-Every cell is fast against the kit at ss at the signed median, and the two latches and two clock gates pass the 25 % bound. They stay in `lib/unreleased/ss/` and on the pending list with their figures. The last two columns are the median over every delay and slew entry of the own corner-over-tt ratio against the kit's, less one. The combined models that the library is simulated with move less from tt to ss than the kit's tables do (median ss/tt ratios of the delay tables from 1.26 to 1.64 against the kit's 1.34 to 2.11, 6 to 24 % apart) and more from tt to ff, by 9 to 18 % at the median over each cell. The ss misses therefore come from the models, on top of the plain netlist's gap that tt already shows. A study in the same report runs inv_1 on the kit's older models (`libs.tech/ngspice/sky130.lib.spice`, same sections) at ten points: their corner-over-tt ratios lie within 1.1 % (ss) and 1.9 % (ff) of the kit's at the median, against -12.2 % and +10.5 % for the combined models, so the kit's corner tables follow the older models. No library is written from the older models.
+Every cell is fast against the kit at ss at the signed median, and the two latches, the two clock gates and the two scan flops pass the 25 % bound. They stay in `lib/unreleased/ss/` and on the pending list with their figures. sdfxtp_1 is released at ff at 24.93 %, although it is left out at tt at 25.26 %. The last two columns are the median over every delay and slew entry of the own corner-over-tt ratio against the kit's, less one. The combined models that the library is simulated with move less from tt to ss than the kit's tables do (median ss/tt ratios of the delay tables from 1.26 to 1.67 against the kit's 1.34 to 2.11, 6 to 24 % apart) and more from tt to ff, by 10 to 17 % at the median over each cell. The ss misses therefore come from the models, on top of the plain netlist's gap that tt already shows. A study in the same report runs inv_1 on the kit's older models (`libs.tech/ngspice/sky130.lib.spice`, same sections) at ten points: their corner-over-tt ratios lie within 1.1 % (ss) and 1.9 % (ff) of the kit's at the median, against -12.2 % and +10.5 % for the combined models, so the kit's corner tables follow the older models. No library is written from the older models.
 
-| Cell | tt transients, CPU | ss transients, CPU | ff transients, CPU |
-|---|---|---|---|
-| inv_1 | 1152, 78 s | 884, 97 s | 1136, 94 s |
-| nand2_1 | 1678, 114 s | 1314, 155 s | 1846, 147 s |
-| buf_1 | 392, 51 s | 340, 81 s | 580, 80 s |
-| dlxtp_1 | 3362, 585 s | 3890, 944 s | 3019, 520 s |
-| dlxtn_2 | 3601, 712 s | 4474, 1341 s | 3421, 612 s |
-| dlclkp_1 | 3118, 928 s | 3420, 1597 s | 3355, 1031 s |
-| sdlclkp_4 | 7165, 2982 s | 7693, 4728 s | 6687, 2693 s |
-| all seven | 20,468, 5450 s | 22,015, 8944 s | 20,044, 5177 s |
+sedfxtp_1 met every between-point bound at ss and ff with the rerun rows it has at tt. sdfxtp_1 missed with the default three rounds on four tables, and was run again with the rerun rows below.
 
-The tt figures are those of the runs on the working tree of 196174c (two workers per command, three commands at once), so their CPU seconds are not compared with the ss and ff runs, which ran together. Between ss and ff, ss took 1.73 times the CPU of ff for 1.10 times the transients, because each ss transient runs over a longer time.
+| Corner | Table | Miss after three rounds | Rerun row | Result |
+|---|---|---|---|---|
+| ss | SCE setup_rising, rise_constraint | 5.38 ps (1.08 of the bound) at (0.875, 0.3775) | five rounds | met |
+| ss | SCE hold_rising, rise_constraint | 6.20 ps (1.24) at (0.625, 0.07125) | five rounds | met |
+| ff | D setup_rising, fall_constraint | 17.25 ps (3.45) at (1.4375, 0.01) | six rounds | 13.42 ps (2.68) at (1.42969, 0.040625), withheld |
+| ff | SCE setup_rising, fall_constraint | 19.41 ps (3.88) at (1.4375, 0.01) | six rounds | 13.79 ps (2.76) at (1.49219, 0.224375), withheld |
+
+The two ff tables do not converge because the setup itself steps. With a CLK slew near 1.5 ns the clock's ramp lasts 2.4 ns, so D moves while the master latch is already closing. At a CLK slew of 1.43 ns and a D slew of 0.01 ns, Q's delay stays within 0.5 ps of the 10 % push-out limit for every D offset from 164 to 208 ps and crosses it three times there on a 4 ps step, so a change of a fraction of a picosecond in the delay moves the boundary by tens of picoseconds. Runs of the project's constraint search (`constraints.find`) at CLK slews 0.01 ns apart, and of single offsets 4 ps apart, made once for this finding and not kept as a command, gave the steps below. A step of J ps between two grid points leaves bilinear lookup up to J/2 off the direct run, whatever the spacing, so both tables are withheld and stand on the pending list as `arc:` rows with their figures. Every other sdfxtp_1 table at ff is written.
+
+| Table | Fixed slew | CLK slew (ns) and setup (ps) |
+|---|---|---|
+| D setup_rising, D falling | D 0.01 ns | 1.40: 162.59, 1.41: 168.25, 1.42: 173.94, 1.43: 200.14, 1.44: 210.05, 1.45: 217.24 |
+| SCE setup_rising, SCE falling | SCE 0.224375 ns | 1.46: 245.10, 1.47: 255.98, 1.48: 256.42, 1.485: 262.38, 1.49: 277.82, 1.495: 278.57 |
+
+What each cell costs at each corner is given under What the library costs.
 
 ### Leakage and pulse widths
 
@@ -343,6 +351,21 @@ The table comes from the measurement files of the runs of 03f1d70. Leakage is th
 The low pulse of a clock gate is the larger of its passing and blocking jobs, and the passing one sets it at 10 ps. The kit writes a high pulse for dlxtp_1 and the flops only and a low pulse for dlxtn_2, the clock gates and the flops.
 
 ### What the library costs
+
+The whole library, nine cells at three corners, was built from an empty `build/` on the working tree that became commit d244e93. Six commands were started together at the lowest priority on eight cores: `characterise` of the two flops at ss and ff (three, two, two and one workers), `characterise` of sedfxtp_1 at tt (three workers), and `make -j3 measure` with two workers per cell for the other 22 cell-corners. The first runs of sdfxtp_1 at ss and ff withheld tables after the default rounds, which gave the `RERUN_ss` and `RERUN_ff` rows of sdfxtp_1, and both were run again with them (three and four workers). From the first start to the last finish the runs took 3 h 0 min of wall time. `make cost` writes their figures by cell, corner and kind of run into `doc/cost.md`, and the totals are below.
+
+| Corner | Transients | ngspice CPU | The two flops' share of the CPU |
+|---|---|---|---|
+| tt | 64,797 | 16,094 s | 81 % |
+| ss | 80,210 | 33,352 s | 86 % |
+| ff | 74,729 | 17,223 s | 86 % |
+| all | 219,736 | 66,669 s (18.5 h) | 85 % |
+
+The two first runs of sdfxtp_1, which the table leaves out, took 17,903 transients and 6,732 s at ss and 16,273 transients and 4,112 s at ff. Up to sixteen ngspice processes shared the eight cores, so these CPU seconds are those of a loaded machine and are compared only within this run.
+
+The method comparison of 281b64b projected about 11.5 CPU-hours for the nine cells at three corners, from 10,772 s at tt for seven cells with an assumed 75 s for nand2_1 and buf_1, ss at twice tt and ff at 0.8 of it. The whole library took 18.5 h. ss cost 2.07 times tt, close to the assumed factor, and ff 1.07 times tt against the assumed 0.8, because the six rounds of sdfxtp_1 at ff doubled its transients (32,454 against 15,412 at tt). tt took 16,094 s against the 10,847 s projected. Of the difference, 839 s went to input energies, pulse widths and leakage decks, which were added after the projection, and the rest was not taken apart from the load of this run.
+
+The tables below are from the earlier runs of 281b64b at tt and stay for the comparison of the constraint searches they describe.
 
 A run prints, and the measurement file keeps under `runs`, its transients and ngspice CPU by kind of run: delay points, capacitance, constraint grid points, two-run checks, checks searched after a miss, relaxed runs, runs of a select pin's later stored level, whichever step of the search they belong to, and the model load of each session. The table gives transients and CPU seconds for the runs of 281b64b.
 
@@ -486,7 +509,7 @@ The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time
 
 `make counter` runs `synth/counter.ys` in Yosys. It reads `build/lib/amber_gate__tt.lib` with `read_liberty -lib`, synthesises the counter, maps its logic with `abc -liberty`, and writes the netlist and its cell counts to `build/counter/`. The step fails on any instance that is not a library cell and on logic left in an `assign`. Where Yosys stops before its netlist is written, the step names the cells of the generic netlist that it wrote ahead of the mapping. Icarus Verilog then runs `synth/counter_tb.v` on the RTL and on the mapped netlist with the kit's Verilog models (`libs.ref/sky130_fd_sc_hd/verilog`, functional with unit delays). The testbench shifts 16 bits of a known pattern in through SI, counts for 20 cycles with EN high, low and high again, and shifts the count out through SO. After every falling clock edge it compares COUNT and SO with a behavioural model, once the model holds no unknown bit.
 
-`make counter` does this with the merged library of every corner. Where a corner's library lacks the clock gate or the scan flop, it maps `synth/incrementer.v` instead, a 4-bit incrementer on the combinational cells, and simulates it over all 16 inputs with `synth/incrementer_tb.v`. Such a corner must stand on the pending list as `miss:counter/CORNER` with the missing cells named, and a row for a corner where the counter maps fails the step. At ss the clock gate is left out on its kit median and the flops are not built, and at ff the flops are not built, so both corners map the incrementer today.
+`make counter` does this with the merged library of every corner. Where a corner's library lacks the clock gate or the scan flop, it maps `synth/incrementer.v` instead, a 4-bit incrementer on the combinational cells, and simulates it over all 16 inputs with `synth/incrementer_tb.v`. Such a corner must stand on the pending list as `miss:counter/CORNER` with the missing cells named, and a row for a corner where the counter maps fails the step. At ss the clock gate and the flops are left out on their kit medians, so ss maps the incrementer. At ff every cell of the counter is released, and `make counter` on the libraries merged by `make` on the working tree of d244e93 mapped the counter there onto the same cells as at tt and passed all 38 checks on the RTL and on the mapped netlist. `make sta-counter` times the counter at tt only.
 
 `make sta-counter` runs `sta/counter.tcl` in OpenSTA with `sta/counter.sdc`: a 2 ns clock on CLK, propagated through the clock gate, 50 ps transitions on every input, 0.5 ns input and output delays, and 10 fF on each output. Every slew and load then lies inside the written tables, and each load is below its driver's max_capacitance. The step fails on any of these:
 
