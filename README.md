@@ -220,14 +220,14 @@ The rule that chooses the method is:
 
 `make corner-methods` holds every committed table at ss and ff, released or left out, to the reference at the 12 points of each class of that corner, and runs the chosen method at the same points. It writes its section of `doc/methods.md` between two marker lines and leaves the tt comparison as it is. It fails on a written table past its full bound and on a reference run that cannot place its point. A method error past a quarter of the bound is reported as a finding.
 
-The run on the working tree of e0a0cd7 (six workers, 480 points, 12,748 transients, 14,897 s of ngspice CPU, 44 min) found every written table within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
+The run on the working tree of 4034713 (eight workers, 840 points, 35,579 transients, 43,673 s of ngspice CPU, 1.7 h) held the tables of all nine cells at ss and ff, the scan flops among them. Every written table lies within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
 
-| Corner | Worst written table, as a share of its bound | Worst method error, as a share of its bound |
-|---|---|---|
-| ss | 0.588 (dlxtp_1 D hold_falling) | 0.184 (sdlclkp_4 GATE hold_rising) |
-| ff | 0.772 (dlxtp_1 D setup_falling) | 0.212 (dlxtp_1 D hold_falling) |
+| Corner | Worst written table, as a share of its bound | Worst flop table | Worst method error, as a share of its bound |
+|---|---|---|---|
+| ss | 0.790 (sdfxtp_1 D hold_rising) | 0.790 (sdfxtp_1 D hold_rising) | 0.184 (sdlclkp_4 GATE hold_rising) |
+| ff | 0.772 (dlxtp_1 D setup_falling) | 0.646 (sedfxtp_1 SCD hold_rising) | 0.212 (dlxtp_1 D hold_falling) |
 
-The reference could not place three ff points, because the run 1 ps below the passing offset left the output still, so the pass figure there has no value: dlxtp_1 D setup_falling point 6 and dlclkp_1 GATE hold_rising points 11 and 12. The command fails on them, and they stand on the pending list as `miss:corner-methods/...` rows. None of them is a CI point of the gate. The reference's convergence was shown at tt only.
+The two sdfxtp_1 setup_rising tables that the ff file leaves out are not compared. The reference could not place four ff points, because the run one step below the passing offset left the output still, so the pass figure there has no value: dlxtp_1 D setup_falling point 6, dlclkp_1 GATE hold_rising points 11 and 12, and sedfxtp_1 SCE hold_rising point 9. The command fails on them, and they stand on the pending list as `miss:corner-methods/...` rows. None of them is a CI point of the gate. The reference's convergence was shown at tt only.
 
 ### Accuracy gate
 
@@ -298,7 +298,7 @@ After its third round, sedfxtp_1 missed the bound on three tables: DE hold_risin
 
 ### The ss and ff corners
 
-Every cell was characterised at all three corners from an empty `build/` on the working tree that became commit d244e93, with every table that the tt library holds (see What the library costs for the run). The files of every cell at tt and of the seven cells built earlier at ss and ff came out byte for byte equal to the committed ones. The kit medians below come from `make median` on those files, and the ratios from `doc/corners.md` (`make corners-report`) of the same files.
+Every cell was characterised at all three corners from an empty `build/` with the code of commit 4034713, whose files are committed in d244e93, with every table that the tt library holds (see What the library costs for the run). The files of every cell at tt and of the seven cells built earlier at ss and ff came out byte for byte equal to the committed ones. The kit medians below come from `make median` on those files, and the ratios from `doc/corners.md` (`make corners-report`) of the same files.
 
 | Cell | tt median | ss median | ss library | ff median | ff library | Own ss/tt against the kit's | Own ff/tt against the kit's |
 |---|---|---|---|---|---|---|---|
@@ -352,7 +352,7 @@ The low pulse of a clock gate is the larger of its passing and blocking jobs, an
 
 ### What the library costs
 
-The whole library, nine cells at three corners, was built from an empty `build/` on the working tree that became commit d244e93. Six commands were started together at the lowest priority on eight cores: `characterise` of the two flops at ss and ff (three, two, two and one workers), `characterise` of sedfxtp_1 at tt (three workers), and `make -j3 measure` with two workers per cell for the other 22 cell-corners. The first runs of sdfxtp_1 at ss and ff withheld tables after the default rounds, which gave the `RERUN_ss` and `RERUN_ff` rows of sdfxtp_1, and both were run again with them (three and four workers). From the first start to the last finish the runs took 3 h 0 min of wall time. `make cost` writes their figures by cell, corner and kind of run into `doc/cost.md`, and the totals are below.
+The whole library, nine cells at three corners, was built from an empty `build/` with the code of commit 4034713 (the files it wrote are committed in d244e93). Six commands were started together at the lowest priority on eight cores: `characterise` of the two flops at ss and ff (three, two, two and one workers), `characterise` of sedfxtp_1 at tt (three workers), and `make -j3 measure` with two workers per cell for the other 22 cell-corners. The first runs of sdfxtp_1 at ss and ff withheld tables after the default rounds, which gave the `RERUN_ss` and `RERUN_ff` rows of sdfxtp_1, and both were run again with them (three and four workers). From the first start to the last finish the runs took 3 h 0 min of wall time. `make cost` writes their figures by cell, corner and kind of run into `doc/cost.md`, and the totals are below.
 
 | Corner | Transients | ngspice CPU | The two flops' share of the CPU |
 |---|---|---|---|
@@ -363,7 +363,7 @@ The whole library, nine cells at three corners, was built from an empty `build/`
 
 The two first runs of sdfxtp_1, which the table leaves out, took 17,903 transients and 6,732 s at ss and 16,273 transients and 4,112 s at ff. Up to sixteen ngspice processes shared the eight cores, so these CPU seconds are those of a loaded machine and are compared only within this run.
 
-The method comparison of 281b64b projected about 11.5 CPU-hours for the nine cells at three corners, from 10,772 s at tt for seven cells with an assumed 75 s for nand2_1 and buf_1, ss at twice tt and ff at 0.8 of it. The whole library took 18.5 h. ss cost 2.07 times tt, close to the assumed factor, and ff 1.07 times tt against the assumed 0.8, because the six rounds of sdfxtp_1 at ff doubled its transients (32,454 against 15,412 at tt). tt took 16,094 s against the 10,847 s projected. Of the difference, 839 s went to input energies, pulse widths and leakage decks, which were added after the projection, and the rest was not taken apart from the load of this run.
+The method comparison of 281b64b projected about 11.5 CPU-hours for the nine cells at three corners, from 10,772 s at tt for seven cells with an assumed 75 s for nand2_1 and buf_1, ss at twice tt and ff at 0.8 of it. The whole library took 18.5 h. ss cost 2.07 times tt, close to the assumed factor, and ff 1.07 times tt against the assumed 0.8, because the six rounds of sdfxtp_1 at ff doubled its transients (32,454 against 15,412 at tt). tt took 16,094 s against the 10,847 s projected. Of the difference, 839 s went to input energies, pulse widths and leakage decks, which were added after the projection, and the rest was not taken apart from the load of this run. The same 64,797 transients at tt took 28,227 s in the runs of 03f1d70 below, so the CPU seconds of one library on this machine have differed by a factor of 1.75 with the load.
 
 The tables below are from the earlier runs of 281b64b at tt and stay for the comparison of the constraint searches they describe.
 

@@ -603,14 +603,14 @@ This section holds every committed table at ss and ff, released or left out, and
 | Run | |
 |---|---|
 | Date | 2026-12-21 |
-| Commit | working tree of e0a0cd7 |
-| Command | `python -m amber_gate corner-methods --corner ss --corner ff --report doc/methods.md` |
+| Commit | working tree of 4034713 |
+| Command | `python -m amber_gate corner-methods --corner ss --corner ff --jobs 8 --report doc/methods.md` |
 | Simulator | ngspice-45 |
-| Workers | 6 |
-| Points | 480 (`tests/cases/methods/points_ss.csv`, `tests/cases/methods/points_ff.csv`) |
-| Transients | 12748 |
-| ngspice CPU | 14897 s (4.1 h) |
-| Wall time | 44 min |
+| Workers | 8 |
+| Points | 840 (`tests/cases/methods/points_ss.csv`, `tests/cases/methods/points_ff.csv`) |
+| Transients | 35579 |
+| ngspice CPU | 43673 s (12.1 h) |
+| Wall time | 1.7 h |
 
 The written table error is the committed table, interpolated bilinearly, against the reference. The method error is the chosen method's own measurement at the same point. Errors are signed in ps (written or measured less the reference) at the worst figure of the class, and the share is that of its bound (5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for setup and hold). A written table past its full bound fails the command. A method error past a quarter of the bound is a finding below and does not fail it.
 
@@ -638,8 +638,22 @@ The written table error is the committed table, interpolated bilinearly, against
 | sdlclkp_4 GATE hold_rising to CLK | left out | 12 | 0 | -2.289 (fall_constraint) | 0.458 | -0.922 (rise_constraint) | 0.184 |
 | sdlclkp_4 SCE setup_rising to CLK | left out | 12 | 0 | +1.089 (fall_constraint) | 0.218 | -0.666 (fall_constraint) | 0.133 |
 | sdlclkp_4 SCE hold_rising to CLK | left out | 12 | 0 | -2.906 (rise_constraint) | 0.581 | -0.753 (rise_constraint) | 0.151 |
-
-Not compared at ss, for want of a committed table: sdfxtp_1 (7 classes, no ss file), sedfxtp_1 (9 classes, no ss file).
+| sdfxtp_1 CLK to Q rising_edge | left out | 12 | 0 | -3.555 (cell_fall) | 0.128 | +0.235 (fall_transition) | 0.117 |
+| sdfxtp_1 D setup_rising to CLK | left out | 12 | 0 | +3.262 (fall_constraint) | 0.652 | +0.056 (fall_constraint) | 0.011 |
+| sdfxtp_1 D hold_rising to CLK | left out | 12 | 0 | -3.950 (fall_constraint) | 0.790 | -0.110 (fall_constraint) | 0.022 |
+| sdfxtp_1 SCD setup_rising to CLK | left out | 12 | 0 | +2.215 (fall_constraint) | 0.443 | +0.090 (fall_constraint) | 0.018 |
+| sdfxtp_1 SCD hold_rising to CLK | left out | 12 | 0 | +2.473 (fall_constraint) | 0.495 | -0.134 (fall_constraint) | 0.027 |
+| sdfxtp_1 SCE setup_rising to CLK | left out | 12 | 0 | +2.881 (fall_constraint) | 0.576 | +0.053 (rise_constraint) | 0.011 |
+| sdfxtp_1 SCE hold_rising to CLK | left out | 12 | 0 | -1.345 (fall_constraint) | 0.269 | -0.157 (fall_constraint) | 0.031 |
+| sedfxtp_1 CLK to Q rising_edge | left out | 12 | 0 | -1.555 (fall_transition) | 0.301 | +0.115 (rise_transition) | 0.058 |
+| sedfxtp_1 D setup_rising to CLK | left out | 12 | 0 | -2.868 (fall_constraint) | 0.574 | +0.104 (fall_constraint) | 0.021 |
+| sedfxtp_1 D hold_rising to CLK | left out | 12 | 0 | -2.760 (fall_constraint) | 0.552 | -0.292 (fall_constraint) | 0.058 |
+| sedfxtp_1 DE setup_rising to CLK | left out | 12 | 0 | -2.907 (fall_constraint) | 0.581 | -0.771 (fall_constraint) | 0.154 |
+| sedfxtp_1 DE hold_rising to CLK | left out | 12 | 0 | +3.095 (rise_constraint) | 0.619 | -0.879 (rise_constraint) | 0.176 |
+| sedfxtp_1 SCD setup_rising to CLK | left out | 12 | 0 | -2.391 (fall_constraint) | 0.478 | +0.172 (fall_constraint) | 0.034 |
+| sedfxtp_1 SCD hold_rising to CLK | left out | 12 | 0 | -3.311 (fall_constraint) | 0.662 | -0.354 (fall_constraint) | 0.071 |
+| sedfxtp_1 SCE setup_rising to CLK | left out | 12 | 0 | -2.006 (fall_constraint) | 0.401 | -0.086 (fall_constraint) | 0.017 |
+| sedfxtp_1 SCE hold_rising to CLK | left out | 12 | 0 | +2.404 (rise_constraint) | 0.481 | -0.144 (fall_constraint) | 0.029 |
 
 ### ff (1.95 V, -40 C)
 
@@ -665,8 +679,22 @@ Not compared at ss, for want of a committed table: sdfxtp_1 (7 classes, no ss fi
 | sdlclkp_4 GATE hold_rising to CLK | released | 12 | 0 | +3.180 (fall_constraint) | 0.636 | -0.727 (rise_constraint) | 0.145 |
 | sdlclkp_4 SCE setup_rising to CLK | released | 12 | 0 | -1.583 (rise_constraint) | 0.317 | -0.752 (fall_constraint) | 0.150 |
 | sdlclkp_4 SCE hold_rising to CLK | released | 12 | 0 | -2.313 (fall_constraint) | 0.463 | -0.893 (rise_constraint) | 0.179 |
+| sdfxtp_1 CLK to Q rising_edge | released | 12 | 0 | -1.674 (cell_fall) | 0.291 | +0.259 (rise_transition) | 0.129 |
+| sdfxtp_1 D hold_rising to CLK | released | 12 | 0 | +2.961 (rise_constraint) | 0.592 | -0.394 (fall_constraint) | 0.079 |
+| sdfxtp_1 SCD setup_rising to CLK | released | 12 | 0 | +1.375 (fall_constraint) | 0.275 | +0.287 (fall_constraint) | 0.057 |
+| sdfxtp_1 SCD hold_rising to CLK | released | 12 | 0 | -2.292 (rise_constraint) | 0.458 | -0.382 (fall_constraint) | 0.076 |
+| sdfxtp_1 SCE hold_rising to CLK | released | 12 | 0 | +1.873 (fall_constraint) | 0.375 | -0.348 (rise_constraint) | 0.070 |
+| sedfxtp_1 CLK to Q rising_edge | released | 12 | 0 | -3.266 (cell_rise) | 0.498 | +0.234 (rise_transition) | 0.117 |
+| sedfxtp_1 D setup_rising to CLK | released | 12 | 0 | -1.928 (fall_constraint) | 0.386 | +0.245 (fall_constraint) | 0.049 |
+| sedfxtp_1 D hold_rising to CLK | released | 12 | 0 | +2.164 (fall_constraint) | 0.433 | -0.504 (fall_constraint) | 0.101 |
+| sedfxtp_1 DE setup_rising to CLK | released | 12 | 0 | -3.148 (rise_constraint) | 0.630 | -0.762 (fall_constraint) | 0.152 |
+| sedfxtp_1 DE hold_rising to CLK | released | 12 | 0 | -1.902 (rise_constraint) | 0.380 | -0.866 (rise_constraint) | 0.173 |
+| sedfxtp_1 SCD setup_rising to CLK | released | 12 | 0 | +2.338 (fall_constraint) | 0.468 | +0.503 (fall_constraint) | 0.101 |
+| sedfxtp_1 SCD hold_rising to CLK | released | 12 | 0 | +3.230 (fall_constraint) | 0.646 | -0.326 (fall_constraint) | 0.065 |
+| sedfxtp_1 SCE setup_rising to CLK | released | 12 | 0 | +2.280 (rise_constraint) | 0.456 | +0.569 (rise_constraint) | 0.114 |
+| sedfxtp_1 SCE hold_rising to CLK | released | 12 | 1 | +3.219 (fall_constraint) | 0.644 | -0.353 (rise_constraint) | 0.071 |
 
-Not compared at ff, for want of a committed table: sdfxtp_1 (7 classes, no ff file), sedfxtp_1 (9 classes, no ff file).
+Not compared at ff, for want of a committed table: sdfxtp_1 D setup_rising to CLK (left out of the ff file), sdfxtp_1 SCE setup_rising to CLK (left out of the ff file).
 
 ### Cost
 
@@ -674,10 +702,10 @@ CPU time is that of the ngspice processes, including the model load of each sess
 
 | Corner | Runs | Points | Transients | CPU (s) |
 |---|---|---|---|---|
-| ss | alter-cubic-5p-root | 240 | 4598 | 2389 |
-| ss | reference | 240 | 1864 | 6801 |
-| ff | alter-cubic-5p-root | 240 | 4416 | 1554 |
-| ff | reference | 240 | 1870 | 4153 |
+| ss | alter-cubic-5p-root | 432 | 11644 | 4510 |
+| ss | reference | 432 | 7266 | 24908 |
+| ff | alter-cubic-5p-root | 408 | 10423 | 2720 |
+| ff | reference | 408 | 6246 | 11537 |
 
 ### Findings and failures
 
@@ -686,6 +714,7 @@ The chosen method stays within a quarter of the bound in every class.
 - FAIL reference failed at dlxtp_1 D setup_falling to GATE at ff point 6: pass figure is undefined at 0.1082 ns, next to the passing offset, so the boundary cannot be placed.
 - FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 11: pass figure is undefined at -0.1434 ns, next to the passing offset, so the boundary cannot be placed.
 - FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 12: pass figure is undefined at -0.1175 ns, next to the passing offset, so the boundary cannot be placed.
+- FAIL reference failed at sedfxtp_1 SCE hold_rising to CLK at ff point 9: pass figure is undefined at -0.1245 ns, next to the passing offset, so the boundary cannot be placed.
 
 The reference's convergence was shown at tt and was not run again at these corners.
 <!-- corner comparison: end -->
