@@ -51,8 +51,8 @@ LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
 ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
 
 .PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
-	methods corner-methods gate median borrow borrow-check counter sta-counter corners-report \
-	cost signoff test fixtures clean FORCE
+	methods corner-methods gate median borrow borrow-check counter sta-counter ring ring-report \
+	corners-report cost signoff test fixtures clean FORCE
 
 all: merge
 
@@ -81,11 +81,15 @@ build/written/%.done: build/measure/%.json amber_gate/liberty.py amber_gate/kitm
 	$(PYTHON) -m amber_gate liberty --corner $(*D) $(*F)
 	@mkdir -p $(@D) && touch $@
 
-# Merge the committed files into one library per corner. The committed files are not listed
-# as prerequisites, because the kit median moves a file between lib and lib/unreleased.
+# Merge the committed files into one library per corner, and copy the corner's unreleased
+# files beside it for the ring. The committed files are not listed as prerequisites, because
+# the kit median moves a file between lib and lib/unreleased.
 .SECONDEXPANSION:
 build/lib/amber_gate__%.lib: $$(WRITTEN_$$*)
 	$(PYTHON) -m amber_gate merge --out $@ lib/$*/*.lib
+	rm -rf build/lib/unreleased/$*
+	if [ -d lib/unreleased/$* ]; then mkdir -p build/lib/unreleased/$* && \
+		cp lib/unreleased/$*/*.lib build/lib/unreleased/$*/; fi
 
 # Fail on a committed file that the current code can no longer make
 stale: $(PYTHON)
@@ -144,6 +148,16 @@ counter: $(PYTHON)
 sta-counter: $(PYTHON)
 	$(PYTHON) -m amber_gate sta-counter
 
+# Simulate the ring at each corner of CORNERS and predict its period from build/lib; set
+# STAGES for a longer ring
+RING_OPTIONS = $(addprefix --corner ,$(CORNERS)) $(if $(STAGES),--stages $(STAGES))
+ring: $(PYTHON)
+	$(PYTHON) -m amber_gate ring $(RING_OPTIONS)
+
+# Run the ring with its halved-step check, and rewrite doc/ring.md
+ring-report: $(PYTHON)
+	$(PYTHON) -m amber_gate ring $(RING_OPTIONS) --report doc/ring.md
+
 # Compare each cell's ss and ff tables with tt against the kit's, study inv_1 on the kit's
 # older models, and rewrite doc/corners.md
 corners-report: $(PYTHON)
@@ -158,7 +172,7 @@ signoff: $(PYTHON)
 	$(PYTHON) -m amber_gate pending
 	$(SIGNOFF) run signoff/amber_gate.toml
 
-test: unit stale studies sample gate median borrow-check counter sta-counter signoff
+test: unit stale studies sample gate median borrow-check counter sta-counter ring signoff
 
 # Create the virtual environment on first use, in a dry run too, which needs it for the plan
 .venv/bin/python:

@@ -212,6 +212,18 @@ def cost_command(args):
                      shlex.join(["python", "-m", "amber_gate", *sys.argv[1:]]), args.wall)
 
 
+def ring_command(args):
+    from . import ring
+    corners = args.corner or list(kit.CORNERS)
+    for name in corners:
+        kit.corner(name)
+    try:
+        return ring.main(corners, args.stages, Path(args.lib), Path(args.out), args.report,
+                         shlex.join(["python", "-m", "amber_gate", *sys.argv[1:]]), args.jobs)
+    except ring.RingError as error:
+        raise UsageError(str(error)) from None
+
+
 def counter_command(args):
     from . import counter
     return counter.counter_main()
@@ -369,6 +381,18 @@ def main(argv=None):
     spent.add_argument("--wall", help="wall time of the runs, as text for the report")
     spent.add_argument("--report", help="write the report here")
     spent.set_defaults(handler=cost_command)
+
+    loop = commands.add_parser("ring", help="simulate the ring at each corner and predict its "
+                                            "period in OpenSTA from the written Liberty")
+    loop.add_argument("--corner", action="append", choices=list(kit.CORNERS),
+                      help="corner to run (default: every corner)")
+    loop.add_argument("--stages", type=int, default=11, help="dlxtp_1 stages (default: 11)")
+    loop.add_argument("--lib", default="build/lib",
+                      help="folder of amber_gate__CORNER.lib and its unreleased folder")
+    loop.add_argument("--out", default="build/ring")
+    loop.add_argument("--report", help="write the report here as well")
+    loop.add_argument("--jobs", type=int, default=None)
+    loop.set_defaults(handler=ring_command)
 
     count = commands.add_parser("counter", help="map the counter with Yosys and simulate it "
                                                 "with the kit's models")
