@@ -51,8 +51,11 @@ FIRST_SLEW_NS = 0.05
 SLEW_RUNS = 10
 SLEW_SETTLED_NS = 1e-5
 
-# OpenSTA prints five decimals, so its own sums agree to within this (ns)
+# OpenSTA prints six decimals here, so its own sums agree to within this (ns)
 STA_TOLERANCE_NS = 1e-4
+
+# Slew of the ideal enable clock (ns)
+ENABLE_SLEW_NS = 0.0
 
 STA_TIMEOUT_S = 300
 
@@ -563,51 +566,73 @@ def lookup(index_1, index_2, values, x, y):
     return float(value), float(outside)
 
 
-def own_delay(arcs, item, where):
-    """Delay and slew of one stage looked up in the written tables at OpenSTA's input slew
-    and load, and the distance of that point outside the tables."""
-    pin_in, pin_out = ("D", "Q") if item.cell == LATCH else ("A", "Y")
-    found = [arc for arc in arcs.get(item.cell, []) if arc["pin"] == pin_out
-             and arc["related_pin"] == pin_in and arc["timing_type"] == "combinational"]
+def find_arc(arcs, cell, pin_in, pin_out, timing_type, where):
+    found = [arc for arc in arcs.get(cell, []) if arc["pin"] == pin_out
+             and arc["related_pin"] == pin_in and arc["timing_type"] == timing_type]
     if len(found) != 1:
-        raise RingError(f"{where}: {len(found)} combinational groups of {item.cell} from "
-                        f"{pin_in} to {pin_out}, expected one")
-    arc = found[0]
-    values, outside = [], 0.0
-    for table in (f"cell_{item.output_edge}", f"{item.output_edge}_transition"):
-        if table not in arc["tables"]:
-            raise RingError(f"{where}: {item.cell} {pin_in} to {pin_out} has no {table}")
-        value, distance = lookup(arc["index_1"], arc["index_2"], arc["tables"][table],
-                                 item.input_slew, item.load)
-        values.append(value)
-        outside = max(outside, distance)
-    return values[0], values[1], outside
+        raise RingError(f"{where}: {len(found)} {timing_type} groups of {cell} from {pin_in} "
+                        f"to {pin_out}, expected one")
+    return found[0]
+
+
+def table_value(arc, table, x, y, where):
+    if table not in arc["tables"]:
+        raise RingError(f"{where}: {arc['related_pin']} to {arc['pin']} has no {table}")
+    return lookup(arc["index_1"], arc["index_2"], arc["tables"][table], x, y)
+
+
+def own_figures(arcs, item, where):
+    """Delay and slew of one stage from the written tables at OpenSTA's input slew and load,
+    with the distance of the delay lookup outside its table, and the D arc's own slew.
+
+    OpenSTA carries the slew of the enable arc to a transparent latch's Q, so a latch
+    stage's slew is the GATE to Q table at the ideal enable's zero slew."""
+    latch = item.cell == LATCH
+    pin_in, pin_out = ("D", "Q") if latch else ("A", "Y")
+    arc = find_arc(arcs, item.cell, pin_in, pin_out, "combinational", where)
+    delay, outside = table_value(arc, f"cell_{item.output_edge}", item.input_slew, item.load,
+                                 where)
+    own_slew, distance = table_value(arc, f"{item.output_edge}_transition", item.input_slew,
+                                     item.load, where)
+    outside = max(outside, distance)
+    slew = own_slew
+    if latch:
+        enable = find_arc(arcs, item.cell, "GATE", "Q", "rising_edge", where)
+        slew, _ = table_value(enable, f"{item.output_edge}_transition", ENABLE_SLEW_NS,
+                              item.load, where)
+    return delay, slew, outside, own_slew
 
 
 def check_own_sums(halves, libraries):
-    """Hold each stage's OpenSTA delay to a lookup in the written tables at OpenSTA's input
-    slew and load. OpenSTA prints the larger slew of the D and GATE arcs into Q, so a stage's
-    slew is held one way only, never below the D arc's own. Returns the largest delay gap
-    and the largest slew excess (ns), and the farthest lookup outside a table (ns or pF)."""
+    """Hold each stage's OpenSTA delay and slew to a lookup in the written tables. Returns
+    the largest delay and slew gaps, the farthest delay lookup outside a table (ns or pF),
+    and the largest gap between a latch's slew in OpenSTA and its D arc's own (ns)."""
     arcs = {}
     for path in libraries:
         for cell, found in liberty.read_arcs(path).items():
             arcs.setdefault(cell, []).extend(found)
-    delay_gap = slew_excess = outside = 0.0
+    delay_gap = slew_gap = outside = d_arc_gap = 0.0
     for half in halves.values():
         for item in half.stages:
             where = f"stage{item.index} {edge_word(half.edge)} half"
-            delay, slew, distance = own_delay(arcs, item, where)
+            delay, slew, distance, own_slew = own_figures(arcs, item, where)
             outside = max(outside, distance)
             delay_gap = max(delay_gap, abs(item.delay - delay))
-            slew_excess = max(slew_excess, item.slew - slew)
-            if abs(item.delay - delay) > STA_TOLERANCE_NS:
-                raise RingError(f"{where}: OpenSTA delay {item.delay:.5f} ns, the written "
-                                f"table gives {delay:.5f} ns")
-            if slew - item.slew > STA_TOLERANCE_NS:
-                raise RingError(f"{where}: OpenSTA slew {item.slew:.5f} ns is below the "
-                                f"written table's {slew:.5f} ns")
-    return delay_gap, slew_excess, outside
+            slew_gap = max(slew_gap, abs(item.slew - slew))
+            d_arc_gap = max(d_arc_gap, abs(item.slew - own_slew))
+            for name, sta, own in (("delay", item.delay, delay), ("slew", item.slew, slew)):
+                if abs(sta - own) > STA_TOLERANCE_NS:
+                    raise RingError(f"{where}: OpenSTA {name} {sta:.6f} ns, the written "
+                                    f"table gives {own:.6f} ns")
+    return OwnSum(delay_gap, slew_gap, outside, d_arc_gap)
+
+
+@dataclass(frozen=True)
+class OwnSum:
+    delay_gap: float
+    slew_gap: float
+    outside: float
+    d_arc_slew_gap: float
 
 
 # Prediction
@@ -620,9 +645,7 @@ class Prediction:
     runs: int
     libraries: list
     unreleased: list = field(default_factory=list)
-    own_delay_gap: float | None = None
-    own_slew_excess: float | None = None
-    outside: float | None = None
+    own: OwnSum | None = None
 
 
 def predict(libraries, folder, stages=STAGES, netlist_text=None):
@@ -642,8 +665,7 @@ def predict(libraries, folder, stages=STAGES, netlist_text=None):
         if all(abs(ends[edge] - slews[edge]) <= SLEW_SETTLED_NS for edge in ends):
             result = Prediction(halves["rise"].delay + halves["fall"].delay, halves, slews, run,
                                 [Path(path) for path in libraries])
-            result.own_delay_gap, result.own_slew_excess, result.outside = \
-                check_own_sums(halves, libraries)
+            result.own = check_own_sums(halves, libraries)
             return result
         slews = ends
     raise RingError(f"the slew at the cut did not settle in {SLEW_RUNS} OpenSTA runs "
@@ -816,11 +838,34 @@ def report(results, run, stages):
              f"| Machine | {run['cpu']} |", f"| Simulator | {run['ngspice']} |",
              f"| STA | {run['sta']} |", "", "## Periods", ""]
     lines += table_lines(results)
-    lines += ["", "## Halves and checks", "",
-              "| Corner | Rising half (ns) | Falling half (ns) | Slew at the cut, rising / "
-              "falling (ns) | OpenSTA runs | Largest delay gap to the tables (ps) | Largest "
-              "slew excess (ps) | Farthest lookup outside a table | Simulated time (ns) | "
-              "ngspice CPU (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "## Halves and own lookups", "",
+              "Each stage's delay and slew in OpenSTA's report is looked up again in the "
+              "tables that OpenSTA read, at the input slew and load that OpenSTA prints. "
+              "OpenSTA carries the GATE to Q slew to a transparent latch's Q, so a latch "
+              "stage's slew is held to that arc at the ideal enable's zero slew, and the last "
+              "column gives how far it lies from the D to Q arc's own slew.", "",
+              "| Corner | Liberty | Rising half (ns) | Falling half (ns) | Slew at the cut, "
+              "rising / falling (ns) | OpenSTA runs | Largest delay gap (ps) | Largest slew "
+              "gap (ps) | Farthest delay lookup outside a table | Latch slew against the D arc "
+              "(ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for name, prediction in (("written", result.prediction), ("kit", result.kit)):
+            if prediction is None or prediction.own is None:
+                continue
+            own = prediction.own
+            lines.append(f"| {result.corner} | {name} | {prediction.halves['rise'].delay:.6f} | "
+                         f"{prediction.halves['fall'].delay:.6f} | "
+                         f"{prediction.slews['rise']:.6f} / {prediction.slews['fall']:.6f} | "
+                         f"{prediction.runs} | {1000 * own.delay_gap:.3f} | "
+                         f"{1000 * own.slew_gap:.3f} | {own.outside:.6f} | "
+                         f"{1000 * own.d_arc_slew_gap:.3f} |")
+    lines += ["", "## Simulation", "",
+              "| Corner | Simulated time (ns) | Periods averaged | ngspice CPU (s) |",
+              "|---|---|---|---|"]
+    for result in results:
+        if result.simulated is not None:
+            lines.append(f"| {result.corner} | {result.simulated.stop / NS:g} | "
+                         f"{result.simulated.period.count} | {result.simulated.cpu_s:.0f} |")
     step_lines = ["", "## Time step", "",
                   f"The ring runs with a largest time step of {1000 * MAX_STEP_NS:g} ps. For "
                   f"this report each corner was run again at half that step, and the table "
@@ -829,15 +874,6 @@ def report(results, run, stages):
                   f"{500 * MAX_STEP_NS:g} ps (ns) | Change | ngspice CPU at the half step (s) |",
                   "|---|---|---|---|---|"]
     for result in results:
-        if result.simulated is None or result.prediction is None:
-            continue
-        prediction = result.prediction
-        lines.append(f"| {result.corner} | {prediction.halves['rise'].delay:.5f} | "
-                     f"{prediction.halves['fall'].delay:.5f} | {prediction.slews['rise']:.5f} / "
-                     f"{prediction.slews['fall']:.5f} | {prediction.runs} | "
-                     f"{1000 * prediction.own_delay_gap:.3f} | "
-                     f"{1000 * prediction.own_slew_excess:.3f} | {prediction.outside:.5f} | "
-                     f"{result.simulated.stop / NS:g} | {result.simulated.cpu_s:.0f} |")
         if result.halved is not None:
             coarse, fine = result.simulated.period.mean, result.halved.period.mean
             step_lines.append(f"| {result.corner} | {coarse / NS:.5f} | {fine / NS:.5f} | "

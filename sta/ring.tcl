@@ -19,7 +19,7 @@ foreach edge {rise fall} {
   for {set stage 1} {$stage <= $stages} {incr stage} {
     puts "ring: $edge $stage"
     report_checks -path_delay max -${edge}_through [get_pins stage$stage/Q] \
-      -fields {slew cap input_pins} -digits 5
+      -fields {slew cap input_pins} -digits 6
   }
 }
 puts "ring: end"

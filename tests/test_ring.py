@@ -221,7 +221,7 @@ def tt_report(tmp_path_factory):
     netlist = folder / "ring.v"
     netlist.write_text(ring.verilog())
     text = ring.run_sta(ring.sta_script([library], netlist, 11,
-                                        {"rise": 0.02, "fall": 0.011}), folder)
+                                        {"rise": 0.020063, "fall": 0.011031}), folder)
     return text, library
 
 
@@ -260,7 +260,7 @@ def test_prediction_from_the_committed_tt_files(tmp_path):
     assert found.runs <= 3
     assert found.slews["rise"] == pytest.approx(found.halves["fall"].end_slew, abs=1e-5)
     assert found.period == pytest.approx(found.halves["rise"].delay + found.halves["fall"].delay)
-    assert found.own_delay_gap <= ring.STA_TOLERANCE_NS
+    assert found.own.delay_gap <= ring.STA_TOLERANCE_NS
     assert 3.0 < found.period < 6.0
 
 
@@ -308,8 +308,8 @@ def test_a_zero_delay_stage_fails(tt_report):
     body = text.split("ring: rise 6\n", 1)[1].split("\nring: ", 1)[0]
     row = next(line for line in body.splitlines() if "^ stage6/Q" in line)
     numbers = re.findall(r"-?\d+\.\d+", row)
-    zeroed = row.replace(numbers[2], "0.00000", 1)
-    with pytest.raises(ring.RingError, match="shows a delay of 0.00000|arrival"):
+    zeroed = row.replace(numbers[2], "0." + "0" * (len(numbers[2]) - 2), 1)
+    with pytest.raises(ring.RingError, match="shows a delay of 0.00000"):
         ring.half_periods(edited(text, "rise 6", row, zeroed), 11)
 
 
@@ -317,19 +317,32 @@ def test_a_zero_delay_stage_fails(tt_report):
 def test_own_sum_holds_each_stage_to_the_written_tables(tt_report):
     text, library = tt_report
     halves = ring.half_periods(text, 11)
-    gap, excess, outside = ring.check_own_sums(halves, [library])
-    assert gap <= ring.STA_TOLERANCE_NS and excess >= 0.0
+    own = ring.check_own_sums(halves, [library])
+    assert own.delay_gap <= ring.STA_TOLERANCE_NS and own.slew_gap <= ring.STA_TOLERANCE_NS
 
-    # Move one delay by 0.2 ps, then one slew below the table
+    # Move one delay by 0.2 ps, then one slew by 0.2 ps either way
     item = halves["fall"].stages[4]
-    halves["fall"].stages[4] = ring.Stage(**{**item.__dict__, "delay": item.delay + 2e-4})
-    with pytest.raises(ring.RingError, match="stage5 falling half: OpenSTA delay"):
+    for change in ({"delay": item.delay + 2e-4}, {"delay": item.delay - 2e-4},
+                   {"slew": item.slew + 2e-4}, {"slew": item.slew - 2e-4}):
+        halves["fall"].stages[4] = ring.Stage(**{**item.__dict__, **change})
+        name = next(iter(change))
+        with pytest.raises(ring.RingError, match=f"stage5 falling half: OpenSTA {name}"):
+            ring.check_own_sums(halves, [library])
+    halves["fall"].stages[4] = item
+
+
+@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
+def test_own_sum_reads_the_inverters_fall_table_in_the_rising_half(tt_report):
+    text, library = tt_report
+    halves = ring.half_periods(text, 11)
+    inverter = halves["rise"].stages[-1]
+    assert (inverter.cell, inverter.input_edge, inverter.output_edge) == \
+        (INVERTER, "rise", "fall")
+
+    # Swap the edge the way a writer with swapped tables would look to the lookup
+    halves["rise"].stages[-1] = ring.Stage(**{**inverter.__dict__, "output_edge": "rise"})
+    with pytest.raises(ring.RingError, match="stage12 rising half: OpenSTA delay"):
         ring.check_own_sums(halves, [library])
-    halves["fall"].stages[4] = ring.Stage(**{**item.__dict__, "slew": item.slew - 1e-3})
-    with pytest.raises(ring.RingError, match="is below the written table"):
-        ring.check_own_sums(halves, [library])
-    halves["fall"].stages[4] = ring.Stage(**{**item.__dict__, "slew": item.slew + 1e-3})
-    assert ring.check_own_sums(halves, [library])[1] >= 1e-3 - 1e-9
 
 
 def test_slew_at_the_cut_stops_at_its_count(tmp_path, monkeypatch):
