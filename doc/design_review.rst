@@ -12,7 +12,7 @@ finding, the complete tt library and the counter. Case 31 was found when the flo
 medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
 time-borrowing study, and case 35 in the reference run that failed in the method
 comparison. Cases 36 to 40 come from the review of the plan for the ss and ff corners
-and the ring.
+and the ring, and case 46 from the work on the ring.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,13 @@ and the ring.
        shows zero delay and slew for every stage after the first, and the path sums to a
        tenth of the true period.
      - high
-     - GATE becomes a port held at 1 by ``set_case_analysis``, and the prediction fails
-       when any of the twelve stages shows a zero delay or slew.
-     - Not written yet: the ring is not built (pending row ``ring:bench``).
+     - GATE becomes a port of the STA netlist, and the prediction fails when any of the
+       twelve stages is missing from the report or shows a zero delay or slew. Holding that
+       port at 1 with ``set_case_analysis`` did not serve (case 46), so it carries an
+       enable clock instead.
+     - ``test_gate_tied_to_one_fails_the_twelve_stage_check`` (a committed netlist with
+       ``.GATE(1'b1)`` on every latch), ``test_a_zero_delay_stage_fails`` and
+       ``make ring`` in CI.
    * - 2
      - Yosys cannot map a plain flop onto a scan flop with ``dfflibmap``, and
        ``abc -liberty`` refuses a library with only two combinational cell classes.
@@ -149,8 +153,9 @@ and the ring.
      - A withheld cell is written to a separate, unreleased Liberty file per corner that
        only the ring check reads. It stays out of the merged library and on the pending
        list.
-     - Not written yet: the ring and the ss corner are not built (pending row
-       ``ring:bench``).
+     - ``make ring`` in CI, which at ss reads the unreleased dlxtp_1 file beside the
+       merged library and says so on that corner's line, and
+       ``test_library_files_take_a_left_out_cell_from_the_unreleased_folder``.
    * - 17
      - A writer that inverts a latch enable or a statetable entry passes every timing
        check, because the counter instantiates its sequential cells by hand.
@@ -377,9 +382,11 @@ and the ring.
      - A left-out cell's file is written as ``library (amber_gate_unreleased__CORNER)``,
        set when the kit median moves it into ``lib/unreleased/CORNER/`` and kept when the
        sample restates it.
-     - ``test_opensta_reads_an_unreleased_file_beside_the_merged_library`` and
-       ``test_place_moves_a_cell_over_the_limit_and_back``. The ring itself is not built
-       yet (pending row ``ring:bench``).
+     - ``test_opensta_reads_an_unreleased_file_beside_the_merged_library``,
+       ``test_place_moves_a_cell_over_the_limit_and_back``,
+       ``test_merged_library_and_an_unreleased_file_give_no_warning`` and
+       ``test_a_planted_liberty_warning_fails_the_ring``. The ring fails on any OpenSTA
+       line that holds ``Warning`` or ``Error``.
    * - 38
      - Leakage with ngspice's default gmin of 1e-12 S across every junction: inv_1 with A
        low gives 3.462 pW at tt against 0.2217 pW with gmin at 1e-18 S. A second
@@ -422,3 +429,23 @@ and the ring.
        the counter cannot map needs its ``miss:counter/CORNER`` row naming the missing
        cells, and a row whose corner maps fails.
      - ``make counter`` in CI and ``test_corner_without_the_counters_cells_needs_its_row``.
+   * - 46
+     - The STA netlist of the ring with GATE a port held at 1 by ``set_case_analysis``,
+       read by OpenSTA 3.1.0 with the written tt library: ``report_checks -unconstrained
+       -from in`` reports one path of zero delay that ends at ``stage1/D``, and a path
+       through ``stage1/Q`` is not found. A latch's D is a timing endpoint, and no path
+       passes a latch whose enable carries no clock. ``set_logic_one`` and ``.GATE(1'b1)``
+       give the same, and so does the kit's tt library with ``set_case_analysis`` and
+       with ``.GATE(1'b1)``. Disabling the GATE to Q arcs with a
+       clock on GATE gives zero delay and slew on every stage after the first.
+     - high
+     - GATE is the port of an ideal enable clock of 1000 ns whose 500 ns high phase
+       outlasts the ring's half period, and the cut input arrives 1 ns after the opening
+       edge. Each latch passes the edge by time borrowing, and OpenSTA reports one
+       segment per latch and edge (``report_checks -rise_through stageK/Q``, and
+       ``-fall_through``). Each segment must be launched through D (a ``time given to
+       startpoint`` line), its time given must equal the previous segment's arrival, and
+       each half period is the sum of its twelve stage delays, which must also equal the
+       arrival at the cut less the launch.
+     - ``test_twelve_stages_with_delay_and_slew_on_the_committed_tt_files``,
+       ``test_report_lines_that_must_fail`` and ``make ring`` in CI.
