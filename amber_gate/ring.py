@@ -846,8 +846,8 @@ def report(results, run, stages):
               "column gives how far it lies from the D to Q arc's own slew.", "",
               "| Corner | Liberty | Rising half (ns) | Falling half (ns) | Slew at the cut, "
               "rising / falling (ns) | OpenSTA runs | Largest delay gap (ps) | Largest slew "
-              "gap (ps) | Farthest delay lookup outside a table | Latch slew against the D arc "
-              "(ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "gap (ps) | Farthest delay lookup outside a table (ns or pF) | Latch slew "
+              "against the D arc (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for name, prediction in (("written", result.prediction), ("kit", result.kit)):
             if prediction is None or prediction.own is None:

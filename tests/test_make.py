@@ -64,6 +64,21 @@ def test_restart_runs_only_the_stopped_cell_and_a_second_make_runs_nothing(proje
     assert "amber_gate liberty" not in output and "amber_gate merge" not in output
 
 
+@pytest.mark.parametrize("corner_name", ["tt", "ff"])
+def test_merge_copies_the_unreleased_files_beside_the_library(project, corner_name):
+    aside = project / "build" / "lib" / "unreleased" / corner_name
+    aside.mkdir(parents=True)
+    (aside / "left_over.lib").write_text("library (left_over) {\n}\n")
+    status, output, _ = make(project, corners=corner_name)
+    assert status == 0, output
+    committed = project / "lib" / "unreleased" / corner_name
+    expected = sorted(path.name for path in committed.glob("*.lib"))
+    assert sorted(path.name for path in aside.glob("*.lib")) == expected
+    assert bool(expected) is (corner_name == "tt")
+    for name in expected:
+        assert (aside / name).read_text() == (committed / name).read_text()
+
+
 def test_settling_constant_reruns_every_cell_and_a_comment_none(project):
     assert make(project, "measure")[0] == 0
     methods = project / "amber_gate" / "methods.py"
