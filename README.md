@@ -18,7 +18,7 @@ The first call creates a Python 3.11 virtual environment in `.venv` and installs
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | read by the sign-off, the time-borrowing study and the counter timing, later the ring |
+| OpenSTA (`sta`) | read by the sign-off, the time-borrowing study, the counter timing and the ring |
 | Yosys | read by the sign-off and the counter mapping |
 | Icarus Verilog (`iverilog`, `vvp`) | the counter's simulation with the kit's Verilog models |
 | `signoff` | the project's sign-off |
@@ -85,7 +85,7 @@ Every input pin has capacitance, rise_capacitance and fall_capacitance, and ever
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D and SCE setup_rising tables, which no grid brings within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison.
+At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D and SCE setup_rising tables, which no grid brings within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison. The ring is simulated and predicted at every corner, as described under Ring, and at ss it reads the unreleased dlxtp_1 file.
 
 ## Corners and thresholds
 
@@ -539,6 +539,51 @@ At the 2 ns clock, the worst setup slack is 1.010 ns (bit3 CLK to Q to the outpu
 | worst setup to a D, bit1 to bit3/D, six logic stages | 0.78405 ns | 0.78406 ns | 0.25063 ns | 0.25063 ns | 1.86586 ns | 1.86586 ns |
 | worst hold, bit1 to bit2/SCD | 0.38679 ns | 0.38676 ns | -0.09885 ns | -0.09885 ns | 0.01764 ns | 0.01763 ns |
 
+## Ring
+
+The ring is what the lab measures on silicon. It holds eleven dlxtp_1 stages with GATE tied high and one inv_1, twelve stages with one inversion, so it has no stable state. Each stage drives only the next stage's input. `make ring` simulates it at every corner, predicts its period in OpenSTA from the written Liberty, and prints both with the error between them.
+
+| Part | Where | What it does |
+|---|---|---|
+| deck | `decks/ring.spice` | the kit's plain netlists and the combined models at the corner's section, supply and temperature, with one edge placed at the first latch's input by `.ic` (the inverter's output high, every latch output low) |
+| simulation | `amber_gate/ring.py` | one transient in an ngspice session, at a largest step of 2 ps and reltol 1e-4, for about eleven periods; the period is read from the raw file with the project's reader |
+| STA netlist | written to `build/ring/CORNER/sta/ring.v` | the same ring cut at the first D, with a copy of dlxtp_1 as the inverter's load where the loop is cut |
+| prediction | `sta/ring.tcl` | OpenSTA reads the corner's merged library and reports each latch stage's segment for both edges |
+
+The period is taken at the inverter's output (the cut), between rising crossings of half the supply found on the cubic through the samples around each crossing. The first three periods are left out and every whole period after them is averaged, at least five. The ring fails when it makes fewer periods, when it does not swing to within 10 % of both rails over the averaged periods, or when those periods spread by more than 0.1 % of their mean. The library's own 5 ps step leaves the tt period 0.13 % long and makes it jitter by about 0.5 ps from period to period, so the ring runs at 2 ps. `make ring-report` runs every corner again at 1 ps and reports how far the period moves.
+
+OpenSTA times no path through a latch whose enable is held at a constant, whether by `set_case_analysis`, `set_logic_one` or a tied pin (design review case 46). In the STA netlist, GATE is therefore the port of an ideal 1000 ns enable clock whose 500 ns high phase outlasts the ring's half period, and the cut input arrives 1 ns after the opening edge. Each latch passes the edge on by time borrowing. The script reports one segment per latch and edge (`report_checks -rise_through stageK/Q`, and `-fall_through`), and each half period is the sum of its twelve stage delays. The slew at the cut starts at 50 ps and is set to the slew at the loop's end (the inverter's falling output for the rising input, and the other way round) until the two agree to 0.01 ps, within ten OpenSTA runs. The prediction fails on any of these:
+
+| Check | Fails on |
+|---|---|
+| OpenSTA's output | any line that holds `Warning` or `Error`, a non-zero exit, a missing end line or any line that is not a known header, step, pin, clock or borrowing line |
+| the twelve stages | a segment with no path, a stage missing from a segment, a stage with a zero delay, slew, input slew or load, a segment not launched through D (no `time given to startpoint`), or a cell, pin or edge other than its place in the ring calls for |
+| the arithmetic | a segment whose time given to its startpoint differs from the previous segment's arrival, or a half whose stage delays do not add up to the arrival at the cut less the launch, each by more than 0.1 ps |
+| the own lookup | a stage delay or slew more than 0.1 ps from the written table at the input slew and load that OpenSTA prints |
+| the slew at the cut | no agreement within ten runs |
+
+OpenSTA carries the GATE to Q slew to a transparent latch's Q, at the ideal enable's zero slew, rather than the D to Q arc's. The own lookup holds a latch stage's slew to that arc for this reason, and `doc/ring.md` gives how far it lies from the D arc's own slew (at most 0.22 ps on the written libraries).
+
+At every corner the prediction must lie within 10 % of the simulated period, the specification's bound for whole timed paths. This is an accuracy gate, so a miss fails `make ring` and CI, and it never stands on the pending list. Where dlxtp_1 or inv_1 is left out of a corner's library on its kit median, the ring reads the cell's unreleased file beside the merged library (`build/lib/unreleased/CORNER/`, which `make merge` and `make sample` fill), and that corner's line says so, because its prediction is not from a signed-off library. The unreleased file is written as its own library, `amber_gate_unreleased__CORNER`, so OpenSTA reads both without a warning. As a reference for the lab, each corner's line also gives OpenSTA's prediction of the same ring from the kit's own Liberty of that corner (its header and the two cells, copied into the run folder). The kit's tables come from extracted layouts, so they predict a slower ring.
+
+| Command | What it does |
+|---|---|
+| `make ring` | runs the ring at every corner of `CORNERS` on `build/lib`, prints the table below and writes `build/ring/periods.csv` |
+| `make ring STAGES=N` | the same with N dlxtp_1 stages and the inverter, for a ring as long as the lab's |
+| `make ring-report` | the same with the 1 ps run added, and rewrites `doc/ring.md` |
+
+The CSV file has one row per corner with the columns `corner`, `stages`, `simulated_ns`, `spread_pct`, `periods_averaged`, `predicted_ns`, `error_pct`, `kit_predicted_ns`, `kit_error_pct` and `unreleased_cells`.
+
+`make ring-report` on commit 36f9a32, with the libraries merged from the committed files, gave the periods below. `doc/ring.md` holds the halves, the own lookups and the time-step check.
+
+| Corner | Simulated period | Predicted from the written Liberty | Error | Kit Liberty's prediction | Note |
+|---|---|---|---|---|---|
+| tt | 4.0881 ns | 4.1211 ns | +0.81 % | 5.7492 ns (+40.6 %) | |
+| ss | 6.6308 ns | 6.6644 ns | +0.51 % | 11.8388 ns (+78.5 %) | dlxtp_1 from its unreleased file, not a signed-off library |
+| ff | 2.9420 ns | 2.9698 ns | +0.94 % | 3.5997 ns (+22.4 %) | |
+
+Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In the test run of `tests/test_ring.py` on commit 270556e, a batch deck of the same ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (`test_tt_period_against_a_batch_deck_that_times_five_periods`, which allows 0.5 %).
+
 ## Raw files and logs
 
 ngspice exits 0 when a `meas` fails and prints `Error:` lines that do no harm, so its exit status and its own measurements are never trusted alone. Every raw file is read by `amber_gate/raw.py` and every log is classified by `amber_gate/log.py` before a number is used.
@@ -593,7 +638,8 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
 7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
 8. `make counter` maps and simulates the counter (or, where its cells are not released, the incrementer) with each corner's merged library, and `make sta-counter` times the tt counter, as described under Counter.
-9. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+9. `make ring` simulates the ring at every corner and predicts its period from the libraries just merged, as described under Ring.
+10. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -609,6 +655,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | settling time at tt shortened in the stimulus code, with no new measurement | `tests/faults/settle_constant.patch` | `make stale`, which must name `amber_gate/methods.py` as changed |
 | nand2_1 and buf_1 written without the function of their output | `tests/faults/comb_function_dropped.patch` | `make sample-liberty counter`, which must name the cells that Yosys leaves unmapped |
 | `.temp` dropped from the cell and leakage deck templates, so every corner runs at 27 C | `tests/faults/temp_dropped.patch` | the sign-off's `arcs` check on the ss library, after `make sample` rebuilds inv_1 at ss alone (`tests/cases/corners/ss_sample`) |
+| the ring's period taken from a rising crossing to the next falling one, about half a period | `tests/faults/ring_half_period.patch` | `make ring CORNERS=tt STAGES=3`, whose prediction must then miss the 10 % bound (a three-stage ring at tt keeps the fault run short, and the period code is the same at every length and corner) |
 
 | CI run, from a clean clone with an empty HOME | Wall time |
 |---|---|
@@ -636,17 +683,18 @@ The two-core run of e8b8799 ends 4 min 23 s inside the 60-minute limit. The dlxt
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, corner report and corner comparison, measurement digests, build plan and stale check, progress lines) |
-| `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, nested-sweep and RC studies) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, ring simulation and prediction, corner report and corner comparison, measurement digests, build plan and stale check, progress lines) |
+| `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, ring, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
 | `doc/methods.md`, `doc/methods/` | the method comparison report and its histograms, written by `make methods` |
-| `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study, the counter) |
+| `sta/` | netlists, SDC and Tcl for OpenSTA (the time-borrowing study, the counter, the ring) |
 | `synth/` | the counter's RTL, its Yosys script and its testbench |
 | `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
 | `doc/corners.md` | the corner report, written by `make corners-report` |
-| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`), deliberate-bug patches |
+| `doc/ring.md` | the ring's periods at every corner, written by `make ring-report` |
+| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`, the ring's netlist with GATE tied high in `tests/cases/ring/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |
