@@ -400,6 +400,21 @@ class Row:
     text: str
 
 
+def column_values(line, ends, at):
+    """Leading numbers of one report row, each placed by the column it ends under, and the
+    rest of the line; a number outside the columns fails."""
+    values, last = {}, 0
+    for value in NUMBER.finditer(line):
+        if line[last:value.start()].strip():
+            break
+        column = ends.get(value.end())
+        if column is None or column in values:
+            raise CounterError(f"{at}: a number outside the columns in {line!r}")
+        values[column] = float(value.group())
+        last = value.end()
+    return values, line[last:]
+
+
 def path_rows(lines, where):
     """Rows of one full_clock_expanded path, with each number placed by its column."""
     ends, rows, headers = None, [], {}
@@ -416,17 +431,8 @@ def path_rows(lines, where):
             continue
         if ends is None:
             raise CounterError(f"{at}: unparsed line {line!r}")
-        values = {}
-        last = 0
-        for value in NUMBER.finditer(line):
-            if line[last:value.start()].strip():
-                break
-            column = ends.get(value.end())
-            if column is None or column in values:
-                raise CounterError(f"{at}: a number outside the columns in {line!r}")
-            values[column] = float(value.group())
-            last = value.end()
-        rest = ROW_TEXT.match(line[last:])
+        values, tail = column_values(line, ends, at)
+        rest = ROW_TEXT.match(tail)
         if rest is None or "Time" not in values:
             raise CounterError(f"{at}: unparsed line {line!r}")
         text = rest.group("text")

@@ -3,8 +3,6 @@
 import csv
 import math
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -12,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import crossing, kit, liberty, raw, spice
+from . import borrow, crossing, kit, liberty, raw, spice
 from . import log as spicelog
+from .counter import CounterError, column_values, find_timing
 from .methods import CHOSEN, NS, RAIL_MARGIN
 
 ROOT = spice.ROOT
@@ -56,8 +55,6 @@ STA_TOLERANCE_NS = 1e-4
 
 # Slew of the ideal enable clock (ns)
 ENABLE_SLEW_NS = 0.0
-
-STA_TIMEOUT_S = 300
 
 
 class RingError(Exception):
@@ -227,13 +224,6 @@ def verilog(stages=STAGES, gate="gate"):
     return "\n".join(lines) + "\n"
 
 
-def sta_program():
-    path = shutil.which("sta")
-    if path is None:
-        raise RingError("OpenSTA (sta) is not on PATH")
-    return path
-
-
 def sta_script(libraries, netlist, stages, slews):
     values = {"libraries": "{" + " ".join(str(Path(path).resolve()) for path in libraries)
               + "}",
@@ -246,21 +236,10 @@ def sta_script(libraries, netlist, stages, slews):
 
 def run_sta(script, folder):
     """Run one OpenSTA script; a non-zero exit, a time-out or any warning fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ring.tcl").write_text(script)
     try:
-        done = subprocess.run([sta_program(), "-no_init", "-no_splash", "-exit", "ring.tcl"],
-                              cwd=folder, capture_output=True, text=True,
-                              timeout=STA_TIMEOUT_S, env=spice.environment())
-    except subprocess.TimeoutExpired:
-        raise RingError(f"OpenSTA in {shown(folder)} did not finish in {STA_TIMEOUT_S} s") \
-            from None
-    text = done.stdout + done.stderr
-    (folder / "sta.log").write_text(text)
-    if done.returncode != 0:
-        last = text.strip().splitlines()[-1] if text.strip() else "no output"
-        raise RingError(f"OpenSTA in {shown(folder)} exited with {done.returncode}: {last}")
+        text = borrow.run_sta(script, Path(folder))
+    except borrow.BorrowError as error:
+        raise RingError(str(error)) from None
     warnings = [line.strip() for line in text.splitlines()
                 if re.search(r"\b(Warning|Error)\b", line)]
     if warnings:
@@ -273,7 +252,6 @@ def run_sta(script, folder):
 
 MARKER = re.compile(r"^ring: (?P<edge>rise|fall) (?P<stage>\d+)$")
 END = "ring: end"
-NUMBER = re.compile(r"-?\d+\.\d+")
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
 RULE = re.compile(r"^-+$")
@@ -324,13 +302,6 @@ def sections(text):
     return found
 
 
-def _number(text, where):
-    value = float(text)
-    if not math.isfinite(value):
-        raise RingError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def path_rows(lines, where):
     """Headers and rows of one path; None when OpenSTA found no path. Every line must be a
     known header, step, pin, clock or borrowing line."""
@@ -349,7 +320,7 @@ def path_rows(lines, where):
             found = BORROW_LINE.match(line.strip())
             if not found or found.group("text") not in BORROW_TEXT:
                 raise RingError(f"{at}: unparsed line {line!r}")
-            borrowing[found.group("text")] = _number(found.group("value"), at)
+            borrowing[found.group("text")] = float(found.group("value"))
             continue
         found = HEADER.match(line.strip())
         if found:
@@ -362,16 +333,14 @@ def path_rows(lines, where):
             continue
         if ends is None:
             raise RingError(f"{at}: unparsed line {line!r}")
-        values, last = {}, 0
-        for value in NUMBER.finditer(line):
-            if line[last:value.start()].strip():
-                break
-            column = ends.get(value.end())
-            if column is None or column in values:
-                raise RingError(f"{at}: a number outside the columns in {line!r}")
-            values[column] = _number(value.group(), at)
-            last = value.end()
-        rest = ROW_TEXT.match(line[last:])
+        try:
+            values, tail = column_values(line, ends, at)
+        except CounterError as error:
+            raise RingError(str(error)) from None
+        for value in values.values():
+            if not math.isfinite(value):
+                raise RingError(f"{at}: {value!r} is not a finite number")
+        rest = ROW_TEXT.match(tail)
         if rest is None or "Time" not in values:
             raise RingError(f"{at}: unparsed line {line!r}")
         text = rest.group("text")
@@ -567,12 +536,10 @@ def lookup(index_1, index_2, values, x, y):
 
 
 def find_arc(arcs, cell, pin_in, pin_out, timing_type, where):
-    found = [arc for arc in arcs.get(cell, []) if arc["pin"] == pin_out
-             and arc["related_pin"] == pin_in and arc["timing_type"] == timing_type]
-    if len(found) != 1:
-        raise RingError(f"{where}: {len(found)} {timing_type} groups of {cell} from {pin_in} "
-                        f"to {pin_out}, expected one")
-    return found[0]
+    try:
+        return find_timing(arcs, cell, pin_out, pin_in, {timing_type}, where)
+    except CounterError as error:
+        raise RingError(str(error)) from None
 
 
 def table_value(arc, table, x, y, where):
