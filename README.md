@@ -582,7 +582,7 @@ The CSV file has one row per corner with the columns `corner`, `stages`, `simula
 | ss | 6.6308 ns | 6.6644 ns | +0.51 % | 11.8388 ns (+78.5 %) | dlxtp_1 from its unreleased file, not a signed-off library |
 | ff | 2.9420 ns | 2.9698 ns | +0.94 % | 3.5997 ns (+22.4 %) | |
 
-Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of that test on commit 2deecd8, a batch deck of the same ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (`test_tt_period_against_a_batch_deck_that_times_five_periods`, which allows 0.5 %).
+Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %).
 
 ## Raw files and logs
 
