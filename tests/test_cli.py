@@ -140,3 +140,17 @@ def test_module_exits_2_without_a_traceback():
     print(result.stderr)
     assert result.returncode == 2
     assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr
+
+
+def test_ring_with_no_stages_stops_in_one_line(capsys):
+    assert main(["ring", "--corner", "tt", "--stages", "0"]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert error == ["amber_gate ring: the ring needs a whole number of latch stages of at "
+                     "least 1, not 0"]
+
+
+def test_make_ring_passes_its_corners_and_stages():
+    done = subprocess.run(["make", "-n", "--no-print-directory", "ring", "CORNERS=ff",
+                           "STAGES=31"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "amber_gate ring --corner ff --stages 31" in done.stdout

@@ -411,3 +411,69 @@ def test_tt_period_against_a_batch_deck_that_times_five_periods(tmp_path):
     print(f"tt period: raw file {simulated.period.mean / NS:.5f} ns, batch meas "
           f"{batch / NS:.5f} ns")
     assert simulated.period.mean == pytest.approx(batch, rel=0.005)
+
+
+# Largest gaps and outside distances, in both orders
+
+def test_lookup_outside_on_either_axis_gives_the_larger_distance():
+    _, below = ring.lookup(TABLE_1, TABLE_2, VALUES, 0.008, 0.03)
+    _, above = ring.lookup(TABLE_1, TABLE_2, VALUES, 0.005, 0.021)
+    assert below == pytest.approx(0.01) and above == pytest.approx(0.005)
+
+
+@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
+@pytest.mark.parametrize("first, second", [(5e-5, 8e-5), (8e-5, 5e-5)])
+def test_own_sum_reports_the_larger_of_two_gaps_in_either_order(tt_report, first, second):
+    text, library = tt_report
+    halves = ring.half_periods(text, 11)
+    base = ring.check_own_sums(halves, [library])
+    stages = halves["rise"].stages
+    for index, change in ((1, first), (6, second)):
+        item = stages[index]
+        stages[index] = ring.Stage(**{**item.__dict__, "delay": item.delay + change})
+    own = ring.check_own_sums(halves, [library])
+    assert own.delay_gap >= max(first, second) - base.delay_gap
+    assert own.delay_gap <= max(first, second) + base.delay_gap
+
+
+# Printout
+
+def made_up_result(corner_name, simulated_ns, predicted_ns, unreleased=()):
+    period = ring.Period(simulated_ns * NS, 1e-6, (simulated_ns * NS,) * 5, 3)
+    simulated = ring.Simulated(period, 48e-9, 1, 60.0)
+    halves = {edge: ring.Half(edge, predicted_ns / 2, [], 0.02) for edge in ("rise", "fall")}
+    prediction = ring.Prediction(predicted_ns, halves, {"rise": 0.02, "fall": 0.01}, 2, [],
+                                 list(unreleased))
+    kit_prediction = ring.Prediction(1.4 * simulated_ns, halves, {"rise": 0.02, "fall": 0.01},
+                                     2, [])
+    result = ring.CornerResult(corner_name, 11, simulated, prediction, kit_prediction)
+    if not ring.within_bound(predicted_ns, simulated_ns):
+        result.problems.append("past the 10% bound")
+    return result
+
+
+def test_printout_csv_and_exit_status(tmp_path, monkeypatch, capsys):
+    results = [made_up_result("tt", 4.0, 4.1), made_up_result("ss", 6.6, 6.7, [LATCH]),
+               made_up_result("ff", 2.9, 3.3)]
+    monkeypatch.setattr(ring, "run_all", lambda *args, **kwargs: results)
+    monkeypatch.setattr(ring, "ROOT", tmp_path)
+    status = ring.main(["tt", "ss", "ff"], out=Path("ring"))
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "PASS ring tt: predicted 4.10000 ns, simulated 4.00000 ns (+2.50%" in printed
+    assert "reads the unreleased dlxtp_1 file" in printed
+    assert "FAIL ring ff: past the 10% bound" in printed
+    rows = (tmp_path / "ring" / "periods.csv").read_text().splitlines()
+    assert rows[0].split(",") == list(ring.CSV_FIELDS)
+    assert rows[2].split(",")[0] == "ss" and rows[2].endswith(LATCH)
+    assert rows[1].split(",")[6] == "2.500"
+
+
+def test_a_failed_corner_has_no_csv_row(tmp_path, monkeypatch, capsys):
+    failed = ring.CornerResult("ss", 11, problems=["the ring made 2 whole periods"])
+    monkeypatch.setattr(ring, "run_all", lambda *args, **kwargs:
+                        [made_up_result("tt", 4.0, 4.1), failed])
+    monkeypatch.setattr(ring, "ROOT", tmp_path)
+    assert ring.main(["tt", "ss"], out=Path("ring")) == 1
+    assert "FAIL ring ss: the ring made 2 whole periods" in capsys.readouterr().out
+    assert len((tmp_path / "ring" / "periods.csv").read_text().splitlines()) == 2
