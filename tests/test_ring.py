@@ -1,7 +1,6 @@
 # Ring period and prediction tests
 
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +13,6 @@ from amber_gate.methods import NS
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "ring"
 LATCH, INVERTER = ring.LATCH, ring.INVERTER
-sta_missing = shutil.which("sta") is None
 
 
 # Made-up waveforms
@@ -233,7 +231,6 @@ def edited(text, section, old, new):
     return f"{head}ring: {section}\n" + body.replace(old, new, 1) + "\nring: " + tail
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_twelve_stages_with_delay_and_slew_on_the_committed_tt_files(tt_report):
     text, _ = tt_report
     halves = ring.half_periods(text, 11)
@@ -244,7 +241,6 @@ def test_twelve_stages_with_delay_and_slew_on_the_committed_tt_files(tt_report):
     assert halves["rise"].delay > halves["fall"].delay > 1.0
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_gate_tied_to_one_fails_the_twelve_stage_check(tmp_path):
     library = merged(tmp_path, "tt")
     tied = (CASES / "ring_tied.v").read_text()
@@ -253,7 +249,6 @@ def test_gate_tied_to_one_fails_the_twelve_stage_check(tmp_path):
         ring.predict([library], tmp_path / "tied", 11, netlist_text=tied)
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_prediction_from_the_committed_tt_files(tmp_path):
     library = merged(tmp_path, "tt")
     found = ring.predict([library], tmp_path / "sta")
@@ -264,7 +259,6 @@ def test_prediction_from_the_committed_tt_files(tmp_path):
     assert 3.0 < found.period < 6.0
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_merged_library_and_an_unreleased_file_give_no_warning(tmp_path):
     library = merged(tmp_path, "ss")
     unreleased = ROOT / "lib" / "unreleased" / "ss" / f"{LATCH}.lib"
@@ -273,7 +267,6 @@ def test_merged_library_and_an_unreleased_file_give_no_warning(tmp_path):
     assert found.period > 0
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_a_planted_liberty_warning_fails_the_ring(tmp_path):
     library = merged(tmp_path, "ss")
     text = (ROOT / "lib" / "unreleased" / "ss" / f"{LATCH}.lib").read_text()
@@ -284,7 +277,6 @@ def test_a_planted_liberty_warning_fails_the_ring(tmp_path):
         ring.predict([library, planted], tmp_path / "sta")
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_report_lines_that_must_fail(tt_report):
     text, _ = tt_report
     cases = [
@@ -302,7 +294,6 @@ def test_report_lines_that_must_fail(tt_report):
             ring.half_periods(garbled, 11)
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_a_zero_delay_stage_fails(tt_report):
     text, _ = tt_report
     body = text.split("ring: rise 6\n", 1)[1].split("\nring: ", 1)[0]
@@ -313,7 +304,6 @@ def test_a_zero_delay_stage_fails(tt_report):
         ring.half_periods(edited(text, "rise 6", row, zeroed), 11)
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_own_sum_holds_each_stage_to_the_written_tables(tt_report):
     text, library = tt_report
     halves = ring.half_periods(text, 11)
@@ -331,7 +321,6 @@ def test_own_sum_holds_each_stage_to_the_written_tables(tt_report):
     halves["fall"].stages[4] = item
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 def test_own_sum_reads_the_inverters_fall_table_in_the_rising_half(tt_report):
     text, library = tt_report
     halves = ring.half_periods(text, 11)
@@ -421,7 +410,6 @@ def test_lookup_outside_on_either_axis_gives_the_larger_distance():
     assert below == pytest.approx(0.01) and above == pytest.approx(0.005)
 
 
-@pytest.mark.skipif(sta_missing, reason="OpenSTA (sta) is not on PATH")
 @pytest.mark.parametrize("first, second", [(5e-5, 8e-5), (8e-5, 5e-5)])
 def test_own_sum_reports_the_larger_of_two_gaps_in_either_order(tt_report, first, second):
     text, library = tt_report
