@@ -672,8 +672,10 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.ci/run` of commit e0a0cd7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while a reference run used six other cores | 28 min 16 s (926 tests in 357 s, dlxtp_1 sample 449 s, the sign-off's nine faults 312 s) |
 | `.ci/run` of commit e8b8799 (ss and ff) under `taskset -c 2-7` with `AMBER_GATE_JOBS=6`, while the run below used cores 0 and 1 | 35 min 15 s (985 tests in 510 s, the sign-off's ten faults 275 s) |
 | `.ci/run` of commit e8b8799 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while the run above used the other six cores | 55 min 37 s (985 tests in 501 s, dlxtp_1 samples 381 s at tt, 727 s at ss and 330 s at ff, the sign-off's ten faults 449 s) |
+| `.ci/run` of commit 4c6bdf8 (the ring) under `taskset -c 2-7` with `AMBER_GATE_JOBS=6`, while the run below used cores 0 and 1 | 30 min 44 s (1061 tests in 505 s, the sign-off's eleven faults 256 s) |
+| `.ci/run` of commit 4c6bdf8 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while the run above used the other six cores for its first 31 min | 44 min 28 s (1061 tests in 503 s, dlxtp_1 samples 277 s at tt, 469 s at ss and 267 s at ff, the sign-off's eleven faults 367 s) |
 
-The two-core run of e8b8799 ends 4 min 23 s inside the 60-minute limit. The dlxtp_1 samples at three corners take 24 min of it, so a further sampled cell at ss or ff would need time taken from elsewhere first.
+The two-core run of 4c6bdf8, with the ring at three corners and its fault, ended 5 min 32 s inside the plan's 50-minute cut, where the run of e8b8799 had taken 55 min 37 s. The two runs of e8b8799 and 4c6bdf8 had other load beside them, so their difference is not taken as a saving. The dlxtp_1 samples at three corners take 17 min of the 4c6bdf8 run and pytest with one ngspice at a time 8 min, so a further sampled cell at ss or ff would need time taken from elsewhere first.
 
 ## Pending list
 
