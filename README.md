@@ -10,7 +10,7 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make          # characterise every missing or stale cell, write lib/CORNER/CELL.lib and merge
-make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, and the sign-off
+make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, the ring, and the sign-off
 ```
 
 The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest into it. `.ci/run` installs the same environment and then runs `make test`.
