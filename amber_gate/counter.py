@@ -415,8 +415,9 @@ def column_values(line, ends, at):
     return values, line[last:]
 
 
-def path_rows(lines, where):
-    """Rows of one full_clock_expanded path, with each number placed by its column."""
+def path_rows(lines, where, steps=STEPS):
+    """Rows of one full_clock_expanded path, with each number placed by its column; a row
+    must be a pin, a clock edge, a slack or one of the given steps."""
     ends, rows, headers = None, [], {}
     for number, line in enumerate(lines, 1):
         at = f"{where} line {number}"
@@ -436,7 +437,7 @@ def path_rows(lines, where):
         if rest is None or "Time" not in values:
             raise CounterError(f"{at}: unparsed line {line!r}")
         text = rest.group("text")
-        if not (PIN_TEXT.match(text) and rest.group("edge") or text in STEPS
+        if not (PIN_TEXT.match(text) and rest.group("edge") or text in steps
                 or CLOCK_EDGE.match(text) or SLACK.match(text)):
             raise CounterError(f"{at}: unparsed line {line!r}")
         rows.append(Row(values.get("Cap"), values.get("Slew"), values.get("Delay"),

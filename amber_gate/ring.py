@@ -5,14 +5,15 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import borrow, crossing, kit, liberty, raw, spice
+from . import borrow, counter, crossing, kit, liberty, raw, spice
 from . import log as spicelog
-from .counter import CounterError, column_values, find_timing
+from .borrow import RULE, SLACK
+from .counter import CounterError, find_timing
 from .methods import CHOSEN, NS, RAIL_MARGIN
 
 ROOT = spice.ROOT
@@ -252,30 +253,13 @@ def run_sta(script, folder):
 
 MARKER = re.compile(r"^ring: (?P<edge>rise|fall) (?P<stage>\d+)$")
 END = "ring: end"
-COLUMNS = ("Cap", "Slew", "Delay", "Time")
-HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
-RULE = re.compile(r"^-+$")
-ROW_TEXT = re.compile(r"^\s*(?:(?P<edge>[v^]) )?(?P<text>\S.*?)\s*$")
 PIN = re.compile(r"^(?P<instance>[^\s/]+)/(?P<pin>\S+) \((?P<cell>\S+)\)$")
-CLOCK = re.compile(r"^clock \S+ \((rise|fall) edge\)$")
-SLACK = re.compile(r"^slack \((MET|VIOLATED)\)$")
-STEPS = {"clock network delay (ideal)", "clock reconvergence pessimism",
-         "time given to startpoint", "time borrowed from endpoint", "data arrival time",
-         "data required time"}
+STEPS = counter.STEPS | {"time given to startpoint", "time borrowed from endpoint"}
+BORROWING = "Time Borrowing Information"
 BORROW_LINE = re.compile(r"^(?P<text>\S.*?)\s+(?P<value>-?\d+\.\d+)$")
 BORROW_TEXT = {"gate pulse width", "library setup time", "max time borrow",
                "actual time borrow"}
 EDGES = {"^": "rise", "v": "fall"}
-
-
-@dataclass
-class Row:
-    cap: float | None
-    slew: float | None
-    delay: float | None
-    time: float
-    edge: str | None
-    text: str
 
 
 def sections(text):
@@ -303,56 +287,26 @@ def sections(text):
 
 
 def path_rows(lines, where):
-    """Headers and rows of one path; None when OpenSTA found no path. Every line must be a
-    known header, step, pin, clock or borrowing line."""
+    """Headers, rows and borrowing figures of one path, with each row's edge as rise or fall;
+    None when OpenSTA found no path. Every line must be a known header, step, pin, clock,
+    slack or borrowing line."""
     if [line.strip() for line in lines if line.strip()] == ["No paths found."]:
         return None
-    ends, rows, headers, borrowing = None, [], {}, {}
-    in_borrowing = False
-    for number, line in enumerate(lines, 1):
-        at = f"{where} line {number}"
+    stripped = [line.strip() for line in lines]
+    cut = stripped.index(BORROWING) if BORROWING in stripped else len(lines)
+    borrowing = {}
+    for number, line in enumerate(lines[cut + 1:], cut + 2):
         if not line.strip() or RULE.match(line.strip()):
             continue
-        if line.strip() == "Time Borrowing Information":
-            in_borrowing = True
-            continue
-        if in_borrowing:
-            found = BORROW_LINE.match(line.strip())
-            if not found or found.group("text") not in BORROW_TEXT:
-                raise RingError(f"{at}: unparsed line {line!r}")
-            borrowing[found.group("text")] = float(found.group("value"))
-            continue
-        found = HEADER.match(line.strip())
-        if found:
-            if found.group(1) in headers:
-                raise RingError(f"{at}: a second {found.group(1)} line")
-            headers[found.group(1)] = found.group(2)
-            continue
-        if line.split() == [*COLUMNS, "Description"]:
-            ends = {line.index(name) + len(name): name for name in COLUMNS}
-            continue
-        if ends is None:
-            raise RingError(f"{at}: unparsed line {line!r}")
-        try:
-            values, tail = column_values(line, ends, at)
-        except CounterError as error:
-            raise RingError(str(error)) from None
-        for value in values.values():
-            if not math.isfinite(value):
-                raise RingError(f"{at}: {value!r} is not a finite number")
-        rest = ROW_TEXT.match(tail)
-        if rest is None or "Time" not in values:
-            raise RingError(f"{at}: unparsed line {line!r}")
-        text = rest.group("text")
-        if not (PIN.match(text) and rest.group("edge") or text in STEPS
-                or CLOCK.match(text) or SLACK.match(text)):
-            raise RingError(f"{at}: unparsed line {line!r}")
-        rows.append(Row(values.get("Cap"), values.get("Slew"), values.get("Delay"),
-                        values["Time"], EDGES.get(rest.group("edge")), text))
-    for name in ("Startpoint", "Endpoint"):
-        if name not in headers:
-            raise RingError(f"{where}: no {name} line")
-    return headers, rows, borrowing
+        found = BORROW_LINE.match(line.strip())
+        if not found or found.group("text") not in BORROW_TEXT:
+            raise RingError(f"{where} line {number}: unparsed line {line!r}")
+        borrowing[found.group("text")] = float(found.group("value"))
+    try:
+        headers, rows = counter.path_rows(lines[:cut], where, STEPS)
+    except CounterError as error:
+        raise RingError(str(error)) from None
+    return headers, [replace(row, edge=EDGES.get(row.edge)) for row in rows], borrowing
 
 
 @dataclass(frozen=True)
