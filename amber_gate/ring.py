@@ -38,8 +38,8 @@ BOUND = 0.10
 # Simulated time per ring stage (ns), about eleven periods at each corner
 RUN_NS_PER_STAGE = {"tt": 4.0, "ss": 6.5, "ff": 3.0}
 
-# Largest time step (ns). The library's 5 ps step leaves the tt period 0.13 % long and
-# makes it jitter by 0.5 ps from period to period, so the ring runs at a finer step.
+# Largest time step (ns). At the library's 5 ps step the tt period came out 0.13 % longer
+# than at 1 ps and jittered by 0.5 ps from period to period, so the ring runs finer.
 MAX_STEP_NS = 0.002
 
 # Enable clock of the STA netlist (ns), and the arrival at the cut after its opening edge
@@ -200,9 +200,10 @@ def simulate(corner, stages=STAGES, folder=None, max_step_ns=MAX_STEP_NS):
             plot = session.tran(CHOSEN.step_ns * NS, stop, max_step_ns * NS, ["v(n0)"])
             cpu = session.cpu_seconds()
             transients = session.transients
+        cut = plot.vector("v(n0)")
     except (spice.SpiceError, spicelog.LogError, raw.RawError) as error:
         raise RingError(f"ring at {corner.name}: {error}") from None
-    found = period(plot.scale, plot.vector("v(n0)"), corner.vdd)
+    found = period(plot.scale, cut, corner.vdd)
     return Simulated(found, stop, transients, cpu)
 
 
@@ -339,13 +340,13 @@ def stage_index(instance, stages):
     return index
 
 
-def segment(lines, edge, number, stages, where):
-    """One segment of the ring, from latch stage number to the next latch's D. The stage's
-    D must launch it, and each cell on it must carry the edge of its place in the ring."""
-    parsed = path_rows(lines, where)
+def segment(parsed, edge, number, stages, where):
+    """One segment of the ring, from latch stage number to the next latch's D, as read by
+    path_rows. The stage's D must launch it, and each cell on it must carry the edge of its
+    place in the ring."""
     if parsed is None:
         raise RingError(f"{where}: OpenSTA found no path through stage{number}/Q")
-    headers, rows, _ = parsed
+    _, rows, _ = parsed
     end = next((index for index, row in enumerate(rows) if row.text == "data arrival time"),
                None)
     if end is None:
@@ -438,9 +439,10 @@ def half_periods(text, stages):
         raise RingError(f"OpenSTA report has unexpected sections {extra}")
 
     # Require every stage of both halves before anything else
+    parsed = {key: path_rows(lines, f"OpenSTA {edge_word(key[0])} segment from "
+                                    f"stage{key[1]}") for key, lines in found.items()}
     absent = [f"stage{number} {edge_word(edge)}" for edge in ("rise", "fall")
-              for number in range(1, stages + 1)
-              if path_rows(found[(edge, number)], "check") is None]
+              for number in range(1, stages + 1) if parsed[(edge, number)] is None]
     if absent:
         raise RingError(f"{len(absent)} of {2 * stages} segments are missing from the OpenSTA "
                         f"report ({', '.join(absent[:4])}{', ...' if len(absent) > 4 else ''})"
@@ -451,7 +453,7 @@ def half_periods(text, stages):
         end_slew = None
         for number in range(1, stages + 1):
             where = f"OpenSTA {edge_word(edge)} segment from stage{number}"
-            part = segment(found[(edge, number)], edge, number, stages, where)
+            part = segment(parsed[(edge, number)], edge, number, stages, where)
             if abs(part.given - given) > STA_TOLERANCE_NS:
                 raise RingError(f"{where}: time given to startpoint {part.given:.5f} ns, "
                                 f"but the edge reached stage{number}/D at {given:.5f} ns")
@@ -742,11 +744,6 @@ def write_csv(results, path):
                              " ".join(result.prediction.unreleased)])
 
 
-def run_name(command, report_path=None):
-    from .borrow import run_name as named
-    return named(command, report_path)
-
-
 def report(results, run, stages):
     lines = ["# Ring period", "",
              f"This file is written by `{run['command']}`. It gives the period of a ring of "
@@ -827,7 +824,7 @@ def main(corners, stages=STAGES, library=LIBRARY, out=OUT, report_path=None,
         for problem in result.problems or ["no result"]:
             print(f"FAIL ring {result.corner}: {problem}")
     if report_path is not None and not failed:
-        Path(report_path).write_text(report(results, run_name(command, report_path), stages))
+        Path(report_path).write_text(report(results, borrow.run_name(command, report_path), stages))
         print(f"wrote {report_path}", file=sys.stderr)
     elif report_path is not None:
         print(f"{report_path} is left as it was, because the ring failed", file=sys.stderr)

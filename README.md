@@ -550,7 +550,7 @@ The ring is what the lab measures on silicon. It holds eleven dlxtp_1 stages wit
 | STA netlist | written to `build/ring/CORNER/sta/ring.v` | the same ring cut at the first D, with a copy of dlxtp_1 as the inverter's load where the loop is cut |
 | prediction | `sta/ring.tcl` | OpenSTA reads the corner's merged library and reports each latch stage's segment for both edges |
 
-The period is taken at the inverter's output (the cut), between rising crossings of half the supply found on the cubic through the samples around each crossing. The first three periods are left out and every whole period after them is averaged, at least five. The ring fails when it makes fewer periods, when it does not swing to within 10 % of both rails over the averaged periods, or when those periods spread by more than 0.1 % of their mean. The library's own 5 ps step leaves the tt period 0.13 % long and makes it jitter by about 0.5 ps from period to period, so the ring runs at 2 ps. `make ring-report` runs every corner again at 1 ps and reports how far the period moves.
+The period is taken at the inverter's output (the cut), between rising crossings of half the supply found on the cubic through the samples around each crossing. The first three periods are left out and every whole period after them is averaged, at least five. The ring fails when it makes fewer periods, when it does not swing to within 10 % of both rails over the averaged periods, or when those periods spread by more than 0.1 % of their mean. In a probe run of the tt ring before commit 270556e (its script was not kept), the library's own 5 ps step gave a period of 4.0928 ns that moved by about 0.5 ps from period to period, against 4.0875 ns at 1 ps, so the ring runs at 2 ps. `make ring-report` runs every corner again at 1 ps and reports how far the period moves.
 
 OpenSTA times no path through a latch whose enable is held at a constant, whether by `set_case_analysis`, `set_logic_one` or a tied pin (design review case 46). In the STA netlist, GATE is therefore the port of an ideal 1000 ns enable clock whose 500 ns high phase outlasts the ring's half period, and the cut input arrives 1 ns after the opening edge. Each latch passes the edge on by time borrowing. The script reports one segment per latch and edge (`report_checks -rise_through stageK/Q`, and `-fall_through`), and each half period is the sum of its twelve stage delays. The slew at the cut starts at 50 ps and is set to the slew at the loop's end (the inverter's falling output for the rising input, and the other way round) until the two agree to 0.01 ps, within ten OpenSTA runs. The prediction fails on any of these:
 
