@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import cells, constraints, crossing, kit, liberty, measdeck, methods, points, reference
-from . import measure, spice, tables
+from . import measure, methodsreport, spice, tables
 from .studies import run_name, run_rows
 from .methods import MeasureFailure
 
@@ -228,7 +228,8 @@ def reference_constraints(session, arc_class, corner, point, load, guesses, meth
         sweeps[name] = [{"stored": search.case.stored if search.case else None,
                          "failing": list(search.straddle.failing),
                          "passing": list(search.straddle.passing),
-                         "runs": search.straddle.runs} for search in searches]
+                         "runs": search.straddle.runs,
+                         "placed": search.straddle.placed} for search in searches]
     return found, sweeps
 
 
@@ -828,10 +829,9 @@ def main(points_path, out, report_path=None, command="make methods", workers=Non
     (out / "methods.md").write_text(text)
     if report_path:
         # Keep the corner comparison's section, which this run does not make
-        from . import cornermethods
         try:
-            Path(report_path).write_text(cornermethods.carried(report_path, text))
-        except cornermethods.CornerError as error:
+            Path(report_path).write_text(methodsreport.carried(report_path, text))
+        except methodsreport.SectionError as error:
             raise ChoiceError(str(error)) from None
     for key in keys:
         for row_name, by_class in stats.items():

@@ -8,12 +8,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, checkout, compare, gate, kit, liberty, methods, points, reference, spice
+from .methodsreport import BEGIN, END, SectionError, write_section
 from .progress import duration, say
 from .studies import run_name
 
 CORNERS = [name for name in kit.CORNERS if name != "tt"]
-BEGIN = "<!-- corner comparison: begin -->"
-END = "<!-- corner comparison: end -->"
 
 # Share of the bound past which the chosen method's own error is reported as a finding; the
 # same quarter that the method choice allows
@@ -191,6 +190,25 @@ def costs(plan):
     return found
 
 
+def halved(plan):
+    """Reference boundaries placed by halving a step whose failing end left the output
+    still, as (class key, point number, table, how it was placed)."""
+    found = []
+    for job in plan.jobs:
+        for number, by_table in sorted(job.extra.get("sweeps", {}).items()):
+            for table, searches in sorted(by_table.items()):
+                for search in searches:
+                    if search.get("placed", "interpolated") != "interpolated":
+                        found.append((job.arc_class.key, number, table, search["placed"]))
+    return found
+
+
+def sweeps(plan):
+    """The reference's sweep records of one corner, by class and point."""
+    return {job.arc_class.key: job.extra["sweeps"] for job in plan.jobs
+            if "sweeps" in job.extra}
+
+
 # Verdicts
 
 def problems_of(class_list):
@@ -321,6 +339,23 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
     for corner_name, row, row_transients, row_cpu_s, count in cost_list:
         lines.append(f"| {corner_name} | {row} | {count} | {row_transients} | "
                      f"{row_cpu_s:.0f} |")
+    lines += [
+        "",
+        "### Points placed by halving",
+        "",
+        "Where the offset one reference step below the passing one leaves the output still, "
+        "the reference halves that step until both ends have a pass figure, and then "
+        "interpolates, or until the ends are closer than "
+        f"{reference.CLIFF_NS * 1000:g} ps, and then takes the middle.",
+        "",
+    ]
+    placed = [(plan.corner, *entry) for plan in plans for entry in halved(plan)]
+    if placed:
+        lines += ["| Corner | Class | Point | Table | Placed |", "|---|---|---|---|---|"]
+        lines += [f"| {corner_name} | {key} | {number} | {table} | {how} |"
+                  for corner_name, key, number, table, how in placed]
+    else:
+        lines.append("No boundary needed a halving.")
     lines += ["", "### Findings and failures", ""]
     summary = []
     if not findings:
@@ -338,44 +373,6 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
         END,
     ]
     return "\n".join(lines)
-
-
-def replace_section(text, new_section):
-    """Report text with its corner section replaced, or the section added at the end."""
-    begins, ends = text.count(BEGIN), text.count(END)
-    if begins == 0 and ends == 0:
-        return text.rstrip("\n") + "\n\n" + new_section + "\n"
-    if begins != 1 or ends != 1 or text.index(BEGIN) > text.index(END):
-        raise CornerError(f"report holds {begins} begin and {ends} end markers of the corner "
-                          f"section, expected one each in that order")
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
-    return text[:start] + new_section + text[stop:]
-
-
-def kept_section(text):
-    """The corner section of a report, or None when it has none."""
-    if BEGIN not in text and END not in text:
-        return None
-    replace_section(text, "")
-    return text[text.index(BEGIN):text.index(END) + len(END)]
-
-
-def carried(report_path, new_text):
-    """New report text with the corner section of the report it replaces, if it had one."""
-    path = Path(report_path)
-    old = kept_section(path.read_text()) if path.is_file() else None
-    return new_text if old is None else replace_section(new_text, old)
-
-
-def write_section(report_path, new_section):
-    path = Path(report_path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CornerError(f"report {path} cannot be read ({error.strerror}); it is written "
-                          "by make methods") from None
-    path.write_text(replace_section(text, new_section))
-    return path
 
 
 # Whole comparison
@@ -421,13 +418,13 @@ def main(corner_names, report_path=None, command="make corner-methods", workers=
     out = Path(root, out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").write_text(json.dumps({
-        plan.corner: compare.collect(plan.jobs)[:2] for plan in plans},
+        plan.corner: [*compare.collect(plan.jobs)[:2], sweeps(plan)] for plan in plans},
         indent=1, default=str) + "\n")
     (out / "section.md").write_text(text + "\n")
     if report_path:
         try:
             write_section(report_path, text)
-        except CornerError as error:
+        except SectionError as error:
             problems.append(str(error))
 
     # Print each class and the verdict

@@ -22,6 +22,11 @@ CONSTRAINT_NS = 0.0001
 SWEEP_STEP_NS = 0.001
 SWEEP_RUNS = 30
 
+# Halving of a step whose failing end has no pass figure (the output never moved there):
+# width at which it stops (ns), and most halvings
+CLIFF_NS = 0.00005
+HALVINGS = 8
+
 # Bracket width at which a search for the sweep's first offset stops (ns); it is used only
 # where the written table's value is not within GUESS_HALF_WIDTH_NS of this side's boundary
 COARSE_NS = 0.002
@@ -86,6 +91,7 @@ class Straddle:
     failing: tuple
     passing: tuple
     runs: int
+    placed: str = "interpolated"
 
 
 def place(failing, passing):
@@ -94,10 +100,47 @@ def place(failing, passing):
     if fail_figure is None:
         raise SweepError(f"pass figure is undefined at {fail_at:.4g} ns, next to the "
                          f"passing offset, so the boundary cannot be placed")
+    if pass_figure is None:
+        raise SweepError(f"pass figure is undefined at the passing offset {pass_at:.4g} ns, "
+                         f"so the boundary cannot be placed")
     if not (fail_figure > 0 >= pass_figure):
         raise SweepError(f"figures {fail_figure:.4g} at {fail_at:.4g} ns and "
                          f"{pass_figure:.4g} at {pass_at:.4g} ns do not straddle zero")
     return fail_at + (pass_at - fail_at) * fail_figure / (fail_figure - pass_figure)
+
+
+def halve(figure, failing, passing, width=CLIFF_NS, halvings=HALVINGS):
+    """Narrow a failing offset without a pass figure and a passing offset by halving, until
+    both ends have a figure or they lie closer than width. Returns the boundary, the final
+    pair, the runs and how the boundary was placed: by interpolation between two figures, or
+    at the middle of the last interval, within width / 2 of the cliff."""
+    (fail_at, fail_figure), (pass_at, pass_figure) = failing, passing
+    if pass_figure is None or not math.isfinite(pass_figure) or pass_figure > 0:
+        raise SweepError(f"offset {pass_at:.4g} ns has no passing figure to halve towards")
+    if not fail_at < pass_at:
+        raise SweepError(f"failing offset {fail_at:.4g} ns is not below the passing "
+                         f"offset {pass_at:.4g} ns")
+    count = 0
+    while fail_figure is None and pass_at - fail_at >= width:
+        if count >= halvings:
+            raise SweepError(f"the boundary between {fail_at:.6g} and {pass_at:.6g} ns is "
+                             f"still {(pass_at - fail_at) * 1000:.4g} ps wide after "
+                             f"{halvings} halvings")
+        middle = (fail_at + pass_at) / 2
+        value = figure(middle)
+        count += 1
+        if value is not None and not math.isfinite(value):
+            raise SweepError(f"pass figure at {middle:.6g} ns is not finite")
+        if value is None or value > 0:
+            fail_at, fail_figure = middle, value
+        else:
+            pass_at, pass_figure = middle, value
+    pair = ((fail_at, fail_figure), (pass_at, pass_figure))
+    times = "once" if count == 1 else f"{count} times"
+    if fail_figure is None:
+        return ((fail_at + pass_at) / 2, *pair, count,
+                f"cliff, halved {times} to {(pass_at - fail_at) * 1000:.3g} ps")
+    return (place(*pair), *pair, count, f"halved {times}, then interpolated")
 
 
 def sweep(figure, guess, step=SWEEP_STEP_NS, runs=SWEEP_RUNS):
@@ -136,9 +179,14 @@ def sweep(figure, guess, step=SWEEP_STEP_NS, runs=SWEEP_RUNS):
     # Confirm one failing offset below and one passing above the pair
     if not fails(k - 1) or fails(k + 2):
         raise SweepError(f"pass figure is not monotonic around {guess + k * step:.4g} ns")
-    boundary = place((guess + k * step, figures[k]), (guess + (k + 1) * step, figures[k + 1]))
-    return Straddle(boundary, (guess + k * step, figures[k]),
-                    (guess + (k + 1) * step, figures[k + 1]), len(figures))
+    failing = (guess + k * step, figures[k])
+    passing = (guess + (k + 1) * step, figures[k + 1])
+    if figures[k] is not None:
+        return Straddle(place(failing, passing), failing, passing, len(figures))
+
+    # Halve a step whose failing end left the output still
+    boundary, failing, passing, count, placed = halve(figure, failing, passing)
+    return Straddle(boundary, failing, passing, len(figures) + count, placed)
 
 
 class ReferenceSearch(ConstraintSearch):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from amber_gate import compare, cornermethods, gate, liberty, methods, points, reference
+from amber_gate import (compare, cornermethods, gate, liberty, methods, methodsreport, points,
+                        reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 INVERTER = compare.class_of(points.Point("sky130_fd_sc_hd__inv_1", "A", "Y", "combinational",
@@ -18,8 +19,8 @@ AFTER = "\n## What was run and what was not\n\nOnly tt.\n"
 
 
 def section(word):
-    return "\n".join([cornermethods.BEGIN, "## Corner comparison", "", word,
-                      cornermethods.END])
+    return "\n".join([methodsreport.BEGIN, "## Corner comparison", "", word,
+                      methodsreport.END])
 
 
 # Report section
@@ -27,14 +28,14 @@ def section(word):
 def test_second_write_replaces_the_section_and_keeps_the_rest(tmp_path):
     report = tmp_path / "methods.md"
     report.write_text(BEFORE + AFTER)
-    cornermethods.write_section(report, section("first"))
+    methodsreport.write_section(report, section("first"))
     first = report.read_text()
     assert first.startswith(BEFORE + AFTER) and "first" in first
 
-    cornermethods.write_section(report, section("second"))
+    methodsreport.write_section(report, section("second"))
     text = report.read_text()
     print(text)
-    assert text.count(cornermethods.BEGIN) == 1 and text.count(cornermethods.END) == 1
+    assert text.count(methodsreport.BEGIN) == 1 and text.count(methodsreport.END) == 1
     assert "first" not in text and "second" in text
     assert text == first.replace("first", "second")
 
@@ -42,37 +43,37 @@ def test_second_write_replaces_the_section_and_keeps_the_rest(tmp_path):
 def test_section_in_the_middle_keeps_both_sides(tmp_path):
     report = tmp_path / "methods.md"
     report.write_text(BEFORE + section("old") + "\n" + AFTER)
-    cornermethods.write_section(report, section("new"))
+    methodsreport.write_section(report, section("new"))
     assert report.read_text() == BEFORE + section("new") + "\n" + AFTER
 
 
 @pytest.mark.parametrize("text", [
-    BEFORE + cornermethods.BEGIN + "\n" + AFTER,
-    BEFORE + cornermethods.END + "\n" + AFTER,
-    BEFORE + cornermethods.END + "\n" + cornermethods.BEGIN + "\n" + AFTER,
+    BEFORE + methodsreport.BEGIN + "\n" + AFTER,
+    BEFORE + methodsreport.END + "\n" + AFTER,
+    BEFORE + methodsreport.END + "\n" + methodsreport.BEGIN + "\n" + AFTER,
     BEFORE + section("one") + "\n" + section("two") + AFTER,
 ])
 def test_garbled_markers_fail(tmp_path, text):
     report = tmp_path / "methods.md"
     report.write_text(text)
-    with pytest.raises(cornermethods.CornerError, match="markers") as error:
-        cornermethods.write_section(report, section("new"))
+    with pytest.raises(methodsreport.SectionError, match="markers") as error:
+        methodsreport.write_section(report, section("new"))
     print(error.value)
     assert report.read_text() == text
 
 
 def test_missing_report_fails(tmp_path):
-    with pytest.raises(cornermethods.CornerError, match="cannot be read"):
-        cornermethods.write_section(tmp_path / "methods.md", section("new"))
+    with pytest.raises(methodsreport.SectionError, match="cannot be read"):
+        methodsreport.write_section(tmp_path / "methods.md", section("new"))
     assert not (tmp_path / "methods.md").exists()
 
 
 def test_tt_rewrite_carries_the_section(tmp_path):
     report = tmp_path / "methods.md"
     report.write_text(BEFORE + section("kept") + "\n")
-    text = cornermethods.carried(report, "# Measurement methods\n\nNew tt run.\n")
+    text = methodsreport.carried(report, "# Measurement methods\n\nNew tt run.\n")
     assert text == "# Measurement methods\n\nNew tt run.\n\n" + section("kept") + "\n"
-    assert cornermethods.carried(tmp_path / "none.md", "new\n") == "new\n"
+    assert methodsreport.carried(tmp_path / "none.md", "new\n") == "new\n"
 
 
 # Verdicts
@@ -218,6 +219,11 @@ def test_whole_run_writes_and_replaces_its_section(tmp_path, monkeypatch, capsys
                     job.results.setdefault(job.rows[0].name, {})[point.number] = {
                         name: value * offset for name, value in guesses.items()}
                 job.transients, job.cpu_s = 2 * len(job.points), 0.5 * len(job.points)
+                if job.rows[0] is reference.REFERENCE and job.arc_class.kind != "delay":
+                    first = job.points[0].number
+                    job.extra["sweeps"] = {first: {"rise_constraint": [
+                        {"stored": None, "placed": "interpolated"},
+                        {"stored": 1, "placed": "cliff, halved 5 times to 0.0313 ps"}]}}
     monkeypatch.setattr(cornermethods, "run_plans", run_plans)
 
     for run in ("first", "second"):
@@ -228,6 +234,23 @@ def test_whole_run_writes_and_replaces_its_section(tmp_path, monkeypatch, capsys
         assert status == 0 and printed.endswith("corner-methods: PASS\n")
     text = report.read_text()
     assert text.startswith(BEFORE + AFTER)
-    assert text.count(cornermethods.BEGIN) == 1 and "(second)" in text and "(first)" not in text
+    assert text.count(methodsreport.BEGIN) == 1 and "(second)" in text and "(first)" not in text
     assert "| inv_1 A to Y combinational | released | 12 | 0 | +0.000 (" in text
     assert "| dlxtp_1 D setup_falling to GATE | left out | 12 | 0 |" in text
+    assert "| ss | dlxtp_1 D setup_falling to GATE | 1 | rise_constraint | cliff, halved 5 " \
+        "times to 0.0313 ps |" in text
+
+
+def test_halved_lists_only_points_placed_by_halving():
+    job = compare.Job(compare.arc_classes()[0], (reference.REFERENCE,), [])
+    job.extra["sweeps"] = {
+        7: {"rise_constraint": [{"placed": "interpolated"}],
+            "fall_constraint": [{"placed": "halved once, then interpolated"}]},
+        2: {"rise_constraint": [{"placed": "cliff, halved 5 times to 0.0313 ps"},
+                                {"runs": 4}]}}
+    plan = cornermethods.CornerPlan("ff", [], {}, {}, {}, {}, [job])
+    key = job.arc_class.key
+    assert cornermethods.halved(plan) == [
+        (key, 2, "rise_constraint", "cliff, halved 5 times to 0.0313 ps"),
+        (key, 7, "fall_constraint", "halved once, then interpolated")]
+    assert cornermethods.sweeps(plan) == {key: job.extra["sweeps"]}

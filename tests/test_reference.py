@@ -58,6 +58,63 @@ def test_sweep_refuses_a_non_finite_figure():
         reference.sweep(lambda offset: float("nan"), 0.0)
 
 
+def cliff(at, below=-0.2):
+    """Pass figure that passes from at upwards and has no figure below it."""
+    def figure(offset):
+        return below - (offset - at) if offset >= at else None
+    return figure
+
+
+@pytest.mark.parametrize("inside", [0.00001, 0.00099])
+def test_sweep_halves_a_step_whose_failing_end_has_no_figure(inside):
+    # Cliff just inside the failing end, then just inside the passing end, of the 1 ps step
+    # from 12 to 13 ps
+    at = 0.012 + inside
+    found = reference.sweep(cliff(at), 0.0)
+    print(f"cliff {at * 1000:.3f} ps: boundary {found.boundary * 1000:.4f} ps, {found.placed}")
+    assert abs(found.boundary - at) < reference.CLIFF_NS
+    assert found.failing[1] is None and found.passing[1] <= 0
+    assert found.passing[0] - found.failing[0] < reference.CLIFF_NS
+    assert found.failing[0] < at <= found.passing[0]
+    assert found.placed.startswith("cliff, halved")
+
+
+def test_sweep_interpolates_where_a_halving_meets_a_figure():
+    # No figure below 12.2 ps, a failing figure from 12.2 to 12.6 ps, passing above
+    def figure(offset):
+        if offset < 0.0122:
+            return None
+        return 0.0126 - offset
+    found = reference.sweep(figure, 0.0)
+    print(f"boundary {found.boundary * 1000:.4f} ps, {found.placed}")
+    assert found.boundary == pytest.approx(0.0126, abs=1e-12)
+    assert found.placed == "halved once, then interpolated"
+
+
+def test_halve_needs_a_figure_at_the_passing_end():
+    with pytest.raises(reference.SweepError, match="no passing figure"):
+        reference.halve(cliff(0.0125), (0.012, None), (0.013, None))
+    with pytest.raises(reference.SweepError, match="undefined at the passing offset"):
+        reference.place((0.012, 1.0), (0.013, None))
+
+
+def test_halve_stops_with_an_error_at_its_count():
+    # Two halvings leave a 0.25 ps interval, wider than the 0.05 ps it needs
+    with pytest.raises(reference.SweepError, match="after 2 halvings"):
+        reference.halve(cliff(0.0121), (0.012, None), (0.013, -0.2), halvings=2)
+    found = reference.halve(cliff(0.0121), (0.012, None), (0.013, -0.2), halvings=5)
+    assert found[3] == 5 and found[4] == "cliff, halved 5 times to 0.0313 ps"
+
+
+def test_halve_refuses_a_non_finite_figure():
+    def figure(offset):
+        return float("nan")
+    with pytest.raises(reference.SweepError, match="not finite"):
+        reference.halve(figure, (0.012, None), (0.013, -0.2))
+    with pytest.raises(reference.SweepError, match="no passing figure"):
+        reference.halve(figure, (0.012, None), (0.013, float("inf")))
+
+
 def test_pushout_figure_is_the_push_out_beyond_the_limit():
     relaxed = 0.300
     for delay in (0.329, 0.3299, 0.331, 0.35):
