@@ -79,7 +79,7 @@ def sample_command(args):
 
 def pending_command(args):
     from . import pending
-    return 0 if pending.check(args.list, args.measure, args.library) else 1
+    return 0 if pending.check(args.list, args.measure, args.library, args.signoff) else 1
 
 
 def raw_command(args):
@@ -296,6 +296,9 @@ def main(argv=None):
     rows.add_argument("--measure", default="build/measure")
     rows.add_argument("--library", default="lib", help="committed library, whose unreleased "
                                                        "cells need a presence row")
+    rows.add_argument("--signoff", default="signoff", help="folder of the sign-off "
+                                                          "configurations, whose library names "
+                                                          "the accuracy keys use")
     rows.set_defaults(handler=pending_command)
 
     reader = commands.add_parser("raw", help="list the plots and vectors of a raw file")

@@ -6,9 +6,13 @@ from pathlib import Path
 
 from . import liberty, measure
 
-# Rows that would excuse an accuracy gate: delay, slew, constraint and median checks of the
-# sign-off, and the project's own accuracy figures
-ACCURACY = re.compile(r"^(amber_gate:(arcs|reference)(:|$)|accuracy:|offgrid:|paths:|median:)")
+# Rows that would excuse an accuracy gate, by key: the delay, slew, constraint and median
+# checks of the sign-off under each configuration's library name, the project's own accuracy
+# figures, and the comparisons of make methods, make corner-methods, make gate and make ring
+GATE_CHECKS = ("arcs", "reference")
+OWN_ACCURACY = ("accuracy:", "offgrid:", "paths:", "median:", "miss:methods/",
+                "miss:corner-methods/", "miss:gate/", "miss:ring/")
+SIGNOFF = "signoff"
 
 
 class PendingError(Exception):
@@ -33,8 +37,28 @@ def read(path):
     return rows
 
 
-def accuracy_rows(rows):
-    return [key for key, _ in rows if ACCURACY.match(key)]
+def library_names(folder=SIGNOFF):
+    """Library names of the sign-off configurations in a folder: NAME of NAME.toml and of
+    NAME.limits.toml."""
+    names = set()
+    for path in Path(folder).glob("*.toml"):
+        names.add(path.name.removesuffix(".toml").removesuffix(".limits"))
+    if not names:
+        raise PendingError(f"no sign-off configuration in {folder}")
+    return sorted(names)
+
+
+def accuracy_pattern(names):
+    checks = "|".join(GATE_CHECKS)
+    libraries = "|".join(re.escape(name) for name in names)
+    own = "|".join(re.escape(prefix) for prefix in OWN_ACCURACY)
+    return re.compile(rf"^(({libraries}):({checks})(:|$)|{own})")
+
+
+def accuracy_rows(rows, names):
+    """Keys of the rows that name an accuracy gate, judged by key alone."""
+    pattern = accuracy_pattern(names)
+    return [key for key, _ in rows if pattern.match(key)]
 
 
 def arc_key(cell, corner, arc):
@@ -64,13 +88,18 @@ def unlisted_unreleased(rows, library):
     return missing
 
 
-def check(path, measure_root, library="lib"):
+def check(path, measure_root, library="lib", signoff=SIGNOFF):
     """Print the list and fail on an accuracy row, an unlisted withheld arc or an unlisted
     cell left out of the library."""
-    rows = read(path)
+    try:
+        rows = read(path)
+        names = library_names(signoff)
+    except PendingError as error:
+        print(f"  {error}", file=sys.stderr)
+        return False
     records = [measure.load(item) for item in sorted(Path(measure_root).glob("*/*.json"))]
     problems = [f"{key} names an accuracy gate, which must fail instead"
-                for key in accuracy_rows(rows)]
+                for key in accuracy_rows(rows, names)]
     problems += [f"withheld arc has no pending row: {text}"
                  for text in unlisted_withheld(rows, records)]
     problems += [f"cell left out of the library has no pending row: {key}"

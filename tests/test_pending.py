@@ -16,10 +16,27 @@ def write(tmp_path, text):
     return path
 
 
+NAMES = ["amber_gate", "amber_gate_extracted"]
+
+
 def test_committed_list_names_no_accuracy_gate():
     rows = pending.read(ROOT / "signoff" / "pending")
     assert rows
-    assert pending.accuracy_rows(rows) == []
+    assert pending.accuracy_rows(rows, pending.library_names(ROOT / "signoff")) == []
+
+
+def test_library_names_come_from_every_configuration(tmp_path):
+    assert "amber_gate" in pending.library_names(ROOT / "signoff")
+    (tmp_path / "amber_gate.toml").write_text("")
+    (tmp_path / "amber_gate_extracted.limits.toml").write_text("")
+    (tmp_path / "nokit_cells.toml").write_text("")
+    assert pending.library_names(tmp_path) == ["amber_gate", "amber_gate_extracted",
+                                               "nokit_cells"]
+
+
+def test_library_names_fail_without_a_configuration(tmp_path):
+    with pytest.raises(pending.PendingError, match="no sign-off configuration"):
+        pending.library_names(tmp_path)
 
 
 @pytest.mark.parametrize("key", [
@@ -27,20 +44,62 @@ def test_committed_list_names_no_accuracy_gate():
     "amber_gate:arcs:*/setup/*",
     "amber_gate:reference:tt/plain",
     "amber_gate:reference",
+    "amber_gate_extracted:arcs:sky130_fd_sc_hd__inv_1/tt",
+    "amber_gate_extracted:reference",
     "accuracy:offgrid",
     "offgrid:dlxtp_1",
     "paths:ring",
+    "median:sky130_fd_sc_hd__sdfxtp_1/tt",
+    "miss:methods/dlxtp_1/D_Q_combinational",
+    "miss:corner-methods/ff/sky130_fd_sc_hd__dlxtp_1/D_setup_falling/6",
+    "miss:gate/tt/sky130_fd_sc_hd__inv_1",
+    "miss:ring/tt",
 ])
 def test_accuracy_rows_are_caught(tmp_path, key):
     rows = pending.read(write(tmp_path, f"ring:bench  not built\n{key}  some reason\n"))
-    assert pending.accuracy_rows(rows) == [key]
+    assert pending.accuracy_rows(rows, NAMES) == [key]
+
+
+def test_accuracy_rows_are_judged_by_key_not_reason(tmp_path):
+    # A reason that talks of accuracy does not make a row one, nor a bland reason hide one
+    text = ("miss:stale/tt/sky130_fd_sc_hd__inv_1  the kit median and the reference differ\n"
+            "miss:corner-methods/ff/x  a note\n")
+    assert pending.accuracy_rows(pending.read(write(tmp_path, text)), NAMES) == \
+        ["miss:corner-methods/ff/x"]
+
+
+def test_a_new_configuration_is_covered(tmp_path):
+    rows = pending.read(write(tmp_path, "nokit_cells:arcs:x  some reason\n"))
+    assert pending.accuracy_rows(rows, NAMES) == []
+    assert pending.accuracy_rows(rows, [*NAMES, "nokit_cells"]) == ["nokit_cells:arcs:x"]
 
 
 def test_other_rows_pass(tmp_path):
     text = ("amber_gate:liberty:ss/present  not written\n"
+            "amber_gate_extracted:liberty:ss/present  not written\n"
             "arc:sky130_fd_sc_hd__dlxtp_1/tt/D_Q_combinational  misses by 6 %\n"
-            "amber_gate:arcsfoo:x  not a sign-off check name\n")
-    assert pending.accuracy_rows(pending.read(write(tmp_path, text))) == []
+            "amber_gate:arcsfoo:x  not a sign-off check name\n"
+            "miss:counter/ss  does not map\n"
+            "miss:methodsx/a  not an accuracy prefix\n")
+    assert pending.accuracy_rows(pending.read(write(tmp_path, text)), NAMES) == []
+
+
+def test_check_fails_on_an_accuracy_row_of_a_second_configuration(tmp_path, capsys):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "amber_gate.toml").write_text("")
+    (folder / "amber_gate_extracted.limits.toml").write_text("")
+    path = write(tmp_path, "amber_gate_extracted:arcs:x  some reason\n")
+    assert not pending.check(path, tmp_path / "measure", tmp_path / "lib", folder)
+    assert "names an accuracy gate" in capsys.readouterr().err
+    assert pending.check(write(tmp_path, "ring:bench  not built\n"), tmp_path / "measure",
+                         tmp_path / "lib", folder)
+
+
+def test_check_fails_without_configurations(tmp_path, capsys):
+    path = write(tmp_path, "ring:bench  not built\n")
+    assert not pending.check(path, tmp_path / "measure", tmp_path / "lib", tmp_path / "none")
+    assert "no sign-off configuration" in capsys.readouterr().err
 
 
 def test_garbled_lists_fail(tmp_path):
@@ -86,4 +145,4 @@ def test_committed_left_out_cells_are_listed():
 
 def test_median_row_is_an_accuracy_row(tmp_path):
     rows = pending.read(write(tmp_path, "median:sky130_fd_sc_hd__sdfxtp_1/tt  25.3 %\n"))
-    assert pending.accuracy_rows(rows) == ["median:sky130_fd_sc_hd__sdfxtp_1/tt"]
+    assert pending.accuracy_rows(rows, NAMES) == ["median:sky130_fd_sc_hd__sdfxtp_1/tt"]
