@@ -103,8 +103,10 @@ sample: $(PYTHON)
 sample-liberty: $(PYTHON)
 	$(PYTHON) -m amber_gate sample --sample $(SAMPLE) --liberty-only
 
+# Run the unit tests on every core, or on AMBER_GATE_JOBS workers
+TEST_WORKERS ?= $(or $(AMBER_GATE_JOBS),$(shell nproc))
 unit: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --durations=10
 
 # Run the nested-sweep and RC studies and hold them to their bounds
 studies: $(PYTHON)
@@ -177,7 +179,7 @@ test: unit stale studies sample gate median borrow-check counter sta-counter rin
 # Create the virtual environment on first use, in a dry run too, which needs it for the plan
 .venv/bin/python:
 	+python3.11 -m venv .venv
-	+.venv/bin/python -m pip install -q -e .
+	+.venv/bin/python -m pip install -q -e .[test]
 
 # Copy a reference document that the tests read, unchanged
 fixtures:

@@ -149,9 +149,10 @@ def run_corner(prepared, workers=None):
 
 
 def run(points_folder, sample_path, library_root, workers=None):
-    """Figures of every sampled cell, each judged at its own corner against that corner's
-    points. Every corner's tables and points are read before the first simulation."""
-    entries = sample.read(sample_path)
+    """Figures of every sampled cell, characterised or restated, each judged at its own
+    corner against that corner's points. Every corner's tables and points are read before
+    the first simulation."""
+    entries = sample.read(sample_path) + sample.gated(sample_path)
     prepared = [prepare(corner_name, points_folder, entries, library_root)
                 for corner_name in dict.fromkeys(corner for corner, _ in entries)]
     figures = []

@@ -10,30 +10,55 @@ class SampleError(Exception):
     pass
 
 
-def read(path):
-    """List of (corner, cell name) from the sample file; every line must parse."""
+# Word after CORNER CELL of a cell that CI restates from its committed tables and holds to the
+# reference at its CI points, without characterising it
+GATED = "gate"
+
+
+def lines(path):
+    """(corner, cell name, gated) of every line of the sample file; every line must parse."""
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"sample list {path} is missing")
-    entries = []
+    found, seen = [], set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
         words = text.split()
-        if len(words) != 2:
-            raise SampleError(f"{path}:{number}: expected 'CORNER CELL', got {line!r}")
-        corner_name, cell_name = words
+        if len(words) not in (2, 3) or (len(words) == 3 and words[2] != GATED):
+            raise SampleError(f"{path}:{number}: expected 'CORNER CELL' or 'CORNER CELL "
+                              f"{GATED}', got {line!r}")
+        corner_name, cell_name = words[:2]
         try:
             kit.corner(corner_name)
             name = cells.cell(cell_name).name
         except (kit.KitError, KeyError) as error:
             raise SampleError(f"{path}:{number}: {error}") from None
-        if (corner_name, name) in entries:
+        if (corner_name, name) in seen:
             raise SampleError(f"{path}:{number}: {corner_name} {name} is listed twice")
-        entries.append((corner_name, name))
+        seen.add((corner_name, name))
+        found.append((corner_name, name, len(words) == 3))
+    return found
+
+
+def read(path):
+    """List of (corner, cell name) that CI characterises from scratch."""
+    entries = [(corner, name) for corner, name, gated in lines(path) if not gated]
     if not entries:
         raise SampleError(f"sample list {path} is empty")
+    return entries
+
+
+def gated(path):
+    """List of (corner, cell name) that CI restates and holds to the reference at its CI
+    points; each corner must have a characterised cell too, so that its files are restated."""
+    rebuilt_corners = {corner for corner, _ in read(path)}
+    entries = [(corner, name) for corner, name, held in lines(path) if held]
+    for corner, name in entries:
+        if corner not in rebuilt_corners:
+            raise SampleError(f"{path}: {name} at {corner} is held by the gate, but no cell "
+                              f"is characterised at {corner}, so its file is not restated")
     return entries
 
 

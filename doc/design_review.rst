@@ -12,7 +12,10 @@ finding, the complete tt library and the counter. Case 31 was found when the flo
 medians were taken per cell, cases 32 to 34 in the work on the clock gates and the
 time-borrowing study, and case 35 in the reference run that failed in the method
 comparison. Cases 36 to 40 come from the review of the plan for the ss and ff corners
-and the ring, and case 46 from the work on the ring.
+and the ring, and case 47 from the work on the ring. Cases 41 to 46 come from the review
+of the repairs after the ss and ff landing and of the plan for the extracted library;
+cases 43 to 45 belong to the extracted library, which is not built yet, and are not in
+this table. The ring's case was numbered 46 until the review's own case 46 came in.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +33,7 @@ and the ring, and case 46 from the work on the ring.
      - high
      - GATE becomes a port of the STA netlist, and the prediction fails when any of the
        twelve stages is missing from the report or shows a zero delay or slew. Holding that
-       port at 1 with ``set_case_analysis`` did not serve (case 46), so it carries an
+       port at 1 with ``set_case_analysis`` did not serve (case 47), so it carries an
        enable clock instead.
      - ``test_gate_tied_to_one_fails_the_twelve_stage_check`` (a committed netlist with
        ``.GATE(1'b1)`` on every latch), ``test_a_zero_delay_stage_fails`` and
@@ -429,7 +432,64 @@ and the ring, and case 46 from the work on the ring.
        the counter cannot map needs its ``miss:counter/CORNER`` row naming the missing
        cells, and a row whose corner maps fails.
      - ``make counter`` in CI and ``test_corner_without_the_counters_cells_needs_its_row``.
+   * - 41
+     - At ff the reference could not place four constraint points of ``make
+       corner-methods`` (dlxtp_1 D setup_falling point 6, dlclkp_1 GATE hold_rising points
+       11 and 12, sedfxtp_1 SCE hold_rising point 9): the offset one reference step below
+       the passing one left the output still, and ``place`` wants a figure on both sides.
+       They stood as ``miss:corner-methods/`` rows, an accuracy comparison on the pending
+       list, and the row check, which knew ``amber_gate:arcs`` and
+       ``amber_gate:reference`` only, let them through.
+     - high
+     - A run whose output never moves has failed. The reference halves the step between
+       the two offsets until both ends have a pass figure (then it interpolates) or they
+       lie closer than 0.05 ps (then it takes the middle), at most eight times, and
+       records how each boundary was placed; ``make corner-methods`` lists those points.
+       All four points now place with one halving. The row check decides by key alone: it
+       fails on the sign-off's ``arcs`` and ``reference`` rows under the library name of
+       every configuration in ``signoff/`` (``NAME.toml`` and ``NAME.limits.toml``), and
+       on the own keys ``accuracy:``, ``offgrid:``, ``paths:``, ``median:``,
+       ``miss:methods/``, ``miss:corner-methods/``, ``miss:gate/`` and ``miss:ring/``.
+     - ``test_sweep_halves_a_step_whose_failing_end_has_no_figure`` (the cliff just inside
+       each end of the step), ``test_halve_needs_a_figure_at_the_passing_end``,
+       ``test_halve_stops_with_an_error_at_its_count``,
+       ``test_halve_refuses_a_non_finite_figure``, ``test_accuracy_rows_are_caught`` (one
+       key per prefix and library name), ``test_a_new_configuration_is_covered``, and the
+       corner comparison in ``doc/methods.md``.
+   * - 42
+     - CI on two cores took 55 min 37 s for e8b8799 (pytest 501 s, dlxtp_1 samples 381,
+       727 and 330 s, faults 449 s), past the plan's 50-minute cut, with no room for the
+       extracted library. Cutting dlxtp_1 at ss or ff from the sample alone would drop
+       the only CI check of a latch's constraint tables there (case 36).
+     - high
+     - pytest runs on every core with pytest-xdist, each test in its own run folder.
+       dlxtp_1 at ss and ff leaves the characterised sample and stands in
+       ``signoff/ci_sample`` as a ``gate`` line: ``make sample`` restates its committed
+       files, ``make stale`` ties them to the current code, and ``make gate`` runs the
+       reference at its committed CI points at ss and ff against the restated tables. One
+       model load per worker for all sampled cells of a corner was not built, for the
+       reason given in the README's CI section. The two-core time of each CI step is in
+       the README.
+     - ``test_committed_sample_holds_dlxtp_1_at_ss_and_ff_by_the_gate_alone``,
+       ``test_gate_takes_the_reference_from_its_jobs`` (dlxtp_1 judged at ss and ff),
+       and the two-core clean-clone CI run timed by step in the README.
    * - 46
+     - The pending checks knew one library name: ``amber_gate_extracted:reference``
+       would not count as an accuracy row, ``arc:CELL/CORNER/ARC`` and
+       ``miss:stale/CELL/CORNER`` would excuse both netlist kinds at once, and a cell in
+       ``lib/extracted/unreleased`` would need no row.
+     - medium
+     - The accuracy-row check reads the library names of every configuration in
+       ``signoff/``, the locked ``amber_gate_extracted.limits.toml`` among them, so
+       ``amber_gate_extracted:arcs`` and ``amber_gate_extracted:reference`` rows fail
+       now. The keys that name the netlist kind (``arc:extracted/...``,
+       ``miss:stale/extracted/...``) and the check of ``lib/extracted/unreleased`` come
+       with the extracted library, which is not built yet.
+     - ``test_accuracy_rows_are_caught`` (``amber_gate_extracted:arcs`` and
+       ``amber_gate_extracted:reference``),
+       ``test_check_fails_on_an_accuracy_row_of_a_second_configuration`` and
+       ``test_library_names_come_from_every_configuration``.
+   * - 47
      - The STA netlist of the ring with GATE a port held at 1 by ``set_case_analysis``,
        read by OpenSTA 3.1.0 with the written tt library: ``report_checks -unconstrained
        -from in`` reports one path of zero delay that ends at ``stage1/D``, and a path

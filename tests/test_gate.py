@@ -118,6 +118,10 @@ def test_gate_takes_the_reference_from_its_jobs(monkeypatch):
     print(f"{len(figures)} figures")
     assert figures and all(item.written == pytest.approx(item.reference) for item in figures)
 
+    # dlxtp_1 at ss and ff is held from its restated tables, though not characterised
+    held = {(item.corner, item.key.split()[0]) for item in figures}
+    assert {("ss", "dlxtp_1"), ("ff", "dlxtp_1"), ("ss", "inv_1"), ("tt", "dlxtp_1")} <= held
+
 
 # The gate at ss
 

@@ -380,25 +380,27 @@ meas tran last when v(n0)={half:g} rise={last}
 
 
 def test_tt_period_against_a_batch_deck_that_times_five_periods(tmp_path):
-    corner = kit.corner("tt")
+    # Take three stages, a third of the run of make ring's eleven, which times the same
+    # deck and reader
+    corner, stages = kit.corner("tt"), 3
 
     # Time five periods after three have passed with meas lines in one batch deck, beside
     # the session run
-    control = MEAS.format(stop=ring.run_stop(corner, 11), step=ring.MAX_STEP_NS * NS,
+    control = MEAS.format(stop=ring.run_stop(corner, stages), step=ring.MAX_STEP_NS * NS,
                           half=corner.vdd / 2, first=ring.SETTLE_PERIODS + 1,
                           last=ring.SETTLE_PERIODS + 6)
     folder = tmp_path / "batch"
     folder.mkdir()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        session = pool.submit(ring.simulate, corner, 11, tmp_path / "session")
-        batch_run = pool.submit(spice.run_batch, ring.deck(corner, 11, control), folder)
+        session = pool.submit(ring.simulate, corner, stages, tmp_path / "session")
+        batch_run = pool.submit(spice.run_batch, ring.deck(corner, stages, control), folder)
         simulated, (verdict, text) = session.result(), batch_run.result()
     assert verdict.ok, verdict
     found = {name: float(value) for name, value in
              re.findall(r"^(first|last)\s*=\s*(\S+)", text, re.M)}
     batch = (found["last"] - found["first"]) / 5
-    print(f"tt period: raw file {simulated.period.mean / NS:.5f} ns, batch meas "
-          f"{batch / NS:.5f} ns")
+    print(f"tt period of {stages} stages: raw file {simulated.period.mean / NS:.5f} ns, "
+          f"batch meas {batch / NS:.5f} ns")
     assert simulated.period.mean == pytest.approx(batch, rel=0.005)
 
 

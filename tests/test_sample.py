@@ -22,6 +22,33 @@ def test_committed_sample_reads():
     assert ("tt", "sky130_fd_sc_hd__dlxtp_1") in entries
 
 
+def test_committed_sample_holds_dlxtp_1_at_ss_and_ff_by_the_gate_alone():
+    path = ROOT / "signoff" / "ci_sample"
+    for corner in ("ss", "ff"):
+        assert (corner, "sky130_fd_sc_hd__dlxtp_1") not in sample.read(path)
+        assert (corner, "sky130_fd_sc_hd__dlxtp_1") in sample.gated(path)
+        assert (corner, "sky130_fd_sc_hd__inv_1") in sample.read(path)
+
+
+def test_gated_cells_are_read_apart(tmp_path):
+    path = write(tmp_path, "ss inv_1\nss dlxtp_1 gate\ntt inv_1\n")
+    assert sample.read(path) == [("ss", "sky130_fd_sc_hd__inv_1"),
+                                 ("tt", "sky130_fd_sc_hd__inv_1")]
+    assert sample.gated(path) == [("ss", "sky130_fd_sc_hd__dlxtp_1")]
+    assert sample.gated(write(tmp_path, "tt inv_1\n")) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tt inv_1\nss dlxtp_1 gate\n", "no cell is characterised at ss"),
+    ("ss inv_1\nss inv_1 gate\n", "twice"),
+    ("ss inv_1\nss dlxtp_1 gated\n", "CORNER CELL gate"),
+    ("ss dlxtp_1 gate\n", "empty"),
+])
+def test_garbled_gated_lines_fail(tmp_path, text, message):
+    with pytest.raises(sample.SampleError, match=message):
+        sample.gated(write(tmp_path, text))
+
+
 def test_short_names_and_comments(tmp_path):
     path = write(tmp_path, "# sample\ntt inv_1  # the inverter\n\n")
     assert sample.read(path) == [("tt", "sky130_fd_sc_hd__inv_1")]

@@ -13,7 +13,7 @@ make          # characterise every missing or stale cell, write lib/CORNER/CELL.
 make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, the ring, and the sign-off
 ```
 
-The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib, liberty-parser and pytest into it. `.ci/run` installs the same environment and then runs `make test`.
+The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib and liberty-parser into it, with the test packages pytest and pytest-xdist (`pip install -e .[test]`). `.ci/run` installs the same environment and then runs `make test`. A `.venv` made before pytest-xdist joined needs `.venv/bin/python -m pip install -e .[test]` once.
 
 | Tool | Used for |
 |---|---|
@@ -218,7 +218,7 @@ The rule that chooses the method is:
 
 ### Corners
 
-`make corner-methods` holds every committed table at ss and ff, released or left out, to the reference at the 12 points of each class of that corner, and runs the chosen method at the same points. It writes its section of `doc/methods.md` between two marker lines and leaves the tt comparison as it is. It fails on a written table past its full bound and on a reference run that cannot place its point. A method error past a quarter of the bound is reported as a finding.
+`make corner-methods` holds every committed table at ss and ff, released or left out, to the reference at the 12 points of each class of that corner, and runs the chosen method at the same points. It writes its section of `doc/methods.md` between two marker lines and leaves the tt comparison as it is. It fails on a written table past its full bound and on a reference run that cannot place its point. A method error past a quarter of the bound is reported as a finding. Where the offset one reference step below the passing one leaves the output still, so that it has no pass figure, the reference halves that step (at most eight times) until both ends have a figure, and then interpolates between them, or until the ends lie closer than 0.05 ps, and then takes the middle. The section lists every point placed so.
 
 The run on the working tree of 4034713 (eight workers, 840 points, 35,579 transients, 43,673 s of ngspice CPU, 1.7 h) held the tables of all nine cells at ss and ff, the scan flops among them. Every written table lies within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
 
@@ -231,7 +231,7 @@ The two sdfxtp_1 setup_rising tables that the ff file leaves out are not compare
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample holds inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 and dlxtp_1 at ss and ff, so a latch's setup and hold are judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt and by `make corner-methods` at ss and ff, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample characterises inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 at ss and ff from scratch. dlxtp_1 at ss and ff stands in `signoff/ci_sample` as a `gate` line: `make sample` restates its committed files with the other cells' files, `make stale` ties them to the current code, and `make gate` holds the restated tables to the reference at its CI points there. A latch's setup and hold are thereby judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt and by `make corner-methods` at ss and ff, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -552,7 +552,7 @@ The ring is what the lab measures on silicon. It holds eleven dlxtp_1 stages wit
 
 The period is taken at the inverter's output (the cut), between rising crossings of half the supply found on the cubic through the samples around each crossing. The first three periods are left out and every whole period after them is averaged, at least five. The ring fails when it makes fewer periods, when it does not swing to within 10 % of both rails over the averaged periods, or when those periods spread by more than 0.1 % of their mean. In a probe run of the tt ring before commit 270556e (its script was not kept), the library's own 5 ps step gave a period of 4.0928 ns that moved by about 0.5 ps from period to period, against 4.0875 ns at 1 ps, so the ring runs at 2 ps. `make ring-report` runs every corner again at 1 ps and reports how far the period moves.
 
-OpenSTA times no path through a latch whose enable is held at a constant, whether by `set_case_analysis`, `set_logic_one` or a tied pin (design review case 46). In the STA netlist, GATE is therefore the port of an ideal 1000 ns enable clock whose 500 ns high phase outlasts the ring's half period, and the cut input arrives 1 ns after the opening edge. Each latch passes the edge on by time borrowing. The script reports one segment per latch and edge (`report_checks -rise_through stageK/Q`, and `-fall_through`), and each half period is the sum of its twelve stage delays. The slew at the cut starts at 50 ps and is set to the slew at the loop's end (the inverter's falling output for the rising input, and the other way round) until the two agree to 0.01 ps, within ten OpenSTA runs. The prediction fails on any of these:
+OpenSTA times no path through a latch whose enable is held at a constant, whether by `set_case_analysis`, `set_logic_one` or a tied pin (design review case 47). In the STA netlist, GATE is therefore the port of an ideal 1000 ns enable clock whose 500 ns high phase outlasts the ring's half period, and the cut input arrives 1 ns after the opening edge. Each latch passes the edge on by time borrowing. The script reports one segment per latch and edge (`report_checks -rise_through stageK/Q`, and `-fall_through`), and each half period is the sum of its twelve stage delays. The slew at the cut starts at 50 ps and is set to the slew at the loop's end (the inverter's falling output for the rising input, and the other way round) until the two agree to 0.01 ps, within ten OpenSTA runs. The prediction fails on any of these:
 
 | Check | Fails on |
 |---|---|
@@ -582,7 +582,7 @@ The CSV file has one row per corner with the columns `corner`, `stages`, `simula
 | ss | 6.6308 ns | 6.6644 ns | +0.51 % | 11.8388 ns (+78.5 %) | dlxtp_1 from its unreleased file, not a signed-off library |
 | ff | 2.9420 ns | 2.9698 ns | +0.94 % | 3.5997 ns (+22.4 %) | |
 
-Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %).
+Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same eleven-stage ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %). The test now runs three stages, to keep pytest short; on the working tree of eecd5b6 it gave 1.15140 ns from the batch deck and 1.15141 ns from the raw file.
 
 ## Raw files and logs
 
@@ -630,16 +630,16 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 `.ci/run` installs the virtual environment, prints the pending list, and runs `make test`:
 
-1. `make unit` runs pytest. Some tests start ngspice.
+1. `make unit` runs pytest with pytest-xdist on `TEST_WORKERS` workers (by default `AMBER_GATE_JOBS`, or every core the run may use), and prints the ten slowest tests. Each test gets its own run folder under pytest's temporary folder. Some tests start ngspice, each run single-threaded. The test that times the ring's period with a batch deck's `meas` lines beside the raw file runs a three-stage ring at tt, and `make ring` (step 9) runs the eleven-stage ring at every corner through the same deck and reader.
 2. `make stale` fails on a committed Liberty file made from another digest than the current code gives, as described under Building the library. No other step calls it, so a fault patch that edits code under the digest still reaches the check it must fail.
 3. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-4. `make sample` characterises the cells in `signoff/ci_sample` (inv_1, nand2_1, buf_1 and dlxtp_1 at tt, inv_1 and dlxtp_1 at ss and ff) from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`, or `lib/unreleased/CORNER/CELL.lib` for a left-out cell such as dlxtp_1 at ss) and writes their Liberty into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/`). It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
-5. `make gate` holds the rebuilt tables to the reference at the CI points, as described under Accuracy gate.
+4. `make sample` characterises the cells in `signoff/ci_sample` (inv_1, nand2_1, buf_1 and dlxtp_1 at tt, inv_1 at ss and ff) from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`, or `lib/unreleased/CORNER/CELL.lib` for a left-out cell such as dlxtp_1 at ss) and writes their Liberty into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/`). It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
+5. `make gate` holds the rebuilt tables, and the restated dlxtp_1 tables at ss and ff, to the reference at the CI points, as described under Accuracy gate.
 6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
 7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
 8. `make counter` maps and simulates the counter (or, where its cells are not released, the incrementer) with each corner's merged library, and `make sta-counter` times the tt counter, as described under Counter.
 9. `make ring` simulates the ring at every corner and predicts its period from the libraries just merged, as described under Ring.
-10. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+10. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, judged by its key as under Pending list, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
 
 The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
 
@@ -679,7 +679,7 @@ The two-core run of 4c6bdf8, with the ring at three corners and its fault, ended
 
 ## Pending list
 
-`signoff/pending` holds every part of the specification that is not built or not met yet, one row each, and CI prints it. A row uses the key that the sign-off prints, or the part's own name for a part the sign-off does not judge. No row may name an accuracy gate (kit median, between-point error, constraints, timed paths). Those fail CI instead. An arc left out of the library is listed as `arc:CELL/CORNER/ARC` with its measured error, and a test case that fails and stays in as `miss:TEST`. No release is cut while the list holds a row.
+`signoff/pending` holds every part of the specification that is not built or not met yet, one row each, and CI prints it. A row uses the key that the sign-off prints, or the part's own name for a part the sign-off does not judge. No row may name an accuracy gate (kit median, between-point error, constraints, timed paths). Those fail CI instead. `python -m amber_gate pending` decides by the row's key alone, never by its reason: it fails on a row of the sign-off's `arcs` or `reference` check under the library name of any configuration in `signoff/` (`NAME` of `NAME.toml` and of `NAME.limits.toml`, so `amber_gate_extracted` counts before its configuration lands), and on the own keys `accuracy:`, `offgrid:`, `paths:`, `median:`, `miss:methods/`, `miss:corner-methods/`, `miss:gate/` and `miss:ring/`. An arc left out of the library is listed as `arc:CELL/CORNER/ARC` with its measured error, and a test case that fails and stays in as `miss:TEST`. No release is cut while the list holds a row.
 
 ## Repository layout
 
