@@ -657,25 +657,28 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | `.temp` dropped from the cell and leakage deck templates, so every corner runs at 27 C | `tests/faults/temp_dropped.patch` | the sign-off's `arcs` check on the ss library, after `make sample` rebuilds inv_1 at ss alone (`tests/cases/corners/ss_sample`) |
 | the ring's period taken from a rising crossing to the next falling one, about half a period | `tests/faults/ring_half_period.patch` | `make ring CORNERS=tt STAGES=3`, whose prediction must then miss the 10 % bound (a three-stage ring at tt keeps the fault run short, and the period code is the same at every length and corner) |
 
-| CI run, from a clean clone with an empty HOME | Wall time |
-|---|---|
-| `.ci/run` of commit 0979072 on this machine (eight cores) | 5 min 23 s |
-| `.ci/run` of commit 8d493e7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 11 min 12 s (dlxtp_1 sample 479 s, the sign-off's four faults 47 s) |
-| `.ci/run` of commit 4039f0d on this machine (eight cores), with the accuracy gate and five faults | 13 min 52 s (the sign-off's five faults 166 s) |
-| `.ci/run` of commit 3ac8b86 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 20 min 40 s (dlxtp_1 sample 674 s, the sign-off's five faults 184 s) |
-| `.ci/run` of commit cb4c743 (both flops, six faults) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on the other six cores | 22 min 41 s (618 tests in 174 s, dlxtp_1 sample 661 s, the sign-off's six faults 218 s) |
-| `.ci/run` of commit b0ccf40 (kit median per cell) under `taskset -c 6,7` with `AMBER_GATE_JOBS=2`, while `make methods` ran on six other cores | 4 min 54 s (636 tests in 35 s, dlxtp_1 sample 137 s, the sign-off's six faults 48 s) |
-| `.ci/run` of commit df543f1 (clock gates, dlxtn_2, time borrowing) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make methods` ran on five other cores | 4 min 45 s (706 tests in 38 s, dlxtp_1 sample 124 s, the sign-off's seven faults 49 s) |
-| `.ci/run` of commit 0363459 (two-run checks, false position) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2` | 4 min 54 s (755 tests in 66 s, dlxtp_1 sample 82 s, the sign-off's seven faults 59 s) |
-| `.ci/run` of commit bd8196f (digests, `make stale`) under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while pytest ran on the other six cores for part of the time | 18 min 19 s (814 tests in 293 s, dlxtp_1 sample 331 s, the sign-off's eight faults 176 s) |
-| `.ci/run` of commit e0a0cd7 (counter, power, pulse widths) on this machine (eight cores), while the ss and ff characterisation ran at the lowest priority | 21 min 56 s (926 tests in 521 s, the sign-off's nine faults 188 s) |
-| `.ci/run` of commit e0a0cd7 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while a reference run used six other cores | 28 min 16 s (926 tests in 357 s, dlxtp_1 sample 449 s, the sign-off's nine faults 312 s) |
-| `.ci/run` of commit e8b8799 (ss and ff) under `taskset -c 2-7` with `AMBER_GATE_JOBS=6`, while the run below used cores 0 and 1 | 35 min 15 s (985 tests in 510 s, the sign-off's ten faults 275 s) |
-| `.ci/run` of commit e8b8799 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while the run above used the other six cores | 55 min 37 s (985 tests in 501 s, dlxtp_1 samples 381 s at tt, 727 s at ss and 330 s at ff, the sign-off's ten faults 449 s) |
-| `.ci/run` of commit 4c6bdf8 (the ring) under `taskset -c 2-7` with `AMBER_GATE_JOBS=6`, while the run below used cores 0 and 1 | 30 min 44 s (1061 tests in 505 s, the sign-off's eleven faults 256 s) |
-| `.ci/run` of commit 4c6bdf8 under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while the run above used the other six cores for its first 31 min | 44 min 28 s (1061 tests in 503 s, dlxtp_1 samples 277 s at tt, 469 s at ss and 267 s at ff, the sign-off's eleven faults 367 s) |
+### CI time on two cores
 
-The two-core run of 4c6bdf8, with the ring at three corners and its fault, ended 5 min 32 s inside the plan's 50-minute cut, where the run of e8b8799 had taken 55 min 37 s. The two runs of e8b8799 and 4c6bdf8 had other load beside them, so their difference is not taken as a saving. The dlxtp_1 samples at three corners take 17 min of the 4c6bdf8 run and pytest with one ngspice at a time 8 min, so a further sampled cell at ss or ff would need time taken from elsewhere first.
+The plan cuts CI at 50 minutes on two cores, and the repairs before the extracted library had to end within 40 of them. `.ci/run` of commit dd30e6c ran from a clean clone with an empty HOME under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make corner-methods` used five of the other six cores, and every line of its output was given the time since the start. It passed in 31 min 20 s, with SIGNOFF OPEN on the pending rows alone.
+
+| Step | Wall time (s) | What takes the time |
+|---|---|---|
+| set-up (virtual environment, pip) | 52 | |
+| `make unit` | 294 | 1101 tests on two pytest-xdist workers in 293 s; slowest the latch pulse-width check with batch decks (60 s), the inverter leakage at the default gmin (39 s) and the meas-deck session (26 s) |
+| `make stale` | 10 | |
+| `make studies` | 16 | |
+| `make sample` | 520 | wall per cell: inv_1 45, dlxtp_1 289, nand2_1 60 and buf_1 34 at tt; inv_1 44 at ss and 44 at ff |
+| `make gate` | 296 | reference at tt 103 (32 points), at ss 117 and at ff 74 (20 points each, dlxtp_1 from its restated tables) |
+| `make median` | 6 | |
+| `make borrow-check` | 27 | |
+| `make counter` and `make sta-counter` | 8 | |
+| `make ring` | 133 | three corners |
+| `make signoff` | 514 | pending check 2; lock, rebuilt, reference, logic and arcs 90; the eleven faults 422 |
+| all | 1880 | |
+
+The run before these repairs, of commit e8b8799, took 55 min 37 s on two cores beside another run. Of the time saved, dlxtp_1 at ss and ff left the characterised sample (727 s and 330 s in that run), while the gate runs the reference at the same points as before, and pytest on two workers took 293 s for 1101 tests, where one ngspice at a time took 464 s for 1068 tests on the same two cores beside the same load (commit 5c61432).
+
+The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. ngspice parses the model library again for every circuit it loads, so sharing one load among cells needs one testbench that holds them all. That changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, which are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild of about 3 h on eight cores. In the run above each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s), so one load for the four tt cells would save about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
 
 ## Pending list
 
