@@ -179,7 +179,7 @@ test: unit stale studies sample gate median borrow-check counter sta-counter rin
 # Create the virtual environment on first use, in a dry run too, which needs it for the plan
 .venv/bin/python:
 	+python3.11 -m venv .venv
-	+.venv/bin/python -m pip install -q -e .[test]
+	+.venv/bin/python -m pip install -q -e '.[test]'
 
 # Copy a reference document that the tests read, unchanged
 fixtures:

@@ -13,7 +13,7 @@ make          # characterise every missing or stale cell, write lib/CORNER/CELL.
 make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, the ring, and the sign-off
 ```
 
-The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib and liberty-parser into it, with the test packages pytest and pytest-xdist (`pip install -e .[test]`). `.ci/run` installs the same environment and then runs `make test`. A `.venv` made before pytest-xdist joined needs `.venv/bin/python -m pip install -e .[test]` once.
+The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib and liberty-parser into it, with the test packages pytest and pytest-xdist (`pip install -e '.[test]'`). `.ci/run` installs the same environment and then runs `make test`. A `.venv` made before pytest-xdist joined needs `.venv/bin/python -m pip install -e '.[test]'` once.
 
 | Tool | Used for |
 |---|---|
