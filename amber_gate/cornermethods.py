@@ -204,9 +204,13 @@ def halved(plan):
 
 
 def sweeps(plan):
-    """The reference's sweep records of one corner, by class and point."""
-    return {job.arc_class.key: job.extra["sweeps"] for job in plan.jobs
-            if "sweeps" in job.extra}
+    """The reference's sweep records of one corner, by class and point, gathered over the
+    jobs that share a class."""
+    found = {}
+    for job in plan.jobs:
+        if "sweeps" in job.extra:
+            found.setdefault(job.arc_class.key, {}).update(job.extra["sweeps"])
+    return found
 
 
 # Verdicts

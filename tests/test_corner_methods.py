@@ -254,3 +254,15 @@ def test_halved_lists_only_points_placed_by_halving():
         (key, 2, "rise_constraint", "cliff, halved 5 times to 0.0313 ps"),
         (key, 7, "fall_constraint", "halved once, then interpolated")]
     assert cornermethods.sweeps(plan) == {key: job.extra["sweeps"]}
+
+
+def test_sweeps_of_two_jobs_of_one_class_are_both_kept():
+    # A class's twelve points run as two jobs of six; neither may hide the other
+    arc_class = compare.arc_classes()[0]
+    first = compare.Job(arc_class, (reference.REFERENCE,), [])
+    second = compare.Job(arc_class, (reference.REFERENCE,), [])
+    first.extra["sweeps"] = {6: {"fall_constraint": [{"placed": "interpolated"}]}}
+    second.extra["sweeps"] = {9: {"rise_constraint": [{"placed": "interpolated"}]}}
+    for jobs in ([first, second], [second, first]):
+        plan = cornermethods.CornerPlan("ff", [], {}, {}, {}, {}, jobs)
+        assert sorted(cornermethods.sweeps(plan)[arc_class.key]) == [6, 9]
