@@ -445,9 +445,10 @@ this table. The ring's case was numbered 46 until the review's own case 46 came 
        the two offsets until both ends have a pass figure (then it interpolates) or they
        lie closer than 0.05 ps (then it takes the middle), at most eight times, and
        records how each boundary was placed; ``make corner-methods`` lists those points.
-       All four points now place with one halving. The row check decides by key alone: it
-       fails on the sign-off's ``arcs`` and ``reference`` rows under the library name of
-       every configuration in ``signoff/`` (``NAME.toml`` and ``NAME.limits.toml``), and
+       All four placed with one halving in the corner comparison of eecd5b6. The row check
+       decides by key alone: it fails on the sign-off's ``arcs`` and ``reference`` rows
+       under the library name of every configuration in ``signoff/`` (``NAME.toml`` and
+       ``NAME.limits.toml``), and
        on the own keys ``accuracy:``, ``offgrid:``, ``paths:``, ``median:``,
        ``miss:methods/``, ``miss:corner-methods/``, ``miss:gate/`` and ``miss:ring/``.
      - ``test_sweep_halves_a_step_whose_failing_end_has_no_figure`` (the cliff just inside

@@ -220,14 +220,27 @@ The rule that chooses the method is:
 
 `make corner-methods` holds every committed table at ss and ff, released or left out, to the reference at the 12 points of each class of that corner, and runs the chosen method at the same points. It writes its section of `doc/methods.md` between two marker lines and leaves the tt comparison as it is. It fails on a written table past its full bound and on a reference run that cannot place its point. A method error past a quarter of the bound is reported as a finding. Where the offset one reference step below the passing one leaves the output still, so that it has no pass figure, the reference halves that step (at most eight times) until both ends have a figure, and then interpolates between them, or until the ends lie closer than 0.05 ps, and then takes the middle. The section lists every point placed so.
 
-The run on the working tree of 4034713 (eight workers, 840 points, 35,579 transients, 43,673 s of ngspice CPU, 1.7 h) held the tables of all nine cells at ss and ff, the scan flops among them. Every written table lies within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
+The run on commit eecd5b6 (five workers beside other runs, 840 points, 35,617 transients, 51,913 s of ngspice CPU, 2.9 h) held the tables of all nine cells at ss and ff, the scan flops among them. Every written table lies within its bound and the chosen method within a quarter of it in every class. The worst are below, and `doc/methods.md` has every class.
 
 | Corner | Worst written table, as a share of its bound | Worst flop table | Worst method error, as a share of its bound |
 |---|---|---|---|
 | ss | 0.790 (sdfxtp_1 D hold_rising) | 0.790 (sdfxtp_1 D hold_rising) | 0.184 (sdlclkp_4 GATE hold_rising) |
 | ff | 0.772 (dlxtp_1 D setup_falling) | 0.646 (sedfxtp_1 SCD hold_rising) | 0.212 (dlxtp_1 D hold_falling) |
 
-The two sdfxtp_1 setup_rising tables that the ff file leaves out are not compared. The reference could not place four ff points, because the run one step below the passing offset left the output still, so the pass figure there has no value: dlxtp_1 D setup_falling point 6, dlclkp_1 GATE hold_rising points 11 and 12, and sedfxtp_1 SCE hold_rising point 9. The command fails on them, and they stand on the pending list as `miss:corner-methods/...` rows. None of them is a CI point of the gate. The reference's convergence was shown at tt only.
+The two sdfxtp_1 setup_rising tables that the ff file leaves out are not compared. The earlier run, on the working tree of 4034713, could not place four ff points, because the run one step below the passing offset left the output still: dlxtp_1 D setup_falling point 6, dlclkp_1 GATE hold_rising points 11 and 12, and sedfxtp_1 SCE hold_rising point 9. In the run of eecd5b6 the reference placed each of them by halving that step once, which gave a pass figure at the middle, and interpolating between the middle and the passing offset. Every other point of both corners gave the same class worsts as before.
+
+| ff point (CLK or GATE slew, data slew in ns) | Table | Reference (ps) | Written table (ps) | Error (ps) | Share of the bound |
+|---|---|---|---|---|---|
+| dlxtp_1 D setup_falling 6 (0.5512, 1.1722) | rise_constraint | -6.369 | -6.929 | -0.561 | 0.112 |
+| | fall_constraint | 109.148 | 107.233 | -1.915 | 0.383 |
+| dlclkp_1 GATE hold_rising 11 (1.1578, 0.1707) | rise_constraint | -140.518 | -140.421 | +0.098 | 0.020 |
+| | fall_constraint | -142.538 | -142.432 | +0.106 | 0.021 |
+| dlclkp_1 GATE hold_rising 12 (1.3753, 0.0433) | rise_constraint | -154.102 | -153.004 | +1.098 | 0.220 |
+| | fall_constraint | -116.611 | -116.508 | +0.103 | 0.021 |
+| sedfxtp_1 SCE hold_rising 9 (1.4188, 0.0257) | rise_constraint | -113.588 | -111.890 | +1.698 | 0.340 |
+| | fall_constraint | -95.533 | -97.267 | -1.734 | 0.347 |
+
+None of the four is a CI point of the gate. The reference's convergence was shown at tt only.
 
 ### Accuracy gate
 

@@ -603,14 +603,14 @@ This section holds every committed table at ss and ff, released or left out, and
 | Run | |
 |---|---|
 | Date | 2026-12-21 |
-| Commit | working tree of 4034713 |
-| Command | `python -m amber_gate corner-methods --corner ss --corner ff --jobs 8 --report doc/methods.md` |
+| Commit | eecd5b6 |
+| Command | `python -m amber_gate corner-methods --corner ss --corner ff --jobs 5 --report doc/methods.md` |
 | Simulator | ngspice-45 |
-| Workers | 8 |
+| Workers | 5 |
 | Points | 840 (`tests/cases/methods/points_ss.csv`, `tests/cases/methods/points_ff.csv`) |
-| Transients | 35579 |
-| ngspice CPU | 43673 s (12.1 h) |
-| Wall time | 1.7 h |
+| Transients | 35617 |
+| ngspice CPU | 51913 s (14.4 h) |
+| Wall time | 2.9 h |
 
 The written table error is the committed table, interpolated bilinearly, against the reference. The method error is the chosen method's own measurement at the same point. Errors are signed in ps (written or measured less the reference) at the worst figure of the class, and the share is that of its bound (5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for setup and hold). A written table past its full bound fails the command. A method error past a quarter of the bound is a finding below and does not fail it.
 
@@ -665,7 +665,7 @@ The written table error is the committed table, interpolated bilinearly, against
 | buf_1 A to X combinational | released | 12 | 0 | -0.839 (cell_rise) | 0.419 | +0.262 (fall_transition) | 0.131 |
 | dlxtp_1 D to Q combinational | released | 12 | 0 | -1.987 (cell_rise) | 0.310 | +0.354 (fall_transition) | 0.177 |
 | dlxtp_1 GATE to Q rising_edge | released | 12 | 0 | -2.223 (cell_fall) | 0.545 | +0.367 (fall_transition) | 0.184 |
-| dlxtp_1 D setup_falling to GATE | released | 12 | 1 | -3.862 (fall_constraint) | 0.772 | -0.188 (rise_constraint) | 0.038 |
+| dlxtp_1 D setup_falling to GATE | released | 12 | 0 | -3.862 (fall_constraint) | 0.772 | -0.188 (rise_constraint) | 0.038 |
 | dlxtp_1 D hold_falling to GATE | released | 12 | 0 | -3.549 (rise_constraint) | 0.710 | -1.058 (fall_constraint) | 0.212 |
 | dlxtn_2 D to Q combinational | released | 12 | 0 | -1.815 (cell_rise) | 0.314 | +0.367 (rise_transition) | 0.183 |
 | dlxtn_2 GATE_N to Q falling_edge | released | 12 | 0 | +0.379 (rise_transition) | 0.190 | +0.324 (rise_transition) | 0.162 |
@@ -673,7 +673,7 @@ The written table error is the committed table, interpolated bilinearly, against
 | dlxtn_2 D hold_rising to GATE_N | released | 12 | 0 | +3.022 (rise_constraint) | 0.604 | -0.724 (fall_constraint) | 0.145 |
 | dlclkp_1 CLK to GCLK combinational | released | 12 | 0 | -2.284 (cell_rise) | 0.488 | +0.318 (fall_transition) | 0.159 |
 | dlclkp_1 GATE setup_rising to CLK | released | 12 | 0 | +1.319 (rise_constraint) | 0.264 | -0.825 (fall_constraint) | 0.165 |
-| dlclkp_1 GATE hold_rising to CLK | released | 12 | 2 | -1.716 (fall_constraint) | 0.343 | -0.873 (fall_constraint) | 0.175 |
+| dlclkp_1 GATE hold_rising to CLK | released | 12 | 0 | -1.716 (fall_constraint) | 0.343 | -0.873 (fall_constraint) | 0.175 |
 | sdlclkp_4 CLK to GCLK combinational | released | 12 | 0 | -6.887 (cell_fall) | 0.507 | +0.209 (rise_transition) | 0.104 |
 | sdlclkp_4 GATE setup_rising to CLK | released | 12 | 0 | -2.906 (fall_constraint) | 0.581 | -0.621 (fall_constraint) | 0.124 |
 | sdlclkp_4 GATE hold_rising to CLK | released | 12 | 0 | +3.180 (fall_constraint) | 0.636 | -0.727 (rise_constraint) | 0.145 |
@@ -692,7 +692,7 @@ The written table error is the committed table, interpolated bilinearly, against
 | sedfxtp_1 SCD setup_rising to CLK | released | 12 | 0 | +2.338 (fall_constraint) | 0.468 | +0.503 (fall_constraint) | 0.101 |
 | sedfxtp_1 SCD hold_rising to CLK | released | 12 | 0 | +3.230 (fall_constraint) | 0.646 | -0.326 (fall_constraint) | 0.065 |
 | sedfxtp_1 SCE setup_rising to CLK | released | 12 | 0 | +2.280 (rise_constraint) | 0.456 | +0.569 (rise_constraint) | 0.114 |
-| sedfxtp_1 SCE hold_rising to CLK | released | 12 | 1 | +3.219 (fall_constraint) | 0.644 | -0.353 (rise_constraint) | 0.071 |
+| sedfxtp_1 SCE hold_rising to CLK | released | 12 | 0 | +3.219 (fall_constraint) | 0.644 | -0.353 (rise_constraint) | 0.071 |
 
 Not compared at ff, for want of a committed table: sdfxtp_1 D setup_rising to CLK (left out of the ff file), sdfxtp_1 SCE setup_rising to CLK (left out of the ff file).
 
@@ -702,19 +702,25 @@ CPU time is that of the ngspice processes, including the model load of each sess
 
 | Corner | Runs | Points | Transients | CPU (s) |
 |---|---|---|---|---|
-| ss | alter-cubic-5p-root | 432 | 11644 | 4510 |
-| ss | reference | 432 | 7266 | 24908 |
-| ff | alter-cubic-5p-root | 408 | 10423 | 2720 |
-| ff | reference | 408 | 6246 | 11537 |
+| ss | alter-cubic-5p-root | 432 | 11644 | 5355 |
+| ss | reference | 432 | 7266 | 30207 |
+| ff | alter-cubic-5p-root | 408 | 10423 | 2740 |
+| ff | reference | 408 | 6284 | 13611 |
+
+### Points placed by halving
+
+Where the offset one reference step below the passing one leaves the output still, the reference halves that step until both ends have a pass figure, and then interpolates, or until the ends are closer than 0.05 ps, and then takes the middle.
+
+| Corner | Class | Point | Table | Placed |
+|---|---|---|---|---|
+| ff | dlxtp_1 D setup_falling to GATE | 6 | fall_constraint | halved once, then interpolated |
+| ff | dlclkp_1 GATE hold_rising to CLK | 11 | fall_constraint | halved once, then interpolated |
+| ff | dlclkp_1 GATE hold_rising to CLK | 12 | fall_constraint | halved once, then interpolated |
+| ff | sedfxtp_1 SCE hold_rising to CLK | 9 | rise_constraint | halved once, then interpolated |
 
 ### Findings and failures
 
-The chosen method stays within a quarter of the bound in every class.
-
-- FAIL reference failed at dlxtp_1 D setup_falling to GATE at ff point 6: pass figure is undefined at 0.1082 ns, next to the passing offset, so the boundary cannot be placed.
-- FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 11: pass figure is undefined at -0.1434 ns, next to the passing offset, so the boundary cannot be placed.
-- FAIL reference failed at dlclkp_1 GATE hold_rising to CLK at ff point 12: pass figure is undefined at -0.1175 ns, next to the passing offset, so the boundary cannot be placed.
-- FAIL reference failed at sedfxtp_1 SCE hold_rising to CLK at ff point 9: pass figure is undefined at -0.1245 ns, next to the passing offset, so the boundary cannot be placed.
+The chosen method stays within a quarter of the bound in every class. No written table is past its bound, and no point failed.
 
 The reference's convergence was shown at tt and was not run again at these corners.
 <!-- corner comparison: end -->
