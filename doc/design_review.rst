@@ -448,9 +448,9 @@ this table. The ring's case was numbered 46 until the review's own case 46 came 
        All four placed with one halving in the corner comparison of eecd5b6. The row check
        decides by key alone: it fails on the sign-off's ``arcs`` and ``reference`` rows
        under the library name of every configuration in ``signoff/`` (``NAME.toml`` and
-       ``NAME.limits.toml``), and
-       on the own keys ``accuracy:``, ``offgrid:``, ``paths:``, ``median:``,
-       ``miss:methods/``, ``miss:corner-methods/``, ``miss:gate/`` and ``miss:ring/``.
+       ``NAME.limits.toml``), and on the own keys ``accuracy:``, ``offgrid:``,
+       ``paths:``, ``median:``, ``miss:methods/``, ``miss:corner-methods/``,
+       ``miss:gate/`` and ``miss:ring/``.
      - ``test_sweep_halves_a_step_whose_failing_end_has_no_figure`` (the cliff just inside
        each end of the step), ``test_halve_needs_a_figure_at_the_passing_end``,
        ``test_halve_stops_with_an_error_at_its_count``,

@@ -380,8 +380,8 @@ meas tran last when v(n0)={half:g} rise={last}
 
 
 def test_tt_period_against_a_batch_deck_that_times_five_periods(tmp_path):
-    # Take three stages, a third of the run of make ring's eleven, which times the same
-    # deck and reader
+    # Take three stages, a third of the simulated time of make ring's eleven, which runs
+    # the same deck and reader
     corner, stages = kit.corner("tt"), 3
 
     # Time five periods after three have passed with meas lines in one batch deck, beside
