@@ -691,7 +691,7 @@ The plan cuts CI at 50 minutes on two cores, and the repairs before the extracte
 
 The run before these repairs, of commit e8b8799, took 55 min 37 s on two cores beside another run. Of the time saved, dlxtp_1 at ss and ff left the characterised sample (727 s and 330 s in that run), while the gate runs the reference at the same points as before, and pytest on two workers took 293 s for 1101 tests, where one ngspice at a time took 464 s for 1068 tests on the same two cores beside the same load (commit 5c61432).
 
-The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. Each session loads one circuit that includes the model library and one cell, so sharing one load among cells needs either one testbench that holds them all or a second circuit loaded into a running session, whose model load was not tried. The first way changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, and the second `amber_gate/characterise.py`; all three are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild (3 h 0 min on eight cores in the run of 4034713, under Building the library). In the two-core run above each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s, which holds the model load and the session's other commands), so one load for the four tt cells would save at most about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
+The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. Each session loads one circuit that includes the model library and one cell, so sharing one load among cells needs either one testbench that holds them all or a second circuit loaded into a running session, whose model load was not tried. The first way changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, and the second `amber_gate/characterise.py`; all three are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild (3 h 0 min on eight cores in the run of 4034713, under What the library costs). In the two-core run above each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s, which holds the model load and the session's other commands), so one load for the four tt cells would save at most about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
 
 ## Pending list
 
