@@ -51,7 +51,7 @@ LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
 ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
 
 .PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
-	methods corner-methods gate median borrow borrow-check counter sta-counter ring ring-report \
+	methods corner-methods convergence scan gate median borrow borrow-check counter sta-counter ring ring-report \
 	corners-report cost signoff test fixtures clean FORCE
 
 all: merge
@@ -124,6 +124,16 @@ methods: $(PYTHON)
 # comparison point, and replace the corner section of doc/methods.md
 corner-methods: $(PYTHON)
 	$(PYTHON) -m amber_gate corner-methods --corner ss --corner ff --report doc/methods.md
+
+# Run the reference again with its step halved at ss and ff, and replace the convergence
+# section of doc/methods.md
+convergence: $(PYTHON)
+	$(PYTHON) -m amber_gate convergence --corner ss --corner ff --report doc/methods.md
+
+# Place single constraint boundaries by an offset scan, and replace the scan section of
+# doc/methods.md
+scan: $(PYTHON)
+	$(PYTHON) -m amber_gate scan --report doc/methods.md
 
 # Hold the rebuilt sample's tables to the reference at the committed CI points
 gate: $(PYTHON)

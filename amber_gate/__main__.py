@@ -187,6 +187,16 @@ def corner_methods_command(args):
                               args.out)
 
 
+def convergence_command(args):
+    from . import convergence
+    return convergence.main_command(args)
+
+
+def scan_command(args):
+    from . import scan
+    return scan.main_command(args)
+
+
 def borrow_command(args):
     from . import borrow
     missed = borrow.main(args.out, args.report, args.cells,
@@ -357,6 +367,27 @@ def main(argv=None):
     across.add_argument("--out", default="build/corner-methods")
     across.add_argument("--jobs", type=int, default=None)
     across.set_defaults(handler=corner_methods_command)
+
+    halve = commands.add_parser("convergence",
+                                help="run the reference again with its step halved at ss and "
+                                     "ff, at three comparison points a class and the extra "
+                                     "points")
+    halve.add_argument("--corner", action="append",
+                       choices=[name for name in kit.CORNERS if name != "tt"],
+                       help="corner to run (default: ss and ff)")
+    halve.add_argument("--report", help="replace the convergence section of this report")
+    halve.add_argument("--out", default="build/convergence")
+    halve.add_argument("--jobs", type=int, default=None)
+    halve.set_defaults(handler=convergence_command)
+
+    sweep = commands.add_parser("scan", help="place single constraint boundaries by one run "
+                                             "per 0.25 ps of offset around the reference")
+    sweep.add_argument("--cases", help="CSV of the cases (default: "
+                                       "tests/cases/methods/scan_points.csv)")
+    sweep.add_argument("--report", help="replace the scan section of this report")
+    sweep.add_argument("--out", default="build/scan")
+    sweep.add_argument("--jobs", type=int, default=None)
+    sweep.set_defaults(handler=scan_command)
 
     lend = commands.add_parser("borrow", help="compare latch time borrowing in ngspice and "
                                               "OpenSTA")

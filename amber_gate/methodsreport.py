@@ -2,50 +2,71 @@
 
 from pathlib import Path
 
-# Markers of the corner comparison's section, which make corner-methods replaces and make
-# methods carries over
-BEGIN = "<!-- corner comparison: begin -->"
-END = "<!-- corner comparison: end -->"
+# Sections that later commands replace and make methods carries over, by name: the corner
+# comparison (make corner-methods), the reference's convergence at ss and ff (make
+# convergence) and the offset scan of single boundaries (make scan)
+CORNER = "corner comparison"
+CONVERGENCE = "reference convergence at ss and ff"
+SCAN = "boundary scan"
+SECTIONS = (CORNER, CONVERGENCE, SCAN)
+
+
+def begin(name=CORNER):
+    return f"<!-- {name}: begin -->"
+
+
+def end(name=CORNER):
+    return f"<!-- {name}: end -->"
+
+
+BEGIN = begin(CORNER)
+END = end(CORNER)
 
 
 class SectionError(Exception):
     pass
 
 
-def replace_section(text, new_section):
-    """Report text with its corner section replaced, or the section added at the end."""
-    begins, ends = text.count(BEGIN), text.count(END)
+def replace_section(text, new_section, name=CORNER):
+    """Report text with one named section replaced, or the section added at the end."""
+    first, last = begin(name), end(name)
+    begins, ends = text.count(first), text.count(last)
     if begins == 0 and ends == 0:
         return text.rstrip("\n") + "\n\n" + new_section + "\n"
-    if begins != 1 or ends != 1 or text.index(BEGIN) > text.index(END):
-        raise SectionError(f"report holds {begins} begin and {ends} end markers of the corner "
-                           f"section, expected one each in that order")
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    if begins != 1 or ends != 1 or text.index(first) > text.index(last):
+        raise SectionError(f"report holds {begins} begin and {ends} end markers of the "
+                           f"{name} section, expected one each in that order")
+    start, stop = text.index(first), text.index(last) + len(last)
     return text[:start] + new_section + text[stop:]
 
 
-def kept_section(text):
-    """The corner section of a report, or None when it has none."""
-    if BEGIN not in text and END not in text:
+def kept_section(text, name=CORNER):
+    """One named section of a report, or None when it has none."""
+    first, last = begin(name), end(name)
+    if first not in text and last not in text:
         return None
-    replace_section(text, "")
-    return text[text.index(BEGIN):text.index(END) + len(END)]
+    replace_section(text, "", name)
+    return text[text.index(first):text.index(last) + len(last)]
 
 
 def carried(report_path, new_text):
-    """New report text with the corner section of the report it replaces, if it had one."""
+    """New report text with every named section of the report it replaces, in their order."""
     path = Path(report_path)
-    old = kept_section(path.read_text()) if path.is_file() else None
-    return new_text if old is None else replace_section(new_text, old)
+    old_text = path.read_text() if path.is_file() else ""
+    for name in SECTIONS:
+        old = kept_section(old_text, name)
+        if old is not None:
+            new_text = replace_section(new_text, old, name)
+    return new_text
 
 
-def write_section(report_path, new_section):
-    """Replace the corner section of a report that make methods wrote."""
+def write_section(report_path, new_section, name=CORNER):
+    """Replace one named section of a report that make methods wrote."""
     path = Path(report_path)
     try:
         text = path.read_text()
     except OSError as error:
         raise SectionError(f"report {path} cannot be read ({error.strerror}); it is written "
                            "by make methods") from None
-    path.write_text(replace_section(text, new_section))
+    path.write_text(replace_section(text, new_section, name))
     return path
