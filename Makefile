@@ -1,8 +1,12 @@
 # amber-gate build and test
 
 PYTHON ?= .venv/bin/python
-CORNERS ?= tt ss ff
 ALL_CORNERS := tt ss ff
+
+# Run the corners whose CELLS_CORNER is given on the command line, unless CORNERS is given too
+NAMED_CORNERS := $(foreach corner,$(ALL_CORNERS),\
+	$(if $(filter command line,$(origin CELLS_$(corner))),$(corner)))
+CORNERS ?= $(or $(strip $(NAMED_CORNERS)),$(ALL_CORNERS))
 LIBRARY_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 \
 	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_1 \
 	sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sedfxtp_1

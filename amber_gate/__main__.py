@@ -35,7 +35,7 @@ def liberty_command(args):
                              f"make measure CELLS_{args.corner}={cell.name}")
         target = Path(args.out) / args.corner / f"{cell.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
-        liberty.write_cell_file(source, target)
+        liberty.write_cell_file(spice.ROOT / source, target)
 
         # Leave a cell over the kit median out of the library
         figure, placed = kitmedian.place(target, args.corner, Path(args.out))
@@ -440,12 +440,14 @@ def main(argv=None):
     if args.command == "log" and bool(args.raw) != bool(args.analysis):
         parser.error("--raw and --command go together")
 
-    # Name an unknown cell, corner or arc, or a missing kit, in one line
-    from . import digest, plan
+    # Name an unknown cell, corner or arc, a missing kit, or a damaged measurement or Liberty
+    # file, in one line
+    from . import digest, kitmedian, liberty, measure, plan
     try:
         return args.handler(args)
     except (UsageError, cells.UnknownCell, kit.KitError, plan.PlanError,
-            digest.DigestError) as error:
+            digest.DigestError, measure.MeasureError, liberty.LibertyError,
+            kitmedian.MedianError) as error:
         print(f"amber_gate {args.command}: {error}", file=sys.stderr)
         return 2
 

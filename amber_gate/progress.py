@@ -15,6 +15,14 @@ def duration(seconds):
     return f"{seconds / 3600:.1f} h"
 
 
+def counted(count, noun):
+    """A count and its noun, plural where the count is not one."""
+    if count == 1:
+        return f"{count} {noun}"
+    ending = "es" if noun.endswith(("s", "sh", "ch", "x", "z")) else "s"
+    return f"{count} {noun}{ending}"
+
+
 class Tracker:
     """Points done and still planned for one cell, by arc and kind of point. A point is one
     task handed to a worker: a delay point in one side state, a constraint grid point or a
@@ -58,7 +66,7 @@ class Tracker:
         left = self.left()
         total_left = sum(left.values())
         done = sum(self.done.values())
-        line = (f"  {self.label} {arc} round {round_number}: {count} {kind}s, "
+        line = (f"  {self.label} {arc} round {round_number}: {counted(count, kind)}, "
                 f"{done} of {done + total_left} points done, {transients} transients, "
                 f"{duration(cpu_s)} CPU so far")
         rates = {name: self.rate(name) for name in left if left[name]}

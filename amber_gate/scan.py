@@ -75,9 +75,14 @@ def read_cases(path):
     """Scan cases of a CSV file with leading comment lines; every field must parse."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise ScanError(f"{path}: cannot read ({error.strerror})") from None
+    return read_cases_text(text, path)
+
+
+def read_cases_text(text, path="cases"):
+    lines = text.splitlines()
     body = [line for line in lines if not line.startswith("#")]
     if not body or tuple(next(csv.reader([body[0]]))) != COLUMNS:
         raise ScanError(f"{path}: header must be exactly {','.join(COLUMNS)}")
@@ -184,6 +189,7 @@ class Result:
     relaxed_ns: float | None
     scan: list
     load_pf: float
+    loads: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
     cpu_s: float = 0.0
     transients: int = 0
@@ -227,7 +233,7 @@ def run_case(case, folder, root=spice.ROOT):
                            case.x, case.y)
     load = compare.constraint_load(arcs, cell)
     cpu_s, transients = 0.0, 0
-    sweeps = {}
+    sweeps, loads = {}, {}
 
     # Place the boundary at the reference step, then at half of it
     found = {}
@@ -256,12 +262,26 @@ def run_case(case, folder, root=spice.ROOT):
                     f"({k * STEP_NS * 1000:+6.2f} ps), figure {shown}, "
                     f"{'pass' if passes(figure) else 'fail'}")
             rule, relaxed = search.rule, search.relaxed
+
+            # Place it again with no output load and with the grid's largest
+            for other in other_loads(arcs, cell):
+                moved = one_search(session, case, other, method)
+                loads[other] = moved.find(guess)
         finally:
             cpu_s += session.cpu_seconds()
             transients += session.transients
             session.close()
     return Result(case, rule, found[reference.REFERENCE.name], found[reference.HALVED.name],
-                  relaxed, scan, load, sweeps, cpu_s, transients)
+                  relaxed, scan, load, loads, sweeps, cpu_s, transients)
+
+
+def other_loads(arcs, cell):
+    """No load, and the largest load of the cell's written delay grids (pF)."""
+    largest = [max(arc["index_2"]) for arc in arcs.get(cell.name, [])
+               if arc["timing_type"] in ("combinational", "rising_edge", "falling_edge")]
+    if not largest:
+        raise ScanError(f"written library has no delay table of {cell.name}")
+    return (0.0, max(largest))
 
 
 # Report
@@ -271,8 +291,8 @@ def ps(value):
 
 
 def sensitivity_rows(result):
-    """How far other definitions of the placement, read on the same scan, move the
-    boundary from the scan's own."""
+    """How far other definitions move the boundary: the placement and the margin read on
+    the same scan, against the scan's own boundary, and the load, against the reference."""
     scan_ns = result.scan_ns
     rows = []
     low, high = coarse_range(result.scan)
@@ -288,6 +308,12 @@ def sensitivity_rows(result):
         except ScanError as error:
             text = f"not placed within the scan ({error})"
         rows.append((f"{kind} {margin:.0%} in place of {current:.0%}", text))
+
+    # Loads come from reference sweeps of their own, so they are held to the reference
+    for load, value in sorted(result.loads.items()):
+        rows.append((f"output load {load:g} pF in place of {result.load_pf:g} pF, reference "
+                     f"sweep", f"{(value - result.reference_ns) * 1000:+.3f} from the "
+                                f"reference"))
     return rows
 
 
@@ -339,7 +365,7 @@ def section(name, results, problems, wall_s):
         except ScanError as error:
             lines += [f"The scan could not be read: {error}.", ""]
             continue
-        lines += ["| Placement read on the same scan | Boundary less the scan's (ps) |",
+        lines += ["| Other definition | Boundary less the scan's (ps) |",
                   "|---|---|"]
         lines += [f"| {label} | {text} |" for label, text in rows]
         index = [offset for offset, _ in result.scan].index(passing[0])
@@ -413,6 +439,7 @@ def main(cases_path=None, report_path=None, command="make scan", workers=None,
     (out / "results.json").write_text(json.dumps(
         [{"case": result.case.label, "reference": result.reference_ns,
           "halved": result.halved_ns, "relaxed": result.relaxed_ns, "rule": result.rule,
+          "loads": {f"{load:g}": value for load, value in result.loads.items()},
           "sweeps": result.sweeps} for result in results], indent=1) + "\n")
     (out / "section.md").write_text(text + "\n")
     if report_path:

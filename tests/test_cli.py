@@ -154,3 +154,43 @@ def test_make_ring_passes_its_corners_and_stages():
                            "STAGES=31"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert "amber_gate ring --corner ff --stages 31" in done.stdout
+
+
+# Damaged files: one line that names the file, status 2, nothing written
+
+def test_liberty_with_a_cut_measurement_file_fails_in_one_line(capsys, monkeypatch, tmp_path):
+    from amber_gate import spice
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    source = tmp_path / "build" / "measure" / "tt" / "sky130_fd_sc_hd__inv_1.json"
+    source.parent.mkdir(parents=True)
+    source.write_bytes((ROOT / "tests" / "cases" / "liberty" / "inv_1_tt.json").read_bytes()
+                       [:2000])
+    out = tmp_path / "lib"
+    assert main(["liberty", "--corner", "tt", "--out", str(out), "inv_1"]) == 2
+    error = one_line(capsys)
+    assert error.startswith("amber_gate liberty: ")
+    assert "build/measure/tt/sky130_fd_sc_hd__inv_1.json: not valid JSON" in error
+    assert not list(out.rglob("*.lib"))
+
+
+def test_merge_with_a_cut_liberty_file_fails_in_one_line(capsys, tmp_path):
+    cut = tmp_path / "sky130_fd_sc_hd__inv_1.lib"
+    cut.write_bytes((ROOT / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib").read_bytes()[:3000])
+    target = tmp_path / "merged.lib"
+    assert main(["merge", "--out", str(target), str(cut),
+                 str(ROOT / "lib" / "tt" / "sky130_fd_sc_hd__buf_1.lib")]) == 2
+    error = one_line(capsys)
+    assert error.startswith(f"amber_gate merge: {cut}: not readable as Liberty")
+    assert not target.exists()
+
+
+def test_module_names_a_cut_liberty_file_without_a_traceback(tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_bytes((ROOT / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib").read_bytes()[:3000])
+    result = subprocess.run([sys.executable, "-m", "amber_gate", "merge", "--out",
+                             str(tmp_path / "merged.lib"), str(cut)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr
+    assert str(cut) in result.stderr

@@ -31,8 +31,10 @@ def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True, corners=
     log = project / "stub.log"
     before = log.read_text().splitlines() if log.is_file() else []
     env = dict(os.environ, STUB_LOG=str(log), STUB_STOP=stop)
-    command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}",
-               f"CORNERS={corners}", f"CELLS_{corners}={cells}", *variables]
+    command = ["make", "--no-print-directory", *targets, f"PYTHON={sys.executable}"]
+    if corners is not None:
+        command += [f"CORNERS={corners}", f"CELLS_{corners}={cells}"]
+    command += variables
     if stub:
         command.append(f"CHARACTERISE={sys.executable} {STUB}")
     print("running", " ".join(command[:2] + list(targets)), flush=True)
@@ -106,6 +108,45 @@ def test_dry_run_with_one_cell_names_no_other(project):
     others = [name for name in ("dlxtp_1", "dlxtn_2", "dlclkp_1", "sdlclkp_4", "sdfxtp_1",
                                 "sedfxtp_1") if name in output]
     assert others == []
+
+
+def planned(output):
+    """Cell-corners that a plan says it will run, and its summary line."""
+    runs = [line for line in output.splitlines()
+            if line.startswith("plan: ") and " runs: " in line]
+    summary = [line for line in output.splitlines() if " cells to run" in line]
+    return runs, summary
+
+
+def test_documented_one_cell_command_plans_one_cell_on_a_fresh_checkout(project):
+    assert not (project / "build").exists()
+    status, output, ran = make(project, "-n", stub=False, corners=None,
+                               variables=[f"CELLS_tt={INV}"])
+    runs, summary = planned(output)
+    assert status == 0 and ran == []
+    assert runs == [f"plan: {INV} at tt runs: measurement file is missing"]
+    assert summary == ["plan: 1 of 1 cells to run"]
+    commands = [line for line in output.splitlines() if "characterise --corner" in line]
+    assert len(commands) == 1 and f"characterise --corner tt {INV}" in commands[0]
+
+
+def test_cells_of_two_corners_plan_those_corners_only(project):
+    status, output, _ = make(project, "-n", stub=False, corners=None,
+                             variables=[f"CELLS_ss={INV}", f"CELLS_ff={DLXTP}"])
+    runs, summary = planned(output)
+    assert status == 0
+    assert runs == [f"plan: {INV} at ss runs: measurement file is missing",
+                    f"plan: {DLXTP} at ff runs: measurement file is missing"]
+    assert summary == ["plan: 2 of 2 cells to run"]
+
+
+def test_corners_given_beside_one_corner_cells_still_plan_every_corner_named(project):
+    status, output, _ = make(project, "-n", stub=False, corners=None,
+                             variables=[f"CELLS_tt={INV}", "CORNERS=tt ss"])
+    runs, summary = planned(output)
+    assert status == 0
+    assert sum(" at ss runs: " in line for line in runs) == 9
+    assert summary == ["plan: 10 of 10 cells to run"]
 
 
 def test_rerun_rows_go_with_their_cell(project):

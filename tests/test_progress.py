@@ -2,7 +2,7 @@
 
 import pytest
 
-from amber_gate.progress import Tracker, duration
+from amber_gate.progress import Tracker, counted, duration
 
 
 def test_time_left_comes_from_each_kind_of_point():
@@ -38,3 +38,20 @@ def test_a_later_round_adds_points_without_negative_counts():
                                            (5400, "1.5 h")])
 def test_durations(seconds, text):
     assert duration(seconds) == text
+
+
+@pytest.mark.parametrize("count, noun, text", [
+    (12, "pulse search", "12 pulse searches"), (1, "pulse search", "1 pulse search"),
+    (2, "grid point", "2 grid points"), (1, "capacitance run", "1 capacitance run"),
+    (0, "delay point", "0 delay points"), (3, "box", "3 boxes"), (2, "batch", "2 batches")])
+def test_counted_nouns(count, noun, text):
+    assert counted(count, noun) == text
+
+
+def test_pulse_line_reads_searches():
+    tracker = Tracker("dlclkp_1", "tt", 2)
+    tracker.expect("pulses", "pulse search", 12)
+    line = tracker.finished("pulses", "pulse search", 12, 0, 40, 20.0)
+    print(line)
+    assert "round 0: 12 pulse searches, 12 of 12 points done" in line
+    assert "searchs" not in line

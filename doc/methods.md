@@ -722,5 +722,5 @@ Where the offset one reference step below the passing one leaves the output stil
 
 The chosen method stays within a quarter of the bound in every class. No written table is past its bound, and no point failed.
 
-The reference's convergence was shown at tt and was not run again at these corners.
+The reference's convergence at these corners is shown under Reference convergence at ss and ff.
 <!-- corner comparison: end -->
