@@ -302,12 +302,7 @@ def main(corner_names, report_path=None, command="make convergence", workers=Non
     (out / "results.json").write_text(json.dumps({
         plan.corner: [*compare.collect(plan.jobs)[:2], cornermethods.sweeps(plan)]
         for plan in plans}, indent=1, default=str) + "\n")
-    (out / "section.md").write_text(text + "\n")
-    if report_path:
-        try:
-            methodsreport.write_section(report_path, text, methodsreport.CONVERGENCE)
-        except methodsreport.SectionError as error:
-            listed_problems.append(str(error))
+    listed_problems += methodsreport.keep(out, text, report_path, methodsreport.CONVERGENCE)
 
     # Print every figure and the verdict
     for verdict in verdict_list:

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, checkout, compare, gate, kit, liberty, methods, points, reference, spice
-from .methodsreport import BEGIN, END, SectionError, write_section
+from . import methodsreport
+from .methodsreport import BEGIN, END
 from .progress import duration, say
 from .studies import run_name
 
@@ -424,12 +425,7 @@ def main(corner_names, report_path=None, command="make corner-methods", workers=
     (out / "results.json").write_text(json.dumps({
         plan.corner: [*compare.collect(plan.jobs)[:2], sweeps(plan)] for plan in plans},
         indent=1, default=str) + "\n")
-    (out / "section.md").write_text(text + "\n")
-    if report_path:
-        try:
-            write_section(report_path, text)
-        except SectionError as error:
-            problems.append(str(error))
+    problems += methodsreport.keep(out, text, report_path)
 
     # Print each class and the verdict
     for entry in class_list:

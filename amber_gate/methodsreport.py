@@ -70,3 +70,16 @@ def write_section(report_path, new_section, name=CORNER):
                            "by make methods") from None
     path.write_text(replace_section(text, new_section, name))
     return path
+
+
+def keep(out, text, report_path=None, name=CORNER):
+    """Write a section into the run's out folder and, given a report, into the report; the
+    problems that stop it, as lines."""
+    Path(out, "section.md").write_text(text + "\n")
+    if not report_path:
+        return []
+    try:
+        write_section(report_path, text, name)
+    except SectionError as error:
+        return [str(error)]
+    return []

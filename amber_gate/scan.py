@@ -15,7 +15,8 @@ from .progress import duration, say
 from .studies import run_name, run_rows
 
 CASES = points.FOLDER / "scan_points.csv"
-COLUMNS = ("corner", "cell", "related_pin", "pin", "timing_type", "direction", "x", "y")
+COLUMNS = ("corner", "cell", "related_pin", "pin", "timing_type", "direction", "x", "y",
+           "reported_gap_ps")
 
 # Offset step and half span of the scan around the reference boundary (ns)
 STEP_NS = 0.00025
@@ -46,6 +47,11 @@ class Case:
     direction: str
     x: float
     y: float
+    reported_gap_ps: float = 0.0
+
+    @property
+    def reported_gap_ns(self):
+        return self.reported_gap_ps / 1000
 
     @property
     def name(self):
@@ -99,6 +105,13 @@ def read_cases_text(text, path="cases"):
                             f"numbers") from None
         if not (math.isfinite(x) and math.isfinite(y) and x > 0 and y > 0):
             raise ScanError(f"{where}: slews must be positive and finite")
+        try:
+            gap = float(values["reported_gap_ps"])
+        except ValueError:
+            raise ScanError(f"{where}: reported gap {values['reported_gap_ps']!r} is not a "
+                            f"number") from None
+        if not (math.isfinite(gap) and gap > 0):
+            raise ScanError(f"{where}: reported gap must be positive and finite")
         if values["direction"] not in ("rise", "fall"):
             raise ScanError(f"{where}: direction must be rise or fall")
         try:
@@ -107,7 +120,7 @@ def read_cases_text(text, path="cases"):
         except (kit.KitError, cells.UnknownCell) as error:
             raise ScanError(f"{where}: {error}") from None
         case = Case(values["corner"], cells.cell(values["cell"]).name, values["related_pin"],
-                    values["pin"], values["timing_type"], values["direction"], x, y)
+                    values["pin"], values["timing_type"], values["direction"], x, y, gap)
         case.arc()
         found.append(case)
     if not found:
@@ -290,31 +303,68 @@ def ps(value):
     return f"{value * 1000:.3f}"
 
 
-def sensitivity_rows(result):
-    """How far other definitions move the boundary: the placement and the margin read on
-    the same scan, against the scan's own boundary, and the load, against the reference."""
+@dataclass(frozen=True)
+class Shift:
+    """How far one other definition moves a boundary (ns), as a least and a greatest
+    value, against the placement named; None where it places no boundary."""
+    label: str
+    low: float | None
+    high: float | None
+    against: str
+    reason: str = ""
+
+    def text(self):
+        if self.low is None:
+            return f"not placed within the scan ({self.reason})"
+        if self.low == self.high:
+            return f"{self.low * 1000:+.3f}"
+        return f"{self.low * 1000:+.3f} to {self.high * 1000:+.3f}"
+
+    def reaches(self, gap_ns):
+        """True when the definition moves the boundary by at least the gap, either way."""
+        if self.low is None:
+            return False
+        return max(abs(self.low), abs(self.high)) >= gap_ns
+
+
+def shifts(result):
+    """How far other definitions move the boundary: the time step against the reference,
+    the placement and the margin read on the same scan against the scan's own boundary, and
+    the load, from reference sweeps of its own, against the reference."""
     scan_ns = result.scan_ns
-    rows = []
+    step = result.halved_ns - result.reference_ns
+    found = [Shift("maximum step halved, reference sweep", step, step, "reference")]
     low, high = coarse_range(result.scan)
-    rows.append(("figure interpolated between offsets 2 ps apart (each phase of the scan)",
-                 f"{(low - scan_ns) * 1000:+.3f} to {(high - scan_ns) * 1000:+.3f}"))
+    found.append(Shift("figure interpolated between offsets 2 ps apart (each phase of the "
+                       "scan)", low - scan_ns, high - scan_ns, "scan"))
     kind = "rail margin" if result.rule == "hold_still" else "allowed push-out"
     current = methods.RAIL_MARGIN if result.rule == "hold_still" else constraints.DEGRADE
     for margin in MARGINS:
+        label = f"{kind} {margin:.0%} in place of {current:.0%}"
         try:
             moved = boundary(shifted(result.scan, margin_shift(result.rule, margin,
-                                                               result.relaxed_ns)))
-            text = f"{(moved - scan_ns) * 1000:+.3f}"
+                                                               result.relaxed_ns))) - scan_ns
+            found.append(Shift(label, moved, moved, "scan"))
         except ScanError as error:
-            text = f"not placed within the scan ({error})"
-        rows.append((f"{kind} {margin:.0%} in place of {current:.0%}", text))
-
-    # Loads come from reference sweeps of their own, so they are held to the reference
+            found.append(Shift(label, None, None, "scan", str(error)))
     for load, value in sorted(result.loads.items()):
-        rows.append((f"output load {load:g} pF in place of {result.load_pf:g} pF, reference "
-                     f"sweep", f"{(value - result.reference_ns) * 1000:+.3f} from the "
-                                f"reference"))
-    return rows
+        moved = value - result.reference_ns
+        found.append(Shift(f"output load {load:g} pF in place of {result.load_pf:g} pF, "
+                           f"reference sweep", moved, moved, "reference"))
+    return found
+
+
+def explanation(result, found):
+    """Which definitions read here move the boundary by the gap that the case reports."""
+    gap = result.case.reported_gap_ns
+    reaching = [shift.label for shift in found if shift.reaches(gap)]
+    if reaching:
+        return (f"The reported gap of {gap * 1000:g} ps is reached by: "
+                + "; ".join(reaching) + ".")
+    largest = max((max(abs(shift.low), abs(shift.high)) for shift in found
+                   if shift.low is not None), default=0.0)
+    return (f"No definition read here moves the boundary by the reported "
+            f"{gap * 1000:g} ps; the largest moves it by {largest * 1000:.3f} ps.")
 
 
 def section(name, results, problems, wall_s):
@@ -333,7 +383,9 @@ def section(name, results, problems, wall_s):
         "boundary with the same stimulus, load and pass rule, and the scan's boundary is the "
         "zero of the pass figure between its last failing and first passing offset. The "
         "scan must hold the reference boundary between those two offsets. The cases are in "
-        f"`{CASES}`.",
+        f"`{CASES}`, each with the gap that the other way of placing it reported. Each "
+        "case then lists how far other definitions move its boundary, read on the same "
+        "scan or from sweeps of their own, and which of them reach that gap.",
         "",
         *run_rows(name),
         f"| Transients | {transients} |",
@@ -341,8 +393,8 @@ def section(name, results, problems, wall_s):
         f"| Wall time | {duration(wall_s)} |",
         "",
         "| Case | Pass rule | Load (pF) | Reference (ps) | Halved step (ps) | Scan (ps) | "
-        "Scan less reference (ps) | Result |",
-        "|---|---|---|---|---|---|---|---|",
+        "Scan less reference (ps) | Reported gap (ps) | Result |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         try:
@@ -353,21 +405,22 @@ def section(name, results, problems, wall_s):
             scan_text, gap, verdict = "not placed", "none", f"FAIL ({error})"
         lines.append(f"| {result.case.label} | {result.rule} | {result.load_pf:g} | "
                      f"{ps(result.reference_ns)} | {ps(result.halved_ns)} | {scan_text} | "
-                     f"{gap} | {verdict} |")
+                     f"{gap} | {result.case.reported_gap_ps:g} | {verdict} |")
     lines.append("")
 
     # Show how other definitions move each boundary, then the scan near it
     for result in results:
         lines += [f"### {result.case.label}", ""]
         try:
-            rows = sensitivity_rows(result)
+            found = shifts(result)
             failing, passing = straddle(result.scan)
         except ScanError as error:
             lines += [f"The scan could not be read: {error}.", ""]
             continue
-        lines += ["| Other definition | Boundary less the scan's (ps) |",
-                  "|---|---|"]
-        lines += [f"| {label} | {text} |" for label, text in rows]
+        lines += ["| Other definition | Moves the boundary by (ps) | Against |",
+                  "|---|---|---|"]
+        lines += [f"| {shift.label} | {shift.text()} | {shift.against} |" for shift in found]
+        lines += ["", explanation(result, found)]
         index = [offset for offset, _ in result.scan].index(passing[0])
         shown = result.scan[max(0, index - SHOWN):index + SHOWN]
         figure_name = ("peak excursion from the held rail less the rail margin, share of VDD"
@@ -441,12 +494,7 @@ def main(cases_path=None, report_path=None, command="make scan", workers=None,
           "halved": result.halved_ns, "relaxed": result.relaxed_ns, "rule": result.rule,
           "loads": {f"{load:g}": value for load, value in result.loads.items()},
           "sweeps": result.sweeps} for result in results], indent=1) + "\n")
-    (out / "section.md").write_text(text + "\n")
-    if report_path:
-        try:
-            methodsreport.write_section(report_path, text, methodsreport.SCAN)
-        except methodsreport.SectionError as error:
-            problems.append(str(error))
+    problems += methodsreport.keep(out, text, report_path, methodsreport.SCAN)
 
     # Print each case and the verdict
     for result in results:

@@ -7,7 +7,7 @@ from amber_gate.constraints import DEGRADE
 
 ROOT = scan.spice.ROOT
 HEADER = ",".join(scan.COLUMNS)
-ROW = "ss,sky130_fd_sc_hd__dlxtp_1,GATE,D,hold_falling,rise,0.42958,0.64633"
+ROW = "ss,sky130_fd_sc_hd__dlxtp_1,GATE,D,hold_falling,rise,0.42958,0.64633,4.9"
 
 
 def steps(figures, start=-0.001, step=0.00025):
@@ -112,7 +112,9 @@ def test_committed_cases_read():
     ("# comment only\n", "header must be exactly"),
     ("corner,cell\nss,x\n", "header must be exactly"),
     (f"{HEADER}\n", "no case"),
-    (f"{HEADER}\n{ROW},9\n", "9 fields"),
+    (f"{HEADER}\n{ROW},9\n", "10 fields"),
+    (f"{HEADER}\n{ROW.replace(',4.9', ',far')}\n", "reported gap 'far' is not a number"),
+    (f"{HEADER}\n{ROW.replace(',4.9', ',0')}\n", "reported gap must be positive"),
     (f"{HEADER}\n{ROW.replace('0.42958', 'wide')}\n", "are not numbers"),
     (f"{HEADER}\n{ROW.replace('0.42958', '-0.4')}\n", "positive and finite"),
     (f"{HEADER}\n{ROW.replace('0.42958', 'nan')}\n", "positive and finite"),
@@ -137,3 +139,33 @@ def test_command_fails_on_a_missing_case_file(tmp_path, capsys):
     assert scan.main(tmp_path / "none.csv", out=str(tmp_path / "out")) == 1
     out = capsys.readouterr().out
     assert "cannot read" in out and out.strip().endswith("scan: FAIL")
+
+
+# Other definitions
+
+def test_shift_just_past_the_reported_gap_reaches_it_either_way():
+    assert scan.Shift("a", -0.0049, -0.0049, "scan").reaches(0.0049)
+    assert not scan.Shift("a", -0.004899, 0.001, "scan").reaches(0.0049)
+    assert scan.Shift("a", 0.001, 0.0049, "scan").reaches(0.0049)
+    assert not scan.Shift("a", None, None, "scan", "no straddle").reaches(0.0)
+
+
+def test_shifts_read_the_step_the_margins_and_the_loads():
+    result = result_with(-0.00025, figures=(0.9, 0.9, 0.3, 0.05, -0.05, -0.07, -0.08, -0.09,
+                                            -0.1), start=-0.00125)
+    result.halved_ns = result.reference_ns + 0.00001
+    result.loads = {0.0: result.reference_ns - 0.002, 0.16: result.reference_ns + 0.003}
+    found = {shift.label: shift for shift in scan.shifts(result)}
+    print(found)
+    assert found["maximum step halved, reference sweep"].low == pytest.approx(0.00001)
+    assert found["output load 0 pF in place of 0.0005 pF, reference sweep"].low == \
+        pytest.approx(-0.002)
+    wider = found["rail margin 20% in place of 10%"]
+    narrower = found["rail margin 5% in place of 10%"]
+    assert wider.low < 0 < narrower.low
+    text = scan.explanation(result, list(found.values()))
+    assert text.startswith("No definition read here moves the boundary by the reported 4.9 ps")
+    result.loads[0.16] = result.reference_ns + 0.005
+    text = scan.explanation(result, scan.shifts(result))
+    assert text == ("The reported gap of 4.9 ps is reached by: output load 0.16 pF in place "
+                    "of 0.0005 pF, reference sweep.")

@@ -29,7 +29,9 @@ The project needs `signoff`, which is installed on the machine and is not part o
 
 ## Building the library
 
-`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` (tt, ss and ff unless you set it), writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS`, writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+
+`CORNERS` is tt, ss and ff unless you set it. When you give a `CELLS_CORNER` on the command line and no `CORNERS`, only the corners whose cells you named are planned, so `make CELLS_tt=sky130_fd_sc_hd__inv_1` plans one cell-corner on a fresh clone. Give `CORNERS` as well to plan the other corners with their full cell lists.
 
 | Command | What it does |
 |---|---|
@@ -40,6 +42,8 @@ The project needs `signoff`, which is installed on the machine and is not part o
 | `make stale` | fails on a committed Liberty file that the current code would make differently |
 | `make corners-report` | writes `doc/corners.md`, each ss and ff cell's kit median and its corner-over-tt ratios against the kit's |
 | `make corner-methods` | holds every ss and ff table to the reference at that corner's comparison points, as described under Corners |
+| `make convergence` | runs the reference again with its step halved at ss and ff, at three comparison points of every class and the extra points, as described under Corners |
+| `make scan` | places single setup and hold boundaries by one run per 0.25 ps of offset around the reference, as described under Corners |
 | `make cost` | writes `doc/cost.md`, the transients and ngspice CPU of every measurement file in `build/measure/` by cell, corner and kind of run (set `WALL` to the wall time of the runs, as text) |
 
 A second `make` after a finished one prints `plan: CELL at CORNER is current` for every cell and `plan: 0 of 27 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
@@ -65,7 +69,7 @@ A long run prints a line for each batch of points of an arc and round, with the 
   dlclkp_1 tt CLK_GATE_hold_rising round 2: 18 grid points, 878 of 878 points done, 2661 transients, 10 min CPU so far
 ```
 
-A later round adds points that the plan cannot foresee, so the count of planned points grows as rounds are reached. An unknown cell, corner or arc on the command line, a garbled `RERUN_CORNER` row, an empty `PDK_ROOT` or a missing kit file stops the command with one line that names it (and the known names), and exit status 2.
+A later round adds points that the plan cannot foresee, so the count of planned points grows as rounds are reached. An unknown cell, corner or arc on the command line, a garbled `RERUN_CORNER` row, an empty `PDK_ROOT`, a missing kit file, or a measurement or Liberty file that does not read (cut short, say) stops the command with one line that names it (and the known names), and exit status 2.
 
 ## What is built
 
