@@ -133,6 +133,13 @@ def stale(library, rerun_rows, rows, root):
         except digest.DigestError as error:
             problems.append(str(error))
             continue
+
+        # Refuse a file cut short below intact digest lines
+        try:
+            liberty.read_arcs(path)
+        except liberty.LibertyError as error:
+            problems.append(str(error))
+            continue
         rounds = rerun_by_corner.get(corner_name, {}).get(cell.name, {})
         made_now = digest.record(cell, kit.corner(corner_name), rounds, root)
         if recorded["value"] == made_now["value"]:

@@ -161,6 +161,16 @@ def test_file_without_a_digest_or_of_an_unknown_cell_fails(tmp_path):
                for problem in problems)
 
 
+def test_file_cut_below_its_digest_lines_fails(tmp_path):
+    path = committed(tmp_path, INV, current())
+    assert check(tmp_path)[1] == []
+    path.write_bytes(path.read_bytes()[:3000])
+    lines, problems = check(tmp_path)
+    print(problems)
+    assert lines == [] and len(problems) == 1
+    assert problems[0].startswith(f"{path}: not readable as Liberty")
+
+
 def test_empty_library_fails(tmp_path):
     with pytest.raises(plan.PlanError, match="no committed Liberty file"):
         check(tmp_path)

@@ -61,7 +61,7 @@ A cell runs again when the digest of what its measurement is made from differs f
 
 A changed comment, docstring or line break leaves every cell current, as does a change to the Liberty writer, the kit median or the method comparison. `make sample` (in `make test`) writes the measurement files of the sampled cells from their committed grids, which is another digest, so the next `make` runs those cells again. The module code is read as Python 3.11 parses it, so another Python version gives other digests.
 
-Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines. A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
+Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines or one that no longer reads as Liberty below them (cut short, say). A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
 
 A long run prints a line for each batch of points of an arc and round, with the points done out of those planned, the transients and ngspice CPU so far, and an estimate of the CPU left from the points still planned. This line comes from the `make` run on the code of 6a2b87c:
 
