@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cells, compare, cornermethods, kit, methodsreport, pending, points, reference
-from . import spice
+from . import spice, tables
 from .progress import duration, say
 from .studies import run_name, run_rows
 
@@ -66,7 +66,11 @@ def prepare(corner_name, root=spice.ROOT):
               if arc_class.cell.name in base.arcs and not any(
                   text.startswith(arc_class.key) for text in base.absent)}
     point_list = [point for point in point_list if compare.class_of(point).key in tabled]
-    guesses = compare.table_guesses(point_list, base.arcs)
+    try:
+        guesses = compare.table_guesses(point_list, base.arcs)
+    except tables.TableError as error:
+        raise ConvergenceError(f"a point at {corner_name} cannot be looked up in its "
+                               f"committed table: {error}") from None
     jobs = [compare.Job(compare.class_of(point), (row,), [point])
             for point in point_list for row in (reference.REFERENCE, reference.HALVED)]
     return cornermethods.CornerPlan(corner_name, point_list, base.arcs, base.placement,

@@ -79,6 +79,17 @@ def test_plan_fails_without_its_extra_points_file(tmp_path):
         convergence.prepare("ss", root)
 
 
+def test_plan_fails_on_a_garbled_extra_point(tmp_path):
+    root = corner_root(tmp_path)
+    path = convergence.extra_file("ss", root)
+    path.write_text(path.read_text().replace("0.42958", "0.4x958"))
+    with pytest.raises(points.PointError, match="is not a number"):
+        convergence.prepare("ss", root)
+    path.write_text(path.read_text().replace("0.4x958", "9.5"))
+    with pytest.raises(convergence.ConvergenceError, match=r"\(9.5, 0.64633\) lies outside"):
+        convergence.prepare("ss", root)
+
+
 # Verdicts
 
 def verdict(arc_class, pairs, failed=None, corner="ss"):
