@@ -724,3 +724,85 @@ The chosen method stays within a quarter of the bound in every class. No written
 
 The reference's convergence at these corners is shown under Reference convergence at ss and ff.
 <!-- corner comparison: end -->
+
+<!-- boundary scan: begin -->
+## Boundary scan
+
+This study places single constraint boundaries a third way, to settle points where another way of placing them disagreed with the reference. At each case the reference boundary is placed by its own sweep (1 ps offset steps, interpolated on the pass figure) at its step (reference) and at half of it (reference-halved). The same session then runs one transient at every 0.25 ps of offset across ±10 ps of the reference boundary with the same stimulus, load and pass rule, and the scan's boundary is the zero of the pass figure between its last failing and first passing offset. The scan must hold the reference boundary between those two offsets. The cases are in `tests/cases/methods/scan_points.csv`, each with the gap that the other way of placing it reported. Each case then lists how far other definitions move its boundary, read on the same scan or from sweeps of their own, and which of them reach that gap.
+
+| Run | |
+|---|---|
+| Date | 2026-12-21 |
+| Commit | e1d54dc |
+| Command | `python -m amber_gate scan --jobs 2 --report doc/methods.md` |
+| Simulator | ngspice-45 |
+| Transients | 226 |
+| ngspice CPU | 181 s (3 min) |
+| Wall time | 2 min |
+
+| Case | Pass rule | Load (pF) | Reference (ps) | Halved step (ps) | Scan (ps) | Scan less reference (ps) | Reported gap (ps) | Result |
+|---|---|---|---|---|---|---|---|---|
+| dlxtp_1 D hold_falling to GATE, D rising, at ss (0.42958, 0.64633) | hold_still | 0.0005 | -250.034 | -250.034 | -250.187 | -0.153 | 4.9 | pass |
+| dlxtp_1 D setup_falling to GATE, D rising, at ss (0.06493, 0.45018) | pushout | 0.0005 | 308.817 | 308.816 | 308.798 | -0.019 | 2.9 | pass |
+
+### dlxtp_1 D hold_falling to GATE, D rising, at ss (0.42958, 0.64633)
+
+| Other definition | Moves the boundary by (ps) | Against |
+|---|---|---|
+| maximum step halved, reference sweep | +0.000 | reference |
+| figure interpolated between offsets 2 ps apart (each phase of the scan) | +0.053 to +1.479 | scan |
+| rail margin 5% in place of 10% | +0.194 | scan |
+| rail margin 20% in place of 10% | -0.117 | scan |
+| output load 0 pF in place of 0.0005 pF, reference sweep | +0.003 | reference |
+| output load 0.160227 pF in place of 0.0005 pF, reference sweep | -0.042 | reference |
+
+No definition read here moves the boundary by the reported 4.9 ps; the largest moves it by 1.479 ps.
+
+Pass figure (peak excursion from the held rail less the rail margin, share of VDD) near the boundary:
+
+| Offset (ps) | From the reference (ps) | Figure | Verdict |
+|---|---|---|---|
+| -251.534 | -1.50 | +0.90000 | fail |
+| -251.284 | -1.25 | +0.90000 | fail |
+| -251.034 | -1.00 | +0.90000 | fail |
+| -250.784 | -0.75 | +0.90000 | fail |
+| -250.534 | -0.50 | +0.90000 | fail |
+| -250.284 | -0.25 | +0.03005 | fail |
+| -250.034 | +0.00 | -0.04720 | pass |
+| -249.784 | +0.25 | -0.06403 | pass |
+| -249.534 | +0.50 | -0.07258 | pass |
+| -249.284 | +0.75 | -0.07810 | pass |
+| -249.034 | +1.00 | -0.08200 | pass |
+| -248.784 | +1.25 | -0.08489 | pass |
+
+### dlxtp_1 D setup_falling to GATE, D rising, at ss (0.06493, 0.45018)
+
+| Other definition | Moves the boundary by (ps) | Against |
+|---|---|---|
+| maximum step halved, reference sweep | -0.001 | reference |
+| figure interpolated between offsets 2 ps apart (each phase of the scan) | +0.003 to +0.080 | scan |
+| allowed push-out 5% in place of 10% | +4.575 | scan |
+| allowed push-out 20% in place of 10% | -4.346 | scan |
+| output load 0 pF in place of 0.0005 pF, reference sweep | -2.315 | reference |
+| output load 0.160227 pF in place of 0.0005 pF, reference sweep | -6.717 | reference |
+
+The reported gap of 2.9 ps is reached by: allowed push-out 5% in place of 10%; allowed push-out 20% in place of 10%; output load 0.160227 pF in place of 0.0005 pF, reference sweep.
+
+Pass figure (delay less the allowed push-out (ns)) near the boundary:
+
+| Offset (ps) | From the reference (ps) | Figure | Verdict |
+|---|---|---|---|
+| 307.317 | -1.50 | +0.01115 | fail |
+| 307.567 | -1.25 | +0.00906 | fail |
+| 307.817 | -1.00 | +0.00707 | fail |
+| 308.067 | -0.75 | +0.00515 | fail |
+| 308.317 | -0.50 | +0.00332 | fail |
+| 308.567 | -0.25 | +0.00156 | fail |
+| 308.817 | +0.00 | -0.00013 | pass |
+| 309.067 | +0.25 | -0.00175 | pass |
+| 309.317 | +0.50 | -0.00331 | pass |
+| 309.567 | +0.75 | -0.00481 | pass |
+| 309.817 | +1.00 | -0.00626 | pass |
+| 310.067 | +1.25 | -0.00765 | pass |
+
+<!-- boundary scan: end -->
