@@ -210,7 +210,7 @@ You can take delay, slew, setup and hold out of ngspice in several ways, and the
 
 Every method runs the same testbench with the same stimulus, so only the measurement differs. A session method measures setup and hold with its own crossing and step, from the full bracket, by bisection or, in `alter-cubic-5p-root`, by false position. That row's delays are those of `alter-cubic-5p`, from the same transients. The meas decks measure delay and slew only, and `meas-deck-5p` runs at the library's own step and tolerance, so that the two meas decks separate what the crossing costs from what the step costs. A meas deck checks that its `meas` lines ran on a tran plot, because a `meas tran` on a dc plot returns a value with no complaint, and a failed `meas` fails the point although ngspice exits 0.
 
-The reference reads its thresholds from the kit's header with its own code, so a threshold mistake in the characteriser cannot cancel in the comparison. It places a setup or hold by sweeping the offset in 1 ps steps from the written table's value until two neighbouring offsets straddle the boundary, runs one more offset on each side to show that the pass figure is monotonic there, and interpolates the pass figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). A sweep that finds no straddle within 30 runs fails. The reference is converged when halving its step moves a delay or slew by at most 0.1 % or 0.05 ps, whichever is larger, and a setup or hold by at most 0.1 ps. That is shown once per arc class in the report.
+The reference reads its thresholds from the kit's header with its own code, so a threshold mistake in the characteriser cannot cancel in the comparison. It places a setup or hold by sweeping the offset in 1 ps steps from the written table's value until two neighbouring offsets straddle the boundary, runs one more offset on each side to show that the pass figure is monotonic there, and interpolates the pass figure between the pair. The pass figure is the push-out beyond 10 % of the relaxed delay (pushout rule) or the excursion beyond 10 % of the rail (hold-still rule). A sweep that finds no straddle within 30 runs fails. The reference is converged when halving its step moves a delay or slew by at most 0.1 % or 0.05 ps, whichever is larger, and a setup or hold by at most 0.1 ps. That is shown once per arc class at tt in the report, and at three points per class at ss and ff (see Corners).
 
 The comparison points are in `tests/cases/methods/points.csv`, written by `python -m amber_gate points --draw` with a fixed seed: 12 per arc class, each between grid points of the committed table in both axes, at 0.1 to 0.4 or 0.6 to 0.9 of its interval (so never on a grid line, an interval's middle or a rectangle's centre, which the grid refinement runs), with at least one in the last interval of each axis. `python -m amber_gate points` checks them against the committed grids. Four points per class are marked for CI.
 
@@ -244,7 +244,25 @@ The two sdfxtp_1 setup_rising tables that the ff file leaves out are not compare
 | sedfxtp_1 SCE hold_rising 9 (1.4188, 0.0257) | rise_constraint | -113.588 | -111.890 | +1.698 | 0.340 |
 | | fall_constraint | -95.533 | -97.267 | -1.734 | 0.347 |
 
-None of the four is a CI point of the gate. The reference's convergence was shown at tt only.
+None of the four is a CI point of the gate.
+
+`make convergence` shows the reference's convergence at ss and ff. It runs the reference again with its maximum step halved (0.25 ps, tstep 0.05 ps) at comparison points 1, 6 and 12 of every class with a committed table (the lowest, a middle and the highest related slew) and at the extra points of `tests/cases/methods/convergence_extra_CORNER.csv`, and holds every class to the bound used at tt. It writes its section of `doc/methods.md` between its own marker lines. A class that does not converge fails the command unless it stands on the pending list as `miss:convergence/CELL/CORNER/ARC` with its figure, and its written tables are then not claimed to lie within the bound at that corner. A row whose class converged fails it too.
+
+The run on commit aa5c1eb (six workers beside a CI run, 212 points, 6,886 transients, 21,375 s of ngspice CPU, 60 min) converged in every class at both corners. Its report names a working tree of aa5c1eb, because the clone it ran in held a link to a virtual environment, which the ignore list did not cover then. The worst classes are below, and `doc/methods.md` has every class. The two sdfxtp_1 setup_rising tables that the ff file leaves out were not run. At the two extra points the halved step moved every figure by at most 0.001 ps.
+
+| Corner | Worst delay or slew class | Halved less reference (ps) | Share of its bound | Worst setup or hold class | Halved less reference (ps) | Share of its bound |
+|---|---|---|---|---|---|---|
+| ss | dlclkp_1 CLK to GCLK (fall_transition) | -0.004 | 0.083 | dlxtn_2 D hold_rising (rise_constraint) | +0.004 | 0.042 |
+| ff | dlclkp_1 CLK to GCLK (fall_transition) | -0.006 | 0.120 | sedfxtp_1 SCE setup_rising (rise_constraint) | +0.005 | 0.054 |
+
+The extra points at ss are two dlxtp_1 points where a second simulation (copies of the cell in one transient, 2 ps apart, boundary interpolated on the pass figure) placed the D rising boundary away from the reference, by 4.9 ps on hold_falling and by 2.9 ps on setup_falling. `make scan` places them a third way. After the reference's sweep at its own step and at half of it, the same session runs one transient at every 0.25 ps of offset across ±10 ps of the reference, prints the pass figure of each run, and places the boundary between the last failing and the first passing offset. The command fails unless the reference lies between those two offsets. It then reads the same scan with other definitions, and runs the reference's sweep again at other output loads, to show which definitions move the boundary by the reported gap. The run on commit e1d54dc (two workers, 226 transients, 191 s of ngspice CPU) gave the figures below, and `doc/methods.md` has the pass figure of every run near each boundary.
+
+| ss point (GATE slew, D slew in ns) | Pass rule | Reference (ps) | Halved step (ps) | Scan (ps) | Reported gap (ps) |
+|---|---|---|---|---|---|
+| dlxtp_1 D hold_falling, D rising (0.42958, 0.64633) | hold-still | -250.034 | -250.034 | -250.187 | 4.9 |
+| dlxtp_1 D setup_falling, D rising (0.06493, 0.45018) | pushout | 308.817 | 308.816 | 308.798 | 2.9 |
+
+The three placements agree within 0.16 ps at both points, so the reference stands there, and the gaps come from how the second simulation defines its run. At the hold point Q flips fully within one 0.25 ps step of offset (the pass figure jumps from 0.90 to 0.03 of VDD), so the boundary hardly depends on the rail margin (5 % or 20 % in place of 10 % move it by +0.19 and -0.12 ps), on the output load (0 pF or the grid's largest, 0.160 pF, move it by +0.003 and -0.042 ps) or on the step (0.000 ps). Reading the scan at offsets 2 ps apart moves it by +0.05 to +1.48 ps. None of these reaches 4.9 ps. That gap must therefore come from a part of the second simulation's run that this study keeps as the reference has it (the input ramps, the points between which the offset is taken, the write before the timed edge, or copies sharing one transient), and none of those was varied here. At the setup point the boundary follows the push-out limit closely. An allowed push-out of 5 % or 20 % in place of 10 % moves it by +4.58 and -4.35 ps, an unloaded Q by -2.32 ps and the grid's largest load by -6.72 ps. By those slopes, a push-out limit some 3 % of the relaxed delay away from the reference's (a relaxed arrival taken with the data only a little ahead of the closing edge, for example), or an unloaded output together with a smaller change of that limit, would give a gap of 2.9 ps. Neither was run as such.
 
 ### Accuracy gate
 
@@ -676,26 +694,26 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 
 ### CI time on two cores
 
-The plan cuts CI at 50 minutes on two cores, and the repairs before the extracted library had to end within 40 of them. `.ci/run` of commit dd30e6c ran from a clean clone with an empty HOME under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make corner-methods` used five of the other six cores, and every line of its output was given the time since the start. It passed in 31 min 20 s, with SIGNOFF OPEN on the pending rows alone.
+The plan cuts CI at 50 minutes on two cores, and the repairs before the extracted library had to end within 40 of them. `.ci/run` of commit 2630303 ran from a clean clone with an empty HOME under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make convergence` used six of the other cores, and every line of its output was given the time since the start. It passed in 15 min 51 s, with SIGNOFF OPEN on the pending rows alone. pip's cache in `/tmp` was already filled by an earlier run, so its set-up was short. The run of dd30e6c, under the same conditions beside `make corner-methods` on five other cores, is given beside it. The steps are the same (the later run has 65 more unit tests), and each took about half as long in the later run. No change of code shortened them, so the difference lies in the machine and its load, and CPU times are best compared within one run.
 
-| Step | Wall time (s) | What takes the time |
-|---|---|---|
-| set-up (virtual environment, pip) | 52 | |
-| `make unit` | 294 | 1101 tests on two pytest-xdist workers in 293 s; slowest the latch pulse-width check with batch decks (60 s), the inverter leakage at the default gmin (39 s) and the meas-deck session (26 s) |
-| `make stale` | 10 | |
-| `make studies` | 16 | |
-| `make sample` | 520 | wall per cell: inv_1 45, dlxtp_1 289, nand2_1 60 and buf_1 34 at tt; inv_1 44 at ss and 44 at ff |
-| `make gate` | 296 | reference at tt 103 (32 points), at ss 117 and at ff 74 (20 points each, dlxtp_1 from its restated tables) |
-| `make median` | 6 | |
-| `make borrow-check` | 27 | |
-| `make counter` and `make sta-counter` | 8 | |
-| `make ring` | 133 | three corners |
-| `make signoff` | 514 | pending check 2; lock, rebuilt, reference, logic and arcs 90; the eleven faults 422 |
-| all | 1880 | |
+| Step | 2630303 (s) | dd30e6c (s) | What takes the time in the run of 2630303 |
+|---|---|---|---|
+| set-up (virtual environment, pip) | 24 | 52 | |
+| `make unit` | 139 | 294 | 1166 tests on two pytest-xdist workers in 138 s; slowest the latch pulse-width check with batch decks (27 s) and the inverter leakage at the default gmin (15 s) |
+| `make stale` | 6 | 10 | |
+| `make studies` | 8 | 16 | |
+| `make sample` | 256 | 520 | wall per cell: inv_1 21, dlxtp_1 150, nand2_1 31 and buf_1 14 at tt; inv_1 19 at ss and 19 at ff |
+| `make gate` | 153 | 296 | reference at tt 53 (32 points), at ss 60 and at ff 39 (20 points each) |
+| `make median` | 4 | 6 | |
+| `make borrow-check` | 13 | 27 | |
+| `make counter` and `make sta-counter` | 4 | 8 | |
+| `make ring` | 64 | 133 | three corners |
+| `make signoff` | 280 | 514 | pending check 1; lock, rebuilt, reference, logic and arcs 49; the eleven faults 229 |
+| all | 951 | 1880 | |
 
 The run before these repairs, of commit e8b8799, took 55 min 37 s on two cores beside another run. Of the time saved, dlxtp_1 at ss and ff left the characterised sample (727 s and 330 s in that run), while the gate runs the reference at the same points as before, and pytest on two workers took 293 s for 1101 tests, where one ngspice at a time took 464 s for 1068 tests on the same two cores beside the same load (commit 5c61432).
 
-The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. Each session loads one circuit that includes the model library and one cell, so sharing one load among cells needs either one testbench that holds them all or a second circuit loaded into a running session, whose model load was not tried. The first way changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, and the second `amber_gate/characterise.py`; all three are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild (3 h 0 min on eight cores in the run of 4034713, under What the library costs). In the two-core run above each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s, which holds the model load and the session's other commands), so one load for the four tt cells would save at most about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
+The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. Each session loads one circuit that includes the model library and one cell, so sharing one load among cells needs either one testbench that holds them all or a second circuit loaded into a running session, whose model load was not tried. The first way changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, and the second `amber_gate/characterise.py`; all three are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild (3 h 0 min on eight cores in the run of 4034713, under What the library costs). In the two-core run of dd30e6c each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s, which holds the model load and the session's other commands), so one load for the four tt cells would save at most about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
 
 ## Pending list
 
@@ -705,7 +723,7 @@ The models are still loaded once per worker for each sampled cell, not once per 
 
 | Path | Contents |
 |---|---|
-| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, ring simulation and prediction, corner report and corner comparison, measurement digests, build plan and stale check, progress lines) |
+| `amber_gate/` | the characteriser (raw reader, log classifier, sweep counts and splitter, studies, sessions, methods, meas deck, reference, comparison and gate, constraints, pulse widths, capacitance, leakage and internal energy, grids, Liberty writer, kit median, time-borrowing study, counter mapping and timing with the own path sum, ring simulation and prediction, corner report and corner comparison, reference convergence at ss and ff, boundary scan, measurement digests, build plan and stale check, progress lines) |
 | `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, ring, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |

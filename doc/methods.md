@@ -725,6 +725,119 @@ The chosen method stays within a quarter of the bound in every class. No written
 The reference's convergence at these corners is shown under Reference convergence at ss and ff.
 <!-- corner comparison: end -->
 
+<!-- reference convergence at ss and ff: begin -->
+## Reference convergence at ss and ff
+
+The reference is run again at ss and ff with its maximum step halved (reference-halved, 0.25 ps, tstep 0.05 ps), at comparison points 1, 6, 12 of every class with a committed table (the lowest, a middle and the highest related slew) and at the extra points of `tests/cases/methods/convergence_extra_ss.csv`, `tests/cases/methods/convergence_extra_ff.csv`. Both runs use the corner's model section, supply and temperature and the same sweep. A class has converged when the halved step moves every delay and slew by at most 0.1 % or 0.05 ps, whichever is larger, and every setup and hold by at most 0.1 ps, as at tt.
+
+| Run | |
+|---|---|
+| Date | 2026-12-21 |
+| Commit | working tree of aa5c1eb |
+| Command | `python -m amber_gate convergence --corner ss --corner ff --jobs 6 --report doc/methods.md` |
+| Simulator | ngspice-45 |
+| Workers | 6 |
+| Points | 212 |
+| Transients | 6886 |
+| ngspice CPU | 21375 s (5.9 h) |
+| Wall time | 60 min |
+
+The difference is the halved step's figure less the reference's, at the figure of the class with the largest share of its bound.
+
+### ss (1.60 V, 100 C)
+
+| Class | Points | Figures | Worst difference (ps) | Bound (ps) | Share | Result |
+|---|---|---|---|---|---|---|
+| inv_1 A to Y combinational | 3 | 12 | +0.001 (cell_fall, point 1) | 0.267 | 0.002 | converged |
+| nand2_1 A to Y combinational | 3 | 12 | +0.001 (cell_rise, point 1) | 0.435 | 0.003 | converged |
+| nand2_1 B to Y combinational | 3 | 12 | +0.002 (cell_rise, point 1) | 0.456 | 0.003 | converged |
+| buf_1 A to X combinational | 3 | 12 | +0.002 (cell_fall, point 1) | 0.190 | 0.009 | converged |
+| dlxtp_1 D to Q combinational | 3 | 12 | -0.002 (fall_transition, point 12) | 0.050 | 0.046 | converged |
+| dlxtp_1 GATE to Q rising_edge | 3 | 12 | -0.002 (fall_transition, point 1) | 0.050 | 0.034 | converged |
+| dlxtp_1 D setup_falling to GATE | 4 | 8 | -0.001 (rise_constraint, point 1) | 0.100 | 0.013 | converged |
+| dlxtp_1 D hold_falling to GATE | 4 | 8 | +0.002 (fall_constraint, point 1) | 0.100 | 0.018 | converged |
+| dlxtn_2 D to Q combinational | 3 | 12 | -0.003 (fall_transition, point 1) | 0.050 | 0.052 | converged |
+| dlxtn_2 GATE_N to Q falling_edge | 3 | 12 | -0.001 (fall_transition, point 12) | 0.078 | 0.012 | converged |
+| dlxtn_2 D setup_rising to GATE_N | 3 | 6 | -0.001 (rise_constraint, point 1) | 0.100 | 0.011 | converged |
+| dlxtn_2 D hold_rising to GATE_N | 3 | 6 | +0.004 (rise_constraint, point 1) | 0.100 | 0.042 | converged |
+| dlclkp_1 CLK to GCLK combinational | 3 | 12 | -0.004 (fall_transition, point 1) | 0.050 | 0.083 | converged |
+| dlclkp_1 GATE setup_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 12) | 0.100 | 0.026 | converged |
+| dlclkp_1 GATE hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.008 | converged |
+| sdlclkp_4 CLK to GCLK combinational | 3 | 12 | -0.002 (fall_transition, point 1) | 0.050 | 0.035 | converged |
+| sdlclkp_4 GATE setup_rising to CLK | 3 | 6 | -0.001 (rise_constraint, point 12) | 0.100 | 0.006 | converged |
+| sdlclkp_4 GATE hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 1) | 0.100 | 0.017 | converged |
+| sdlclkp_4 SCE setup_rising to CLK | 3 | 6 | -0.000 (rise_constraint, point 12) | 0.100 | 0.003 | converged |
+| sdlclkp_4 SCE hold_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 1) | 0.100 | 0.033 | converged |
+| sdfxtp_1 CLK to Q rising_edge | 3 | 12 | -0.002 (fall_transition, point 12) | 0.050 | 0.031 | converged |
+| sdfxtp_1 D setup_rising to CLK | 3 | 6 | -0.000 (rise_constraint, point 1) | 0.100 | 0.002 | converged |
+| sdfxtp_1 D hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.008 | converged |
+| sdfxtp_1 SCD setup_rising to CLK | 3 | 6 | -0.001 (fall_constraint, point 1) | 0.100 | 0.007 | converged |
+| sdfxtp_1 SCD hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.009 | converged |
+| sdfxtp_1 SCE setup_rising to CLK | 3 | 6 | -0.000 (rise_constraint, point 1) | 0.100 | 0.004 | converged |
+| sdfxtp_1 SCE hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.013 | converged |
+| sedfxtp_1 CLK to Q rising_edge | 3 | 12 | -0.001 (rise_transition, point 6) | 0.050 | 0.026 | converged |
+| sedfxtp_1 D setup_rising to CLK | 3 | 6 | -0.000 (fall_constraint, point 12) | 0.100 | 0.005 | converged |
+| sedfxtp_1 D hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 1) | 0.100 | 0.020 | converged |
+| sedfxtp_1 DE setup_rising to CLK | 3 | 6 | -0.001 (rise_constraint, point 6) | 0.100 | 0.008 | converged |
+| sedfxtp_1 DE hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.008 | converged |
+| sedfxtp_1 SCD setup_rising to CLK | 3 | 6 | -0.000 (rise_constraint, point 1) | 0.100 | 0.005 | converged |
+| sedfxtp_1 SCD hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 1) | 0.100 | 0.024 | converged |
+| sedfxtp_1 SCE setup_rising to CLK | 3 | 6 | -0.001 (rise_constraint, point 1) | 0.100 | 0.008 | converged |
+| sedfxtp_1 SCE hold_rising to CLK | 3 | 6 | +0.001 (rise_constraint, point 1) | 0.100 | 0.010 | converged |
+
+### ff (1.95 V, -40 C)
+
+| Class | Points | Figures | Worst difference (ps) | Bound (ps) | Share | Result |
+|---|---|---|---|---|---|---|
+| inv_1 A to Y combinational | 3 | 12 | -0.001 (fall_transition, point 1) | 0.050 | 0.018 | converged |
+| nand2_1 A to Y combinational | 3 | 12 | -0.002 (fall_transition, point 1) | 0.050 | 0.035 | converged |
+| nand2_1 B to Y combinational | 3 | 12 | -0.001 (fall_transition, point 6) | 0.050 | 0.026 | converged |
+| buf_1 A to X combinational | 3 | 12 | -0.005 (fall_transition, point 1) | 0.050 | 0.098 | converged |
+| dlxtp_1 D to Q combinational | 3 | 12 | -0.005 (fall_transition, point 12) | 0.050 | 0.103 | converged |
+| dlxtp_1 GATE to Q rising_edge | 3 | 12 | -0.001 (fall_transition, point 1) | 0.050 | 0.023 | converged |
+| dlxtp_1 D setup_falling to GATE | 3 | 6 | -0.001 (rise_constraint, point 1) | 0.100 | 0.013 | converged |
+| dlxtp_1 D hold_falling to GATE | 3 | 6 | +0.002 (rise_constraint, point 1) | 0.100 | 0.022 | converged |
+| dlxtn_2 D to Q combinational | 3 | 12 | -0.003 (rise_transition, point 1) | 0.050 | 0.063 | converged |
+| dlxtn_2 GATE_N to Q falling_edge | 3 | 12 | -0.002 (fall_transition, point 12) | 0.050 | 0.039 | converged |
+| dlxtn_2 D setup_rising to GATE_N | 3 | 6 | -0.002 (rise_constraint, point 1) | 0.100 | 0.019 | converged |
+| dlxtn_2 D hold_rising to GATE_N | 3 | 6 | +0.002 (rise_constraint, point 6) | 0.100 | 0.015 | converged |
+| dlclkp_1 CLK to GCLK combinational | 3 | 12 | -0.006 (fall_transition, point 1) | 0.050 | 0.120 | converged |
+| dlclkp_1 GATE setup_rising to CLK | 3 | 6 | +0.004 (fall_constraint, point 12) | 0.100 | 0.038 | converged |
+| dlclkp_1 GATE hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 6) | 0.100 | 0.006 | converged |
+| sdlclkp_4 CLK to GCLK combinational | 3 | 12 | -0.002 (rise_transition, point 1) | 0.050 | 0.038 | converged |
+| sdlclkp_4 GATE setup_rising to CLK | 3 | 6 | -0.000 (rise_constraint, point 6) | 0.100 | 0.004 | converged |
+| sdlclkp_4 GATE hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 6) | 0.100 | 0.017 | converged |
+| sdlclkp_4 SCE setup_rising to CLK | 3 | 6 | -0.001 (rise_constraint, point 6) | 0.100 | 0.011 | converged |
+| sdlclkp_4 SCE hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 1) | 0.100 | 0.019 | converged |
+| sdfxtp_1 CLK to Q rising_edge | 3 | 12 | -0.002 (fall_transition, point 12) | 0.050 | 0.047 | converged |
+| sdfxtp_1 D hold_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 6) | 0.100 | 0.028 | converged |
+| sdfxtp_1 SCD setup_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 12) | 0.100 | 0.010 | converged |
+| sdfxtp_1 SCD hold_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 6) | 0.100 | 0.027 | converged |
+| sdfxtp_1 SCE hold_rising to CLK | 3 | 6 | +0.002 (rise_constraint, point 1) | 0.100 | 0.018 | converged |
+| sedfxtp_1 CLK to Q rising_edge | 3 | 12 | -0.003 (rise_transition, point 6) | 0.050 | 0.066 | converged |
+| sedfxtp_1 D setup_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 12) | 0.100 | 0.010 | converged |
+| sedfxtp_1 D hold_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 1) | 0.100 | 0.029 | converged |
+| sedfxtp_1 DE setup_rising to CLK | 3 | 6 | -0.001 (rise_constraint, point 1) | 0.100 | 0.007 | converged |
+| sedfxtp_1 DE hold_rising to CLK | 3 | 6 | +0.001 (fall_constraint, point 1) | 0.100 | 0.011 | converged |
+| sedfxtp_1 SCD setup_rising to CLK | 3 | 6 | +0.003 (fall_constraint, point 12) | 0.100 | 0.027 | converged |
+| sedfxtp_1 SCD hold_rising to CLK | 3 | 6 | +0.002 (fall_constraint, point 1) | 0.100 | 0.025 | converged |
+| sedfxtp_1 SCE setup_rising to CLK | 3 | 6 | +0.005 (rise_constraint, point 12) | 0.100 | 0.054 | converged |
+| sedfxtp_1 SCE hold_rising to CLK | 3 | 6 | +0.002 (rise_constraint, point 6) | 0.100 | 0.020 | converged |
+
+Not run at ff, for want of a committed table: sdfxtp_1 D setup_rising to CLK (left out of the ff file), sdfxtp_1 SCE setup_rising to CLK (left out of the ff file).
+
+### Extra points
+
+| Corner | Class | Point (ns, pF or ns) | Figure | Reference (ps) | Halved step (ps) | Difference (ps) | Bound (ps) |
+|---|---|---|---|---|---|---|---|
+| ss | dlxtp_1 D setup_falling to GATE | 0.06493, 0.4502 | rise_constraint | 308.817 | 308.816 | -0.001 | 0.100 |
+| ss | dlxtp_1 D setup_falling to GATE | 0.06493, 0.4502 | fall_constraint | 218.567 | 218.567 | -0.001 | 0.100 |
+| ss | dlxtp_1 D hold_falling to GATE | 0.4296, 0.6463 | rise_constraint | -250.034 | -250.034 | +0.000 | 0.100 |
+| ss | dlxtp_1 D hold_falling to GATE | 0.4296, 0.6463 | fall_constraint | -112.091 | -112.090 | +0.001 | 0.100 |
+
+Every class run has converged at ss and ff.
+<!-- reference convergence at ss and ff: end -->
+
 <!-- boundary scan: begin -->
 ## Boundary scan
 
