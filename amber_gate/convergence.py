@@ -243,8 +243,8 @@ def section(name, plans, verdict_list, listed_keys, wall_s, cpu_s, transients):
         lines += [
             "### Extra points",
             "",
-            "| Corner | Class | Point (ns, pF or ns) | Figure | Reference (ps) | Halved step (ps) | "
-            "Difference (ps) | Bound (ps) |",
+            "| Corner | Class | Point (ns, pF or ns) | Figure | Reference (ps) | "
+            "Halved step (ps) | Difference (ps) | Bound (ps) |",
             "|---|---|---|---|---|---|---|---|",
         ]
         for verdict, row in extra_rows:

@@ -374,7 +374,8 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
     if listed:
         lines += [*listed, ""]
     lines += [
-        "The reference's convergence at these corners is shown under Reference convergence at ss and ff.",
+        "The reference's convergence at these corners is shown under Reference convergence "
+        "at ss and ff.",
         END,
     ]
     return "\n".join(lines)
