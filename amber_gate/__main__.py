@@ -189,12 +189,15 @@ def corner_methods_command(args):
 
 def convergence_command(args):
     from . import convergence
-    return convergence.main_command(args)
+    return convergence.main(args.corner or list(convergence.CORNERS), args.report,
+                            " ".join(["python -m amber_gate", *sys.argv[1:]]), args.jobs,
+                            args.out)
 
 
 def scan_command(args):
     from . import scan
-    return scan.main_command(args)
+    return scan.main(args.cases, args.report,
+                     " ".join(["python -m amber_gate", *sys.argv[1:]]), args.jobs, args.out)
 
 
 def borrow_command(args):

@@ -138,14 +138,20 @@ def lookup(arc, name, x, y):
     return tables.bilinear(arc["index_1"], arc["index_2"], arc["tables"][name], x, y)
 
 
-def constraint_load(arcs, cell):
-    """Lightest load of the cell's written delay grids (pF), as the constraint runs use."""
-    loads = [min(arc["index_2"]) for arc in arcs.get(cell.name, [])
-             if arc["timing_type"] in ("combinational", "rising_edge", "falling_edge")]
+def delay_loads(arcs, cell):
+    """Every load of the cell's written delay grids (pF)."""
+    loads = [load for arc in arcs.get(cell.name, [])
+             if arc["timing_type"] in ("combinational", "rising_edge", "falling_edge")
+             for load in arc["index_2"]]
     if not loads:
         raise ChoiceError(f"written library has no delay table of {cell.name} to take the "
                           f"constraint load from")
-    return min(loads)
+    return loads
+
+
+def constraint_load(arcs, cell):
+    """Lightest load of the cell's written delay grids (pF), as the constraint runs use."""
+    return min(delay_loads(arcs, cell))
 
 
 # Runs of one point

@@ -1,7 +1,6 @@
 # Reference convergence at ss and ff
 
 import json
-import sys
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -64,7 +63,7 @@ def prepare(corner_name, root=spice.ROOT):
     point_list = picked(base.point_list, extra)
     tabled = {arc_class.key for arc_class in compare.classes_of(point_list).values()
               if arc_class.cell.name in base.arcs and not any(
-                  text.startswith(arc_class.key) for text in base.absent)}
+                  text.startswith(f"{arc_class.key} (") for text in base.absent)}
     point_list = [point for point in point_list if compare.class_of(point).key in tabled]
     try:
         guesses = compare.table_guesses(point_list, base.arcs)
@@ -324,8 +323,3 @@ def main(corner_names, report_path=None, command="make convergence", workers=Non
                                 if verdict.row_key not in listed_keys]
     print("convergence: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
-
-
-def main_command(args):
-    return main(args.corner or list(CORNERS), args.report,
-                " ".join(["python -m amber_gate", *sys.argv[1:]]), args.jobs, args.out)

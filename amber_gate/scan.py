@@ -3,7 +3,6 @@
 import csv
 import json
 import math
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -290,11 +289,7 @@ def run_case(case, folder, root=spice.ROOT):
 
 def other_loads(arcs, cell):
     """No load, and the largest load of the cell's written delay grids (pF)."""
-    largest = [max(arc["index_2"]) for arc in arcs.get(cell.name, [])
-               if arc["timing_type"] in ("combinational", "rising_edge", "falling_edge")]
-    if not largest:
-        raise ScanError(f"written library has no delay table of {cell.name}")
-    return (0.0, max(largest))
+    return (0.0, max(compare.delay_loads(arcs, cell)))
 
 
 # Report
@@ -508,8 +503,3 @@ def main(cases_path=None, report_path=None, command="make scan", workers=None,
         print(f"FAIL {text_line}")
     print("scan: " + ("FAIL" if problems else "PASS"))
     return 1 if problems else 0
-
-
-def main_command(args):
-    return main(args.cases, args.report, " ".join(["python -m amber_gate", *sys.argv[1:]]),
-                args.jobs, args.out)
