@@ -262,7 +262,7 @@ The extra points at ss are two dlxtp_1 points where a second simulation (copies 
 | dlxtp_1 D hold_falling, D rising (0.42958, 0.64633) | hold-still | -250.034 | -250.034 | -250.187 | 4.9 |
 | dlxtp_1 D setup_falling, D rising (0.06493, 0.45018) | pushout | 308.817 | 308.816 | 308.798 | 2.9 |
 
-The three placements agree within 0.16 ps at both points, so the reference stands there, and the gaps come from how the second simulation defines its run. At the hold point Q flips fully within one 0.25 ps step of offset (the pass figure jumps from 0.90 to 0.03 of VDD), so the boundary hardly depends on the rail margin (5 % or 20 % in place of 10 % move it by +0.19 and -0.12 ps), on the output load (0 pF or the grid's largest, 0.160 pF, move it by +0.003 and -0.042 ps) or on the step (0.000 ps). Reading the scan at offsets 2 ps apart moves it by +0.05 to +1.48 ps. None of these reaches 4.9 ps. That gap must therefore come from a part of the second simulation's run that this study keeps as the reference has it (the input ramps, the points between which the offset is taken, the write before the timed edge, or copies sharing one transient), and none of those was varied here. At the setup point the boundary follows the push-out limit closely. An allowed push-out of 5 % or 20 % in place of 10 % moves it by +4.58 and -4.35 ps, an unloaded Q by -2.32 ps and the grid's largest load by -6.72 ps. By those slopes, a push-out limit some 3 % of the relaxed delay away from the reference's (a relaxed arrival taken with the data only a little ahead of the closing edge, for example), or an unloaded output together with a smaller change of that limit, would give a gap of 2.9 ps. Neither was run as such.
+The three placements agree within 0.16 ps at both points, so the reference stands there. The gaps must then lie in what the second simulation does differently, and that simulation was not rerun here. At the hold point Q flips fully within one 0.25 ps step of offset (the pass figure jumps from 0.90 to 0.03 of VDD), so the boundary hardly depends on the rail margin (5 % or 20 % in place of 10 % move it by +0.19 and -0.12 ps), on the output load (0 pF or the grid's largest, 0.160 pF, move it by +0.003 and -0.042 ps) or on the step (0.000 ps). Reading the scan at offsets 2 ps apart moves it by +0.05 to +1.48 ps. None of these reaches 4.9 ps. That gap must therefore come from a part of the second simulation's run that this study keeps as the reference has it (the input ramps, the points between which the offset is taken, the write before the timed edge, or copies sharing one transient), and none of those was varied here. At the setup point the boundary follows the push-out limit closely. An allowed push-out of 5 % or 20 % in place of 10 % moves it by +4.58 and -4.35 ps, an unloaded Q by -2.32 ps and the grid's largest load by -6.72 ps. By those slopes, a push-out limit some 3 % of the relaxed delay away from the reference's (a relaxed arrival taken with the data only a little ahead of the closing edge, for example), or an unloaded output together with a smaller change of that limit, would give a gap of 2.9 ps. Neither was run as such.
 
 ### Accuracy gate
 
