@@ -20,8 +20,15 @@ def characterise_command(args):
     for name in sorted(set(rows) - set(names)):
         raise UsageError(f"rerun row for {name}, which is not characterised here")
     for name in names:
-        characterise.characterise(name, args.corner, args.jobs, rounds=rows.get(name))
+        characterise.characterise(name, args.corner, args.jobs, rounds=rows.get(name),
+                                  netlist=args.netlist)
     return 0
+
+
+def extract_command(args):
+    from . import extract
+    names = [cells.cell(name).name for name in args.cells]
+    return extract.main(names, Path(args.out))
 
 
 def liberty_command(args):
@@ -258,6 +265,8 @@ def main(argv=None):
     run.add_argument("--rerun", nargs="+", action="extend", default=[],
                      metavar="CELL:ARC:ROUNDS",
                      help="run these arcs with more rounds of added points than the default")
+    run.add_argument("--netlist", choices=kit.NETLISTS, default="plain",
+                     help="the kit's SPICE (plain) or the project's extraction of its layout")
     run.set_defaults(handler=characterise_command)
 
     ahead = commands.add_parser("plan", help="print which measurement files make will run "
@@ -289,6 +298,12 @@ def main(argv=None):
     middle.add_argument("--library", default="lib", help="committed library, whose unreleased "
                                                          "folder is shown")
     middle.set_defaults(handler=median_command)
+
+    layout = commands.add_parser("extract", help="extract cells from the kit's layout with "
+                                                 "Magic and check them against its SPICE")
+    layout.add_argument("cells", nargs="+")
+    layout.add_argument("--out", default=str(kit.EXTRACT_FOLDER))
+    layout.set_defaults(handler=extract_command)
 
     join = commands.add_parser("merge", help="merge per-cell Liberty files into one library")
     join.add_argument("files", nargs="+")
@@ -445,12 +460,12 @@ def main(argv=None):
 
     # Name an unknown cell, corner or arc, a missing kit, or a damaged measurement or Liberty
     # file, in one line
-    from . import digest, kitmedian, liberty, measure, plan
+    from . import digest, extract, kitmedian, liberty, measure, plan
     try:
         return args.handler(args)
     except (UsageError, cells.UnknownCell, kit.KitError, plan.PlanError,
             digest.DigestError, measure.MeasureError, liberty.LibertyError,
-            kitmedian.MedianError) as error:
+            kitmedian.MedianError, extract.ExtractError) as error:
         print(f"amber_gate {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -6,8 +6,8 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import (cells, constraints, digest, kit, liberty, measure, methods, power, pulse, spice,
-               tables)
+from . import (cells, constraints, digest, extract, kit, liberty, measure, methods, power, pulse,
+               spice, tables)
 from .constraints import Point
 from .progress import Tracker, say
 
@@ -35,14 +35,15 @@ class Pool:
         self.sessions = []
         self.lock = threading.Lock()
         self.executor = ThreadPoolExecutor(max_workers=self.workers)
-        self.tracker = Tracker(cell.short, corner.name, self.workers)
+        self.tracker = Tracker(cell.short, " ".join(reversed(corner.folder())), self.workers)
         self.round = 0
 
     def session(self):
         if getattr(self.local, "session", None) is None:
             with self.lock:
                 number = len(self.sessions)
-                folder = spice.run_folder(self.corner.name, self.cell.short, f"worker-{number}")
+                folder = spice.run_folder(*self.corner.folder(), self.cell.short,
+                                          f"worker-{number}")
                 self.sessions.append(None)
             session = methods.open_session(self.cell, self.corner, folder, self.method)
             with self.lock:
@@ -388,19 +389,36 @@ def arc_rounds(cell, rounds):
 
 
 def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
-                 grids_from=None, rounds=None):
+                 grids_from=None, rounds=None, netlist="plain"):
     """Measure every arc of a cell and write its measurement file whole. rounds gives the
-    rounds of added points of arcs that need more than the default."""
+    rounds of added points of arcs that need more than the default. An extracted netlist
+    starts from the grid of the cell's plain written file and adds points by the same rule."""
     cell = cells.cell(cell_name)
-    corner = kit.corner(corner_name)
+    corner = kit.corner(corner_name, netlist)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = None
 
-    # Choose kit grids with added points, or a committed grid as it stands
-    if grids_from is None:
+    # Refuse an extracted netlist that does not match the kit's subcircuit
+    if netlist != "plain":
+        try:
+            extract.checked(cell.name)
+        except extract.ExtractError as error:
+            raise CharacteriseError(str(error)) from None
+
+    # Choose kit grids with added points, the plain written grid with added points, or a
+    # committed grid as it stands
+    if grids_from is None and netlist == "plain":
         committed, by_arc = None, arc_rounds(cell, rounds)
         made_from = digest.record(cell, corner, rounds or {})
         say(f"characterising {cell.name} at {corner.name} with {method.name}")
+    elif grids_from is None:
+        plain_file = liberty.written_file(spice.ROOT, corner.name, cell.name)
+        start, by_arc = committed_grids(plain_file, cell), arc_rounds(cell, rounds)
+        committed = None
+        made_from = digest.record(cell, corner, rounds or {}, start=start)
+        say(f"characterising {cell.name} {netlist} at {corner.name} with {method.name}, "
+            f"from the grid of {plain_file.relative_to(spice.ROOT)}")
     else:
         if rounds:
             raise CharacteriseError("a committed grid is run as it stands, with no rounds")
@@ -413,6 +431,8 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
     def grid(arc):
         if committed is not None:
             return committed[arc.name]
+        if start is not None:
+            return start[arc.name]
         if arc.kind == "delay":
             return kit.kit_delay_grid(cell.name, arc.pin, arc.related_pin)
         return kit.kit_constraint_grid(cell.name, arc.pin, arc.related_pin, arc.timing_type)
@@ -434,7 +454,7 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
                 pool.tracker.expect(arc.name, kind, count)
 
         pins = capacitances(pool)
-        leakage = power.leakage(cell, corner, spice.run_folder(corner.name, cell.short,
+        leakage = power.leakage(cell, corner, spice.run_folder(*corner.folder(), cell.short,
                                                                "leakage"), runner=pool.run)
         leakage_w = leakage["cell"] * kit.kit_header().leakage_watts()
         for pin, entry in input_energies(pool, leakage_w).items():
@@ -473,7 +493,8 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
         pins[pin] = {"direction": "output", "max_capacitance": max(loads[pin])}
     data = {
         "format": measure.FORMAT, "cell": cell.name, "corner": corner.name,
-        "vdd": corner.vdd, "temp": corner.temp, "method": method.name,
+        "netlist": corner.netlist, "vdd": corner.vdd, "temp": corner.temp,
+        "method": method.name,
         "units": {"time": "ns", "capacitance": "pF"}, "digest": made_from,
         "rounds": {name: count for name, count in by_arc.items()
                    if count != tables.MAX_ROUNDS} if committed is None else {},
@@ -483,7 +504,7 @@ def characterise(cell_name, corner_name, workers=None, method=methods.CHOSEN,
         "runs": {"transients": transients, "cpu_s": round(cpu, 1),
                  "wall_s": round(time.time() - started, 1), "by_kind": kinds},
     }
-    path = measure.path_for(spice.ROOT, corner.name, cell.name)
+    path = measure.path_for(spice.ROOT, corner.name, cell.name, corner.netlist)
     measure.save(path, data)
     say(f"wrote {path.relative_to(spice.ROOT)}: {transients} transients, "
         f"{cpu:.0f} s CPU, {time.time() - started:.0f} s wall")

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE = ("cells", "characterise", "constraints", "crossing", "kit", "log", "logic", "methods",
         "power", "pulse", "raw", "spice", "sweep", "tables")
 DECKS = ("cell_tb.spice", "leakage_tb.spice")
+EXTRACT_SCRIPT = Path("extract", "cell.tcl")
 
 # Module-level tables that enter the digest as their own entries, so that adding a cell or a
 # corner leaves the others current
@@ -128,10 +129,34 @@ def rounds_entry(cell, rounds):
 
 # Digest of one cell at one corner
 
-def parts(cell, corner, grid, root=ROOT):
+def corner_entry(corner):
+    """What a measurement reads of a corner entry; the netlist kind enters only when it is
+    not the plain one, so plain digests stay as they were before the kinds."""
+    entry = asdict(corner)
+    if entry.get("netlist") == "plain":
+        del entry["netlist"]
+    return entry
+
+
+def extracted_parts(cell, root=ROOT):
+    """Hashes of what an extracted netlist is made from: its text, the script and the kit's
+    layout of the cell."""
+    return {"extracted netlist": _hash(kit.extracted_netlist(cell.name).read_text()),
+            "extraction script": _hash(_script_text(Path(root, EXTRACT_SCRIPT))),
+            "kit layout": _hash(kit.layout_file(cell.name).read_bytes())}
+
+
+def _script_text(path):
+    if not path.is_file():
+        raise DigestError(f"{path}: extraction script is missing")
+    return path.read_text()
+
+
+def parts(cell, corner, grid, root=ROOT, start=None):
     """Hash of each thing a measurement is made from, by name. grid is the rounds of each arc
-    on the kit's grid ({arc: rounds}), or the text of a committed grid that a sample run
-    takes as it stands."""
+    ({arc: rounds}), or the text of a committed grid that a sample run takes as it stands.
+    start is the plain written grid ({arc: (index_1, index_2)}) that an extracted grid
+    starts from."""
     found = {}
     for module in CODE:
         found[f"amber_gate/{module}.py"] = _hash(code_text(Path(root, "amber_gate",
@@ -139,7 +164,7 @@ def parts(cell, corner, grid, root=ROOT):
     for name in DECKS:
         found[f"decks/{name}"] = _hash(deck_text(Path(root, "decks", name)))
     found["cell entry"] = _hash(json.dumps(cell_entry(cell), sort_keys=True))
-    found["corner entry"] = _hash(json.dumps(asdict(corner), sort_keys=True))
+    found["corner entry"] = _hash(json.dumps(corner_entry(corner), sort_keys=True))
     found["kit models"] = _models_hash()
     found["kit netlist"] = _hash(_subckt_text(cell.name))
     found["kit liberty"] = _hash("\n".join(kit.kit_cell_text("tt", cell.name)))
@@ -147,6 +172,10 @@ def parts(cell, corner, grid, root=ROOT):
         found["rounds"] = _hash(json.dumps(rounds_entry(cell, grid), sort_keys=True))
     else:
         found["committed grid"] = _hash(grid)
+    if corner.netlist != "plain":
+        found.update(extracted_parts(cell, root))
+    if start is not None:
+        found["plain grid"] = _hash(json.dumps(start, sort_keys=True))
     return found
 
 
@@ -154,9 +183,9 @@ def combine(found):
     return _hash(json.dumps(found, sort_keys=True))
 
 
-def record(cell, corner, grid, root=ROOT):
+def record(cell, corner, grid, root=ROOT, start=None):
     """Digest entry of a measurement file."""
-    found = parts(cell, corner, grid, root)
+    found = parts(cell, corner, grid, root, start)
     return {"value": combine(found), "parts": found}
 
 

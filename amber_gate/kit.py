@@ -1,5 +1,6 @@
 # Kit paths, corners and kit Liberty data
 
+import dataclasses
 import os
 import re
 from dataclasses import dataclass
@@ -20,6 +21,11 @@ class Corner:
     vdd: float
     temp: float
     kit_lib: str
+    netlist: str = "plain"
+
+    def folder(self):
+        """Folder parts of the corner's runs and files: tt, or extracted/tt."""
+        return (self.name,) if self.netlist == "plain" else (self.netlist, self.name)
 
 
 CORNERS = {
@@ -30,12 +36,19 @@ CORNERS = {
 
 LIBRARY = "sky130_fd_sc_hd"
 
+# Netlist kinds: the kit's SPICE as it is, or the project's own extraction of the kit's layout
+NETLISTS = ("plain", "extracted")
+EXTRACT_FOLDER = Path(__file__).resolve().parent.parent / "build" / "extract"
 
-def corner(name):
+
+def corner(name, netlist="plain"):
     try:
-        return CORNERS[name]
+        found = CORNERS[name]
     except KeyError:
         raise KitError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})") from None
+    if netlist not in NETLISTS:
+        raise KitError(f"unknown netlist kind {netlist!r} (known: {', '.join(NETLISTS)})")
+    return found if netlist == "plain" else dataclasses.replace(found, netlist=netlist)
 
 
 def pdk_root():
@@ -62,6 +75,23 @@ def model_lib():
 
 def cell_netlist():
     return _existing(pdk_root() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice")
+
+
+def extracted_netlist(cell):
+    """The project's extraction of one cell, which make extract writes and checks."""
+    path = EXTRACT_FOLDER / f"{cell}.spice"
+    if not path.is_file():
+        raise KitError(f"extracted netlist {path} is missing; run make extract")
+    return path
+
+
+def netlist_for(corner, cell):
+    """The netlist file that a deck of this cell includes at this corner's netlist kind."""
+    return cell_netlist() if corner.netlist == "plain" else extracted_netlist(cell)
+
+
+def layout_file(cell):
+    return _existing(pdk_root() / "libs.ref" / LIBRARY / "mag" / f"{cell}.mag")
 
 
 def kit_liberty(corner_name):

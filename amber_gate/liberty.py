@@ -445,7 +445,7 @@ def _default_max_transition(cell_groups):
 
 def _library(corner, cell_groups):
     header = kit.kit_header(corner.name)
-    library = Group("library", [library_name(corner.name)])
+    library = Group("library", [library_name(corner.name, netlist=corner.netlist)])
     library.attributes = [
         Attribute("technology", ["cmos"]),
         Attribute("delay_model", "table_lookup"),
@@ -517,12 +517,25 @@ def write_cell_file(measure_path, out_path):
     return _write_record(data, measure_path, out_path, comment)
 
 
-def library_name(corner_name, unreleased=False):
-    """Library group name of a corner; a left-out cell's file gets its own, so a tool can
-    read it beside the corner's merged library."""
+def library_name(corner_name, unreleased=False, netlist="plain"):
+    """Library group name of a corner and netlist kind; a left-out cell's file gets its own,
+    so a tool can read it beside the corner's merged library, and an extracted library
+    beside the plain one."""
+    kind = "" if netlist == "plain" else f"_{netlist}"
     if unreleased:
-        return f"{LIBRARY}_{UNRELEASED}__{corner_name}"
-    return f"{LIBRARY}__{corner_name}"
+        return f"{LIBRARY}{kind}_{UNRELEASED}__{corner_name}"
+    return f"{LIBRARY}{kind}__{corner_name}"
+
+
+def library_folder(root, netlist="plain"):
+    """Folder of the committed per-cell files of a netlist kind: lib, or lib/extracted."""
+    kit.corner("tt", netlist)
+    return Path(root, "lib") if netlist == "plain" else Path(root, "lib", netlist)
+
+
+def written_file(root, corner_name, cell_name, netlist="plain"):
+    """The committed per-cell file of a cell and netlist kind, released or not."""
+    return committed_file(library_folder(root, netlist), corner_name, cell_name)
 
 
 def in_unreleased(path):
@@ -532,27 +545,27 @@ def in_unreleased(path):
 def _write_record(data, source, out_path, comment):
     try:
         cell = cells.cell(data["cell"])
-        corner = kit.corner(data["corner"])
+        corner = kit.corner(data["corner"], data.get("netlist", "plain"))
     except (KeyError, kit.KitError) as error:
         raise LibertyError(f"{source}: {error.args[0]}") from None
     try:
         library = build_cell_library(data, cell, corner)
     except LibertyError as error:
         raise LibertyError(f"{source}: {error}") from None
-    library.args = [library_name(corner.name, in_unreleased(out_path))]
+    library.args = [library_name(corner.name, in_unreleased(out_path), corner.netlist)]
     return _write(out_path, comment, library)
 
 
-def set_aside(path, aside, corner_name):
+def set_aside(path, aside, corner_name, netlist="plain"):
     """Move a per-cell file into the unreleased folder under the unreleased library name."""
     path, aside = Path(path), Path(aside)
     text = path.read_text()
-    released = f"library ({library_name(corner_name)}) {{"
+    released = f"library ({library_name(corner_name, netlist=netlist)}) {{"
     if text.count(released) != 1:
         raise LibertyError(f"{path}: expected one line {released!r}")
     aside.parent.mkdir(parents=True, exist_ok=True)
-    aside.write_text(text.replace(released,
-                                  f"library ({library_name(corner_name, True)}) {{"))
+    aside.write_text(text.replace(
+        released, f"library ({library_name(corner_name, True, netlist)}) {{"))
     path.unlink()
     return aside
 
@@ -771,7 +784,7 @@ def _pin_number(group, name, where):
         raise LibertyError(f"{where}: {name} {values[0]!r} is not a number") from None
 
 
-def measurement_of(path, corner_name):
+def measurement_of(path, corner_name, netlist="plain"):
     """Measurement record of the one cell in a per-cell Liberty file, with the tables,
     capacitances and loads that the file holds; an arc of the cell table that the file
     leaves out is recorded as withheld."""
@@ -782,7 +795,7 @@ def measurement_of(path, corner_name):
     name = _text(groups[0].args[0])
     try:
         cell = cells.cell(name)
-        corner = kit.corner(corner_name)
+        corner = kit.corner(corner_name, netlist)
     except (KeyError, kit.KitError) as error:
         raise LibertyError(f"{path}: {error.args[0]}") from None
 
@@ -862,7 +875,8 @@ def measurement_of(path, corner_name):
                  "timing_type": arc.timing_type, "error": f"not in {_shown(path)}"}
                 for arc in cell.arcs if _arc_key(arc) not in found]
     data = {"format": measure.FORMAT, "cell": cell.name, "corner": corner.name,
-            "vdd": corner.vdd, "temp": corner.temp, "method": f"restated from {_shown(path)}",
+            "netlist": corner.netlist, "vdd": corner.vdd, "temp": corner.temp,
+            "method": f"restated from {_shown(path)}",
             "pins": pins, "arcs": arcs, "withheld": withheld, "leakage": leakage,
             "pulses": pulses}
     try:
@@ -871,9 +885,9 @@ def measurement_of(path, corner_name):
         raise LibertyError(f"{path}: {error}") from None
 
 
-def restate(path, corner_name, out_path):
+def restate(path, corner_name, out_path, netlist="plain"):
     """Write a committed per-cell file again through the writer and the cell table, without
     ngspice, so that a change to either shows in the written file."""
-    return _write_record(measurement_of(path, corner_name), path, out_path,
+    return _write_record(measurement_of(path, corner_name, netlist), path, out_path,
                          f"Generated by amber_gate.liberty from the tables of {_shown(path)}; "
                          'remake with "make sample-liberty".')

@@ -19,8 +19,17 @@ class MeasureError(Exception):
     pass
 
 
-def path_for(root, corner, cell):
-    return Path(root) / "build" / "measure" / corner / f"{cell}.json"
+NETLISTS = ("plain", "extracted")
+
+
+def path_for(root, corner, cell, netlist="plain"):
+    """build/measure/CORNER/CELL.json, or build/measure/extracted/CORNER/CELL.json."""
+    if netlist not in NETLISTS:
+        raise MeasureError(f"unknown netlist kind {netlist!r}")
+    folder = Path(root) / "build" / "measure"
+    if netlist != "plain":
+        folder = folder / netlist
+    return folder / corner / f"{cell}.json"
 
 
 def _check_axis(where, values):
@@ -98,6 +107,9 @@ def validate(data):
     for key in ("cell", "corner", "vdd", "temp", "method", "pins", "arcs"):
         if key not in data:
             raise MeasureError(f"measurement file lacks {key!r}")
+    if data.get("netlist", "plain") not in NETLISTS:
+        raise MeasureError(f"netlist kind {data['netlist']!r} is not one of "
+                           f"{', '.join(NETLISTS)}")
     for name, pin in data["pins"].items():
         direction = pin.get("direction")
         if direction == "input":

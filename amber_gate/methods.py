@@ -125,7 +125,7 @@ def testbench(cell, corner, method, sources=None, control=""):
     loads = "\n".join(f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs)
     return spice.render("cell_tb.spice", cell=cell.name, corner=corner.name,
                         models=kit.model_lib(), section=corner.section,
-                        netlist=kit.cell_netlist(), temp=f"{corner.temp:g}",
+                        netlist=kit.netlist_for(corner, cell.name), temp=f"{corner.temp:g}",
                         options=options, vdd=f"{corner.vdd:g}", sources=sources,
                         ports=" ".join(ports), loads=loads, control=control)
 
