@@ -31,6 +31,8 @@ RERUN_ff ?= sky130_fd_sc_hd__sdfxtp_1:CLK_D_setup_rising:6 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_setup_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_DE_hold_rising:4 \
 	sky130_fd_sc_hd__sedfxtp_1:CLK_SCE_hold_rising:5
+# Extracted rerun rows, as CELL:ARC:ROUNDS per corner
+RERUN_extracted_tt ?=
 CHARACTERISE ?= $(PYTHON) -m amber_gate characterise
 SIGNOFF ?= signoff
 SAMPLE ?= signoff/ci_sample
@@ -38,24 +40,46 @@ SAMPLE ?= signoff/ci_sample
 export OMP_NUM_THREADS := 1
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-# Files of the listed cells, by corner
-MEASURE_FILES := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),\
+# Netlist kinds to build, and the corners at which each kind is built. A corner's cells are
+# built in every kind listed there.
+NETLISTS ?= plain extracted
+EXTRACTED_BUILT := tt
+CORNERS_plain := $(if $(filter plain,$(NETLISTS)),$(CORNERS))
+CORNERS_extracted := $(if $(filter extracted,$(NETLISTS)),$(filter $(EXTRACTED_BUILT),$(CORNERS)))
+
+# Files of the listed cells, by kind and corner
+MEASURE_FILES := $(foreach corner,$(CORNERS_plain),$(foreach cell,$(CELLS_$(corner)),\
 	build/measure/$(corner)/$(cell).json))
-STAMPS := $(MEASURE_FILES:build/measure/%.json=build/stamp/%.stamp)
-WRITTEN := $(MEASURE_FILES:build/measure/%.json=build/written/%.done)
-MERGED := $(foreach corner,$(CORNERS),build/lib/amber_gate__$(corner).lib)
+EXTRACTED_FILES := $(foreach corner,$(CORNERS_extracted),$(foreach cell,$(CELLS_$(corner)),\
+	build/measure/extracted/$(corner)/$(cell).json))
+EXTRACTED_NETLISTS := $(addprefix build/extract/,$(addsuffix .spice,\
+	$(sort $(foreach corner,$(CORNERS_extracted),$(CELLS_$(corner))))))
+ALL_MEASURE := $(MEASURE_FILES) $(EXTRACTED_FILES)
+STAMPS := $(ALL_MEASURE:build/measure/%.json=build/stamp/%.stamp)
+WRITTEN := $(ALL_MEASURE:build/measure/%.json=build/written/%.done)
+MERGED := $(foreach corner,$(CORNERS_plain),build/lib/amber_gate__$(corner).lib) \
+	$(foreach corner,$(CORNERS_extracted),build/lib/amber_gate_extracted__$(corner).lib)
 $(foreach corner,$(CORNERS),$(eval WRITTEN_$(corner) := $(filter build/written/$(corner)/%,\
 	$(WRITTEN))))
+$(foreach corner,$(CORNERS),$(eval WRITTEN_extracted_$(corner) := \
+	$(filter build/written/extracted/$(corner)/%,$(WRITTEN))))
 
-PLAN_CELLS := $(foreach corner,$(CORNERS),--cells $(corner) $(CELLS_$(corner)))
+PLAN_CELLS := $(foreach corner,$(CORNERS_plain),--cells $(corner) $(CELLS_$(corner))) \
+	$(foreach corner,$(CORNERS_extracted),--extracted $(corner) $(CELLS_$(corner)))
 
 # Rerun rows of the listed cells, and of every cell for the stale check
-LISTED_RERUNS := $(foreach corner,$(CORNERS),--rerun $(corner) \
-	"$(filter $(addsuffix :%,$(CELLS_$(corner))),$(RERUN_$(corner)))")
-ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))")
+LISTED_RERUNS := $(foreach corner,$(CORNERS_plain),--rerun $(corner) \
+	"$(filter $(addsuffix :%,$(CELLS_$(corner))),$(RERUN_$(corner)))") \
+	$(foreach corner,$(CORNERS_extracted),--extracted-rerun $(corner) \
+	"$(filter $(addsuffix :%,$(CELLS_$(corner))),$(RERUN_extracted_$(corner)))")
+ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))") \
+	--extracted-rerun tt "$(RERUN_extracted_tt)"
 
-.PHONY: all plan measure lib merge stale sample sample-liberty unit studies study-report \
-	methods corner-methods convergence scan gate median borrow borrow-check counter sta-counter ring ring-report \
+# Cells whose layout is extracted for the stale check and the CI sample
+EXTRACT_CELLS := $(LIBRARY_CELLS)
+
+.PHONY: all extract plan measure lib merge stale sample sample-liberty unit studies study-report \
+	methods corner-methods extracted-methods convergence scan gate median borrow borrow-check counter sta-counter ring ring-report \
 	corners-report cost signoff test fixtures clean FORCE
 
 all: merge
@@ -69,9 +93,17 @@ lib: $(WRITTEN)
 
 merge: $(MERGED)
 
+# Extract every library cell from the kit's layout with Magic, in a dry run too, because
+# the plan reads the extracted netlists
+extract: $(addprefix build/extract/,$(addsuffix .spice,$(EXTRACT_CELLS)))
+
+build/extract/%.spice: extract/cell.tcl amber_gate/extract.py | $(PYTHON)
+	+$(PYTHON) -m amber_gate extract $*
+
 # Set every stamp in one step, so the whole plan is printed before the first run. The stamp
-# of a current measurement is dated 1970, and of one to run, now.
-$(STAMPS) &: FORCE | $(PYTHON)
+# of a current measurement is dated 1970, and of one to run, now. An extracted digest reads
+# the cell's extracted netlist.
+$(STAMPS) &: FORCE $(EXTRACTED_NETLISTS) | $(PYTHON)
 	+@$(PYTHON) -m amber_gate plan $(PLAN_CELLS) $(LISTED_RERUNS)
 
 # Simulate one cell at one corner with its own rerun rows
@@ -79,10 +111,21 @@ OWN_RERUNS = $(addprefix --rerun ,$(filter $(*F):%,$(RERUN_$(*D))))
 build/measure/%.json: build/stamp/%.stamp
 	$(CHARACTERISE) --corner $(*D) $(*F) $(OWN_RERUNS)
 
+# Simulate one extracted cell; make takes this rule for the shorter stem
+OWN_EXTRACTED_RERUNS = $(addprefix --rerun ,$(filter $(*F):%,$(RERUN_extracted_$(*D))))
+build/measure/extracted/%.json: build/stamp/extracted/%.stamp
+	$(CHARACTERISE) --netlist extracted --corner $(*D) $(*F) $(OWN_EXTRACTED_RERUNS)
+
 # Write the committed per-cell Liberty, and keep a cell over the kit median in lib/unreleased
 build/written/%.done: build/measure/%.json amber_gate/liberty.py amber_gate/kitmedian.py \
 		amber_gate/cells.py
 	$(PYTHON) -m amber_gate liberty --corner $(*D) $(*F)
+	@mkdir -p $(@D) && touch $@
+
+# Write an extracted cell's Liberty into lib/extracted, held to the extracted median bound
+build/written/extracted/%.done: build/measure/extracted/%.json amber_gate/liberty.py \
+		amber_gate/kitmedian.py amber_gate/cells.py
+	$(PYTHON) -m amber_gate liberty --netlist extracted --corner $(*D) $(*F)
 	@mkdir -p $(@D) && touch $@
 
 # Merge the committed files into one library per corner, and copy the corner's unreleased
@@ -95,16 +138,22 @@ build/lib/amber_gate__%.lib: $$(WRITTEN_$$*)
 	if [ -d lib/unreleased/$* ]; then mkdir -p build/lib/unreleased/$* && \
 		cp lib/unreleased/$*/*.lib build/lib/unreleased/$*/; fi
 
-# Fail on a committed file that the current code can no longer make
-stale: $(PYTHON)
+build/lib/amber_gate_extracted__%.lib: $$(WRITTEN_extracted_$$*)
+	$(PYTHON) -m amber_gate merge --out $@ lib/extracted/$*/*.lib
+	rm -rf build/lib/extracted/unreleased/$*
+	if [ -d lib/extracted/unreleased/$* ]; then mkdir -p build/lib/extracted/unreleased/$* && \
+		cp lib/extracted/unreleased/$*/*.lib build/lib/extracted/unreleased/$*/; fi
+
+# Fail on a committed file of either kind that the current code can no longer make
+stale: extract | $(PYTHON)
 	$(PYTHON) -m amber_gate stale $(ALL_RERUNS)
 
 # Rebuild the CI sample from scratch and merge it with the committed rest
-sample: $(PYTHON)
+sample: extract | $(PYTHON)
 	$(PYTHON) -m amber_gate sample --sample $(SAMPLE)
 
 # Rewrite the sample's Liberty from its measurement files, without ngspice
-sample-liberty: $(PYTHON)
+sample-liberty: extract | $(PYTHON)
 	$(PYTHON) -m amber_gate sample --sample $(SAMPLE) --liberty-only
 
 # Run the unit tests on every core, or on AMBER_GATE_JOBS workers
@@ -129,6 +178,12 @@ methods: $(PYTHON)
 corner-methods: $(PYTHON)
 	$(PYTHON) -m amber_gate corner-methods --corner ss --corner ff --report doc/methods.md
 
+# Hold every committed extracted tt table and the chosen method to the reference on the
+# extracted netlists, and replace the extracted section of doc/methods.md
+extracted-methods: extract | $(PYTHON)
+	$(PYTHON) -m amber_gate corner-methods --netlist extracted --corner tt \
+		--report doc/methods.md
+
 # Run the reference again with its step halved at ss and ff, and replace the convergence
 # section of doc/methods.md
 convergence: $(PYTHON)
@@ -140,7 +195,7 @@ scan: $(PYTHON)
 	$(PYTHON) -m amber_gate scan --report doc/methods.md
 
 # Hold the rebuilt sample's tables to the reference at the committed CI points
-gate: $(PYTHON)
+gate: extract | $(PYTHON)
 	$(PYTHON) -m amber_gate gate --sample $(SAMPLE)
 
 # Hold every cell of the merged libraries to the kit median bound
@@ -158,35 +213,42 @@ borrow-check: $(PYTHON)
 
 # Map the counter onto the merged tt library and simulate it with the kit's models
 counter: $(PYTHON)
-	$(PYTHON) -m amber_gate counter
+	$(PYTHON) -m amber_gate counter $(addprefix --extracted ,$(EXTRACTED_BUILT))
 
 # Time the mapped counter in OpenSTA and sum its critical paths from the written tables
 sta-counter: $(PYTHON)
-	$(PYTHON) -m amber_gate sta-counter
+	$(PYTHON) -m amber_gate sta-counter $(addprefix --extracted ,$(EXTRACTED_BUILT))
 
-# Simulate the ring at each corner of CORNERS and predict its period from build/lib; set
-# STAGES for a longer ring
-RING_OPTIONS = $(addprefix --corner ,$(CORNERS)) $(if $(STAGES),--stages $(STAGES))
-ring: $(PYTHON)
+# Simulate the ring at each corner of CORNERS and predict its period from build/lib, in each
+# kind of NETLISTS built there; set STAGES for a longer ring
+RING_NETLISTS = $(if $(CORNERS_extracted),build/extract/sky130_fd_sc_hd__dlxtp_1.spice \
+	build/extract/sky130_fd_sc_hd__inv_1.spice)
+RING_OPTIONS = $(addprefix --corner ,$(CORNERS_plain)) \
+	$(addprefix --extracted ,$(CORNERS_extracted)) $(if $(STAGES),--stages $(STAGES))
+ring: $(RING_NETLISTS) | $(PYTHON)
 	$(PYTHON) -m amber_gate ring $(RING_OPTIONS)
 
 # Run the ring with its halved-step check, and rewrite doc/ring.md
-ring-report: $(PYTHON)
+ring-report: $(RING_NETLISTS) | $(PYTHON)
 	$(PYTHON) -m amber_gate ring $(RING_OPTIONS) --report doc/ring.md
 
 # Compare each cell's ss and ff tables with tt against the kit's, study inv_1 on the kit's
 # older models, and rewrite doc/corners.md
-corners-report: $(PYTHON)
+corners-report: extract | $(PYTHON)
 	$(PYTHON) -m amber_gate corners --report doc/corners.md
 
 # Tabulate the transients and ngspice CPU of every measurement file into doc/cost.md
 cost: $(PYTHON)
 	$(PYTHON) -m amber_gate cost --report doc/cost.md $(if $(WALL),--wall "$(WALL)")
 
+# Run both sign-off configurations whole, and fail when either fails
 signoff: $(PYTHON)
 	@cat signoff/pending
 	$(PYTHON) -m amber_gate pending
-	$(SIGNOFF) run signoff/amber_gate.toml
+	status=0; \
+	$(SIGNOFF) run signoff/amber_gate.toml || status=1; \
+	$(SIGNOFF) run signoff/amber_gate_extracted.toml || status=1; \
+	exit $$status
 
 test: unit stale studies sample gate median borrow-check counter sta-counter ring signoff
 

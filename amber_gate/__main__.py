@@ -33,19 +33,21 @@ def extract_command(args):
 
 def liberty_command(args):
     from . import kitmedian, liberty, measure, spice
-    kit.corner(args.corner)
+    kit.corner(args.corner, args.netlist)
+    library = Path(args.out) if args.netlist == "plain" else Path(args.out, args.netlist)
     for name in args.cells:
         cell = cells.cell(name)
-        source = measure.path_for(spice.ROOT, args.corner, cell.name).relative_to(spice.ROOT)
+        source = measure.path_for(spice.ROOT, args.corner, cell.name,
+                                  args.netlist).relative_to(spice.ROOT)
         if not (spice.ROOT / source).is_file():
             raise UsageError(f"{source} is missing; make it with "
                              f"make measure CELLS_{args.corner}={cell.name}")
-        target = Path(args.out) / args.corner / f"{cell.name}.lib"
+        target = library / args.corner / f"{cell.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         liberty.write_cell_file(spice.ROOT / source, target)
 
         # Leave a cell over the kit median out of the library
-        figure, placed = kitmedian.place(target, args.corner, Path(args.out))
+        figure, placed = kitmedian.place(target, args.corner, library, netlist=args.netlist)
         verdict = "left out" if placed != target else "in the library"
         print(f"wrote {placed}: kit median {figure.median_pct:.2f} % over {figure.entries} "
               f"entries, {verdict}", file=sys.stderr)
@@ -55,15 +57,18 @@ def liberty_command(args):
 def plan_command(args):
     from . import plan, spice
     selection = [(words[0], words[1:]) for words in args.cells]
+    extracted = [(words[0], words[1:]) for words in args.extracted]
     rerun_rows = {corner: entries.split() for corner, entries in args.rerun}
-    plan.plan(selection, rerun_rows, spice.ROOT, args.stamps)
+    extracted_reruns = {corner: entries.split() for corner, entries in args.extracted_rerun}
+    plan.plan(selection, rerun_rows, spice.ROOT, args.stamps, extracted, extracted_reruns)
     return 0
 
 
 def stale_command(args):
     from . import plan, spice
     rerun_rows = {corner: entries.split() for corner, entries in args.rerun}
-    return plan.stale_main(args.library, rerun_rows, args.list, spice.ROOT)
+    extracted_reruns = {corner: entries.split() for corner, entries in args.extracted_rerun}
+    return plan.stale_main(args.library, rerun_rows, args.list, spice.ROOT, extracted_reruns)
 
 
 def median_command(args):
@@ -143,16 +148,17 @@ def study_command(args):
 def points_command(args):
     from . import points
     failed = False
-    for corner_name in args.corner or list(kit.CORNERS):
-        target = points.points_file(corner_name)
+    default = list(kit.CORNERS) if args.netlist == "plain" else ["tt"]
+    for corner_name in args.corner or default:
+        target = points.points_file(corner_name, netlist=args.netlist)
         shown = os.path.relpath(target, points.ROOT)
         try:
-            grids = points.committed_grids(points.ROOT, corner_name)
+            grids = points.committed_grids(points.ROOT, corner_name, args.netlist)
             if args.draw:
                 drawn = points.draw(grids, None, points.SEED)
                 counts = points.check(drawn, grids)
                 before = target.read_bytes() if target.is_file() else None
-                points.write(target, drawn, points.SEED, corner_name)
+                points.write(target, drawn, points.SEED, corner_name, args.netlist)
                 verdict = "kept" if target.read_bytes() == before else "wrote"
                 print(f"{verdict} {shown} with seed {points.SEED}", file=sys.stderr)
             else:
@@ -189,9 +195,14 @@ def gate_command(args):
 
 def corner_methods_command(args):
     from . import cornermethods
-    return cornermethods.main(args.corner or list(cornermethods.CORNERS), args.report,
+    if args.netlist == "plain" and "tt" in (args.corner or []):
+        raise UsageError("the plain tt tables are compared by make methods")
+    default = list(cornermethods.CORNERS) if args.netlist == "plain" else ["tt"]
+    out = args.out or ("build/corner-methods" if args.netlist == "plain"
+                       else f"build/{args.netlist}-methods")
+    return cornermethods.main(args.corner or default, args.report,
                               " ".join(["python -m amber_gate", *sys.argv[1:]]), args.jobs,
-                              args.out)
+                              out, netlist=args.netlist)
 
 
 def convergence_command(args):
@@ -239,19 +250,20 @@ def ring_command(args):
         kit.corner(name)
     try:
         return ring.main(corners, args.stages, Path(args.lib), Path(args.out), args.report,
-                         shlex.join(["python", "-m", "amber_gate", *sys.argv[1:]]), args.jobs)
+                         shlex.join(["python", "-m", "amber_gate", *sys.argv[1:]]), args.jobs,
+                         args.extracted)
     except ring.RingError as error:
         raise UsageError(str(error)) from None
 
 
 def counter_command(args):
     from . import counter
-    return counter.counter_main()
+    return counter.counter_main(extracted=args.extracted)
 
 
 def sta_counter_command(args):
     from . import counter
-    return counter.sta_main()
+    return counter.sta_main(extracted=args.extracted)
 
 
 def main(argv=None):
@@ -273,8 +285,12 @@ def main(argv=None):
                                              "and why, and set their stamps")
     ahead.add_argument("--cells", nargs="+", action="append", default=[],
                        metavar="CORNER CELL", help="a corner and its cells")
+    ahead.add_argument("--extracted", nargs="+", action="append", default=[],
+                       metavar="CORNER CELL", help="a corner and its cells, extracted")
     ahead.add_argument("--rerun", nargs=2, action="append", default=[],
                        metavar=("CORNER", "ROWS"), help="rerun rows of a corner")
+    ahead.add_argument("--extracted-rerun", nargs=2, action="append", default=[],
+                       metavar=("CORNER", "ROWS"), help="rerun rows of a corner, extracted")
     ahead.add_argument("--stamps", default="build/stamp")
     ahead.set_defaults(handler=plan_command)
 
@@ -282,6 +298,8 @@ def main(argv=None):
                                             "another digest than the current code gives")
     old.add_argument("--rerun", nargs=2, action="append", default=[],
                      metavar=("CORNER", "ROWS"), help="rerun rows of a corner")
+    old.add_argument("--extracted-rerun", nargs=2, action="append", default=[],
+                     metavar=("CORNER", "ROWS"), help="rerun rows of a corner, extracted")
     old.add_argument("--library", default="lib")
     old.add_argument("--list", default="signoff/pending")
     old.set_defaults(handler=stale_command)
@@ -289,7 +307,9 @@ def main(argv=None):
     write = commands.add_parser("liberty", help="write per-cell Liberty from measurement files")
     write.add_argument("cells", nargs="+")
     write.add_argument("--corner", default="tt")
-    write.add_argument("--out", default="lib")
+    write.add_argument("--netlist", choices=kit.NETLISTS, default="plain")
+    write.add_argument("--out", default="lib", help="committed library; an extracted cell "
+                                                    "goes under its extracted folder")
     write.set_defaults(handler=liberty_command)
 
     middle = commands.add_parser("median", help="hold every cell of the merged libraries to "
@@ -352,7 +372,10 @@ def main(argv=None):
     spots.add_argument("--draw", action="store_true",
                        help="draw the points again and rewrite the file")
     spots.add_argument("--corner", action="append", choices=list(kit.CORNERS),
-                       help="corner whose point file to check or draw (default: every corner)")
+                       help="corner whose point file to check or draw (default: every corner "
+                            "of the kind)")
+    spots.add_argument("--netlist", choices=kit.NETLISTS, default="plain",
+                       help="draw or check the points of this netlist kind's grids")
     spots.set_defaults(handler=points_command)
 
     compare = commands.add_parser("methods", help="compare the measurement methods with the "
@@ -378,11 +401,13 @@ def main(argv=None):
     across = commands.add_parser("corner-methods",
                                  help="hold the committed ss and ff tables and the chosen "
                                       "method to the reference at every comparison point")
-    across.add_argument("--corner", action="append",
-                        choices=[name for name in kit.CORNERS if name != "tt"],
-                        help="corner to compare (default: ss and ff)")
-    across.add_argument("--report", help="replace the corner section of this report")
-    across.add_argument("--out", default="build/corner-methods")
+    across.add_argument("--corner", action="append", choices=list(kit.CORNERS),
+                        help="corner to compare (default: ss and ff, or tt for extracted)")
+    across.add_argument("--netlist", choices=kit.NETLISTS, default="plain",
+                        help="compare the committed tables of this netlist kind")
+    across.add_argument("--report", help="replace the section of this kind in this report")
+    across.add_argument("--out", help="run folder (default: build/corner-methods, or "
+                                      "build/extracted-methods)")
     across.add_argument("--jobs", type=int, default=None)
     across.set_defaults(handler=corner_methods_command)
 
@@ -438,6 +463,8 @@ def main(argv=None):
                                             "period in OpenSTA from the written Liberty")
     loop.add_argument("--corner", action="append", choices=list(kit.CORNERS),
                       help="corner to run (default: every corner)")
+    loop.add_argument("--extracted", action="append", default=[], choices=list(kit.CORNERS),
+                      help="corner at which to run the extracted ring as well")
     loop.add_argument("--stages", type=int, default=11, help="dlxtp_1 stages (default: 11)")
     loop.add_argument("--lib", default="build/lib",
                       help="folder of amber_gate__CORNER.lib and its unreleased folder")
@@ -448,10 +475,14 @@ def main(argv=None):
 
     count = commands.add_parser("counter", help="map the counter with Yosys and simulate it "
                                                 "with the kit's models")
+    count.add_argument("--extracted", action="append", default=[], choices=list(kit.CORNERS),
+                       help="corner whose extracted library maps the counter as well")
     count.set_defaults(handler=counter_command)
 
     timed = commands.add_parser("sta-counter", help="time the mapped counter in OpenSTA and "
                                                     "sum its paths from the written tables")
+    timed.add_argument("--extracted", action="append", default=[], choices=list(kit.CORNERS),
+                       help="corner whose extracted mapping is timed as well")
     timed.set_defaults(handler=sta_counter_command)
 
     args = parser.parse_args(argv)

@@ -36,6 +36,12 @@ class CornerPlan:
     loads: dict
     jobs: list
     absent: list = field(default_factory=list)
+    netlist: str = "plain"
+
+    @property
+    def label(self):
+        """The corner as the report names it: ss, or extracted tt."""
+        return self.corner if self.netlist == "plain" else f"{self.netlist} {self.corner}"
 
 
 def absent_classes(corner_name, arcs):
@@ -54,18 +60,18 @@ def absent_classes(corner_name, arcs):
     return found
 
 
-def prepare(corner_name, root=spice.ROOT):
-    """Points, committed tables and jobs of one corner; every class with a committed table
-    must have its points."""
-    kit.corner(corner_name)
-    point_list = compare.numbered(points.read(points.points_file(corner_name, root)))
-    grids = points.committed_grids(root, corner_name)
+def prepare(corner_name, root=spice.ROOT, netlist="plain"):
+    """Points, committed tables and jobs of one corner and netlist kind; every class with a
+    committed table must have its points."""
+    kit.corner(corner_name, netlist)
+    point_list = compare.numbered(points.read(points.points_file(corner_name, root, netlist)))
+    grids = points.committed_grids(root, corner_name, netlist)
     points.check(point_list, grids)
 
     # Read each cell's committed table, released or left out
     arcs, placement = {}, {}
     for cell_name in dict.fromkeys(key[0] for key in grids):
-        path = liberty.committed_file(Path(root, "lib"), corner_name, cell_name)
+        path = liberty.written_file(root, corner_name, cell_name, netlist)
         found = liberty.read_arcs(path)
         if cell_name not in found:
             raise CornerError(f"{path} does not hold {cell_name}")
@@ -76,7 +82,7 @@ def prepare(corner_name, root=spice.ROOT):
     loads = {name: compare.constraint_load(arcs, cells.cell(name)) for name in arcs}
     jobs = compare.plan(point_list, (methods.CHOSEN,))
     return CornerPlan(corner_name, point_list, arcs, placement, guesses, loads, jobs,
-                      absent_classes(corner_name, arcs))
+                      absent_classes(corner_name, arcs), netlist)
 
 
 # Runs
@@ -94,9 +100,10 @@ def run_plans(plans, folder, workers):
 
     def task(entry):
         plan, number, job = entry
-        where = Path(folder, plan.corner, f"job-{number:03d}")
+        corner = kit.corner(plan.corner, plan.netlist)
+        where = Path(folder, *corner.folder(), f"job-{number:03d}")
         try:
-            compare.run_job(job, kit.corner(plan.corner), where, plan.guesses, plan.loads)
+            compare.run_job(job, corner, where, plan.guesses, plan.loads)
         except (*compare.POINT_ERRORS, OSError) as error:
             for row in job.rows:
                 for point in job.points:
@@ -104,7 +111,7 @@ def run_plans(plans, folder, workers):
         with lock:
             done[0] += 1
             failed = sum(len(found) for found in job.failures.values())
-            say(f"  [{done[0]}/{len(tasks)}] {plan.corner} {job.arc_class.key}, "
+            say(f"  [{done[0]}/{len(tasks)}] {plan.label} {job.arc_class.key}, "
                 f"{job.rows[0].name}: {len(job.points)} points, {job.transients} transients, "
                 f"{job.cpu_s:.1f} s CPU" + (f", {failed} failed" if failed else ""))
 
@@ -158,12 +165,12 @@ def class_results(plan):
         for point in mine:
             if point.number not in truth:
                 continue
-            table += gate.figures_of(arc_class, point, arc, truth[point.number], plan.corner)
+            table += gate.figures_of(arc_class, point, arc, truth[point.number], plan.label)
             if point.number in measured:
                 method += method_figures(arc_class, point, measured[point.number],
-                                         truth[point.number], plan.corner)
+                                         truth[point.number], plan.label)
         by_row = failures.get(key, {})
-        found.append(ClassResult(plan.corner, arc_class, plan.placement[arc_class.cell.name],
+        found.append(ClassResult(plan.label, arc_class, plan.placement[arc_class.cell.name],
                                  len(mine), by_row.get(reference.REFERENCE.name, {}),
                                  by_row.get(methods.CHOSEN.name, {}), table, method))
     return found
@@ -275,22 +282,42 @@ def share_cells(figure):
     return f"{error_ps(figure):+.3f} ({figure.table}) | {figure.share:.3f}"
 
 
-def section(name, plans, class_list, cost_list, problems, findings, wall_s):
-    """The corner comparison as a Markdown section between its two marker lines."""
-    files = ", ".join(f"`{points.points_file(plan.corner).relative_to(points.ROOT)}`"
-                      for plan in plans)
+def section_name(netlist="plain"):
+    return methodsreport.CORNER if netlist == "plain" else methodsreport.EXTRACTED
+
+
+def opening(plans, netlist="plain"):
+    """Heading and first paragraph of the section of one netlist kind."""
+    corners = " and ".join(plan.corner for plan in plans)
+    if netlist == "plain":
+        return ["## Corner comparison", "",
+                f"This section holds every committed table at {corners}, released or left out, "
+                f"and the chosen method ({methods.CHOSEN.name}), to the reference at each "
+                "comparison point of its corner. The points follow the rules of the tt points "
+                "on each corner's own committed grids, and every run uses the corner's model "
+                "section, supply and temperature. The command below replaces this section "
+                "only, and leaves the tt comparison above as it was run."]
+    return [f"## Extracted comparison at {corners}", "",
+            f"This section holds every committed {netlist} table at {corners}, released or "
+            f"left out, and the chosen method ({methods.CHOSEN.name}), to the reference at "
+            "each comparison point, with every run on the cell's extracted netlist. The points "
+            "follow the rules of the plain points on the extracted written grids, which start "
+            "from the plain grids and add their own points, so they are drawn and committed in "
+            "a file of their own. The command below replaces this section only."]
+
+
+def section(name, plans, class_list, cost_list, problems, findings, wall_s,
+            netlist="plain"):
+    """The corner comparison of one netlist kind as a Markdown section between its two
+    marker lines."""
+    files = ", ".join(
+        f"`{points.points_file(plan.corner, netlist=netlist).relative_to(points.ROOT)}`"
+        for plan in plans)
     transients = sum(entry[2] for entry in cost_list)
     cpu_s = sum(entry[3] for entry in cost_list)
     lines = [
-        BEGIN,
-        "## Corner comparison",
-        "",
-        f"This section holds every committed table at {' and '.join(p.corner for p in plans)}, "
-        f"released or left out, and the chosen method ({methods.CHOSEN.name}), to the "
-        "reference at each comparison point of its corner. The points follow the rules of the "
-        "tt points on each corner's own committed grids, and every run uses the corner's "
-        "model section, supply and temperature. The command below replaces this section only, "
-        "and leaves the tt comparison above as it was run.",
+        methodsreport.begin(section_name(netlist)),
+        *opening(plans, netlist),
         "",
         "| Run | |",
         "|---|---|",
@@ -314,10 +341,10 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
         "",
     ]
     for plan in plans:
-        mine = [entry for entry in class_list if entry.corner == plan.corner]
+        mine = [entry for entry in class_list if entry.corner == plan.label]
         corner = kit.corner(plan.corner)
         lines += [
-            f"### {plan.corner} ({corner.vdd:.2f} V, {corner.temp:g} C)",
+            f"### {plan.label} ({corner.vdd:.2f} V, {corner.temp:g} C)",
             "",
             "| Class | Library | Points | Failed points | Written table worst (ps) | Share | "
             "Method worst (ps) | Share |",
@@ -329,7 +356,7 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
                          f"{share_cells(entry.method_worst())} |")
         lines.append("")
         if plan.absent:
-            lines += [f"Not compared at {plan.corner}, for want of a committed table: "
+            lines += [f"Not compared at {plan.label}, for want of a committed table: "
                       f"{', '.join(plan.absent)}.", ""]
 
     lines += [
@@ -354,7 +381,7 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
         f"{reference.CLIFF_NS * 1000:g} ps, and then takes the middle.",
         "",
     ]
-    placed = [(plan.corner, *entry) for plan in plans for entry in halved(plan)]
+    placed = [(plan.label, *entry) for plan in plans for entry in halved(plan)]
     if placed:
         lines += ["| Corner | Class | Point | Table | Placed |", "|---|---|---|---|---|"]
         lines += [f"| {corner_name} | {key} | {number} | {table} | {how} |"
@@ -373,25 +400,28 @@ def section(name, plans, class_list, cost_list, problems, findings, wall_s):
         [f"- FAIL {text}." for text in problems]
     if listed:
         lines += [*listed, ""]
-    lines += [
-        "The reference's convergence at these corners is shown under Reference convergence "
-        "at ss and ff.",
-        END,
-    ]
+    if netlist == "plain":
+        lines.append("The reference's convergence at these corners is shown under Reference "
+                     "convergence at ss and ff.")
+    else:
+        lines.append("The reference's convergence was not run again on the extracted "
+                     "netlists; the halved-step runs of Reference convergence at ss and ff "
+                     "are on the plain ones.")
+    lines.append(methodsreport.end(section_name(netlist)))
     return "\n".join(lines)
 
 
 # Whole comparison
 
 def main(corner_names, report_path=None, command="make corner-methods", workers=None,
-         out="build/corner-methods", root=spice.ROOT):
+         out="build/corner-methods", root=spice.ROOT, netlist="plain"):
     started = time.monotonic()
     workers = workers or spice.jobs()
     try:
         name = run_name(command, report_path)
         name["commit"] = commit_name(report_path)
         name["workers"] = workers
-        plans = [prepare(corner_name, root) for corner_name in corner_names]
+        plans = [prepare(corner_name, root, netlist) for corner_name in corner_names]
     except (CornerError, compare.ChoiceError, points.PointError, liberty.LibertyError,
             kit.KitError) as error:
         print(f"FAIL {error}")
@@ -400,10 +430,10 @@ def main(corner_names, report_path=None, command="make corner-methods", workers=
 
     # Run the reference and the chosen method at every point of every corner
     for plan in plans:
-        say(f"corner comparison: {plan.corner}, {len(plan.point_list)} points in "
+        say(f"corner comparison: {plan.label}, {len(plan.point_list)} points in "
             f"{len(compare.classes_of(plan.point_list))} classes, {len(plan.jobs)} jobs")
         for text in plan.absent:
-            say(f"  not compared at {plan.corner}: {text}")
+            say(f"  not compared at {plan.label}: {text}")
     run_plans(plans, spice.run_folder("corner-methods"), workers)
     wall_s = time.monotonic() - started
 
@@ -416,17 +446,17 @@ def main(corner_names, report_path=None, command="make corner-methods", workers=
         return 1
     problems = problems_of(class_list)
     findings = findings_of(class_list)
-    cost_list = [(plan.corner, row, *numbers) for plan in plans
+    cost_list = [(plan.label, row, *numbers) for plan in plans
                  for row, numbers in costs(plan).items()]
-    text = section(name, plans, class_list, cost_list, problems, findings, wall_s)
+    text = section(name, plans, class_list, cost_list, problems, findings, wall_s, netlist)
 
     # Keep the figures and the section under build
     out = Path(root, out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").write_text(json.dumps({
-        plan.corner: [*compare.collect(plan.jobs)[:2], sweeps(plan)] for plan in plans},
+        plan.label: [*compare.collect(plan.jobs)[:2], sweeps(plan)] for plan in plans},
         indent=1, default=str) + "\n")
-    problems += methodsreport.keep(out, text, report_path)
+    problems += methodsreport.keep(out, text, report_path, section_name(netlist))
 
     # Print each class and the verdict
     for entry in class_list:

@@ -4,8 +4,8 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (cells, checkout, crossing, kit, kitmedian, liberty, log, measure, methods,
-               power, raw, spice, tables)
+from . import (cells, checkout, crossing, extract, kit, kitmedian, liberty, log, measure,
+               methods, power, raw, spice, tables)
 from .progress import say
 
 LIBRARY = kitmedian.LIBRARY
@@ -211,6 +211,89 @@ def survey(library=LIBRARY, limit=None, kit_tables=kit.kit_arc_tables):
             except CornerError as error:
                 problems.append(str(error))
     return results, unbuilt, problems
+
+
+# Plain and extracted at tt
+
+@dataclass
+class KindFigure:
+    cell: str
+    netlist: str
+    figure: kitmedian.Median | None
+    released: bool = False
+    limit: float = 0.0
+
+
+def tt_kinds(root=spice.ROOT, kit_tables=kit.kit_arc_tables):
+    """Kit median of every cell at tt in each netlist kind, None where a kind has no file,
+    and the failures."""
+    found, problems = [], []
+    for cell in cells.CELLS.values():
+        for netlist in kit.NETLISTS:
+            try:
+                limit = kitmedian.limit_of(netlist)
+                path = liberty.written_file(root, "tt", cell.name, netlist)
+            except kitmedian.MedianError as error:
+                problems.append(str(error))
+                continue
+            except liberty.LibertyError:
+                found.append(KindFigure(cell.name, netlist, None))
+                continue
+            try:
+                (figure,) = kitmedian.file_medians(path, "tt", kit_tables)
+            except (kitmedian.MedianError, ValueError) as error:
+                problems.append(f"{path}: {error}")
+                continue
+            found.append(KindFigure(cell.name, netlist, figure,
+                                    not liberty.in_unreleased(path), limit))
+    return found, problems
+
+
+def kind_rows(figures):
+    """One row per cell with the plain and extracted kit medians side by side."""
+    lines = ["| Cell | Plain kit median | Plain signed median | Plain library | "
+             "Extracted kit median | Extracted signed median | Extracted library |",
+             "|---|---|---|---|---|---|---|"]
+    for name in dict.fromkeys(entry.cell for entry in figures):
+        cells_of = []
+        for netlist in kit.NETLISTS:
+            entry = next((item for item in figures
+                          if item.cell == name and item.netlist == netlist), None)
+            if entry is None or entry.figure is None:
+                cells_of += ["not built", "", ""]
+                continue
+            placed = "released" if entry.released else f"left out (over {entry.limit:g} %)"
+            cells_of += [f"{entry.figure.median_pct:.2f} %", signed(entry.figure), placed]
+        lines.append(f"| {name} | " + " | ".join(cells_of) + " |")
+    return lines
+
+
+def extracted_capacitance(cell_names=None):
+    """Capacitance (F) on each output and internal net of every extracted netlist, as
+    (cell, net, role, farad), and the failures."""
+    rows, problems = [], []
+    for cell in cells.CELLS.values():
+        if cell_names is not None and cell.name not in cell_names:
+            continue
+        try:
+            netlist = extract.checked(cell.name)
+        except (extract.ExtractError, kit.KitError) as error:
+            problems.append(str(error))
+            continue
+        totals = extract.net_capacitance(netlist)
+        ports = set(netlist.ports)
+        for net in cell.outputs:
+            rows.append((cell.name, net, "output", totals.get(net, 0.0)))
+        for net in sorted(extract.nets(netlist) - ports):
+            rows.append((cell.name, net, "internal", totals.get(net, 0.0)))
+    return rows, problems
+
+
+def capacitance_rows(rows):
+    lines = ["| Cell | Net | Role | Capacitance (fF) |", "|---|---|---|---|"]
+    lines += [f"| {cell} | {net} | {role} | {farad * 1e15:.3f} |"
+              for cell, net, role, farad in rows]
+    return lines
 
 
 # Settling margin
@@ -499,7 +582,8 @@ def study_section(study):
     return lines + [""]
 
 
-def report(name, command, results, unbuilt, study, limit, problems, settled=None):
+def report(name, command, results, unbuilt, study, limit, problems, settled=None,
+           kinds=None, capacitance=None):
     bound = "the limits file" if limit is None else f"{limit:g} %"
     lines = [
         "# Corner ratios against the kit",
@@ -533,6 +617,18 @@ def report(name, command, results, unbuilt, study, limit, problems, settled=None
                   "## Tables", ""]
         for result in results:
             lines += cell_section(result)
+    if kinds:
+        lines += ["## Plain and extracted at tt", "",
+                  "Each cell's kit median at tt is given for the plain netlist, against the "
+                  "bound for plain netlists, and for the project's extracted netlist, against "
+                  "the bound for netlists with parasitics, with each file's place in its "
+                  "library.", "", *kind_rows(kinds), ""]
+    if capacitance:
+        lines += ["## Extracted capacitance", "",
+                  "The capacitance on a net is the sum of every capacitor of the extracted "
+                  "netlist that has one end on it, to the substrate, the supplies or another "
+                  "net, as `make extract` wrote it (`build/extract/CELL.spice`).", "",
+                  *capacitance_rows(capacitance), ""]
     if settled:
         lines += ["## Settling", "",
                   "Each run goes on for a tail after its timed edge (see `amber_gate/methods.py`, "
@@ -588,7 +684,12 @@ def main(report_path=None, command="python -m amber_gate corners", library=LIBRA
         settled = settling(library)
     except (liberty.LibertyError, kit.KitError, KeyError) as error:
         problems.append(f"settling: {error}")
-    text = report(name, command, results, unbuilt, found, limit, problems, settled)
+    kinds, failures = tt_kinds(library.parent, kit_tables)
+    problems += failures
+    capacitance, failures = extracted_capacitance()
+    problems += failures
+    text = report(name, command, results, unbuilt, found, limit, problems, settled, kinds,
+                  capacitance)
     print(text)
     if report_path is not None:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)

@@ -671,18 +671,24 @@ def time_counter(library=LIBRARY, out=OUT / "tt"):
 
 # Commands
 
-def merged_library(corner_name):
-    return Path("build", "lib", f"{liberty.library_name(corner_name)}.lib")
+def merged_library(corner_name, netlist="plain"):
+    return Path("build", "lib", f"{liberty.library_name(corner_name, netlist=netlist)}.lib")
 
 
-def miss_key(corner_name):
-    return f"miss:counter/{corner_name}"
+def miss_key(corner_name, netlist="plain"):
+    place = "" if netlist == "plain" else f"{netlist}/"
+    return f"miss:counter/{place}{corner_name}"
 
 
-def row_problems(corner_name, lacking, rows):
+def label(corner_name, netlist="plain"):
+    return corner_name if netlist == "plain" else f"{netlist} {corner_name}"
+
+
+def row_problems(corner_name, lacking, rows, netlist="plain"):
     """A corner without the counter's cells needs its miss row, and one with them must not
     keep it."""
-    key = miss_key(corner_name)
+    key = miss_key(corner_name, netlist)
+    corner_name = label(corner_name, netlist)
     if lacking and key not in rows:
         return [f"the counter does not map at {corner_name} ({', '.join(lacking)} not in its "
                 f"library), and {PENDING} has no {key} row"]
@@ -693,15 +699,17 @@ def row_problems(corner_name, lacking, rows):
     return []
 
 
-def map_corner(corner_name, rows, out=OUT):
-    """Map and simulate the counter with a corner's merged library, or the incrementer where
-    the library lacks the counter's sequential cells; returns the problems found."""
-    library = merged_library(corner_name)
-    folder = Path(out) / corner_name
+def map_corner(corner_name, rows, out=OUT, netlist="plain"):
+    """Map and simulate the counter with a corner's merged library of one netlist kind, or
+    the incrementer where the library lacks the counter's sequential cells; returns the
+    problems found."""
+    library = merged_library(corner_name, netlist)
+    folder = Path(out, *kit.corner(corner_name, netlist).folder())
     if not (ROOT / library).is_file():
         raise CounterError(f"{library} is missing; make it with make sample or make merge")
     lacking = missing_cells(library)
-    problems = row_problems(corner_name, lacking, rows)
+    problems = row_problems(corner_name, lacking, rows, netlist)
+    corner_name = label(corner_name, netlist)
 
     # Fall back to the incrementer where the counter cannot map
     design = "incrementer" if lacking else "counter"
@@ -716,24 +724,41 @@ def map_corner(corner_name, rows, out=OUT):
     return problems
 
 
-def counter_main(out=OUT):
+def counter_main(out=OUT, extracted=()):
+    """Map the counter with the plain library of every corner and the extracted library of
+    each corner in extracted."""
     problems = []
     try:
         rows = dict(pending.read(ROOT / PENDING))
     except pending.PendingError as error:
         rows, problems = {}, [str(error)]
-    for corner_name in kit.CORNERS:
+    runs = [(name, "plain") for name in kit.CORNERS] + \
+        [(name, "extracted") for name in extracted]
+    for corner_name, netlist in runs:
         try:
-            problems += map_corner(corner_name, rows, out)
+            problems += map_corner(corner_name, rows, out, netlist)
         except (CounterError, liberty.LibertyError) as error:
-            problems.append(f"{corner_name}: {error}")
+            problems.append(f"{label(corner_name, netlist)}: {error}")
     for text in problems:
         print(f"FAIL {text}")
     print("counter: " + ("FAIL" if problems else "PASS"))
     return 1 if problems else 0
 
 
-def sta_main(library=LIBRARY, out=OUT / "tt"):
+def sta_main(library=LIBRARY, out=OUT / "tt", extracted=()):
+    """Time the counter mapped with the plain tt library, and the one mapped with the
+    extracted library of each corner in extracted."""
+    runs = [("tt", library, out)] + [
+        (label(name, "extracted"), merged_library(name, "extracted"),
+         Path(OUT, *kit.corner(name, "extracted").folder())) for name in extracted]
+    failed = False
+    for name, run_library, run_out in runs:
+        print(f"sta-counter: {name}, {run_library}")
+        failed |= sta_run(run_library, run_out) != 0
+    return 1 if failed else 0
+
+
+def sta_run(library, out):
     try:
         found, checked, slacks, sums, problems = time_counter(library, out)
     except (CounterError, liberty.LibertyError) as error:

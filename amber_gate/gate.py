@@ -94,46 +94,53 @@ class CornerPoints:
     arcs: dict
     guesses: dict
     loads: dict
+    netlist: str = "plain"
+
+    @property
+    def label(self):
+        """The corner as the figures name it: tt, or extracted tt."""
+        return self.corner if self.netlist == "plain" else f"{self.netlist} {self.corner}"
 
 
-def prepare(corner_name, points_folder, entries, library_root):
-    """Written tables and CI points of the cells sampled at one corner."""
+def prepare(corner_name, points_folder, entries, library_root, netlist="plain"):
+    """Written tables and CI points of the cells of one kind sampled at one corner."""
     arcs = {}
+    folder = Path(library_root) if netlist == "plain" else Path(library_root, netlist)
     for name in [name for corner, name in entries if corner == corner_name]:
-        path = written_file(library_root, corner_name, name)
+        path = written_file(folder, corner_name, name)
         found = liberty.read_arcs(path)
         if name not in found:
             raise GateError(f"{path} does not hold {name}")
         arcs[name] = found[name]
         verdict = "left out of the library" if liberty.in_unreleased(path) else "released"
-        print(f"gate: {corner_name} {name} from {path}, {verdict}", file=sys.stderr,
+        print(f"gate: {corner_name} {netlist} {name} from {path}, {verdict}", file=sys.stderr,
               flush=True)
 
     # Hold every point of the judged cells to the point rules on the grids just written
-    path = Path(points_folder) / points.file_name(corner_name)
+    path = Path(points_folder) / points.file_name(corner_name, netlist)
     every = [point for point in compare.numbered(points.read(path)) if point.cell in arcs]
     compare.check_points(every, arcs)
     point_list = selected(every, entries, arcs, corner_name)
     guesses = compare.table_guesses(point_list, arcs)
     loads = {arc_class.cell.name: compare.constraint_load(arcs, arc_class.cell)
              for arc_class in compare.classes_of(point_list).values()}
-    return CornerPoints(corner_name, point_list, arcs, guesses, loads)
+    return CornerPoints(corner_name, point_list, arcs, guesses, loads, netlist)
 
 
 def run_corner(prepared, workers=None):
     """Figures of every CI point at one corner, against the reference run at the corner's
-    supply and temperature."""
+    supply and temperature on the kind's netlist."""
     corner_name, point_list = prepared.corner, prepared.point_list
+    corner = kit.corner(corner_name, prepared.netlist)
     jobs = compare.plan(point_list, ())
-    runs = spice.run_folder("gate", corner_name)
-    print(f"gate: reference at {corner_name}, {len(point_list)} points in {len(jobs)} jobs",
-          file=sys.stderr, flush=True)
-    jobs = compare.run_jobs(jobs, kit.corner(corner_name), runs, prepared.guesses,
-                            prepared.loads, workers)
+    runs = spice.run_folder("gate", *corner.folder())
+    print(f"gate: reference at {prepared.label}, {len(point_list)} points in {len(jobs)} "
+          "jobs", file=sys.stderr, flush=True)
+    jobs = compare.run_jobs(jobs, corner, runs, prepared.guesses, prepared.loads, workers)
     results, failures, _, _, _ = compare.collect(jobs)
     for key, by_row in failures.items():
         for number, text in by_row.get(reference.REFERENCE.name, {}).items():
-            raise GateError(f"reference failed at {key} point {number} at {corner_name}: "
+            raise GateError(f"reference failed at {key} point {number} at {prepared.label}: "
                             f"{text}")
 
     figures = []
@@ -142,9 +149,9 @@ def run_corner(prepared, workers=None):
         truth = results.get(arc_class.key, {}).get(reference.REFERENCE.name, {})
         if point.number not in truth:
             raise GateError(f"reference gave no figure at {arc_class.key} point "
-                            f"{point.number} at {corner_name}")
+                            f"{point.number} at {prepared.label}")
         figures += figures_of(arc_class, point, compare.table_arc(prepared.arcs, arc_class),
-                              truth[point.number], corner_name)
+                              truth[point.number], prepared.label)
     return figures
 
 
@@ -152,9 +159,11 @@ def run(points_folder, sample_path, library_root, workers=None):
     """Figures of every sampled cell, characterised or restated, each judged at its own
     corner against that corner's points. Every corner's tables and points are read before
     the first simulation."""
-    entries = sample.read(sample_path) + sample.gated(sample_path)
-    prepared = [prepare(corner_name, points_folder, entries, library_root)
-                for corner_name in dict.fromkeys(corner for corner, _ in entries)]
+    prepared = []
+    for netlist in sample.kinds(sample_path):
+        entries = sample.read(sample_path, netlist) + sample.gated(sample_path, netlist)
+        prepared += [prepare(corner_name, points_folder, entries, library_root, netlist)
+                     for corner_name in dict.fromkeys(corner for corner, _ in entries)]
     figures = []
     for corner_points in prepared:
         figures += run_corner(corner_points, workers)

@@ -12,23 +12,35 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = REPOSITORY / "signoff" / "amber_gate.limits.toml"
 LIBRARY = REPOSITORY / "lib"
 
+# Limits file and median bound of each netlist kind
+LIMITS_OF = {"plain": (LIMITS, "reference_plain_pct"),
+             "extracted": (REPOSITORY / "signoff" / "amber_gate_extracted.limits.toml",
+                           "reference_extracted_pct")}
+
 
 class MedianError(Exception):
     pass
 
 
-def limit_pct(path=LIMITS):
-    """The specification's median bound for plain netlists, from the limits file."""
+def limit_pct(path=LIMITS, key="reference_plain_pct"):
+    """The specification's median bound for a netlist kind, from its limits file."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise MedianError(f"limits file {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise MedianError(f"limits file {path} does not read ({error})") from None
-    value = data.get("limits", {}).get("reference_plain_pct")
+    value = data.get("limits", {}).get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise MedianError(f"limits file {path} has no positive [limits] reference_plain_pct")
+        raise MedianError(f"limits file {path} has no positive [limits] {key}")
     return float(value)
+
+
+def limit_of(netlist):
+    """Median bound of a netlist kind."""
+    if netlist not in LIMITS_OF:
+        raise MedianError(f"unknown netlist kind {netlist!r}")
+    return limit_pct(*LIMITS_OF[netlist])
 
 
 @dataclass
@@ -102,65 +114,80 @@ def file_medians(path, corner_name, kit_tables=kit.kit_arc_tables):
     return [cell_median(cell, corner_name, arcs, kit_tables) for cell, arcs in library.items()]
 
 
-def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc_tables):
+def place(path, corner_name, library=LIBRARY, limit=None, kit_tables=kit.kit_arc_tables,
+          netlist="plain"):
     """Keep a just-written per-cell file in the library when its median is within the
-    limit, or move it to the library's unreleased folder; returns the median and the final
-    path."""
-    limit = limit_pct() if limit is None else limit
+    limit of its netlist kind, or move it to the library's unreleased folder; returns the
+    median and the final path."""
+    limit = limit_of(netlist) if limit is None else limit
     path = Path(path)
     (figure,) = file_medians(path, corner_name, kit_tables)
     aside = liberty.unreleased_folder(library, corner_name) / f"{figure.cell}.lib"
     if figure.over(limit):
         try:
-            return figure, liberty.set_aside(path, aside, corner_name)
+            return figure, liberty.set_aside(path, aside, corner_name, netlist)
         except liberty.LibertyError as error:
             raise MedianError(str(error)) from None
     aside.unlink(missing_ok=True)
     return figure, path
 
 
-def row(figure, verdict):
-    return (f"| {figure.cell} | {figure.corner} | {figure.entries} | "
+def row(figure, verdict, netlist="plain"):
+    return (f"| {figure.cell} | {netlist} | {figure.corner} | {figure.entries} | "
             f"{figure.median_pct:.2f} % | {figure.signed_pct:+.2f} % | {verdict} |")
 
 
-def main(lib_root="build/lib", library=LIBRARY, kit_tables=kit.kit_arc_tables):
-    """Hold every cell of each merged library to the limit, and show the cells left out.
+def main(lib_root="build/lib", library=LIBRARY, kit_tables=kit.kit_arc_tables,
+         netlists=kit.NETLISTS):
+    """Hold every cell of each merged library of each netlist kind to that kind's limit, and
+    show the cells left out. Every kind needs a merged library at one corner at least.
     Returns the exit status."""
     problems = []
-    lines = ["| Cell | Corner | Entries | Median | Signed median | Verdict |",
-             "|---|---|---|---|---|---|"]
-    try:
-        limit = limit_pct()
-        merged = [(name, Path(lib_root, f"amber_gate__{name}.lib")) for name in kit.CORNERS]
-        merged = [(name, path) for name, path in merged if path.is_file()]
-        if not merged:
-            raise MedianError(f"{lib_root}: no merged library amber_gate__CORNER.lib")
-
-        # Hold the released cells
-        for corner_name, path in merged:
-            print(f"median: reading {path}", file=sys.stderr)
-            for figure in file_medians(path, corner_name, kit_tables):
-                if figure.over(limit):
-                    problems.append(f"{figure.cell} at {corner_name}: median "
-                                    f"{figure.median_pct:.2f} % is over {limit:g} %")
-                    lines.append(row(figure, "over, yet in the library"))
-                else:
-                    lines.append(row(figure, "in the library"))
-
-        # Show the cells kept aside
-        for corner_name in kit.CORNERS:
-            for path in sorted(liberty.unreleased_folder(library, corner_name).glob("*.lib")):
-                for figure in file_medians(path, corner_name, kit_tables):
-                    if not figure.over(limit):
-                        problems.append(f"{figure.cell} at {corner_name}: median "
-                                        f"{figure.median_pct:.2f} % is within {limit:g} %, "
-                                        f"yet the cell is left out; run make lib")
-                    lines.append(row(figure, "left out"))
-    except MedianError as error:
-        problems.append(str(error))
+    lines = ["| Cell | Netlist | Corner | Entries | Median | Signed median | Verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for netlist in netlists:
+        try:
+            problems += kind_medians(lines, netlist, lib_root, library, kit_tables)
+        except MedianError as error:
+            problems.append(str(error))
     print("\n".join(lines))
     for text in problems:
         print(f"FAIL {text}")
     print("median: " + ("FAIL" if problems else "PASS"))
     return 1 if problems else 0
+
+
+def kind_medians(lines, netlist, lib_root, library, kit_tables):
+    """Rows and problems of one netlist kind's merged and unreleased files."""
+    problems = []
+    limit = limit_of(netlist)
+    merged = [(name, Path(lib_root, f"{liberty.library_name(name, netlist=netlist)}.lib"))
+              for name in kit.CORNERS]
+    merged = [(name, path) for name, path in merged if path.is_file()]
+    if not merged:
+        raise MedianError(f"{lib_root}: no merged library "
+                          f"{liberty.library_name('CORNER', netlist=netlist)}.lib of the "
+                          f"{netlist} netlists")
+
+    # Hold the released cells
+    for corner_name, path in merged:
+        print(f"median: reading {path}, bound {limit:g} %", file=sys.stderr)
+        for figure in file_medians(path, corner_name, kit_tables):
+            if figure.over(limit):
+                problems.append(f"{figure.cell} {netlist} at {corner_name}: median "
+                                f"{figure.median_pct:.2f} % is over {limit:g} %")
+                lines.append(row(figure, "over, yet in the library", netlist))
+            else:
+                lines.append(row(figure, "in the library", netlist))
+
+    # Show the cells kept aside
+    folder = Path(library) if netlist == "plain" else Path(library, netlist)
+    for corner_name in kit.CORNERS:
+        for path in sorted(liberty.unreleased_folder(folder, corner_name).glob("*.lib")):
+            for figure in file_medians(path, corner_name, kit_tables):
+                if not figure.over(limit):
+                    problems.append(f"{figure.cell} {netlist} at {corner_name}: median "
+                                    f"{figure.median_pct:.2f} % is within {limit:g} %, "
+                                    f"yet the cell is left out; run make lib")
+                lines.append(row(figure, "left out", netlist))
+    return problems

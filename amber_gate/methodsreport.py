@@ -4,11 +4,13 @@ from pathlib import Path
 
 # Sections that later commands replace and make methods carries over, by name: the corner
 # comparison (make corner-methods), the reference's convergence at ss and ff (make
-# convergence) and the offset scan of single boundaries (make scan)
+# convergence), the offset scan of single boundaries (make scan) and the extracted comparison
+# (make extracted-methods)
 CORNER = "corner comparison"
 CONVERGENCE = "reference convergence at ss and ff"
 SCAN = "boundary scan"
-SECTIONS = (CORNER, CONVERGENCE, SCAN)
+EXTRACTED = "extracted comparison"
+SECTIONS = (CORNER, CONVERGENCE, SCAN, EXTRACTED)
 
 
 def begin(name=CORNER):

@@ -61,8 +61,11 @@ def accuracy_rows(rows, names):
     return [key for key, _ in rows if pattern.match(key)]
 
 
-def arc_key(cell, corner, arc):
-    return f"arc:{cell}/{corner}/{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+def arc_key(cell, corner, arc, netlist="plain"):
+    """Pending key of a withheld arc; an extracted arc's key names its kind."""
+    place = "" if netlist == "plain" else f"{netlist}/"
+    return (f"arc:{place}{cell}/{corner}/"
+            f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}")
 
 
 def unlisted_withheld(rows, records):
@@ -71,20 +74,26 @@ def unlisted_withheld(rows, records):
     missing = []
     for data in records:
         for arc in data.get("withheld", []):
-            key = arc_key(data["cell"], data["corner"], arc)
+            key = arc_key(data["cell"], data["corner"], arc, data.get("netlist", "plain"))
             if key not in keys:
                 missing.append(f"{key}  {arc['error']}")
     return missing
 
 
+# Sign-off name and committed folder of each netlist kind
+KINDS = (("amber_gate", ()), ("amber_gate_extracted", ("extracted",)))
+
+
 def unlisted_unreleased(rows, library):
-    """Cells kept in the unreleased folder that have no presence row."""
+    """Cells kept in an unreleased folder of either kind that have no presence row under
+    that kind's sign-off name."""
     keys = {key for key, _ in rows}
     missing = []
-    for path in sorted(Path(library, liberty.UNRELEASED).glob("*/*.lib")):
-        key = f"amber_gate:liberty:{path.stem}/{path.parent.name}/present"
-        if key not in keys:
-            missing.append(key)
+    for name, place in KINDS:
+        for path in sorted(Path(library, *place, liberty.UNRELEASED).glob("*/*.lib")):
+            key = f"{name}:liberty:{path.stem}/{path.parent.name}/present"
+            if key not in keys:
+                missing.append(key)
     return missing
 
 
@@ -97,7 +106,9 @@ def check(path, measure_root, library="lib", signoff=SIGNOFF):
     except PendingError as error:
         print(f"  {error}", file=sys.stderr)
         return False
-    records = [measure.load(item) for item in sorted(Path(measure_root).glob("*/*.json"))]
+    files = sorted(Path(measure_root).glob("*/*.json")) + \
+        sorted(Path(measure_root, "extracted").glob("*/*.json"))
+    records = [measure.load(item) for item in files]
     problems = [f"{key} names an accuracy gate, which must fail instead"
                 for key in accuracy_rows(rows, names)]
     problems += [f"withheld arc has no pending row: {text}"

@@ -6,11 +6,34 @@ from pathlib import Path
 
 from . import cells, digest, kit, liberty, measure, pending
 
-STALE_KEY = "miss:stale/{cell}/{corner}"
+STALE_KEY = "miss:stale/{place}{cell}/{corner}"
 
 
 class PlanError(Exception):
     pass
+
+
+def stale_key(cell_name, corner):
+    """Pending key of a stale committed file; an extracted file's key names its kind."""
+    place = "" if corner.netlist == "plain" else f"{corner.netlist}/"
+    return STALE_KEY.format(place=place, cell=cell_name, corner=corner.name)
+
+
+def start_grid(root, corner_name, cell):
+    """Grid of the cell's plain written file, which an extracted measurement starts from."""
+    from . import characterise
+    try:
+        path = liberty.written_file(root, corner_name, cell.name)
+        return characterise.committed_grids(path, cell)
+    except (liberty.LibertyError, characterise.CharacteriseError) as error:
+        raise PlanError(f"extracted {cell.name} at {corner_name} starts from the plain "
+                        f"written grid: {error}") from None
+
+
+def made_now(cell, corner, rounds, root):
+    """Digest that the current code gives a measurement of this cell, corner and kind."""
+    start = None if corner.netlist == "plain" else start_grid(root, corner.name, cell)
+    return digest.record(cell, corner, rounds, root, start=start)
 
 
 def reruns(entries, corner_name):
@@ -64,41 +87,45 @@ def stamp(path, value, run):
         os.utime(path, (0, 0))
 
 
-def plan(selection, rerun_rows, root, stamps):
+def plan(selection, rerun_rows, root, stamps, extracted=(), extracted_reruns=None):
     """Print what make will run and why, and set the stamp of every measurement file.
-    selection is [(corner, [cell names])]; returns the number of cells to run."""
+    selection and extracted are [(corner, [cell names])] of each netlist kind; returns the
+    number of cells to run."""
     jobs = []
-    for corner_name, names in selection:
-        corner = kit.corner(corner_name)
-        rows = reruns(rerun_rows.get(corner_name, []), corner_name)
-        for name in names:
-            cell = cells.cell(name)
-            jobs.append((cell, corner, rows.get(cell.name, {})))
+    for netlist, chosen, rows_by_corner in (("plain", selection, rerun_rows),
+                                            ("extracted", extracted, extracted_reruns or {})):
+        for corner_name, names in chosen:
+            corner = kit.corner(corner_name, netlist)
+            rows = reruns(rows_by_corner.get(corner_name, []), corner_name)
+            for name in names:
+                cell = cells.cell(name)
+                jobs.append((cell, corner, rows.get(cell.name, {})))
 
     to_run = 0
     for cell, corner, rounds in jobs:
-        made_now = digest.record(cell, corner, rounds, root)
-        path = measure.path_for(root, corner.name, cell.name)
-        reason = verdict(path, made_now)
-        stamp(Path(stamps, corner.name, f"{cell.name}.stamp"), made_now["value"],
+        current = made_now(cell, corner, rounds, root)
+        path = measure.path_for(root, corner.name, cell.name, corner.netlist)
+        reason = verdict(path, current)
+        stamp(Path(stamps, *corner.folder(), f"{cell.name}.stamp"), current["value"],
               reason is not None)
+        where = f"{cell.name} {corner.netlist} at {corner.name}"
         if reason is None:
-            print(f"plan: {cell.name} at {corner.name} is current "
-                  f"(digest {made_now['value']})")
+            print(f"plan: {where} is current (digest {current['value']})")
         else:
             to_run += 1
-            print(f"plan: {cell.name} at {corner.name} runs: {reason}")
+            print(f"plan: {where} runs: {reason}")
     print(f"plan: {to_run} of {len(jobs)} cells to run")
     return to_run
 
 
 # Committed files
 
-def committed(library):
-    """(corner, path) of every committed per-cell file, released or not."""
+def committed(library, netlist="plain"):
+    """(corner, path) of every committed per-cell file of a netlist kind, released or not."""
     found = []
     for corner_name in kit.CORNERS:
-        for path in liberty.committed_files(library, corner_name):
+        for path in liberty.committed_files(Path(library, *(() if netlist == "plain"
+                                                              else (netlist,))), corner_name):
             found.append((corner_name, path))
     return found
 
@@ -110,18 +137,21 @@ def _shown(path, root):
         return Path(path)
 
 
-def stale(library, rerun_rows, rows, root):
-    """Problems of the committed files: a file made from another digest than the current code
-    gives, unless a miss:stale row names its cell, corner and every changed part, and a
-    stale row that stands for a current or missing file."""
+def stale(library, rerun_rows, rows, root, extracted_reruns=None):
+    """Problems of the committed files of both kinds: a file made from another digest than
+    the current code gives, unless a miss:stale row names its cell, corner, kind and every
+    changed part, and a stale row that stands for a current or missing file."""
     problems, lines = [], []
     keys = dict(rows)
     used = set()
-    rerun_by_corner = {corner: reruns(entries, corner) for corner, entries in rerun_rows.items()}
-    files = committed(library)
-    if not files:
+    by_kind = {"plain": rerun_rows, "extracted": extracted_reruns or {}}
+    files = [(netlist, corner_name, path) for netlist in kit.NETLISTS
+             for corner_name, path in committed(library, netlist)]
+    if not any(netlist == "plain" for netlist, _, _ in files):
         raise PlanError(f"{library}: no committed Liberty file to check")
-    for corner_name, path in files:
+    for netlist, corner_name, path in files:
+        rerun_by_corner = {corner: reruns(entries, corner)
+                           for corner, entries in by_kind[netlist].items()}
         shown = _shown(path, root)
         try:
             cell = cells.cell(path.stem)
@@ -141,12 +171,17 @@ def stale(library, rerun_rows, rows, root):
             problems.append(str(error))
             continue
         rounds = rerun_by_corner.get(corner_name, {}).get(cell.name, {})
-        made_now = digest.record(cell, kit.corner(corner_name), rounds, root)
-        if recorded["value"] == made_now["value"]:
+        corner = kit.corner(corner_name, netlist)
+        try:
+            current = made_now(cell, corner, rounds, root)
+        except (PlanError, kit.KitError) as error:
+            problems.append(f"{shown}: {error}")
+            continue
+        if recorded["value"] == current["value"]:
             lines.append(f"current: {shown} (digest {recorded['value']})")
             continue
-        names = digest.changed(recorded, made_now)
-        key = STALE_KEY.format(cell=cell.name, corner=corner_name)
+        names = digest.changed(recorded, current)
+        key = stale_key(cell.name, corner)
         reason = keys.get(key)
         if reason is None:
             problems.append(f"{shown} is stale, made from another digest (changed: "
@@ -167,11 +202,11 @@ def stale(library, rerun_rows, rows, root):
     return lines, problems
 
 
-def stale_main(library, rerun_rows, pending_path, root):
+def stale_main(library, rerun_rows, pending_path, root, extracted_reruns=None):
     """Print the stale check of the committed files; returns the exit status."""
     try:
         rows = pending.read(pending_path)
-        lines, problems = stale(Path(library), rerun_rows, rows, root)
+        lines, problems = stale(Path(library), rerun_rows, rows, root, extracted_reruns)
     except (PlanError, digest.DigestError, pending.PendingError) as error:
         lines, problems = [], [str(error)]
     for line in lines:

@@ -152,7 +152,18 @@ def check_stages(stages):
                         f"not {stages!r}")
 
 
-def deck(corner, stages=STAGES, control=""):
+def cells_netlist(corner, folder):
+    """The netlist file that the ring deck includes: the kit's SPICE, or for the extracted
+    kind one file in the run folder with the extracted latch and inverter."""
+    if corner.netlist == "plain":
+        return kit.cell_netlist()
+    path = Path(folder) / "cells.spice"
+    path.write_text("* extracted ring cells\n" + "".join(
+        kit.netlist_for(corner, cell).read_text() for cell in (LATCH, INVERTER)))
+    return path
+
+
+def deck(corner, stages=STAGES, control="", netlist=None):
     check_stages(stages)
     supplies = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
     lines = []
@@ -167,8 +178,8 @@ def deck(corner, stages=STAGES, control=""):
     options = f".option {CHOSEN.options}" if CHOSEN.options.strip() else "* default options"
     return spice.render("ring.spice", stages=str(stages), corner=corner.name,
                         models=kit.model_lib(), section=corner.section,
-                        netlist=kit.cell_netlist(), temp=f"{corner.temp:g}", options=options,
-                        vdd=f"{corner.vdd:g}", ring="\n".join(lines),
+                        netlist=netlist or kit.cell_netlist(), temp=f"{corner.temp:g}",
+                        options=options, vdd=f"{corner.vdd:g}", ring="\n".join(lines),
                         initial=" ".join(initial), control=control)
 
 
@@ -188,10 +199,10 @@ class Simulated:
 
 def simulate(corner, stages=STAGES, folder=None, max_step_ns=MAX_STEP_NS):
     """Run the ring once in an ngspice session and take its period from the raw file."""
-    folder = Path(folder) if folder is not None else spice.run_folder("ring", corner.name)
+    folder = Path(folder) if folder is not None else spice.run_folder("ring", *corner.folder())
     folder.mkdir(parents=True, exist_ok=True)
     circuit = folder / "ring.spice"
-    circuit.write_text(deck(corner, stages))
+    circuit.write_text(deck(corner, stages, netlist=cells_netlist(corner, folder)))
     stop = run_stop(corner, stages, max_step_ns)
     try:
         with spice.Session(folder) as session:
@@ -595,10 +606,10 @@ def predict(libraries, folder, stages=STAGES, netlist_text=None):
                     f"(last {slews['rise']:.5f} ns rising, {slews['fall']:.5f} ns falling)")
 
 
-def library_files(library, corner_name):
-    """Merged library of the corner, and the unreleased file of each ring cell that is left
-    out of it; a cell in neither place fails."""
-    merged = Path(library, f"{liberty.library_name(corner_name)}.lib")
+def library_files(library, corner_name, netlist="plain"):
+    """Merged library of the corner and kind, and the unreleased file of each ring cell that
+    is left out of it; a cell in neither place fails."""
+    merged = Path(library, f"{liberty.library_name(corner_name, netlist=netlist)}.lib")
     if not (ROOT / merged).is_file():
         raise RingError(f"{merged} is missing; make it with make merge or make sample")
     text = (ROOT / merged).read_text()
@@ -606,7 +617,8 @@ def library_files(library, corner_name):
     for cell in (LATCH, INVERTER):
         if re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M):
             continue
-        aside = liberty.unreleased_folder(Path(library), corner_name) / f"{cell}.lib"
+        folder = Path(library) if netlist == "plain" else Path(library, netlist)
+        aside = liberty.unreleased_folder(folder, corner_name) / f"{cell}.lib"
         if not (ROOT / aside).is_file():
             raise RingError(f"{cell} is neither in {merged} nor in {aside}")
         files.append(aside)
@@ -647,6 +659,12 @@ class CornerResult:
     kit: Prediction | None = None
     halved: Simulated | None = None
     problems: list = field(default_factory=list)
+    netlist: str = "plain"
+
+    @property
+    def label(self):
+        """The corner as the printout names it: tt, or extracted tt."""
+        return self.corner if self.netlist == "plain" else f"{self.netlist} {self.corner}"
 
     @property
     def error(self):
@@ -663,20 +681,22 @@ class CornerResult:
             and within_bound(self.prediction.period, self.simulated.period.mean / NS)
 
 
-def run_corner(corner_name, stages=STAGES, library=LIBRARY, out=OUT, halved=False):
-    corner = kit.corner(corner_name)
-    result = CornerResult(corner_name, stages)
-    folder = ROOT / out / corner_name
+def run_corner(corner_name, stages=STAGES, library=LIBRARY, out=OUT, halved=False,
+               netlist="plain"):
+    corner = kit.corner(corner_name, netlist)
+    result = CornerResult(corner_name, stages, netlist=netlist)
+    folder = ROOT / out / Path(*corner.folder())
     try:
-        files, unreleased = library_files(library, corner_name)
+        files, unreleased = library_files(library, corner_name, netlist)
         result.prediction = predict([ROOT / path for path in files], folder / "sta", stages)
         result.prediction.libraries = files
         result.prediction.unreleased = unreleased
         result.kit = predict([kit_file(corner_name, folder / "kit")], folder / "kit", stages)
-        result.simulated = simulate(corner, stages, spice.run_folder("ring", corner_name))
+        result.simulated = simulate(corner, stages, spice.run_folder("ring", *corner.folder()))
         if halved:
             result.halved = simulate(corner, stages,
-                                     spice.run_folder("ring", f"{corner_name}-halved"),
+                                     spice.run_folder("ring", *corner.folder()[:-1],
+                                                      f"{corner_name}-halved"),
                                      MAX_STEP_NS / 2)
     except (RingError, kit.KitError, liberty.LibertyError) as error:
         result.problems.append(str(error))
@@ -689,11 +709,15 @@ def run_corner(corner_name, stages=STAGES, library=LIBRARY, out=OUT, halved=Fals
     return result
 
 
-def run_all(corners, stages=STAGES, library=LIBRARY, out=OUT, jobs=None, halved=False):
-    workers = max(1, min(jobs or spice.jobs(), len(corners)))
+def run_all(corners, stages=STAGES, library=LIBRARY, out=OUT, jobs=None, halved=False,
+            extracted=()):
+    """Results of the plain ring at each corner, then of the extracted ring at each of
+    extracted."""
+    runs = [(name, "plain") for name in corners] + [(name, "extracted") for name in extracted]
+    workers = max(1, min(jobs or spice.jobs(), len(runs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda name: run_corner(name, stages, library, out, halved),
-                             corners))
+        return list(pool.map(lambda run: run_corner(run[0], stages, library, out, halved,
+                                                    run[1]), runs))
 
 
 # Printout
@@ -707,22 +731,23 @@ def note(result):
 
 
 def table_lines(results):
-    lines = ["| Corner | Simulated (ns) | Spread | Periods | Predicted (ns) | Error | "
+    lines = ["| Corner | Netlist | Simulated (ns) | Spread | Periods | Predicted (ns) | Error | "
              "Kit Liberty (ns) | Kit error | Note |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         if result.simulated is None or result.prediction is None or result.kit is None:
-            lines.append(f"| {result.corner} | failed | | | | | | | |")
+            lines.append(f"| {result.corner} | {result.netlist} | failed | | | | | | | |")
             continue
         simulated = result.simulated.period
-        lines.append(f"| {result.corner} | {simulated.mean / NS:.4f} | {simulated.spread:.4%} | "
+        lines.append(f"| {result.corner} | {result.netlist} | {simulated.mean / NS:.4f} | "
+                     f"{simulated.spread:.4%} | "
                      f"{simulated.count} | {result.prediction.period:.4f} | "
                      f"{result.error:+.2%} | {result.kit.period:.4f} | "
                      f"{result.kit_error:+.2%} | {note(result)} |")
     return lines
 
 
-CSV_FIELDS = ("corner", "stages", "simulated_ns", "spread_pct", "periods_averaged",
+CSV_FIELDS = ("corner", "netlist", "stages", "simulated_ns", "spread_pct", "periods_averaged",
               "predicted_ns", "error_pct", "kit_predicted_ns", "kit_error_pct",
               "unreleased_cells")
 
@@ -737,7 +762,8 @@ def write_csv(results, path):
             if result.simulated is None or result.prediction is None or result.kit is None:
                 continue
             simulated = result.simulated.period
-            writer.writerow([result.corner, result.stages, f"{simulated.mean / NS:.5f}",
+            writer.writerow([result.corner, result.netlist, result.stages,
+                             f"{simulated.mean / NS:.5f}",
                              f"{100 * simulated.spread:.4f}", simulated.count,
                              f"{result.prediction.period:.5f}", f"{100 * result.error:.3f}",
                              f"{result.kit.period:.5f}", f"{100 * result.kit_error:.3f}",
@@ -749,8 +775,10 @@ def report(results, run, stages):
              f"This file is written by `{run['command']}`. It gives the period of a ring of "
              f"{stages} sky130_fd_sc_hd__dlxtp_1 stages with GATE held high and one "
              f"sky130_fd_sc_hd__inv_1 at each corner, simulated in ngspice on the kit's plain "
-             f"netlists and predicted by OpenSTA from the written Liberty, with the kit's own "
-             f"Liberty's prediction beside it.", "",
+             f"netlists and predicted by OpenSTA from the written plain Liberty, and where the "
+             f"netlist column says extracted, simulated on the project's extracted netlists "
+             f"and predicted from the extracted Liberty. The kit's own Liberty's prediction "
+             f"is beside each.", "",
              "| Run | |", "|---|---|",
              f"| Commit | {run['commit']} |", f"| Date | {run['date']} |",
              f"| Machine | {run['cpu']} |", f"| Simulator | {run['ngspice']} |",
@@ -771,7 +799,7 @@ def report(results, run, stages):
             if prediction is None or prediction.own is None:
                 continue
             own = prediction.own
-            lines.append(f"| {result.corner} | {name} | {prediction.halves['rise'].delay:.6f} | "
+            lines.append(f"| {result.label} | {name} | {prediction.halves['rise'].delay:.6f} | "
                          f"{prediction.halves['fall'].delay:.6f} | "
                          f"{prediction.slews['rise']:.6f} / {prediction.slews['fall']:.6f} | "
                          f"{prediction.runs} | {1000 * own.delay_gap:.3f} | "
@@ -782,7 +810,7 @@ def report(results, run, stages):
               "|---|---|---|---|"]
     for result in results:
         if result.simulated is not None:
-            lines.append(f"| {result.corner} | {result.simulated.stop / NS:g} | "
+            lines.append(f"| {result.label} | {result.simulated.stop / NS:g} | "
                          f"{result.simulated.period.count} | {result.simulated.cpu_s:.0f} |")
     step_lines = ["", "## Time step", "",
                   f"The ring runs with a largest time step of {1000 * MAX_STEP_NS:g} ps. For "
@@ -794,19 +822,21 @@ def report(results, run, stages):
     for result in results:
         if result.halved is not None:
             coarse, fine = result.simulated.period.mean, result.halved.period.mean
-            step_lines.append(f"| {result.corner} | {coarse / NS:.5f} | {fine / NS:.5f} | "
+            step_lines.append(f"| {result.label} | {coarse / NS:.5f} | {fine / NS:.5f} | "
                               f"{(coarse - fine) / fine:+.4%} | {result.halved.cpu_s:.0f} |")
     return "\n".join(lines + step_lines) + "\n"
 
 
 def main(corners, stages=STAGES, library=LIBRARY, out=OUT, report_path=None,
-         command="python -m amber_gate ring", jobs=None):
+         command="python -m amber_gate ring", jobs=None, extracted=()):
     check_stages(stages)
-    for name in corners:
+    for name in [*corners, *extracted]:
         kit.corner(name)
-    print(f"ring: {stages} dlxtp_1 stages and one inv_1 at {', '.join(corners)}, libraries "
+    places = [*corners, *(f"extracted {name}" for name in extracted)]
+    print(f"ring: {stages} dlxtp_1 stages and one inv_1 at {', '.join(places)}, libraries "
           f"from {library}", file=sys.stderr)
-    results = run_all(corners, stages, library, out, jobs, halved=report_path is not None)
+    results = run_all(corners, stages, library, out, jobs, halved=report_path is not None,
+                      extracted=extracted)
     for line in table_lines(results):
         print(line)
     csv_path = ROOT / out / "periods.csv"
@@ -815,14 +845,14 @@ def main(corners, stages=STAGES, library=LIBRARY, out=OUT, report_path=None,
     failed = 0
     for result in results:
         if result.passed:
-            print(f"PASS ring {result.corner}: predicted {result.prediction.period:.5f} ns, "
+            print(f"PASS ring {result.label}: predicted {result.prediction.period:.5f} ns, "
                   f"simulated {result.simulated.period.mean / NS:.5f} ns "
                   f"({result.error:+.2%}, bound {BOUND:.0%})"
                   + (f"; {note(result)}" if note(result) else ""))
             continue
         failed += 1
         for problem in result.problems or ["no result"]:
-            print(f"FAIL ring {result.corner}: {problem}")
+            print(f"FAIL ring {result.label}: {problem}")
     if report_path is not None and not failed:
         Path(report_path).write_text(report(results, borrow.run_name(command, report_path), stages))
         print(f"wrote {report_path}", file=sys.stderr)

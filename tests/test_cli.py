@@ -153,7 +153,7 @@ def test_make_ring_passes_its_corners_and_stages():
     done = subprocess.run(["make", "-n", "--no-print-directory", "ring", "CORNERS=ff",
                            "STAGES=31"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    assert "amber_gate ring --corner ff --stages 31" in done.stdout
+    assert "amber_gate ring --corner ff  --stages 31" in done.stdout
 
 
 # Damaged files: one line that names the file, status 2, nothing written

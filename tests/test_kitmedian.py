@@ -195,13 +195,13 @@ def test_gate_fails_on_a_released_cell_over_the_limit(tmp_path, monkeypatch, cap
     build.mkdir()
     shutil.copy(ROOT / "lib" / "tt" / f"{INV}.lib", build / "amber_gate__tt.lib")
     library = tmp_path / "lib"
-    assert kitmedian.main(build, library) == 0
+    assert kitmedian.main(build, library, netlists=("plain",)) == 0
     assert "median: PASS" in capsys.readouterr().out
-    monkeypatch.setattr(kitmedian, "limit_pct", lambda: 11.0)
-    assert kitmedian.main(build, library) == 1
+    monkeypatch.setattr(kitmedian, "limit_of", lambda netlist: 11.0)
+    assert kitmedian.main(build, library, netlists=("plain",)) == 1
     printed = capsys.readouterr().out
     print(printed)
-    assert f"FAIL {INV} at tt: median 11.22 % is over 11 %" in printed
+    assert f"FAIL {INV} plain at tt: median 11.22 % is over 11 %" in printed
 
 
 def test_gate_fails_on_a_left_out_cell_within_the_limit(tmp_path, capsys):
@@ -211,13 +211,13 @@ def test_gate_fails_on_a_left_out_cell_within_the_limit(tmp_path, capsys):
     aside = tmp_path / "lib" / "unreleased" / "tt"
     aside.mkdir(parents=True)
     shutil.copy(ROOT / "lib" / "tt" / f"{INV}.lib", aside / f"{INV}.lib")
-    assert kitmedian.main(build, tmp_path / "lib") == 1
+    assert kitmedian.main(build, tmp_path / "lib", netlists=("plain",)) == 1
     assert "yet the cell is left out" in capsys.readouterr().out
 
 
 def test_gate_fails_without_a_merged_library(tmp_path, capsys):
-    assert kitmedian.main(tmp_path, tmp_path / "lib") == 1
+    assert kitmedian.main(tmp_path, tmp_path / "lib", netlists=("plain",)) == 1
     assert "no merged library" in capsys.readouterr().out
     (tmp_path / "amber_gate__tt.lib").write_text("library (x) {\n")
-    assert kitmedian.main(tmp_path, tmp_path / "lib") == 1
+    assert kitmedian.main(tmp_path, tmp_path / "lib", netlists=("plain",)) == 1
     assert "median: FAIL" in capsys.readouterr().out

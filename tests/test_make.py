@@ -18,7 +18,7 @@ SEDF = "sky130_fd_sc_hd__sedfxtp_1"
 @pytest.fixture
 def project(tmp_path):
     """Copy of the project that make runs in, with the stand-in characteriser."""
-    for name in ("amber_gate", "decks", "lib", "signoff"):
+    for name in ("amber_gate", "decks", "extract", "lib", "signoff"):
         shutil.copytree(ROOT / name, tmp_path / name,
                         ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
@@ -35,6 +35,8 @@ def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True, corners=
     if corners is not None:
         command += [f"CORNERS={corners}", f"CELLS_{corners}={cells}"]
     command += variables
+    if not any(item.startswith("NETLISTS=") for item in variables):
+        command.append("NETLISTS=plain")
     if stub:
         command.append(f"CHARACTERISE={sys.executable} {STUB}")
     print("running", " ".join(command[:2] + list(targets)), flush=True)
@@ -49,14 +51,14 @@ def make(project, *targets, stop="", cells=f"{INV} {DLXTP}", stub=True, corners=
 def test_restart_runs_only_the_stopped_cell_and_a_second_make_runs_nothing(project):
     status, output, ran = make(project, stop=DLXTP)
     assert status != 0 and ran == [INV, DLXTP]
-    assert f"plan: {INV} at tt runs: measurement file is missing" in output
+    assert f"plan: {INV} plain at tt runs: measurement file is missing" in output
     assert not (project / "build" / "measure" / "tt" / f"{DLXTP}.json").exists()
 
     # Restart after the stop
     status, output, ran = make(project)
     assert status == 0 and ran == [DLXTP]
-    assert f"plan: {INV} at tt is current" in output
-    assert f"plan: {DLXTP} at tt runs: measurement file is missing" in output
+    assert f"plan: {INV} plain at tt is current" in output
+    assert f"plan: {DLXTP} plain at tt runs: measurement file is missing" in output
     assert (project / "build" / "lib" / "amber_gate__tt.lib").is_file()
 
     # Run nothing the second time
@@ -97,7 +99,7 @@ def test_settling_constant_reruns_every_cell_and_a_comment_none(project):
     methods.write_text(text.replace('SETTLE_NS = {"tt": 0.5,', 'SETTLE_NS = {"tt": 0.45,'))
     status, output, ran = make(project, "measure")
     assert status == 0 and ran == [INV, DLXTP]
-    assert f"plan: {INV} at tt runs: made from another digest (changed: " \
+    assert f"plan: {INV} plain at tt runs: made from another digest (changed: " \
            "amber_gate/methods.py)" in output
 
 
@@ -124,7 +126,7 @@ def test_documented_one_cell_command_plans_one_cell_on_a_fresh_checkout(project)
                                variables=[f"CELLS_tt={INV}"])
     runs, summary = planned(output)
     assert status == 0 and ran == []
-    assert runs == [f"plan: {INV} at tt runs: measurement file is missing"]
+    assert runs == [f"plan: {INV} plain at tt runs: measurement file is missing"]
     assert summary == ["plan: 1 of 1 cells to run"]
     commands = [line for line in output.splitlines() if "characterise --corner" in line]
     assert len(commands) == 1 and f"characterise --corner tt {INV}" in commands[0]
@@ -135,8 +137,8 @@ def test_cells_of_two_corners_plan_those_corners_only(project):
                              variables=[f"CELLS_ss={INV}", f"CELLS_ff={DLXTP}"])
     runs, summary = planned(output)
     assert status == 0
-    assert runs == [f"plan: {INV} at ss runs: measurement file is missing",
-                    f"plan: {DLXTP} at ff runs: measurement file is missing"]
+    assert runs == [f"plan: {INV} plain at ss runs: measurement file is missing",
+                    f"plan: {DLXTP} plain at ff runs: measurement file is missing"]
     assert summary == ["plan: 2 of 2 cells to run"]
 
 

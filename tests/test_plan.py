@@ -77,14 +77,15 @@ def test_plan_prints_every_cell_before_the_runs(tmp_path, capsys, monkeypatch):
                  json.loads(measurement(tmp_path, current()).read_text()))
     record = digest.record
     monkeypatch.setattr(plan.digest, "record",
-                        lambda cell, corner, rounds, root: record(cell, corner, rounds, ROOT))
+                        lambda cell, corner, rounds, root, start=None:
+                        record(cell, corner, rounds, ROOT))
     count = plan.plan([("tt", [INV.name, DLXTP.short])], {"tt": []}, tmp_path,
                       tmp_path / "stamp")
     out = capsys.readouterr().out
     print(out)
     assert count == 1
-    assert f"plan: {INV.name} at tt is current" in out
-    assert f"plan: {DLXTP.name} at tt runs: measurement file is missing" in out
+    assert f"plan: {INV.name} plain at tt is current" in out
+    assert f"plan: {DLXTP.name} plain at tt runs: measurement file is missing" in out
     assert (tmp_path / "stamp" / "tt" / f"{INV.name}.stamp").stat().st_mtime == 0
 
 

@@ -283,7 +283,8 @@ def test_a_class_is_drawn_only_for_the_cells_that_have_it():
 
 
 def test_a_missing_corner_file_fails_the_command(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(points, "points_file", lambda corner_name, root=points.ROOT:
+    monkeypatch.setattr(points, "points_file",
+                        lambda corner_name, root=points.ROOT, netlist="plain":
                         tmp_path / points.file_name(corner_name))
     assert main(["points", "--corner", "ss"]) == 1
     printed = capsys.readouterr().out

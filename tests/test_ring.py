@@ -456,7 +456,7 @@ def test_printout_csv_and_exit_status(tmp_path, monkeypatch, capsys):
     rows = (tmp_path / "ring" / "periods.csv").read_text().splitlines()
     assert rows[0].split(",") == list(ring.CSV_FIELDS)
     assert rows[2].split(",")[0] == "ss" and rows[2].endswith(LATCH)
-    assert rows[1].split(",")[6] == "2.500"
+    assert rows[1].split(",")[7] == "2.500"
 
 
 def test_a_failed_corner_has_no_csv_row(tmp_path, monkeypatch, capsys):

@@ -42,7 +42,7 @@ def test_gated_cells_are_read_apart(tmp_path):
     ("tt inv_1\nss dlxtp_1 gate\n", "no cell is characterised at ss"),
     ("ss inv_1\nss inv_1 gate\n", "twice"),
     ("ss inv_1\nss dlxtp_1 gated\n", "CORNER CELL gate"),
-    ("ss dlxtp_1 gate\n", "empty"),
+    ("ss dlxtp_1 gate\n", "holds no plain cell to characterise"),
 ])
 def test_garbled_gated_lines_fail(tmp_path, text, message):
     with pytest.raises(sample.SampleError, match=message):
@@ -132,7 +132,7 @@ def test_build_measures_on_the_committed_grid(tmp_path, monkeypatch):
     from amber_gate import characterise
     taken = []
 
-    def stop(name, corner_name, jobs, grids_from=None):
+    def stop(name, corner_name, jobs, grids_from=None, netlist="plain"):
         taken.append((name, grids_from))
         raise RuntimeError("stop after the first cell")
 
@@ -253,7 +253,7 @@ def test_left_out_cell_is_measured_on_its_committed_grid(tmp_path, monkeypatch):
     from amber_gate import characterise
     taken = []
 
-    def stop(name, corner_name, jobs, grids_from=None):
+    def stop(name, corner_name, jobs, grids_from=None, netlist="plain"):
         taken.append((name, corner_name, grids_from))
         raise RuntimeError("stop after the first cell")
 
