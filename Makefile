@@ -87,7 +87,7 @@ all: merge
 # Print which measurements will run and why; make -n prints the commands as well
 plan: $(STAMPS)
 
-measure: $(MEASURE_FILES)
+measure: $(ALL_MEASURE)
 
 lib: $(WRITTEN)
 

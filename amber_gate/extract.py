@@ -212,7 +212,26 @@ def run_magic(cell, out, script=SCRIPT):
     if not target.is_file():
         raise ExtractError(f"{cell}: magic wrote no {target.name}; see "
                            f"{out / (cell + '.magic.log')}")
+    target.write_text(canonical(target.read_text()))
     return log
+
+
+def canonical(text):
+    """Magic's netlist with its capacitors in a fixed order. Magic writes the same
+    capacitors in another order on each run, which would change the netlist's digest and
+    the order of ngspice's matrix, so they are sorted by their nets and value and numbered
+    again; the transistor lines keep Magic's order, which does not vary."""
+    lines = text.splitlines()
+    capacitors = [line.split() for line in lines if line.startswith(("C", "c"))]
+    for words in capacitors:
+        if len(words) != 4:
+            raise ExtractError(f"capacitor line does not read: {' '.join(words)!r}")
+    ordered = sorted(capacitors, key=lambda words: (words[1], words[2],
+                                                    number(words[3], words[0]), words[3]))
+    renamed = iter(f"C{index} {a} {b} {value}" for index, (_, a, b, value)
+                   in enumerate(ordered))
+    return "\n".join(next(renamed) if line.startswith(("C", "c")) else line
+                     for line in lines) + "\n"
 
 
 def kit_subckt(cell):

@@ -244,8 +244,8 @@ def leakage_decks(cell, corner, states, settled=None, gmin=LEAKAGE_GMIN):
             for name, gmin in (("leakage", gmin), ("check", gmin * CHECK_GMIN_FACTOR)))
     return spice.render("leakage_tb.spice", cell=cell.name, corner=corner.name,
                         models=kit.model_lib(), section=corner.section,
-                        netlist=kit.netlist_for(corner, cell.name), temp=f"{corner.temp:g}", options=options,
-                        instances="\n".join(lines), control=control), stop
+                        netlist=kit.netlist_for(corner, cell.name), temp=f"{corner.temp:g}",
+                        options=options, instances="\n".join(lines), control=control), stop
 
 
 def read_single(path, what):

@@ -285,6 +285,26 @@ def test_corner_without_the_counters_cells_needs_its_row():
     assert counter.row_problems("tt", [], {}) == []
 
 
+
+def test_extracted_corner_asks_for_the_extracted_row():
+    assert counter.miss_key("tt") == "miss:counter/tt"
+    assert counter.miss_key("tt", "extracted") == "miss:counter/extracted/tt"
+    assert counter.merged_library("tt") == Path("build/lib/amber_gate__tt.lib")
+    assert counter.merged_library("tt", "extracted") == \
+        Path("build/lib/amber_gate_extracted__tt.lib")
+    lacking = ["sky130_fd_sc_hd__sedfxtp_1"]
+    plain = {"miss:counter/tt": "sky130_fd_sc_hd__sedfxtp_1 is left out at tt"}
+    extracted = {"miss:counter/extracted/tt": "sky130_fd_sc_hd__sedfxtp_1 is left out"}
+    (problem,) = counter.row_problems("tt", lacking, plain, "extracted")
+    assert problem.startswith("the counter does not map at extracted tt")
+    assert problem.endswith("has no miss:counter/extracted/tt row")
+    assert counter.row_problems("tt", lacking, extracted, "extracted") == []
+
+    # Hold the plain kind to its own row in the same way
+    assert "has no miss:counter/tt row" in counter.row_problems("tt", lacking, extracted)[0]
+    assert "must leave" in counter.row_problems("tt", [], extracted, "extracted")[0]
+    assert counter.row_problems("tt", [], plain, "extracted") == []
+
 def test_corner_script_swaps_library_and_folder():
     text = counter.corner_script("incrementer", "build/lib/amber_gate__ss.lib",
                                  "build/counter/ss")

@@ -1,6 +1,8 @@
 # Measurement digest tests
 
 import dataclasses
+import hashlib
+import json
 import shutil
 from pathlib import Path
 
@@ -166,3 +168,61 @@ def test_changed_lists_parts_that_only_one_side_has():
     assert digest.changed(new, old) == ["b", "c", "d"]
     with pytest.raises(digest.DigestError, match="no parts"):
         digest.changed({"value": "x"}, new)
+
+
+# Digest of each netlist kind
+
+EXTRACTED = kit.corner("tt", "extracted")
+EXTRACTED_PARTS = {"extracted netlist", "extraction script", "kit layout", "plain grid"}
+GRID = {"D_Q_combinational": [[0.01, 0.5, 1.5], [0.0005, 0.01, 0.2]]}
+
+
+@pytest.fixture
+def extracted_netlist(tmp_path, monkeypatch):
+    """A made-up extracted netlist of the latch, in a folder of the test's own."""
+    folder = tmp_path / "extract"
+    folder.mkdir()
+    monkeypatch.setattr(kit, "EXTRACT_FOLDER", folder)
+    path = folder / f"{DLXTP.name}.spice"
+    path.write_text(f".subckt {DLXTP.name} D GATE Q\n.ends\n")
+    return path
+
+
+def test_plain_corner_entry_is_as_before_the_kinds():
+    entry = digest.corner_entry(TT)
+    assert sorted(entry) == ["kit_lib", "name", "section", "temp", "vdd"]
+    before = {"name": "tt", "section": "tt", "vdd": 1.8, "temp": 25.0,
+              "kit_lib": "tt_025C_1v80"}
+    text = json.dumps(before, sort_keys=True).encode()
+    assert record(ROOT)["parts"]["corner entry"] == \
+        hashlib.sha256(text).hexdigest()[:digest.LENGTH]
+    assert digest.corner_entry(EXTRACTED)["netlist"] == "extracted"
+
+
+def test_plain_digest_has_no_extracted_part():
+    assert not EXTRACTED_PARTS & set(record(ROOT)["parts"])
+
+
+def test_extracted_digest_changes_with_its_starting_grid(extracted_netlist):
+    first = digest.record(DLXTP, EXTRACTED, {}, ROOT, start=GRID)
+    assert EXTRACTED_PARTS <= set(first["parts"])
+    moved = {"D_Q_combinational": [[0.01, 0.6, 1.5], [0.0005, 0.01, 0.2]]}
+    second = digest.record(DLXTP, EXTRACTED, {}, ROOT, start=moved)
+    assert digest.changed(first, second) == ["plain grid"]
+    assert digest.record(DLXTP, EXTRACTED, {}, ROOT, start=GRID) == first
+
+
+def test_extracted_digest_changes_with_its_netlist(extracted_netlist):
+    before = digest.record(DLXTP, EXTRACTED, {}, ROOT, start=GRID)
+    extracted_netlist.write_text(extracted_netlist.read_text().replace(
+        ".ends", "C0 D Q 0.1f\n.ends"))
+    after = digest.record(DLXTP, EXTRACTED, {}, ROOT, start=GRID)
+    assert digest.changed(before, after) == ["extracted netlist"]
+    assert digest.changed(digest.record(DLXTP, TT, {}, ROOT), after) == \
+        sorted(["corner entry", *EXTRACTED_PARTS])
+
+
+def test_extracted_digest_fails_without_its_netlist(extracted_netlist):
+    extracted_netlist.unlink()
+    with pytest.raises(kit.KitError, match="make extract"):
+        digest.record(DLXTP, EXTRACTED, {}, ROOT, start=GRID)

@@ -189,3 +189,27 @@ def test_main_passes_on_inv_1(tmp_path, capsys):
     assert extract.main([INV], tmp_path) == 0
     printed = capsys.readouterr().err
     assert "FAIL" not in printed and f"extract: {INV}: 2 transistors" in printed
+
+
+def test_capacitors_come_out_in_a_fixed_order():
+    text = ("* title\n\n.subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "C7 Y A 0.2f\nC2 A VNB 0.1f\nC5 Y A 0.1f\n.ends\n")
+    shuffled = text.replace("C7 Y A 0.2f\nC2 A VNB 0.1f\n", "C2 A VNB 0.1f\nC7 Y A 0.2f\n")
+    expected = ("* title\n\n.subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 "
+                "l=0.15\nC0 A VNB 0.1f\nC1 Y A 0.1f\nC2 Y A 0.2f\n.ends\n")
+    assert extract.canonical(text) == expected
+    assert extract.canonical(shuffled) == expected
+
+
+def test_garbled_capacitor_fails_the_fixed_order():
+    with pytest.raises(extract.ExtractError, match="does not read"):
+        extract.canonical(".subckt cell A Y\nC1 A Y\n.ends\n")
+
+
+def test_two_extractions_give_the_same_text(tmp_path):
+    # Run Magic twice on a cell with many capacitors, whose order Magic varies
+    for run in ("first", "second"):
+        extract.run_magic("sky130_fd_sc_hd__dlxtp_1", tmp_path / run)
+    first, second = (Path(tmp_path, run, "sky130_fd_sc_hd__dlxtp_1.spice").read_text()
+                     for run in ("first", "second"))
+    assert first == second

@@ -68,3 +68,27 @@ def test_kit_arc_tables_need_exactly_one_timing_group(monkeypatch):
     monkeypatch.setattr(kit, "_timing_groups", lambda *args: groups * 2)
     with pytest.raises(kit.KitError, match="has 2 combinational timing groups"):
         kit.kit_arc_tables("sky130_fd_sc_hd__inv_1", "Y", "A", "combinational")
+
+
+# Netlist kinds
+
+def test_corner_of_each_kind():
+    plain, extracted = kit.corner("tt"), kit.corner("tt", "extracted")
+    assert plain.folder() == ("tt",) and plain.netlist == "plain"
+    assert extracted.folder() == ("extracted", "tt")
+    assert (extracted.name, extracted.vdd, extracted.kit_lib) == \
+        (plain.name, plain.vdd, plain.kit_lib)
+    with pytest.raises(kit.KitError, match="unknown netlist kind 'nokit'"):
+        kit.corner("tt", "nokit")
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.corner("nokit", "extracted")
+
+
+def test_netlist_of_each_kind(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "EXTRACT_FOLDER", tmp_path)
+    name = "sky130_fd_sc_hd__inv_1"
+    assert kit.netlist_for(kit.corner("tt"), name) == kit.cell_netlist()
+    with pytest.raises(kit.KitError, match="run make extract"):
+        kit.netlist_for(kit.corner("tt", "extracted"), name)
+    (tmp_path / f"{name}.spice").write_text(f".subckt {name} A Y\n.ends\n")
+    assert kit.netlist_for(kit.corner("tt", "extracted"), name) == tmp_path / f"{name}.spice"

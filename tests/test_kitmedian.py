@@ -221,3 +221,91 @@ def test_gate_fails_without_a_merged_library(tmp_path, capsys):
     (tmp_path / "amber_gate__tt.lib").write_text("library (x) {\n")
     assert kitmedian.main(tmp_path, tmp_path / "lib", netlists=("plain",)) == 1
     assert "median: FAIL" in capsys.readouterr().out
+
+
+# Bound of each netlist kind
+
+EXTRACTED_LINE = "library (amber_gate_extracted__tt) {"
+
+
+def extracted_copy(path):
+    """The committed inverter under the extracted library name."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "lib" / "tt" / f"{INV}.lib").read_text()
+    path.write_text(text.replace("library (amber_gate__tt) {", EXTRACTED_LINE))
+    return path
+
+
+def test_limit_of_each_kind():
+    assert kitmedian.limit_of("plain") == 25.0
+    assert kitmedian.limit_of("extracted") == 10.0
+    with pytest.raises(kitmedian.MedianError, match="unknown netlist kind 'nokit'"):
+        kitmedian.limit_of("nokit")
+
+
+@pytest.mark.parametrize("medians", [(9.99, 10.01), (10.01, 9.99)])
+def test_place_holds_an_extracted_file_to_the_extracted_limit(tmp_path, monkeypatch,
+                                                              medians):
+    library = tmp_path / "lib" / "extracted"
+    target = library / "tt" / f"{INV}.lib"
+    aside = library / "unreleased" / "tt" / f"{INV}.lib"
+    for median in medians:
+        monkeypatch.setattr(kitmedian, "file_medians", lambda path, corner_name, kit_tables:
+                            [kitmedian.Median(INV, "tt", 16, median, -median)])
+        extracted_copy(target)
+        figure, placed = kitmedian.place(target, "tt", library, netlist="extracted")
+        print(f"median {figure.median_pct} %: {placed.relative_to(tmp_path)}")
+        if median > 10:
+            assert placed == aside and not target.exists()
+            assert "\nlibrary (amber_gate_extracted_unreleased__tt) {\n" in placed.read_text()
+        else:
+            assert placed == target and not aside.exists()
+            assert f"\n{EXTRACTED_LINE}\n" in placed.read_text()
+
+
+def test_gate_needs_the_merged_library_of_each_kind(tmp_path, monkeypatch, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    shutil.copy(ROOT / "lib" / "tt" / f"{INV}.lib", build / "amber_gate__tt.lib")
+    library = tmp_path / "lib"
+    assert kitmedian.main(build, library, netlists=("plain", "extracted")) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "FAIL " in printed and "no merged library amber_gate_extracted__CORNER.lib of " \
+        "the extracted netlists" in printed
+
+    # The committed inverter's median of 11.22 % is within the plain bound alone
+    extracted_copy(build / "amber_gate_extracted__tt.lib")
+    assert kitmedian.main(build, library, netlists=("plain", "extracted")) == 1
+    printed = capsys.readouterr().out
+    assert f"FAIL {INV} extracted at tt: median 11.22 % is over 10 %" in printed
+    assert f"| {INV} | plain | tt |" in printed and "plain at tt: median" not in printed
+
+    monkeypatch.setattr(kitmedian, "limit_of", lambda netlist: 25.0)
+    assert kitmedian.main(build, library, netlists=("plain", "extracted")) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"| {INV} | extracted | tt |" in printed and "median: PASS" in printed
+
+
+def test_gate_reads_the_left_out_extracted_cells_of_their_own_folder(tmp_path, monkeypatch,
+                                                                    capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    extracted_copy(build / "amber_gate_extracted__tt.lib")
+    library = tmp_path / "lib"
+    monkeypatch.setattr(kitmedian, "limit_of", lambda netlist: 12.0)
+
+    # A plain left-out file is no concern of the extracted kind
+    (library / "unreleased" / "tt").mkdir(parents=True)
+    shutil.copy(ROOT / "lib" / "tt" / f"{INV}.lib", library / "unreleased" / "tt")
+    assert kitmedian.main(build, library, netlists=("extracted",)) == 0
+    capsys.readouterr()
+
+    extracted_copy(library / "extracted" / "unreleased" / "tt" / f"{INV}.lib")
+    assert kitmedian.main(build, library, netlists=("extracted",)) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"FAIL {INV} extracted at tt: median 11.22 % is within 12 %, yet the cell is " \
+        "left out" in printed
+    assert f"| {INV} | extracted | tt | " in printed and "| left out |" in printed

@@ -907,3 +907,72 @@ def test_pulse_width_that_is_not_a_number_fails(tmp_path):
 def test_leakage_unit_is_the_kit_header_unit(written):
     library = _parse(written["inv_1"])
     assert library["leakage_power_unit"] == kit.kit_header().leakage_power_unit == "1nW"
+
+
+# Names and folders of each netlist kind
+
+def test_library_names_of_each_kind():
+    assert liberty.library_name("tt") == "amber_gate__tt"
+    assert liberty.library_name("tt", True) == "amber_gate_unreleased__tt"
+    assert liberty.library_name("tt", netlist="extracted") == "amber_gate_extracted__tt"
+    assert liberty.library_name("tt", True, "extracted") == \
+        "amber_gate_extracted_unreleased__tt"
+
+
+def test_library_folder_of_each_kind(tmp_path):
+    assert liberty.library_folder(tmp_path) == tmp_path / "lib"
+    assert liberty.library_folder(tmp_path, "extracted") == tmp_path / "lib" / "extracted"
+    with pytest.raises(kit.KitError, match="unknown netlist kind 'nokit'"):
+        liberty.library_folder(tmp_path, "nokit")
+
+
+def test_written_file_of_each_kind(tmp_path):
+    plain = tmp_path / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib"
+    extracted = tmp_path / "lib" / "extracted" / "unreleased" / "tt" / plain.name
+    for path in (plain, extracted):
+        path.parent.mkdir(parents=True)
+        path.write_text("library (x) {\n}\n")
+    assert liberty.written_file(tmp_path, "tt", "sky130_fd_sc_hd__inv_1") == plain
+    assert liberty.written_file(tmp_path, "tt", "sky130_fd_sc_hd__inv_1", "extracted") == \
+        extracted
+    with pytest.raises(liberty.LibertyError, match="no committed Liberty"):
+        liberty.written_file(tmp_path, "tt", "sky130_fd_sc_hd__dlxtp_1", "extracted")
+
+
+def test_extracted_record_is_written_under_the_extracted_name(tmp_path):
+    data = {**_data("inv_1"), "netlist": "extracted"}
+    source = _write_json(tmp_path / "inv_1.json", data)
+    released = liberty.write_cell_file(source, tmp_path / "tt" / "inv_1.lib")
+    assert "\nlibrary (amber_gate_extracted__tt) {\n" in released.read_text()
+    aside = liberty.write_cell_file(source, tmp_path / "unreleased" / "tt" / "inv_1.lib")
+    assert "\nlibrary (amber_gate_extracted_unreleased__tt) {\n" in aside.read_text()
+    plain = liberty.write_cell_file(CASES / "inv_1_tt.json", tmp_path / "plain.lib")
+    assert "\nlibrary (amber_gate__tt) {\n" in plain.read_text()
+
+
+def test_set_aside_renames_the_extracted_library(tmp_path):
+    path = _edited(tmp_path, "inv_1", "library (amber_gate__tt) {",
+                   "library (amber_gate_extracted__tt) {")
+    aside = liberty.set_aside(path, tmp_path / "unreleased" / "tt" / "inv_1.lib", "tt",
+                              "extracted")
+    assert not path.exists()
+    text = aside.read_text()
+    assert "\nlibrary (amber_gate_extracted_unreleased__tt) {\n" in text
+    assert "amber_gate_extracted__tt" not in text
+
+
+def test_set_aside_of_a_plain_file_as_extracted_fails(tmp_path):
+    path = tmp_path / "inv_1.lib"
+    path.write_text(_committed("inv_1").read_text())
+    aside = tmp_path / "unreleased" / "tt" / "inv_1.lib"
+    with pytest.raises(liberty.LibertyError, match="amber_gate_extracted__tt"):
+        liberty.set_aside(path, aside, "tt", "extracted")
+    assert path.is_file() and not aside.exists()
+
+
+def test_extracted_file_restates_under_the_extracted_name(tmp_path):
+    path = _edited(tmp_path, "inv_1", "library (amber_gate__tt) {",
+                   "library (amber_gate_extracted__tt) {")
+    assert liberty.measurement_of(path, "tt", "extracted")["netlist"] == "extracted"
+    out = liberty.restate(path, "tt", tmp_path / "tt" / "inv_1.lib", "extracted")
+    assert "\nlibrary (amber_gate_extracted__tt) {\n" in out.read_text()

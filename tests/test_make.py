@@ -13,6 +13,7 @@ STUB = ROOT / "tests" / "cases" / "make" / "characterise_stub.py"
 INV = "sky130_fd_sc_hd__inv_1"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 SEDF = "sky130_fd_sc_hd__sedfxtp_1"
+LIBRARY = "sky130_fd_sc_hd"
 
 
 @pytest.fixture
@@ -184,3 +185,71 @@ def test_unknown_cell_stops_make_in_one_line(project):
     assert status != 0 and ran == []
     assert "amber_gate plan: cell 'sky130_fd_sc_hd__nokit_1' is not in the cell table" in output
     assert "Traceback" not in output
+
+
+# Both netlist kinds
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+BOTH = ["NETLISTS=plain extracted"]
+
+
+def test_dry_run_plans_both_kinds(project):
+    status, output, ran = make(project, "-n", stub=False, variables=BOTH)
+    runs, summary = planned(output)
+    assert status == 0 and ran == []
+    assert runs == [f"plan: {name} {kind} at tt runs: measurement file is missing"
+                    for kind in ("plain", "extracted") for name in (INV, DLXTP)]
+    assert summary == ["plan: 4 of 4 cells to run"]
+    commands = [line for line in output.splitlines() if " characterise " in line]
+    print("\n".join(commands))
+    assert len(commands) == 4
+    assert sum(f"characterise --corner tt {INV}" in line for line in commands) == 1
+    assert sum(f"characterise --netlist extracted --corner tt {INV}" in line
+               for line in commands) == 1
+    assert f"liberty --netlist extracted --corner tt {DLXTP}" in output
+    assert "merge --out build/lib/amber_gate_extracted__tt.lib lib/extracted/tt/*.lib" in output
+    assert not (project / "build" / "measure").exists()
+
+
+def test_second_make_with_both_kinds_runs_nothing(project):
+    # The inverter's median of 11.22 % is past the extracted bound, so nand2_1 keeps the
+    # extracted merge from being empty
+    status, output, ran = make(project, cells=f"{INV} {NAND}", variables=BOTH)
+    assert status == 0
+    log = (project / "stub.log").read_text().splitlines()
+    assert sorted(line.split()[0] + " " + line.split()[1] for line in log) == \
+        sorted(f"{place} {name}" for place in ("tt", "extracted/tt") for name in (INV, NAND))
+    assert (project / "lib" / "extracted" / "unreleased" / "tt" / f"{INV}.lib").is_file()
+    assert (project / "lib" / "extracted" / "tt" / f"{NAND}.lib").is_file()
+    assert (project / "build" / "lib" / "amber_gate_extracted__tt.lib").is_file()
+    assert (project / "build" / "lib" / "extracted" / "unreleased" / "tt" /
+            f"{INV}.lib").is_file()
+
+    # Run nothing the second time
+    status, output, ran = make(project, cells=f"{INV} {NAND}", variables=BOTH)
+    assert status == 0 and ran == []
+    assert f"plan: {INV} extracted at tt is current" in output
+    assert "plan: 0 of 4 cells to run" in output
+    assert "amber_gate liberty" not in output and "amber_gate merge" not in output
+
+
+def listing(folder):
+    """(name, size, mtime_ns) of every file in a folder."""
+    return sorted((path.name, path.stat().st_size, path.stat().st_mtime_ns)
+                  for path in folder.iterdir())
+
+
+def test_make_extract_writes_the_build_folder_and_leaves_the_kit_alone(project):
+    layouts = Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "mag")
+    before = listing(layouts)
+    status, output, ran = make(project, "extract", stub=False)
+    assert status == 0 and ran == []
+    assert listing(layouts) == before
+    assert not list(layouts.glob("*.ext"))
+    written = project / "build" / "extract"
+    netlists = sorted(path.stem for path in written.glob("*.spice"))
+    print(netlists)
+    assert {INV, DLXTP, SEDF, NAND} <= set(netlists)
+    assert sorted(path.stem for path in written.glob(f"{LIBRARY}*.ext")
+                  if path.stem in netlists) == netlists
+    assert not list(project.glob("*.ext"))

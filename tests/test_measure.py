@@ -83,3 +83,22 @@ def test_missing_and_unreadable_files_fail(tmp_path):
     path.write_text(json.dumps(record())[:-5])
     with pytest.raises(measure.MeasureError, match="not valid JSON"):
         measure.load(path)
+
+
+# Netlist kinds
+
+def test_path_of_each_kind(tmp_path):
+    name = "sky130_fd_sc_hd__inv_1"
+    assert measure.path_for(tmp_path, "tt", name) == \
+        tmp_path / "build" / "measure" / "tt" / f"{name}.json"
+    assert measure.path_for(tmp_path, "tt", name, "extracted") == \
+        tmp_path / "build" / "measure" / "extracted" / "tt" / f"{name}.json"
+    with pytest.raises(measure.MeasureError, match="unknown netlist kind 'nokit'"):
+        measure.path_for(tmp_path, "tt", name, "nokit")
+
+
+def test_record_of_an_unknown_kind_fails():
+    assert measure.validate({**record(), "netlist": "extracted"})["netlist"] == "extracted"
+    assert measure.validate({**record(), "netlist": "plain"})
+    with pytest.raises(measure.MeasureError, match="netlist kind 'nokit' is not one of"):
+        measure.validate({**record(), "netlist": "nokit"})

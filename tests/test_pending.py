@@ -146,3 +146,98 @@ def test_committed_left_out_cells_are_listed():
 def test_median_row_is_an_accuracy_row(tmp_path):
     rows = pending.read(write(tmp_path, "median:sky130_fd_sc_hd__sdfxtp_1/tt  25.3 %\n"))
     assert pending.accuracy_rows(rows, NAMES) == ["median:sky130_fd_sc_hd__sdfxtp_1/tt"]
+
+
+# Rows of the extracted kind
+
+def signoff_folder(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "amber_gate.toml").write_text("")
+    (folder / "amber_gate_extracted.limits.toml").write_text("")
+    return folder
+
+
+@pytest.mark.parametrize("key", [
+    "amber_gate_extracted:reference",
+    "amber_gate_extracted:arcs:sky130_fd_sc_hd__dlxtp_1/tt/delay/D-Q/rise",
+])
+def test_extracted_accuracy_rows_are_caught_by_the_folders_names(tmp_path, key):
+    names = pending.library_names(signoff_folder(tmp_path))
+    assert names == NAMES
+    rows = pending.read(write(tmp_path, f"ring:bench  not built\n{key}  some reason\n"))
+    assert pending.accuracy_rows(rows, names) == [key]
+
+
+ARC = {"pin": "Q", "related_pin": "D", "timing_type": "combinational",
+       "error": "cell_rise misses by 3 ps"}
+PLAIN_ARC = "arc:sky130_fd_sc_hd__dlxtp_1/tt/D_Q_combinational"
+EXTRACTED_ARC = "arc:extracted/sky130_fd_sc_hd__dlxtp_1/tt/D_Q_combinational"
+
+
+def test_extracted_withheld_arc_needs_its_own_row(tmp_path):
+    extracted = {**record([ARC]), "netlist": "extracted"}
+    assert pending.arc_key(extracted["cell"], "tt", ARC, "extracted") == EXTRACTED_ARC
+    plain_row = pending.read(write(tmp_path, f"{PLAIN_ARC}  misses by 3 ps\n"))
+    assert pending.unlisted_withheld(plain_row, [extracted]) == \
+        [f"{EXTRACTED_ARC}  cell_rise misses by 3 ps"]
+    assert pending.unlisted_withheld(plain_row, [record([ARC])]) == []
+
+    # Let the extracted row excuse the extracted arc and not the plain one
+    extracted_row = pending.read(write(tmp_path, f"{EXTRACTED_ARC}  misses by 3 ps\n"))
+    assert pending.unlisted_withheld(extracted_row, [extracted]) == []
+    assert pending.unlisted_withheld(extracted_row, [record([ARC])]) == \
+        [f"{PLAIN_ARC}  cell_rise misses by 3 ps"]
+
+
+def left_out(library, *place):
+    aside = Path(library, *place, "unreleased", "tt")
+    aside.mkdir(parents=True)
+    (aside / "sky130_fd_sc_hd__sdfxtp_1.lib").write_text("library (x) { }\n")
+
+
+PLAIN_PRESENT = "amber_gate:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present"
+EXTRACTED_PRESENT = "amber_gate_extracted:liberty:sky130_fd_sc_hd__sdfxtp_1/tt/present"
+
+
+def test_extracted_cell_left_out_needs_the_extracted_presence_row(tmp_path):
+    library = tmp_path / "lib"
+    left_out(library, "extracted")
+    plain_row = pending.read(write(tmp_path, f"{PLAIN_PRESENT}  median 12 %\n"))
+    assert pending.unlisted_unreleased(plain_row, library) == [EXTRACTED_PRESENT]
+    extracted_row = pending.read(write(tmp_path, f"{EXTRACTED_PRESENT}  median 12 %\n"))
+    assert pending.unlisted_unreleased(extracted_row, library) == []
+
+
+def test_plain_cell_left_out_is_not_excused_by_the_extracted_row(tmp_path):
+    library = tmp_path / "lib"
+    left_out(library)
+    extracted_row = pending.read(write(tmp_path, f"{EXTRACTED_PRESENT}  median 12 %\n"))
+    assert pending.unlisted_unreleased(extracted_row, library) == [PLAIN_PRESENT]
+    plain_row = pending.read(write(tmp_path, f"{PLAIN_PRESENT}  median 12 %\n"))
+    assert pending.unlisted_unreleased(plain_row, library) == []
+
+
+def test_check_reads_the_extracted_measurements(tmp_path, capsys):
+    folder = signoff_folder(tmp_path)
+    data = json.loads((ROOT / "tests" / "cases" / "liberty" / "inv_1_tt.json").read_text())
+    arc = {"pin": "Y", "related_pin": "A", "timing_type": "combinational",
+           "error": "cell_fall misses by 2 ps"}
+    data["withheld"] = [arc]
+    measure_root = tmp_path / "measure"
+    measure.save(measure_root / "tt" / f"{data['cell']}.json", data)
+    measure.save(measure_root / "extracted" / "tt" / f"{data['cell']}.json",
+                 {**data, "netlist": "extracted"})
+    plain_key = f"arc:{data['cell']}/tt/A_Y_combinational"
+    extracted_key = f"arc:extracted/{data['cell']}/tt/A_Y_combinational"
+
+    path = write(tmp_path, f"{plain_key}  misses by 2 ps\n")
+    assert not pending.check(path, measure_root, tmp_path / "lib", folder)
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert "2 measurement files read" in printed.out
+    assert f"withheld arc has no pending row: {extracted_key}" in printed.err
+    assert f"no pending row: {plain_key}" not in printed.err
+
+    path = write(tmp_path, f"{plain_key}  misses by 2 ps\n{extracted_key}  misses by 2 ps\n")
+    assert pending.check(path, measure_root, tmp_path / "lib", folder)

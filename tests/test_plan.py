@@ -198,3 +198,105 @@ def test_writer_carries_the_measurement_digest(tmp_path):
     out = liberty.write_cell_file(source, tmp_path / "tt" / f"{INV.name}.lib")
     assert digest.read_liberty(out) == data["digest"]
     assert check(tmp_path) == ([f"current: {out} (digest {data['digest']['value']})"], [])
+
+
+# Extracted files
+
+EXTRACTED = kit.corner("tt", "extracted")
+
+
+@pytest.fixture
+def extracted_netlists(tmp_path, monkeypatch):
+    """A made-up extracted netlist of each cell, in a folder of the test's own."""
+    folder = tmp_path / "extract"
+    folder.mkdir()
+    for cell in (INV, DLXTP):
+        (folder / f"{cell.name}.spice").write_text(f".subckt {cell.name} A Y\n.ends\n")
+    monkeypatch.setattr(kit, "EXTRACT_FOLDER", folder)
+    return folder
+
+
+def current_extracted(cell=INV):
+    return plan.made_now(cell, EXTRACTED, {}, ROOT)
+
+
+def test_stale_key_names_the_kind():
+    assert plan.stale_key(INV.name, TT) == f"miss:stale/{INV.name}/tt"
+    assert plan.stale_key(INV.name, EXTRACTED) == f"miss:stale/extracted/{INV.name}/tt"
+
+
+def test_stale_extracted_file_is_excused_by_the_extracted_row_alone(tmp_path,
+                                                                    extracted_netlists):
+    library = tmp_path / "lib"
+    committed(library, INV, current())
+    path = committed(library / "extracted", INV, older(current_extracted()))
+    lines, problems = check(library)
+    print(problems)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{path} is stale, made from another digest (changed: "
+                                  "amber_gate/methods.py)")
+    assert f"miss:stale/extracted/{INV.name}/tt" in problems[0]
+
+    # Refuse the plain row, which stands for a current plain file
+    plain_key = f"miss:stale/{INV.name}/tt"
+    lines, problems = check(library, [(plain_key, "amber_gate/methods.py moved")])
+    print(problems)
+    assert len(problems) == 2
+    assert f"{path} is stale" in problems[0]
+    assert problems[1] == f"{plain_key} stands, but no committed file under it is stale"
+
+    # Take the extracted row that names the change, and no other
+    extracted_key = f"miss:stale/extracted/{INV.name}/tt"
+    lines, problems = check(library, [(extracted_key, "amber_gate/methods.py moved")])
+    assert problems == []
+    assert lines == [f"current: {library / 'tt' / f'{INV.name}.lib'} "
+                     f"(digest {current()['value']})",
+                     f"stale, listed: {path} (changed: amber_gate/methods.py)"]
+    lines, problems = check(library, [(extracted_key, "older code")])
+    assert problems == [f"{extracted_key} does not name the changed amber_gate/methods.py"]
+
+
+def test_stale_plain_file_is_not_excused_by_the_extracted_row(tmp_path, extracted_netlists):
+    library = tmp_path / "lib"
+    path = committed(library, INV, older(current()))
+    committed(library / "extracted", INV, current_extracted())
+    extracted_key = f"miss:stale/extracted/{INV.name}/tt"
+    lines, problems = check(library, [(extracted_key, "amber_gate/methods.py moved")])
+    print(problems)
+    assert len(problems) == 2
+    assert problems[0].startswith(f"{path} is stale")
+    assert problems[1] == f"{extracted_key} stands, but no committed file under it is stale"
+    lines, problems = check(library, [(f"miss:stale/{INV.name}/tt", "amber_gate/methods.py")])
+    assert problems == []
+
+
+def test_plan_runs_an_extracted_cell_under_its_own_stamp(tmp_path, capsys, monkeypatch,
+                                                         extracted_netlists):
+    for cell in (INV, DLXTP):
+        source = ROOT / "lib" / "tt" / f"{cell.name}.lib"
+        (tmp_path / "lib" / "tt").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "lib" / "tt" / source.name).write_text(source.read_text())
+    record = digest.record
+    monkeypatch.setattr(plan.digest, "record",
+                        lambda cell, corner, rounds, root, start=None:
+                        record(cell, corner, rounds, ROOT, start))
+    data = json.loads(measurement(tmp_path, None).read_text())
+    data.update(netlist="extracted", digest=plan.made_now(INV, EXTRACTED, {}, tmp_path))
+    measure.save(measure.path_for(tmp_path, "tt", INV.name, "extracted"), data)
+
+    count = plan.plan([], {}, tmp_path, tmp_path / "stamp",
+                      extracted=[("tt", [INV.name, DLXTP.name])])
+    out = capsys.readouterr().out
+    print(out)
+    assert count == 1
+    assert f"plan: {INV.name} extracted at tt is current" in out
+    assert f"plan: {DLXTP.name} extracted at tt runs: measurement file is missing" in out
+    stamps = tmp_path / "stamp" / "extracted" / "tt"
+    assert (stamps / f"{INV.name}.stamp").stat().st_mtime == 0
+    assert (stamps / f"{DLXTP.name}.stamp").stat().st_mtime > 1e9
+    assert not (tmp_path / "stamp" / "tt").exists()
+
+
+def test_extracted_plan_fails_without_the_plain_written_file(tmp_path, extracted_netlists):
+    with pytest.raises(plan.PlanError, match="starts from the plain written grid"):
+        plan.plan([], {}, tmp_path, tmp_path / "stamp", extracted=[("tt", [INV.name])])

@@ -298,3 +298,46 @@ def test_an_unknown_corner_is_refused():
         points.committed_grids(points.ROOT, "nokit")
     with pytest.raises(SystemExit):
         main(["points", "--corner", "nokit"])
+
+
+# Points of the extracted netlists
+
+def test_extracted_file_names_and_command(tmp_path):
+    assert points.file_name("tt") == "points.csv"
+    assert points.file_name("tt", "extracted") == "points_extracted_tt.csv"
+    assert points.file_name("ss", "extracted") == "points_extracted_ss.csv"
+    assert points.points_file("tt", tmp_path, "extracted") == \
+        tmp_path / points.FOLDER / "points_extracted_tt.csv"
+    assert points.command("tt") == "python -m amber_gate points --draw"
+    assert points.command("tt", "extracted") == \
+        "python -m amber_gate points --draw --corner tt --netlist extracted"
+    with pytest.raises(points.kit.KitError, match="nokit"):
+        points.file_name("tt", "nokit")
+
+
+def test_extracted_grids_come_from_the_extracted_folders(tmp_path):
+    with pytest.raises(points.PointError, match="no committed Liberty file"):
+        points.committed_grids(tmp_path, "tt", "extracted")
+    for name, folder in ((cells.INV_1.name, "tt"), (cells.DLXTP_1.name, "unreleased/tt")):
+        target = tmp_path / "lib" / "extracted" / folder / f"{name}.lib"
+        target.parent.mkdir(parents=True)
+        target.write_text((points.ROOT / "lib" / "tt" / f"{name}.lib").read_text())
+
+    # Leave the plain folder empty, so that a plain read fails
+    (tmp_path / "lib" / "tt").mkdir()
+    with pytest.raises(points.PointError, match="no committed Liberty file"):
+        points.committed_grids(tmp_path, "tt")
+    grids = points.committed_grids(tmp_path, "tt", "extracted")
+    assert {key[0] for key in grids} == {cells.INV_1.name, cells.DLXTP_1.name}
+    assert grids[INVERTER] == points.committed_grids(points.ROOT)[INVERTER]
+
+
+def test_extracted_header_names_its_folders_and_command(tmp_path):
+    path = points.write(tmp_path / "points_extracted_tt.csv", drawn(), points.SEED, "tt",
+                        "extracted")
+    lines = path.read_text().splitlines()
+    print(lines[:2])
+    assert lines[0].endswith("per arc class at tt on the extracted netlists.")
+    assert '"python -m amber_gate points --draw --corner tt --netlist extracted"' in lines[1]
+    assert "lib/extracted/tt/*.lib and lib/extracted/unreleased/tt/*.lib" in lines[1]
+    assert points.read(path) == drawn()

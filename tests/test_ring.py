@@ -467,3 +467,77 @@ def test_a_failed_corner_has_no_csv_row(tmp_path, monkeypatch, capsys):
     assert ring.main(["tt", "ss"], out=Path("ring")) == 1
     assert "FAIL ring ss: the ring made 2 whole periods" in capsys.readouterr().out
     assert len((tmp_path / "ring" / "periods.csv").read_text().splitlines()) == 2
+
+
+# Extracted ring
+
+def test_plain_ring_includes_the_kits_netlist(tmp_path):
+    assert ring.cells_netlist(kit.corner("tt"), tmp_path) == kit.cell_netlist()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_extracted_ring_includes_both_extracted_cells(tmp_path, monkeypatch):
+    extracted = tmp_path / "extract"
+    extracted.mkdir()
+    for cell in (LATCH, INVERTER):
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} A Y\n.ends\n")
+    monkeypatch.setattr(kit, "EXTRACT_FOLDER", extracted)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    path = ring.cells_netlist(kit.corner("tt", "extracted"), folder)
+    assert path == folder / "cells.spice"
+    text = path.read_text()
+    print(text)
+    assert re.findall(r"^\.subckt (\S+)", text, re.M) == [LATCH, INVERTER]
+
+    # Fail where one extraction is missing
+    (extracted / f"{INVERTER}.spice").unlink()
+    with pytest.raises(kit.KitError, match="run make extract"):
+        ring.cells_netlist(kit.corner("tt", "extracted"), folder)
+
+
+def test_extracted_library_files_take_the_extracted_unreleased_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "ROOT", tmp_path)
+    library = Path("build", "lib")
+    (tmp_path / library).mkdir(parents=True)
+    merged_path = tmp_path / library / "amber_gate_extracted__tt.lib"
+    merged_path.write_text(f'library (amber_gate_extracted__tt) {{\n  cell ("{INVERTER}") '
+                           f'{{\n  }}\n}}\n')
+    with pytest.raises(ring.RingError, match="amber_gate__tt.lib is missing"):
+        ring.library_files(library, "tt")
+
+    # A plain left-out file is not the extracted latch
+    plain = tmp_path / library / "unreleased" / "tt"
+    plain.mkdir(parents=True)
+    (plain / f"{LATCH}.lib").write_text("library (amber_gate_unreleased__tt) {\n}\n")
+    with pytest.raises(ring.RingError, match=f"{LATCH} is neither in"):
+        ring.library_files(library, "tt", "extracted")
+    aside = tmp_path / library / "extracted" / "unreleased" / "tt"
+    aside.mkdir(parents=True)
+    (aside / f"{LATCH}.lib").write_text("library (amber_gate_extracted_unreleased__tt) {\n}\n")
+    files, unreleased = ring.library_files(library, "tt", "extracted")
+    assert files == [library / "amber_gate_extracted__tt.lib",
+                     library / "extracted" / "unreleased" / "tt" / f"{LATCH}.lib"]
+    assert unreleased == [LATCH]
+
+
+def test_printout_names_the_netlist_of_each_run(tmp_path, monkeypatch, capsys):
+    extracted = made_up_result("tt", 4.2, 4.3)
+    extracted.netlist = "extracted"
+    failed = ring.CornerResult("tt", 11, problems=["the ring made 2 whole periods"],
+                               netlist="extracted")
+    monkeypatch.setattr(ring, "run_all", lambda *args, **kwargs:
+                        [made_up_result("tt", 4.0, 4.1), extracted])
+    monkeypatch.setattr(ring, "ROOT", tmp_path)
+    assert ring.main(["tt"], out=Path("ring"), extracted=["tt"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    lines = printed.splitlines()
+    assert lines[0].startswith("| Corner | Netlist | Simulated (ns) |")
+    assert lines[2].startswith("| tt | plain | 4.0000 |")
+    assert lines[3].startswith("| tt | extracted | 4.2000 |")
+    assert "PASS ring extracted tt: predicted 4.30000 ns" in printed
+    rows = (tmp_path / "ring" / "periods.csv").read_text().splitlines()
+    assert [row.split(",")[:2] for row in rows[1:]] == [["tt", "plain"], ["tt", "extracted"]]
+    assert ring.table_lines([failed])[2] == "| tt | extracted | failed | | | | | | | |"
+    assert failed.label == "extracted tt" and extracted.label == "extracted tt"

@@ -285,3 +285,64 @@ def test_cell_committed_both_released_and_left_out_fails_before_simulating(tmp_p
     with pytest.raises(sample.SampleError, match="both released and left out"):
         sample.build(write(root, "ss dlxtp_1\n"), root=root)
     assert started == []
+
+
+# Extracted lines
+
+def test_extracted_lines_are_read_apart(tmp_path):
+    path = write(tmp_path, "tt inv_1 extracted\nss inv_1\nss dlxtp_1 extracted gate\n"
+                           "ss inv_1 extracted\ntt inv_1\n")
+    assert sample.lines(path)[0] == ("tt", "sky130_fd_sc_hd__inv_1", False, "extracted")
+    assert sample.lines(path)[2] == ("ss", "sky130_fd_sc_hd__dlxtp_1", True, "extracted")
+    assert sample.read(path, "extracted") == [("tt", "sky130_fd_sc_hd__inv_1"),
+                                              ("ss", "sky130_fd_sc_hd__inv_1")]
+    assert sample.read(path) == [("ss", "sky130_fd_sc_hd__inv_1"),
+                                 ("tt", "sky130_fd_sc_hd__inv_1")]
+    assert sample.gated(path, "extracted") == [("ss", "sky130_fd_sc_hd__dlxtp_1")]
+    assert sample.gated(path) == []
+
+
+def test_kinds_come_plain_first(tmp_path):
+    assert sample.kinds(write(tmp_path, "tt inv_1 extracted\ntt inv_1\n")) == \
+        ["plain", "extracted"]
+    assert sample.kinds(write(tmp_path, "tt inv_1\ntt dlxtp_1\n")) == ["plain"]
+    assert sample.kinds(write(tmp_path, "tt inv_1 extracted\n")) == ["extracted"]
+
+
+def test_same_cell_in_both_kinds_is_allowed(tmp_path):
+    path = write(tmp_path, "tt inv_1\ntt inv_1 extracted\n")
+    assert sample.read(path) == sample.read(path, "extracted") == \
+        [("tt", "sky130_fd_sc_hd__inv_1")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tt inv_1\ntt dlxtp_1 gate extracted\n", "CORNER CELL extracted gate"),
+    ("tt inv_1\ntt dlxtp_1 extracted extracted\n", "CORNER CELL extracted gate"),
+    ("tt inv_1\ntt dlxtp_1 extracted gated\n", "CORNER CELL extracted gate"),
+    ("tt inv_1\ntt dlxtp_1 extracted gate gate\n", "CORNER CELL extracted gate"),
+    ("tt inv_1 extracted\ntt sky130_fd_sc_hd__inv_1 extracted\n",
+     "tt sky130_fd_sc_hd__inv_1 extracted is listed twice"),
+    ("tt inv_1 extracted\ntt inv_1 extracted gate\n", "listed twice"),
+    ("tt inv_1\nss dlxtp_1 extracted gate\n", "holds no extracted cell"),
+    ("tt inv_1\ntt inv_1 extracted\nss dlxtp_1 extracted gate\n",
+     "no cell is characterised at ss"),
+])
+def test_garbled_extracted_lines_fail(tmp_path, text, message):
+    with pytest.raises(sample.SampleError, match=message):
+        sample.gated(write(tmp_path, text), "extracted")
+
+
+def test_a_plain_gated_cell_needs_a_plain_cell_at_its_corner(tmp_path):
+    # An extracted cell at ss does not restate the plain ss files
+    path = write(tmp_path, "tt inv_1\nss inv_1 extracted\nss dlxtp_1 gate\n")
+    with pytest.raises(sample.SampleError, match="no cell is characterised at ss"):
+        sample.gated(path)
+
+
+def test_built_folder_of_each_kind(tmp_path):
+    assert sample.built_folder(tmp_path) == tmp_path / "build" / "lib"
+    assert sample.built_folder(tmp_path, "extracted") == \
+        tmp_path / "build" / "lib" / "extracted"
+    assert sample.rebuilt_files(tmp_path, "tt", "cell_a", "extracted") == \
+        (tmp_path / "build" / "lib" / "extracted" / "tt" / "cell_a.lib",
+         tmp_path / "build" / "lib" / "extracted" / "unreleased" / "tt" / "cell_a.lib")
