@@ -13,9 +13,8 @@ medians were taken per cell, cases 32 to 34 in the work on the clock gates and t
 time-borrowing study, and case 35 in the reference run that failed in the method
 comparison. Cases 36 to 40 come from the review of the plan for the ss and ff corners
 and the ring, and case 47 from the work on the ring. Cases 41 to 46 come from the review
-of the repairs after the ss and ff landing and of the plan for the extracted library;
-cases 43 to 45 belong to the extracted library, which is not built yet, and are not in
-this table. The ring's case was numbered 46 until the review's own case 46 came in.
+of the repairs after the ss and ff landing and of the plan for the extracted library at
+tt. The ring's case was numbered 46 until the review's own case 46 came in.
 
 .. list-table::
    :header-rows: 1
@@ -474,6 +473,44 @@ this table. The ring's case was numbered 46 until the review's own case 46 came 
      - ``test_committed_sample_holds_dlxtp_1_at_ss_and_ff_by_the_gate_alone``,
        ``test_gate_takes_the_reference_from_its_jobs`` (dlxtp_1 judged at ss and ff),
        and the two-core clean-clone CI run timed by step in the README.
+   * - 43
+     - The extracted configuration must include a locked limits file and list rows under
+       ``amber_gate_extracted``, but the lock had neither, so ``signoff lock`` failed on
+       the first extracted pending row and the only way round was an unlocked limits
+       file.
+     - high
+     - The lock holds ``signoff/amber_gate_extracted.limits.toml`` (the 10 % kit median)
+       and a presence row for every cell and corner of the extracted library. The project
+       copies the limits file unchanged and the rows that its build needs (ss and ff,
+       and sdfrtp_1 and dlrtp_1 at tt), and ``signoff/amber_gate_extracted.toml``
+       includes the locked file.
+     - ``signoff lock`` in every run with the shared lock (LOCK PASS), and the extracted
+       sign-off configuration run whole in ``make signoff``.
+   * - 44
+     - The extracted grid starts from the plain one and adds interval middles. Plain
+       inv_1 at ff added 0.124586 pF in the middle of its last load interval, so the
+       committed CI point at 0.155421 pF moved from 0.772 to 0.544 of its interval, which
+       the point placement refuses (0.4 to 0.6), and ``make gate`` would fail on the
+       extracted sample.
+     - medium
+     - The extracted comparison points are drawn on the extracted written grids and
+       committed in their own file, ``tests/cases/methods/points_extracted_tt.csv``,
+       named by netlist kind and corner (``points --draw --netlist extracted``).
+     - ``make gate`` on extracted inv_1 at tt in CI, ``make extracted-methods``, and
+       ``test_extracted_file_names_and_command``,
+       ``test_extracted_grids_come_from_the_extracted_folders``.
+   * - 45
+     - Magic writes each ``.ext`` file beside the layout it loaded, inside the kit
+       (``libs.ref/sky130_fd_sc_hd/mag/``), so every CI run and every fault copy would
+       write into the shared kit.
+     - medium
+     - ``extract/cell.tcl`` sets Magic's extract path to ``build/extract/``, and Magic
+       runs from that folder. Magic also wrote the capacitors of one cell in another
+       order on every run, which changed the extracted netlist's digest, so
+       ``amber_gate/extract.py`` sorts them.
+     - ``test_make_extract_writes_the_build_folder_and_leaves_the_kit_alone``,
+       ``test_inv_1_extraction_passes_and_leaves_the_kit_alone`` and
+       ``test_two_extractions_give_the_same_text``.
    * - 46
      - The pending checks knew one library name: ``amber_gate_extracted:reference``
        would not count as an accuracy row, ``arc:CELL/CORNER/ARC`` and
@@ -481,15 +518,19 @@ this table. The ring's case was numbered 46 until the review's own case 46 came 
        ``lib/extracted/unreleased`` would need no row.
      - medium
      - The accuracy-row check reads the library names of every configuration in
-       ``signoff/``, the locked ``amber_gate_extracted.limits.toml`` among them, so
-       ``amber_gate_extracted:arcs`` and ``amber_gate_extracted:reference`` rows fail
-       now. The keys that name the netlist kind (``arc:extracted/...``,
-       ``miss:stale/extracted/...``) and the check of ``lib/extracted/unreleased`` come
-       with the extracted library, which is not built yet.
-     - ``test_accuracy_rows_are_caught`` (``amber_gate_extracted:arcs`` and
-       ``amber_gate_extracted:reference``),
-       ``test_check_fails_on_an_accuracy_row_of_a_second_configuration`` and
-       ``test_library_names_come_from_every_configuration``.
+       ``signoff/``, so ``amber_gate_extracted:arcs`` and
+       ``amber_gate_extracted:reference`` rows fail. The keys name the netlist kind where
+       both kinds can have a row (``arc:extracted/CELL/CORNER/ARC``,
+       ``miss:stale/extracted/CELL/CORNER``, ``miss:counter/extracted/CORNER``), and the
+       check of left-out cells reads ``lib/extracted/unreleased`` and asks for
+       ``amber_gate_extracted:liberty:CELL/CORNER/present``.
+     - ``test_accuracy_rows_are_caught``,
+       ``test_extracted_accuracy_rows_are_caught_by_the_folders_names``,
+       ``test_extracted_withheld_arc_needs_its_own_row``,
+       ``test_extracted_cell_left_out_needs_the_extracted_presence_row``,
+       ``test_plain_cell_left_out_is_not_excused_by_the_extracted_row``,
+       ``test_stale_extracted_file_is_excused_by_the_extracted_row_alone`` and
+       ``test_stale_plain_file_is_not_excused_by_the_extracted_row``.
    * - 47
      - The STA netlist of the ring with GATE a port held at 1 by ``set_case_analysis``,
        read by OpenSTA 3.1.0 with the written tt library: ``report_checks -unconstrained

@@ -2,6 +2,7 @@
 
 import resource
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -165,3 +166,13 @@ def test_session_cpu_against_the_process_accounting(tmp_path):
     assert seconds > 1.0
     assert seconds <= accounted + 0.05
     assert accounted - seconds < 0.5 + 0.1 * seconds
+
+
+def test_extracted_output_capacitance_by_hand():
+    # Sum by hand the five capacitors on Y in Magic's inv_1: to VGND, VNB, VPB, VPWR and A
+    from amber_gate import extract
+    path = Path(__file__).parent / "cases" / "extract" / "inv_1.spice"
+    netlist = extract.parse(path.read_text(), "sky130_fd_sc_hd__inv_1", path)
+    by_hand = (0.09986 + 0.0961 + 0.01774 + 0.12759 + 0.0476) * 1e-15
+    assert extract.net_capacitance(netlist)["Y"] == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert by_hand == pytest.approx(0.38889e-15, rel=1e-9, abs=0)

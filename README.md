@@ -2,7 +2,7 @@
 
 amber-gate characterises SKY130 standard cells in ngspice 45 and writes the results as Liberty that OpenSTA and Yosys read. It is built for timing correlation against ring-oscillator silicon, so every number it writes comes from its own ngspice runs, and every run is checked before a number is taken from it.
 
-Each simulation is a plain deck written from a template in `decks/`. A worker loads the kit's models once into an ngspice session in pipe mode, then changes the stimulus and load with `alter` and runs one transient per table point. After each transient the session must show a new plot, the binary raw file is read by the project's own reader (`amber_gate/raw.py`), and the session output is classified by `amber_gate/log.py` before the waveform is used. Crossings are found on the cubic through the four samples around each threshold. The measurements go to `build/measure/CORNER/CELL.json`, and the Liberty writer works from those files alone.
+Each simulation is a plain deck written from a template in `decks/`. A worker loads the kit's models once into an ngspice session in pipe mode, then changes the stimulus and load with `alter` and runs one transient per table point. After each transient the session must show a new plot, the binary raw file is read by the project's own reader (`amber_gate/raw.py`), and the session output is classified by `amber_gate/log.py` before the waveform is used. Crossings are found on the cubic through the four samples around each threshold. The measurements go to `build/measure/CORNER/CELL.json`, and the Liberty writer works from those files alone. Each cell is built in two netlist kinds: plain, on the kit's SPICE, and extracted, on the project's own Magic extraction of the kit's layout (see Extracted netlists).
 
 ## Setting up
 
@@ -10,7 +10,7 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make          # characterise every missing or stale cell, write lib/CORNER/CELL.lib and merge
-make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, the ring, and the sign-off
+make test     # unit tests, the stale check, the raw-file studies, the CI sample rebuilt from scratch, the counter, the ring, and both sign-off configurations
 ```
 
 The first call creates a Python 3.11 virtual environment in `.venv` and installs numpy, scipy, pandas, matplotlib and liberty-parser into it, with the test packages pytest and pytest-xdist (`pip install -e '.[test]'`). `.ci/run` installs the same environment and then runs `make test`. A `.venv` made before pytest-xdist joined needs `.venv/bin/python -m pip install -e '.[test]'` once.
@@ -21,32 +21,35 @@ The first call creates a Python 3.11 virtual environment in `.venv` and installs
 | OpenSTA (`sta`) | read by the sign-off, the time-borrowing study, the counter timing and the ring |
 | Yosys | read by the sign-off and the counter mapping |
 | Icarus Verilog (`iverilog`, `vvp`) | the counter's simulation with the kit's Verilog models |
+| Magic 8.3 | the extraction of each cell's layout (`make extract`) |
 | `signoff` | the project's sign-off |
 | Python 3.11 | the characteriser |
-| the sky130A kit in `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), cell netlists, LEF areas, and the tt Liberty header, thresholds and index grids |
+| the sky130A kit in `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), cell netlists, layouts (`libs.ref/sky130_fd_sc_hd/mag`) with Magic's `libs.tech/magic/sky130A.magicrc`, LEF areas, and the tt Liberty header, thresholds and index grids |
 
-The project needs `signoff`, which is installed on the machine and is not part of this repository. `make test` ends with `signoff run signoff/amber_gate.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (`signoff/pending`), and the library is not signed off.
+The project needs `signoff`, which is installed on the machine and is not part of this repository. `make test` ends with `signoff run signoff/amber_gate.toml` and `signoff run signoff/amber_gate_extracted.toml`, and fails when either fails. Only a last line of `SIGNOFF PASS` means that library is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (`signoff/pending`), and the library is not signed off.
 
 ## Building the library
 
-`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS`, writes each cell's Liberty into `lib/CORNER/`, and merges each corner into `build/lib/amber_gate__CORNER.lib`. Each measurement file `build/measure/CORNER/CELL.json` is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell that says whether the cell runs and why.
+`make` characterises every cell of `CELLS_CORNER` at every corner of `CORNERS` in each netlist kind of `NETLISTS` (plain and extracted) that is built there, writes each cell's Liberty into `lib/CORNER/` (extracted: `lib/extracted/CORNER/`), and merges each corner into `build/lib/amber_gate__CORNER.lib` (extracted: `build/lib/amber_gate_extracted__CORNER.lib`). The plain kind is built at tt, ss and ff, and the extracted kind at tt. Each measurement file `build/measure/CORNER/CELL.json` (extracted: `build/measure/extracted/CORNER/CELL.json`) is a make target of its own, so `make` resumes after a stop and runs only what is missing or stale. Before the first simulation it prints one line per cell and kind that says whether the cell runs and why.
 
-`CORNERS` is tt, ss and ff unless you set it. When you give a `CELLS_CORNER` on the command line and no `CORNERS`, only the corners whose cells you named are planned, so `make CELLS_tt=sky130_fd_sc_hd__inv_1` plans one cell-corner on a fresh clone. Give `CORNERS` as well to plan the other corners with their full cell lists.
+`CORNERS` is tt, ss and ff unless you set it. When you give a `CELLS_CORNER` on the command line and no `CORNERS`, only the corners whose cells you named are planned, so `make CELLS_tt=sky130_fd_sc_hd__inv_1` plans inv_1 at tt in both kinds on a fresh clone, and `make CELLS_tt=sky130_fd_sc_hd__inv_1 NETLISTS=plain` the plain one alone. Give `CORNERS` as well to plan the other corners with their full cell lists.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every missing or stale cell, writes its Liberty, and merges each corner |
 | `make plan` | prints which cells `make` will run and why, and runs nothing |
 | `make -n` | prints the same plan and every command that `make` will run |
-| `make CELLS_tt=sky130_fd_sc_hd__inv_1` | runs inv_1 alone at tt with its own `RERUN_tt` rows, writes `lib/tt/sky130_fd_sc_hd__inv_1.lib` and merges it with the other committed files |
-| `make stale` | fails on a committed Liberty file that the current code would make differently |
+| `make CELLS_tt=sky130_fd_sc_hd__inv_1` | runs inv_1 alone at tt with its own `RERUN_tt` rows (extracted: `RERUN_extracted_tt`), writes `lib/tt/sky130_fd_sc_hd__inv_1.lib` and `lib/extracted/tt/sky130_fd_sc_hd__inv_1.lib`, and merges each with the other committed files of its kind |
+| `make extract` | extracts every cell from the kit's layout with Magic into `build/extract/CELL.spice` and checks it, as described under Extracted netlists |
+| `make stale` | fails on a committed Liberty file of either kind that the current code would make differently |
 | `make corners-report` | writes `doc/corners.md`, each ss and ff cell's kit median and its corner-over-tt ratios against the kit's |
 | `make corner-methods` | holds every ss and ff table to the reference at that corner's comparison points, as described under Corners |
+| `make extracted-methods` | holds every extracted tt table to the reference on the extracted netlists at its own comparison points, as described under Extracted netlists |
 | `make convergence` | runs the reference again with its step halved at ss and ff, at three comparison points of every class and the extra points, as described under Corners |
 | `make scan` | places single setup and hold boundaries by one run per 0.25 ps of offset around the reference, as described under Corners |
 | `make cost` | writes `doc/cost.md`, the transients and ngspice CPU of every measurement file in `build/measure/` by cell, corner and kind of run (set `WALL` to the wall time of the runs, as text) |
 
-A second `make` after a finished one prints `plan: CELL at CORNER is current` for every cell and `plan: 0 of 27 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
+A second `make` after a finished one prints `plan: CELL plain at CORNER is current` and `plan: CELL extracted at tt is current` for every cell and `plan: 0 of 36 cells to run`, and runs nothing more. A measurement file is written whole at the end of its cell, through a temporary file and a rename, so a stop (a kill, Ctrl-C or a failed run) loses only the cell in progress, and a later `make lib` never reads a partial file.
 
 A cell runs again when the digest of what its measurement is made from differs from the digest recorded in its measurement file. The digest is taken over these parts, and the measurement file and the Liberty file written from it list each part's own digest, so the plan line names the parts that changed.
 
@@ -58,10 +61,11 @@ A cell runs again when the digest of what its measurement is made from differs f
 | corner entry | the corner's model section, supply and temperature |
 | kit | every file of `libs.tech/combined`, the cell's subcircuit, and the tt Liberty header with the cell's group (thresholds and grids) |
 | rounds | the rounds of added points of every arc, after the `RERUN_CORNER` rows |
+| extracted netlist (extracted kind only) | the text of `build/extract/CELL.spice`, the extraction script `extract/cell.tcl`, the kit's layout `CELL.mag`, the netlist kind in the corner entry, and the grid of the plain written file that the extracted grid starts from |
 
 A changed comment, docstring or line break leaves every cell current, as does a change to the Liberty writer, the kit median or the method comparison. `make sample` (in `make test`) writes the measurement files of the sampled cells from their committed grids, which is another digest, so the next `make` runs those cells again. The module code is read as Python 3.11 parses it, so another Python version gives other digests.
 
-Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines or one that no longer reads as Liberty below them (cut short, say). A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
+Every committed Liberty file carries its digest in its first comment. `make stale`, a step of `make test`, computes the digest of each committed file of both kinds (released or not) with the current code and the Makefile's `RERUN_CORNER` rows, and fails on a file made from another digest, unless the pending list holds a row `miss:stale/CELL/CORNER` (extracted: `miss:stale/extracted/CELL/CORNER`) whose reason names every changed part. A stale row with no stale file under it fails too, as does a file without readable digest lines or one that no longer reads as Liberty below them (cut short, say). A committed table that the code can no longer make is therefore never kept unnoticed, including for the cells outside the CI sample, whose tables CI only restates.
 
 A long run prints a line for each batch of points of an arc and round, with the points done out of those planned, the transients and ngspice CPU so far, and an estimate of the CPU left from the points still planned. This line comes from the `make` run on the code of 6a2b87c:
 
@@ -111,6 +115,71 @@ Each stimulus waits a settling time before every event, and each run goes on for
 
 The last column comes from the Settling section of `doc/corners.md`, written by `make corners-report` on the working tree of e0a0cd7 from the written tables of every cell at that corner: the time from the end of the input ramp until the output lies within 10 % of its rail, taken as the delay less half the ramp plus 1.161 times the output slew (the 50 % to 90 % time of an exponential edge), over the tail at that point. The worst point is buf_1 A to X rising at 10 ps and 0.130 pF at every corner. The ss delays are about 1.4 times tt's, not twice, so the ss tail has the widest margin. Every run checks that its output ends within 10 % of its rail, and a run that ends short fails and is never read.
 
+## Extracted netlists
+
+The kit's tables come from extracted layouts, and the plain netlists hold no wiring capacitance, so the plain sequential cells are 13 to 25 % fast at tt. The extracted kind characterises every cell again on the project's own extraction of the kit's layout, by the same method and rules as the plain kind, and writes a second library beside the plain one.
+
+`make extract` runs Magic (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`) on `extract/cell.tcl` for each cell. The script loads the cell's `.mag` from the kit, extracts capacitance to the substrate and between nets with no resistance, and writes `build/extract/CELL.spice`, one flat subcircuit with the kit subcircuit's name and port order. It sets Magic's extract path to `build/extract/`, because Magic otherwise writes its `.ext` files beside the layout, inside the kit. Magic writes the same capacitors in another order on each run, so `amber_gate/extract.py` sorts them by their nets and value and numbers them again, and two extractions give the same text. A missing `magic` or a non-zero exit stops the target.
+
+Before a run uses a netlist, it must pass these checks, and each failure is one line that names the cell.
+
+| Check | Fails when |
+|---|---|
+| ports | the subcircuit's name or its ports, in order, differ from the kit's |
+| transistors | the count of any model, W and L differs from the kit's plain subcircuit, so a missing or extra device fails |
+| nets | a net of the kit's subcircuit is missing, because the leakage decks read the internal nets by name |
+| capacitors | a capacitor is not positive, or joins a net to itself |
+
+These checks do not compare which nets each transistor joins. The sign-off does that for the extracted configuration: it matches each netlist against the kit's schematic and holds it to at least half of the capacitance of its own Magic extraction.
+
+| Cell | Transistors | Capacitors | Capacitance in all (fF) |
+|---|---|---|---|
+| inv_1 | 2 | 15 | 1.563 |
+| nand2_1 | 4 | 23 | 1.974 |
+| buf_1 | 4 | 21 | 2.034 |
+| dlxtp_1 | 18 | 66 | 8.028 |
+| dlxtn_2 | 20 | 66 | 8.646 |
+| dlclkp_1 | 20 | 73 | 9.345 |
+| sdlclkp_4 | 28 | 79 | 12.206 |
+| sdfxtp_1 | 32 | 119 | 15.075 |
+| sedfxtp_1 | 42 | 166 | 22.463 |
+
+The capacitance in all includes the capacitors between the supplies and the wells. The Extracted capacitance section of `doc/corners.md` gives each output and internal net's own.
+
+`characterise --netlist extracted` puts the extracted subcircuit into every deck, the leakage decks included. The measurement goes to `build/measure/extracted/CORNER/CELL.json`, the Liberty to `lib/extracted/CORNER/` (a left-out cell to `lib/extracted/unreleased/CORNER/`), and each corner merges into `build/lib/amber_gate_extracted__CORNER.lib`. Each extracted arc starts from the grid of the cell's plain written file and adds points by the same rule and rounds as the plain build (`RERUN_extracted_tt` takes rows of more rounds, and none is needed at tt). Every kind of figure is measured again: delays, slews, constraints, pulse widths, capacitance, leakage and energy.
+
+### Extracted tt library
+
+`make measure NETLISTS=extracted CORNERS=tt` on a clean clone of ff890ff (six workers under `taskset -c 2-7`) wrote the nine extracted tt files in 70 min, while the plain tt files were rebuilt on two other cores from b15a165, whose plain code is the same. Every extracted cell is within the 10 % bound and released, sdfxtp_1 among them, which the plain library leaves out. No arc was withheld. The signed median is the written value less the kit's, over the kit's.
+
+| Cell | Plain kit median | Plain signed median | Extracted kit median | Extracted signed median |
+|---|---|---|---|---|
+| inv_1 | 11.22 % | 3.53 % fast | 9.52 % | 6.09 % slow |
+| nand2_1 | 6.87 % | 1.40 % slow | 8.77 % | 8.46 % slow |
+| buf_1 | 11.88 % | 6.42 % fast | 9.98 % | 9.98 % slow |
+| dlxtp_1 | 19.01 % | 19.01 % fast | 6.55 % | 6.55 % slow |
+| dlxtn_2 | 17.57 % | 17.57 % fast | 6.74 % | 6.74 % slow |
+| dlclkp_1 | 14.73 % | 14.73 % fast | 3.67 % | 1.69 % slow |
+| sdlclkp_4 | 13.31 % | 13.31 % fast | 3.63 % | 2.99 % fast |
+| sdfxtp_1 | 25.26 % | 25.26 % fast | 4.76 % | 3.66 % slow |
+| sedfxtp_1 | 23.67 % | 23.67 % fast | 6.27 % | 6.27 % slow |
+
+The two runs overlapped on the same machine, so their CPU can be compared. The table gives the ngspice CPU spent in transients, which leaves out each session's model load and commands (the extracted run had six sessions per cell where the plain one had two) and the batch leakage decks.
+
+| Cell | Plain transients | Extracted transients | Plain CPU in transients (s) | Extracted CPU in transients (s) | CPU per transient, plain and extracted (ms) |
+|---|---|---|---|---|---|
+| inv_1 | 1,152 | 1,152 | 9 | 10 | 7.9 and 8.5 |
+| nand2_1 | 1,678 | 1,678 | 21 | 23 | 12.3 and 13.6 |
+| buf_1 | 392 | 392 | 5 | 5 | 13.8 and 13.3 |
+| dlxtp_1 | 3,362 | 5,674 | 194 | 365 | 57.6 and 64.3 |
+| dlxtn_2 | 3,601 | 4,437 | 226 | 334 | 62.6 and 75.3 |
+| dlclkp_1 | 3,118 | 4,449 | 317 | 538 | 101.5 and 120.9 |
+| sdlclkp_4 | 7,165 | 10,022 | 1,115 | 1,820 | 155.7 and 181.6 |
+| sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
+| sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
+
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The plain rebuild gave every table of the nine tt files equal to the committed one, so only their digest lines changed.
+
 ## Method
 
 The library is written with `alter-cubic-5p-root`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, cubic crossings, and setup and hold placed by false position on the pass figure. The method comparison below chose it against a fine-step reference.
@@ -150,9 +219,9 @@ SCE selects between D and SCD, and DE between D and the stored bit. Their tables
 
 The kit's tables come from extracted layouts with wiring parasitics, while amber-gate simulates the kit's plain netlists, so its delays are faster. The specification bounds the median error against the kit at 25 % for plain netlists (`reference_plain_pct` in the limits file), and the bound holds for each cell at each corner. The median is taken over every delay and slew entry of the cell's written tables, at the written table's own points, with the kit's table of the same corner interpolated bilinearly there. A written point outside the kit's table fails the check and is never extrapolated, and so does a missing kit table or an arc with more than one kit timing group. Each entry's error is taken relative to the magnitude of the kit's value, so a negative kit delay counts like any other, and only a kit value of exactly zero fails. The kit's ff inv_1 cell_fall is negative at slow input slews and light loads (down to -0.121 ns at 1.5 ns and 0.5 fF), because the output passes 50 % before a slow input does, and the written ff table holds such entries too. `python -m amber_gate corners` names how many kit entries of each cell are negative.
 
-A left-out cell's file is written as `library (amber_gate_unreleased__CORNER)`, so that a tool can read it beside the corner's merged library, which is `library (amber_gate__CORNER)`, without a second library of one name.
+A left-out cell's file is written as `library (amber_gate_unreleased__CORNER)`, so that a tool can read it beside the corner's merged library, which is `library (amber_gate__CORNER)`, without a second library of one name. The extracted kind is held to the specification's 10 % for netlists with parasitics (`reference_extracted_pct` in `signoff/amber_gate_extracted.limits.toml`), and its libraries are named `amber_gate_extracted__CORNER` and `amber_gate_extracted_unreleased__CORNER`, so that a plain and an extracted library read side by side without a warning.
 
-`make lib` takes the median of each cell file it writes. A cell over the bound is moved to `lib/unreleased/CORNER/`, and it must stand on the pending list as `amber_gate:liberty:CELL/CORNER/present` with its figure (`python -m amber_gate pending` fails otherwise). In CI, `make median` holds every cell of each merged library to the bound and fails on a cell over it. It also prints the cells left out, and fails on one that is within the bound, because only `make lib` may move a cell. The sign-off's own `reference` check pools every cell of a corner, so it cannot see a single cell over the bound.
+`make lib` takes the median of each cell file it writes. A cell over the bound is moved to `lib/unreleased/CORNER/` (extracted: `lib/extracted/unreleased/CORNER/`), and it must stand on the pending list as `amber_gate:liberty:CELL/CORNER/present` (extracted: `amber_gate_extracted:liberty:CELL/CORNER/present`) with its figure (`python -m amber_gate pending` fails otherwise). In CI, `make median` holds every cell of each merged library of both kinds to its kind's bound and fails on a cell over it, or on a kind with no merged library. It also prints the cells left out, and fails on one that is within the bound, because only `make lib` may move a cell. The sign-off's own `reference` check pools every cell of a corner, so it cannot see a single cell over the bound.
 
 ### Capacitance
 
@@ -663,20 +732,20 @@ The tran time constant is the crossing of 1 - 1/e of the swing less the pulse de
 
 ## Continuous integration
 
-`.ci/run` installs the virtual environment, prints the pending list, and runs `make test`:
+`.ci/run` checks for every tool it uses (Magic among them), installs the virtual environment, prints the pending list, and runs `make test`:
 
 1. `make unit` runs pytest with pytest-xdist on `TEST_WORKERS` workers (by default `AMBER_GATE_JOBS`, or every core the run may use), and prints the ten slowest tests. Each test gets its own run folder under pytest's temporary folder. Some tests start ngspice, each run single-threaded. The test that times the ring's period with a batch deck's `meas` lines beside the raw file runs a three-stage ring at tt, and `make ring` (step 9) runs the eleven-stage ring at every corner through the same deck and reader.
-2. `make stale` fails on a committed Liberty file made from another digest than the current code gives, as described under Building the library. No other step calls it, so a fault patch that edits code under the digest still reaches the check it must fail.
+2. `make stale` extracts every cell (`make extract`) and fails on a committed Liberty file of either kind made from another digest than the current code gives, as described under Building the library. No other step calls it, so a fault patch that edits code under the digest still reaches the check it must fail.
 3. `make studies` runs the nested-sweep and RC studies and fails when one misses its bound.
-4. `make sample` characterises the cells in `signoff/ci_sample` (inv_1, nand2_1, buf_1 and dlxtp_1 at tt, inv_1 at ss and ff) from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`, or `lib/unreleased/CORNER/CELL.lib` for a left-out cell such as dlxtp_1 at ss) and writes their Liberty into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/`). It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`.
-5. `make gate` holds the rebuilt tables, and the restated dlxtp_1 tables at ss and ff, to the reference at the CI points, as described under Accuracy gate.
-6. `make median` holds every cell of the merged libraries to the kit median bound, as described under Kit median.
+4. `make sample` characterises the cells in `signoff/ci_sample` (inv_1, nand2_1, buf_1 and dlxtp_1 at tt, inv_1 at ss and ff) from scratch on the grids of their committed Liberty (`lib/CORNER/CELL.lib`, or `lib/unreleased/CORNER/CELL.lib` for a left-out cell such as dlxtp_1 at ss) and writes their Liberty into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/`). It fails when lookup between points misses its full bound anywhere on a committed grid, where a constraint is checked by two runs at the full bound above and below the lookup. Every other committed file is written again beside them from its own tables, through the writer and the cell table, so that a change of either reaches the library that the sign-off reads. All of them except the unreleased ones (restated into `build/lib/unreleased/CORNER/`) are merged into `build/lib/amber_gate__CORNER.lib`. The sample's `extracted` line does the same for extracted inv_1 at tt on its extracted netlist: it is characterised from scratch on the grid of `lib/extracted/tt/sky130_fd_sc_hd__inv_1.lib` into `build/lib/extracted/tt/`, every other extracted tt file is restated beside it, and they are merged into `build/lib/amber_gate_extracted__tt.lib`.
+5. `make gate` holds the rebuilt tables, the restated dlxtp_1 tables at ss and ff, and the rebuilt extracted inv_1 tables at tt, to the reference at the CI points, as described under Accuracy gate. The extracted reference runs on the extracted netlist, at the points of `tests/cases/methods/points_extracted_tt.csv`.
+6. `make median` holds every cell of the merged libraries of both kinds to its kind's kit median bound, as described under Kit median.
 7. `make borrow-check` runs the time-borrowing study on the latches just written, as described under Time borrowing.
-8. `make counter` maps and simulates the counter (or, where its cells are not released, the incrementer) with each corner's merged library, and `make sta-counter` times the tt counter, as described under Counter.
-9. `make ring` simulates the ring at every corner and predicts its period from the libraries just merged, as described under Ring.
-10. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, judged by its key as under Pending list, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` whole.
+8. `make counter` maps and simulates the counter (or, where its cells are not released, the incrementer) with each corner's merged library and with the extracted tt library, and `make sta-counter` times the tt counter mapped with each kind's tt library, as described under Counter.
+9. `make ring` simulates the ring at every corner, and on the extracted netlists at tt, and predicts each period from the library of that kind just merged, as described under Ring.
+10. `make signoff` prints the pending list, checks it (no row may name an accuracy gate, judged by its key as under Pending list, every withheld arc needs its `arc:` row, and every cell in `lib/unreleased` or `lib/extracted/unreleased` its presence row), and runs `signoff run signoff/amber_gate.toml` and `signoff run signoff/amber_gate_extracted.toml`, each whole. The step fails when either fails.
 
-The sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the tt library, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project.
+The plain sign-off configuration includes the locked limits file `signoff/amber_gate.limits.toml`, adds the libraries of the three corners, compares the committed per-cell files with the rebuilt and rewritten ones (`[[rebuilt]]`), and plants the faults below in a copy of the project. The extracted configuration `signoff/amber_gate_extracted.toml` includes the locked `signoff/amber_gate_extracted.limits.toml` (the 10 % kit median for netlists with parasitics), hands the sign-off the project's own netlists (`[library] extracted = "build/extract/{cell}.spice"`), so that it simulates the very netlists that were characterised, matches each against the kit's schematic and holds it to at least half of the capacitance of its own extraction, adds the extracted tt library with its `[[rebuilt]]` entries, and plants the last fault of the table. Its ss and ff corners have no library yet and stand on the pending list.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -691,6 +760,7 @@ The sign-off configuration includes the locked limits file `signoff/amber_gate.l
 | nand2_1 and buf_1 written without the function of their output | `tests/faults/comb_function_dropped.patch` | `make sample-liberty counter`, which must name the cells that Yosys leaves unmapped |
 | `.temp` dropped from the cell and leakage deck templates, so every corner runs at 27 C | `tests/faults/temp_dropped.patch` | the sign-off's `arcs` check on the ss library, after `make sample` rebuilds inv_1 at ss alone (`tests/cases/corners/ss_sample`) |
 | the ring's period taken from a rising crossing to the next falling one, about half a period | `tests/faults/ring_half_period.patch` | `make ring CORNERS=tt STAGES=3`, whose prediction must then miss the 10 % bound (a three-stage ring at tt keeps the fault run short, and the period code is the same at every length and corner) |
+| the extraction writes no capacitor (`ext2spice cthresh infinite`) | `tests/faults/extraction_capacitors_dropped.patch` | the extracted sign-off's `arcs` check, after `make extract sample` rebuilds extracted inv_1 alone (`tests/cases/extract/extracted_sample`) on the netlists without capacitors |
 
 ### CI time on two cores
 
@@ -717,7 +787,7 @@ The models are still loaded once per worker for each sampled cell, not once per 
 
 ## Pending list
 
-`signoff/pending` holds every part of the specification that is not built or not met yet, one row each, and CI prints it. A row uses the key that the sign-off prints, or the part's own name for a part the sign-off does not judge. No row may name an accuracy gate (kit median, between-point error, constraints, timed paths). Those fail CI instead. `python -m amber_gate pending` decides by the row's key alone, never by its reason: it fails on a row of the sign-off's `arcs` or `reference` check under the library name of any configuration in `signoff/` (`NAME` of `NAME.toml` and of `NAME.limits.toml`, so `amber_gate_extracted` counts before its configuration lands), and on the own keys `accuracy:`, `offgrid:`, `paths:`, `median:`, `miss:methods/`, `miss:corner-methods/`, `miss:gate/` and `miss:ring/`. An arc left out of the library is listed as `arc:CELL/CORNER/ARC` with its measured error, and a test case that fails and stays in as `miss:TEST`. No release is cut while the list holds a row.
+`signoff/pending` holds every part of the specification that is not built or not met yet, one row each, and CI prints it. A row uses the key that the sign-off prints, or the part's own name for a part the sign-off does not judge. No row may name an accuracy gate (kit median, between-point error, constraints, timed paths). Those fail CI instead. `python -m amber_gate pending` decides by the row's key alone, never by its reason: it fails on a row of the sign-off's `arcs` or `reference` check under the library name of any configuration in `signoff/` (`NAME` of `NAME.toml` and of `NAME.limits.toml`, so `amber_gate_extracted` counts before its configuration lands), and on the own keys `accuracy:`, `offgrid:`, `paths:`, `median:`, `miss:methods/`, `miss:corner-methods/`, `miss:gate/` and `miss:ring/`. An arc left out of the library is listed as `arc:CELL/CORNER/ARC` with its measured error (extracted: `arc:extracted/CELL/CORNER/ARC`), and a test case that fails and stays in as `miss:TEST`. Where both netlist kinds can have a row, the project's own key names the extracted kind (`miss:stale/extracted/CELL/CORNER`, `miss:counter/extracted/CORNER`), and a cell left out of the extracted library stands as `amber_gate_extracted:liberty:CELL/CORNER/present`, so that a row of one kind never excuses the other. No release is cut while the list holds a row.
 
 ## Repository layout
 
@@ -727,6 +797,8 @@ The models are still loaded once per worker for each sampled cell, not once per 
 | `decks/` | SPICE deck templates (cell testbench, leakage states, meas-deck control block, ring, nested-sweep and RC studies) |
 | `lib/CORNER/CELL.lib` | committed Liberty, one file per cell and corner, written by `make lib` |
 | `lib/unreleased/CORNER/CELL.lib` | committed Liberty of a cell left out of the library on its kit median |
+| `lib/extracted/CORNER/CELL.lib`, `lib/extracted/unreleased/CORNER/CELL.lib` | the same for the extracted netlists |
+| `extract/cell.tcl` | the Magic script of `make extract` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `doc/design_review.rst` | failing cases found in the plan, with their fixes and covering tests |
 | `doc/use_case_1.md` | the report of the nested-sweep and RC studies, written by `make study-report` |
@@ -736,5 +808,5 @@ The models are still loaded once per worker for each sampled cell, not once per 
 | `doc/time_borrowing.md` | the time-borrowing report, written by `make borrow` |
 | `doc/corners.md` | the corner report, written by `make corners-report` |
 | `doc/ring.md` | the ring's periods at every corner, written by `make ring-report` |
-| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`, the ring's netlist with GATE tied high in `tests/cases/ring/`), deliberate-bug patches |
+| `tests/cases/`, `tests/faults/` | own test inputs (the comparison points are in `tests/cases/methods/`, the extraction's check cases and the extracted fault sample in `tests/cases/extract/`, the stand-in characteriser of the make tests in `tests/cases/make/`, the mapped counter and a made-up path report in `tests/cases/counter/`, the ring's netlist with GATE tied high in `tests/cases/ring/`), deliberate-bug patches |
 | `tests/fixtures/` | files from elsewhere (the ngspice survival card), copied by `make fixtures` |

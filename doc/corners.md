@@ -1,6 +1,6 @@
 # Corner ratios against the kit
 
-This report was written by `python -m amber_gate corners --report doc/corners.md` on the working tree of commit d244e93. Run `make corners-report` to write it again once more corner files exist.
+This report was written by `python -m amber_gate corners --report doc/corners.md` on commit 2613fe9. Run `make corners-report` to write it again once more corner files exist.
 
 It shows, for each cell built at ss or ff, how far its delays and slews move from tt compared with the kit's. At every written point of a corner's delay or slew table, the own ratio is the corner's value over the cell's own tt table looked up bilinearly at that point. The kit ratio is the kit's corner table over the kit's tt table, both looked up at the same point. The ratio difference is the own ratio over the kit ratio, less one. A point outside a table is never extrapolated and fails the report, as does a tt or kit value of zero. A negative value is divided as it stands, and each table names how many of its points had one.
 
@@ -253,6 +253,116 @@ The ff file is `lib/ff/sky130_fd_sc_hd__sedfxtp_1.lib`.
 | CLK to Q rising_edge | rise_transition | 49 | 0 | 0.8967 | 0.7275 | +22.09 % |
 | CLK to Q rising_edge | fall_transition | 49 | 0 | 0.7436 | 0.6872 | +9.44 % |
 
+## Plain and extracted at tt
+
+Each cell's kit median at tt is given for the plain netlist, against the bound for plain netlists, and for the project's extracted netlist, against the bound for netlists with parasitics, with each file's place in its library.
+
+| Cell | Plain kit median | Plain signed median | Plain library | Extracted kit median | Extracted signed median | Extracted library |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 11.22 % | 3.53 % fast | released | 9.52 % | 6.09 % slow | released |
+| sky130_fd_sc_hd__nand2_1 | 6.87 % | 1.40 % slow | released | 8.77 % | 8.46 % slow | released |
+| sky130_fd_sc_hd__buf_1 | 11.88 % | 6.42 % fast | released | 9.98 % | 9.98 % slow | released |
+| sky130_fd_sc_hd__dlxtp_1 | 19.01 % | 19.01 % fast | released | 6.55 % | 6.55 % slow | released |
+| sky130_fd_sc_hd__dlxtn_2 | 17.57 % | 17.57 % fast | released | 6.74 % | 6.74 % slow | released |
+| sky130_fd_sc_hd__dlclkp_1 | 14.73 % | 14.73 % fast | released | 3.67 % | 1.69 % slow | released |
+| sky130_fd_sc_hd__sdlclkp_4 | 13.31 % | 13.31 % fast | released | 3.63 % | 2.99 % fast | released |
+| sky130_fd_sc_hd__sdfxtp_1 | 25.26 % | 25.26 % fast | left out (over 25 %) | 4.76 % | 3.66 % slow | released |
+| sky130_fd_sc_hd__sedfxtp_1 | 23.67 % | 23.67 % fast | released | 6.27 % | 6.27 % slow | released |
+
+## Extracted capacitance
+
+The capacitance on a net is the sum of every capacitor of the extracted netlist that has one end on it, to the substrate, the supplies or another net, as `make extract` wrote it (`build/extract/CELL.spice`).
+
+| Cell | Net | Role | Capacitance (fF) |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | Y | output | 0.389 |
+| sky130_fd_sc_hd__nand2_1 | Y | output | 0.555 |
+| sky130_fd_sc_hd__nand2_1 | a_113_47# | internal | 0.011 |
+| sky130_fd_sc_hd__buf_1 | X | output | 0.361 |
+| sky130_fd_sc_hd__buf_1 | a_27_47# | internal | 0.768 |
+| sky130_fd_sc_hd__dlxtp_1 | Q | output | 0.315 |
+| sky130_fd_sc_hd__dlxtp_1 | a_193_47# | internal | 1.419 |
+| sky130_fd_sc_hd__dlxtp_1 | a_27_47# | internal | 1.731 |
+| sky130_fd_sc_hd__dlxtp_1 | a_299_47# | internal | 0.905 |
+| sky130_fd_sc_hd__dlxtp_1 | a_465_369# | internal | 0.024 |
+| sky130_fd_sc_hd__dlxtp_1 | a_465_47# | internal | 0.015 |
+| sky130_fd_sc_hd__dlxtp_1 | a_560_47# | internal | 0.990 |
+| sky130_fd_sc_hd__dlxtp_1 | a_644_413# | internal | 0.011 |
+| sky130_fd_sc_hd__dlxtp_1 | a_659_47# | internal | 0.009 |
+| sky130_fd_sc_hd__dlxtp_1 | a_713_21# | internal | 1.132 |
+| sky130_fd_sc_hd__dlxtn_2 | Q | output | 0.458 |
+| sky130_fd_sc_hd__dlxtn_2 | a_193_47# | internal | 1.378 |
+| sky130_fd_sc_hd__dlxtn_2 | a_27_47# | internal | 1.861 |
+| sky130_fd_sc_hd__dlxtn_2 | a_303_47# | internal | 0.901 |
+| sky130_fd_sc_hd__dlxtn_2 | a_469_369# | internal | 0.023 |
+| sky130_fd_sc_hd__dlxtn_2 | a_469_47# | internal | 0.017 |
+| sky130_fd_sc_hd__dlxtn_2 | a_565_413# | internal | 1.003 |
+| sky130_fd_sc_hd__dlxtn_2 | a_663_47# | internal | 0.012 |
+| sky130_fd_sc_hd__dlxtn_2 | a_686_413# | internal | 0.006 |
+| sky130_fd_sc_hd__dlxtn_2 | a_728_21# | internal | 1.337 |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK | output | 0.360 |
+| sky130_fd_sc_hd__dlclkp_1 | a_1042_47# | internal | 0.012 |
+| sky130_fd_sc_hd__dlclkp_1 | a_193_47# | internal | 1.240 |
+| sky130_fd_sc_hd__dlclkp_1 | a_27_47# | internal | 1.578 |
+| sky130_fd_sc_hd__dlclkp_1 | a_381_369# | internal | 0.021 |
+| sky130_fd_sc_hd__dlclkp_1 | a_396_119# | internal | 0.021 |
+| sky130_fd_sc_hd__dlclkp_1 | a_476_413# | internal | 0.983 |
+| sky130_fd_sc_hd__dlclkp_1 | a_600_413# | internal | 0.006 |
+| sky130_fd_sc_hd__dlclkp_1 | a_642_307# | internal | 1.329 |
+| sky130_fd_sc_hd__dlclkp_1 | a_651_47# | internal | 0.013 |
+| sky130_fd_sc_hd__dlclkp_1 | a_957_369# | internal | 0.827 |
+| sky130_fd_sc_hd__sdlclkp_4 | GCLK | output | 1.026 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_1045_47# | internal | 1.516 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_109_369# | internal | 0.008 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_1127_47# | internal | 0.011 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_257_147# | internal | 1.938 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_257_243# | internal | 1.350 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_27_47# | internal | 0.751 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_287_413# | internal | 1.221 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_383_413# | internal | 0.016 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_395_47# | internal | 0.012 |
+| sky130_fd_sc_hd__sdlclkp_4 | a_465_315# | internal | 1.791 |
+| sky130_fd_sc_hd__sdfxtp_1 | Q | output | 0.358 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1026_413# | internal | 0.014 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1030_47# | internal | 0.012 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1092_183# | internal | 1.004 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1349_413# | internal | 0.977 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1433_413# | internal | 0.016 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1478_47# | internal | 0.014 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_1520_315# | internal | 1.179 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_193_47# | internal | 2.638 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_27_47# | internal | 3.022 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_299_47# | internal | 1.391 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_467_369# | internal | 0.021 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_483_47# | internal | 0.008 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_556_369# | internal | 1.078 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_640_369# | internal | 0.018 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_657_47# | internal | 0.007 |
+| sky130_fd_sc_hd__sdfxtp_1 | a_933_413# | internal | 1.084 |
+| sky130_fd_sc_hd__sedfxtp_1 | Q | output | 0.371 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1226_119# | internal | 0.010 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1231_369# | internal | 0.025 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1446_413# | internal | 1.150 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1537_413# | internal | 0.015 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1561_47# | internal | 0.015 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1610_159# | internal | 1.428 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_193_47# | internal | 3.672 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1960_413# | internal | 0.014 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_1974_47# | internal | 0.015 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_2051_413# | internal | 1.361 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_2135_413# | internal | 0.014 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_2177_47# | internal | 0.013 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_27_47# | internal | 4.096 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_299_47# | internal | 1.737 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_381_369# | internal | 0.016 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_381_47# | internal | 0.009 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_423_343# | internal | 1.021 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_729_369# | internal | 0.029 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_729_47# | internal | 0.020 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_791_264# | internal | 2.951 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_885_21# | internal | 1.325 |
+| sky130_fd_sc_hd__sedfxtp_1 | a_915_47# | internal | 1.621 |
+
 ## Settling
 
 Each run goes on for a tail after its timed edge (see `amber_gate/methods.py`, `tail`). The share below is the time from the end of the input ramp until the output lies within 10 % of its rail, taken as the delay less half the ramp plus 1.161 times the output slew, over the tail at that point, at the worst point of every written delay table of the corner.
@@ -265,7 +375,7 @@ Each run goes on for a tail after its timed edge (see `amber_gate/methods.py`, `
 
 ## Study: inv_1 on the older models
 
-This study writes no Liberty and holds no figure of the library. It runs sky130_fd_sc_hd__inv_1 from A to Y on the kit's older models, `libs.tech/ngspice/sky130.lib.spice`, and on the combined models that the library is written with. Both use the library's testbench, session and delay measurement, with the same model sections, supplies and temperatures, and only the model path differs. The points are the four corners and the centre of the kit's tt index. The runs took 60 transients and 61 s of ngspice CPU with the model loads, in `build/runs/corners/`.
+This study writes no Liberty and holds no figure of the library. It runs sky130_fd_sc_hd__inv_1 from A to Y on the kit's older models, `libs.tech/ngspice/sky130.lib.spice`, and on the combined models that the library is written with. Both use the library's testbench, session and delay measurement, with the same model sections, supplies and temperatures, and only the model path differs. The points are the four corners and the centre of the kit's tt index. The runs took 60 transients and 95 s of ngspice CPU with the model loads, in `build/runs/corners/`.
 
 | Table | Slew (ns) | Load (pF) | Older models at tt (ns) | Combined models at tt (ns) | Kit at tt (ns) |
 |---|---|---|---|---|---|
