@@ -650,7 +650,7 @@ def report(name, command, results, unbuilt, study, limit, problems, settled=None
 
 
 def main(report_path=None, command="python -m amber_gate corners", library=LIBRARY,
-         kit_tables=kit.kit_arc_tables, study=run_study):
+         kit_tables=kit.kit_arc_tables, study=run_study, capacitance=extracted_capacitance):
     """Print the corner report, and write it to report_path as well; returns the exit
     status."""
     problems = []
@@ -686,10 +686,10 @@ def main(report_path=None, command="python -m amber_gate corners", library=LIBRA
         problems.append(f"settling: {error}")
     kinds, failures = tt_kinds(library.parent, kit_tables)
     problems += failures
-    capacitance, failures = extracted_capacitance()
+    net_rows, failures = capacitance()
     problems += failures
     text = report(name, command, results, unbuilt, found, limit, problems, settled, kinds,
-                  capacitance)
+                  net_rows)
     print(text)
     if report_path is not None:
         Path(report_path).parent.mkdir(parents=True, exist_ok=True)

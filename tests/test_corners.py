@@ -1,8 +1,13 @@
 # Corner ratio tests
 
+import shutil
+from pathlib import Path
+
 import pytest
 
 from amber_gate import corners, kit, kitmedian, measure
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # Own and kit tables of a made-up arc, whose corners all differ; the kit's ss grid is its own
 TT_1, TT_2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
@@ -197,10 +202,15 @@ def made_up_study():
     return study
 
 
+def no_extraction():
+    return [], []
+
+
 def test_main_reports_and_fails_plainly(tmp_path, capsys):
     library = library_of(tmp_path / "lib")
     report = tmp_path / "corners.md"
-    assert corners.main(report, "made-up command", library, kit_of(), made_up_study) == 0
+    assert corners.main(report, "made-up command", library, kit_of(), made_up_study,
+                        no_extraction) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert printed.endswith("corners: PASS\n")
@@ -217,7 +227,7 @@ def test_main_reports_and_fails_plainly(tmp_path, capsys):
     # Fail on a study that did not run
     assert corners.main(None, "made-up command", library, kit_of(),
                         lambda: corners.Study(failure="the older-model study did not run: "
-                                                      "nokit")) == 1
+                                                      "nokit"), no_extraction) == 1
     printed = capsys.readouterr().out
     assert "FAIL the older-model study did not run: nokit" in printed
     assert printed.endswith("corners: FAIL\n")
@@ -274,3 +284,40 @@ def test_inverter_ratio_at_one_point_from_the_committed_tables():
           f"{rise.own[position]:.6f} in the report")
     assert rise.own[position] == pytest.approx(hand, rel=1e-12)
     assert 1.2 < hand < 1.8
+
+
+def test_extracted_capacitance_takes_outputs_and_internal_nets(monkeypatch):
+    netlist = corners.extract.Netlist("sky130_fd_sc_hd__buf_1", ["A", "VGND", "VNB", "VPB",
+                                                                 "VPWR", "X"])
+    netlist.devices = [("sky130_fd_pr__nfet_01v8", 0.52, 0.15, 1, ("VGND", "A", "mid", "VNB")),
+                       ("sky130_fd_pr__nfet_01v8", 0.52, 0.15, 1, ("X", "mid", "VGND", "VNB"))]
+    netlist.capacitors = [("C0", "mid", "VGND", 2e-15), ("C1", "X", "mid", 1e-15),
+                          ("C2", "X", "VNB", 0.5e-15)]
+    monkeypatch.setattr(corners.extract, "checked", lambda cell: netlist)
+    rows, problems = corners.extracted_capacitance(["sky130_fd_sc_hd__buf_1"])
+    assert problems == []
+    assert rows == [("sky130_fd_sc_hd__buf_1", "X", "output", pytest.approx(1.5e-15)),
+                    ("sky130_fd_sc_hd__buf_1", "mid", "internal", pytest.approx(3e-15))]
+    assert corners.capacitance_rows(rows)[2] == "| sky130_fd_sc_hd__buf_1 | X | output | 1.500 |"
+
+
+def test_missing_extraction_is_a_failure(monkeypatch):
+    def missing(cell):
+        raise corners.extract.ExtractError(f"{cell}: extracted netlist is missing")
+    monkeypatch.setattr(corners.extract, "checked", missing)
+    rows, problems = corners.extracted_capacitance(["sky130_fd_sc_hd__inv_1"])
+    assert rows == [] and problems == ["sky130_fd_sc_hd__inv_1: extracted netlist is missing"]
+
+
+def test_kinds_table_puts_both_kinds_of_a_cell_on_one_row(tmp_path):
+    for place in ("tt", "extracted/tt"):
+        folder = tmp_path / "lib" / place
+        folder.mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / "tt" / "sky130_fd_sc_hd__inv_1.lib", folder)
+    found, problems = corners.tt_kinds(tmp_path)
+    assert problems == []
+    rows = corners.kind_rows(found)
+    inv = [row for row in rows if row.startswith("| sky130_fd_sc_hd__inv_1 |")]
+    assert inv == ["| sky130_fd_sc_hd__inv_1 | 11.22 % | 3.53 % fast | released | 11.22 % | "
+                   "3.53 % fast | released |"]
+    assert "| sky130_fd_sc_hd__buf_1 | not built |  |  | not built |  |  |" in rows

@@ -212,18 +212,15 @@ def test_dry_run_plans_both_kinds(project):
 
 
 def test_second_make_with_both_kinds_runs_nothing(project):
-    # The inverter's median of 11.22 % is past the extracted bound, so nand2_1 keeps the
-    # extracted merge from being empty
+    # Take the committed extracted tables, whose medians are within the extracted bound
     status, output, ran = make(project, cells=f"{INV} {NAND}", variables=BOTH)
     assert status == 0
     log = (project / "stub.log").read_text().splitlines()
     assert sorted(line.split()[0] + " " + line.split()[1] for line in log) == \
         sorted(f"{place} {name}" for place in ("tt", "extracted/tt") for name in (INV, NAND))
-    assert (project / "lib" / "extracted" / "unreleased" / "tt" / f"{INV}.lib").is_file()
-    assert (project / "lib" / "extracted" / "tt" / f"{NAND}.lib").is_file()
+    for name in (INV, NAND):
+        assert (project / "lib" / "extracted" / "tt" / f"{name}.lib").is_file()
     assert (project / "build" / "lib" / "amber_gate_extracted__tt.lib").is_file()
-    assert (project / "build" / "lib" / "extracted" / "unreleased" / "tt" /
-            f"{INV}.lib").is_file()
 
     # Run nothing the second time
     status, output, ran = make(project, cells=f"{INV} {NAND}", variables=BOTH)

@@ -91,6 +91,14 @@ A later round adds points that the plan cannot foresee, so the count of planned 
 
 Every input pin has capacitance, rise_capacitance and fall_capacitance, and every cell has its four pg_pin groups, its area from the kit's LEF, leakage in every state and internal power on its outputs and on each input that has a state in which it moves no output. Every clock and enable pin has a min_pulse_width group with its high and low pulse. A scan flop's test_cell gives its function with scan off, with SCD marked `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out` by signal_type. A clock gate's pins carry their roles (`clock_gate_clock_pin` on CLK, `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE, `clock_gate_out_pin` on GCLK), and its internal pin M0 (`direction : internal`) holds the enable that the latch, transparent while CLK is low, has taken. The statetable is written out in the cell table, and a unit test holds it to the enable function (`GATE`, or `GATE | SCE`) that the stimuli use.
 
+The Corner column is that of the plain library. Every cell is also built on its extracted netlist at tt, and all nine are released in the extracted tt library (see Extracted netlists). The extracted library is not built at ss and ff yet, and stands on the pending list there.
+
+| Cell | Plain tt | Plain ss | Plain ff | Extracted tt |
+|---|---|---|---|---|
+| inv_1, nand2_1, buf_1 | released | released | released | released |
+| dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, sedfxtp_1 | released | left out | released | released |
+| sdfxtp_1 | left out | left out | released without D and SCE setup_rising | released |
+
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
 At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D and SCE setup_rising tables, which no grid brings within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison. The ring is simulated and predicted at every corner, as described under Ring, and at ss it reads the unreleased dlxtp_1 file.
