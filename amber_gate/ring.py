@@ -35,8 +35,10 @@ SPREAD_LIMIT = 0.001
 # Allowed error of the prediction, as a share of the simulated period
 BOUND = 0.10
 
-# Simulated time per ring stage (ns), about eleven periods at each corner
+# Simulated time per ring stage (ns), about eleven periods at each corner, longer for the
+# extracted ring, whose tt period is 1.5 times the plain one's (6.19 against 4.09 ns)
 RUN_NS_PER_STAGE = {"tt": 4.0, "ss": 6.5, "ff": 3.0}
+RUN_SCALE = {"plain": 1.0, "extracted": 1.6}
 
 # Largest time step (ns). At the library's 5 ps step the tt period came out 0.13 % longer
 # than at 1 ps and jittered by 0.5 ps from period to period, so the ring runs finer.
@@ -185,7 +187,8 @@ def deck(corner, stages=STAGES, control="", netlist=None):
 
 def run_stop(corner, stages, max_step_ns=MAX_STEP_NS):
     """Stop time (s), a whole number of maximum steps."""
-    steps = round(RUN_NS_PER_STAGE[corner.name] * (stages + 1) / max_step_ns)
+    steps = round(RUN_NS_PER_STAGE[corner.name] * RUN_SCALE[corner.netlist] * (stages + 1) /
+                  max_step_ns)
     return steps * max_step_ns * NS
 
 

@@ -541,3 +541,9 @@ def test_printout_names_the_netlist_of_each_run(tmp_path, monkeypatch, capsys):
     assert [row.split(",")[:2] for row in rows[1:]] == [["tt", "plain"], ["tt", "extracted"]]
     assert ring.table_lines([failed])[2] == "| tt | extracted | failed | | | | | | | |"
     assert failed.label == "extracted tt" and extracted.label == "extracted tt"
+
+
+def test_extracted_ring_runs_longer_by_its_scale():
+    plain, extracted = (ring.run_stop(kit.corner("tt", kind), 11) for kind in ring.RUN_SCALE)
+    assert extracted / plain == pytest.approx(1.6, rel=1e-6)
+    assert round(extracted / (ring.MAX_STEP_NS * ring.NS), 6) % 1 == 0

@@ -188,6 +188,21 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 
 An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The plain rebuild gave every table of the nine tt files equal to the committed one, so only their digest lines changed.
 
+### Extracted tables against the reference
+
+`make extracted-methods` holds every committed extracted tt table, released or not, and the chosen method to the reference at 12 points per class, with every run on the extracted netlist, as `make corner-methods` does for the plain ss and ff tables. The points are drawn by `python -m amber_gate points --draw --netlist extracted` on the extracted written grids and committed in `tests/cases/methods/points_extracted_tt.csv`, four of them a class marked for CI, because an added extracted grid point can put a plain point in the middle of its new interval, where the point placement refuses it. The command writes its section of `doc/methods.md` between its own marker lines, and a table past its full bound fails it and is then to be withheld as an `arc:extracted/CELL/tt/ARC` row with its error.
+
+Its run on commit 2613fe9 (`python -m amber_gate corner-methods --netlist extracted --corner tt --jobs 6 --report doc/methods.md` on a clean clone, 432 points in 36 classes, 18,451 transients, 18,436 s of ngspice CPU, 53 min on six workers) passed. Every written table lies within its bound, and the chosen method lies within a quarter of it in every class. The worst of each kind of class are below, and `doc/methods.md` has every class.
+
+| Arc class | Worst written table, error (ps) and share of its bound | Worst method error, error (ps) and share of its bound |
+|---|---|---|
+| combinational (inv_1, nand2_1, buf_1, latch D to Q, clock gate CLK to GCLK) | inv_1 A to Y cell_fall, -27.093, 0.690 | dlxtp_1 D to Q fall_transition, +0.217, 0.108 |
+| rising_edge and falling_edge (latch enable and flop clock to Q) | sedfxtp_1 CLK to Q cell_fall, -7.978, 0.263 | sdfxtp_1 CLK to Q fall_transition, +0.202, 0.101 |
+| setup | sedfxtp_1 SCE setup_rising rise_constraint, +3.080, 0.616 | sedfxtp_1 DE setup_rising fall_constraint, -0.741, 0.148 |
+| hold | sedfxtp_1 D hold_rising fall_constraint, -3.031, 0.606 | sdlclkp_4 GATE hold_rising rise_constraint, -0.994, 0.199 |
+
+The reference's convergence (halved step) was not run on the extracted netlists; it is shown on the plain ones, at tt in the method comparison and at ss and ff under Corners.
+
 ## Method
 
 The library is written with `alter-cubic-5p-root`: one ngspice session per worker, a maximum time step of 5 ps, `reltol=1e-4`, cubic crossings, and setup and hold placed by false position on the pass figure. The method comparison below chose it against a fine-step reference.
@@ -621,7 +636,7 @@ The run of `make borrow` on commit df543f1 gave the figures below, and `doc/time
 
 `make counter` runs `synth/counter.ys` in Yosys. It reads `build/lib/amber_gate__tt.lib` with `read_liberty -lib`, synthesises the counter, maps its logic with `abc -liberty`, and writes the netlist and its cell counts to `build/counter/`. The step fails on any instance that is not a library cell and on logic left in an `assign`. Where Yosys stops before its netlist is written, the step names the cells of the generic netlist that it wrote ahead of the mapping. Icarus Verilog then runs `synth/counter_tb.v` on the RTL and on the mapped netlist with the kit's Verilog models (`libs.ref/sky130_fd_sc_hd/verilog`, functional with unit delays). The testbench shifts 16 bits of a known pattern in through SI, counts for 20 cycles with EN high, low and high again, and shifts the count out through SO. After every falling clock edge it compares COUNT and SO with a behavioural model, once the model holds no unknown bit.
 
-`make counter` does this with the merged library of every corner. Where a corner's library lacks the clock gate or the scan flop, it maps `synth/incrementer.v` instead, a 4-bit incrementer on the combinational cells, and simulates it over all 16 inputs with `synth/incrementer_tb.v`. Such a corner must stand on the pending list as `miss:counter/CORNER` with the missing cells named, and a row for a corner where the counter maps fails the step. At ss the clock gate and the flops are left out on their kit medians, so ss maps the incrementer. At ff every cell of the counter is released, and `make counter` on the libraries merged by `make` on the working tree of d244e93 mapped the counter there onto the same cells as at tt and passed all 38 checks on the RTL and on the mapped netlist. `make sta-counter` times the counter at tt only.
+`make counter` does this with the merged library of every corner. Where a corner's library lacks the clock gate or the scan flop, it maps `synth/incrementer.v` instead, a 4-bit incrementer on the combinational cells, and simulates it over all 16 inputs with `synth/incrementer_tb.v`. Such a corner must stand on the pending list as `miss:counter/CORNER` with the missing cells named, and a row for a corner where the counter maps fails the step. At ss the clock gate and the flops are left out on their kit medians, so ss maps the incrementer. At ff every cell of the counter is released, and `make counter` on the libraries merged by `make` on the working tree of d244e93 mapped the counter there onto the same cells as at tt and passed all 38 checks on the RTL and on the mapped netlist. `make counter` also maps the counter with the extracted tt library, where every cell is released, onto the same cells as the plain tt library (8 inv_1, 9 nand2_1, 1 sdlclkp_4, 4 sedfxtp_1), and it passed all 38 checks on the RTL and on the mapped netlist in the two-core CI run of a22dd0b. A corner of the extracted library without the counter's cells would stand as `miss:counter/extracted/CORNER`. `make sta-counter` times the counter at tt, once mapped with each kind's tt library.
 
 `make sta-counter` runs `sta/counter.tcl` in OpenSTA with `sta/counter.sdc`: a 2 ns clock on CLK, propagated through the clock gate, 50 ps transitions on every input, 0.5 ns input and output delays, and 10 fF on each output. Every slew and load then lies inside the written tables, and each load is below its driver's max_capacitance. The step fails on any of these:
 
@@ -643,7 +658,7 @@ A run of `make counter` and `make sta-counter` on the committed tt library of co
 | sdlclkp_4 | 1 |
 | sedfxtp_1 | 4 |
 
-At the 2 ns clock, the worst setup slack is 1.010 ns (bit3 CLK to Q to the output COUNT[3]) and the worst hold slack 0.369 ns (bit1 Q to SCD of bit2). The own path sums agree with OpenSTA as follows.
+At the 2 ns clock, the worst setup slack is 1.010 ns (bit3 CLK to Q to the output COUNT[3]) and the worst hold slack 0.369 ns (bit1 Q to SCD of bit2). With the extracted tt library, in the CI run of a22dd0b, the worst setup slack is 0.591 ns (bit1 to bit3/D through six logic stages, arrival 1.07046 ns in OpenSTA and 1.07045 ns by the own sum, setup 0.48729 ns against an own lookup of 0.48730 ns) and the worst hold slack 0.424 ns. The own path sums of the plain library agree with OpenSTA as follows.
 
 | Path | Arrival, OpenSTA | Arrival, own sum | Setup or hold, OpenSTA | Own lookup | Required, OpenSTA | Required, own sum |
 |---|---|---|---|---|---|---|
@@ -680,11 +695,11 @@ At every corner the prediction must lie within 10 % of the simulated period, the
 
 | Command | What it does |
 |---|---|
-| `make ring` | runs the ring at every corner of `CORNERS` on `build/lib`, prints the table below and writes `build/ring/periods.csv` |
+| `make ring` | runs the ring at every corner of `CORNERS` on `build/lib`, and at tt on the extracted netlists with the extracted library, prints the table below and writes `build/ring/periods.csv` |
 | `make ring STAGES=N` | the same with N dlxtp_1 stages and the inverter, for a ring as long as the lab's |
 | `make ring-report` | the same with the 1 ps run added, and rewrites `doc/ring.md` |
 
-The CSV file has one row per corner with the columns `corner`, `stages`, `simulated_ns`, `spread_pct`, `periods_averaged`, `predicted_ns`, `error_pct`, `kit_predicted_ns`, `kit_error_pct` and `unreleased_cells`.
+The CSV file has one row per corner and netlist kind with the columns `corner`, `netlist`, `stages`, `simulated_ns`, `spread_pct`, `periods_averaged`, `predicted_ns`, `error_pct`, `kit_predicted_ns`, `kit_error_pct` and `unreleased_cells`.
 
 `make ring-report` on commit 36f9a32, with the libraries merged from the committed files, gave the periods below. `doc/ring.md` holds the halves, the own lookups and the time-step check.
 
@@ -694,7 +709,14 @@ The CSV file has one row per corner with the columns `corner`, `stages`, `simula
 | ss | 6.6308 ns | 6.6644 ns | +0.51 % | 11.8388 ns (+78.5 %) | dlxtp_1 from its unreleased file, not a signed-off library |
 | ff | 2.9420 ns | 2.9698 ns | +0.94 % | 3.5997 ns (+22.4 %) | |
 
-Halving the time step to 1 ps moved no simulated period by more than 0.031 % (ff). Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same eleven-stage ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %). The test now runs three stages, to keep pytest short; on the working tree of eecd5b6 it gave 1.15140 ns from the batch deck and 1.15141 ns from the raw file.
+The extracted ring is simulated with the extracted subcircuits of both cells (one file of the two in its run folder) and predicted from `build/lib/amber_gate_extracted__tt.lib`, and it is held to the same 10 % bound. Its period is about 1.5 times the plain one's, so it runs 1.6 times as long. The CI run of a22dd0b stopped at `make ring`, because the extracted ring made six whole periods in the plain run time and the period check wants eight. `make ring signoff` on that clean clone with `amber_gate/ring.py` of the next commit, which runs it longer, gave the lines below, the plain ones as in the table above.
+
+| Corner | Netlist | Simulated period | Predicted from the written Liberty | Error | Kit Liberty's prediction |
+|---|---|---|---|---|---|
+| tt | plain | 4.0881 ns | 4.1211 ns | +0.81 % | 5.7492 ns (+40.6 %) |
+| tt | extracted | 6.1941 ns | 6.2442 ns | +0.81 % | 5.7492 ns (-7.2 %) |
+
+The extracted cells are slower than the kit's tables (the kit median's signed figure is +6.55 % for dlxtp_1 and +6.09 % for inv_1), so the kit's Liberty predicts a faster ring than the extracted netlists give. Halving the time step to 1 ps moved no simulated plain period by more than 0.031 % (ff); the halved run was not made on the extracted ring. Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same eleven-stage ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %). The test now runs three stages, to keep pytest short; on the working tree of eecd5b6 it gave 1.15140 ns from the batch deck and 1.15141 ns from the raw file.
 
 ## Raw files and logs
 
@@ -768,7 +790,7 @@ The plain sign-off configuration includes the locked limits file `signoff/amber_
 | nand2_1 and buf_1 written without the function of their output | `tests/faults/comb_function_dropped.patch` | `make sample-liberty counter`, which must name the cells that Yosys leaves unmapped |
 | `.temp` dropped from the cell and leakage deck templates, so every corner runs at 27 C | `tests/faults/temp_dropped.patch` | the sign-off's `arcs` check on the ss library, after `make sample` rebuilds inv_1 at ss alone (`tests/cases/corners/ss_sample`) |
 | the ring's period taken from a rising crossing to the next falling one, about half a period | `tests/faults/ring_half_period.patch` | `make ring CORNERS=tt STAGES=3`, whose prediction must then miss the 10 % bound (a three-stage ring at tt keeps the fault run short, and the period code is the same at every length and corner) |
-| the extraction writes no capacitor (`ext2spice cthresh infinite`) | `tests/faults/extraction_capacitors_dropped.patch` | the extracted sign-off's `arcs` check, after `make extract sample` rebuilds extracted inv_1 alone (`tests/cases/extract/extracted_sample`) on the netlists without capacitors |
+| the extraction writes no capacitor (`ext2spice cthresh infinite`) | `tests/faults/extraction_capacitors_dropped.patch` | the extracted sign-off's `rebuilt` check, after `make extract sample` rebuilds extracted inv_1 alone (`tests/cases/extract/extracted_sample`) on the netlists without capacitors. The sign-off's `arcs` check refuses such a netlist too (it holds under half of the capacitance of the sign-off's own extraction), but as an error of its run, which the fault count does not take as a failed item |
 
 ### CI time on two cores
 

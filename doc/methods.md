@@ -919,3 +919,85 @@ Pass figure (delay less the allowed push-out (ns)) near the boundary:
 | 310.067 | +1.25 | -0.00765 | pass |
 
 <!-- boundary scan: end -->
+
+<!-- extracted comparison: begin -->
+## Extracted comparison at tt
+
+This section holds every committed extracted table at tt, released or left out, and the chosen method (alter-cubic-5p-root), to the reference at each comparison point, with every run on the cell's extracted netlist. The points follow the rules of the plain points on the extracted written grids, which start from the plain grids and add their own points, so they are drawn and committed in a file of their own. The command below replaces this section only.
+
+| Run | |
+|---|---|
+| Date | 2026-12-22 |
+| Commit | 2613fe9 |
+| Command | `python -m amber_gate corner-methods --netlist extracted --corner tt --jobs 6 --report doc/methods.md` |
+| Simulator | ngspice-45 |
+| Workers | 6 |
+| Points | 432 (`tests/cases/methods/points_extracted_tt.csv`) |
+| Transients | 18451 |
+| ngspice CPU | 18436 s (5.1 h) |
+| Wall time | 53 min |
+
+The written table error is the committed table, interpolated bilinearly, against the reference. The method error is the chosen method's own measurement at the same point. Errors are signed in ps (written or measured less the reference) at the worst figure of the class, and the share is that of its bound (5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for setup and hold). A written table past its full bound fails the command. A method error past a quarter of the bound is a finding below and does not fail it.
+
+### extracted tt (1.80 V, 25 C)
+
+| Class | Library | Points | Failed points | Written table worst (ps) | Share | Method worst (ps) | Share |
+|---|---|---|---|---|---|---|---|
+| inv_1 A to Y combinational | released | 12 | 0 | -27.093 (cell_fall) | 0.690 | +0.094 (fall_transition) | 0.047 |
+| nand2_1 A to Y combinational | released | 12 | 0 | +0.900 (fall_transition) | 0.247 | -0.057 (cell_fall) | 0.013 |
+| nand2_1 B to Y combinational | released | 12 | 0 | +11.801 (fall_transition) | 0.340 | -0.172 (cell_rise) | 0.082 |
+| buf_1 A to X combinational | released | 12 | 0 | -3.601 (cell_fall) | 0.325 | +0.169 (fall_transition) | 0.084 |
+| dlxtp_1 D to Q combinational | released | 12 | 0 | -6.714 (cell_fall) | 0.268 | +0.217 (fall_transition) | 0.108 |
+| dlxtp_1 GATE to Q rising_edge | released | 12 | 0 | -4.458 (cell_fall) | 0.215 | +0.180 (fall_transition) | 0.090 |
+| dlxtp_1 D setup_falling to GATE | released | 12 | 0 | -2.938 (fall_constraint) | 0.588 | +0.224 (rise_constraint) | 0.045 |
+| dlxtp_1 D hold_falling to GATE | released | 12 | 0 | -2.932 (fall_constraint) | 0.586 | -0.959 (fall_constraint) | 0.192 |
+| dlxtn_2 D to Q combinational | released | 12 | 0 | -6.515 (cell_fall) | 0.229 | +0.213 (rise_transition) | 0.106 |
+| dlxtn_2 GATE_N to Q falling_edge | released | 12 | 0 | -6.901 (cell_fall) | 0.242 | +0.168 (rise_transition) | 0.084 |
+| dlxtn_2 D setup_rising to GATE_N | released | 12 | 0 | +2.358 (rise_constraint) | 0.472 | +0.143 (rise_constraint) | 0.029 |
+| dlxtn_2 D hold_rising to GATE_N | released | 12 | 0 | +2.706 (fall_constraint) | 0.541 | -0.692 (fall_constraint) | 0.138 |
+| dlclkp_1 CLK to GCLK combinational | released | 12 | 0 | -10.009 (cell_fall) | 0.426 | +0.172 (fall_transition) | 0.086 |
+| dlclkp_1 GATE setup_rising to CLK | released | 12 | 0 | +1.958 (fall_constraint) | 0.392 | -0.299 (fall_constraint) | 0.060 |
+| dlclkp_1 GATE hold_rising to CLK | released | 12 | 0 | -2.907 (fall_constraint) | 0.581 | -0.949 (rise_constraint) | 0.190 |
+| sdlclkp_4 CLK to GCLK combinational | released | 12 | 0 | -13.100 (cell_fall) | 0.395 | +0.095 (rise_transition) | 0.047 |
+| sdlclkp_4 GATE setup_rising to CLK | released | 12 | 0 | +2.602 (rise_constraint) | 0.520 | -0.405 (fall_constraint) | 0.081 |
+| sdlclkp_4 GATE hold_rising to CLK | released | 12 | 0 | +2.349 (fall_constraint) | 0.470 | -0.994 (rise_constraint) | 0.199 |
+| sdlclkp_4 SCE setup_rising to CLK | released | 12 | 0 | +2.282 (rise_constraint) | 0.456 | -0.412 (fall_constraint) | 0.082 |
+| sdlclkp_4 SCE hold_rising to CLK | released | 12 | 0 | -1.902 (rise_constraint) | 0.380 | -0.847 (rise_constraint) | 0.169 |
+| sdfxtp_1 CLK to Q rising_edge | released | 12 | 0 | -3.332 (cell_fall) | 0.130 | +0.202 (fall_transition) | 0.101 |
+| sdfxtp_1 D setup_rising to CLK | released | 12 | 0 | -2.840 (fall_constraint) | 0.568 | +0.145 (fall_constraint) | 0.029 |
+| sdfxtp_1 D hold_rising to CLK | released | 12 | 0 | -2.568 (fall_constraint) | 0.514 | -0.097 (fall_constraint) | 0.019 |
+| sdfxtp_1 SCD setup_rising to CLK | released | 12 | 0 | +1.893 (fall_constraint) | 0.379 | +0.061 (fall_constraint) | 0.012 |
+| sdfxtp_1 SCD hold_rising to CLK | released | 12 | 0 | +2.263 (fall_constraint) | 0.453 | -0.109 (fall_constraint) | 0.022 |
+| sdfxtp_1 SCE setup_rising to CLK | released | 12 | 0 | +3.058 (fall_constraint) | 0.612 | +0.125 (rise_constraint) | 0.025 |
+| sdfxtp_1 SCE hold_rising to CLK | released | 12 | 0 | -1.339 (fall_constraint) | 0.268 | -0.107 (rise_constraint) | 0.021 |
+| sedfxtp_1 CLK to Q rising_edge | released | 12 | 0 | -7.978 (cell_fall) | 0.263 | +0.118 (rise_transition) | 0.059 |
+| sedfxtp_1 D setup_rising to CLK | released | 12 | 0 | +3.064 (fall_constraint) | 0.613 | +0.159 (fall_constraint) | 0.032 |
+| sedfxtp_1 D hold_rising to CLK | released | 12 | 0 | -3.031 (fall_constraint) | 0.606 | -0.121 (fall_constraint) | 0.024 |
+| sedfxtp_1 DE setup_rising to CLK | released | 12 | 0 | +1.122 (rise_constraint) | 0.224 | -0.741 (fall_constraint) | 0.148 |
+| sedfxtp_1 DE hold_rising to CLK | released | 12 | 0 | +2.099 (rise_constraint) | 0.420 | -0.900 (rise_constraint) | 0.180 |
+| sedfxtp_1 SCD setup_rising to CLK | released | 12 | 0 | +2.466 (fall_constraint) | 0.493 | +0.185 (fall_constraint) | 0.037 |
+| sedfxtp_1 SCD hold_rising to CLK | released | 12 | 0 | -1.848 (fall_constraint) | 0.370 | -0.201 (fall_constraint) | 0.040 |
+| sedfxtp_1 SCE setup_rising to CLK | released | 12 | 0 | +3.080 (rise_constraint) | 0.616 | +0.120 (fall_constraint) | 0.024 |
+| sedfxtp_1 SCE hold_rising to CLK | released | 12 | 0 | +2.488 (fall_constraint) | 0.498 | -0.084 (fall_constraint) | 0.017 |
+
+### Cost
+
+CPU time is that of the ngspice processes, including the model load of each session of six points.
+
+| Corner | Runs | Points | Transients | CPU (s) |
+|---|---|---|---|---|
+| extracted tt | alter-cubic-5p-root | 432 | 11293 | 2849 |
+| extracted tt | reference | 432 | 7158 | 15587 |
+
+### Points placed by halving
+
+Where the offset one reference step below the passing one leaves the output still, the reference halves that step until both ends have a pass figure, and then interpolates, or until the ends are closer than 0.05 ps, and then takes the middle.
+
+No boundary needed a halving.
+
+### Findings and failures
+
+The chosen method stays within a quarter of the bound in every class. No written table is past its bound, and no point failed.
+
+The reference's convergence was not run again on the extracted netlists; the halved-step runs of Reference convergence at ss and ff are on the plain ones.
+<!-- extracted comparison: end -->
