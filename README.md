@@ -186,7 +186,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The plain rebuild gave every table of the nine tt files equal to the committed one, so only their digest lines changed.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, which are under the measurement digest, so every plain file went stale although its decks stayed the same. `make measure` on a clean clone of b15a165 (two workers each) rebuilt the nine plain tt files and, at ss and ff, every cell but the two scan flops, and every table of those 23 files came out equal to the committed one, so only their digest lines changed. The rebuild of sdfxtp_1 and sedfxtp_1 at ss and ff (some 40,000 s of CPU in the last full run) was not run, and those four files stand on the pending list as `miss:stale/CELL/CORNER` rows that name the four changed modules.
 
 ### Extracted tables against the reference
 
@@ -709,14 +709,14 @@ The CSV file has one row per corner and netlist kind with the columns `corner`, 
 | ss | 6.6308 ns | 6.6644 ns | +0.51 % | 11.8388 ns (+78.5 %) | dlxtp_1 from its unreleased file, not a signed-off library |
 | ff | 2.9420 ns | 2.9698 ns | +0.94 % | 3.5997 ns (+22.4 %) | |
 
-The extracted ring is simulated with the extracted subcircuits of both cells (one file of the two in its run folder) and predicted from `build/lib/amber_gate_extracted__tt.lib`, and it is held to the same 10 % bound. Its period is about 1.5 times the plain one's, so it runs 1.6 times as long. The CI run of a22dd0b stopped at `make ring`, because the extracted ring made six whole periods in the plain run time and the period check wants eight. `make ring signoff` on that clean clone with `amber_gate/ring.py` of the next commit, which runs it longer, gave the lines below, the plain ones as in the table above.
+The extracted ring is simulated with the extracted subcircuits of both cells (one file of the two in its run folder) and predicted from `build/lib/amber_gate_extracted__tt.lib`, and it is held to the same 10 % bound. Its period is about 1.5 times the plain one's, so it runs 1.6 times as long. The CI run of a22dd0b stopped at `make ring`, because the extracted ring made six whole periods in the plain run time and the period check wants eight. `python -m amber_gate ring --corner tt --corner ss --corner ff --extracted tt --report doc/ring.md` on a clean clone of 60d690e, with the libraries merged from the committed files, gave the lines below, the plain ones as in the table above.
 
 | Corner | Netlist | Simulated period | Predicted from the written Liberty | Error | Kit Liberty's prediction |
 |---|---|---|---|---|---|
 | tt | plain | 4.0881 ns | 4.1211 ns | +0.81 % | 5.7492 ns (+40.6 %) |
 | tt | extracted | 6.1941 ns | 6.2442 ns | +0.81 % | 5.7492 ns (-7.2 %) |
 
-The extracted cells are slower than the kit's tables (the kit median's signed figure is +6.55 % for dlxtp_1 and +6.09 % for inv_1), so the kit's Liberty predicts a faster ring than the extracted netlists give. Halving the time step to 1 ps moved no simulated plain period by more than 0.031 % (ff); the halved run was not made on the extracted ring. Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same eleven-stage ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %). The test now runs three stages, to keep pytest short; on the working tree of eecd5b6 it gave 1.15140 ns from the batch deck and 1.15141 ns from the raw file.
+The extracted cells are slower than the kit's tables (the kit median's signed figure is +6.55 % for dlxtp_1 and +6.09 % for inv_1), so the kit's Liberty predicts a faster ring than the extracted netlists give. Halving the time step to 1 ps moved no simulated period by more than 0.031 % (plain ff), and the extracted one by 0.0065 %. Every stage delay and slew of the six predictions lay within 0.005 ps of its own lookup in the tables that OpenSTA read. In a run of `test_tt_period_against_a_batch_deck_that_times_five_periods` on commit 2deecd8, a batch deck of the same eleven-stage ring whose `meas tran` lines time five periods after three gave the tt period as 4.08815 ns, as the raw file did (the test allows 0.5 %). The test now runs three stages, to keep pytest short; on the working tree of eecd5b6 it gave 1.15140 ns from the batch deck and 1.15141 ns from the raw file.
 
 ## Raw files and logs
 
@@ -794,22 +794,24 @@ The plain sign-off configuration includes the locked limits file `signoff/amber_
 
 ### CI time on two cores
 
-The plan cuts CI at 50 minutes on two cores, and the repairs before the extracted library had to end within 40 of them. `.ci/run` of commit 2630303 ran from a clean clone with an empty HOME under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, while `make convergence` used six of the other cores, and every line of its output was given the time since the start. It passed in 15 min 51 s, with SIGNOFF OPEN on the pending rows alone. pip's cache in `/tmp` was already filled by an earlier run, so its set-up was short. The run of dd30e6c, under the same conditions beside `make corner-methods` on five other cores, is given beside it. The steps are the same (the later run has 65 more unit tests), and each took about half as long in the later run. No change of code shortened them, so the difference lies in the machine and its load, and CPU times are best compared within one run.
+The plan cuts CI at 50 minutes on two cores, and the extracted steps may add at most 10 minutes to the repaired run. `.ci/run` of commit 60d690e ran from a clean clone with an empty HOME under `taskset -c 0,1` with `AMBER_GATE_JOBS=2`, and every line of its output was given the time since the start. It passed in 21 min 40 s, with SIGNOFF OPEN on the pending rows alone in both configurations. For its first 10 minutes the plain ss and ff rebuild ran on the six other cores, and later the ring report on two of them for a few minutes. The clone reused a virtual environment through a link, so its set-up was short. The run of 2630303, the repaired run before the extracted library (beside `make convergence` on six other cores, pip's cache warm), is given beside it.
 
-| Step | 2630303 (s) | dd30e6c (s) | What takes the time in the run of 2630303 |
+| Step | 60d690e (s) | 2630303 (s) | What takes the time in the run of 60d690e |
 |---|---|---|---|
-| set-up (virtual environment, pip) | 24 | 52 | |
-| `make unit` | 139 | 294 | 1166 tests on two pytest-xdist workers in 138 s; slowest the latch pulse-width check with batch decks (27 s) and the inverter leakage at the default gmin (15 s) |
-| `make stale` | 6 | 10 | |
-| `make studies` | 8 | 16 | |
-| `make sample` | 256 | 520 | wall per cell: inv_1 21, dlxtp_1 150, nand2_1 31 and buf_1 14 at tt; inv_1 19 at ss and 19 at ff |
-| `make gate` | 153 | 296 | reference at tt 53 (32 points), at ss 60 and at ff 39 (20 points each) |
-| `make median` | 4 | 6 | |
-| `make borrow-check` | 13 | 27 | |
-| `make counter` and `make sta-counter` | 4 | 8 | |
-| `make ring` | 64 | 133 | three corners |
-| `make signoff` | 280 | 514 | pending check 1; lock, rebuilt, reference, logic and arcs 49; the eleven faults 229 |
-| all | 951 | 1880 | |
+| set-up (virtual environment, pip) | 3 | 24 | |
+| `make unit` | 194 | 139 | 1281 tests on two pytest-xdist workers |
+| `make extract` and `make stale` | 21 | 6 | Magic on nine cells 12, the stale check of 27 plain and 9 extracted files 8 |
+| `make studies` | 10 | 8 | |
+| `make sample` | 327 | 256 | wall per cell: inv_1 26, dlxtp_1 164, nand2_1 34 and buf_1 21 at tt; inv_1 27 at ss and 26 at ff; extracted inv_1 25 at tt |
+| `make gate` | 172 | 153 | reference at tt 58 (32 points), at ss 67 and at ff 40 (20 points each), extracted tt 6 (4 points) |
+| `make median` | 3 | 4 | |
+| `make borrow-check` | 16 | 13 | |
+| `make counter` and `make sta-counter` | 5 | 4 | four mappings, two of them timed |
+| `make ring` | 127 | 64 | three plain corners and extracted tt, two at a time |
+| `make signoff` | 422 | 280 | pending check 1; plain configuration 338 (its eleven faults 284); extracted configuration 84 (its fault 44) |
+| all | 1300 | 951 | |
+
+The extracted steps come to about 3 minutes of the 5 min 49 s between the two runs: the extraction (12 s), extracted inv_1 in the sample (25 s) and the gate (6 s), the extracted ring (about 60 s, the longest of the four rings), and the extracted sign-off with its fault (84 s). The rest is the 115 new unit tests and the load of the other runs.
 
 The run before these repairs, of commit e8b8799, took 55 min 37 s on two cores beside another run. Of the time saved, dlxtp_1 at ss and ff left the characterised sample (727 s and 330 s in that run), while the gate runs the reference at the same points as before, and pytest on two workers took 293 s for 1101 tests, where one ngspice at a time took 464 s for 1068 tests on the same two cores beside the same load (commit 5c61432).
 
