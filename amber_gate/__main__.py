@@ -34,7 +34,7 @@ def extract_command(args):
 def liberty_command(args):
     from . import kitmedian, liberty, measure, spice
     kit.corner(args.corner, args.netlist)
-    library = Path(args.out) if args.netlist == "plain" else Path(args.out, args.netlist)
+    library = liberty.kind_folder(args.out, args.netlist)
     for name in args.cells:
         cell = cells.cell(name)
         source = measure.path_for(spice.ROOT, args.corner, cell.name,

@@ -105,7 +105,7 @@ class CornerPoints:
 def prepare(corner_name, points_folder, entries, library_root, netlist="plain"):
     """Written tables and CI points of the cells of one kind sampled at one corner."""
     arcs = {}
-    folder = Path(library_root) if netlist == "plain" else Path(library_root, netlist)
+    folder = liberty.kind_folder(library_root, netlist)
     for name in [name for corner, name in entries if corner == corner_name]:
         path = written_file(folder, corner_name, name)
         found = liberty.read_arcs(path)

@@ -181,7 +181,7 @@ def kind_medians(lines, netlist, lib_root, library, kit_tables):
                 lines.append(row(figure, "in the library", netlist))
 
     # Show the cells kept aside
-    folder = Path(library) if netlist == "plain" else Path(library, netlist)
+    folder = liberty.kind_folder(library, netlist)
     for corner_name in kit.CORNERS:
         for path in sorted(liberty.unreleased_folder(folder, corner_name).glob("*.lib")):
             for figure in file_medians(path, corner_name, kit_tables):

@@ -527,10 +527,16 @@ def library_name(corner_name, unreleased=False, netlist="plain"):
     return f"{LIBRARY}{kind}__{corner_name}"
 
 
+def kind_folder(base, netlist="plain"):
+    """Folder of a netlist kind's files under a plain folder: the folder itself, or its
+    extracted subfolder."""
+    kit.corner("tt", netlist)
+    return Path(base) if netlist == "plain" else Path(base, netlist)
+
+
 def library_folder(root, netlist="plain"):
     """Folder of the committed per-cell files of a netlist kind: lib, or lib/extracted."""
-    kit.corner("tt", netlist)
-    return Path(root, "lib") if netlist == "plain" else Path(root, "lib", netlist)
+    return kind_folder(Path(root, "lib"), netlist)
 
 
 def written_file(root, corner_name, cell_name, netlist="plain"):

@@ -124,8 +124,8 @@ def committed(library, netlist="plain"):
     """(corner, path) of every committed per-cell file of a netlist kind, released or not."""
     found = []
     for corner_name in kit.CORNERS:
-        for path in liberty.committed_files(Path(library, *(() if netlist == "plain"
-                                                              else (netlist,))), corner_name):
+        for path in liberty.committed_files(liberty.kind_folder(library, netlist),
+                                            corner_name):
             found.append((corner_name, path))
     return found
 

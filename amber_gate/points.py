@@ -128,7 +128,7 @@ def command(corner_name, netlist="plain"):
 
 def library_of(root, netlist="plain"):
     """Folder of the committed files of a netlist kind, as shown in a point file."""
-    return Path(root, "lib") if netlist == "plain" else Path(root, "lib", netlist)
+    return liberty.library_folder(root, netlist)
 
 
 # Drawing

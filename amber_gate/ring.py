@@ -620,8 +620,8 @@ def library_files(library, corner_name, netlist="plain"):
     for cell in (LATCH, INVERTER):
         if re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M):
             continue
-        folder = Path(library) if netlist == "plain" else Path(library, netlist)
-        aside = liberty.unreleased_folder(folder, corner_name) / f"{cell}.lib"
+        aside = liberty.unreleased_folder(liberty.kind_folder(library, netlist),
+                                          corner_name) / f"{cell}.lib"
         if not (ROOT / aside).is_file():
             raise RingError(f"{cell} is neither in {merged} nor in {aside}")
         files.append(aside)

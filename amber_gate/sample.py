@@ -104,8 +104,7 @@ def files(corner_name, entries, built, committed, restated=False):
 
 def built_folder(root, netlist="plain"):
     """Folder of the rebuilt per-cell files of a kind: build/lib, or build/lib/extracted."""
-    built = Path(root, "build", "lib")
-    return built if netlist == "plain" else built / netlist
+    return liberty.kind_folder(Path(root, "build", "lib"), netlist)
 
 
 def committed_file(root, corner_name, name, netlist="plain"):
