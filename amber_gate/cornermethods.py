@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import cells, checkout, compare, gate, kit, liberty, methods, points, reference, spice
 from . import methodsreport
-from .methodsreport import BEGIN, END
 from .progress import duration, say
 from .studies import run_name
 
