@@ -73,7 +73,8 @@ LISTED_RERUNS := $(foreach corner,$(CORNERS_plain),--rerun $(corner) \
 	$(foreach corner,$(CORNERS_extracted),--extracted-rerun $(corner) \
 	"$(filter $(addsuffix :%,$(CELLS_$(corner))),$(RERUN_extracted_$(corner)))")
 ALL_RERUNS := $(foreach corner,$(ALL_CORNERS),--rerun $(corner) "$(RERUN_$(corner))") \
-	--extracted-rerun tt "$(RERUN_extracted_tt)"
+	$(foreach corner,$(EXTRACTED_BUILT),--extracted-rerun $(corner) \
+	"$(RERUN_extracted_$(corner))")
 
 # Cells whose layout is extracted for the stale check and the CI sample
 EXTRACT_CELLS := $(LIBRARY_CELLS)

@@ -5,6 +5,8 @@ import math
 import os
 from pathlib import Path
 
+from .kit import NETLISTS
+
 FORMAT = "amber-gate measurements 2"
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -17,9 +19,6 @@ PULSE_TABLES = ("rise_constraint", "fall_constraint")
 
 class MeasureError(Exception):
     pass
-
-
-NETLISTS = ("plain", "extracted")
 
 
 def path_for(root, corner, cell, netlist="plain"):

@@ -36,7 +36,8 @@ SPREAD_LIMIT = 0.001
 BOUND = 0.10
 
 # Simulated time per ring stage (ns), about eleven periods at each corner, longer for the
-# extracted ring, whose tt period is 1.5 times the plain one's (6.19 against 4.09 ns)
+# extracted ring, whose tt period was 1.5 times the plain one's (6.19 against 4.09 ns in
+# doc/ring.md, run on 60d690e)
 RUN_NS_PER_STAGE = {"tt": 4.0, "ss": 6.5, "ff": 3.0}
 RUN_SCALE = {"plain": 1.0, "extracted": 1.6}
 

@@ -125,7 +125,7 @@ The last column comes from the Settling section of `doc/corners.md`, written by 
 
 ## Extracted netlists
 
-The kit's tables come from extracted layouts, and the plain netlists hold no wiring capacitance, so the plain sequential cells are 13 to 25 % fast at tt. The extracted kind characterises every cell again on the project's own extraction of the kit's layout, by the same method and rules as the plain kind, and writes a second library beside the plain one.
+The kit's tables come from extracted layouts, and the plain netlists hold no wiring capacitance, so the plain sequential cells are 13 to 25 % fast at tt (the Plain and extracted at tt section of `doc/corners.md`, run on 2613fe9). The extracted kind characterises every cell again on the project's own extraction of the kit's layout, by the same method and rules as the plain kind, and writes a second library beside the plain one.
 
 `make extract` runs Magic (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`) on `extract/cell.tcl` for each cell. The script loads the cell's `.mag` from the kit, extracts capacitance to the substrate and between nets with no resistance, and writes `build/extract/CELL.spice`, one flat subcircuit with the kit subcircuit's name and port order. It sets Magic's extract path to `build/extract/`, because Magic otherwise writes its `.ext` files beside the layout, inside the kit. Magic writes the same capacitors in another order on each run, so `amber_gate/extract.py` sorts them by their nets and value and numbers them again, and two extractions give the same text. A missing `magic` or a non-zero exit stops the target.
 
@@ -139,6 +139,8 @@ Before a run uses a netlist, it must pass these checks, and each failure is one 
 | capacitors | a capacitor is not positive, or joins a net to itself |
 
 These checks do not compare which nets each transistor joins. The sign-off does that for the extracted configuration: it matches each netlist against the kit's schematic and holds it to at least half of the capacitance of its own Magic extraction.
+
+`make extract` gave these netlists in the run of ff890ff that characterised them (and the same in every CI run since, because the text repeats).
 
 | Cell | Transistors | Capacitors | Capacitance in all (fF) |
 |---|---|---|---|
