@@ -169,6 +169,38 @@ def pushout_figure(delay_ns, relaxed_ns, final_share, final_level):
     return delay_ns - relaxed_ns * (1 + DEGRADE)
 
 
+def block_figure(time_ns, shares, start_at, deadline_at):
+    """How far a clock gate's output misses blocking the clock: once it has fallen within the
+    margin of the low rail, which it must do between start_at and deadline_at (ns), its
+    largest excursion from that rail to the end of the run less the margin; where it has not
+    fallen by deadline_at, its lowest share until then less the margin. Zero or less
+    passes."""
+    time_ns = np.asarray(time_ns, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if shares.size < 2 or shares.size != time_ns.size or not np.all(np.isfinite(shares)):
+        raise MeasureFailure("block rule got an empty, uneven or non-finite waveform")
+    if not time_ns[0] <= start_at < deadline_at <= time_ns[-1]:
+        raise MeasureFailure(f"block window {start_at:.4g} to {deadline_at:.4g} ns does not "
+                             f"lie within the run, {time_ns[0]:.4g} to {time_ns[-1]:.4g} ns")
+    inside = time_ns >= start_at
+    below = np.flatnonzero(inside & (shares <= RAIL_MARGIN))
+    if below.size:
+        first = below[0]
+        reached = time_ns[first]
+        # Take the margin crossing between the two samples around it
+        if first > 0 and inside[first - 1]:
+            before, after = shares[first - 1], shares[first]
+            reached = time_ns[first - 1] + (before - RAIL_MARGIN) / (before - after) * \
+                (time_ns[first] - time_ns[first - 1])
+        if reached <= deadline_at:
+            return hold_still_figure(shares[first:], 0)
+    window = shares[inside & (time_ns <= deadline_at)]
+    lowest = float(np.interp(deadline_at, time_ns, shares))
+    if window.size:
+        lowest = min(lowest, float(np.min(window)))
+    return lowest - RAIL_MARGIN
+
+
 def hold_still_figure(shares, level):
     """Largest excursion from the held rail beyond its margin: zero or less passes."""
     shares = np.asarray(shares, dtype=float)

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import constraints, crossing, kit, spice
-from .constraints import (JUMP_FIGURE, RESOLUTION_NS, BracketError, hold_still_figure,
-                          pulse_figure, pushout_figure, verdict)
+from .constraints import (JUMP_FIGURE, RESOLUTION_NS, BracketError, block_figure,
+                          hold_still_figure, pulse_figure, pushout_figure, verdict)
 from .methods import (CHOSEN, NS, RAIL_MARGIN, SETTLE_NS, SETUP_SLEW_NS, Edge, MeasureFailure,
                       Stimulus, expect_level, node, ramp, simulate, tail, write_state)
 
@@ -32,6 +32,8 @@ class Case:
             return "pushout"
         if self.job in ("gate_high", "gate_pass"):
             return "pulse"
+        if self.job == "gate_block":
+            return "block"
         return "hold_still"
 
 
@@ -225,15 +227,25 @@ class PulseSearch:
         return pulse_figure(time, shares, edge.at, start, stimulus_.notes["fall"], relaxed,
                             find, middle), delay
 
-    def blocked(self, stimulus_, plot):
-        """Excursion from the low rail once GCLK has first fallen after the low pulse began."""
+    def fall_delay(self, stimulus_, plot):
+        """Delay (ns) of GCLK's fall from the CLK fall that begins the low pulse, or None."""
         time, shares = self.shares(plot)
         first = stimulus_.notes["first"]
-        after = time >= first.at - ramp(first.slew, kit.kit_header()) / 2
-        low = np.flatnonzero(after & (shares <= RAIL_MARGIN))
-        if not low.size:
-            return float(np.min(shares[after])) - RAIL_MARGIN
-        return hold_still_figure(shares[low[0]:], 0)
+        start = first.at - ramp(first.slew, kit.kit_header()) / 2
+        middle = kit.kit_header().delay_fall / 100
+        if not len(crossing.intervals(time, shares, middle, "fall", start)):
+            return None
+        return crossing.METHODS[self.method.crossing](time, shares, middle, "fall",
+                                                      start) - first.at
+
+    def blocked(self, stimulus_, plot, relaxed):
+        """Block figure of GCLK, which must reach the low rail by the CLK rise that ends the
+        low pulse plus the relaxed CLK to GCLK delay, the earliest a GCLK pulse of the next
+        high phase could start, and stay there."""
+        time, shares = self.shares(plot)
+        first = stimulus_.notes["first"]
+        start = first.at - ramp(first.slew, kit.kit_header()) / 2
+        return block_figure(time, shares, start, stimulus_.notes["from"].at + relaxed)
 
     def measure_figure(self, width):
         stimulus_, plot = self.run(width)
@@ -244,7 +256,7 @@ class PulseSearch:
         if job in ("gate_high", "gate_pass"):
             return self.gate_pulse(stimulus_, plot, self.relaxed)[0]
         if job == "gate_block":
-            return self.blocked(stimulus_, plot)
+            return self.blocked(stimulus_, plot, self.relaxed)
         _, shares = self.shares(plot)
         time = plot.scale / NS
         return hold_still_figure(shares[time >= stimulus_.notes["start"]], stimulus_.before)
@@ -270,6 +282,12 @@ class PulseSearch:
                 if figure is None or figure > 0:
                     raise BracketError(f"long pulse of {long:.4g} ns gives no whole GCLK "
                                        f"pulse")
+            elif self.case.rule == "block":
+                delay = self.fall_delay(stimulus_, plot)
+                if delay is None or not delay > 0:
+                    raise BracketError(f"long pulse of {long:.4g} ns gives no GCLK fall")
+                if not verdict(self.blocked(stimulus_, plot, delay)):
+                    raise BracketError(f"long pulse of {long:.4g} ns does not block GCLK")
             else:
                 delay, final = self.arrival(stimulus_, plot)
                 if delay is None or abs(final - stimulus_.after) > RAIL_MARGIN:

@@ -54,6 +54,71 @@ def test_hold_still_rule_limit():
     assert not constraints.verdict(constraints.hold_still_figure(np.append(1 - quiet, 0.899), 1))
 
 
+# Block rule: time in ns, GCLK share of VDD
+
+BLOCK_TIME = np.linspace(0.0, 2.0, 201)
+
+
+def falling_at(crossed, low=0.0):
+    """GCLK falling from the rail through the 10 % margin at crossed (ns), 0.1 ns ramp, to
+    low."""
+    return np.clip(0.1 - (BLOCK_TIME - crossed) * 8.0, low, 1.0)
+
+
+def test_block_rule_deadline_limit():
+    # Take the margin crossing 1 ps either side of the deadline at 1.0 ns
+    early = constraints.block_figure(BLOCK_TIME, falling_at(0.999), 0.2, 1.0)
+    late = constraints.block_figure(BLOCK_TIME, falling_at(1.001), 0.2, 1.0)
+    # Take the sample after the crossing (0.092 of VDD) as the largest excursion, and the
+    # share at the deadline (0.108) as the lowest before it
+    assert constraints.verdict(early) and early == pytest.approx(-0.008)
+    assert not constraints.verdict(late) and late == pytest.approx(0.008)
+
+
+def test_block_rule_margin_limit():
+    still = np.where(BLOCK_TIME < 0.5, 1.0, 0.0999)
+    assert constraints.verdict(constraints.block_figure(BLOCK_TIME, still, 0.2, 1.0))
+    still = np.where(BLOCK_TIME < 0.5, 1.0, 0.1001)
+    figure = constraints.block_figure(BLOCK_TIME, still, 0.2, 1.0)
+    assert not constraints.verdict(figure) and figure == pytest.approx(0.0001)
+
+
+def test_block_rule_fails_a_gclk_that_never_falls():
+    assert constraints.block_figure(BLOCK_TIME, np.ones_like(BLOCK_TIME), 0.2, 1.0) == \
+        pytest.approx(0.9)
+
+
+def test_block_rule_fails_a_rise_after_the_fall():
+    shares = falling_at(0.5)
+    for peak, passes in ((0.0999, True), (0.1001, False), (0.98, False)):
+        again = np.where(BLOCK_TIME >= 1.5, peak, shares)
+        assert constraints.verdict(constraints.block_figure(BLOCK_TIME, again, 0.2,
+                                                            1.0)) is passes
+
+
+def test_block_rule_takes_the_lowest_share_before_the_deadline_in_either_order():
+    for levels in ((0.5, 0.3), (0.3, 0.5)):
+        shares = np.where(BLOCK_TIME < 0.5, levels[0], levels[1])
+        assert constraints.block_figure(BLOCK_TIME, shares, 0.2, 1.0) == pytest.approx(0.2)
+
+
+def test_block_rule_ignores_a_low_share_before_its_start():
+    shares = np.where(BLOCK_TIME < 0.1, 0.0, 1.0)
+    assert constraints.block_figure(BLOCK_TIME, shares, 0.2, 1.0) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("time, shares, start, deadline, words", [
+    (BLOCK_TIME, np.ones(10), 0.2, 1.0, "uneven"),
+    (BLOCK_TIME, np.append(np.ones(200), np.nan), 0.2, 1.0, "non-finite"),
+    (BLOCK_TIME[:1], np.ones(1), 0.0, 1.0, "empty"),
+    (BLOCK_TIME, np.ones_like(BLOCK_TIME), 1.0, 1.0, "does not lie within"),
+    (BLOCK_TIME, np.ones_like(BLOCK_TIME), 0.2, 2.5, "does not lie within"),
+])
+def test_block_rule_refuses_garbled_input(time, shares, start, deadline, words):
+    with pytest.raises(methods.MeasureFailure, match=words):
+        constraints.block_figure(time, shares, start, deadline)
+
+
 def test_hold_still_rule_fails_on_a_moved_output():
     # Q leaves its rail and comes back: still a failure
     glitch = np.array([0.0, 0.05, 0.4, 0.05, 0.0])

@@ -35,7 +35,7 @@ def test_clock_gate_passes_or_blocks_a_whole_pulse():
     assert jobs(cells.DLCLKP_1, "CLK", 1) == [("gate_high", "rise")]
     assert jobs(cells.SDLCLKP_4, "CLK", 0) == [("gate_pass", "rise"), ("gate_block", "fall")]
     rules = [case.rule for case in pulse.cases(cells.SDLCLKP_4, "CLK", 0)]
-    assert rules == ["pulse", "hold_still"]
+    assert rules == ["pulse", "block"]
 
 
 def test_pins_with_a_pulse_width():
