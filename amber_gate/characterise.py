@@ -260,12 +260,17 @@ def pulse_widths(pool, load):
     found = []
     for pin in pulse.pulse_pins(cell):
         slews = pulse.pulse_grid(cell, pin)
+        # Keep each job's widths beside the written largest
+        jobs = [{"level": level, "job": case.job, "direction": case.direction,
+                 "rule": case.rule, "widths": [values[(case, slew)] for slew in slews]}
+                for level in (1, 0) for case in pulse.cases(cell, pin, level)]
         found.append({"pin": pin, "related_output": cell.outputs[0], "index_1": slews,
                       "tables": {pulse.TABLES[level]: [
                           pulse.widest(value for (case, at), value in values.items()
                                        if case.pin == pin and case.level == level and
                                        at == slew) for slew in slews]
-                          for level in (1, 0)}})
+                          for level in (1, 0)},
+                      "jobs": jobs})
     return found
 
 

@@ -97,6 +97,25 @@ def _check_pulses(entries, pins):
             _check_row(f"{where} {name}", tables[name], len(entry["index_1"]))
             if not all(value > 0 for value in tables[name]):
                 raise MeasureError(f"{where} {name}: a width is not positive")
+        _check_pulse_jobs(where, entry.get("jobs"), tables, len(entry["index_1"]))
+
+
+def _check_pulse_jobs(where, jobs, tables, count):
+    """Widths of each pulse job, which a file restated from Liberty does not have; each
+    table must be the largest of its level's jobs."""
+    if jobs is None:
+        return
+    if not isinstance(jobs, list) or not jobs:
+        raise MeasureError(f"{where}: jobs must be a list of pulse jobs")
+    for job in jobs:
+        if not isinstance(job, dict) or job.get("level") not in (0, 1) or \
+                not isinstance(job.get("job"), str):
+            raise MeasureError(f"{where}: pulse job {job!r} has no level and job")
+        _check_row(f"{where} {job['job']}", job.get("widths"), count)
+    for level, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+        rows = [job["widths"] for job in jobs if job["level"] == level]
+        if not rows or [max(column) for column in zip(*rows)] != list(tables[name]):
+            raise MeasureError(f"{where} {name}: not the largest of its jobs")
 
 
 def validate(data):

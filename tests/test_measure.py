@@ -102,3 +102,50 @@ def test_record_of_an_unknown_kind_fails():
     assert measure.validate({**record(), "netlist": "plain"})
     with pytest.raises(measure.MeasureError, match="netlist kind 'nokit' is not one of"):
         measure.validate({**record(), "netlist": "nokit"})
+
+
+# Pulse jobs beside the written widths
+
+def pulse_record(jobs):
+    data = record()
+    data["pulses"] = [{"pin": "A", "related_output": "Y", "index_1": [0.01, 0.5],
+                       "tables": {"rise_constraint": [0.1, 0.8], "fall_constraint": [0.3, 0.8]},
+                       "jobs": jobs}]
+    return data
+
+
+def job(level, name, widths):
+    return {"level": level, "job": name, "direction": "rise", "rule": "pulse",
+            "widths": widths}
+
+
+@pytest.mark.parametrize("low_jobs", [
+    [job(0, "gate_pass", [0.2, 0.8]), job(0, "gate_block", [0.3, 0.7])],
+    [job(0, "gate_block", [0.3, 0.7]), job(0, "gate_pass", [0.2, 0.8])],
+])
+def test_pulse_tables_are_the_largest_of_their_jobs_in_either_order(low_jobs):
+    data = pulse_record([job(1, "gate_high", [0.1, 0.8])] + low_jobs)
+    assert measure.validate(data)["pulses"][0]["jobs"][1]["widths"] == low_jobs[0]["widths"]
+
+
+def test_pulse_entry_without_jobs_is_taken():
+    data = pulse_record(None)
+    del data["pulses"][0]["jobs"]
+    measure.validate(data)
+
+
+@pytest.mark.parametrize("jobs, message", [
+    ([job(1, "gate_high", [0.1, 0.8]), job(0, "gate_pass", [0.2, 0.8]),
+      job(0, "gate_block", [0.2999, 0.7])], "fall_constraint: not the largest"),
+    ([job(1, "gate_high", [0.1, 0.8]), job(0, "gate_pass", [0.2, 0.8]),
+      job(0, "gate_block", [0.3001, 0.7])], "fall_constraint: not the largest"),
+    ([job(0, "gate_pass", [0.3, 0.8])], "rise_constraint: not the largest"),
+    ([job(1, "gate_high", [0.1]), job(0, "gate_pass", [0.3, 0.8])],
+     "gate_high: expected 2 values"),
+    ([job(2, "gate_high", [0.1, 0.8])], "has no level"),
+    ([], "must be a list"),
+    ("gate_high", "must be a list"),
+])
+def test_garbled_pulse_jobs_fail(jobs, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.validate(pulse_record(jobs))
