@@ -14,7 +14,8 @@ time-borrowing study, and case 35 in the reference run that failed in the method
 comparison. Cases 36 to 40 come from the review of the plan for the ss and ff corners
 and the ring, and case 47 from the work on the ring. Cases 41 to 46 come from the review
 of the repairs after the ss and ff landing and of the plan for the extracted library at
-tt. The ring's case was numbered 46 until the review's own case 46 came in.
+tt. The ring's case was numbered 46 until the review's own case 46 came in. Case 48
+came from a clock gate's blocking pulse found too short.
 
 .. list-table::
    :header-rows: 1
@@ -551,3 +552,9 @@ tt. The ring's case was numbered 46 until the review's own case 46 came in.
        arrival at the cut less the launch.
      - ``test_twelve_stages_with_delay_and_slew_on_the_committed_tt_files``,
        ``test_report_lines_that_must_fail`` and ``make ring`` in CI.
+   * - 48
+     - A blocking run passed although GCLK never fell (extracted tt dlclkp_1, 16.8 ps).
+     - high
+     - GCLK must reach the low rail by the ending CLK rise plus the relaxed fall delay.
+     - ``tests/test_gate_block_check.py`` and block-rule tests in
+       ``tests/test_constraints.py``.

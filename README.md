@@ -188,7 +188,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, which are under the measurement digest, so every plain file went stale although its decks stayed the same. `make measure` on a clean clone of b15a165 (two workers each) rebuilt the nine plain tt files and, at ss and ff, every cell but the two scan flops, and every table of those 23 files came out equal to the committed one, so only their digest lines changed. The rebuild of sdfxtp_1 and sedfxtp_1 at ss and ff (some 40,000 s of CPU in the last full run) was not run, and those four files stand on the pending list as `miss:stale/CELL/CORNER` rows that name the four changed modules.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, and the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 6a4973a (three or four commands at once on two or three workers each) rebuilt the nine plain tt files, the seven cells other than the scan flops at ss and ff, and the nine extracted tt files. Every table of those 32 files came out equal to the committed one except the clock gates' CLK low pulse, so for the rest only the digest lines changed. The rebuild of sdfxtp_1 and sedfxtp_1 at ss and ff (some 40,000 s of CPU in the last full run) had not finished when these files were written, and those four files stand on the pending list as `miss:stale/CELL/CORNER` rows that name the six changed modules.
 
 ### Extracted tables against the reference
 
@@ -285,9 +285,24 @@ Every clock and enable pin (CLK of the flops and clock gates, GATE of dlxtp_1, G
 | latch enable, open level | the latch passes D and keeps it after closing | as above, timed from the opening edge |
 | latch enable, closed level | the latch keeps Q through the pulse and after it reopens | Q stays within 10 % of its rail |
 | clock gate CLK high | GCLK passes a whole pulse | the pulse rule of the clock-gate constraints |
-| clock gate CLK low | the latch takes an enable moved while CLK was high, and the next high phase passes a whole GCLK pulse or none at all | the pulse rule, or GCLK within 10 % of the low rail once it has fallen |
+| clock gate CLK low | the latch takes an enable moved while CLK was high, and the next high phase passes a whole GCLK pulse or none at all | the pulse rule; or GCLK is within 10 % of the low rail by the CLK rise that ends the pulse plus the CLK to GCLK fall delay with a long pulse, the earliest that a GCLK pulse of the next high phase could start, and stays there to the end of the run |
 
-Each job is run for both output edges where it has two (or both enable levels on a clock gate), and the larger width is written. A pulse shorter than its own ramps cannot reach the rail. The search therefore starts at the shortest pulse whose two ramps do not overlap (the ramp's 0 to 100 % time, the slew divided by 0.6, plus the 0.1 ps resolution), and where that pulse already passes, this is the written value. At 0.5 ns and 1.5 ns every pin's value is set by the ramp (0.8334 ns and 2.5001 ns), as are the closed-level pulses of both latches and the blocking pulse of the clock gates at every slew. Such a value says that the cell needs no more than a whole pulse at that slew, not that it fails below it. The sign-off simulates the latch's closed-level pulse not at all, because no input sequence changes the output through it.
+Each job is run for both output edges where it has two (or both enable levels on a clock gate), and the larger width is written. A pulse shorter than its own ramps cannot reach the rail. The search therefore starts at the shortest pulse whose two ramps do not overlap (the ramp's 0 to 100 % time, the slew divided by 0.6, plus the 0.1 ps resolution), and where that pulse already passes, this is the written value. At 0.5 ns and 1.5 ns every pin's value is set by the ramp (0.8334 ns and 2.5001 ns), as are the closed-level pulses of both latches at every slew. Such a value says that the cell needs no more than a whole pulse at that slew, not that it fails below it. The sign-off simulates the latch's closed-level pulse not at all, because no input sequence changes the output through it.
+
+At 10 ps neither job of a clock gate's low pulse is set by the ramp, and the blocking job sets dlclkp_1's written value at every corner and kind. The table gives each job's width at a 10 ps slew from the measurement files of `make measure` on a clean clone of 6a4973a (0.5 fF on GCLK, the constraint load). At 0.5 ns and 1.5 ns both jobs give the ramp's 833.4 ps and 2500.1 ps. The last column is the written value before the blocking rule required GCLK to have fallen by the CLK rise plus its delay: the earlier rule passed a blocking run in which GCLK never fell, so the blocking search stopped at the ramp-limited 16.8 ps and the passing job set every value.
+
+| Cell | Kind and corner | Passing job | Blocking job | Written | Written before |
+|---|---|---|---|---|---|
+| dlclkp_1 | plain tt | 136.0 ps | 156.8 ps | 156.8 ps | 136.0 ps |
+| dlclkp_1 | plain ss | 211.1 ps | 248.8 ps | 248.8 ps | 211.1 ps |
+| dlclkp_1 | plain ff | 102.3 ps | 111.3 ps | 111.3 ps | 102.3 ps |
+| dlclkp_1 | extracted tt | 228.2 ps | 272.6 ps | 272.6 ps | 228.2 ps |
+| sdlclkp_4 | plain tt | 134.1 ps | 129.7 ps | 134.1 ps | 134.1 ps |
+| sdlclkp_4 | plain ss | 219.5 ps | 219.1 ps | 219.5 ps | 219.5 ps |
+| sdlclkp_4 | plain ff | 100.8 ps | 95.5 ps | 100.8 ps | 100.8 ps |
+| sdlclkp_4 | extracted tt | 241.3 ps | 225.3 ps | 241.3 ps | 241.3 ps |
+
+`tests/test_gate_block_check.py` runs the blocking job of extracted tt dlclkp_1 at a 10 ps slew in its own session. At the written width plus 1 ps GCLK must stay under half the rail through the next high phase, and at the ramp-limited 16.8 ps, where GCLK never falls and stays high through that phase, the blocking rule must fail the run.
 
 ## Method comparison
 
@@ -463,7 +478,7 @@ What each cell costs at each corner is given under What the library costs.
 
 ### Leakage and pulse widths
 
-The table comes from the measurement files of the runs of 03f1d70. Leakage is the mean of the states, and the pulse widths are at a 10 ps slew (at 0.5 ns and 1.5 ns the ramp sets every value). The kit's figures come from extracted layouts, and are given only beside them. Every state has its gmin check, and the largest difference between the figures at 1e-18 S and 1e-16 S is that of the last column.
+The table comes from the measurement files of the runs of 03f1d70, except dlclkp_1's low pulse, which comes from the run of 6a4973a named under Pulse width. Leakage is the mean of the states, and the pulse widths are at a 10 ps slew (at 0.5 ns and 1.5 ns the ramp sets every value). The kit's figures come from extracted layouts, and are given only beside them. Every state has its gmin check, and the largest difference between the figures at 1e-18 S and 1e-16 S is that of the last column.
 
 | Cell at tt | States | cell_leakage_power | States span | Kit's cell_leakage_power | Pulse high, own and kit | Pulse low, own and kit | Largest gmin difference |
 |---|---|---|---|---|---|---|---|
@@ -472,12 +487,12 @@ The table comes from the measurement files of the runs of 03f1d70. Leakage is th
 | buf_1 | 2 | 2.784 pW | 2.784 pW | 1.181 pW | | | 0.03 % |
 | dlxtp_1 | 6 | 9.160 pW | 5.889 to 12.48 pW | 7.928 pW | GATE 119.0 ps, kit 177.5 ps | 16.8 ps (ramp), kit none | 0.05 % |
 | dlxtn_2 | 6 | 10.63 pW | 6.098 to 15.21 pW | 8.219 pW | 16.8 ps (ramp), kit none | GATE_N 169.6 ps, kit 146.7 ps | 0.06 % |
-| dlclkp_1 | 6 | 10.01 pW | 8.298 to 12.58 pW | 8.811 pW | CLK 86.1 ps, kit none | 136.0 ps, kit 132.8 ps | 0.04 % |
+| dlclkp_1 | 6 | 10.01 pW | 8.298 to 12.58 pW | 8.811 pW | CLK 86.1 ps, kit none | 156.8 ps, kit 132.8 ps | 0.04 % |
 | sdlclkp_4 | 12 | 19.38 pW | 13.73 to 23.37 pW | 10.41 pW | CLK 112.5 ps, kit none | 134.1 ps, kit 132.8 ps | 0.04 % |
 | sdfxtp_1 (unreleased) | 32 | 16.50 pW | 10.45 to 21.99 pW | 9.601 pW | CLK 96.5 ps, kit 167.6 ps | 143.5 ps, kit 240.1 ps | 0.05 % |
 | sedfxtp_1 | 64 | 19.10 pW | 11.18 to 31.53 pW | 11.36 pW | CLK 199.2 ps, kit 382.9 ps | 180.6 ps, kit 324.7 ps | 0.06 % |
 
-The low pulse of a clock gate is the larger of its passing and blocking jobs, and the passing one sets it at 10 ps. The kit writes a high pulse for dlxtp_1 and the flops only and a low pulse for dlxtn_2, the clock gates and the flops.
+The low pulse of a clock gate is the larger of its passing and blocking jobs. At 10 ps the blocking job sets dlclkp_1's and the passing job sdlclkp_4's (see Pulse width). The kit writes a high pulse for dlxtp_1 and the flops only and a low pulse for dlxtn_2, the clock gates and the flops.
 
 ### What the library costs
 
