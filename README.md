@@ -289,7 +289,7 @@ Every clock and enable pin (CLK of the flops and clock gates, GATE of dlxtp_1, G
 
 Each job is run for both output edges where it has two (or both enable levels on a clock gate), and the larger width is written. A pulse shorter than its own ramps cannot reach the rail. The search therefore starts at the shortest pulse whose two ramps do not overlap (the ramp's 0 to 100 % time, the slew divided by 0.6, plus the 0.1 ps resolution), and where that pulse already passes, this is the written value. At 0.5 ns and 1.5 ns every pin's value is set by the ramp (0.8334 ns and 2.5001 ns), as are the closed-level pulses of both latches at every slew. Such a value says that the cell needs no more than a whole pulse at that slew, not that it fails below it. The sign-off simulates the latch's closed-level pulse not at all, because no input sequence changes the output through it.
 
-At 10 ps neither job of a clock gate's low pulse is set by the ramp, and the blocking job sets dlclkp_1's written value at every corner and kind. The table gives each job's width at a 10 ps slew from the measurement files of `make measure` on a clean clone of 6a4973a (0.5 fF on GCLK, the constraint load). At 0.5 ns and 1.5 ns both jobs give the ramp's 833.4 ps and 2500.1 ps. The last column is the written value before the blocking rule required GCLK to have fallen by the CLK rise plus its delay: the earlier rule passed a blocking run in which GCLK never fell, so the blocking search stopped at the ramp-limited 16.8 ps and the passing job set every value.
+At 10 ps neither job of a clock gate's low pulse is set by the ramp, and the blocking job sets dlclkp_1's written value at every corner and kind. The table gives each job's width at a 10 ps slew from the measurement files of `make measure` on a clean clone of 6a4973a (0.5 fF on GCLK, the constraint load). At 0.5 ns and 1.5 ns both jobs give the ramp's 833.4 ps and 2500.1 ps. The last column is the written value before the blocking rule required GCLK to have fallen by the CLK rise plus its delay: the earlier rule passed a blocking run in which GCLK never fell, so on extracted tt dlclkp_1 the blocking search stopped at the ramp-limited 16.8 ps, and in every row the passing job set the written value.
 
 | Cell | Kind and corner | Passing job | Blocking job | Written | Written before |
 |---|---|---|---|---|---|
