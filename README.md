@@ -188,7 +188,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, and the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 6a4973a (up to seven commands at once on two or three workers each, 3 h 12 min of wall time on eight cores) rebuilt all 36 files, the 27 plain files of three corners and the nine extracted tt files. Every table came out equal to the committed one except the clock gates' CLK low pulse, so for the rest only the digest lines changed.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, and the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 6a4973a (seven commands, up to six at once, on two or three workers each, 3 h 12 min on eight cores from the first start to the last end) rebuilt all 36 files, the 27 plain files of three corners and the nine extracted tt files. Every table came out equal to the committed one except dlclkp_1's CLK low pulse, so for the rest only the digest lines changed.
 
 ### Extracted tables against the reference
 
