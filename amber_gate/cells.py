@@ -52,6 +52,7 @@ class Cell:
     capacitance_side: dict = field(default_factory=dict)
     pulse_data: str | None = None
     pulse_side: dict = field(default_factory=dict)
+    scan_mux: dict | None = None
 
     @property
     def short(self):
@@ -88,6 +89,19 @@ class Cell:
         state, inverse = self.ff["variables"]
         return logic.evaluate(self.ff["next_state"], {**levels, state: stored,
                                                       inverse: 1 - stored})
+
+    def deselected(self, pin, levels):
+        """Scan-mux data input that the select level in levels turns away from, where pin is
+        a scan-mux pin; else None."""
+        if not self.scan_mux:
+            return None
+        select, inputs = self.scan_mux["select"], self.scan_mux["inputs"]
+        if pin != select and pin not in inputs:
+            return None
+        if levels.get(select) not in (0, 1):
+            raise KeyError(f"{self.name}: no level of {select} in {levels}")
+        other = inputs[1 - levels[select]]
+        return None if other == pin else other
 
 
 # Cell definitions
@@ -143,7 +157,8 @@ DLXTP_1 = Cell(
     pulse_data="D",
 )
 
-# Scan flip-flops; side variants of a select pin store either level
+# Scan flip-flops; each data pin's side variants hold the deselected scan-mux input at
+# either level, and each select pin's store either level
 SDFXTP_1 = Cell(
     name=PREFIX + "sdfxtp_1",
     inputs=("CLK", "D", "SCD", "SCE"),
@@ -157,10 +172,14 @@ SDFXTP_1 = Cell(
                                 "Q": "test_scan_out"}},
     arcs=(
         Arc("Q", "CLK", "rising_edge", "flop_clock", timing_sense="non_unate"),
-        Arc("D", "CLK", "setup_rising", "flop_setup", side=(("SCD", 0), ("SCE", 0))),
-        Arc("D", "CLK", "hold_rising", "flop_hold", side=(("SCD", 0), ("SCE", 0))),
-        Arc("SCD", "CLK", "setup_rising", "flop_setup", side=(("D", 0), ("SCE", 1))),
-        Arc("SCD", "CLK", "hold_rising", "flop_hold", side=(("D", 0), ("SCE", 1))),
+        Arc("D", "CLK", "setup_rising", "flop_setup",
+            variants=((("SCD", 0), ("SCE", 0)), (("SCD", 1), ("SCE", 0)))),
+        Arc("D", "CLK", "hold_rising", "flop_hold",
+            variants=((("SCD", 0), ("SCE", 0)), (("SCD", 1), ("SCE", 0)))),
+        Arc("SCD", "CLK", "setup_rising", "flop_setup",
+            variants=((("D", 0), ("SCE", 1)), (("D", 1), ("SCE", 1)))),
+        Arc("SCD", "CLK", "hold_rising", "flop_hold",
+            variants=((("D", 0), ("SCE", 1)), (("D", 1), ("SCE", 1)))),
         Arc("SCE", "CLK", "setup_rising", "flop_setup",
             variants=((("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0)))),
         Arc("SCE", "CLK", "hold_rising", "flop_hold",
@@ -171,6 +190,7 @@ SDFXTP_1 = Cell(
                                                               {"D": 1, "SCD": 0})},
     pulse_data="D",
     pulse_side={"SCD": 0, "SCE": 0},
+    scan_mux={"select": "SCE", "inputs": ("D", "SCD")},
 )
 
 # Scan flip-flop with data enable: SCE ? SCD : (DE ? D : IQ)
@@ -188,15 +208,17 @@ SEDFXTP_1 = Cell(
     arcs=(
         Arc("Q", "CLK", "rising_edge", "flop_clock", timing_sense="non_unate"),
         Arc("D", "CLK", "setup_rising", "flop_setup",
-            side=(("DE", 1), ("SCD", 0), ("SCE", 0))),
-        Arc("D", "CLK", "hold_rising", "flop_hold", side=(("DE", 1), ("SCD", 0), ("SCE", 0))),
+            variants=((("DE", 1), ("SCD", 0), ("SCE", 0)), (("DE", 1), ("SCD", 1), ("SCE", 0)))),
+        Arc("D", "CLK", "hold_rising", "flop_hold",
+            variants=((("DE", 1), ("SCD", 0), ("SCE", 0)), (("DE", 1), ("SCD", 1), ("SCE", 0)))),
         Arc("DE", "CLK", "setup_rising", "flop_setup",
             variants=((("D", 0), ("SCD", 0), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0)))),
         Arc("DE", "CLK", "hold_rising", "flop_hold",
             variants=((("D", 0), ("SCD", 0), ("SCE", 0)), (("D", 1), ("SCD", 0), ("SCE", 0)))),
         Arc("SCD", "CLK", "setup_rising", "flop_setup",
-            side=(("D", 0), ("DE", 1), ("SCE", 1))),
-        Arc("SCD", "CLK", "hold_rising", "flop_hold", side=(("D", 0), ("DE", 1), ("SCE", 1))),
+            variants=((("D", 0), ("DE", 1), ("SCE", 1)), (("D", 1), ("DE", 1), ("SCE", 1)))),
+        Arc("SCD", "CLK", "hold_rising", "flop_hold",
+            variants=((("D", 0), ("DE", 1), ("SCE", 1)), (("D", 1), ("DE", 1), ("SCE", 1)))),
         Arc("SCE", "CLK", "setup_rising", "flop_setup",
             variants=((("D", 0), ("DE", 1), ("SCD", 1)), (("D", 1), ("DE", 1), ("SCD", 0)))),
         Arc("SCE", "CLK", "hold_rising", "flop_hold",
@@ -208,6 +230,7 @@ SEDFXTP_1 = Cell(
                       "SCE": ({"D": 0, "DE": 1, "SCD": 1}, {"D": 1, "DE": 1, "SCD": 0})},
     pulse_data="D",
     pulse_side={"DE": 1, "SCD": 0, "SCE": 0},
+    scan_mux={"select": "SCE", "inputs": ("D", "SCD")},
 )
 
 # Latch, transparent while GATE_N is low

@@ -283,8 +283,10 @@ def rules(cell, arc):
             if case is None:
                 entries.append({"rule": arc.rule})
             else:
-                entries.append({"side": dict(case.side), "stored": case.stored,
-                                "rule": case.rule})
+                entry = {"side": dict(case.side), "stored": case.stored, "rule": case.rule}
+                if case.moved:
+                    entry["moved"] = case.moved
+                entries.append(entry)
         found[direction] = entries
     return found
 

@@ -253,17 +253,20 @@ def latch_stimulus(cell, corner, point, offset, load):
 
 @dataclass(frozen=True)
 class Case:
-    """Side levels, stored bit and pass rule of one flop constraint measurement."""
+    """Side levels, stored bit and pass rule of one flop constraint measurement; moved names
+    a deselected pin that holds the other level through the store pulse and then moves to
+    its side level."""
     side: tuple
     stored: int
     rule: str
     expected: int
+    moved: str | None = None
 
     def side_levels(self):
         return dict(self.side)
 
 
-def flop_case(cell, arc, direction, side):
+def flop_case(cell, arc, direction, side, moved=None):
     """Stored bit and rule for one side assignment: where the captured bit differs from a
     stored bit, Q must move (pushout); where it can only equal it, Q must keep still."""
     new = 1 if direction == "rise" else 0
@@ -276,12 +279,21 @@ def flop_case(cell, arc, direction, side):
         if expected == other:
             continue
         rule = "pushout" if expected != stored else "hold_still"
-        found.append(Case(tuple(sorted(side.items())), stored, rule, expected))
+        found.append(Case(tuple(sorted(side.items())), stored, rule, expected, moved))
     found.sort(key=lambda case: case.rule != "pushout")
     if not found:
         raise MeasureFailure(f"{cell.short} {arc.pin} {direction} with {side} does not change "
                              f"what the clock captures")
     return found[0]
+
+
+def moved_start(cell, case, first):
+    """Levels asked of the store pulse: first, with a moved pin at its other level."""
+    if case.moved is None:
+        return first
+    if first.get(case.moved) not in (0, 1):
+        raise MeasureFailure(f"{cell.short}: moved pin {case.moved} has no side level")
+    return {**first, case.moved: 1 - first[case.moved]}
 
 
 def flop_stimulus(cell, corner, point, case, offset, load):
@@ -292,7 +304,11 @@ def flop_stimulus(cell, corner, point, case, offset, load):
     pin = point.arc.pin
     new = 1 if point.direction == "rise" else 0
     first = {**case.side_levels(), pin: 1 - new}
-    write = write_state(cell, first, case.stored)
+    write = write_state(cell, moved_start(cell, case, first), case.stored)
+    if case.moved and (write[case.moved] == first[case.moved]
+                       or cell.deselected(pin, write) != case.moved):
+        raise MeasureFailure(f"{cell.short} {pin} {point.direction}: the store pulse of "
+                             f"{case.side_levels()} leaves {case.moved} still or selected")
     data_at, clock_at, last = placed(point, ("flop_setup", "flop_hold"), offset, settle,
                                      4 * settle)
 
@@ -414,8 +430,8 @@ class ConstraintSearch:
     def run(self, offset, point=None):
         stimulus = self.stimulus(offset, point)
 
-        # Count a select pin's later stored levels apart
-        with spice.counting(self.session, "second stored level" if self.number else None):
+        # Count a point's later side cases apart
+        with spice.counting(self.session, "later side case" if self.number else None):
             plot = simulate(self.session, self.cell, self.corner, stimulus,
                             {out: self.load for out in self.cell.outputs}, self.method)
         self.runs += 1
@@ -592,13 +608,20 @@ class ConstraintSearch:
 
 
 def cases(cell, point):
-    """Flop cases of a constraint point, one per side assignment; None for a latch."""
+    """Flop cases of a constraint point: one per side assignment, then on a scan flop one
+    per assignment with the deselected scan-mux input moved; None for a latch."""
     if point.arc.recipe in ("gate_setup", "gate_hold"):
         return [gate_case(cell, point.arc, point.direction)]
     if point.arc.recipe not in ("flop_setup", "flop_hold"):
         return [None]
-    return [flop_case(cell, point.arc, point.direction, side)
-            for side in point.arc.variant_levels()]
+    sides = point.arc.variant_levels()
+    found = [flop_case(cell, point.arc, point.direction, side) for side in sides]
+    new = 1 if point.direction == "rise" else 0
+    for side in sides:
+        moved = cell.deselected(point.arc.pin, {**side, point.arc.pin: 1 - new})
+        if moved is not None:
+            found.append(flop_case(cell, point.arc, point.direction, side, moved))
+    return found
 
 
 def larger(values):

@@ -10,7 +10,7 @@ from . import checkout, kit, measure
 # Kinds of session run, in the order of a cell's run; any other kind found goes after them
 KINDS = ("session load", "capacitance", "input energy", "delay point", "pulse width",
          "constraint grid", "two-run check", "searched check", "relaxed",
-         "second stored level")
+         "later side case")
 
 # Batch operating points outside the sessions, whose CPU is only in the cell's total
 LEAKAGE = "leakage decks"

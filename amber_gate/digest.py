@@ -94,6 +94,8 @@ def cell_entry(cell):
                                                           "next_state")},
         "clock_gate": cell.clock_gate and {key: cell.clock_gate[key]
                                            for key in ("clock", "enable")},
+        "scan_mux": cell.scan_mux and {"select": cell.scan_mux["select"],
+                                       "inputs": list(cell.scan_mux["inputs"])},
     }
 
 

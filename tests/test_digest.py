@@ -87,6 +87,13 @@ def test_latch_enable_changes_the_cell_entry(tree):
     assert digest.changed(before, record(tree, inverted)) == ["cell entry"]
 
 
+def test_scan_mux_changes_the_cell_entry(tree):
+    scan = cells.cell("sdfxtp_1")
+    before = record(tree, scan)
+    swapped = dataclasses.replace(scan, scan_mux={"select": "SCE", "inputs": ("SCD", "D")})
+    assert digest.changed(before, record(tree, swapped)) == ["cell entry"]
+
+
 def test_another_cell_or_corner_leaves_this_one_current(tree):
     before = record(tree)
     edit(tree / "amber_gate" / "cells.py", "CELLS = {cell.name: cell for cell in (INV_1,",

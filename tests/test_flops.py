@@ -218,9 +218,11 @@ def test_flop_cases_follow_the_captured_bit(cell):
     for point in constraint_points(cell):
         arc, new = point.arc, 1 if point.direction == "rise" else 0
         found = constraints.cases(cell, point)
-        assert len(found) == len(arc.variant_levels())
-        for side, case in zip(arc.variant_levels(), found):
-            assert case == constraints.flop_case(cell, arc, point.direction, side)
+        sides = arc.variant_levels()
+        moved = [case.moved for case in found[len(sides):]]
+        assert len(found) == len(sides) + len(moved)
+        for side, case in zip(sides + sides, found):
+            assert case == constraints.flop_case(cell, arc, point.direction, side, case.moved)
             assert case.side_levels() == side
 
             # Take the captured levels
@@ -253,10 +255,91 @@ def test_hold_still_cases_store_each_level():
 
 def test_hold_case_captures_the_value_before_the_clock():
     arc = arc_of(cells.SDFXTP_1, "D", "hold_rising")
-    case = constraints.flop_case(cells.SDFXTP_1, arc, "rise", arc.side_levels())
+    case = constraints.flop_case(cells.SDFXTP_1, arc, "rise", arc.variant_levels()[0])
     print(case)
     assert (case.stored, case.expected, case.rule) == (1, 0, "pushout")
     assert case.side_levels() == {"SCD": 0, "SCE": 0}
+
+
+# Deselected scan-mux input
+
+@pytest.mark.parametrize("cell", FLOPS, ids=lambda cell: cell.short)
+@pytest.mark.parametrize("pin, select, deselected", [
+    ("D", 0, "SCD"), ("D", 1, None), ("SCD", 1, "D"), ("SCD", 0, None),
+    ("SCE", 0, "SCD"), ("SCE", 1, "D")])
+def test_deselected_names_the_input_the_select_turns_away_from(cell, pin, select, deselected):
+    assert cell.deselected(pin, {"SCE": select, "D": 1, "SCD": 0}) == deselected
+
+
+def test_deselected_is_none_off_the_scan_mux():
+    assert cells.SEDFXTP_1.deselected("DE", {"SCE": 0}) is None
+    assert cells.DLXTP_1.deselected("D", {"GATE": 1}) is None
+
+
+@pytest.mark.parametrize("levels", [{}, {"SCE": None}, {"SCE": 2}])
+def test_deselected_fails_without_a_select_level(levels):
+    with pytest.raises(KeyError, match="no level of SCE"):
+        cells.SDFXTP_1.deselected("D", levels)
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=lambda cell: cell.short)
+def test_scan_mux_points_take_both_levels_static_and_moved(cell):
+    for point in constraint_points(cell):
+        arc, new = point.arc, 1 if point.direction == "rise" else 0
+        found = constraints.cases(cell, point)
+        if arc.pin == "DE":
+            assert len(found) == 2 and {case.moved for case in found} == {None}
+            continue
+
+        # Take static cases first, then the same sides moved
+        assert len(found) == 4
+        assert [case.moved is None for case in found] == [True, True, False, False]
+        assert [case.side for case in found[:2]] == [case.side for case in found[2:]]
+        other = [cell.deselected(arc.pin, {**case.side_levels(), arc.pin: 1 - new})
+                 for case in found]
+        assert len(set(other)) == 1 and other[0] in ("D", "SCD")
+        assert {case.side_levels()[other[0]] for case in found[:2]} == {0, 1}
+        assert [case.moved for case in found[2:]] == other[2:]
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=lambda cell: cell.short)
+def test_moved_pin_starts_at_the_other_level_and_moves_while_deselected(cell):
+    for point in constraint_points(cell):
+        arc = point.arc
+        for case in constraints.cases(cell, point):
+            if case.moved is None:
+                continue
+            stimulus = constraints.flop_stimulus(cell, TT, point, case, 0.05, LOAD)
+            level = case.side_levels()[case.moved]
+            (move,) = [edge for edge in stimulus.edges if edge.pin == case.moved]
+            assert stimulus.initial[case.moved] == 1 - level and move.level == level
+            assert move.at == pytest.approx(2.5 * methods.SETTLE_NS["tt"])
+
+            # Hold the select through the store pulse and the move
+            select = cell.scan_mux["select"]
+            if arc.pin != select:
+                assert not [edge for edge in stimulus.edges if edge.pin == select]
+            before = levels_before(stimulus, move.at - 1e-9, cell.inputs)
+            after = levels_before(stimulus, move.at + 1e-9, cell.inputs)
+            assert before[select] == after[select]
+            assert cell.deselected(arc.pin, before) == case.moved
+
+
+def test_moved_stimulus_fails_where_the_store_pulse_selects_the_pin():
+    cell = cells.SDFXTP_1
+    point = constraints.Point(arc_of(cell, "D", "setup_rising"), "rise", 0.1, 0.1)
+    for moved in ("SCE", "D"):
+        case = constraints.Case((("SCD", 0), ("SCE", 0)), 0, "pushout", 1, moved)
+        with pytest.raises(MeasureFailure, match="still or selected"):
+            constraints.flop_stimulus(cell, TT, point, case, 0.05, LOAD)
+
+
+def test_moved_stimulus_fails_without_a_side_level_of_the_pin():
+    cell = cells.SDFXTP_1
+    point = constraints.Point(arc_of(cell, "D", "setup_rising"), "rise", 0.1, 0.1)
+    case = constraints.Case((("SCE", 0),), 0, "pushout", 1, "SCD")
+    with pytest.raises(MeasureFailure, match="no side level"):
+        constraints.flop_stimulus(cell, TT, point, case, 0.05, LOAD)
 
 
 def test_flop_case_fails_where_the_pin_does_not_matter():
@@ -356,7 +439,7 @@ def test_hold_pushout_on_a_flop():
     cell = cells.SDFXTP_1
     arc = arc_of(cell, "D", "hold_rising")
     point = constraints.Point(arc, "rise", RELATED_SLEW, DATA_SLEW)
-    case = constraints.flop_case(cell, arc, "rise", arc.side_levels())
+    case = constraints.flop_case(cell, arc, "rise", arc.variant_levels()[0])
     assert (case.stored, case.expected, case.rule) == (1, 0, "pushout")
     vdd, relaxed, offset = TT.vdd, 0.25, 0.2
 
@@ -427,6 +510,29 @@ def test_hold_still_on_data_enable(timing_type, direction):
 
 
 # Select-pin rule
+
+@pytest.mark.parametrize("worst", range(4))
+def test_find_writes_the_worst_of_the_deselected_pin_states(monkeypatch, worst):
+    cell = cells.SDFXTP_1
+    point = constraints.Point(arc_of(cell, "SCD", "setup_rising"), "fall", 0.01, 0.01)
+    found_cases = constraints.cases(cell, point)
+    boundaries = [0.1125, 0.1125, 0.1125, 0.1125]
+    boundaries[worst] = 0.1234
+    boundaries[(worst + 1) % 4] = 0.1232
+    seen = []
+
+    def measure_figure(search, offset):
+        number = found_cases.index(search.case)
+        seen.append(number)
+        return -0.01 if offset >= boundaries[number] else 0.02
+    monkeypatch.setattr(constraints.ConstraintSearch, "measure_figure", measure_figure)
+    monkeypatch.setattr(constraints.ConstraintSearch, "prepare", lambda search: None)
+    found = constraints.find(None, cell, kit.corner("ff"), point, LOAD)
+    print("worst case", worst, "written", found, "runs per case",
+          [seen.count(number) for number in range(4)])
+    assert sorted(set(seen)) == [0, 1, 2, 3]
+    assert 0.1234 <= found <= 0.1234 + constraints.RESOLUTION_NS
+
 
 def test_larger_takes_the_larger_stored_level():
     for values in ([0.0742, 0.1705], [0.1705, 0.0742]):

@@ -43,7 +43,7 @@ class FakeSearch(constraints.ConstraintSearch):
     def measure_figure(self, offset):
         self.calls.append(offset)
         if self.session is not None:
-            with spice.counting(self.session, "second stored level" if self.number else None):
+            with spice.counting(self.session, "later side case" if self.number else None):
                 self.session.count()
         return self.made_up(offset)
 
@@ -242,7 +242,7 @@ def test_check_counts_its_runs_by_kind():
     assert boundary_0 <= found <= boundary_0 + RESOLUTION
     assert session.tally["two-run check"] == 1
     assert session.tally["searched check"] > 5
-    assert session.tally["second stored level"] == 1
+    assert session.tally["later side case"] == 1
     assert session.kind is None
 
 
