@@ -555,8 +555,8 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "the bracket instead where the failing end has no figure (a push-out run without an "
         "output edge), where a hold-still or pulse figure there is 0.4 or more (the output "
         "swung across the middle of the rail, so the figure has jumped), and where two steps "
-        "did not halve the bracket. A select pin's later stored level is searched only where "
-        "it fails at the boundary found for the first, which takes one run where it passes. "
+        "did not halve the bracket. A point's later side case is searched only where it "
+        "fails at the boundary found for the first, which takes one run where it passes. "
         "The reference places a setup or hold by sweeping the offset in 1 ps steps from the written "
         "table's value to the two offsets whose pass figures straddle zero, runs one more "
         "offset on each side to show the figure is monotonic there, and interpolates the "
@@ -567,13 +567,15 @@ def report(name, rows, classes, stats, table_stats, chosen, reasons, convergence
         "beyond 10 % while the clock is high, and its level beyond 10 % at the end of the run "
         "(pulse rule). "
         "Where the written value is not within 10 ps of the boundary, which happens for the "
-        "smaller of a select pin's two stored levels, the sweep starts from a bisection at the "
+        "side cases that are not the largest, the sweep starts from a bisection at the "
         "reference step stopped at 2 ps.",
         "",
         "A flop's CLK to Q figure is the slowest, table by table, over every side state in "
-        "which the clock edge moves Q, and a flop setup or hold on a select pin (SCE, DE) is "
-        "the larger over its two stored levels. Every method and the reference take the same "
-        "slowest state and larger level, so the errors compare like with like.",
+        "which the clock edge moves Q. A flop setup or hold is the largest over its side "
+        "cases: a select pin's (SCE, DE) two stored levels, and on a scan flop's D, SCD and "
+        "SCE the deselected scan-mux input at both levels, static and moved while deselected. "
+        "Every method and the reference take the same slowest state and largest case, so the "
+        "errors compare like with like.",
         "",
         "## Choice",
         "",

@@ -558,3 +558,8 @@ came from a clock gate's blocking pulse found too short.
      - GCLK must reach the low rail by the ending CLK rise plus the relaxed fall delay.
      - ``tests/test_gate_block_check.py`` and block-rule tests in
        ``tests/test_constraints.py``.
+   * - 49
+     - Scan flop tables held only with the deselected input low and still (SCD setup 10.9 ps optimistic).
+     - high
+     - D, SCD and SCE take the worst of that input at both levels, static and moved.
+     - ``tests/test_scan_state_check.py`` and case tests in ``tests/test_flops.py``.

@@ -215,7 +215,7 @@ A flop's CLK to Q is run in every side state in which the clock edge moves Q to 
 
 ### Grids
 
-A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then checked against bilinear lookup. A delay or slew is run there directly. A constraint is checked by two runs, at 0.8 of the bound above the lookup and below it: the check passes when the run above passes and the run below fails, so the boundary lies within 0.8 of the bound of the lookup. For a select pin every stored level must pass above and at least one must fail below. Only a check that misses is searched to 0.1 ps, from the side its two runs gave, because its interval is then halved and the point joins the grid. A passed check that joins the grid later is searched inside its two runs. A passed check is recorded in the measurement file as within 0.8 of the bound, with no direct value, so the exact between-point error of a constraint table comes from the method comparison and the accuracy gate (`make gate`), not from the refinement. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. An arc that needs more rounds is given them by a row of `RERUN_CORNER` in the Makefile (`CELL:ARC:ROUNDS`), which `make` hands to the cell's own run (`python -m amber_gate characterise CELL --rerun CELL:ARC:ROUNDS`). A select pin's table needs this most, because the larger of its two stored levels bends where the two cross. The list holds sedfxtp_1 DE and SCE setup_rising and DE hold_rising at tt with four rounds, and SCE hold_rising with five.
+A table starts from the kit's grid for the same cell and pin. The middle of every interval along each axis and the centre of every rectangle are then checked against bilinear lookup. A delay or slew is run there directly. A constraint is checked by two runs, at 0.8 of the bound above the lookup and below it: the check passes when the run above passes and the run below fails, so the boundary lies within 0.8 of the bound of the lookup. Where a point has several side cases, every case must pass above and at least one must fail below. Only a check that misses is searched to 0.1 ps, from the side its two runs gave, because its interval is then halved and the point joins the grid. A passed check that joins the grid later is searched inside its two runs. A passed check is recorded in the measurement file as within 0.8 of the bound, with no direct value, so the exact between-point error of a constraint table comes from the method comparison and the accuracy gate (`make gate`), not from the refinement. Where lookup misses by more than 80 % of the bound, the interval is halved (a centre that misses halves the axis whose edges miss more), for at most three rounds. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 5 ps for constraints. An arc still missing its bound after the last round is left out of the Liberty, kept in the measurement file as withheld, and must stand on the pending list as `arc:CELL/CORNER/ARC` with its measured error. An arc that needs more rounds is given them by a row of `RERUN_CORNER` in the Makefile (`CELL:ARC:ROUNDS`), which `make` hands to the cell's own run (`python -m amber_gate characterise CELL --rerun CELL:ARC:ROUNDS`). A select pin's table needs this most, because the largest of its cases bends where two cross. The list holds sedfxtp_1 DE and SCE setup_rising and DE hold_rising at tt with four rounds, and SCE hold_rising with five.
 
 This refinement from the kit's grids is done by `make`. The CI sample (`make sample`) instead takes every grid from the cell's committed Liberty as it stands and runs the between-point checks on it once, a constraint check by two runs at the full bound. It adds no point and withholds no arc, because a rebuild whose last digits differ must not grow a table whose checks lie just below the 80 % share. A check that misses its full bound there stops the sample with a message that names the arc, the table, the point and the size of the miss. The committed index is written with six significant digits, so an added point can be run up to 5e-6 of its value away from where `make` ran it, and the rebuilt values may differ from the committed ones in their last digit.
 
@@ -238,7 +238,7 @@ A flop constraint run stores a bit with one clock pulse, sets the side pins, and
 
 A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
-SCE selects between D and SCD, and DE between D and the stored bit. Their tables are therefore run twice, once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), and the larger value is written, because the two levels can differ by far more than the 5 ps bound. D and SCD are run with SCE low and high, and with DE high on sedfxtp_1. A later stored level is searched only where it fails at the boundary found for the first, which costs one run where it passes.
+A setup or hold table with no `when` must hold in every state of the other pins, so a flop constraint is run in several side cases and the largest value is written. SCE selects between D and SCD, and DE between D and the stored bit, so their tables are run once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), because the two levels can differ by far more than the 5 ps bound. D is run with SCE low and SCD low and high, and SCD with SCE high and D low and high, with DE high on sedfxtp_1. On D, SCD and SCE each of these cases is run a second time with the deselected scan-mux input (SCD while SCE is low, D while SCE is high) held at the other level through the store pulse and moved to its own level with the other side pins, 2.5 settling times in, before the constrained edge. In scan use SCD is the previous flop's Q and toggles freely while SCE is low, and an input moved while deselected leaves charge inside the scan mux that moves the boundary. D, SCD and SCE thus have four cases per point and DE two, and the cases, with their stored bit and rule, are recorded per edge in the measurement file. A later case is searched only where it fails at the boundary found for the first, which costs one run where it passes.
 
 ### Kit median
 
@@ -511,7 +511,7 @@ The method comparison of 281b64b projected about 11.5 CPU-hours for the nine cel
 
 The tables below are from the earlier runs of 281b64b at tt and stay for the comparison of the constraint searches they describe.
 
-A run prints, and the measurement file keeps under `runs`, its transients and ngspice CPU by kind of run: delay points, capacitance, constraint grid points, two-run checks, checks searched after a miss, relaxed runs, runs of a select pin's later stored level, whichever step of the search they belong to, and the model load of each session. The table gives transients and CPU seconds for the runs of 281b64b.
+A run prints, and the measurement file keeps under `runs`, its transients and ngspice CPU by kind of run: delay points, capacitance, constraint grid points, two-run checks, checks searched after a miss, relaxed runs, runs of a point's later side cases (`later side case`, named `second stored level` in files made before the deselected-input cases), whichever step of the search they belong to, and the model load of each session. The table gives transients and CPU seconds for the runs of 281b64b.
 
 | Cell | Delay points | Capacitance | Constraint grid | Two-run checks | Searched checks | Relaxed | Second stored level | Session load | Total |
 |---|---|---|---|---|---|---|---|---|---|
