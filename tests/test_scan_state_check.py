@@ -72,14 +72,28 @@ class MovedSearch(ReferenceSearch):
         return stimulus
 
 
+def arc_key(condition):
+    """Pending key of the condition's table where it is left out of the library."""
+    kind = "extracted/" if condition.netlist == "extracted" else ""
+    return (f"arc:{kind}{condition.cell.name}/{condition.corner}/CLK_{condition.pin}_"
+            f"{condition.timing_type}")
+
+
 def written_arc(condition):
+    """The written table's arc and every arc of its file; None where the table is left out
+    and stands on the pending list as an arc row."""
     library = ROOT / "lib" / ("extracted" if condition.netlist == "extracted" else "")
     path = liberty.committed_file(library, condition.corner, condition.cell.name)
-    for arc in liberty.read_arcs(path)[condition.cell.name]:
+    arcs = liberty.read_arcs(path)
+    for arc in arcs[condition.cell.name]:
         if (arc["pin"], arc["related_pin"], arc["timing_type"]) == \
                 (condition.pin, "CLK", condition.timing_type):
-            return arc, liberty.read_arcs(path)
-    raise AssertionError(f"{path} has no CLK to {condition.pin} {condition.timing_type}")
+            return arc, arcs
+    keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    if arc_key(condition) not in keys:
+        raise AssertionError(f"{path} has no CLK to {condition.pin} {condition.timing_type}, "
+                             f"and no {arc_key(condition)} row stands")
+    return None, arcs
 
 
 def table_arc(condition):
@@ -101,6 +115,9 @@ def miss_of(condition, folder):
                               condition.data_slew)
     case = constraints.flop_case(cell, arc, condition.direction, dict(condition.side))
     written, arcs = written_arc(condition)
+    if written is None:
+        print(f"{condition.label}: the table is left out, as {arc_key(condition)}")
+        return None
     name = f"{condition.direction}_constraint"
     lookup = compare.lookup(written, name, condition.related_slew, condition.data_slew)
     load = compare.constraint_load(arcs, cell)
@@ -117,6 +134,20 @@ def miss_of(condition, folder):
         return (f"{condition.label}: written {lookup * 1000:.2f} ps against {reference * 1000:.2f} "
                 f"ps, {abs(error) * 1000:.2f} ps past a {bound * 1000:.1f} ps bound")
     return None
+
+
+def test_a_left_out_table_needs_its_arc_row(monkeypatch):
+    condition = CONDITIONS[0]
+    assert arc_key(condition) == \
+        "arc:sky130_fd_sc_hd__sdfxtp_1/ff/CLK_SCD_setup_rising"
+    assert arc_key(CONDITIONS[2]) == \
+        "arc:extracted/sky130_fd_sc_hd__sdfxtp_1/tt/CLK_SCD_hold_rising"
+    monkeypatch.setattr(liberty, "read_arcs", lambda path: {condition.cell.name: []})
+    monkeypatch.setattr(pending, "read", lambda path: [(arc_key(condition), "left out")])
+    assert written_arc(condition)[0] is None
+    monkeypatch.setattr(pending, "read", lambda path: [])
+    with pytest.raises(AssertionError, match="no arc:sky130_fd_sc_hd__sdfxtp_1/ff"):
+        written_arc(condition)
 
 
 def test_moved_search_starts_the_pin_at_the_other_level_and_moves_it():

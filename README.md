@@ -97,11 +97,11 @@ The Corner column is that of the plain library. Every cell is also built on its 
 |---|---|---|---|---|
 | inv_1, nand2_1, buf_1 | released | released | released | released |
 | dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, sedfxtp_1 | released | left out | released | released |
-| sdfxtp_1 | left out | left out | released without D and SCE setup_rising | released |
+| sdfxtp_1 | left out | left out | released without D, SCD and SCE setup_rising | released |
 
 sdfxtp_1 is characterised at tt but left out of the released tt library, because its kit median (25.26 %) is past the 25 % for plain netlists, as described under Kit median. Its file is kept in `lib/unreleased/tt/`, which no merged library, sign-off run or released flow reads, and it stands on the pending list with its figure.
 
-At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D and SCE setup_rising tables, which no grid brings within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison. The ring is simulated and predicted at every corner, as described under Ring, and at ss it reads the unreleased dlxtp_1 file.
+At ss the two latches, the two clock gates and the two scan flops are left out on their kit medians in the same way (27 to 39 %). At ff every cell is released, but sdfxtp_1 is written without its D, SCD and SCE setup_rising tables, which the rounds of added points do not bring within the 5 ps bound there (see The ss and ff corners). Each left-out cell and table stands on the pending list. The raw-file reader, the log classifier, the nested-sweep splitter and the two studies that check them are built, as described under Raw files and logs. The five measurement methods, the fine-step reference, their comparison on every built arc class and the accuracy gate in CI are built, as described under Method comparison. The ring is simulated and predicted at every corner, as described under Ring, and at ss it reads the unreleased dlxtp_1 file.
 
 ## Corners and thresholds
 
@@ -188,7 +188,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, and the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 6a4973a (seven commands, up to six at once, on two or three workers each, 3 h 12 min on eight cores from the first start to the last end) rebuilt all 36 files, the 27 plain files of three corners and the nine extracted tt files. Every table came out equal to the committed one except dlclkp_1's CLK low pulse, so for the rest only the digest lines changed.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, and the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 2561420 (ten commands, up to eight at once, on one to three workers each, on eight cores) rebuilt 35 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Setup and hold. sedfxtp_1 at ss, left out of the ss library on its kit median, was not rebuilt, because its run (15,410 s of CPU before the change) did not fit beside the others, and it stands on the pending list as `miss:stale/sky130_fd_sc_hd__sedfxtp_1/ss`.
 
 ### Extracted tables against the reference
 
@@ -239,6 +239,19 @@ A flop constraint run stores a bit with one clock pulse, sets the side pins, and
 A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
 A setup or hold table with no `when` must hold in every state of the other pins, so a flop constraint is run in several side cases and the largest value is written. SCE selects between D and SCD, and DE between D and the stored bit, so their tables are run once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), because the two levels can differ by far more than the 5 ps bound. D is run with SCE low and SCD low and high, and SCD with SCE high and D low and high, with DE high on sedfxtp_1. On D, SCD and SCE each of these cases is run a second time with the deselected scan-mux input (SCD while SCE is low, D while SCE is high) held at the other level through the store pulse and moved to its own level with the other side pins, 2.5 settling times in, before the constrained edge. In scan use SCD is the previous flop's Q and toggles freely while SCE is low, and an input moved while deselected leaves charge inside the scan mux that moves the boundary. D, SCD and SCE thus have four cases per point and DE two, and the cases, with their stored bit and rule, are recorded per edge in the measurement file. A later case is searched only where it fails at the boundary found for the first, which costs one run where it passes.
+
+The cases raised the tables below in `make measure` on a clean clone of 2561420 (see Extracted netlists for the run). The figure is the largest rise of a D, SCD or SCE table at a grid point of the file before, against the same point of the new file, and the worst arc of each file is named. No table fell by more than 2.47 ps, and the CLK to Q and DE tables are unchanged. Both runs shared the machine with other runs, so only the transients are compared. The SCD hold_rising rise of 24.1 ps on plain tt sdfxtp_1 at (0.01, 1.5) was run again at that point by the project's constraint search in each case with the settling time doubled: D high gives -203.5 ps against -227.6 ps with D low, and doubling the settling time moved no case by more than 0.4 ps.
+
+| Cell | Kind and corner | Largest rise | Other tables raised by more than 1 ps | Transients before and after |
+|---|---|---|---|---|
+| sdfxtp_1 | plain tt (unreleased) | 24.12 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 22.42 ps, SCE setup_rising 5.68 ps | 15,412 and 26,953 |
+| sdfxtp_1 | plain ss (unreleased) | 26.50 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCE setup_rising 7.80 ps | 19,887 and 34,174 |
+| sdfxtp_1 | plain ff | 18.48 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | none written; D, SCD and SCE setup_rising are withheld (see The ss and ff corners) | 32,454 and 60,408 |
+| sedfxtp_1 | plain tt | 7.16 ps, SCE setup_rising rise_constraint at (0.040625, 1.5) | SCE setup_rising fall_constraint 1.75 ps | 28,917 and 38,861 |
+| sedfxtp_1 | plain ff | 4.23 ps, SCE setup_rising rise_constraint at (0.75, 0.01) | SCE setup_rising fall_constraint 2.73 ps, SCD setup_rising fall_constraint 1.04 ps | 22,231 and 31,969 |
+| sedfxtp_1 | extracted tt | 5.75 ps, SCE setup_rising rise_constraint at (1.0, 1.5) | none | 43,561 and 55,681 |
+
+sedfxtp_1 at ss was not rebuilt (see Extracted netlists), so its file holds the tables of the earlier cases only.
 
 ### Kit median
 
@@ -375,7 +388,7 @@ The three placements agree within 0.16 ps at both points, so the reference stand
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample characterises inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 at ss and ff from scratch. dlxtp_1 at ss and ff stands in `signoff/ci_sample` as a `gate` line: `make sample` restates its committed files with the other cells' files, `make stale` ties them to the current code, and `make gate` holds the restated tables to the reference at its CI points there. A latch's setup and hold are thereby judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt and by `make corner-methods` at ss and ff, at every one of their points. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample characterises inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 at ss and ff from scratch. dlxtp_1 at ss and ff stands in `signoff/ci_sample` as a `gate` line: `make sample` restates its committed files with the other cells' files, `make stale` ties them to the current code, and `make gate` holds the restated tables to the reference at its CI points there. A latch's setup and hold are thereby judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt, by `make corner-methods` at ss and ff and by `make extracted-methods` on the extracted netlists, at every one of their points. Those runs were made before the scan flops' deselected-input cases and have not been repeated with them, so the scan flop D, SCD and SCE tables written since are held to the reference only at the points of `tests/test_scan_state_check.py`. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -419,7 +432,7 @@ nand2_1 and buf_1 were held to the reference at all twelve comparison points of 
 | sedfxtp_1 | DE hold_rising | 9 by 12 (four rounds, rerun) | within 0.80 |
 | sedfxtp_1 | SCD setup_rising | 7 by 7 (three rounds) | within 0.80 |
 | sedfxtp_1 | SCD hold_rising | 7 by 6 (three rounds) | within 0.80 |
-| sedfxtp_1 | SCE setup_rising | 12 by 7 (four rounds, rerun) | 0.92 (rise_constraint) |
+| sedfxtp_1 | SCE setup_rising | 11 by 7 (three rounds of the four that `RERUN_tt` allows) | within 0.80 |
 | sedfxtp_1 | SCE hold_rising | 9 by 11 (five rounds, rerun) | within 0.80 |
 
 A constraint table whose every check passed on its two runs has no direct between-point value, so its row says "within 0.80". Its error against the reference at off-grid points is in the method comparison below. A row with a figure had a check in the last round that missed its two runs, was searched, and lay at or above 0.8 of the bound, which is allowed in the last round.
@@ -467,12 +480,22 @@ sedfxtp_1 met every between-point bound at ss and ff with the rerun rows it has 
 | ff | D setup_rising, fall_constraint | 17.25 ps (3.45) at (1.4375, 0.01) | six rounds | 13.42 ps (2.68) at (1.42969, 0.040625), withheld |
 | ff | SCE setup_rising, fall_constraint | 19.41 ps (3.88) at (1.4375, 0.01) | six rounds | 13.79 ps (2.76) at (1.49219, 0.224375), withheld |
 
-The two ff tables do not converge because the setup itself steps. With a CLK slew near 1.5 ns the clock's ramp lasts 2.4 ns, so D moves while the master latch is already closing. At a CLK slew of 1.43 ns and a D slew of 0.01 ns, Q's delay stays within 0.5 ps of the 10 % push-out limit for every D offset from 164 to 208 ps and crosses it three times there on a 4 ps step, so a change of a fraction of a picosecond in the delay moves the boundary by tens of picoseconds. Runs of the project's constraint search (`constraints.find`) at CLK slews 0.01 ns apart, and of single offsets 4 ps apart, made once for this finding and not kept as a command, gave the steps below. A step of J ps between two grid points leaves bilinear lookup up to J/2 off the direct run, whatever the spacing, so both tables are withheld and stand on the pending list as `arc:` rows with their figures. Every other sdfxtp_1 table at ff is written.
+The two ff tables do not converge because the setup itself steps. With a CLK slew near 1.5 ns the clock's ramp lasts 2.4 ns, so D moves while the master latch is already closing. At a CLK slew of 1.43 ns and a D slew of 0.01 ns, Q's delay stays within 0.5 ps of the 10 % push-out limit for every D offset from 164 to 208 ps and crosses it three times there on a 4 ps step, so a change of a fraction of a picosecond in the delay moves the boundary by tens of picoseconds. Runs of the project's constraint search (`constraints.find`) at CLK slews 0.01 ns apart, and of single offsets 4 ps apart, made once for this finding and not kept as a command, gave the steps below. A step of J ps between two grid points leaves bilinear lookup up to J/2 off the direct run, whatever the spacing, so both tables are withheld and stand on the pending list as `arc:` rows with their figures. The steps above were found before the deselected-input cases.
 
 | Table | Fixed slew | CLK slew (ns) and setup (ps) |
 |---|---|---|
 | D setup_rising, D falling | D 0.01 ns | 1.40: 162.59, 1.41: 168.25, 1.42: 173.94, 1.43: 200.14, 1.44: 210.05, 1.45: 217.24 |
 | SCE setup_rising, SCE falling | SCE 0.224375 ns | 1.46: 245.10, 1.47: 255.98, 1.48: 256.42, 1.485: 262.38, 1.49: 277.82, 1.495: 278.57 |
+
+The rebuild of both scan flops with the deselected-input cases (clean clone of 2561420, see Setup and hold) gave these between-point results for sdfxtp_1 at ss and ff. At ss both SCE tables met their bound in four of their five rounds, and every table is written. At ff three setup tables are withheld, each with the worst miss of its last round:
+
+| Table | Rounds | Miss after the last round | Before the deselected-input cases |
+|---|---|---|---|
+| D setup_rising, fall_constraint | six (`RERUN_ff`) | 9.70 ps (1.94 of the bound) at (1.46094, 0.1325) | 13.42 ps (2.68) at (1.42969, 0.040625), withheld |
+| SCD setup_rising, fall_constraint | three | 6.95 ps (1.39) at (1.4375, 0.07125) | met in three rounds, written |
+| SCE setup_rising, fall_constraint | six (`RERUN_ff`) | 13.79 ps (2.76) at (1.49219, 0.224375) | the same, withheld |
+
+SCD setup_rising misses in the CLK slew range where D and SCE setup step, and `RERUN_ff` gives it no more rounds, so it stands on the pending list as an `arc:` row with its figure beside the other two. Every other sdfxtp_1 table at ff is written.
 
 What each cell costs at each corner is given under What the library costs.
 
@@ -611,7 +634,7 @@ Both searches stop at 0.1 ps and report the passing end, and their worst errors 
 | sedfxtp_1 SCE setup_rising to CLK | 24.2 | 21.6 | 8.50 | 6.97 |
 | sedfxtp_1 SCE hold_rising to CLK | 28.1 | 25.7 | 9.78 | 9.40 |
 
-The reference ran at every point, including the sdfxtp_1 SCD setup_rising point (1.18581, 1.05017) where it had stopped with `Timestep too small` at 4.31 ns in the runs of cb4c743 to 5e41932. That stop was a PWL corner on ngspice's time grid (design review case 35), and the corners are now moved off it. The written tables lie within 0.178 to 0.921 of the bound of the reference. The worst is sedfxtp_1 SCE hold_rising at 4.60 ps (0.921), the table written after five rounds, and the worst of the other tables is sdfxtp_1 SCE setup_rising at 4.30 ps (0.859). The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release.
+The reference ran at every point, including the sdfxtp_1 SCD setup_rising point (1.18581, 1.05017) where it had stopped with `Timestep too small` at 4.31 ns in the runs of cb4c743 to 5e41932. That stop was a PWL corner on ngspice's time grid (design review case 35), and the corners are now moved off it. The written tables lie within 0.178 to 0.921 of the bound of the reference. The worst is sedfxtp_1 SCE hold_rising at 4.60 ps (0.921), the table written after five rounds, and the worst of the other tables is sdfxtp_1 SCE setup_rising at 4.30 ps (0.859). The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release. The comparison ran before the scan flops' deselected-input cases (see Setup and hold), and it has not been run again since: its D, SCD and SCE rows of sdfxtp_1 and sedfxtp_1, the written-table column included, hold for the deselected input low and still on D and SCD, and still on SCE, and describe tables that have since been written again.
 
 The clock-gate classes need the pulse rule's figure in the reference sweep. In the first run of the comparison with them (commit df543f1), the reference did not converge on four of the six pulse tables: halving its step moved dlclkp_1 GATE setup_rising by 0.485 ps, and three GATE-fall or SCE-fall holds by 0.198 to 0.288 ps, against the 0.1 ps bound. The figure's droop part was taken from the first sample above 90 % of the rail on the rising edge, so it sat within a few thousandths of zero on every whole pulse and hid the push-out near the boundary. It is now taken from the pulse's first peak, which gives the same pass or fail for every run (the edge rises monotonically to that peak), and in the run of 5e41932 every clock-gate table converges.
 
