@@ -186,6 +186,7 @@ def test_plan_names_the_tables_that_a_committed_file_leaves_out(tmp_path):
     print(plan.absent)
     assert plan.placement["sky130_fd_sc_hd__sdfxtp_1"] == "released"
     assert plan.absent == ["sdfxtp_1 D setup_rising to CLK (left out of the ff file)",
+                           "sdfxtp_1 SCD setup_rising to CLK (left out of the ff file)",
                            "sdfxtp_1 SCE setup_rising to CLK (left out of the ff file)"]
 
 

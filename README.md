@@ -240,7 +240,7 @@ A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, 
 
 A setup or hold table with no `when` must hold in every state of the other pins, so a flop constraint is run in several side cases and the largest value is written. SCE selects between D and SCD, and DE between D and the stored bit, so their tables are run once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), because the two levels can differ by far more than the 5 ps bound. D is run with SCE low and SCD low and high, and SCD with SCE high and D low and high, with DE high on sedfxtp_1. On D, SCD and SCE each of these cases is run a second time with the deselected scan-mux input (SCD while SCE is low, D while SCE is high) held at the other level through the store pulse and moved to its own level with the other side pins, 2.5 settling times in, before the constrained edge. In scan use SCD is the previous flop's Q and toggles freely while SCE is low, and an input moved while deselected leaves charge inside the scan mux that moves the boundary. D, SCD and SCE thus have four cases per point and DE two, and the cases, with their stored bit and rule, are recorded per edge in the measurement file. A later case is searched only where it fails at the boundary found for the first, which costs one run where it passes.
 
-The cases raised the tables below in `make measure` on a clean clone of 2561420 (see Extracted netlists for the run). The figure is the largest rise of a D, SCD or SCE table at a grid point of the file before, against the same point of the new file, and the worst arc of each file is named. No table fell by more than 2.47 ps, and the CLK to Q and DE tables are unchanged. Both runs shared the machine with other runs, so only the transients are compared. The SCD hold_rising rise of 24.1 ps on plain tt sdfxtp_1 at (0.01, 1.5) was run again at that point by the project's constraint search in each case with the settling time doubled: D high gives -203.5 ps against -227.6 ps with D low, and doubling the settling time moved no case by more than 0.4 ps.
+The cases raised the tables below in `make measure` on a clean clone of 2561420 (see Extracted netlists for the run). The figure is the largest rise of a D, SCD or SCE table at a grid point of the file before, against the same point of the new file, and the worst arc of each file is named. At a grid point that both files hold, no table fell by more than 0.06 ps, and the CLK to Q and DE tables are unchanged. Both runs shared the machine with other runs, so only the transients are compared. The SCD hold_rising rise of 24.1 ps on plain tt sdfxtp_1 at (0.01, 1.5) was run again at that point by the project's constraint search in each case with the settling time doubled: D high gives -203.5 ps against -227.6 ps with D low, and doubling the settling time moved no case by more than 0.4 ps.
 
 | Cell | Kind and corner | Largest rise | Other tables raised by more than 1 ps | Transients before and after |
 |---|---|---|---|---|
@@ -249,6 +249,7 @@ The cases raised the tables below in `make measure` on a clean clone of 2561420 
 | sdfxtp_1 | plain ff | 18.48 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | none written; D, SCD and SCE setup_rising are withheld (see The ss and ff corners) | 32,454 and 60,408 |
 | sedfxtp_1 | plain tt | 7.16 ps, SCE setup_rising rise_constraint at (0.040625, 1.5) | SCE setup_rising fall_constraint 1.75 ps | 28,917 and 38,861 |
 | sedfxtp_1 | plain ff | 4.23 ps, SCE setup_rising rise_constraint at (0.75, 0.01) | SCE setup_rising fall_constraint 2.73 ps, SCD setup_rising fall_constraint 1.04 ps | 22,231 and 31,969 |
+| sdfxtp_1 | extracted tt | 19.15 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 12.59 ps, SCE setup_rising rise_constraint 6.65 ps | 23,578 and 36,088 |
 | sedfxtp_1 | extracted tt | 5.75 ps, SCE setup_rising rise_constraint at (1.0, 1.5) | none | 43,561 and 55,681 |
 
 sedfxtp_1 at ss was not rebuilt (see Extracted netlists), so its file holds the tables of the earlier cases only.
@@ -422,8 +423,8 @@ nand2_1 and buf_1 were held to the reference at all twelve comparison points of 
 | sdfxtp_1 | D setup_rising | 8 by 7 (three rounds) | within 0.80 |
 | sdfxtp_1 | D hold_rising | 8 by 7 (three rounds) | within 0.80 |
 | sdfxtp_1 | SCD setup_rising | 7 by 6 (three rounds) | within 0.80 |
-| sdfxtp_1 | SCD hold_rising | 6 by 6 (two rounds) | within 0.80 |
-| sdfxtp_1 | SCE setup_rising | 11 by 8 (three rounds) | 0.93 (rise_constraint) |
+| sdfxtp_1 | SCD hold_rising | 6 by 7 (two rounds) | within 0.80 |
+| sdfxtp_1 | SCE setup_rising | 10 by 10 (three rounds) | 0.81 (fall_constraint) |
 | sdfxtp_1 | SCE hold_rising | 7 by 11 (three rounds) | within 0.80 |
 | sedfxtp_1 | CLK to Q | 7 by 7 (the kit's grid) | 0.45 (cell_rise) |
 | sedfxtp_1 | D setup_rising | 8 by 6 (three rounds) | within 0.80 |
@@ -435,7 +436,7 @@ nand2_1 and buf_1 were held to the reference at all twelve comparison points of 
 | sedfxtp_1 | SCE setup_rising | 11 by 7 (three rounds of the four that `RERUN_tt` allows) | within 0.80 |
 | sedfxtp_1 | SCE hold_rising | 9 by 11 (five rounds, rerun) | within 0.80 |
 
-A constraint table whose every check passed on its two runs has no direct between-point value, so its row says "within 0.80". Its error against the reference at off-grid points is in the method comparison below. A row with a figure had a check in the last round that missed its two runs, was searched, and lay at or above 0.8 of the bound, which is allowed in the last round.
+The constraint rows of sdfxtp_1 and sedfxtp_1 come from their rebuild with the deselected-input cases on a clean clone of 2561420 (see Setup and hold). A constraint table whose every check passed on its two runs has no direct between-point value, so its row says "within 0.80". Its error against the reference at off-grid points is in the method comparison below. A row with a figure had a check in the last round that missed its two runs, was searched, and lay at or above 0.8 of the bound, which is allowed in the last round.
 
 After its third round, sedfxtp_1 missed the bound on three tables: DE hold_rising by 6.38 ps (1.28 of the bound) at (0.875, 0.625), SCE setup_rising by 6.02 ps (1.20) at (0.040625, 1.25), the point where the run of cb4c743 also missed, and SCE hold_rising by 5.59 ps (1.12) at (1.125, 0.07125). DE setup_rising, which missed in the run of cb4c743, passed. Every miss lay on the pessimistic side. `RERUN_tt` now runs DE setup_rising, SCE setup_rising and DE hold_rising again with four rounds and SCE hold_rising with five, because with four it still missed by 5.18 ps (1.04) at (1.125, 0.07125). Every constraint of sedfxtp_1 is written, so a design that uses the scan enable or the data enable gets its setup and hold checks.
 
@@ -565,7 +566,7 @@ Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, 
 
 The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs on the working tree that became commit 03f1d70, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand. The seven cells other than the flops were then run again with the energy window that takes the cell's leakage as its static draw (see Internal power), and their timing tables again came out equal to the last digit.
 
-The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
+The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. `tests/test_scan_state_check.py` runs the reference search at five scan flop points, each with the deselected scan-mux input high or moved while deselected, and requires the written table to lie no more than 5 ps below each; a table with no `when` is the worst over the states, so it may lie above one state's reference. In its run on the files of the rebuild on 2561420 the four written tables lay 1.36 ps below to 8.47 ps above their references (plain tt sedfxtp_1 SCE setup_rising at (1.375, 1.25): 193.43 ps written against 194.79 ps), and the fifth point, plain ff sdfxtp_1 SCD setup_rising, is withheld, so the test asks for its `arc:` row instead. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
 
 The method comparison of commit 281b64b (`make methods` on eight workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per arc class, 396 in all. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p-root`, the method the library is written with, at 121.43 s of CPU per point summed over the classes against 130.15 s for `alter-cubic-5p`, the only other method within a quarter of the bound everywhere (worst 0.183 against 0.188). Every point of every method and of the reference ran, and halving the reference's step moved no figure past its convergence bound.
 
