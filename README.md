@@ -188,7 +188,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, and the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 2561420 (ten commands, up to eight at once, on one to three workers each, on eight cores) rebuilt 35 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Setup and hold. sedfxtp_1 at ss, left out of the ss library on its kit median, was not rebuilt, because its run (15,410 s of CPU before the change) did not fit beside the others, and it stands on the pending list as `miss:stale/sky130_fd_sc_hd__sedfxtp_1/ss`.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, and the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 2561420 (nine commands, up to eight at once, on one to three workers each, on eight cores, and a tenth for sedfxtp_1 at ss that was stopped unfinished) rebuilt 35 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Setup and hold. sedfxtp_1 at ss, left out of the ss library on its kit median, was not rebuilt, because its run (15,410 s of CPU before the change) did not fit beside the others, and it stands on the pending list as `miss:stale/sky130_fd_sc_hd__sedfxtp_1/ss`.
 
 ### Extracted tables against the reference
 
@@ -240,13 +240,13 @@ A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, 
 
 A setup or hold table with no `when` must hold in every state of the other pins, so a flop constraint is run in several side cases and the largest value is written. SCE selects between D and SCD, and DE between D and the stored bit, so their tables are run once for each stored level (D and SCD opposite, with DE high, for SCE, and D low and high for DE), because the two levels can differ by far more than the 5 ps bound. D is run with SCE low and SCD low and high, and SCD with SCE high and D low and high, with DE high on sedfxtp_1. On D, SCD and SCE each of these cases is run a second time with the deselected scan-mux input (SCD while SCE is low, D while SCE is high) held at the other level through the store pulse and moved to its own level with the other side pins, 2.5 settling times in, before the constrained edge. In scan use SCD is the previous flop's Q and toggles freely while SCE is low, and an input moved while deselected leaves charge inside the scan mux that moves the boundary. D, SCD and SCE thus have four cases per point and DE two, and the cases, with their stored bit and rule, are recorded per edge in the measurement file. A later case is searched only where it fails at the boundary found for the first, which costs one run where it passes.
 
-The cases raised the tables below in `make measure` on a clean clone of 2561420 (see Extracted netlists for the run). The figure is the largest rise of a D, SCD or SCE table at a grid point of the file before, against the same point of the new file, and the worst arc of each file is named. At a grid point that both files hold, no table fell by more than 0.06 ps, and the CLK to Q and DE tables are unchanged. Both runs shared the machine with other runs, so only the transients are compared. The SCD hold_rising rise of 24.1 ps on plain tt sdfxtp_1 at (0.01, 1.5) was run again at that point by the project's constraint search in each case with the settling time doubled: D high gives -203.5 ps against -227.6 ps with D low, and doubling the settling time moved no case by more than 0.4 ps.
+The cases raised the tables below in `make measure` on a clean clone of 2561420 (see Extracted netlists for the run). The figure is the largest rise of a D, SCD or SCE table at a grid point of the file before, against the same point of the new file, and the worst arc of each file is named. At a grid point that both files hold, no table fell by more than 0.06 ps, and the CLK to Q and DE tables are unchanged. Both runs shared the machine with other runs, so only the transients are compared. The SCD hold_rising rise of 24.1 ps on plain tt sdfxtp_1 at (0.01, 1.5) was run again at that point by the project's constraint search (`ConstraintSearch.locate`) in each case, and again with the settling time doubled, once for this finding and not kept as a command: D high gives -203.5 ps against -227.6 ps with D low, and doubling the settling time moved no case by more than 0.4 ps.
 
 | Cell | Kind and corner | Largest rise | Other tables raised by more than 1 ps | Transients before and after |
 |---|---|---|---|---|
 | sdfxtp_1 | plain tt (unreleased) | 24.12 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 22.42 ps, SCE setup_rising 5.68 ps | 15,412 and 26,953 |
 | sdfxtp_1 | plain ss (unreleased) | 26.50 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCE setup_rising 7.80 ps | 19,887 and 34,174 |
-| sdfxtp_1 | plain ff | 18.48 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | none written; D, SCD and SCE setup_rising are withheld (see The ss and ff corners) | 32,454 and 60,408 |
+| sdfxtp_1 | plain ff | 18.48 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | none; D, SCD and SCE setup_rising are withheld (see The ss and ff corners) | 32,454 and 60,408 |
 | sedfxtp_1 | plain tt | 7.16 ps, SCE setup_rising rise_constraint at (0.040625, 1.5) | SCE setup_rising fall_constraint 1.75 ps | 28,917 and 38,861 |
 | sedfxtp_1 | plain ff | 4.23 ps, SCE setup_rising rise_constraint at (0.75, 0.01) | SCE setup_rising fall_constraint 2.73 ps, SCD setup_rising fall_constraint 1.04 ps | 22,231 and 31,969 |
 | sdfxtp_1 | extracted tt | 19.15 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 12.59 ps, SCE setup_rising rise_constraint 6.65 ps | 23,578 and 36,088 |
@@ -566,7 +566,7 @@ Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, 
 
 The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs on the working tree that became commit 03f1d70, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand. The seven cells other than the flops were then run again with the energy window that takes the cell's leakage as its static draw (see Internal power), and their timing tables again came out equal to the last digit.
 
-The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. `tests/test_scan_state_check.py` runs the reference search at five scan flop points, each with the deselected scan-mux input high or moved while deselected, and requires the written table to lie no more than 5 ps below each; a table with no `when` is the worst over the states, so it may lie above one state's reference. In its run on the files of the rebuild on 2561420 the four written tables lay 1.36 ps below to 8.47 ps above their references (plain tt sedfxtp_1 SCE setup_rising at (1.375, 1.25): 193.43 ps written against 194.79 ps), and the fifth point, plain ff sdfxtp_1 SCD setup_rising, is withheld, so the test asks for its `arc:` row instead. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside.
+The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside. `tests/test_scan_state_check.py` runs the reference search at five scan flop points, each with the deselected scan-mux input high or moved while deselected, and requires the written table to lie no more than 5 ps below each; a table with no `when` is the worst over the states, so it may lie above one state's reference. In its run on the files of the rebuild on 2561420 the four written tables lay 1.36 ps below to 8.47 ps above their references (plain tt sedfxtp_1 SCE setup_rising at (1.375, 1.25): 193.43 ps written against 194.79 ps), and the fifth point, plain ff sdfxtp_1 SCD setup_rising, is withheld, so the test asks for its `arc:` row instead.
 
 The method comparison of commit 281b64b (`make methods` on eight workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per arc class, 396 in all. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p-root`, the method the library is written with, at 121.43 s of CPU per point summed over the classes against 130.15 s for `alter-cubic-5p`, the only other method within a quarter of the bound everywhere (worst 0.183 against 0.188). Every point of every method and of the reference ran, and halving the reference's step moved no figure past its convergence bound.
 
@@ -635,7 +635,7 @@ Both searches stop at 0.1 ps and report the passing end, and their worst errors 
 | sedfxtp_1 SCE setup_rising to CLK | 24.2 | 21.6 | 8.50 | 6.97 |
 | sedfxtp_1 SCE hold_rising to CLK | 28.1 | 25.7 | 9.78 | 9.40 |
 
-The reference ran at every point, including the sdfxtp_1 SCD setup_rising point (1.18581, 1.05017) where it had stopped with `Timestep too small` at 4.31 ns in the runs of cb4c743 to 5e41932. That stop was a PWL corner on ngspice's time grid (design review case 35), and the corners are now moved off it. The written tables lie within 0.178 to 0.921 of the bound of the reference. The worst is sedfxtp_1 SCE hold_rising at 4.60 ps (0.921), the table written after five rounds, and the worst of the other tables is sdfxtp_1 SCE setup_rising at 4.30 ps (0.859). The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release. The comparison ran before the scan flops' deselected-input cases (see Setup and hold), and it has not been run again since: its D, SCD and SCE rows of sdfxtp_1 and sedfxtp_1, the written-table column included, hold for the deselected input low and still on D and SCD, and still on SCE, and describe tables that have since been written again.
+The reference ran at every point, including the sdfxtp_1 SCD setup_rising point (1.18581, 1.05017) where it had stopped with `Timestep too small` at 4.31 ns in the runs of cb4c743 to 5e41932. That stop was a PWL corner on ngspice's time grid (design review case 35), and the corners are now moved off it. The written tables lie within 0.178 to 0.921 of the bound of the reference. The worst is sedfxtp_1 SCE hold_rising at 4.60 ps (0.921), the table written after five rounds, and the worst of the other tables is sdfxtp_1 SCE setup_rising at 4.30 ps (0.859). The sdfxtp_1 classes are compared on the file in `lib/unreleased/tt`, because the method comparison judges the methods, not the release. The comparison ran before the scan flops' deselected-input cases (see Setup and hold), and it has not been run again since: its D, SCD and SCE rows of sdfxtp_1 and sedfxtp_1, the written-table column included, hold for the deselected input low and still on D and SCD, and still on SCE, and describe tables that have since been written again. The points of the classes whose grids changed in that rebuild have been drawn again, so those classes' points differ from the ones the comparison ran.
 
 The clock-gate classes need the pulse rule's figure in the reference sweep. In the first run of the comparison with them (commit df543f1), the reference did not converge on four of the six pulse tables: halving its step moved dlclkp_1 GATE setup_rising by 0.485 ps, and three GATE-fall or SCE-fall holds by 0.198 to 0.288 ps, against the 0.1 ps bound. The figure's droop part was taken from the first sample above 90 % of the rail on the rising edge, so it sat within a few thousandths of zero on every whole pulse and hid the push-out near the boundary. It is now taken from the pulse's first peak, which gives the same pass or fail for every run (the edge rises monotonically to that peak), and in the run of 5e41932 every clock-gate table converges.
 
