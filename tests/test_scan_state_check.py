@@ -74,9 +74,8 @@ class MovedSearch(ReferenceSearch):
 
 def arc_key(condition):
     """Pending key of the condition's table where it is left out of the library."""
-    kind = "extracted/" if condition.netlist == "extracted" else ""
-    return (f"arc:{kind}{condition.cell.name}/{condition.corner}/CLK_{condition.pin}_"
-            f"{condition.timing_type}")
+    arc = {"pin": condition.pin, "related_pin": "CLK", "timing_type": condition.timing_type}
+    return pending.arc_key(condition.cell.name, condition.corner, arc, condition.netlist)
 
 
 def written_arc(condition):

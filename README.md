@@ -244,8 +244,8 @@ The cases raised the tables below in `make measure` on a clean clone of 2561420 
 
 | Cell | Kind and corner | Largest rise | Other tables raised by more than 1 ps | Transients before and after |
 |---|---|---|---|---|
-| sdfxtp_1 | plain tt (unreleased) | 24.12 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 22.42 ps, SCE setup_rising 5.68 ps | 15,412 and 26,953 |
-| sdfxtp_1 | plain ss (unreleased) | 26.50 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCE setup_rising 7.80 ps | 19,887 and 34,174 |
+| sdfxtp_1 | plain tt (unreleased) | 24.12 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCD setup_rising fall_constraint 22.42 ps, SCE setup_rising rise_constraint 5.68 ps and fall_constraint 2.03 ps | 15,412 and 26,953 |
+| sdfxtp_1 | plain ss (unreleased) | 26.50 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | SCE setup_rising rise_constraint 7.80 ps | 19,887 and 34,174 |
 | sdfxtp_1 | plain ff | 18.48 ps, SCD hold_rising rise_constraint at (0.01, 1.5) | none; D, SCD and SCE setup_rising are withheld (see The ss and ff corners) | 32,454 and 60,408 |
 | sedfxtp_1 | plain tt | 7.16 ps, SCE setup_rising rise_constraint at (0.040625, 1.5) | SCE setup_rising fall_constraint 1.75 ps | 28,917 and 38,861 |
 | sedfxtp_1 | plain ff | 4.23 ps, SCE setup_rising rise_constraint at (0.75, 0.01) | SCE setup_rising fall_constraint 2.73 ps, SCD setup_rising fall_constraint 1.04 ps | 22,231 and 31,969 |
