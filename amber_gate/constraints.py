@@ -29,6 +29,11 @@ JUMP_FIGURE = 0.4
 # Extra bracket room beyond the two ramps, by corner (ns)
 MARGIN_NS = {"tt": 1.0, "ff": 0.8, "ss": 2.0}
 
+# Side moves of a flop stimulus, in settling times from the start, and the wait from them to
+# the earlier ramp of the constrained pair
+MOVE_SETTLES = 2.5
+WAIT_SETTLES = 6.0
+
 
 class BracketError(Exception):
     pass
@@ -297,8 +302,8 @@ def moved_start(cell, case, first):
 
 
 def flop_stimulus(cell, corner, point, case, offset, load):
-    """Write the stored bit with one clock pulse, set the side levels, then the constrained
-    edge and the timed clock edge."""
+    """Write the stored bit with one clock pulse, set the side levels, wait for them to
+    settle, then the constrained edge and the timed clock edge."""
     settle = SETTLE_NS[corner.name]
     clock = cell.ff["clocked_on"]
     pin = point.arc.pin
@@ -310,7 +315,7 @@ def flop_stimulus(cell, corner, point, case, offset, load):
         raise MeasureFailure(f"{cell.short} {pin} {point.direction}: the store pulse of "
                              f"{case.side_levels()} leaves {case.moved} still or selected")
     data_at, clock_at, last = placed(point, ("flop_setup", "flop_hold"), offset, settle,
-                                     4 * settle)
+                                     (MOVE_SETTLES + WAIT_SETTLES) * settle)
 
     # Clock the stored bit in, then move the side pins
     initial = {name: 0 for name in cell.inputs}
@@ -319,7 +324,7 @@ def flop_stimulus(cell, corner, point, case, offset, load):
     timed = Edge(clock, 1, clock_at, point.related_slew)
     edges = [Edge(pin, new, data_at, point.data_slew), timed,
              Edge(clock, 1, settle, SETUP_SLEW_NS), Edge(clock, 0, 2 * settle, SETUP_SLEW_NS)]
-    edges += [Edge(name, level, 2.5 * settle, SETUP_SLEW_NS)
+    edges += [Edge(name, level, MOVE_SETTLES * settle, SETUP_SLEW_NS)
               for name, level in first.items() if write[name] != level]
     stop = last + tail(corner, load) + settle
     return Stimulus(initial, edges, timed, cell.outputs[0], case.stored, case.expected, stop,

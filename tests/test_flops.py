@@ -313,7 +313,7 @@ def test_moved_pin_starts_at_the_other_level_and_moves_while_deselected(cell):
             level = case.side_levels()[case.moved]
             (move,) = [edge for edge in stimulus.edges if edge.pin == case.moved]
             assert stimulus.initial[case.moved] == 1 - level and move.level == level
-            assert move.at == pytest.approx(2.5 * methods.SETTLE_NS["tt"])
+            assert move.at == pytest.approx(constraints.MOVE_SETTLES * methods.SETTLE_NS["tt"])
 
             # Hold the select through the store pulse and the move
             select = cell.scan_mux["select"]
@@ -358,6 +358,7 @@ def test_latch_points_have_no_case():
 @pytest.mark.parametrize("cell", FLOPS, ids=lambda cell: cell.short)
 def test_flop_stimulus_places_the_edges(cell):
     pins = methods.data_inputs(cell)
+    settle = methods.SETTLE_NS["tt"]
     for point in constraint_points(cell):
         arc, new = point.arc, 1 if point.direction == "rise" else 0
         for case in constraints.cases(cell, point):
@@ -387,6 +388,13 @@ def test_flop_stimulus_places_the_edges(cell):
                         assert edge.at - width / 2 >= start
                     else:
                         assert edge.at + width / 2 < start
+
+                # Wait for every earlier move to settle before the constrained pair
+                first = min(edge.at - methods.ramp(edge.slew, HEADER) / 2
+                            for edge in (timed, constrained))
+                for edge in stimulus.edges:
+                    if edge not in (timed, constrained):
+                        assert edge.at + constraints.WAIT_SETTLES * settle <= first + 1e-12
 
                 # Check stored bit and levels
                 assert stimulus.initial["CLK"] == 0

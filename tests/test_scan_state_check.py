@@ -11,9 +11,6 @@ from amber_gate.reference import REFERENCE, ReferenceSearch
 ROOT = Path(__file__).resolve().parent.parent
 MISS_KEY = "miss:states/scan_flops/deselected_pin"
 
-# Time of a deselected pin's move, in settling times: with the side pins after the store pulse
-MOVE_AT = 2.5
-
 
 @dataclass(frozen=True)
 class Condition:
@@ -67,7 +64,8 @@ class MovedSearch(ReferenceSearch):
             raise AssertionError(f"{self.moved} is not held at {level} from the start")
         stimulus.initial[self.moved] = 1 - level
         settle = methods.SETTLE_NS[self.corner.name]
-        stimulus.edges.append(methods.Edge(self.moved, level, MOVE_AT * settle,
+        stimulus.edges.append(methods.Edge(self.moved, level,
+                                           constraints.MOVE_SETTLES * settle,
                                            methods.SETUP_SLEW_NS))
         return stimulus
 
