@@ -30,8 +30,8 @@ def moved_by(settled, doubled, agree=AGREE_NS):
             raise AssertionError(f"boundary at the {name} settling time is {value!r}")
     moved = doubled - settled
     if abs(moved) > agree:
-        return (f"boundary {settled * 1000:.2f} ps at the characterised settling time, "
-                f"{doubled * 1000:.2f} ps with it doubled, {moved * 1000:+.2f} ps apart, past "
+        return (f"boundary {settled * 1000:.3f} ps at the characterised settling time, "
+                f"{doubled * 1000:.3f} ps with it doubled, {moved * 1000:+.3f} ps apart, past "
                 f"{agree * 1000:.1f} ps")
     return None
 
@@ -40,7 +40,7 @@ def test_moved_by_holds_just_inside_and_fails_just_past():
     assert moved_by(-0.15, -0.15 - 0.99 * AGREE_NS) is None
     assert moved_by(-0.15 - 0.99 * AGREE_NS, -0.15) is None
     assert "past 0.1 ps" in moved_by(-0.15, -0.15 - 1.01 * AGREE_NS)
-    assert "+0.10 ps apart" in moved_by(-0.15 - 1.01 * AGREE_NS, -0.15)
+    assert "+0.101 ps apart" in moved_by(-0.15 - 1.01 * AGREE_NS, -0.15)
 
 
 @pytest.mark.parametrize("settled, doubled", [(None, -0.15), (-0.15, float("nan")),
@@ -69,6 +69,20 @@ def boundary(cell, corner, point, case, load, folder, guess):
         return ReferenceSearch(session, cell, corner, point, load, case=case).find(guess)
 
 
+def written_guess(netlist, cell, pin, timing_type, direction, related_slew, data_slew):
+    """Written table's lookup at the point, and the constraint load of its file."""
+    library = ROOT / "lib" / ("extracted" if netlist == "extracted" else "")
+    path = liberty.committed_file(library, "tt", cell.name)
+    arcs = liberty.read_arcs(path)
+    written = [found for found in arcs[cell.name]
+               if (found["pin"], found["related_pin"], found["timing_type"]) ==
+               (pin, "CLK", timing_type)]
+    if not written:
+        raise AssertionError(f"{path} has no CLK to {pin} {timing_type}")
+    guess = compare.lookup(written[0], f"{direction}_constraint", related_slew, data_slew)
+    return guess, compare.constraint_load(arcs, cell)
+
+
 def test_hold_boundary_stays_when_the_settling_time_doubles(tmp_path, monkeypatch):
     # Extract the flop into this test's own folder
     extract.extract(CELL.name, tmp_path / "extract")
@@ -77,15 +91,8 @@ def test_hold_boundary_stays_when_the_settling_time_doubles(tmp_path, monkeypatc
     arc = table_arc()
     point = constraints.Point(arc, DIRECTION, RELATED_SLEW, DATA_SLEW)
     case = constraints.flop_case(CELL, arc, DIRECTION, SIDE)
-    path = liberty.committed_file(ROOT / "lib" / "extracted", "tt", CELL.name)
-    arcs = liberty.read_arcs(path)
-    load = compare.constraint_load(arcs, CELL)
-    written = [found for found in arcs[CELL.name]
-               if (found["pin"], found["related_pin"], found["timing_type"]) ==
-               (PIN, "CLK", TIMING_TYPE)]
-    if not written:
-        raise AssertionError(f"{path} has no CLK to {PIN} {TIMING_TYPE}")
-    guess = compare.lookup(written[0], f"{DIRECTION}_constraint", RELATED_SLEW, DATA_SLEW)
+    guess, load = written_guess("extracted", CELL, PIN, TIMING_TYPE, DIRECTION, RELATED_SLEW,
+                                DATA_SLEW)
 
     # Run the reference at the characterised settling time, then with it doubled
     settled = boundary(CELL, corner, point, case, load, tmp_path / "settled", guess)
@@ -93,10 +100,61 @@ def test_hold_boundary_stays_when_the_settling_time_doubles(tmp_path, monkeypatc
     doubled = boundary(CELL, corner, point, case, load, tmp_path / "doubled", settled)
     problem = moved_by(settled, doubled)
     print(f"extracted tt {CELL.short} {PIN} {TIMING_TYPE} {DIRECTION} at ({RELATED_SLEW}, "
-          f"{DATA_SLEW}): {settled * 1000:.2f} ps, doubled {doubled * 1000:.2f} ps")
+          f"{DATA_SLEW}): {settled * 1000:.3f} ps, doubled {doubled * 1000:.3f} ps")
     keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
     if MISS_KEY in keys:
         if problem:
             pytest.xfail(f"listed as {MISS_KEY}: {problem}")
         pytest.fail(f"the boundary holds, so drop the {MISS_KEY} row")
+    assert problem is None, problem
+
+
+# One point per flop constraint class and netlist kind at tt: the grid's first point, rising,
+# in the first case; the point of the check above stands for its own class
+CLASS_POINTS = [(netlist, cell, arc) for netlist in ("plain", "extracted")
+                for cell in (cells.SDFXTP_1, cells.SEDFXTP_1) for arc in cell.arcs
+                if arc.recipe in ("flop_setup", "flop_hold")
+                and (netlist, cell, arc.pin, arc.timing_type) !=
+                ("extracted", CELL, PIN, TIMING_TYPE)]
+
+
+def class_key(netlist, cell, arc):
+    place = "" if netlist == "plain" else f"{netlist}/"
+    return f"miss:settle/{place}{cell.name}/tt/CLK_{arc.pin}_{arc.timing_type}"
+
+
+def test_class_points_cover_every_flop_constraint_class_of_both_kinds():
+    keys = {class_key(netlist, cell, arc) for netlist, cell, arc in CLASS_POINTS} | {MISS_KEY}
+    assert len(keys) == len(CLASS_POINTS) + 1 == 2 * (6 + 8)
+    assert class_key("extracted", CELL, table_arc()) == MISS_KEY
+
+
+@pytest.mark.parametrize("netlist, cell, arc", CLASS_POINTS,
+                         ids=[class_key(*entry).removeprefix("miss:settle/")
+                              for entry in CLASS_POINTS])
+def test_class_boundary_stays_when_the_settling_time_doubles(netlist, cell, arc, tmp_path,
+                                                             monkeypatch):
+    if netlist == "extracted":
+        extract.extract(cell.name, tmp_path / "extract")
+        monkeypatch.setattr(kit, "EXTRACT_FOLDER", tmp_path / "extract")
+    corner = kit.corner("tt", netlist)
+    point = constraints.Point(arc, "rise", RELATED_SLEW, DATA_SLEW)
+    case = constraints.cases(cell, point)[0]
+    guess, load = written_guess(netlist, cell, arc.pin, arc.timing_type, "rise", RELATED_SLEW,
+                                DATA_SLEW)
+
+    # Run the reference at the characterised settling time, then with it doubled
+    settled = boundary(cell, corner, point, case, load, tmp_path / "settled", guess)
+    monkeypatch.setitem(methods.SETTLE_NS, "tt", 2 * methods.SETTLE_NS["tt"])
+    doubled = boundary(cell, corner, point, case, load, tmp_path / "doubled", settled)
+    problem = moved_by(settled, doubled)
+    print(f"{netlist} tt {cell.short} {arc.pin} {arc.timing_type} rise at ({RELATED_SLEW}, "
+          f"{DATA_SLEW}), {dict(case.side)} stored {case.stored}: {settled * 1000:.3f} ps, "
+          f"doubled {doubled * 1000:.3f} ps")
+    key = class_key(netlist, cell, arc)
+    keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    if key in keys:
+        if problem:
+            pytest.xfail(f"listed as {key}: {problem}")
+        pytest.fail(f"the boundary holds, so drop the {key} row")
     assert problem is None, problem
