@@ -151,9 +151,11 @@ def test_stop_half_a_step_after_an_earlier_corner(tmp_path):
         session.close()
 
 
-def test_reference_run_with_a_corner_on_the_time_grid(tmp_path):
+def test_reference_run_with_a_corner_on_the_time_grid(tmp_path, monkeypatch):
     # sdfxtp_1 SCD setup_rising, falling data, point 3 of the method comparison, at the first
-    # offset of the reference sweep
+    # offset of the reference sweep, written when the flop stimulus waited 1.5 settling times
+    # after the side moves
+    monkeypatch.setattr(constraints, "WAIT_SETTLES", 1.5)
     case = json.loads(GRID_CASE.read_text())
     cell = cells.cell(case["cell"])
     corner = kit.corner("tt")
