@@ -563,3 +563,8 @@ came from a clock gate's blocking pulse found too short.
      - high
      - D, SCD and SCE take the worst of that input at both levels, static and moved.
      - ``tests/test_scan_state_check.py`` and case tests in ``tests/test_flops.py``.
+   * - 50
+     - Old data moved 0.75 ns before the edge; extracted sedfxtp_1 D hold 36 ps pessimistic.
+     - high
+     - The constrained pair waits six settling times after the moves; doubling them is checked per class.
+     - ``tests/test_settle_wait_check.py`` and stimulus tests in ``tests/test_flops.py``.

@@ -188,13 +188,13 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, and the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry. These are under the measurement digest, so each change made every file stale although its decks stayed the same. `make measure` on a clean clone of 2561420 (nine commands, up to eight at once, on one to three workers each, on eight cores, and a tenth for sedfxtp_1 at ss that was stopped unfinished) rebuilt 35 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Setup and hold. sedfxtp_1 at ss, left out of the ss library on its kit median, was not rebuilt, because its run (15,410 s of CPU before the change) did not fit beside the others, and it stands on the pending list as `miss:stale/sky130_fd_sc_hd__sedfxtp_1/ss`.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry, and the flop stimulus's wait after its side moves (see Constraints) changed `amber_gate/constraints.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. After the wait, `make measure` on a clean clone of 22de514 (six commands, up to four at once, on one to five workers each, on eight cores) rebuilt 31 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Constraints. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss and ff were not rebuilt, because their runs did not fit beside the others (sdfxtp_1 at tt also because the extracted sdfxtp_1 file was rebuilt from its grid), and each stands on the pending list as `miss:stale/CELL/CORNER`; sedfxtp_1 at ss dates from before the deselected-input cases as well.
 
 ### Extracted tables against the reference
 
 `make extracted-methods` holds every committed extracted tt table, released or not, and the chosen method to the reference at 12 points per class, with every run on the extracted netlist, as `make corner-methods` does for the plain ss and ff tables. The points are drawn by `python -m amber_gate points --draw --netlist extracted` on the extracted written grids and committed in `tests/cases/methods/points_extracted_tt.csv`, four of them a class marked for CI, because an added extracted grid point can put a plain point in the middle of its new interval, where the point placement refuses it. The command writes its section of `doc/methods.md` between its own marker lines, and a table past its full bound fails it and is then to be withheld as an `arc:extracted/CELL/tt/ARC` row with its error.
 
-Its run on commit 2613fe9 (`python -m amber_gate corner-methods --netlist extracted --corner tt --jobs 6 --report doc/methods.md` on a clean clone, 432 points in 36 classes, 18,451 transients, 18,436 s of ngspice CPU, 53 min on six workers) passed. Every written table lies within its bound, and the chosen method lies within a quarter of it in every class. The worst of each kind of class are below, and `doc/methods.md` has every class.
+Its run on commit 2613fe9 (`python -m amber_gate corner-methods --netlist extracted --corner tt --jobs 6 --report doc/methods.md` on a clean clone, 432 points in 36 classes, 18,451 transients, 18,436 s of ngspice CPU, 53 min on six workers) passed. Every written table lies within its bound, and the chosen method lies within a quarter of it in every class. The worst of each kind of class are below, and `doc/methods.md` has every class. That run, its reference included, used the flop stimulus before its wait after the side moves (see Constraints), and it was not repeated on the scan flop files rebuilt since, whose extracted sedfxtp_1 hold tables fell by up to 36.90 ps.
 
 | Arc class | Worst written table, error (ps) and share of its bound | Worst method error, error (ps) and share of its bound |
 |---|---|---|
@@ -234,7 +234,19 @@ The relaxed arrival, with the data far from the clock, depends on the slew of th
 | pulse | clock-gate setup_rising with the enable pin rising, and hold_rising with it falling | GCLK crosses 50 % no later than 10 % after its CLK to GCLK delay with a relaxed enable, stays within 10 % of the high rail from first reaching it until the clock starts to fall, and ends within 10 % of the low rail |
 | hold-still | clock-gate setup_rising with the enable pin falling, and hold_rising with it rising | GCLK stays within 10 % of the low rail from the first edge to the end of the run |
 
-A flop constraint run stores a bit with one clock pulse, sets the side pins, and then moves the constrained pin and the timed clock edge by the offset. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
+A flop constraint run stores a bit with one clock pulse (CLK high from one to two settling times), sets the side pins and the constrained pin's old level 2.5 settling times in, waits six settling times (3 ns at tt) for them to settle, and then moves the constrained pin and the timed clock edge by the offset, the earlier of the two ramps starting at 8.5 settling times. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
+
+The wait lets every level moved before the constrained edge settle. `tests/test_settle_wait_check.py` runs the reference at the first grid point of every flop constraint table on both netlist kinds at tt (rise_constraint at 0.01 ns and 0.01 ns, in the first side case, and for extracted sedfxtp_1 D hold_rising with DE high, SCD and SCE low and 1 stored) with the characterised settling time and with it doubled, and requires the two boundaries to lie within 0.1 ps. On main at the commit that brought the wait (22de514), 23 of the 28 points held (the largest move was 0.097 ps, extracted DE hold_rising), and the five below did not. Each stands on the pending list as `miss:settle/CELL/tt/ARC` (extracted: `miss:settle/extracted/CELL/tt/ARC`) with its figures.
+
+| Kind | Table of sedfxtp_1 | Boundary | Settling time doubled | Apart |
+|---|---|---|---|---|
+| plain | D hold_rising | -97.151 ps | -97.284 ps | 0.133 ps |
+| plain | DE setup_rising | 278.224 ps | 278.736 ps | 0.512 ps |
+| plain | SCD hold_rising | -61.059 ps | -61.164 ps | 0.105 ps |
+| extracted | D hold_rising | -186.732 ps | -186.855 ps | 0.123 ps |
+| extracted | DE setup_rising | 529.180 ps | 529.974 ps | 0.794 ps |
+
+A longer wait does not bring three of them within 0.1 ps, and the other two were not run with other waits. Reference runs with only the wait changed, before the change (a one-off probe, not kept as a command), moved plain D hold_rising by 0.12 to 0.13 ps at each doubling of a wait of 3 ns up to 48 ns, plain DE setup_rising by 0.13 to 0.20 ps up to 24 ns, and extracted D hold_rising by 0.10 to 0.12 ps up to 24 ns. A transient of extracted sedfxtp_1 with the levels of that D hold case (the bit 1 stored with D high, then D falling with DE high and SCD and SCE low) and no constrained edge shows nodes that are still moving long after the move. One node of the DE mux, between the nfet gated by the stored bit and the one gated by DE, is charged through an nfet that passes a high level: it reaches 1.13 V 1.5 ns after the move and is still rising at 20 ns (1.20 V). Two nodes inside series stacks of the master and slave latches sit 0.18 V and 0.20 V below ground and have not moved back by 20 ns. Such nodes are driven only by leakage and subthreshold current, so they settle over far more than a clock period.
 
 A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
@@ -253,6 +265,15 @@ The cases raised the tables below in `make measure` on a clean clone of 2561420 
 | sedfxtp_1 | extracted tt | 5.75 ps, SCE setup_rising rise_constraint at (1.0, 1.5) | none | 43,561 and 55,681 |
 
 sedfxtp_1 at ss was not rebuilt (see Extracted netlists), so its file holds the tables of the earlier cases only.
+
+The wait changed the scan flop tables below in `make measure` on a clean clone of 22de514 (see Extracted netlists for the run). The figure is the largest fall and the largest rise of a setup or hold table at a grid point of the file before, against the same point of the new file. The CLK to Q tables are unchanged, and no arc was withheld. At the point of the settling check, extracted sedfxtp_1 D hold_rising rise_constraint at (0.01, 0.01) now reads -186.74 ps against -150.49 ps before, and the reference places that case at -186.73 ps.
+
+| Cell | Kind and corner | Largest fall | Largest rise | Transients before and after |
+|---|---|---|---|---|
+| sedfxtp_1 | extracted tt | 36.90 ps, D hold_rising rise_constraint at (0.1325, 0.01); DE hold_rising fall_constraint 32.98 ps and SCE hold_rising rise_constraint 25.85 ps at the same data slew | 1.28 ps, DE setup_rising fall_constraint at (0.1325, 0.07125) | 55,681 and 54,736 |
+| sdfxtp_1 | extracted tt | 3.50 ps, SCD hold_rising rise_constraint at (0.07125, 0.01) | 2.00 ps, SCE setup_rising rise_constraint at (0.9375, 0.625), whose grid of 15 by 12 points became 14 by 13 | 36,088 and 36,888 |
+| sedfxtp_1 | plain tt | 1.75 ps, D hold_rising fall_constraint at (0.255, 0.01) | 1.87 ps, DE hold_rising rise_constraint at (0.3775, 0.875), whose grid of 9 by 12 points became 8 by 12 | 38,861 and 38,371 |
+The extracted sedfxtp_1 file was measured from the grid of the plain tt file before that file's rebuild in the same round, and that grid changed (DE hold_rising and SCD hold_rising), so the extracted file stands on the pending list as `miss:stale/extracted/sky130_fd_sc_hd__sedfxtp_1/tt` although its code is current. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss and ff were not rebuilt and stand there as stale, so their tables hold with the earlier wait of 0.75 ns at tt.
 
 ### Kit median
 
@@ -389,7 +410,7 @@ The three placements agree within 0.16 ps at both points, so the reference stand
 
 ### Accuracy gate
 
-CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample characterises inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 at ss and ff from scratch. dlxtp_1 at ss and ff stands in `signoff/ci_sample` as a `gate` line: `make sample` restates its committed files with the other cells' files, `make stale` ties them to the current code, and `make gate` holds the restated tables to the reference at its CI points there. A latch's setup and hold are thereby judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt, by `make corner-methods` at ss and ff and by `make extracted-methods` on the extracted netlists, at every one of their points. Those runs were made before the scan flops' deselected-input cases and have not been repeated with them, so the scan flop D, SCD and SCE tables written since are held to the reference only at the points of `tests/test_scan_state_check.py`. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
+CI holds the rebuilt sample's tables to the reference. `make gate` runs the reference at the CI points of every class of each sampled cell at that cell's own corner (its model section, supply and temperature), interpolates the Liberty just written into `build/lib/CORNER/` (or `build/lib/unreleased/CORNER/` for a left-out cell) bilinearly at each point, and fails when a delay or slew misses by more than 5 % or 2 ps (whichever is larger), or a setup or hold by more than 5 ps. A class with fewer than four CI points, a missing table or a failed reference run also fails it. The gate never stands on the pending list. The CI sample characterises inv_1, nand2_1, buf_1 and dlxtp_1 at tt and inv_1 at ss and ff from scratch. dlxtp_1 at ss and ff stands in `signoff/ci_sample` as a `gate` line: `make sample` restates its committed files with the other cells' files, `make stale` ties them to the current code, and `make gate` holds the restated tables to the reference at its CI points there. A latch's setup and hold are thereby judged at every corner on every landing, dlxtp_1 at ss although it is left out. The points of each corner are committed in `tests/cases/methods/points.csv` (tt), `points_ss.csv` and `points_ff.csv`, drawn by `python -m amber_gate points --draw` on that corner's own committed grids by the rules above. The CI sample holds no flop. A flop's rebuild on its committed grid was not timed. Its full characterisation took 1878 s (sdfxtp_1) and 7439 s with the reruns (sedfxtp_1) of CPU in the runs of 281b64b, 16 and 62 min on two cores, which leaves too little of the 60-minute limit for the rest of CI. The flop classes are judged against the reference by `make methods` at tt, by `make corner-methods` at ss and ff and by `make extracted-methods` on the extracted netlists, at every one of their points. Those runs were made before the scan flops' deselected-input cases and before the flop stimulus waited six settling times after its side moves (see Constraints), and have not been repeated since, so the scan flop setup and hold tables written since are held to the reference only at the points of `tests/test_scan_state_check.py`. nand2_1 and buf_1 joined after the method comparison of 281b64b was run, so `make methods` has not run them. Their three classes are judged by the gate, in CI at their four CI points each, and once at all twelve points each (see Results).
 
 ## Results
 
@@ -566,7 +587,7 @@ Since commit 6a2b87c an arc of `RERUN_CORNER` is run once, with its own rounds, 
 
 The whole tt library of nine cells took 64,797 transients and 28,227 s of ngspice CPU in the `characterise` runs on the working tree that became commit 03f1d70, three commands at once on four, two and two workers, 75 min of wall time with sedfxtp_1 the last to finish (4449 s). The three commands shared the eight cores, so these CPU seconds are not compared with the table above. The pulse-width searches took 333 transients and 101 s of CPU, and each pulse job's run with a long pulse is counted with the relaxed runs. The input energies took 1617 transients and 813 s, of which sedfxtp_1's 148 states took 1036 and 599 s. The leakage decks, two per eight states, are batch runs outside the sessions, so they appear only in each cell's total and were not timed apart. Every delay and slew table and every constraint table of the seven earlier cells came out equal to its committed value to the last digit, so the tables above stand. The seven cells other than the flops were then run again with the energy window that takes the cell's leakage as its static draw (see Internal power), and their timing tables again came out equal to the last digit.
 
-The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside. `tests/test_scan_state_check.py` runs the reference search at five scan flop points, each with the deselected scan-mux input high or moved while deselected, and requires the written table to lie no more than 5 ps below each; a table with no `when` is the worst over the states, so it may lie above one state's reference. In its run on the files of the rebuild on 2561420 the four written tables lay 1.36 ps below to 8.47 ps above their references (plain tt sedfxtp_1 SCE setup_rising at (1.375, 1.25): 193.43 ps written against 194.79 ps), and the fifth point, plain ff sdfxtp_1 SCD setup_rising, is withheld, so the test asks for its `arc:` row instead.
+The written dlxtp_1 setup_falling (D rising) and hold_falling (D falling) at 0.5 ns slews are also run once more in a separate batch deck, 2 ps inside and 2 ps outside the written value (`tests/test_constraint_check.py`). The cell must pass inside and fail outside. The written sdfxtp_1 D setup_rising and hold_rising (D rising) at 0.5 ns slews are run the same way in their own deck (`tests/test_flop_constraint_check.py`), with the bit stored by a clock pulse first and the push-out timed from the clock edge. The written dlclkp_1 GATE setup_rising at 0.5 ns slews is run the same way (`tests/test_gate_constraint_check.py`): with GATE rising, GCLK must give a whole, on-time pulse 2 ps inside the written value and not 2 ps outside it, and with GATE falling, GCLK must stay low inside and not outside. `tests/test_scan_state_check.py` runs the reference search at five scan flop points, each with the deselected scan-mux input high or moved while deselected, and requires the written table to lie no more than 5 ps below each; a table with no `when` is the worst over the states, so it may lie above one state's reference. In its run on main with the files rebuilt on 22de514 the four written tables lay 1.35 ps below to 8.12 ps above their references (plain tt sedfxtp_1 SCE setup_rising at (1.375, 1.25): 192.96 ps written against 194.31 ps), and the fifth point, plain ff sdfxtp_1 SCD setup_rising, is withheld, so the test asks for its `arc:` row instead.
 
 The method comparison of commit 281b64b (`make methods` on eight workers, `doc/methods.md`) gave the figures below, at 12 off-grid points per arc class, 396 in all. Each error is the largest over the points and the tables of the class, as a share of its bound (5 % or 2 ps for delay and slew, 5 ps for setup and hold). The rule chose `alter-cubic-5p-root`, the method the library is written with, at 121.43 s of CPU per point summed over the classes against 130.15 s for `alter-cubic-5p`, the only other method within a quarter of the bound everywhere (worst 0.183 against 0.188). Every point of every method and of the reference ran, and halving the reference's step moved no figure past its convergence bound.
 
