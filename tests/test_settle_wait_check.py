@@ -83,30 +83,35 @@ def written_guess(netlist, cell, pin, timing_type, direction, related_slew, data
     return guess, compare.constraint_load(arcs, cell)
 
 
-def test_hold_boundary_stays_when_the_settling_time_doubles(tmp_path, monkeypatch):
-    # Extract the flop into this test's own folder
-    extract.extract(CELL.name, tmp_path / "extract")
-    monkeypatch.setattr(kit, "EXTRACT_FOLDER", tmp_path / "extract")
-    corner = kit.corner("tt", "extracted")
-    arc = table_arc()
-    point = constraints.Point(arc, DIRECTION, RELATED_SLEW, DATA_SLEW)
-    case = constraints.flop_case(CELL, arc, DIRECTION, SIDE)
-    guess, load = written_guess("extracted", CELL, PIN, TIMING_TYPE, DIRECTION, RELATED_SLEW,
-                                DATA_SLEW)
-
-    # Run the reference at the characterised settling time, then with it doubled
-    settled = boundary(CELL, corner, point, case, load, tmp_path / "settled", guess)
+def check_doubled(netlist, cell, point, case, key, tmp_path, monkeypatch):
+    """Run the reference at the characterised settling time and with it doubled, and hold the
+    two boundaries to AGREE_NS, or xfail where the key stands on the pending list."""
+    if netlist == "extracted":
+        extract.extract(cell.name, tmp_path / "extract")
+        monkeypatch.setattr(kit, "EXTRACT_FOLDER", tmp_path / "extract")
+    corner = kit.corner("tt", netlist)
+    arc = point.arc
+    guess, load = written_guess(netlist, cell, arc.pin, arc.timing_type, point.direction,
+                                point.related_slew, point.data_slew)
+    settled = boundary(cell, corner, point, case, load, tmp_path / "settled", guess)
     monkeypatch.setitem(methods.SETTLE_NS, "tt", 2 * methods.SETTLE_NS["tt"])
-    doubled = boundary(CELL, corner, point, case, load, tmp_path / "doubled", settled)
+    doubled = boundary(cell, corner, point, case, load, tmp_path / "doubled", settled)
     problem = moved_by(settled, doubled)
-    print(f"extracted tt {CELL.short} {PIN} {TIMING_TYPE} {DIRECTION} at ({RELATED_SLEW}, "
-          f"{DATA_SLEW}): {settled * 1000:.3f} ps, doubled {doubled * 1000:.3f} ps")
+    print(f"{netlist} tt {cell.short} {arc.pin} {arc.timing_type} {point.direction} at "
+          f"({point.related_slew}, {point.data_slew}), {dict(case.side)} stored {case.stored}: "
+          f"{settled * 1000:.3f} ps, doubled {doubled * 1000:.3f} ps")
     keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
-    if MISS_KEY in keys:
+    if key in keys:
         if problem:
-            pytest.xfail(f"listed as {MISS_KEY}: {problem}")
-        pytest.fail(f"the boundary holds, so drop the {MISS_KEY} row")
+            pytest.xfail(f"listed as {key}: {problem}")
+        pytest.fail(f"the boundary holds, so drop the {key} row")
     assert problem is None, problem
+
+
+def test_hold_boundary_stays_when_the_settling_time_doubles(tmp_path, monkeypatch):
+    point = constraints.Point(table_arc(), DIRECTION, RELATED_SLEW, DATA_SLEW)
+    case = constraints.flop_case(CELL, table_arc(), DIRECTION, SIDE)
+    check_doubled("extracted", CELL, point, case, MISS_KEY, tmp_path, monkeypatch)
 
 
 # One point per flop constraint class and netlist kind at tt: the grid's first point, rising,
@@ -134,27 +139,6 @@ def test_class_points_cover_every_flop_constraint_class_of_both_kinds():
                               for entry in CLASS_POINTS])
 def test_class_boundary_stays_when_the_settling_time_doubles(netlist, cell, arc, tmp_path,
                                                              monkeypatch):
-    if netlist == "extracted":
-        extract.extract(cell.name, tmp_path / "extract")
-        monkeypatch.setattr(kit, "EXTRACT_FOLDER", tmp_path / "extract")
-    corner = kit.corner("tt", netlist)
     point = constraints.Point(arc, "rise", RELATED_SLEW, DATA_SLEW)
-    case = constraints.cases(cell, point)[0]
-    guess, load = written_guess(netlist, cell, arc.pin, arc.timing_type, "rise", RELATED_SLEW,
-                                DATA_SLEW)
-
-    # Run the reference at the characterised settling time, then with it doubled
-    settled = boundary(cell, corner, point, case, load, tmp_path / "settled", guess)
-    monkeypatch.setitem(methods.SETTLE_NS, "tt", 2 * methods.SETTLE_NS["tt"])
-    doubled = boundary(cell, corner, point, case, load, tmp_path / "doubled", settled)
-    problem = moved_by(settled, doubled)
-    print(f"{netlist} tt {cell.short} {arc.pin} {arc.timing_type} rise at ({RELATED_SLEW}, "
-          f"{DATA_SLEW}), {dict(case.side)} stored {case.stored}: {settled * 1000:.3f} ps, "
-          f"doubled {doubled * 1000:.3f} ps")
-    key = class_key(netlist, cell, arc)
-    keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
-    if key in keys:
-        if problem:
-            pytest.xfail(f"listed as {key}: {problem}")
-        pytest.fail(f"the boundary holds, so drop the {key} row")
-    assert problem is None, problem
+    check_doubled(netlist, cell, point, constraints.cases(cell, point)[0],
+                  class_key(netlist, cell, arc), tmp_path, monkeypatch)
