@@ -188,7 +188,7 @@ The two runs overlapped on the same machine, so their CPU can be compared. The t
 | sdfxtp_1 | 15,412 | 23,578 | 2,590 | 5,074 | 168.1 and 215.2 |
 | sedfxtp_1 | 28,917 | 43,561 | 7,322 | 12,869 | 253.2 and 295.4 |
 
-An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry, and the flop stimulus's wait after its side moves (see Constraints) changed `amber_gate/constraints.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. After the wait, `make measure` on a clean clone of 22de514 (six commands, up to four at once, on one to five workers each, on eight cores) rebuilt 31 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Constraints. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss and ff were not rebuilt, because their runs did not fit beside the others (sdfxtp_1 at tt also because the extracted sdfxtp_1 file was rebuilt from its grid), and each stands on the pending list as `miss:stale/CELL/CORNER`; sedfxtp_1 at ss dates from before the deselected-input cases as well.
+An extracted transient took from 4 % less to 28 % more CPU than a plain one, and the extracted latches, clock gates and flops take more transients, because their grids start from the plain written grid and the rounds add points where the extracted tables bend. The netlist kinds changed `amber_gate/characterise.py`, `amber_gate/kit.py`, `amber_gate/methods.py` and `amber_gate/power.py`, the clock gates' blocking rule (see Pulse width) changed `amber_gate/characterise.py`, `amber_gate/constraints.py` and `amber_gate/pulse.py`, the scan flops' deselected-input cases (see Setup and hold) changed `amber_gate/cells.py`, `amber_gate/characterise.py`, `amber_gate/constraints.py` and every cell entry, and the flop stimulus's wait after its side moves (see Constraints) changed `amber_gate/constraints.py`. These are under the measurement digest, so each change made every file stale although its decks stayed the same. After the wait, `make measure` on a clean clone of 22de514 (six commands, up to four at once, on one to five workers each, on eight cores) rebuilt 32 of the 36 files. Every table of the 28 files of the cells other than the scan flops came out equal to the committed one, with the same transient counts, so for them only the digest lines changed. The scan flops' tables are in Constraints. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss were not rebuilt, because their runs did not fit beside the others (sdfxtp_1 at tt also because the extracted sdfxtp_1 file was rebuilt from its grid), and each stands on the pending list as `miss:stale/CELL/CORNER`; sedfxtp_1 at ss dates from before the deselected-input cases as well.
 
 ### Extracted tables against the reference
 
@@ -273,7 +273,8 @@ The wait changed the scan flop tables below in `make measure` on a clean clone o
 | sedfxtp_1 | extracted tt | 36.90 ps, D hold_rising rise_constraint at (0.1325, 0.01); DE hold_rising fall_constraint 32.98 ps and SCE hold_rising rise_constraint 25.85 ps at the same data slew | 1.28 ps, DE setup_rising fall_constraint at (0.1325, 0.07125) | 55,681 and 54,736 |
 | sdfxtp_1 | extracted tt | 3.50 ps, SCD hold_rising rise_constraint at (0.07125, 0.01) | 2.00 ps, SCE setup_rising rise_constraint at (0.9375, 0.625), whose grid of 15 by 12 points became 14 by 13 | 36,088 and 36,888 |
 | sedfxtp_1 | plain tt | 1.75 ps, D hold_rising fall_constraint at (0.255, 0.01) | 1.87 ps, DE hold_rising rise_constraint at (0.3775, 0.875), whose grid of 9 by 12 points became 8 by 12 | 38,861 and 38,371 |
-The extracted sedfxtp_1 file was measured from the grid of the plain tt file before that file's rebuild in the same round, and that grid changed (DE hold_rising and SCD hold_rising), so the extracted file stands on the pending list as `miss:stale/extracted/sky130_fd_sc_hd__sedfxtp_1/tt` although its code is current. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss and ff were not rebuilt and stand there as stale, so their tables hold with the earlier wait of 0.75 ns at tt.
+| sedfxtp_1 | plain ff | 0.78 ps, D hold_rising fall_constraint at (1.5, 1.5) | 0.59 ps, DE setup_rising fall_constraint at (0.255, 0.255), whose grid of 7 by 7 points became 7 by 8 | 31,969 and 32,185 |
+The extracted sedfxtp_1 file was measured from the grid of the plain tt file before that file's rebuild in the same round, and that grid changed (DE hold_rising and SCD hold_rising), so the extracted file stands on the pending list as `miss:stale/extracted/sky130_fd_sc_hd__sedfxtp_1/tt` although its code is current. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss were not rebuilt and stand there as stale, so their tables hold with the earlier wait of 0.75 ns at tt.
 
 ### Kit median
 
