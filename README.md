@@ -236,17 +236,18 @@ The relaxed arrival, with the data far from the clock, depends on the slew of th
 
 A flop constraint run stores a bit with one clock pulse (CLK high from one to two settling times), sets the side pins and the constrained pin's old level 2.5 settling times in, waits six settling times (3 ns at tt) for them to settle, and then moves the constrained pin and the timed clock edge by the offset, the earlier of the two ramps starting at 8.5 settling times. For setup the captured bit is the one after the constrained edge, and for hold it is the one before it, so a hold run passes when Q takes the old data and fails when it takes the new. The stored bit is the opposite of the captured one wherever the side levels allow, so Q must move (pushout). Only where DE selects the stored bit can the captured bit not differ from it, and there Q must keep still. The rule and the stored bit follow from the next-state function and are recorded per edge in the measurement file.
 
-The wait lets every level moved before the constrained edge settle. `tests/test_settle_wait_check.py` runs the reference at the first grid point of every flop constraint table on both netlist kinds at tt (rise_constraint at 0.01 ns and 0.01 ns, in the first side case, and for extracted sedfxtp_1 D hold_rising with DE high, SCD and SCE low and 1 stored) with the characterised settling time and with it doubled, and requires the two boundaries to lie within 0.1 ps. On main at the commit that brought the wait (22de514), 23 of the 28 points held (the largest move was 0.097 ps, extracted DE hold_rising), and the five below did not. Each stands on the pending list as `miss:settle/CELL/tt/ARC` (extracted: `miss:settle/extracted/CELL/tt/ARC`) with its figures.
+The wait lets every level moved before the constrained edge settle. `tests/test_settle_wait_check.py` runs the reference at the first grid point of every flop constraint table on both netlist kinds at tt (rise_constraint at 0.01 ns and 0.01 ns, in the first side case, and for extracted sedfxtp_1 D hold_rising with DE high, SCD and SCE low and 1 stored) with the characterised settling time and with it doubled, and requires the two boundaries to lie within 0.1 ps. In the `.ci/run` of 11bb4da, on the rebuilt files, 24 of the 28 points held and the four below did not. Each stands on the pending list as `miss:settle/CELL/tt/ARC` (extracted: `miss:settle/extracted/CELL/tt/ARC`) with its figures.
 
 | Kind | Table of sedfxtp_1 | Boundary | Settling time doubled | Apart |
 |---|---|---|---|---|
-| plain | D hold_rising | -97.151 ps | -97.284 ps | 0.133 ps |
-| plain | DE setup_rising | 278.224 ps | 278.736 ps | 0.512 ps |
-| plain | SCD hold_rising | -61.059 ps | -61.164 ps | 0.105 ps |
-| extracted | D hold_rising | -186.732 ps | -186.855 ps | 0.123 ps |
-| extracted | DE setup_rising | 529.180 ps | 529.974 ps | 0.794 ps |
+| plain | D hold_rising | -97.166 ps | -97.285 ps | 0.119 ps |
+| plain | DE setup_rising | 278.223 ps | 278.736 ps | 0.513 ps |
+| extracted | D hold_rising | -186.733 ps | -186.855 ps | 0.122 ps |
+| extracted | DE setup_rising | 529.179 ps | 529.974 ps | 0.795 ps |
 
-A longer wait does not bring three of them within 0.1 ps, and the other two were not run with other waits. Reference runs with only the wait changed, before the change (a one-off probe, not kept as a command), moved plain D hold_rising by 0.12 to 0.13 ps at each doubling of a wait of 3 ns up to 48 ns, plain DE setup_rising by 0.13 to 0.20 ps up to 24 ns, and extracted D hold_rising by 0.10 to 0.12 ps up to 24 ns. A transient of extracted sedfxtp_1 with the levels of that D hold case (the bit 1 stored with D high, then D falling with DE high and SCD and SCE low) and no constrained edge shows nodes that are still moving long after the move. One node of the DE mux, between the nfet gated by the stored bit and the one gated by DE, is charged through an nfet that passes a high level: it reaches 1.13 V 1.5 ns after the move and is still rising at 20 ns (1.20 V). Two nodes inside series stacks of the master and slave latches sit 0.18 V and 0.20 V below ground and have not moved back by 20 ns. Such nodes are driven only by leakage and subthreshold current, so they settle over far more than a clock period.
+The reference's sweep starts at the written value, and where it starts moves its placement by a few hundredths of a ps. The first run of the check, with the code of 22de514 and the files before the rebuild as the start, found plain sedfxtp_1 SCD hold_rising 0.105 ps apart (-61.059 ps and -61.164 ps), where the run above, starting from the rebuilt table, found 0.084 ps (-61.083 ps and -61.167 ps), and it put plain D hold_rising at 0.133 ps. In that first run the largest move of the points that held was 0.097 ps (extracted DE hold_rising).
+
+A longer wait does not bring three of them within 0.1 ps, and the fourth was not run with other waits. Reference runs with only the wait changed, before the change (a one-off probe, not kept as a command), moved plain D hold_rising by 0.12 to 0.13 ps at each doubling of a wait of 3 ns up to 48 ns, plain DE setup_rising by 0.13 to 0.20 ps up to 24 ns, and extracted D hold_rising by 0.10 to 0.12 ps up to 24 ns. A transient of extracted sedfxtp_1 with the levels of that D hold case (the bit 1 stored with D high, then D falling with DE high and SCD and SCE low) and no constrained edge shows nodes that are still moving long after the move. One node of the DE mux, between the nfet gated by the stored bit and the one gated by DE, is charged through an nfet that passes a high level: it reaches 1.13 V 1.5 ns after the move and is still rising at 20 ns (1.20 V). Two nodes inside series stacks of the master and slave latches sit 0.18 V and 0.20 V below ground and have not moved back by 20 ns. Such nodes are driven only by leakage and subthreshold current, so they settle over far more than a clock period.
 
 A clock-gate run starts with CLK low, so the latch is transparent and GCLK low, moves the enable pin (GATE, or SCE on sdlclkp_4 with GATE low) and then gives CLK one pulse whose rising edge is timed. CLK stays high for one run tail and two settling times after its rising ramp, so a passed pulse reaches its rail before CLK falls. The rule of each table follows from the enable function. Where the latched enable is high (GATE rising before the clock for setup, GATE falling after it for hold), GCLK must give a whole, on-time pulse. Where it is low, GCLK must give no pulse at all, and a runt or late pulse fails both rules. sdlclkp_4 GATE is run with SCE low and SCE with GATE low, because the other enable high would pass the clock whatever the pin does.
 
@@ -879,6 +880,8 @@ The extracted steps come to about 3 minutes of the 5 min 49 s between the two ru
 The run before these repairs, of commit e8b8799, took 55 min 37 s on two cores beside another run. Of the time saved, dlxtp_1 at ss and ff left the characterised sample (727 s and 330 s in that run), while the gate runs the reference at the same points as before, and pytest on two workers took 293 s for 1101 tests, where one ngspice at a time took 464 s for 1068 tests on the same two cores beside the same load (commit 5c61432).
 
 The models are still loaded once per worker for each sampled cell, not once per worker for all the sampled cells of a corner. Each session loads one circuit that includes the model library and one cell, so sharing one load among cells needs either one testbench that holds them all or a second circuit loaded into a running session, whose model load was not tried. The first way changes `amber_gate/characterise.py`, `amber_gate/methods.py` and `decks/cell_tb.spice`, and the second `amber_gate/characterise.py`; all three are under the measurement digest, so every one of the 27 committed files would become stale and need a rebuild (3 h 0 min on eight cores in the run of 4034713, under What the library costs). In the two-core run of dd30e6c each tt cell's two sessions took 18 to 51 s of CPU outside their transients (buf_1 18.1 s, inv_1 21.1 s, nand2_1 28.4 s, dlxtp_1 50.7 s, which holds the model load and the session's other commands), so one load for the four tt cells would save at most about a minute of CPU, some 30 s on two cores. At ss and ff only inv_1 is characterised, so there is nothing to share.
+
+The settling checks of `tests/test_settle_wait_check.py` (28 pairs of reference searches, each at the characterised and at the doubled settling time) made `make unit` the longest step. In the `.ci/run` of 11bb4da (clean clone, empty HOME, `taskset -c 0,1`, `AMBER_GATE_JOBS=2`, with a rebuild on five of the other cores) it took 1,467 s for 1,367 tests, against 139 s to 194 s before, and its ten slowest tests were the scan-state check (125 s) and nine settling checks (71 s to 99 s each). That run stopped at the unit step, on the settling check of plain sedfxtp_1 SCD hold_rising, which then held and whose pending row was dropped, so it gives no time for the later steps.
 
 ## Pending list
 
