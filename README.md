@@ -275,6 +275,7 @@ The wait changed the scan flop tables below in `make measure` on a clean clone o
 | sdfxtp_1 | extracted tt | 3.50 ps, SCD hold_rising rise_constraint at (0.07125, 0.01) | 2.00 ps, SCE setup_rising rise_constraint at (0.9375, 0.625), whose grid of 15 by 12 points became 14 by 13 | 36,088 and 36,888 |
 | sedfxtp_1 | plain tt | 1.75 ps, D hold_rising fall_constraint at (0.255, 0.01) | 1.87 ps, DE hold_rising rise_constraint at (0.3775, 0.875), whose grid of 9 by 12 points became 8 by 12 | 38,861 and 38,371 |
 | sedfxtp_1 | plain ff | 0.78 ps, D hold_rising fall_constraint at (1.5, 1.5) | 0.59 ps, DE setup_rising fall_constraint at (0.255, 0.255), whose grid of 7 by 7 points became 7 by 8 | 31,969 and 32,185 |
+
 The extracted sedfxtp_1 file was measured from the grid of the plain tt file before that file's rebuild in the same round, and that grid changed (DE hold_rising and SCD hold_rising), so the extracted file stands on the pending list as `miss:stale/extracted/sky130_fd_sc_hd__sedfxtp_1/tt` although its code is current. sdfxtp_1 at tt, ss and ff and sedfxtp_1 at ss were not rebuilt and stand there as stale, so their tables hold with the earlier wait of 0.75 ns at tt.
 
 ### Kit median
